@@ -1,0 +1,6 @@
+# fill_1 layout
+
+namespace eval ::pusheet::draw {
+    begin fill_1 1 fill
+    supplies 1
+}
