@@ -35,14 +35,15 @@ build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/netlist.sh
 	scripts/netlist.sh $*
 
 # Draw each cell from its layout script
+# Magic exits 0 after a script error, so the log must show the script's last line.
 build/mag/%.mag: cells/$$*/layout.tcl $(TEMPLATE) scripts/mag_draw.tcl
 	@mkdir -p build/mag
-	CELL=$* $(MAGIC) scripts/mag_draw.tcl > build/mag_draw_$*.log 2>&1 || { cat build/mag_draw_$*.log; exit 1; }
+	CELL=$* $(MAGIC) scripts/mag_draw.tcl < /dev/null > build/mag_draw_$*.log 2>&1 || { cat build/mag_draw_$*.log; exit 1; }
 	@grep -q "^mag_draw: wrote" build/mag_draw_$*.log || { cat build/mag_draw_$*.log; exit 1; }
 
 # Write GDS and LEF from the .mag
 build/gds/%.gds build/lef/%.lef: build/mag/%.mag scripts/mag_views.tcl
-	CELL=$* $(MAGIC) scripts/mag_views.tcl > build/mag_views_$*.log 2>&1 || { cat build/mag_views_$*.log; exit 1; }
+	CELL=$* $(MAGIC) scripts/mag_views.tcl < /dev/null > build/mag_views_$*.log 2>&1 || { cat build/mag_views_$*.log; exit 1; }
 	@grep -q "^mag_views: wrote build/lef" build/mag_views_$*.log || { cat build/mag_views_$*.log; exit 1; }
 
 build/lef/$(SITE).lef: scripts/site_lef.tcl template/pusheet.tcl

@@ -53,7 +53,7 @@ Findings R14 and R15 come from a second review of the plan and the specification
      - high
      - A tap needs psdm around its ptap and nsdm around its ntap, the reverse of a logic cell, and fill_1 has no implant; a fixed implant edge flags every pair that holds them.
      - Tap and fill have their own implant pattern in the template; nsdm and psdm never overlap, and implants of one kind join or stay 0.38 um apart.
-     - ``signoff`` abutment passes on every pair and flip of inv_1, tap and fill_1. The case was seen while drawing: with the tap's implants meeting the well edge at y = 1.665, the abutment check found nsdm.1, nsdm.2, psdm.1 and psdm.2 errors at every corner where the tap met inv_1. The template's tap spans now stop 0.38 short of the logic spans. The kit's own test with implants 0.375 um apart comes with its ``abutment`` check (``unbuilt:check:abutment``).
+     - ``signoff`` abutment passes on every pair and flip of inv_1, tap and fill_1. The case was seen while drawing: with the tap's implants meeting the well edge at y = 1.665, ``signoff run signoff/pusheet.toml --only drc,abutment`` found nsdm.1, nsdm.2, psdm.1 and psdm.2 errors at every corner where the tap met inv_1. The template's tap spans now stop 0.38 short of the logic spans. The kit's own test with implants 0.375 um apart comes with its ``abutment`` check (``unbuilt:check:abutment``).
    * - R9
      - high
      - The map holds cmm1.fill 36/28 as well as cmm1.mask 36/0; a purpose-only rule passes a 36/28 shape.
@@ -81,7 +81,7 @@ Findings R14 and R15 come from a second review of the plan and the specification
      - The locked limits file sets no ``res`` or ``cap`` on either corner, so both are nominal. The corner table of the characterisation document comes with the characteriser (``unbuilt:char:characterise``).
    * - R14
      - high
-     - Two cells that are each DRC clean can break a spacing rule where they abut, and the kit's edge profiles hold only rails, wells and implants that reach the edge. Shown by moving li1 of ``inv_1`` to 0.05 um from both side edges in a copy: ``signoff`` drc passed and its abutment check flagged li.3 (0.17 um) in KLayout and in Magic.
+     - Two cells that are each DRC clean can break a spacing rule where they abut, and the kit's edge profiles hold only rails, wells and implants that reach the edge. Shown by moving li1 of ``inv_1`` to 0.05 um from both side edges in a copy of the repository: ``signoff run signoff/pusheet.toml --only drc,abutment`` passed drc and failed abutment on li.3 (0.17 um), in KLayout and in Magic.
      - Every shape that does not join its neighbour's keeps half its spacing rule from all four edges (diff 0.135, poly 0.105, npc 0.135, li1 0.085, met1 0.07, implants 0.19 from the top and bottom), as ``doc/template.rst`` gives. The kit's ``template`` check enforces the setbacks, and its edge profiles hold every shape within its setback of an edge.
      - The three cells are drawn to the setbacks and pass ``signoff`` abutment in every pair and flip. Not built yet: the kit's ``template`` and ``abutment`` checks (``unbuilt:check:template``, ``unbuilt:check:abutment``), each with a case just past a setback and one on it.
    * - R15
