@@ -53,7 +53,7 @@ Two implants of the same kind must be 0.38 apart or join (nsd.2, psd.2, and the 
 
 - Every implant stops 0.19 short of the top and bottom edges. Cells in a flipped row above or below then leave exactly 0.38 between implants, whatever the two cells are, and no implant can meet another at a corner across the row boundary.
 - In logic cells both implants reach the side edges, so neighbouring logic cells share one implant.
-- The tap has the reverse pattern, psdm around its ptap below and nsdm around its ntap above. Its psdm stops 0.38 below the logic nsdm's upper end, and its nsdm starts 0.38 above the logic psdm's lower end, so the same kind never meets at a corner where a tap abuts a logic cell.
+- The tap has the reverse pattern, psdm around its ptap below and nsdm around its ntap above. Its psdm ends 0.38 below y = 1.665, where a logic cell's psdm starts, and its nsdm starts 0.38 above y = 1.665, where a logic cell's nsdm ends, so the same kind never meets at a corner where a tap abuts a logic cell.
 - The fill cell has no implant. A fill cell between two logic cells leaves 0.48 between their implants.
 
 A diffusion must be enclosed by its implant by 0.125, so a logic cell's nFET diffusion starts at y = 0.315 or higher and its pFET diffusion ends at y = 3.015 or lower.

@@ -2,7 +2,7 @@
 
 pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell library on which the kit is proved. The kit reads a library the way the fab does, as a stack of GDS sheets in which every layer/datatype pair is a separate job, and checks each sheet against the layer map of the installed PDK. The library holds pass-transistor and modified gate-diffusion-input cells on a 3.33 um row, in the style of the PDK's high-speed library, and is signed off with `signoff`.
 
-The library is being built cell by cell. It now holds `inv_1`, `tap` and `fill_1`, drawn to the template and signed off for DRC, abutment, LVS, extraction, LEF and originality. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
+The library is being built cell by cell. It now holds `inv_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef and original checks of `signoff`, but the library is not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Commands
 
@@ -11,7 +11,7 @@ You run both commands from the repository's root.
 | command | what it does |
 |---|---|
 | `make` | builds every view of the library from source into `build/`: schematic netlists, Magic layouts, GDS, LEF and the site LEF |
-| `make test` | runs the Tcl tests, then `signoff run signoff/pusheet.toml` on views rebuilt in the same run, and fails when either fails |
+| `make test` | runs the Tcl tests, brings every view up to date, then runs `signoff run signoff/pusheet.toml`, and fails when the tests or `signoff` fail |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is not a sign-off, and no release is cut while that list holds a row. `SIGNOFF FAIL` fails `make test` and CI.
 
