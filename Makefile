@@ -55,7 +55,7 @@ tests:
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 	echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Sign off on views rebuilt in this run
+# Bring the views up to date, then sign off
 signoff: views
 	@start=$$(date +%s); $(SIGNOFF) run signoff/pusheet.toml; status=$$?; \
 	echo "make: signoff took $$(( $$(date +%s) - start )) s"; exit $$status

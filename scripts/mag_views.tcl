@@ -9,12 +9,21 @@ addpath [file join $root build mag]
 load $cell -silent
 
 # Write GDS
-gds write [file join $root build gds $cell.gds]
+set gds [file join $root build gds $cell.gds]
+file delete $gds
+gds write $gds
+if {![file exists $gds] || [file size $gds] == 0} {
+    error "Magic wrote no GDS for $cell"
+}
 puts "mag_views: wrote build/gds/$cell.gds"
 
 # Write LEF, then put the generator's name on its first line
 set lef [file join $root build lef $cell.lef]
+file delete $lef
 lef write $lef
+if {![file exists $lef] || [file size $lef] == 0} {
+    error "Magic wrote no LEF for $cell"
+}
 set handle [open $lef r]
 set text [read $handle]
 close $handle

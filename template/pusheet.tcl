@@ -12,23 +12,17 @@ set ::pusheet::template [dict create \
     track_count         9 \
     track_reachable     {1 7} \
     min_crossings       2 \
-    rail_layer          met1 \
     rail_width          0.48 \
-    strap_layer         li1 \
     strap_width         0.17 \
     cut_size            0.17 \
     well_edge           1.665 \
     nwell_overhang      0.19 \
-    implant_edge        1.665 \
     gate_length         0.15 \
-    nfet                sky130_fd_pr__nfet_01v8 \
-    pfet                sky130_fd_pr__pfet_01v8 \
     pin_layer           li1 \
     setback             {diff 0.135 poly 0.105 npc 0.135 li1 0.085 met1 0.07 implant 0.19} \
     implants            {logic {nsdm {0.19 1.665} psdm {1.665 3.14}} \
                          tap   {psdm {0.19 1.285} nsdm {2.045 3.14}} \
                          fill  {}} \
-    tap_cell            tap \
 ]
 
 # Return one template value
