@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF ?= signoff
 
-CELLS := inv_1 tap fill_1
+CELLS := inv_1 tgmux2_1 xor2_1 tap fill_1
 SITE := pusheet_unit
 TEMPLATE := template/pusheet.tcl template/draw.tcl
 
@@ -36,7 +36,7 @@ build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/netlist.sh
 
 # Draw each cell from its layout script
 # Magic exits 0 after a script error, so the log must show the script's last line.
-build/mag/%.mag: cells/$$*/layout.tcl $(TEMPLATE) scripts/mag_draw.tcl
+build/mag/%.mag: cells/$$*/layout.tcl cells/tgate.tcl $(TEMPLATE) scripts/mag_draw.tcl
 	@mkdir -p build/mag
 	CELL=$* $(MAGIC) scripts/mag_draw.tcl < /dev/null > build/mag_draw_$*.log 2>&1 || { cat build/mag_draw_$*.log; exit 1; }
 	@grep -q "^mag_draw: wrote" build/mag_draw_$*.log || { cat build/mag_draw_$*.log; exit 1; }
@@ -51,7 +51,7 @@ build/lef/$(SITE).lef: scripts/site_lef.tcl template/pusheet.tcl
 
 test: tests signoff
 
-tests:
+tests: schematic
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 	echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -3,6 +3,7 @@
 namespace eval ::pusheet {}
 
 # Ports are in netlist order. Functions use Liberty syntax.
+# Each pass node is named as in the schematic, with the level it settles to as a function of the inputs.
 set ::pusheet::cells {
     inv_1 {
         kind logic
@@ -12,6 +13,24 @@ set ::pusheet::cells {
         outputs {Y {!A}}
         drive 1
         pass_nodes {}
+    }
+    tgmux2_1 {
+        kind logic
+        sites 8
+        ports {A0 A1 S VGND VNB VPB VPWR X}
+        inputs {A0 A1 S}
+        outputs {X {(A0&!S) | (A1&S)}}
+        drive 1
+        pass_nodes {pass {!((A0&!S) | (A1&S))}}
+    }
+    xor2_1 {
+        kind logic
+        sites 8
+        ports {A B VGND VNB VPB VPWR X}
+        inputs {A B}
+        outputs {X {(A&!B) | (!A&B)}}
+        drive 1
+        pass_nodes {pass {(A&B) | (!A&!B)}}
     }
     tap {
         kind tap

@@ -43,7 +43,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - At ss_100C_1v60 a basic GDI AND passes both a weak 1 and a weak 0; with a keeper one of the two writes stays short of every trip point, so the cell sticks.
      - and2_1 uses the NAND form and or2_1 the NOR form, so only one polarity is weak, and the output-driven keeper is off while that level is written.
-     - Not built yet: and2_1 and or2_1 (``unbuilt:cell:and2_1``, ``unbuilt:cell:or2_1``) with their swing benches at ss and ``signoff`` logic at ss.
+     - The swing benches exist for tgmux2_1 and xor2_1 (``benches/swing_tgmux2_1.sp``, ``benches/swing_xor2_1.sp``). They step through every ordered pair of input vectors, so each level of the pass node is written from the opposite one, and ``signoff run signoff/pusheet.toml`` runs them at both corners on the extracted netlists. Not built yet: and2_1 and or2_1, the cells with weak levels (``unbuilt:cell:and2_1``, ``unbuilt:cell:or2_1``), their swing benches and ``signoff`` logic at ss.
    * - R7
      - high
      - 6,142 of the 6,143 TEXT elements of sky130_fd_sc_hd.gds carry MAG, and Magic writes MAG on flabel ports; a reader that stops on any magnification stops on the first label.
@@ -53,7 +53,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - A tap needs psdm around its ptap and nsdm around its ntap, the reverse of a logic cell, and fill_1 has no implant; a fixed implant edge flags every pair that holds them.
      - Tap and fill have their own implant pattern in the template; nsdm and psdm never overlap, and implants of one kind join or stay 0.38 um apart.
-     - ``signoff`` abutment passes on every pair and flip of inv_1, tap and fill_1. The case was seen while drawing: with the tap's implants meeting the well edge at y = 1.665, ``signoff run signoff/pusheet.toml --only drc,abutment`` found nsdm.1, nsdm.2, psdm.1 and psdm.2 errors at every corner where the tap met inv_1. The template's tap spans now stop 0.38 short of the logic spans. The kit's own test with implants 0.375 um apart comes with its ``abutment`` check (``unbuilt:check:abutment``).
+     - ``signoff`` abutment passes on every pair and flip of inv_1, tgmux2_1, xor2_1, tap and fill_1. The case was seen while drawing: with the tap's implants meeting the well edge at y = 1.665, ``signoff run signoff/pusheet.toml --only drc,abutment`` found nsdm.1, nsdm.2, psdm.1 and psdm.2 errors at every corner where the tap met inv_1. The template's tap spans now stop 0.38 short of the logic spans. The kit's own test with implants 0.375 um apart comes with its ``abutment`` check (``unbuilt:check:abutment``).
    * - R9
      - high
      - The map holds cmm1.fill 36/28 as well as cmm1.mask 36/0; a purpose-only rule passes a 36/28 shape.

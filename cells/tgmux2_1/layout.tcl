@@ -1,0 +1,4 @@
+# tgmux2_1 layout
+
+source [file join [file dirname [info script]] .. tgate.tcl]
+::pusheet::draw::tgate tgmux2_1 mux

@@ -1,0 +1,4 @@
+# xor2_1 layout
+
+source [file join [file dirname [info script]] .. tgate.tcl]
+::pusheet::draw::tgate xor2_1 xor

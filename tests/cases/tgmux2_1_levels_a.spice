@@ -1,0 +1,7 @@
+* tgmux2_1 stand-in with known pass-node levels, lower high and higher low at S=1
+.subckt tgmux2_1 A0 A1 S VGND VNB VPB VPWR X
+Bpass pass VGND V = V(VPWR,VGND) * (V(S,VGND) > V(VPWR,VGND) / 2
++ ? (V(A1,VGND) > V(VPWR,VGND) / 2 ? 0.06 : 0.93)
++ : (V(A0,VGND) > V(VPWR,VGND) / 2 ? 0.02 : 0.97))
+Bout X VGND V = V(VPWR,VGND) - V(pass,VGND)
+.ends

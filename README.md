@@ -2,7 +2,7 @@
 
 pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell library on which the kit is proved. The kit reads a library the way the fab does, as a stack of GDS sheets in which every layer/datatype pair is a separate job, and checks each sheet against the layer map of the installed PDK. The library holds pass-transistor and modified gate-diffusion-input cells on a 3.33 um row, in the style of the PDK's high-speed library, and is signed off with `signoff`.
 
-The library is being built cell by cell. It now holds `inv_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef and original checks of `signoff`, but the library is not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
+The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef and original checks of `signoff`, and the pass nodes of the two transmission-gate cells meet the stated swing at both corners, but the library is not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Commands
 
@@ -12,6 +12,7 @@ You run both commands from the repository's root.
 |---|---|
 | `make` | builds every view of the library from source into `build/`: schematic netlists, Magic layouts, GDS, LEF and the site LEF |
 | `make test` | runs the Tcl tests, brings every view up to date, then runs `signoff run signoff/pusheet.toml`, and fails when the tests or `signoff` fail |
+| `tclsh scripts/sim.tcl -corner CORNER -netlist FILE DECK` | runs one bench outside `signoff` with the PDK's models at a corner of the specification, as the tests do |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is not a sign-off, and no release is cut while that list holds a row. `SIGNOFF FAIL` fails `make test` and CI.
 
@@ -34,27 +35,40 @@ The PDK is read where it is installed, from `$PDK_ROOT/$PDK` (defaults `/opt/pdk
 
 ## Layout
 
-Each cell's layout is a Magic Tcl script, `cells/CELL/layout.tcl`, which draws the cell with the helpers in `template/draw.tcl`. The helpers draw what every cell shares (rails, li1 straps and their mcons, wells, implant hints, boundary and supply labels) from the values in `template/pusheet.tcl`, so each value is held once. `make mag` writes `build/mag/CELL.mag`, which you can open in Magic, and `make gds lef` writes the GDS and LEF from that file.
+Each cell's layout is a Magic Tcl script, `cells/CELL/layout.tcl`, which draws the cell with the helpers in `template/draw.tcl`. The two transmission-gate cells share one floorplan, drawn by `cells/tgate.tcl`. The helpers draw what every cell shares (rails, li1 straps and their mcons, wells, implant hints, boundary and supply labels) from the values in `template/pusheet.tcl`, so each value is held once. `make mag` writes `build/mag/CELL.mag`, which you can open in Magic, and `make gds lef` writes the GDS and LEF from that file.
 
 The template is explained in `doc/template.rst`, with the PDK rule behind each value and two worked calculations: the reachable met1 track crossings of a pin and the largest tap pitch.
 
 | cell | function | sites | ports |
 |---|---|---|---|
 | inv_1 | Y = !A | 3 | A VGND VNB VPB VPWR Y |
+| tgmux2_1 | X = S ? A1 : A0 | 8 | A0 A1 S VGND VNB VPB VPWR X |
+| xor2_1 | X = A ^ B | 8 | A B VGND VNB VPB VPWR X |
 | tap | ties nwell to VPWR and the substrate to VGND | 1 | VGND VPWR |
 | fill_1 | none | 1 | VGND VNB VPB VPWR |
 
-`cells/cells.tcl` gives each cell's kind, width, ports, function and drive class.
+`cells/cells.tcl` gives each cell's kind, width, ports, function, drive class and pass nodes. `doc/cells.rst` describes the circuits, their sizing and the floorplan of the transmission-gate cells.
 
 ## Limits
 
 - Every row cell is a whole number of 0.48 um sites wide and 3.33 um high, with its origin at the lower left corner.
 - A row must be filled from tap to tap. A gap of one to three sites leaves the nwell of its neighbours 0.10 to 1.06 um apart, below nwell.2a (1.27 um).
 - Tap cells must be placed no more than 62 sites (29.76 um) apart, centre to centre, in every row. `doc/template.rst` derives this pitch from LU.2 and LU.3.
+- The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), which their LEF carries as obstructions, so a router must reach their pins on the other tracks. The kit's access check, which is to count each pin's reachable crossings, is not built yet.
 - The library has no Liberty or Verilog views yet, so it cannot be synthesised against.
 
 ## Sign-off
 
 `signoff/pusheet.limits.toml` is the locked specification: kind, kit, corners, the swing rows and the area goals. `signoff/pusheet.toml` includes it and adds the cells, their paths, the benches of the tap and fill cells and the views that must equal the rebuilt ones. The tap and fill cells have no logic, so `benches/tap.sp` and `benches/fill.sp` stand in for their logic and arcs and hold the DC current between the rails to 1 pA.
+
+The benches run at both corners on the netlists that `signoff` extracts.
+
+| bench | figures | limit |
+|---|---|---|
+| `benches/swing_tgmux2_1.sp`, `benches/swing_xor2_1.sp` | `high`, the lowest settled high level, and `low`, the highest settled low level, of the pass node as a share of VDD | high at least 0.90 and low at most 0.10 (stretch 0.95 and 0.05), from the specification |
+| `benches/delay_tgmux2_1.sp`, `benches/delay_xor2_1.sp` | rise and fall delay at 5 fF and their ratio `balance` | balance at most 1.2, the project's own row |
+| `benches/tap.sp`, `benches/fill.sp` | DC current between the rails | 0.001 nA |
+
+`benches/swing.tcl` writes the swing decks from `cells/cells.tcl`; run it after you change a cell's pins or pass nodes. You can run one bench with `signoff sim signoff/pusheet.toml BENCH`.
 
 Design review findings and the tests or runs that cover them are listed in `doc/design_review.rst`.
