@@ -9,19 +9,27 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF ?= signoff
 
 CELLS := inv_1 tgmux2_1 xor2_1 tap fill_1
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xor2_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
 SITE := pusheet_unit
 TEMPLATE := template/pusheet.tcl template/draw.tcl
+CHAR := char/characterise.tcl char/kitref.tcl cells/cells.tcl cells/logic.tcl scripts/models.tcl
 
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 MAGS := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/liberty/pusheet__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+KIT_LIBERTY := build/kitref/kitref__tt_025C_1v80.lib
 
-.PHONY: all views schematic mag gds lef test tests signoff clean
+.PHONY: all views schematic mag gds lef extract liberty verilog kitref test tests signoff signoff-kitref clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views
+all: views liberty verilog
 
 views: schematic mag gds lef
 
@@ -49,16 +57,41 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag scripts/mag_views.tcl
 build/lef/$(SITE).lef: scripts/site_lef.tcl template/pusheet.tcl
 	tclsh scripts/site_lef.tcl $@
 
-test: tests signoff
+# Extract every cell with signoff, the netlists that the characteriser reads
+extract: $(EXTRACTED)
+$(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/pusheet.toml
+	$(SIGNOFF) extract signoff/pusheet.toml
 
-tests: schematic
+# Characterise both corners, then write the Verilog models from the typical one
+liberty: $(LIBERTY)
+$(LIBERTY) &: $(EXTRACTED) $(CHAR) signoff/pusheet.limits.toml
+	tclsh char/characterise.tcl
+
+verilog: $(VERILOG)
+$(VERILOG) &: build/liberty/pusheet__tt_025C_1v80.lib char/liberty2verilog.tcl
+	tclsh char/liberty2verilog.tcl build/liberty/pusheet__tt_025C_1v80.lib build/verilog
+
+# Characterise the PDK's own cells as the outside reference
+kitref: $(KIT_LIBERTY)
+$(KIT_EXTRACTED) &: signoff/kitref.toml
+	$(SIGNOFF) extract signoff/kitref.toml
+$(KIT_LIBERTY): $(KIT_EXTRACTED) $(CHAR) signoff/kitref.toml
+	tclsh char/characterise.tcl -library kitref
+
+test: tests signoff signoff-kitref
+
+tests: schematic liberty
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 	echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Bring the views up to date, then sign off
-signoff: views
+signoff: views liberty verilog
 	@start=$$(date +%s); $(SIGNOFF) run signoff/pusheet.toml; status=$$?; \
 	echo "make: signoff took $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff-kitref: kitref
+	@start=$$(date +%s); $(SIGNOFF) run signoff/kitref.toml; status=$$?; \
+	echo "make: signoff of kitref took $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ namespace eval ::pusheet::swing {
     variable settle 0.002
 }
 source [file join $::pusheet::swing::root cells cells.tcl]
+source [file join $::pusheet::swing::root cells logic.tcl]
 
 # Return the vectors 0 .. count-1 in an order that steps once from each vector to each other one
 # The walk is Hierholzer's, taking the lowest unused successor first, so the order never changes.
@@ -50,37 +51,6 @@ proc ::pusheet::swing::every_step {count} {
     return $walk
 }
 
-# Return the input levels of a vector, the first input as the highest bit
-proc ::pusheet::swing::levels {inputs vector} {
-    set levels {}
-    set count [llength $inputs]
-    foreach input $inputs {
-        incr count -1
-        dict set levels $input [expr {($vector >> $count) & 1}]
-    }
-    return $levels
-}
-
-# Evaluate a Liberty function at the given input levels
-proc ::pusheet::swing::evaluate {function levels} {
-    set words {}
-    foreach token [regexp -all -inline {[A-Za-z_]\w*|\S} $function] {
-        switch -regexp -- $token {
-            {^[A-Za-z_]} {
-                if {![dict exists $levels $token]} {
-                    error "swing: '$function' names $token, which is no input"
-                }
-                lappend words [dict get $levels $token]
-            }
-            {^&$} { lappend words && }
-            {^\|$} { lappend words || }
-            {^[!^()]$} { lappend words $token }
-            default { error "swing: can't read '$token' in '$function'" }
-        }
-    }
-    return [expr [join $words " "]]
-}
-
 # Format a time in ps for SPICE
 proc ::pusheet::swing::ns {ps} {
     return [format %gn [expr {$ps / 1000.0}]]
@@ -93,15 +63,6 @@ proc ::pusheet::swing::label {levels} {
         lappend words $input=$level
     }
     return [join $words " "]
-}
-
-# Return the node that the deck ties a cell port to
-proc ::pusheet::swing::node {port} {
-    switch -- $port {
-        VGND - VNB { return 0 }
-        VPWR - VPB { return vpwr }
-        default { return [string tolower $port] }
-    }
 }
 
 # Write the deck of one cell
@@ -122,21 +83,21 @@ proc ::pusheet::swing::deck {name path} {
 
     # Step the inputs, one vector per hold
     foreach input $inputs {
-        set points [list "0 [expr {[dict get [levels $inputs [lindex $walk 0]] $input] ? "{vdd}" : 0}]"]
+        set points [list "0 [expr {[dict get [::pusheet::levels $inputs [lindex $walk 0]] $input] ? "{vdd}" : 0}]"]
         for {set step 1} {$step < [llength $walk]} {incr step} {
-            set before [dict get [levels $inputs [lindex $walk $step-1]] $input]
-            set after [dict get [levels $inputs [lindex $walk $step]] $input]
+            set before [dict get [::pusheet::levels $inputs [lindex $walk $step-1]] $input]
+            set after [dict get [::pusheet::levels $inputs [lindex $walk $step]] $input]
             if {$before != $after} {
                 set start [expr {$step * $hold}]
                 lappend points "[ns $start] [expr {$before ? "{vdd}" : 0}]\
                     [ns [expr {$start + $edge}]] [expr {$after ? "{vdd}" : 0}]"
             }
         }
-        set node [node $input]
+        set node [::pusheet::node $input]
         lappend lines "V$node $node 0 pwl([lindex $points 0]" {*}[lmap point [lrange $points 1 end] {string cat "+ " $point}]
         lset lines end "[lindex $lines end])"
     }
-    lappend lines "Xdut [lmap port [::pusheet::cell $name ports] {node $port}] $name" ""
+    lappend lines "Xdut [lmap port [::pusheet::cell $name ports] {::pusheet::node $port}] $name" ""
 
     # Run the steps
     lappend lines "* Integrate with Gear, as trapezoidal ringing on the pass node outlasts the settle check."
@@ -159,13 +120,13 @@ proc ::pusheet::swing::deck {name path} {
     # Measure each node whose level changes at the end of the step
     set measured 0
     for {set step 1} {$step < [llength $walk]} {incr step} {
-        set before [levels $inputs [lindex $walk $step-1]]
-        set after [levels $inputs [lindex $walk $step]]
+        set before [::pusheet::levels $inputs [lindex $walk $step-1]]
+        set after [::pusheet::levels $inputs [lindex $walk $step]]
         set last [expr {($step + 1) * $hold / $sample}]
         set first [expr {$last - $window / $sample}]
         foreach {node function} $nodes {
-            set level [evaluate $function $after]
-            if {$level == [evaluate $function $before]} {
+            set level [::pusheet::evaluate $function $after]
+            if {$level == [::pusheet::evaluate $function $before]} {
                 continue
             }
             incr measured

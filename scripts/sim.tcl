@@ -32,23 +32,10 @@ if {$corner eq "" || $deck eq ""} {
 }
 
 # Find the corner in the specification
+source [file join $root scripts models.tcl]
 set spec [file join $root signoff pusheet.limits.toml]
-set handle [open $spec]
-set table ""
-set corners {}
-foreach line [split [read $handle] \n] {
-    if {[regexp {^\s*\[} $line]} {
-        set table [string trim $line]
-        if {$table eq {[[corner]]}} {
-            lappend corners {}
-        }
-    } elseif {$table eq {[[corner]]} && [regexp {^\s*(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {
-        lset corners end [dict replace [lindex $corners end] $key $value]
-    }
-}
-close $handle
 set found {}
-foreach entry $corners {
+foreach entry [::pusheet::corners $spec] {
     if {[dict get $entry name] eq $corner} {
         set found $entry
     }
@@ -66,11 +53,8 @@ foreach path [list $deck {*}$netlists] {
 if {[auto_execok ngspice] eq ""} {
     fail "ngspice is not installed"
 }
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
-set models [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
-if {![file isfile $models]} {
-    fail "no models at $models"
+if {[catch {::pusheet::models [dict get $found process]} models]} {
+    fail $models
 }
 
 # Write the run folder
@@ -80,8 +64,8 @@ file mkdir $folder
 set handle [open $deck]
 set body [split [read $handle] \n]
 close $handle
-set lines [list [lindex $body 0] ".lib \"$models\" [dict get $found process]" \
-    ".temp [dict get $found temp]" ".param vdd=[dict get $found vdd]"]
+set lines [concat [list [lindex $body 0]] $models \
+    [list ".temp [dict get $found temp]" ".param vdd=[dict get $found vdd]"]]
 foreach path $netlists {
     lappend lines ".include \"$path\""
 }

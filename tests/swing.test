@@ -55,10 +55,10 @@ proc ::swing_test::operating_point {name levels} {
     set deck [file join $folder op_$name.sp]
     set lines [list "* op_$name: pass node with the inputs held" "Vpwr vpwr 0 {vdd}"]
     dict for {input level} $levels {
-        set node [::pusheet::swing::node $input]
+        set node [::pusheet::node $input]
         lappend lines "V$node $node 0 [expr {$level ? "{vdd}" : 0}]"
     }
-    lappend lines "Xdut [lmap port [::pusheet::cell $name ports] {::pusheet::swing::node $port}] $name"
+    lappend lines "Xdut [lmap port [::pusheet::cell $name ports] {::pusheet::node $port}] $name"
     lappend lines ".control" "set num_threads=1" "op" "let share = v(xdut.pass) / v(vpwr)" \
         "echo \"operating point pass \$&share\"" ".endc" ".end"
     set handle [open $deck w]
@@ -80,7 +80,7 @@ proc ::swing_test::vector_check {name levels} {
     if {$status} {
         error "the bench of $name failed:\n$output"
     }
-    set expected [expr {[::pusheet::swing::evaluate [dict get [::pusheet::cell $name pass_nodes] pass] $levels] ? "high" : "low"}]
+    set expected [expr {[::pusheet::evaluate [dict get [::pusheet::cell $name pass_nodes] pass] $levels] ? "high" : "low"}]
     set label [::pusheet::swing::label $levels]
     set lines [regexp -all -inline -line "^step \\d+ $label pass (high|low) (\\S+) moved \\S+$" $output]
     if {![llength $lines]} {
