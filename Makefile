@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF ?= signoff
 
-CELLS := inv_1 tgmux2_1 xor2_1 tap fill_1
+CELLS := inv_1 tgmux2_1 xor2_1 buf_2 conb_1 tap fill_1
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xor2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 SITE := pusheet_unit

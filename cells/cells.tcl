@@ -32,6 +32,24 @@ set ::pusheet::cells {
         drive 1
         pass_nodes {pass {(A&B) | (!A&!B)}}
     }
+    buf_2 {
+        kind logic
+        sites 5
+        ports {A VGND VNB VPB VPWR X}
+        inputs {A}
+        outputs {X {A}}
+        drive 2
+        pass_nodes {}
+    }
+    conb_1 {
+        kind logic
+        sites 3
+        ports {VGND VNB VPB VPWR HI LO}
+        inputs {}
+        outputs {HI {1} LO {0}}
+        drive 1
+        pass_nodes {}
+    }
     tap {
         kind tap
         sites 1

@@ -7,7 +7,7 @@ namespace eval ::char {
     variable site_area [expr {0.48 * 3.33}]
 
     # Largest output load in pF for each drive class
-    variable largest_load {1 0.1812843}
+    variable largest_load {1 0.1812843 2 0.3158668}
 
     # Input transition range in ns, 20% to 80%
     variable slew_range {0.01 1.5}
@@ -570,7 +570,14 @@ proc ::char::cell_group {library corner cell logs} {
         }
         lappend lines "        \}"
     }
+    # Constant outputs of a tie cell, with no arc
     if {![llength $inputs]} {
+        foreach {output function} [dict get $fields outputs] {
+            lappend lines "        pin (\"$output\") \{" "            direction : \"output\";" \
+                "            function : \"$function\";" \
+                "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" \
+                "            power_down_function : \"(!VPWR + VGND)\";" "        \}"
+        }
         lappend lines "    \}"
         return $lines
     }

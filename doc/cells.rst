@@ -3,7 +3,7 @@ Cells
 
 The library's logic cells keep three circuit rules. Every input pin drives transistor gates only, so a pin's capacitance does not depend on the state of the cell. Every output is driven by a static CMOS stage from the rails. Every internal pass node settles within 10% of each rail at both corners after extraction, which the swing benches show.
 
-inv_1 is a single static CMOS inverter. The two transmission-gate cells below each have twelve transistors: three input inverters, two transmission gates that share the pass node ``pass``, and an output inverter.
+inv_1 is a single static CMOS inverter, and buf_2 and conb_1 are described at the end. The two transmission-gate cells below each have twelve transistors: three input inverters, two transmission gates that share the pass node ``pass``, and an output inverter.
 
 tgmux2_1
 --------
@@ -26,8 +26,8 @@ xor2_1
 
 X = A ^ B. B is inverted twice (``b_n``, then ``b_p``) and A once (``a_n``). The transmission gate of ``b_n`` conducts while A is low and the one of ``b_p`` while A is high, so ``pass`` is A XNOR B, and the output inverter gives A XOR B. The circuit is tgmux2_1's with A in the place of S, B in the place of A0 and ``b_n`` in the place of A1.
 
-Sizing
-------
+Sizing of the transmission-gate cells
+-------------------------------------
 
 All gates are 0.15 um long. The output inverter has an nFET of 0.60 um and a pFET of 0.98 um. Every other device has an nFET of 0.42 um and a pFET of 0.78 um. The reasons are these.
 
@@ -47,8 +47,8 @@ xor2_1    tt_025C_1v80  169.5       192.0       1.133
 xor2_1    ss_100C_1v60  265.3       277.4       1.046
 ========  ============  ==========  ==========  =======
 
-Floorplan
----------
+Floorplan of the transmission-gate cells
+----------------------------------------
 
 Both cells are 8 sites (3.84 um) wide, the area goal of xor2_1 and one site under that of tgmux2_1. They are drawn by one script, ``cells/tgate.tcl``. From left to right, the gate columns are the output inverter, the first data inverter (A0 or B), the two transmission gates, the second data inverter (A1 or ``b_n``) and the select inverter. The nFETs and pFETs each share one continuous diffusion. It is full height under the output inverter and steps down to the inner widths 0.25 um past that gate (poly.7).
 
@@ -82,3 +82,22 @@ xor2_1    ss_100C_1v60  0.99999   9.2e-06
 ========  ============  ========  ==========
 
 The bench reads a level as settled when it moved less than 0.2% of VDD over the last 1 ns of its 5 ns step. A level that has not settled, or a missing node, leaves the figures unprinted, so the spec row fails. The tests in ``tests/swing.test`` check the pick of the lowest high and the highest low on stand-in netlists, the settle limit from both sides, a missing node, and one vector of each cell against a DC operating point of the same netlist.
+
+buf_2
+-----
+
+X = A. A small input inverter (nFET 0.42 um, pFET 0.78 um) drives an output inverter of two fingers, each with an nFET of 0.74 um and a pFET of 1.12 um as in inv_1, so the output stage is twice inv_1 and the input stage loads A with about a third of inv_1's input. The cell is 5 sites wide. The diffusion steps up from the input inverter's widths to the output's between the two stages, and the two output gates are joined by poly under the X strap.
+
+conb_1
+------
+
+HI = 1 and LO = 0, driven through transistors so that no gate of a block is tied straight to a rail. A pFET (0.78 um) from VPWR drives HI, and an nFET (0.42 um) from VGND drives LO. Each transistor's gate is held by the other's output: LO turns the pFET on and HI turns the nFET on, so the pair settles in that one state. The gate is split between the two transistors, and HI and LO reach the opposite halves as two li1 shapes that do not cross. The cell is 3 sites wide.
+
+``benches/conb_1.sp`` takes the output resistance of each output from two DC operating points, 10 uA apart: a current drawn from HI, then a current pushed into LO. Two spec rows of the project's own, ``conb_1_hi_resistance`` and ``conb_1_lo_resistance``, hold each to 10 kohm, which a transistor that is off or missing would exceed by orders of magnitude. These figures are from ``signoff sim signoff/pusheet.toml conb_1`` on the extracted netlist.
+
+============  ============  ===========
+corner        HI (kohm)     LO (kohm)
+============  ============  ===========
+tt_025C_1v80  4.80          2.33
+ss_100C_1v60  6.30          4.02
+============  ============  ===========

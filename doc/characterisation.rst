@@ -18,6 +18,7 @@ units                        ns, pF, V, mA, nW; energy in pJ
 input transition index       7 points from 0.01 to 1.5 ns, evenly spaced on a log scale
 output load index            7 points from 0.0005 pF to the drive class's largest load
 largest load, drive class 1  0.1812843 pF, the largest load of the PDK's inv_1
+largest load, drive class 2  0.3158668 pF, the largest load of the PDK's buf_2
 ===========================  ==================================================
 
 Arcs
@@ -26,6 +27,8 @@ Arcs
 Each cell's function comes from ``cells/cells.tcl``. For every input, the characteriser finds the side states of the other inputs under which the output depends on that input, and the sense in each state. Each side state is simulated. Where all states of an input have one sense, the arc takes, at each grid point and for each output edge, the delay of the slowest state and that state's slew. Where the sense differs between states, each sense gets its own timing group with a ``when`` condition, so xor2_1 has two groups for A and two for B, and tgmux2_1 has two for S.
 
 Each arc at one corner is one ngspice process, which sweeps the whole grid in a ``.control`` loop, so the models load once. Each grid point is one transient with a rising and then a falling input edge. Every level is held long enough for the output to settle at the largest load, and the time step stays under a twenty-fifth of the input ramp and under about a tenth of the output edge. A pool runs one process for each core (``-jobs N`` sets another count), each in its own folder under ``build/liberty/runs/`` with one thread. Nothing is random, so a rerun gives the same file. The progress is printed as each run ends.
+
+conb_1 has no input, so it has no arc. Its Liberty entry gives the constant function of each output and its leakage.
 
 The other figures come from the same runs.
 

@@ -2,7 +2,7 @@
 
 pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell library on which the kit is proved. The kit reads a library the way the fab does, as a stack of GDS sheets in which every layer/datatype pair is a separate job, and checks each sheet against the layer map of the installed PDK. The library holds pass-transistor and modified gate-diffusion-input cells on a 3.33 um row, in the style of the PDK's high-speed library, and is signed off with `signoff`.
 
-The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef and original checks of `signoff`, and the pass nodes of the two transmission-gate cells meet the stated swing at both corners, but the library is not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
+The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef and original checks of `signoff`, and the pass nodes of the two transmission-gate cells meet the stated swing at both corners, but the library is not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Commands
 
@@ -46,6 +46,8 @@ The template is explained in `doc/template.rst`, with the PDK rule behind each v
 | inv_1 | Y = !A | 3 | A VGND VNB VPB VPWR Y |
 | tgmux2_1 | X = S ? A1 : A0 | 8 | A0 A1 S VGND VNB VPB VPWR X |
 | xor2_1 | X = A ^ B | 8 | A B VGND VNB VPB VPWR X |
+| buf_2 | X = A | 5 | A VGND VNB VPB VPWR X |
+| conb_1 | HI = 1, LO = 0 | 3 | VGND VNB VPB VPWR HI LO |
 | tap | ties nwell to VPWR and the substrate to VGND | 1 | VGND VPWR |
 | fill_1 | none | 1 | VGND VNB VPB VPWR |
 
@@ -57,7 +59,7 @@ The template is explained in `doc/template.rst`, with the PDK rule behind each v
 - A row must be filled from tap to tap. A gap of one to three sites leaves the nwell of its neighbours 0.10 to 1.06 um apart, below nwell.2a (1.27 um).
 - Tap cells must be placed no more than 62 sites (29.76 um) apart, centre to centre, in every row. `doc/template.rst` derives this pitch from LU.2 and LU.3.
 - The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), which their LEF carries as obstructions, so a router must reach their pins on the other tracks. The kit's access check, which is to count each pin's reachable crossings, is not built yet.
-- Liberty and Verilog cover the two corners of the specification only, tt_025C_1v80 and ss_100C_1v60, with C-only extraction (nominal interconnect) at both. Each table is 7 by 7, from 0.01 to 1.5 ns of input transition and from 0.0005 pF to 0.1812843 pF of load, so `max_transition` is 1.5 ns on inputs and `max_capacitance` is 0.1812843 pF on drive-1 outputs.
+- Liberty covers the two corners of the specification only, tt_025C_1v80 and ss_100C_1v60, with C-only extraction (nominal interconnect) at both. Each table is 7 by 7, from 0.01 to 1.5 ns of input transition and from 0.0005 pF to the drive class's largest load, so `max_transition` is 1.5 ns on inputs. `max_capacitance` is 0.1812843 pF on drive-1 outputs and 0.3158668 pF on buf_2's.
 - The Verilog models' `specify` delays are the typical Liberty's at one index point, which `char/liberty2verilog.tcl` states in each file.
 
 ## Sign-off
@@ -70,6 +72,7 @@ The benches run at both corners on the netlists that `signoff` extracts.
 |---|---|---|
 | `benches/swing_tgmux2_1.sp`, `benches/swing_xor2_1.sp` | `high`, the lowest settled high level, and `low`, the highest settled low level, of the pass node as a share of VDD | high at least 0.90 and low at most 0.10 (stretch 0.95 and 0.05), from the specification |
 | `benches/delay_tgmux2_1.sp`, `benches/delay_xor2_1.sp` | rise and fall delay at 5 fF and their ratio `balance` | balance at most 1.2, the project's own row |
+| `benches/conb_1.sp` | resistance of HI to VPWR and of LO to VGND, from 10 uA | 10 kohm, the project's own row |
 | `benches/tap.sp`, `benches/fill.sp` | DC current between the rails | 0.001 nA |
 
 `benches/swing.tcl` writes the swing decks from `cells/cells.tcl`; run it after you change a cell's pins or pass nodes. You can run one bench with `signoff sim signoff/pusheet.toml BENCH`.
