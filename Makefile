@@ -24,12 +24,15 @@ LIBERTY := $(CORNERS:%=build/liberty/pusheet__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_LIBERTY := build/kitref/kitref__tt_025C_1v80.lib
+BLOCK_RESULTS := build/block/results/pusheet/secded_decoder/base
+BLOCK_SOURCES := block/secded_decoder.sdc block/config.mk block/platform.tcl block/tapcell.tcl
+BLOCK_SYNTH := build/block/secded_decoder_synth.v
 
-.PHONY: all views schematic mag gds lef extract liberty verilog kitref test tests signoff signoff-kitref clean
+.PHONY: all views schematic mag gds lef extract liberty verilog kitref block test tests signoff signoff-kitref clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views liberty verilog
+all: views liberty verilog block
 
 views: schematic mag gds lef
 
@@ -78,9 +81,20 @@ $(KIT_EXTRACTED) &: signoff/kitref.toml
 $(KIT_LIBERTY): $(KIT_EXTRACTED) $(CHAR) signoff/kitref.toml
 	tclsh char/characterise.tcl -library kitref
 
+# Place and route the SECDED decoder through ORFS on the library's own platform
+# The flow starts from the netlist of block/synth.tcl and keeps its own results, so stale ones are removed first.
+block: $(BLOCK_RESULTS)/6_final.odb
+$(BLOCK_SYNTH): block/secded_decoder.v block/synth.tcl block/cells_map.v liberty/pusheet__tt_025C_1v80.lib
+	yosys -q -c block/synth.tcl
+$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v &: $(BLOCK_SYNTH) $(BLOCK_SOURCES) $(GDS) $(LEFS)
+	tclsh block/platform.tcl
+	rm -rf build/block/results build/block/objects build/block/logs build/block/reports
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk BLOCK_ROOT=$(CURDIR) \
+	    WORK_HOME=$(CURDIR)/build/block
+
 test: tests signoff signoff-kitref
 
-tests: schematic liberty
+tests: schematic liberty block
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 	echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -28,7 +28,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - The block was planned before fill_1, buf_2 and conb_1. A gap of 1 to 3 sites leaves nwell 0.10, 0.58 or 1.06 um apart, below nwell.2a (1.27 um).
      - fill_1 joins the central cells; buf_2 and conb_1 come before the block.
-     - ``fill_1`` is drawn and passes drc and abutment in ``signoff run signoff/pusheet.toml``. The run that must cover the block, ``signoff`` routed on a block with fill_1, comes with the routed block (``unbuilt:block:routed``).
+     - ``fill_1`` is drawn and passes drc and abutment in ``signoff run signoff/pusheet.toml``. buf_2 and conb_1 are drawn, and the routed SECDED decoder fills its rows with fill_1 (1,763 instances). ``signoff`` routed passes on it, DRC and LVS included, in ``signoff run signoff/pusheet.toml``.
    * - R4
      - high
      - On 2 cores the 8-core budget of 50 minutes becomes 72 or more, and ``signoff`` shares its cores among all checks and faults.

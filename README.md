@@ -10,7 +10,7 @@ You run both commands from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | builds every view of the library from source into `build/`: schematic netlists, Magic layouts, GDS, LEF, the site LEF, the extracted netlists, Liberty at both corners and the Verilog models |
+| `make` | builds every view of the library from source into `build/`: schematic netlists, Magic layouts, GDS, LEF, the site LEF, the extracted netlists, Liberty at both corners and the Verilog models, and then the routed block (`make block`) |
 | `make test` | runs the Tcl tests, brings every view up to date, runs `signoff run signoff/pusheet.toml`, then characterises three PDK cells (`make kitref`) and runs `signoff run signoff/kitref.toml`, and fails when the tests or either sign-off fail |
 | `tclsh scripts/sim.tcl -corner CORNER -netlist FILE DECK` | runs one bench outside `signoff` with the PDK's models at a corner of the specification, as the tests do |
 | `tclsh char/characterise.tcl [-jobs N] [-corner NAME] [-cell NAME]` | characterises the library (or `-library kitref`, the three PDK cells) from `build/extracted/`, one ngspice run a core |
@@ -29,7 +29,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | KLayout | 0.30.8 | the PDK's DRC deck, run by `signoff` |
 | ngspice | 45 | benches, run by `signoff` |
 | signoff | 1.6c | sign-off of the library and of the characteriser's reference |
-| Icarus Verilog, Verilator | 13.0, 5.046 | the tests read the Verilog models |
+| Yosys | 0.69 | synthesis of the block |
+| OpenROAD, ORFS | 26Q2, in `$FLOW_HOME` | placement and routing of the block |
+| Icarus Verilog | 13.0 | the tests simulate the block and the Verilog models |
+| Verilator | 5.046 | lint of the Verilog models |
 | Tcl | 8.6 with tcllib 2.0 | build scripts and tests (`tcltest`) |
 | GNU make | 4.4 | the build |
 
@@ -57,7 +60,8 @@ The template is explained in `doc/template.rst`, with the PDK rule behind each v
 
 - Every row cell is a whole number of 0.48 um sites wide and 3.33 um high, with its origin at the lower left corner.
 - A row must be filled from tap to tap. A gap of one to three sites leaves the nwell of its neighbours 0.10 to 1.06 um apart, below nwell.2a (1.27 um).
-- Tap cells must be placed no more than 62 sites (29.76 um) apart, centre to centre, in every row. `doc/template.rst` derives this pitch from LU.2 and LU.3.
+- Tap cells must be placed no more than 62 sites (29.76 um) apart, centre to centre, along every well band. `doc/template.rst` derives this pitch from LU.2 and LU.3. In a block, `block/tapcell.tcl` passes OpenROAD's `tapcell` half of it, 14.88 um, because `tapcell` staggers alternate rows (`doc/block.rst`).
+- The library has no AND, OR, NAND or NOR gate yet. Synthesis maps AND and OR onto tgmux2_1 (`block/synth.tcl`), because ABC cannot map onto the Liberty file alone.
 - The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), which their LEF carries as obstructions, so a router must reach their pins on the other tracks. The kit's access check, which is to count each pin's reachable crossings, is not built yet.
 - Liberty covers the two corners of the specification only, tt_025C_1v80 and ss_100C_1v60, with C-only extraction (nominal interconnect) at both. Each table is 7 by 7, from 0.01 to 1.5 ns of input transition and from 0.0005 pF to the drive class's largest load, so `max_transition` is 1.5 ns on inputs. `max_capacitance` is 0.1812843 pF on drive-1 outputs and 0.3158668 pF on buf_2's.
 - The Verilog models' `specify` delays are the typical Liberty's at one index point, which `char/liberty2verilog.tcl` states in each file.
@@ -76,6 +80,8 @@ The benches run at both corners on the netlists that `signoff` extracts.
 | `benches/tap.sp`, `benches/fill.sp` | DC current between the rails | 0.001 nA |
 
 `benches/swing.tcl` writes the swing decks from `cells/cells.tcl`; run it after you change a cell's pins or pass nodes. You can run one bench with `signoff sim signoff/pusheet.toml BENCH`.
+
+The block is a SECDED decoder for 32 data bits and 7 check bits, placed and routed with the library by ORFS (`make block`), and `signoff` holds it in `routed`. `doc/block.rst` gives its flow, its tap placement and its figures.
 
 `doc/characterisation.rst` describes the characteriser and gives its error against the PDK's own tables, which `signoff/kitref.toml` holds to a median of 10% in the check `reference`.
 
