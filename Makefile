@@ -7,6 +7,8 @@ export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF ?= signoff
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 CELLS := inv_1 tgmux2_1 xor2_1 buf_2 conb_1 tap fill_1
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xor2_1
@@ -28,11 +30,11 @@ BLOCK_RESULTS := build/block/results/pusheet/secded_decoder/base
 BLOCK_SOURCES := block/secded_decoder.sdc block/config.mk block/platform.tcl block/tapcell.tcl
 BLOCK_SYNTH := build/block/secded_decoder_synth.v
 
-.PHONY: all views schematic mag gds lef extract liberty verilog kitref block test tests signoff signoff-kitref clean
+.PHONY: all views schematic mag gds lef extract liberty verilog kitref block reports test tests signoff signoff-kitref clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views liberty verilog block
+all: views liberty verilog block reports
 
 views: schematic mag gds lef
 
@@ -92,7 +94,17 @@ $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_fin
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk BLOCK_ROOT=$(CURDIR) \
 	    WORK_HOME=$(CURDIR)/build/block
 
-test: tests signoff signoff-kitref
+# Audit both libraries with the QA kit
+# Findings fail the project's own library; on the PDK's library only a check that cannot run fails.
+reports: gds
+	@start=$$(date +%s); bin/pusheet check libraries/pusheet.tcl > build/pusheet_check.log; status=$$?; \
+	grep "^result:" build/pusheet_check.log; echo "make: pusheet check of pusheet took $$(( $$(date +%s) - start )) s"; \
+	if [ $$status -ne 0 ]; then cat build/pusheet_check.log; exit 1; fi
+	@start=$$(date +%s); bin/pusheet check libraries/sky130_fd_sc_hd.tcl > build/pusheet_check_hd.log; status=$$?; \
+	grep "^result:" build/pusheet_check_hd.log; echo "make: pusheet check of sky130_fd_sc_hd took $$(( $$(date +%s) - start )) s"; \
+	if [ $$status -eq 2 ]; then cat build/pusheet_check_hd.log; exit 1; fi
+
+test: tests reports signoff signoff-kitref
 
 tests: schematic liberty block
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \

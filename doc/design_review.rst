@@ -38,7 +38,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - The installed map names 66/44 ``licon1.drawing``, so a map check keyed on the name "licon" rejects the real PDK; the map also holds purpose-less entries.
      - Relied-on pairs are keyed by number and purpose, the map's own name is reported, and purpose-less entries are valid.
-     - Not built yet: the layer map reader and the ``map`` check (``unbuilt:kit:layermap``, ``unbuilt:check:map``) bring a test on the installed map and a ``nokit`` test.
+     - ``tests/layermap.test`` reads the installed map and finds all 14 relied-on pairs with their purpose, 66/44 as ``licon1.drawing`` and 235/0 and 236/0 as valid pairs with no purpose. It fails on the kit ``nokit``. ``tests/checks.test`` runs ``bin/pusheet`` with ``PDK=nokit`` and finds that no check ran and the exit status is 2.
    * - R6
      - high
      - At ss_100C_1v60 a basic GDI AND passes both a weak 1 and a weak 0; with a keeper one of the two writes stays short of every trip point, so the cell sticks.
@@ -48,7 +48,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - 6,142 of the 6,143 TEXT elements of sky130_fd_sc_hd.gds carry MAG, and Magic writes MAG on flabel ports; a reader that stops on any magnification stops on the first label.
      - TEXT may carry MAG, PRESENTATION and ANGLE; a magnification other than 1 stops the reader only on SREF and AREF.
-     - Not built yet: the GDS reader (``unbuilt:kit:reader``). The cells' own GDS carries the case: every port label of ``inv_1`` is written with a magnification.
+     - ``tests/gds.test`` reads labels with MAG 0.1 and 0.17, Magic's ``inv_1`` with MAG on every port label, and the PDK's whole HD library (6,142 of its 6,143 texts carry MAG). An SREF with magnification 2 fails with the record and its offset named.
    * - R8
      - high
      - A tap needs psdm around its ptap and nsdm around its ntap, the reverse of a logic cell, and fill_1 has no implant; a fixed implant edge flags every pair that holds them.
@@ -58,7 +58,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - The map holds cmm1.fill 36/28 as well as cmm1.mask 36/0; a purpose-only rule passes a 36/28 shape.
      - A mask-level pair is any pair of a layer name that the map also gives a mask purpose.
-     - Not built yet: the ``mask`` check and the fault ``mask_fill_shape`` (``unbuilt:check:mask``, ``unbuilt:fault:mask_fill_shape``).
+     - The ``mask`` check takes every pair of a layer name that has a mask purpose. ``tests/checks.test`` flags a 36/28 shape next to the 36/0 one, and the faults ``mask_fill_shape`` and ``mask_layer_shape`` are caught in ``signoff run signoff/pusheet.toml``.
    * - R10
      - high
      - sky130_fd_sc_hd has 430 row cells, so every ordered pair in every flip is 739,600 junctions, which Tcl geometry cannot check in the 2 minutes of its step.
@@ -73,7 +73,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - ``pusheet check`` was to copy the verdict from ``signoff``'s report.json, which ``signoff`` deletes at the start of a run, while its faults run ``pusheet check`` in between.
      - ``pusheet check`` never reads ``signoff``'s output; ``pusheet report`` adds the verdict after ``signoff run``.
-     - Not built yet: ``bin/pusheet`` (``unbuilt:kit:report``) and the faults that run it.
+     - ``bin/pusheet check`` reads no output of ``signoff``. The three faults that run it as their command (``mcon_on_met1``, ``mask_layer_shape``, ``mask_fill_shape``) pass on the clean copy and are caught in ``signoff run signoff/pusheet.toml``. Not built yet: ``bin/pusheet report``, which is to add the verdict (``unbuilt:kit:report``).
    * - R13
      - medium
      - The ss corner was labelled "RC high", but the extracted netlist holds plain capacitors, so the label claimed nothing.
@@ -88,4 +88,4 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - The exit status of ``pusheet check`` was not defined, so ``make test`` could ignore it, and a pusheet cell with one reachable track would end in SIGNOFF PASS and green CI, because ``signoff`` does not judge track access.
      - ``pusheet check`` exits 0 when every check ran clean, 1 on findings and 2 on an error or a check that did not run. ``make test`` fails on 1 or 2 for the pusheet library and on 2 for sky130_fd_sc_hd.
-     - Not built yet: ``bin/pusheet`` (``unbuilt:kit:exit_status``), with a test of each status. Nothing was simulated, because the kit does not exist yet.
+     - ``bin/pusheet`` exits so, and ``make test`` fails so (``make reports``). ``tests/checks.test`` checks each status: 0 on a clean test library, 1 on one with a 36/0 shape and a lone met1 square, and 2 on a missing cell and on ``PDK=nokit``. The track access check is not built yet (``unbuilt:check:access``).

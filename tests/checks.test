@@ -1,0 +1,163 @@
+# Audit check tests
+
+foreach part {gds layermap region checks} {
+    source [file join $root pusheet $part.tcl]
+}
+
+namespace eval ::checks_test {
+    variable root $::root
+    variable folder [file join $root build tests checks]
+}
+
+# Build the test cells and return the flattened shapes of one
+proc ::checks_test::cell {name} {
+    variable root
+    variable folder
+    set path [file join $folder check_cells.gds]
+    exec [info nameofexecutable] [file join $root tests cases check_cells.tcl]
+    set library [::pusheet::gds::read $path]
+    return [::pusheet::gds::flatten $library $name]
+}
+
+# Return the installed layer map
+proc ::checks_test::map {} {
+    return [::pusheet::layermap::read [::pusheet::layermap::locate]]
+}
+
+# Run the cut_on_metal check on one test cell, with the mcon size of the Magic technology file
+proc ::checks_test::cut_on_metal {name} {
+    set size [expr {round([::pusheet::checks::mcon_size] * 1000)}]
+    return [llength [::pusheet::checks::cut_on_metal $name [cell $name] $size 0.001]]
+}
+
+test checks-mcon-size "the mcon size comes from the Magic technology file" {
+    puts "checks: mcon size from the gdsii style"
+    ::pusheet::checks::mcon_size
+} 0.17
+
+test checks-cut-covered "a met1 square covered exactly by an mcon passes" {
+    puts "checks: cut_on_metal on an mcon under its met1 square"
+    ::checks_test::cut_on_metal covered
+} 0
+
+test checks-cut-shifted "an mcon one grid step off its met1 square is flagged" {
+    puts "checks: cut_on_metal on an mcon shifted 5 nm"
+    ::checks_test::cut_on_metal shifted
+} 1
+
+test checks-cut-missing "a met1 square of the mcon size with no mcon is flagged" {
+    puts "checks: cut_on_metal on a lone met1 square"
+    ::checks_test::cut_on_metal missing
+} 1
+
+test checks-cut-larger "a met1 square one grid step larger than an mcon is no cut" {
+    puts "checks: cut_on_metal on a 175 nm met1 square"
+    ::checks_test::cut_on_metal larger
+} 0
+
+test checks-cut-pad "landing pads over mcons pass, whatever their size" {
+    puts "checks: cut_on_metal on two met1 pads over mcons"
+    ::checks_test::cut_on_metal pad
+} 0
+
+test checks-mask-layer "a 36/0 shape is a mask-level shape" {
+    puts "checks: mask on a cmm1.mask rectangle"
+    set map [::checks_test::map]
+    ::pusheet::checks::mask mask_layer [::pusheet::gds::pairs [::checks_test::cell mask_layer]] [::pusheet::layermap::masks $map] $map
+} {{mask_layer: 1 shapes on 36/0 (cmm1.mask), a mask-level pair}}
+
+test checks-mask-fill "a 36/28 shape beside the 36/0 one is also mask-level" {
+    puts "checks: mask on a cmm1.fill rectangle"
+    set map [::checks_test::map]
+    ::pusheet::checks::mask mask_fill [::pusheet::gds::pairs [::checks_test::cell mask_fill]] [::pusheet::layermap::masks $map] $map
+} {{mask_fill: 1 shapes on 36/28 (cmm1.fill), a mask-level pair}}
+
+test checks-mask-drawn "drawn li1 and met1 and a label are no mask-level shapes" {
+    puts "checks: mask on drawn shapes"
+    set map [::checks_test::map]
+    ::pusheet::checks::mask drawn [::pusheet::gds::pairs [::checks_test::cell drawn]] [::pusheet::layermap::masks $map] $map
+} {}
+
+test checks-unknown-held "a shape on 235/0, a map entry with no purpose, is known" {
+    puts "checks: unknown on 235/0"
+    ::pusheet::checks::unknown held [::pusheet::gds::pairs [::checks_test::cell held]] [::checks_test::map]
+} {}
+
+test checks-unknown-unheld "a shape on 235/1, which the map does not hold, is flagged" {
+    puts "checks: unknown on 235/1"
+    ::pusheet::checks::unknown unheld [::pusheet::gds::pairs [::checks_test::cell unheld]] [::checks_test::map]
+} {{unheld: 1 shapes on 235/1, which the layer map does not hold}}
+
+# Run bin/pusheet on a library description and return its exit status and report
+proc ::checks_test::kit {description args} {
+    variable root
+    variable folder
+    file mkdir $folder
+    set path [file join $folder [lindex $description 0].tcl]
+    set handle [open $path w]
+    puts $handle [lindex $description 1]
+    close $handle
+    set status [catch {exec env {*}$args [file join $root bin pusheet] check $path 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "bin/pusheet did not run: $output"
+    }
+    set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+    return [list $code $output]
+}
+
+test checks-exit-clean "the kit exits 0 on a clean library" {
+    puts "checks: bin/pusheet on the drawn test cell"
+    exec [info nameofexecutable] [file join $root tests cases check_cells.tcl]
+    set gds [file join $::checks_test::folder check_cells.gds]
+    lindex [::checks_test::kit [list clean "set library {name clean gds $gds cells {drawn covered}}"]] 0
+} 0
+
+test checks-exit-findings "the kit exits 1 on findings and reports them" {
+    puts "checks: bin/pusheet on the 36/0 and lone-square test cells"
+    set gds [file join $::checks_test::folder check_cells.gds]
+    lassign [::checks_test::kit [list findings "set library {name findings gds $gds cells {mask_layer missing}}"]] code output
+    list $code [regexp -line {^mask: ran on 2 cells, 1 findings} $output] [regexp -line {^cut_on_metal: ran on 2 cells, 1 findings} $output]
+} {1 1 1}
+
+test checks-exit-missing-cell "the kit exits 2 when a cell is missing" {
+    puts "checks: bin/pusheet on a library naming a cell that is not in the GDS"
+    set gds [file join $::checks_test::folder check_cells.gds]
+    lassign [::checks_test::kit [list missing "set library {name missing gds $gds cells {nocell}}"]] code output
+    list $code [regexp -line {^unknown: did not run} $output]
+} {2 1}
+
+test checks-exit-nokit "the kit runs no check and exits 2 when the kit is not installed" {
+    puts "checks: bin/pusheet with PDK=nokit"
+    set gds [file join $::checks_test::folder check_cells.gds]
+    lassign [::checks_test::kit [list nokit "set library {name nokit gds $gds cells {drawn}}"] PDK=nokit] code output
+    list $code [regexp -line {^map: did not run} $output] [regexp -line {^mask: did not run} $output]
+} {2 1 1}
+
+test checks-hidden-map "a map with every layer hidden and recoloured leaves the report unchanged but for the map's path" {
+    puts "checks: bin/pusheet on the library with a hidden copy of the layer map"
+    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+    set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set fake [file join $::checks_test::folder fake_root]
+    file delete -force $fake
+    file mkdir [file join $fake $pdk libs.tech klayout tech] [file join $fake $pdk libs.tech magic]
+    file link -symbolic [file join $fake $pdk libs.tech magic $pdk.tech] [file join $pdk_root $pdk libs.tech magic $pdk.tech]
+    set handle [open [file join $pdk_root $pdk libs.tech klayout tech $pdk.lyp]]
+    set text [read $handle]
+    close $handle
+    set text [regsub -all {<visible>true</visible>} $text {<visible>false</visible>}]
+    set text [regsub -all {<(frame|fill)-color>#[0-9a-fA-F]+</(frame|fill)-color>} $text {<\1-color>#123456</\2-color>}]
+    set text [regsub -all {<dither-pattern>[^<]*</dither-pattern>} $text {<dither-pattern>I1</dither-pattern>}]
+    set handle [open [file join $fake $pdk libs.tech klayout tech $pdk.lyp] w]
+    puts -nonewline $handle $text
+    close $handle
+
+    # Compare every report line but those that name the map
+    set reports {}
+    foreach setting [list PDK_ROOT=$pdk_root PDK_ROOT=$fake] {
+        lassign [::checks_test::kit [list pusheet_copy "source [file join $root libraries pusheet.tcl]"] $setting] code output
+        lappend reports [lmap line [split $output \n] {
+            expr {[regexp {^(layer map:|pusheet: wrote)} $line] ? [continue] : $line}
+        }]
+    }
+    expr {[lindex $reports 0] eq [lindex $reports 1] && [llength [lindex $reports 0]] > 10}
+} 1
