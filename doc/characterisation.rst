@@ -79,4 +79,4 @@ cell_fall               441      4.19%         +3.54%
 fall_transition         441      4.21%         +4.03%
 ======================  =======  ============  ==============
 
-The characteriser's rising outputs are about 12% slower than the PDK's tables, and its falling outputs about 4% slower. The bias, which is in one direction, comes from the pull-up side. Its source has not been found.
+The characteriser's rising outputs are about 12% slower than the PDK's tables, and its falling outputs about 4% slower. The bias is in one direction and sits mostly in the rising edges. Its source has not been found.

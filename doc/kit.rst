@@ -68,7 +68,7 @@ Tests and faults
 
 The kit's tests are ``tests/gds.test``, ``tests/layermap.test`` and ``tests/checks.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes. For example, an mcon shifted 5 nm off its met1 square is flagged and one covering it exactly passes. A 36/28 shape is tried next to a 36/0 one. A map copy with every layer hidden and recoloured must leave every report line unchanged except those that name the map. The shape count of each pair in one cell is compared with KLayout's reading of the same GDS.
 
-Three faults of ``signoff/pusheet.toml`` run the kit in a damaged copy of the build. Each damage script in ``tests/faults/`` says in its first lines that it is a deliberate test bug.
+Three faults of ``signoff/pusheet.toml`` run the kit in a damaged copy of the build. The damage scripts in ``tests/faults/`` say in their first lines that they are deliberate test bugs.
 
 ====================  ============================================================  ==============
 fault                 damage                                                        caught by

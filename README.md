@@ -4,11 +4,11 @@ pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell
 
 The QA kit is being built check by check. It now reads GDS with its own stream reader and audits every layer/datatype pair against the installed map in four checks: `map`, `unknown`, `mask` and `cut_on_metal`. `doc/kit.rst` describes it.
 
-The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef and original checks of `signoff`, and the pass nodes of the two transmission-gate cells meet the stated swing at both corners, but the library is not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
+The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the two transmission-gate cells meet the stated swing at both corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Commands
 
-You run both commands from the repository's root.
+You run the commands from the repository's root.
 
 | command | what it does |
 |---|---|
@@ -20,7 +20,7 @@ You run both commands from the repository's root.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is not a sign-off, and no release is cut while that list holds a row. `SIGNOFF FAIL` fails `make test` and CI.
 
-`.ci/run` installs the Debian packages that the build uses, runs `make views` and `make test` with an empty HOME, prints the time of each step and the core count, and prints `signoff/pending`.
+`.ci/run` installs the Debian packages that the build uses, checks for the EDA tools and the PDK, and then, with an empty HOME, runs `make views`, the characterisation (`make liberty verilog`), `make kitref`, `make block` and `make test`. It prints the time of each step and the core count, and then `signoff/pending`.
 
 ## Tools and inputs
 
@@ -39,7 +39,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | Tcl | 8.6 with tcllib 2.0 | build scripts and tests (`tcltest`) |
 | GNU make | 4.4 | the build |
 
-The QA kit reads the layer map `$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp` and the PDK's Magic technology file, and for the PDK's report the GDS of sky130_fd_sc_hd. The block's flow needs OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`).
+The QA kit reads the layer map `$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp` and the PDK's Magic technology file, and for the PDK's report the GDS of sky130_fd_sc_hd. It takes PDK_ROOT and PDK from the environment and runs no check when either is unset, so set them when you call `bin/pusheet` yourself (`make` exports its defaults). The block's flow needs OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`).
 
 The PDK is read where it is installed, from `$PDK_ROOT/$PDK` (defaults `/opt/pdk` and `sky130A`). The build uses the PDK's Magic technology file and startup file, its xschemrc and the device symbols that xschemrc finds. Nothing of the PDK is copied into the repository.
 
@@ -73,7 +73,7 @@ The template is explained in `doc/template.rst`, with the PDK rule behind each v
 
 ## Sign-off
 
-`signoff/pusheet.limits.toml` is the locked specification: kind, kit, corners, the swing rows and the area goals. `signoff/pusheet.toml` includes it and adds the cells, their paths, the benches of the tap and fill cells and the views that must equal the rebuilt ones. The tap and fill cells have no logic, so `benches/tap.sp` and `benches/fill.sp` stand in for their logic and arcs and hold the DC current between the rails to 1 pA.
+`signoff/pusheet.limits.toml` is the locked specification: kind, kit, corners, the swing rows and the area goals. `signoff/pusheet.toml` includes it and adds the cells, their paths, the benches, the routed block, the views that must equal the rebuilt ones (LEF, Liberty and Verilog) and four faults: `tgmux2_swap`, which `logic` must catch, and the three of the QA kit (`doc/kit.rst`). The tap and fill cells have no logic, so `benches/tap.sp` and `benches/fill.sp` stand in for their logic and arcs and hold the DC current between the rails to 1 pA.
 
 The benches run at both corners on the netlists that `signoff` extracts.
 
