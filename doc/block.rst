@@ -48,7 +48,7 @@ These figures are from ``make block`` at tt_025C_1v80 (ORFS's ``6_report.json`` 
 item                               value
 =================================  ==============
 cells after synthesis              237 (123 xor2_1, 103 tgmux2_1, 10 inv_1, 1 conb_1)
-cells placed, without fill         435, with 102 buf_2 and 65 tap
+cells placed, without fill         435: 123 xor2_1, 103 tgmux2_1, 102 buf_2, 65 tap, 32 conb_1, 10 inv_1
 fill_1 instances                   1,763
 cell area, without fill            4,010 um2
 core area                          6,828 um2 (24 rows)
@@ -56,5 +56,7 @@ die area                           8,793 um2
 utilisation                        58.7%
 worst setup slack at 5.0 ns        +0.163 ns
 =================================  ==============
+
+The flow gives every load of the tie cell its own conb_1, so the one instance of the RTL becomes 32. The cell area agrees with a sum by hand over the cell counts and the Liberty areas: 226 cells of 12.7872 um2, 102 of 7.992, 65 of 1.5984, 32 of 4.7952 and 10 of 4.7952 give 4,010.4 um2.
 
 The worst path runs from ``codeword[11]`` through an input buffer, five xor2_1 of the syndrome tree, six tgmux2_1 of the syndrome decode, two buffers that the flow added, the clearing mux and an output buffer to ``data_out[1]``. It arrives at 3.84 ns against a required time of 4.0 ns. The block is timed at tt_025C_1v80 only, and ``signoff`` does not judge its timing.
