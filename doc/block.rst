@@ -8,14 +8,14 @@ Design
 
 ``block/secded_decoder.v`` is combinational. It decodes an extended Hamming (39,32) code, whose bit positions are tabled at the top of the file.
 
-================  =========  =========================================
-port              direction  meaning
-================  =========  =========================================
-``codeword``      in [38:0]  data in [31:0], check bits in [37:32], overall parity in [38]
-``data_out``      out [31:0] the corrected word, or zero on a double error
-``single_error``  out        one bit was wrong and has been corrected
-``double_error``  out        two bits were wrong; the data is cleared
-================  =========  =========================================
+================  ==========  =========================================
+port              direction   meaning
+================  ==========  =========================================
+``codeword``      in [38:0]   data in [31:0], check bits in [37:32], overall parity in [38]
+``data_out``      out [31:0]  the corrected word, or zero on a double error
+``single_error``  out         one bit was wrong and has been corrected
+``double_error``  out         two bits were wrong; the data is cleared
+================  ==========  =========================================
 
 The clearing muxes are tgmux2_1 instances, and their constant input comes from a conb_1 instance in the RTL, so the block uses the tie cell for real work.
 

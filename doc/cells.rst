@@ -10,16 +10,16 @@ tgmux2_1
 
 X = S ? A1 : A0. The data inputs are inverted first (``a0_n``, ``a1_n``) and the select is inverted to ``s_n``. The transmission gate of A0 conducts while S is low and the one of A1 while S is high, so ``pass`` carries the inverted selected input, and the output inverter restores it.
 
-=======  =========  =====================================  ==========
-device   type       drain, gate, source                    W (um)
-=======  =========  =====================================  ==========
-M1, M2   n, p       a0_n, A0, rail                         0.42, 0.78
-M3, M4   n, p       a1_n, A1, rail                         0.42, 0.78
-M5, M6   n, p       s_n, S, rail                           0.42, 0.78
-M7, M8   n, p       a0_n, s_n (n) and S (p), pass          0.42, 0.78
-M9, M10  n, p       a1_n, S (n) and s_n (p), pass          0.42, 0.78
-M11, M12 n, p       X, pass, rail                          0.60, 0.98
-=======  =========  =====================================  ==========
+========  =========  =====================================  ==========
+device    type       drain, gate, source                    W (um)
+========  =========  =====================================  ==========
+M1, M2    n, p       a0_n, A0, rail                         0.42, 0.78
+M3, M4    n, p       a1_n, A1, rail                         0.42, 0.78
+M5, M6    n, p       s_n, S, rail                           0.42, 0.78
+M7, M8    n, p       a0_n, s_n (n) and S (p), pass          0.42, 0.78
+M9, M10   n, p       a1_n, S (n) and s_n (p), pass          0.42, 0.78
+M11, M12  n, p       X, pass, rail                          0.60, 0.98
+========  =========  =====================================  ==========
 
 xor2_1
 ------
