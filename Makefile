@@ -88,7 +88,7 @@ $(KIT_LIBERTY): $(KIT_EXTRACTED) $(CHAR) signoff/kitref.toml
 block: $(BLOCK_RESULTS)/6_final.odb
 $(BLOCK_SYNTH): block/secded_decoder.v block/synth.tcl block/cells_map.v liberty/pusheet__tt_025C_1v80.lib
 	yosys -q -c block/synth.tcl
-$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v &: $(BLOCK_SYNTH) $(BLOCK_SOURCES) $(GDS) $(LEFS)
+$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v &: $(BLOCK_SYNTH) $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef)
 	tclsh block/platform.tcl
 	rm -rf build/block/results build/block/objects build/block/logs build/block/reports
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk BLOCK_ROOT=$(CURDIR) \
@@ -110,8 +110,8 @@ tests: schematic liberty block
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 	echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Bring the views up to date, then sign off
-signoff: views liberty verilog
+# Bring the views and the block up to date, then sign off
+signoff: views liberty verilog block
 	@start=$$(date +%s); $(SIGNOFF) run signoff/pusheet.toml; status=$$?; \
 	echo "make: signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 

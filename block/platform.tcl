@@ -46,7 +46,7 @@ if {[regsub -all -line {^(SITE|END) unit$} $tlef "\\1 $site" tlef] != 2} {
 spit [file join $platform lef pusheet.tlef] $tlef
 
 # Merge the cells' LEF into one library
-set cells [lmap {cell fields} $::pusheet::cells {set cell}]
+set cells [dict keys $::pusheet::cells]
 set macros {}
 foreach cell $cells {
     set text [slurp [file join $root lef $cell.lef]]
@@ -84,17 +84,26 @@ if {![regsub {<layer-properties_file>sky130hd.lyp</layer-properties_file>} $lyt 
 }
 spit [file join $platform pusheet.lyt] $lyt
 
-# Write the met1 tracks of the template, and the upper layers as sky130hs has them
+# Write the li1 and met1 tracks of the template, and keep the upper layers as sky130hs has them
 set first [::pusheet::tval track_first]
 set pitch [::pusheet::tval met1_pitch]
-set half_site [expr {[::pusheet::tval site_width] / 2.0}]
-spit [file join $platform make_tracks.tcl] [join [list \
-    "make_tracks li1 -x_offset $half_site -x_pitch [::pusheet::tval site_width] -y_offset $first -y_pitch $pitch" \
-    "make_tracks met1 -x_offset $first -x_pitch $pitch -y_offset $first -y_pitch $pitch" \
-    "make_tracks met2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.24 -y_pitch 0.48" \
-    "make_tracks met3 -x_offset 0.37 -x_pitch 0.74 -y_offset 0.37 -y_pitch 0.74" \
-    "make_tracks met4 -x_offset 0.48 -x_pitch 0.96 -y_offset 0.48 -y_pitch 0.96" \
-    "make_tracks met5 -x_offset 1.85 -x_pitch 3.33 -y_offset 1.85 -y_pitch 3.33" ""] \n]
+set site_width [::pusheet::tval site_width]
+set tracks {}
+foreach line [split [string trim [slurp [file join $source make_tracks.tcl]]] \n] {
+    switch -regexp -- $line {
+        {^make_tracks li1 } {
+            set line "make_tracks li1 -x_offset [expr {$site_width / 2.0}] -x_pitch $site_width -y_offset $first -y_pitch $pitch"
+        }
+        {^make_tracks met1 } {
+            set line "make_tracks met1 -x_offset $first -x_pitch $pitch -y_offset $first -y_pitch $pitch"
+        }
+    }
+    lappend tracks $line
+}
+if {[llength [lsearch -all -regexp $tracks {^make_tracks (li1|met1) }]] != 2} {
+    fail "the sky130hs track script does not set li1 and met1 tracks once each"
+}
+spit [file join $platform make_tracks.tcl] "[join $tracks \n]\n"
 
 # Place the taps at the pitch derived from the latch-up rules
 spit [file join $platform tapcell.tcl] \

@@ -81,4 +81,4 @@ fault                 damage                                                    
 Results
 -------
 
-These are from ``make test`` at this commit. On the project's library, all four checks ran on 7 cells and found nothing. On sky130_fd_sc_hd, they ran on 446 structures and found nothing either: the PDK's cells use no pair outside the map, no mask-level pair and no met1 square of the mcon size without an mcon. Reading and checking the whole high-density library takes about 2 s.
+These are from ``make test`` in the clean-clone CI run at commit 075ae6b. On the project's library, all four checks ran on 7 cells and found nothing. On sky130_fd_sc_hd, they ran on 446 structures and found nothing either: the PDK's cells use no pair outside the map, no mask-level pair and no met1 square of the mcon size without an mcon. Reading and checking the whole high-density library takes about 2 s.

@@ -75,3 +75,13 @@ proc ::pusheet::corners {path} {
     }
     return $corners
 }
+
+# Write the ngspice start-up file of a run folder and point ngspice at it
+# ngspice would otherwise read the user's own start-up file, so the run would depend on HOME.
+proc ::pusheet::spiceinit {folder} {
+    global env
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1"
+    close $handle
+    set env(SPICE_USERINIT_DIR) $folder
+}

@@ -74,10 +74,7 @@ puts $handle [join [concat $lines [lrange $body 1 end]] \n]
 close $handle
 
 # Keep the user's start-up file out and set the kit's compatibility mode
-set handle [open [file join $folder .spiceinit] w]
-puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1"
-close $handle
-set env(SPICE_USERINIT_DIR) $folder
+::pusheet::spiceinit $folder
 
 # Run ngspice
 puts "sim: [file tail $deck] at $corner in $folder"

@@ -37,7 +37,7 @@ test block-rtl "the testbench passes on the RTL with the library's cell models" 
 
 test block-routed "the testbench passes on the routed netlist with the library's cell models and their delays" {
     puts "block: routed netlist, 5 ns settle"
-    ::block_test::simulate routed [expr {5}] [file join $::block_test::results 6_final.v]
+    ::block_test::simulate routed 5 [file join $::block_test::results 6_final.v]
 } {PASS 5210 checks}
 
 test block-routed-short-settle "the routed netlist read after 0.5 ns fails, so the cell delays are in the run" {

@@ -128,6 +128,12 @@ test characterise-point-short "a log one point short of the grid stops the run" 
         [string match "*48 of 49*" $message]
 } {1 1}
 
+test characterise-point-outside "a result line outside the grid stops the run, even with 49 lines" {
+    puts "characterise: a log whose point 3,3 is given as 7,3"
+    set log [string map {"result 3 3 " "result 7 3 "} [::char_test::grid_log "" ""]]
+    list [catch {::char::read_arc [::char_test::grid_job] $log} message] [string match "*outside the grid*" $message]
+} {1 1}
+
 test characterise-garbled "a garbled measure line stops the run" {
     puts "characterise: a log where one measure printed no number"
     list [catch {::char::read_arc [::char_test::grid_job] [::char_test::grid_log "" 2,4]} message] \

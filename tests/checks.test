@@ -9,13 +9,13 @@ namespace eval ::checks_test {
     variable folder [file join $root build tests checks]
 }
 
-# Build the test cells and return the flattened shapes of one
+# Build the test cells once
+puts "checks: [exec [info nameofexecutable] [file join $root tests cases check_cells.tcl]]"
+
+# Return the flattened shapes of one test cell
 proc ::checks_test::cell {name} {
-    variable root
     variable folder
-    set path [file join $folder check_cells.gds]
-    exec [info nameofexecutable] [file join $root tests cases check_cells.tcl]
-    set library [::pusheet::gds::read $path]
+    set library [::pusheet::gds::read [file join $folder check_cells.gds]]
     return [::pusheet::gds::flatten $library $name]
 }
 
@@ -107,7 +107,6 @@ proc ::checks_test::kit {description args} {
 
 test checks-exit-clean "the kit exits 0 on a clean library" {
     puts "checks: bin/pusheet on the drawn test cell"
-    exec [info nameofexecutable] [file join $root tests cases check_cells.tcl]
     set gds [file join $::checks_test::folder check_cells.gds]
     lindex [::checks_test::kit [list clean "set library {name clean gds $gds cells {drawn covered}}"]] 0
 } 0
@@ -125,6 +124,14 @@ test checks-exit-missing-cell "the kit exits 2 when a cell is missing" {
     lassign [::checks_test::kit [list missing "set library {name missing gds $gds cells {nocell}}"]] code output
     list $code [regexp -line {^unknown: did not run} $output]
 } {2 1}
+
+test checks-exit-no-cells "the kit exits 2 when the GDS holds no cell, rather than passing on nothing" {
+    puts "checks: bin/pusheet on a GDS with no structure"
+    set gds [file join $::checks_test::folder empty.gds]
+    ::pusheet::gds::write $gds [::pusheet::gds::library empty]
+    lassign [::checks_test::kit [list empty "set library {name empty gds $gds cells *}"]] code output
+    list $code [regexp -line {^error: the GDS files hold no cell} $output] [regexp -line {^unknown: did not run} $output]
+} {2 1 1}
 
 test checks-exit-nokit "the kit runs no check and exits 2 when the kit is not installed" {
     puts "checks: bin/pusheet with PDK=nokit"
