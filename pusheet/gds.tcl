@@ -353,6 +353,10 @@ proc ::pusheet::gds::read {path} {
                     error "gds: ENDLIB at offset $offset comes before UNITS"
                 }
                 set state done
+                set rest [string range $data [expr {$offset + $bytes}] end]
+                if {[string trimright $rest "\x00"] ne ""} {
+                    error "gds: [string length $rest] bytes after ENDLIB at offset $offset are not zero padding"
+                }
                 break
             }
             default {

@@ -457,6 +457,20 @@ test gds-refuse-no-endlib "a stream without ENDLIB is refused at its end" {
     ::gds_test::marked [::gds_test::refusal $path] [list END [file size $path]]
 } {gds: stream ends at offset <END> without ENDLIB}
 
+test gds-padding-after-endlib "zero padding after ENDLIB is read, other bytes after it are refused" {
+    puts "gds: a stream with 8 zero bytes after ENDLIB, then one with 8 other bytes"
+    set results {}
+    foreach {name tail} [list padded [string repeat \x00 8] trailing [string repeat A 8]] {
+        set path [file join $::gds_test::folder $name.gds]
+        ::pusheet::gds::write $path [::pusheet::gds::library $name [dict create top [list [::pusheet::gds::rect 68 20 0 0 170 170]]]]
+        set handle [open $path ab]
+        puts -nonewline $handle $tail
+        close $handle
+        lappend results [catch {::pusheet::gds::read $path} message]
+    }
+    lappend results [string match "*8 bytes after ENDLIB*are not zero padding" $message]
+} {0 1 1}
+
 test gds-refuse-diagonal-boundary "a boundary with a diagonal edge is refused at its XY" {
     ::gds_test::case diagonal
     set path [file join $::gds_test::folder diagonal_boundary.gds]
