@@ -60,9 +60,13 @@ proc ::pusheet::checks::mask {cell counts masks map} {
 }
 
 # Return the met1 squares of the mcon size that no mcon covers, as findings
+# A square is found as one 68/20 element, whatever its vertices, or as touching
+# 68/20 pieces that each fit in the square and together make it. Larger met1 is
+# left out, because a rail would otherwise swallow a square drawn inside it.
 proc ::pusheet::checks::cut_on_metal {cell shapes size_db unit_um} {
     set cuts {}
     set squares {}
+    set pieces {}
     foreach shape $shapes {
         if {[dict get $shape kind] eq "text"} {
             continue
@@ -71,30 +75,99 @@ proc ::pusheet::checks::cut_on_metal {cell shapes size_db unit_um} {
         if {$pair ni {67/44 68/20}} {
             continue
         }
-        set box [::pusheet::region::rectangle [dict get $shape xy]]
+        set region [::pusheet::region::shape $shape]
         if {$pair eq "67/44"} {
-            lappend cuts [expr {$box eq "" ? [::pusheet::region::bbox [dict get $shape xy]] : $box}]
-        } elseif {$box ne ""} {
-            lassign $box x0 y0 x1 y1
-            if {$x1 - $x0 == $size_db && $y1 - $y0 == $size_db} {
-                lappend squares $box
-            }
+            lappend cuts {*}[::pusheet::region::rects $region]
+            continue
+        }
+        lassign [::pusheet::region::extent $region] x0 y0 x1 y1
+        if {$x1 - $x0 > $size_db || $y1 - $y0 > $size_db} {
+            continue
+        }
+        if {$x1 - $x0 == $size_db && $y1 - $y0 == $size_db && [::pusheet::region::area $region] == $size_db * $size_db} {
+            lappend squares [list $x0 $y0 $x1 $y1 1]
+        } else {
+            lappend pieces [list $x0 $y0 $x1 $y1 $region]
         }
     }
+    lappend squares {*}[assembled_squares $pieces $size_db]
+
+    # Hold each square to the merged cut sheet
+    set cut_region [::pusheet::region::boxes $cuts]
     set findings {}
-    foreach square $squares {
-        set covered 0
-        foreach cut $cuts {
-            if {[::pusheet::region::contains $cut $square]} {
-                set covered 1
-                break
-            }
+    foreach square [lsort -unique $squares] {
+        lassign $square x0 y0 x1 y1 count
+        set box [::pusheet::region::boxes [list [list $x0 $y0 $x1 $y1]]]
+        if {[::pusheet::region::inside $box $cut_region]} {
+            continue
         }
-        if {!$covered} {
-            lassign $square x0 y0
-            lappend findings [format "%s: 68/20 square of the mcon size at (%.3f, %.3f) with no 67/44 under it" \
-                $cell [expr {$x0 * $unit_um}] [expr {$y0 * $unit_um}]]
-        }
+        set written [expr {$count == 1 ? "" : " written as $count pieces"}]
+        lappend findings [format "%s: 68/20 square of the mcon size at (%.3f, %.3f)%s with no 67/44 under it" \
+            $cell [expr {$x0 * $unit_um}] [expr {$y0 * $unit_um}] $written]
     }
     return $findings
+}
+
+# Return the squares of the mcon size that groups of small touching pieces make
+proc ::pusheet::checks::assembled_squares {pieces size_db} {
+    set squares {}
+    foreach group [touching_groups $pieces] {
+        if {[llength $group] < 2} {
+            continue
+        }
+
+        # Try every square whose lower left corner is a piece's
+        set lefts [lsort -integer -unique [lmap piece $group {lindex $piece 0}]]
+        set bottoms [lsort -integer -unique [lmap piece $group {lindex $piece 1}]]
+        foreach left $lefts {
+            foreach bottom $bottoms {
+                set right [expr {$left + $size_db}]
+                set top [expr {$bottom + $size_db}]
+                set inner {}
+                foreach piece $group {
+                    lassign $piece x0 y0 x1 y1 region
+                    if {$x0 >= $left && $y0 >= $bottom && $x1 <= $right && $y1 <= $top} {
+                        lappend inner {*}[::pusheet::region::rects $region]
+                    }
+                }
+                set merged [::pusheet::region::boxes $inner]
+                if {[llength $merged] == 1 && [lindex $merged 0] eq [list $bottom $top [list $left $right]]} {
+                    set count 0
+                    foreach piece $group {
+                        lassign $piece x0 y0 x1 y1
+                        incr count [expr {$x0 >= $left && $y0 >= $bottom && $x1 <= $right && $y1 <= $top}]
+                    }
+                    lappend squares [list $left $bottom $right $top $count]
+                }
+            }
+        }
+    }
+    return $squares
+}
+
+# Split boxes {x0 y0 x1 y1 ...} into groups that touch or overlap, edges included
+proc ::pusheet::checks::touching_groups {pieces} {
+    set groups {}
+    foreach piece $pieces {
+        lassign $piece x0 y0 x1 y1
+        set joined [list $piece]
+        set rest {}
+        foreach group $groups {
+            set touches 0
+            foreach other $group {
+                lassign $other ox0 oy0 ox1 oy1
+                if {$x0 <= $ox1 && $ox0 <= $x1 && $y0 <= $oy1 && $oy0 <= $y1} {
+                    set touches 1
+                    break
+                }
+            }
+            if {$touches} {
+                lappend joined {*}$group
+            } else {
+                lappend rest $group
+            }
+        }
+        set groups [list {*}$rest $joined]
+    }
+    return $groups
 }

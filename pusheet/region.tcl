@@ -1,5 +1,8 @@
 # Rectilinear geometry on database units
 
+# A region is a list of slabs {y0 y1 {x0 x1 x2 x3 ...}} sorted by y. Intervals are
+# sorted and neither overlap nor touch, and two slabs that meet with the same
+# intervals are joined, so equal regions have equal lists.
 namespace eval ::pusheet::region {}
 
 # Return the bounding box of a flat coordinate list
@@ -19,27 +22,12 @@ proc ::pusheet::region::bbox {xy} {
 
 # Return the rectangle of a closed boundary, or "" when it is no rectangle
 proc ::pusheet::region::rectangle {xy} {
-    set points [llength $xy]
-    if {$points == 10 && [lrange $xy 0 1] eq [lrange $xy 8 9]} {
-        set xy [lrange $xy 0 7]
-    }
-    if {[llength $xy] != 8} {
+    set region [polygon $xy]
+    if {[llength $region] != 1 || [llength [lindex $region 0 2]] != 2} {
         return ""
     }
-    lassign [bbox $xy] x0 y0 x1 y1
-    if {$x0 == $x1 || $y0 == $y1} {
-        return ""
-    }
-    foreach {x y} $xy {
-        if {($x != $x0 && $x != $x1) || ($y != $y0 && $y != $y1)} {
-            return ""
-        }
-    }
-    set corners [lsort -unique [lmap {x y} $xy {list $x $y}]]
-    if {[llength $corners] != 4} {
-        return ""
-    }
-    return [list $x0 $y0 $x1 $y1]
+    lassign [lindex $region 0] y0 y1 intervals
+    return [list [lindex $intervals 0] $y0 [lindex $intervals 1] $y1]
 }
 
 # Tell whether box outer holds box inner
@@ -47,4 +35,296 @@ proc ::pusheet::region::contains {outer inner} {
     lassign $outer ox0 oy0 ox1 oy1
     lassign $inner ix0 iy0 ix1 iy1
     return [expr {$ox0 <= $ix0 && $oy0 <= $iy0 && $ox1 >= $ix1 && $oy1 >= $iy1}]
+}
+
+# Merge sorted {start end} pairs into a flat list of disjoint intervals
+proc ::pusheet::region::merge_intervals {pairs} {
+    set merged {}
+    foreach pair [lsort -integer -index 0 $pairs] {
+        lassign $pair start end
+        if {[llength $merged] && $start <= [lindex $merged end]} {
+            if {$end > [lindex $merged end]} {
+                lset merged end $end
+            }
+        } else {
+            lappend merged $start $end
+        }
+    }
+    return $merged
+}
+
+# Join slabs that meet and hold the same intervals, and drop empty ones
+proc ::pusheet::region::canonical {slabs} {
+    set region {}
+    foreach slab $slabs {
+        lassign $slab y0 y1 intervals
+        if {![llength $intervals] || $y1 <= $y0} {
+            continue
+        }
+        if {[llength $region]} {
+            lassign [lindex $region end] py0 py1 pintervals
+            if {$py1 == $y0 && $pintervals eq $intervals} {
+                lset region end 1 $y1
+                continue
+            }
+        }
+        lappend region [list $y0 $y1 $intervals]
+    }
+    return $region
+}
+
+# Return the region of a list of boxes {x0 y0 x1 y1}
+proc ::pusheet::region::boxes {boxes} {
+    set ys {}
+    set valid {}
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        if {$x1 <= $x0 || $y1 <= $y0} {
+            continue
+        }
+        lappend valid $box
+        lappend ys $y0 $y1
+    }
+    if {![llength $valid]} {
+        return {}
+    }
+    set ys [lsort -integer -unique $ys]
+    set valid [lsort -integer -index 1 $valid]
+
+    # Sweep the slabs, keeping the boxes that span each one
+    set active {}
+    set next 0
+    set count [llength $valid]
+    set slabs {}
+    for {set index 0} {$index < [llength $ys] - 1} {incr index} {
+        set bottom [lindex $ys $index]
+        set top [lindex $ys $index+1]
+        while {$next < $count && [lindex $valid $next 1] <= $bottom} {
+            lappend active [lindex $valid $next]
+            incr next
+        }
+        set kept {}
+        set pairs {}
+        foreach box $active {
+            if {[lindex $box 3] > $bottom} {
+                lappend kept $box
+                lappend pairs [list [lindex $box 0] [lindex $box 2]]
+            }
+        }
+        set active $kept
+        lappend slabs [list $bottom $top [merge_intervals $pairs]]
+    }
+    return [canonical $slabs]
+}
+
+# Return the region of a closed rectilinear boundary, filled by the non-zero rule
+proc ::pusheet::region::polygon {xy} {
+    if {[llength $xy] % 2 || [llength $xy] < 6} {
+        error "region: a polygon needs at least three points"
+    }
+    if {[lrange $xy 0 1] ne [lrange $xy end-1 end]} {
+        lappend xy {*}[lrange $xy 0 1]
+    }
+
+    # Collect the vertical edges with their direction
+    set edges {}
+    set ys {}
+    lassign [lrange $xy 0 1] lastx lasty
+    foreach {x y} [lrange $xy 2 end] {
+        if {$x != $lastx && $y != $lasty} {
+            error "region: a non-Manhattan edge from ($lastx,$lasty) to ($x,$y)"
+        }
+        if {$x == $lastx && $y != $lasty} {
+            lappend edges [list $x [expr {min($y, $lasty)}] [expr {max($y, $lasty)}] [expr {$y > $lasty ? 1 : -1}]]
+        }
+        lappend ys $y
+        set lastx $x
+        set lasty $y
+    }
+    set ys [lsort -integer -unique $ys]
+
+    # Fill each slab between the edges that cross it
+    set slabs {}
+    for {set index 0} {$index < [llength $ys] - 1} {incr index} {
+        set bottom [lindex $ys $index]
+        set top [lindex $ys $index+1]
+        set crossings {}
+        foreach edge $edges {
+            lassign $edge x low high direction
+            if {$low <= $bottom && $high >= $top} {
+                lappend crossings [list $x $direction]
+            }
+        }
+        set winding 0
+        set pairs {}
+        foreach crossing [lsort -integer -index 0 $crossings] {
+            lassign $crossing x direction
+            if {$winding == 0} {
+                set start $x
+            }
+            incr winding $direction
+            if {$winding == 0 && $x > $start} {
+                lappend pairs [list $start $x]
+            }
+        }
+        lappend slabs [list $bottom $top [merge_intervals $pairs]]
+    }
+    return [canonical $slabs]
+}
+
+# Return the region of one flattened shape, or of a list of them
+proc ::pusheet::region::shape {shape} {
+    return [polygon [dict get $shape xy]]
+}
+
+proc ::pusheet::region::shapes {shapes} {
+    set boxes {}
+    foreach shape $shapes {
+        lappend boxes {*}[rects [shape $shape]]
+    }
+    return [boxes $boxes]
+}
+
+# Return the boxes of a region
+proc ::pusheet::region::rects {region} {
+    set boxes {}
+    foreach slab $region {
+        lassign $slab y0 y1 intervals
+        foreach {x0 x1} $intervals {
+            lappend boxes [list $x0 $y0 $x1 $y1]
+        }
+    }
+    return $boxes
+}
+
+# Return the intervals of a slab list at the slab from bottom to top, which no boundary splits
+proc ::pusheet::region::intervals_at {region bottom top} {
+    foreach slab $region {
+        lassign $slab y0 y1 intervals
+        if {$y0 <= $bottom && $y1 >= $top} {
+            return $intervals
+        }
+        if {$y0 >= $top} {
+            break
+        }
+    }
+    return {}
+}
+
+# Combine two interval lists by and, or or minus
+proc ::pusheet::region::combine_intervals {op first second} {
+    set events {}
+    foreach {x0 x1} $first {
+        lappend events [list $x0 1 0] [list $x1 -1 0]
+    }
+    foreach {x0 x1} $second {
+        lappend events [list $x0 0 1] [list $x1 0 -1]
+    }
+    set in_first 0
+    set in_second 0
+    set result {}
+    set inside 0
+    set events [lsort -integer -index 0 $events]
+    set count [llength $events]
+    for {set index 0} {$index < $count} {} {
+        set x [lindex $events $index 0]
+        while {$index < $count && [lindex $events $index 0] == $x} {
+            incr in_first [lindex $events $index 1]
+            incr in_second [lindex $events $index 2]
+            incr index
+        }
+        switch -- $op {
+            and { set now [expr {$in_first && $in_second}] }
+            or { set now [expr {$in_first || $in_second}] }
+            minus { set now [expr {$in_first && !$in_second}] }
+            default { error "region: unknown operation $op" }
+        }
+        if {$now && !$inside} {
+            set start $x
+        } elseif {!$now && $inside && $x > $start} {
+            lappend result $start $x
+        }
+        set inside $now
+    }
+    return $result
+}
+
+# Combine two regions by and, or or minus
+proc ::pusheet::region::combine {op first second} {
+    set ys {}
+    foreach slab [concat $first $second] {
+        lappend ys [lindex $slab 0] [lindex $slab 1]
+    }
+    set ys [lsort -integer -unique $ys]
+    set slabs {}
+    for {set index 0} {$index < [llength $ys] - 1} {incr index} {
+        set bottom [lindex $ys $index]
+        set top [lindex $ys $index+1]
+        lappend slabs [list $bottom $top [combine_intervals $op \
+            [intervals_at $first $bottom $top] [intervals_at $second $bottom $top]]]
+    }
+    return [canonical $slabs]
+}
+
+proc ::pusheet::region::union {first second} {
+    return [combine or $first $second]
+}
+
+proc ::pusheet::region::intersect {first second} {
+    return [combine and $first $second]
+}
+
+proc ::pusheet::region::difference {first second} {
+    return [combine minus $first $second]
+}
+
+# Tell whether region inner lies inside region outer, edges included
+proc ::pusheet::region::inside {inner outer} {
+    return [expr {![llength [difference $inner $outer]]}]
+}
+
+# Tell whether a point lies on a region, inside or on its edge
+proc ::pusheet::region::on {region x y} {
+    foreach slab $region {
+        lassign $slab y0 y1 intervals
+        if {$y0 > $y} {
+            break
+        }
+        if {$y > $y1} {
+            continue
+        }
+        foreach {x0 x1} $intervals {
+            if {$x >= $x0 && $x <= $x1} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Return the area of a region
+proc ::pusheet::region::area {region} {
+    set area 0
+    foreach slab $region {
+        lassign $slab y0 y1 intervals
+        foreach {x0 x1} $intervals {
+            incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
+        }
+    }
+    return $area
+}
+
+# Return the bounding box of a region, or "" when it is empty
+proc ::pusheet::region::extent {region} {
+    if {![llength $region]} {
+        return ""
+    }
+    set left {}
+    set right {}
+    foreach slab $region {
+        lappend left [lindex $slab 2 0]
+        lappend right [lindex $slab 2 end]
+    }
+    return [list [tcl::mathfunc::min {*}$left] [lindex $region 0 0] \
+        [tcl::mathfunc::max {*}$right] [lindex $region end 1]]
 }

@@ -60,6 +60,59 @@ test checks-cut-pad "landing pads over mcons pass, whatever their size" {
     ::checks_test::cut_on_metal pad
 } 0
 
+foreach {name count about} {
+    halves_side 1 "two 85 nm halves side by side inside a rail, with no mcon"
+    halves_stacked 1 "two 85 nm halves stacked inside a rail, with no mcon"
+    halves_overlap 1 "two overlapping pieces that make the square, with no mcon"
+    halves_side_covered 0 "the side-by-side halves over an mcon"
+    halves_stacked_covered 0 "the stacked halves over an mcon"
+    halves_cut_pieces 0 "the halves over an mcon that is itself written in halves"
+    halves_larger 0 "halves that make a 175 nm square, which is not the mcon size"
+    collinear 1 "one boundary with a fifth vertex in an edge, with no mcon"
+    collinear_covered 0 "the five-vertex boundary over an mcon"
+    collinear_larger 0 "a five-vertex boundary of 175 nm"
+    repeated 1 "one boundary with a repeated vertex, with no mcon"
+    square_path 1 "a flush-ended path of the mcon size, with no mcon"
+    strap 0 "a met1 strap laid over a rail with an mcon under it"
+} {
+    test checks-cut-$name "cut_on_metal on $about finds $count" [list apply {{name} {
+        puts "checks: cut_on_metal on $name"
+        ::checks_test::cut_on_metal $name
+    }} $name] $count
+}
+
+# Write the library's cells with one mcon replaced by met1 in pieces
+puts "checks: [exec [info nameofexecutable] [file join $root tests cases cut_pieces.tcl]]"
+
+# Run cut_on_metal on one copy of a library cell
+proc ::checks_test::cut_copy {name cell} {
+    variable folder
+    set size [expr {round([::pusheet::checks::mcon_size] * 1000)}]
+    set library [::pusheet::gds::read [file join $folder pieces $name.gds]]
+    return [::pusheet::checks::cut_on_metal $cell [::pusheet::gds::flatten $library $cell] $size 0.001]
+}
+
+foreach {name cell} {
+    halves_tap tap halves_conb_1 conb_1 halves_inv_1 inv_1 halves_xor2_1 xor2_1
+    halves_conb_1_top conb_1 collinear_xor2_1 xor2_1 collinear_tgmux2_1 tgmux2_1
+} {
+    test checks-cut-$name-damaged "$cell with an mcon written as met1 pieces is flagged" [list apply {{name cell} {
+        puts "checks: cut_on_metal on ${name}_damaged"
+        set findings [::checks_test::cut_copy ${name}_damaged $cell]
+        list [llength $findings] [string match "$cell: 68/20 square of the mcon size at *" [lindex $findings 0]]
+    }} $name $cell] {1 1}
+
+    test checks-cut-$name-covered "$cell with the same pieces over its mcon is clean" [list apply {{name cell} {
+        puts "checks: cut_on_metal on ${name}_covered"
+        llength [::checks_test::cut_copy ${name}_covered $cell]
+    }} $name $cell] 0
+
+    test checks-cut-$name-larger "$cell with pieces of a 175 nm square in place of its mcon is clean" [list apply {{name cell} {
+        puts "checks: cut_on_metal on ${name}_larger"
+        llength [::checks_test::cut_copy ${name}_larger $cell]
+    }} $name $cell] 0
+}
+
 test checks-mask-layer "a 36/0 shape is a mask-level shape" {
     puts "checks: mask on a cmm1.mask rectangle"
     set map [::checks_test::map]
@@ -140,23 +193,33 @@ test checks-exit-nokit "the kit runs no check and exits 2 when the kit is not in
     list $code [regexp -line {^map: did not run} $output] [regexp -line {^mask: did not run} $output]
 } {2 1 1}
 
-test checks-hidden-map "a map with every layer hidden and recoloured leaves the report unchanged but for the map's path" {
-    puts "checks: bin/pusheet on the library with a hidden copy of the layer map"
-    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
-    set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set fake [file join $::checks_test::folder fake_root]
+# Write a PDK root whose layer map is the installed one changed by a script, and return it
+proc ::checks_test::fake_root {name script} {
+    variable folder
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set fake [file join $folder $name]
     file delete -force $fake
     file mkdir [file join $fake $pdk libs.tech klayout tech] [file join $fake $pdk libs.tech magic]
     file link -symbolic [file join $fake $pdk libs.tech magic $pdk.tech] [file join $pdk_root $pdk libs.tech magic $pdk.tech]
     set handle [open [file join $pdk_root $pdk libs.tech klayout tech $pdk.lyp]]
     set text [read $handle]
     close $handle
-    set text [regsub -all {<visible>true</visible>} $text {<visible>false</visible>}]
-    set text [regsub -all {<(frame|fill)-color>#[0-9a-fA-F]+</(frame|fill)-color>} $text {<\1-color>#123456</\2-color>}]
-    set text [regsub -all {<dither-pattern>[^<]*</dither-pattern>} $text {<dither-pattern>I1</dither-pattern>}]
+    set text [apply [list text $script] $text]
     set handle [open [file join $fake $pdk libs.tech klayout tech $pdk.lyp] w]
     puts -nonewline $handle $text
     close $handle
+    return $fake
+}
+
+test checks-hidden-map "a map with every layer hidden and recoloured leaves the report unchanged but for the map's path" {
+    puts "checks: bin/pusheet on the library with a hidden copy of the layer map"
+    set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set fake [::checks_test::fake_root fake_root {
+        set text [regsub -all {<visible>true</visible>} $text {<visible>false</visible>}]
+        set text [regsub -all {<(frame|fill)-color>#[0-9a-fA-F]+</(frame|fill)-color>} $text {<\1-color>#123456</\2-color>}]
+        regsub -all {<dither-pattern>[^<]*</dither-pattern>} $text {<dither-pattern>I1</dither-pattern>}
+    }]
 
     # Compare every report line but those that name the map
     set reports {}
@@ -168,3 +231,18 @@ test checks-hidden-map "a map with every layer hidden and recoloured leaves the 
     }
     expr {[lindex $reports 0] eq [lindex $reports 1] && [llength [lindex $reports 0]] > 10}
 } 1
+
+test checks-map-failed "with 67/44 missing from the map, the other checks name the map check as the reason they did not run" {
+    puts "checks: bin/pusheet with a layer map that lacks 67/44"
+    set fake [::checks_test::fake_root no_mcon_root {
+        set at [string first "<source>67/44@1</source>" $text]
+        set from [string last " <properties>" $text $at]
+        set to [string first "</properties>\n" $text $at]
+        string replace $text $from [expr {$to + [string length "</properties>\n"] - 1}] ""
+    }]
+    set gds [file join $::checks_test::folder check_cells.gds]
+    lassign [::checks_test::kit [list map_failed "set library {name map_failed gds $gds cells {drawn}}"] PDK_ROOT=$fake] code output
+    list $code [regexp -line {^map: ran on 14 relied-on pairs, 1 findings} $output] \
+        [regexp -line {^cut_on_metal: did not run, because the map check failed$} $output] \
+        [regexp -line {^unknown: did not run, because the map check failed$} $output]
+} {2 1 1 1}

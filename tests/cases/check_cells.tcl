@@ -16,6 +16,28 @@ namespace eval ::check_cases::cells {
     set larger [list [rect 68 20 0 0 175 175]]
     set pad [list [rect 68 20 -30 -30 200 200] [rect 67 44 0 0 170 170] [rect 68 20 400 0 570 170] [rect 67 44 400 0 570 170]]
 
+    # Write the square in pieces inside a rail, with and without an mcon under it
+    set rail [rect 68 20 0 -240 1440 240]
+    set side [list [rect 68 20 155 -85 240 85] [rect 68 20 240 -85 325 85]]
+    set stacked [list [rect 68 20 155 -85 325 0] [rect 68 20 155 0 325 85]]
+    set halves_side [list $rail {*}$side]
+    set halves_stacked [list $rail {*}$stacked]
+    set halves_side_covered [list $rail {*}$side [rect 67 44 155 -85 325 85]]
+    set halves_stacked_covered [list $rail {*}$stacked [rect 67 44 155 -85 325 85]]
+    set halves_larger [list $rail [rect 68 20 155 -85 240 90] [rect 68 20 240 -85 330 90]]
+    set halves_overlap [list $rail [rect 68 20 155 -85 250 85] [rect 68 20 230 -85 325 85]]
+    set halves_cut_pieces [list $rail {*}$side [rect 67 44 155 -85 240 85] [rect 67 44 240 -85 325 85]]
+
+    # Write the square as one boundary with a fifth vertex, or a repeated one
+    set collinear [list [polygon 68 20 {425 1210 510 1210 595 1210 595 1380 425 1380}]]
+    set collinear_covered [list {*}$collinear [rect 67 44 425 1210 595 1380]]
+    set collinear_larger [list [polygon 68 20 {425 1210 510 1210 600 1210 600 1385 425 1385}]]
+    set repeated [list [polygon 68 20 {425 1210 595 1210 595 1210 595 1380 425 1380}]]
+    set square_path [list [path 68 20 170 {425 1295 595 1295}]]
+
+    # Lay a strap over existing met1, which is no square
+    set strap [list $rail [rect 68 20 155 -85 325 400] [rect 67 44 155 -85 325 85]]
+
     # Put shapes on mask-level pairs and on plain drawn pairs
     set mask_layer [list [rect 36 0 0 0 500 500] [rect 68 20 0 0 500 500]]
     set mask_fill [list [rect 36 28 0 0 500 500] [rect 68 20 0 0 500 500]]
@@ -27,6 +49,11 @@ namespace eval ::check_cases::cells {
 
     variable library [library check_cells [dict create \
         covered $covered shifted $shifted missing $missing larger $larger pad $pad \
+        halves_side $halves_side halves_stacked $halves_stacked halves_side_covered $halves_side_covered \
+        halves_stacked_covered $halves_stacked_covered halves_larger $halves_larger \
+        halves_overlap $halves_overlap halves_cut_pieces $halves_cut_pieces \
+        collinear $collinear collinear_covered $collinear_covered collinear_larger $collinear_larger \
+        repeated $repeated square_path $square_path strap $strap \
         mask_layer $mask_layer mask_fill $mask_fill drawn $drawn held $held unheld $unheld]]
 }
 
