@@ -30,7 +30,7 @@ BLOCK_RESULTS := build/block/results/pusheet/secded_decoder/base
 BLOCK_SOURCES := block/secded_decoder.sdc block/config.mk block/platform.tcl block/tapcell.tcl
 BLOCK_SYNTH := build/block/secded_decoder_synth.v
 
-.PHONY: all views schematic mag gds lef extract liberty verilog kitref block reports test tests signoff signoff-kitref clean
+.PHONY: all views schematic mag gds lef extract liberty verilog kitref bias block reports test tests signoff signoff-kitref clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -82,6 +82,10 @@ $(KIT_EXTRACTED) &: signoff/kitref.toml
 	$(SIGNOFF) extract signoff/kitref.toml
 $(KIT_LIBERTY): $(KIT_EXTRACTED) $(CHAR) signoff/kitref.toml
 	tclsh char/characterise.tcl -library kitref
+
+# Simulate the PDK's inv_1 at one point with and without sa and sb, beside the PDK's table
+bias: build/extracted/sky130_fd_sc_hd__inv_1.spice
+	tclsh char/bias.tcl
 
 # Place and route the SECDED decoder through ORFS on the library's own platform
 # The flow starts from the netlist of block/synth.tcl and keeps its own results, so stale ones are removed first.

@@ -1,0 +1,8 @@
+* bias_two_mos: an inverter with 0.26 um of diffusion beyond each gate, one device on a continuation line
+.subckt two_mos A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52
++ as=0.26 ps=2.52 w=1 l=0.15
+Cw0 A VGND 4.768e-17
+Cw1 VPWR Y 1.2759e-16
+.ends two_mos

@@ -17,6 +17,7 @@ You run the commands from the repository's root.
 | `bin/pusheet check libraries/LIBRARY.tcl` | runs the QA kit on one library and writes `build/reports/LIBRARY.txt`; it exits 0 when clean, 1 on findings and 2 on an error or a check that did not run |
 | `tclsh scripts/sim.tcl -corner CORNER -netlist FILE DECK` | runs one bench outside `signoff` with the PDK's models at a corner of the specification, as the tests do |
 | `tclsh char/characterise.tcl [-jobs N] [-corner NAME] [-cell NAME]` | characterises the library (or `-library kitref`, the three PDK cells) from `build/extracted/`, one ngspice run a core |
+| `make bias` | simulates the PDK's inv_1 at its fastest input and largest load, from the extracted and the PDK's netlist with and without the devices' sa and sb, and prints the delays beside the PDK's table |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is not a sign-off, and no release is cut while that list holds a row. `SIGNOFF FAIL` fails `make test` and CI.
 
