@@ -79,4 +79,42 @@ cell_fall               441      4.19%         +3.54%
 fall_transition         441      4.21%         +4.03%
 ======================  =======  ============  ==============
 
-The characteriser's rising outputs are about 12% slower than the PDK's tables, and its falling outputs about 4% slower. The bias is in one direction and sits mostly in the rising edges. Its source has not been found.
+The characteriser's rising outputs are about 12% slower than the PDK's tables, and its falling outputs about 4% slower. The bias is in one direction and sits mostly in the rising edges.
+
+Source of the bias
+~~~~~~~~~~~~~~~~~~
+
+At the point simulated below, most of the bias comes from the devices, not from the characteriser or the extracted parasitics. Magic writes no ``sa`` and ``sb`` on the devices it extracts, and the PDK's pre-layout netlist has none either. The PDK's device subcircuits default both to 0, which turns the models' length-of-diffusion stress off.
+
+You can see this with ``make bias``, which runs ``signoff extract signoff/kitref.toml`` when the extracted netlist is missing and then ``tclsh char/bias.tcl``. It is a study and is not part of ``make test``. The bench takes sky130_fd_sc_hd__inv_1 at tt_025C_1v80 at the first input transition and the last load of the PDK's tables (0.01 ns and 0.181284 pF), where the delay hardly depends on the input ramp, and reads the PDK's cell_rise and cell_fall entries there from ``sky130_fd_sc_hd__tt_025C_1v80.lib``. It simulates four netlists with the characteriser's own arc deck, so the delay is taken at 50% and the input is the characteriser's straight ramp. The netlists are the one that ``signoff extract`` writes, the cell's subcircuit in the PDK's pre-layout ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``, and each of these with ``sa`` and ``sb`` set on every device.
+
+The value of ``sa`` and ``sb`` is the length of diffusion beyond the gate, and the bench reads it from the extracted netlist. For each device, the source and drain areas divided by the width give that length on each side, after each perimeter is checked to be that of a rectangle as wide as the gate. For inv_1 the length is 0.26 um on both sides of both devices (0.169 um² at w = 0.65 um, and 0.26 um² at w = 1 um). The PDK's Magic view of the cell, ``libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__inv_1.mag``, gives the same. Each gate is 30 units long (0.15 um at magscale 1 2), with 52 units (0.26 um) of ndiff or pdiff on either side.
+
+These figures are from ``make bias`` at commit 4842d7e. The errors are relative to the PDK's table.
+
+=====================  =========  =========  ==========  ==========
+netlist                rise (ps)  fall (ps)  rise error  fall error
+=====================  =========  =========  ==========  ==========
+PDK's table            1038.4     616.8
+extracted              1358.0     595.0      +30.8%      -3.5%
+extracted, sa and sb   1169.9     633.5      +12.7%      +2.7%
+pre-layout             1351.0     591.9      +30.1%      -4.0%
+pre-layout, sa and sb  1163.9     630.2      +12.1%      +2.2%
+=====================  =========  =========  ==========  ==========
+
+The pre-layout netlist is 0.5% faster than the extracted one on both edges, with and without ``sa`` and ``sb``, so the extracted parasitics are not the cause. The extracted row is also the characteriser's own entry at that point, 1.3580 ns and 0.5950 ns in ``build/kitref/kitref__tt_025C_1v80.lib`` from ``tclsh char/characterise.tcl -library kitref -cell sky130_fd_sc_hd__inv_1`` at the same commit. Without ``sa`` and ``sb`` the rising edge is slow and the falling edge fast, and no convention for the input ramp moves the two edges in opposite directions. Setting ``sa`` and ``sb`` brings the rise error from +30.8% to +12.7% and the fall error from -3.5% to +2.7%.
+
+The bench also takes each netlist's on currents in an operating point with ``scripts/sim.tcl``. The pull-up current is taken with the input low and the output held at 0 V, and the pull-down current with the input high and the output held at VDD. The delay is then estimated as the load's charge to the midpoint over the on current, C·VDD / 2I.
+
+=====================  ============  ==============  ===========================  ===========================
+netlist                pull-up (uA)  pull-down (uA)  rise delay over C·VDD / 2I   fall delay over C·VDD / 2I
+=====================  ============  ==============  ===========================  ===========================
+extracted              133.7         296.2           +11.3%                       +8.0%
+extracted, sa and sb   155.2         278.5           +11.3%                       +8.1%
+=====================  ============  ==============  ===========================  ===========================
+
+Each simulated delay stays the same share above its estimate when ``sa`` and ``sb`` are set, so the change follows the devices' currents. The stress raises the pull-up current by a factor of 1.160, and the rise delay falls by a factor of 1.161. It lowers the pull-down current by a factor of 1.064, and the fall delay grows by a factor of 1.065.
+
+The remaining rise error of about 13% at this point is not explained by the bench. It may follow the version of the pull-up's model (sky130_fd_pr__pfet_01v8_hvt) with which the PDK's tables were made, and that was not checked, because only the installed models were at hand. The bench covers one point of one cell at one corner. The effect of ``sa`` and ``sb`` on the whole tables of the three reference cells was not run. The characteriser itself is unchanged, so the tables that ``reference`` holds to the PDK's Liberty are still simulated without ``sa`` and ``sb``.
+
+The bench's tests in ``tests/bias.test`` cover the length it reads, with a length and a perimeter just inside and just past the grid step, the ``sa`` and ``sb`` it adds to every device, the table entry it picks, the subcircuit and port order it takes, and the on currents it reads. A netlist with no device, a missing netlist or table, and a garbled value must stop it.
