@@ -1,6 +1,9 @@
 # sky130_fd_sc_hd, the PDK's high-density library
 
+# The PDK's cells mark their outline on 236/0, not on prBoundary 235/4.
 set library [dict create \
     name sky130_fd_sc_hd \
     gds [list [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]] \
-    cells *]
+    cells * \
+    manifests [file join manifest sky130_fd_sc_hd] \
+    boundary 236/0]

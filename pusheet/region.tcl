@@ -174,7 +174,24 @@ proc ::pusheet::region::polygon {xy} {
 
 # Return the region of one flattened shape, or of a list of them
 proc ::pusheet::region::shape {shape} {
-    return [polygon [dict get $shape xy]]
+    set xy [dict get $shape xy]
+
+    # Take a plain closed rectangle directly
+    if {[llength $xy] == 10 && [lrange $xy 0 1] eq [lrange $xy 8 9]} {
+        lassign $xy ax ay bx by cx cy dx dy
+        if {($ax == $bx && $by == $cy && $cx == $dx && $dy == $ay) ||
+            ($ay == $by && $bx == $cx && $cy == $dy && $dx == $ax)} {
+            set x0 [expr {min($ax, $cx)}]
+            set x1 [expr {max($ax, $cx)}]
+            set y0 [expr {min($ay, $cy)}]
+            set y1 [expr {max($ay, $cy)}]
+            if {$x1 > $x0 && $y1 > $y0} {
+                return [list [list $y0 $y1 [list $x0 $x1]]]
+            }
+            return {}
+        }
+    }
+    return [polygon $xy]
 }
 
 proc ::pusheet::region::shapes {shapes} {
@@ -195,20 +212,6 @@ proc ::pusheet::region::rects {region} {
         }
     }
     return $boxes
-}
-
-# Return the intervals of a slab list at the slab from bottom to top, which no boundary splits
-proc ::pusheet::region::intervals_at {region bottom top} {
-    foreach slab $region {
-        lassign $slab y0 y1 intervals
-        if {$y0 <= $bottom && $y1 >= $top} {
-            return $intervals
-        }
-        if {$y0 >= $top} {
-            break
-        }
-    }
-    return {}
 }
 
 # Combine two interval lists by and, or or minus
@@ -249,7 +252,7 @@ proc ::pusheet::region::combine_intervals {op first second} {
     return $result
 }
 
-# Combine two regions by and, or or minus
+# Combine two regions by and, or or minus, walking both slab lists once
 proc ::pusheet::region::combine {op first second} {
     set ys {}
     foreach slab [concat $first $second] {
@@ -257,11 +260,28 @@ proc ::pusheet::region::combine {op first second} {
     }
     set ys [lsort -integer -unique $ys]
     set slabs {}
+    set index_first 0
+    set index_second 0
+    set count_first [llength $first]
+    set count_second [llength $second]
     for {set index 0} {$index < [llength $ys] - 1} {incr index} {
         set bottom [lindex $ys $index]
         set top [lindex $ys $index+1]
-        lappend slabs [list $bottom $top [combine_intervals $op \
-            [intervals_at $first $bottom $top] [intervals_at $second $bottom $top]]]
+        while {$index_first < $count_first && [lindex $first $index_first 1] <= $bottom} {
+            incr index_first
+        }
+        while {$index_second < $count_second && [lindex $second $index_second 1] <= $bottom} {
+            incr index_second
+        }
+        set intervals_first {}
+        if {$index_first < $count_first && [lindex $first $index_first 0] <= $bottom} {
+            set intervals_first [lindex $first $index_first 2]
+        }
+        set intervals_second {}
+        if {$index_second < $count_second && [lindex $second $index_second 0] <= $bottom} {
+            set intervals_second [lindex $second $index_second 2]
+        }
+        lappend slabs [list $bottom $top [combine_intervals $op $intervals_first $intervals_second]]
     }
     return [canonical $slabs]
 }
@@ -278,9 +298,45 @@ proc ::pusheet::region::difference {first second} {
     return [combine minus $first $second]
 }
 
+# Return the part of a region within a box, cut to the box
+proc ::pusheet::region::clip {region box} {
+    lassign $box x0 y0 x1 y1
+
+    # Find the first slab that ends above the box's bottom
+    set low 0
+    set high [llength $region]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $region $middle 1] <= $y0} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
+    }
+    set slabs {}
+    foreach slab [lrange $region $low end] {
+        lassign $slab sy0 sy1 intervals
+        if {$sy0 >= $y1} {
+            break
+        }
+        lappend slabs [list [expr {max($sy0, $y0)}] [expr {min($sy1, $y1)}] \
+            [combine_intervals and $intervals [list $x0 $x1]]]
+    }
+    return [canonical $slabs]
+}
+
+# Return what of region inner lies outside region outer
+proc ::pusheet::region::outside {inner outer} {
+    set box [extent $inner]
+    if {$box eq ""} {
+        return {}
+    }
+    return [difference $inner [clip $outer $box]]
+}
+
 # Tell whether region inner lies inside region outer, edges included
 proc ::pusheet::region::inside {inner outer} {
-    return [expr {![llength [difference $inner $outer]]}]
+    return [expr {![llength [outside $inner $outer]]}]
 }
 
 # Tell whether a point lies on a region, inside or on its edge

@@ -1,6 +1,6 @@
 # Audit check tests
 
-foreach part {gds layermap region checks} {
+foreach part {gds layermap region checks sheets} {
     source [file join $root pusheet $part.tcl]
 }
 
@@ -17,6 +17,24 @@ proc ::checks_test::cell {name} {
     variable folder
     set library [::pusheet::gds::read [file join $folder check_cells.gds]]
     return [::pusheet::gds::flatten $library $name]
+}
+
+# Write the manifest of every test cell, as the cells stand
+proc ::checks_test::manifests {gds folder} {
+    set library [::pusheet::gds::read $gds]
+    file mkdir $folder
+    foreach cell [dict keys [dict get $library cells]] {
+        set handle [open [file join $folder $cell.cuts] w]
+        puts -nonewline $handle [::pusheet::sheets::manifest_text $cell [::pusheet::gds::flatten $library $cell] tests/checks.test]
+        close $handle
+    }
+}
+::checks_test::manifests [file join $::checks_test::folder check_cells.gds] [file join $::checks_test::folder manifest]
+
+# Return a test library description of some cells of one GDS
+proc ::checks_test::describe {name gds cells} {
+    variable folder
+    return [list $name "set library {name $name gds $gds cells {$cells} manifests [file join $folder manifest] boundary 235/4}"]
 }
 
 # Return the installed layer map
@@ -161,20 +179,20 @@ proc ::checks_test::kit {description args} {
 test checks-exit-clean "the kit exits 0 on a clean library" {
     puts "checks: bin/pusheet on the drawn test cell"
     set gds [file join $::checks_test::folder check_cells.gds]
-    lindex [::checks_test::kit [list clean "set library {name clean gds $gds cells {drawn covered}}"]] 0
+    lindex [::checks_test::kit [::checks_test::describe clean $gds {drawn covered}]] 0
 } 0
 
 test checks-exit-findings "the kit exits 1 on findings and reports them" {
     puts "checks: bin/pusheet on the 36/0 and lone-square test cells"
     set gds [file join $::checks_test::folder check_cells.gds]
-    lassign [::checks_test::kit [list findings "set library {name findings gds $gds cells {mask_layer missing}}"]] code output
+    lassign [::checks_test::kit [::checks_test::describe findings $gds {mask_layer missing}]] code output
     list $code [regexp -line {^mask: ran on 2 cells, 1 findings} $output] [regexp -line {^cut_on_metal: ran on 2 cells, 1 findings} $output]
 } {1 1 1}
 
 test checks-exit-missing-cell "the kit exits 2 when a cell is missing" {
     puts "checks: bin/pusheet on a library naming a cell that is not in the GDS"
     set gds [file join $::checks_test::folder check_cells.gds]
-    lassign [::checks_test::kit [list missing "set library {name missing gds $gds cells {nocell}}"]] code output
+    lassign [::checks_test::kit [::checks_test::describe missing $gds {nocell}]] code output
     list $code [regexp -line {^unknown: did not run} $output]
 } {2 1}
 
@@ -182,14 +200,14 @@ test checks-exit-no-cells "the kit exits 2 when the GDS holds no cell, rather th
     puts "checks: bin/pusheet on a GDS with no structure"
     set gds [file join $::checks_test::folder empty.gds]
     ::pusheet::gds::write $gds [::pusheet::gds::library empty]
-    lassign [::checks_test::kit [list empty "set library {name empty gds $gds cells *}"]] code output
+    lassign [::checks_test::kit [::checks_test::describe empty $gds *]] code output
     list $code [regexp -line {^error: the GDS files hold no cell} $output] [regexp -line {^unknown: did not run} $output]
 } {2 1 1}
 
 test checks-exit-nokit "the kit runs no check and exits 2 when the kit is not installed" {
     puts "checks: bin/pusheet with PDK=nokit"
     set gds [file join $::checks_test::folder check_cells.gds]
-    lassign [::checks_test::kit [list nokit "set library {name nokit gds $gds cells {drawn}}"] PDK=nokit] code output
+    lassign [::checks_test::kit [::checks_test::describe nokit $gds {drawn}] PDK=nokit] code output
     list $code [regexp -line {^map: did not run} $output] [regexp -line {^mask: did not run} $output]
 } {2 1 1}
 
@@ -241,7 +259,7 @@ test checks-map-failed "with 67/44 missing from the map, the other checks name t
         string replace $text $from [expr {$to + [string length "</properties>\n"] - 1}] ""
     }]
     set gds [file join $::checks_test::folder check_cells.gds]
-    lassign [::checks_test::kit [list map_failed "set library {name map_failed gds $gds cells {drawn}}"] PDK_ROOT=$fake] code output
+    lassign [::checks_test::kit [::checks_test::describe map_failed $gds {drawn}] PDK_ROOT=$fake] code output
     list $code [regexp -line {^map: ran on 14 relied-on pairs, 1 findings} $output] \
         [regexp -line {^cut_on_metal: did not run, because the map check failed$} $output] \
         [regexp -line {^unknown: did not run, because the map check failed$} $output]
