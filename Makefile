@@ -21,6 +21,7 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 MAGS := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
+MANIFESTS := $(CELLS:%=build/manifest/%.cuts)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/liberty/pusheet__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -30,13 +31,13 @@ BLOCK_RESULTS := build/block/results/pusheet/secded_decoder/base
 BLOCK_SOURCES := block/secded_decoder.sdc block/config.mk block/platform.tcl block/tapcell.tcl
 BLOCK_SYNTH := build/block/secded_decoder_synth.v
 
-.PHONY: all views schematic mag gds lef extract liberty verilog kitref bias block reports test tests signoff signoff-kitref clean
+.PHONY: all views schematic mag gds lef manifest extract liberty verilog kitref bias block reports test tests signoff signoff-kitref clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: views liberty verilog block reports
 
-views: schematic mag gds lef
+views: schematic mag gds lef manifest
 
 schematic: $(SCHEMATICS)
 mag: $(MAGS)
@@ -61,6 +62,11 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag scripts/mag_views.tcl
 
 build/lef/$(SITE).lef: scripts/site_lef.tcl template/pusheet.tcl
 	tclsh scripts/site_lef.tcl $@
+
+# Count each cell's licon and mcon cuts with the QA kit
+manifest: $(MANIFESTS)
+$(MANIFESTS) &: $(GDS) bin/pusheet pusheet/gds.tcl pusheet/sheets.tcl libraries/pusheet.tcl
+	bin/pusheet manifest libraries/pusheet.tcl
 
 # Extract every cell with signoff, the netlists that the characteriser reads
 extract: $(EXTRACTED)

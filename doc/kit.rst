@@ -34,6 +34,8 @@ The layer map is ``$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp``, read by ``p
 
 The mcon size for ``cut_on_metal`` is read from the gdsii output style of the PDK's Magic technology file (0.17 um on sky130A).
 
+``cut_on_metal`` looks for the square however it is written. A 68/20 element counts as the square when its filled outline is exactly the square, so repeated or collinear vertices and a flush-ended path make no difference. Touching or overlapping 68/20 elements that each fit inside the square count as the square when together they fill it exactly, which catches an mcon redrawn as two halves. Met1 larger than the square is never merged in, because most mcons sit under a rail and the rail would hide the square. The square is then held to the union of every 67/44 shape, so a cut written in pieces still covers it.
+
 Checks
 ------
 
@@ -43,7 +45,7 @@ check           finding
 map             one of the 14 relied-on pairs is missing from the map, or held with another purpose
 unknown         a shape on a pair that the map does not hold
 mask            a shape on a mask-level pair, which is any pair of a layer name that the map also gives a mask purpose
-cut_on_metal    a 68/20 element that is a square of the mcon size with no 67/44 element covering it
+cut_on_metal    a met1 square of the mcon size that the merged 67/44 sheet does not cover
 ==============  ===================================================================================
 
 The relied-on pairs are keyed by number and purpose: nwell 64/20, diff 65/20, poly 66/20, 66/16 and 66/5, li1 67/20, 67/16 and 67/5, met1 68/20, 68/16 and 68/5, licon 66/44, mcon 67/44 and met1 blockage 68/10. The report gives the map's own name for each (the installed map calls 66/44 ``licon1.drawing``). Map entries with no purpose, such as ``boundary`` 235/0, are valid pairs. Because the mask purpose marks a whole layer, cmm1.fill 36/28 is mask-level as well as cmm1.mask 36/0.
@@ -66,7 +68,7 @@ exit        meaning
 Tests and faults
 ----------------
 
-The kit's tests are ``tests/gds.test``, ``tests/layermap.test`` and ``tests/checks.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes. For example, an mcon shifted 5 nm off its met1 square is flagged and one covering it exactly passes. A 36/28 shape is tried next to a 36/0 one. A map copy with every layer hidden and recoloured must leave every report line unchanged except those that name the map. The shape count of each pair in one cell is compared with KLayout's reading of the same GDS.
+The kit's tests are ``tests/gds.test``, ``tests/layermap.test`` and ``tests/checks.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes. For example, an mcon shifted 5 nm off its met1 square is flagged and one covering it exactly passes. For ``cut_on_metal``, ``tests/cases/cut_pieces.tcl`` also damages copies of the library's own cells: in tap, conb_1, inv_1 and xor2_1 a rail mcon is replaced by two met1 halves, side by side or stacked, and in xor2_1 and tgmux2_1 an inner mcon is replaced by one five-vertex met1 boundary. Each copy is flagged, the same pieces over the kept mcon pass, and pieces that make a 175 nm square pass. A 36/28 shape is tried next to a 36/0 one. A map copy with every layer hidden and recoloured must leave every report line unchanged except those that name the map. The shape count of each pair in one cell is compared with KLayout's reading of the same GDS.
 
 Three faults of ``signoff/pusheet.toml`` run the kit in a damaged copy of the build. The damage scripts in ``tests/faults/`` say in their first lines that they are deliberate test bugs.
 

@@ -1,7 +1,5 @@
 # PDK layer map
 
-package require sha256
-
 namespace eval ::pusheet::layermap {
     # Pairs the kit relies on, as layer, datatype and purpose
     variable relied {
@@ -134,7 +132,7 @@ proc ::pusheet::layermap::read {path} {
         error "layermap: no layer map at $path"
     }
 
-    # Read bytes, so the checksum covers exactly what is parsed
+    # Read bytes and decode them as UTF-8
     set handle [open $path rb]
     set bytes [::read $handle]
     close $handle
@@ -276,7 +274,18 @@ proc ::pusheet::layermap::read {path} {
         dict set lines $key [dict get $entry line]
     }
 
-    return [dict create path $path checksum [::sha2::sha256 -hex -- $bytes] pairs $pairs]
+    return [dict create path $path checksum [checksum $path] pairs $pairs]
+}
+
+# Return the SHA-256 of a file from coreutils, which takes milliseconds where tcllib takes a second
+proc ::pusheet::layermap::checksum {path} {
+    if {[auto_execok sha256sum] eq ""} {
+        error "layermap: sha256sum is not installed, so the map's checksum can't be taken"
+    }
+    if {[catch {exec sha256sum -b $path} output] || ![regexp {^([0-9a-f]{64}) } $output -> digest]} {
+        error "layermap: sha256sum of $path gave no checksum: $output"
+    }
+    return $digest
 }
 
 # Return the relied-on pairs as layer, datatype and purpose

@@ -96,39 +96,16 @@ proc ::pusheet::sheets::drawings {map} {
 }
 
 # Return the boxes of the shapes of one cell on each pair, unmerged
-# With a list of pairs, only those pairs are read.
-proc ::pusheet::sheets::sheets {shapes {wanted ""}} {
+proc ::pusheet::sheets::sheets {shapes} {
     set boxes {}
     foreach shape $shapes {
         if {[dict get $shape kind] eq "text"} {
             continue
         }
         set pair [dict get $shape layer]/[dict get $shape datatype]
-        if {$wanted ne "" && ![dict exists $wanted $pair]} {
-            continue
-        }
         dict lappend boxes $pair {*}[::pusheet::region::rects [::pusheet::region::shape $shape]]
     }
     return $boxes
-}
-
-# Return the pairs that can be a film of a label or a pin, with the boundary and nwell, as dict keys
-proc ::pusheet::sheets::film_pairs {map boundary} {
-    set names {}
-    dict for {pair entry} [dict get $map pairs] {
-        if {[dict get $entry purpose] in {label pin}} {
-            dict set names [dict get $entry name] 1
-        }
-    }
-    set pairs [dict create $boundary 1 64/20 1]
-    dict for {name pairs_of_name} [drawings $map] {
-        if {[dict exists $names $name]} {
-            foreach pair $pairs_of_name {
-                dict set pairs $pair 1
-            }
-        }
-    }
-    return $pairs
 }
 
 # Return the film of a layer name in one cell, and what it is, or an error when it can't be found

@@ -159,6 +159,97 @@ test checks-unknown-unheld "a shape on 235/1, which the map does not hold, is fl
     ::pusheet::checks::unknown unheld [::pusheet::gds::pairs [::checks_test::cell unheld]] [::checks_test::map]
 } {{unheld: 1 shapes on 235/1, which the layer map does not hold}}
 
+# Run the labels or pins check on one test cell and return its findings
+proc ::checks_test::sheet {check name} {
+    return [::pusheet::sheets::$check $name [cell $name] [map] 235/4 0.001]
+}
+
+foreach {check name count about} {
+    labels label_edge 0 "a label exactly on the corner of its li1"
+    labels label_off 1 "a label one unit right of its li1"
+    labels label_gap 0 "a label on the edge of one li1 shape beside a one-unit gap"
+    labels label_substrate 0 "a pwell label and an nwell label on the well edge, which bounds both films"
+    labels label_substrate_off 1 "a pwell label one unit inside nwell"
+    labels label_no_frame 1 "a pwell label in a cell with no boundary, whose substrate can't be found"
+    labels label_outside_frame 1 "a pwell label one unit below the boundary"
+    labels label_on_pin 1 "a label on a 67/16 pin shape with no 67/20 drawing"
+    pins pin_edge 0 "a li1 pin exactly on its drawing"
+    pins pin_past 1 "a li1 pin one unit past its drawing"
+    pins pin_pieces 0 "a li1 pin over a drawing written in two pieces"
+    pins pin_nwell 0 "an nwell pin inside nwell and a pwell pin on the substrate"
+    pins pin_pwell_over_nwell 1 "a pwell pin reaching over nwell"
+    pins pin_pwell_at_edge 0 "a pwell pin that ends exactly at the well edge"
+    pins pin_pwell_below_frame 1 "a pwell pin one unit below the boundary"
+    pins pin_nwell_past 1 "an nwell pin one unit past the top of nwell"
+    pins pin_met1_on_li1 1 "a met1 pin over li1 with no met1"
+} {
+    test checks-$check-$name "$check on $about finds $count" [list apply {{check name} {
+        puts "checks: $check on $name"
+        set findings [::checks_test::sheet $check $name]
+        foreach finding $findings {
+            puts "checks:   $finding"
+        }
+        llength $findings
+    }} $check $name] $count
+}
+
+test checks-label-finding "a label finding names the cell, the label, its pair, its point and its film" {
+    lindex [::checks_test::sheet labels label_off] 0
+} {label_off: label A on 67/5 (li1.label) at (0.301, 0.900) is not on 67/20}
+
+test checks-pin-finding "a pin finding gives the box of what lies outside the film" {
+    lindex [::checks_test::sheet pins pin_pwell_over_nwell] 0
+} {pin_pwell_over_nwell: pin shape on 122/16 (pwell.pin) at (0.000, 1.600)-(0.480, 2.080) reaches outside the substrate (235/4 outside 64/20) at (0.000, 1.665)-(0.480, 2.080)}
+
+# Cut counts against manifests one above and one below
+proc ::checks_test::manifest_case {name text} {
+    variable folder
+    set path [file join $folder manifests $name.cuts]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+foreach {name licon mcon count} {exact 0 2 0 above 0 3 1 below 0 1 1 both 1 1 2} {
+    test checks-cuts-$name "the pad cell against a manifest of $licon licon and $mcon mcon gives $count findings" [list apply {{name licon mcon} {
+        puts "checks: cuts on pad against the manifest $name"
+        set path [::checks_test::manifest_case $name "cell pad\n66/44 licon1 $licon\n67/44 mcon $mcon\n"]
+        set findings [::pusheet::sheets::cuts pad [::checks_test::cell pad] [::pusheet::sheets::manifest_read $path pad]]
+        foreach finding $findings {
+            puts "checks:   $finding"
+        }
+        llength $findings
+    }} $name $licon $mcon] $count
+}
+
+test checks-cuts-finding "a cut finding names the cell, the pair and both counts" {
+    set path [::checks_test::manifest_case above "cell pad\n66/44 licon1 0\n67/44 mcon 3\n"]
+    ::pusheet::sheets::cuts pad [::checks_test::cell pad] [::pusheet::sheets::manifest_read $path pad]
+} {{pad: 67/44 (mcon) count 2 in the GDS, 3 in the manifest}}
+
+foreach {name text pattern} {
+    missing "" "*no manifest for pad*"
+    garbled "cell pad\n66/44 licon1 zero\n67/44 mcon 2\n" "*line 2 does not parse*"
+    short "cell pad\n67/44 mcon 2\n" "*gives no count for 66/44*"
+    repeated "cell pad\n66/44 licon1 0\n66/44 licon1 0\n67/44 mcon 2\n" "*gives 66/44 a second time*"
+    renamed "cell pad\n66/44 licon 0\n67/44 mcon 2\n" "*no cut of the manifest*"
+    other_cell "cell inv_1\n66/44 licon1 0\n67/44 mcon 2\n" "*names cell inv_1, not pad*"
+    no_cell "66/44 licon1 0\n67/44 mcon 2\n" "*names no cell*"
+} {
+    test checks-manifest-$name "a $name manifest stops the read" [list apply {{name text pattern} {
+        puts "checks: manifest read of a $name manifest"
+        set path [file join $::checks_test::folder manifests $name.cuts]
+        file delete $path
+        if {$name ne "missing"} {
+            set path [::checks_test::manifest_case $name [subst -nocommands -novariables $text]]
+        }
+        set status [catch {::pusheet::sheets::manifest_read $path pad} message]
+        list $status [string match $pattern $message]
+    }} $name $text $pattern] {1 1}
+}
+
 # Run bin/pusheet on a library description and return its exit status and report
 proc ::checks_test::kit {description args} {
     variable root
@@ -204,6 +295,22 @@ test checks-exit-no-cells "the kit exits 2 when the GDS holds no cell, rather th
     list $code [regexp -line {^error: the GDS files hold no cell} $output] [regexp -line {^unknown: did not run} $output]
 } {2 1 1}
 
+test checks-exit-no-manifest "the kit exits 2 when a cell has no manifest, and the other checks still run" {
+    puts "checks: bin/pusheet on a library whose manifest folder is empty"
+    set gds [file join $::checks_test::folder check_cells.gds]
+    file mkdir [file join $::checks_test::folder empty_manifests]
+    lassign [::checks_test::kit [list no_manifest "set library {name no_manifest gds $gds cells {drawn} manifests [file join $::checks_test::folder empty_manifests] boundary 235/4}"]] code output
+    list $code [regexp -line {^cuts: did not run, because no manifest for drawn at } $output] [regexp -line {^labels: ran on 1 cells, 0 findings} $output]
+} {2 1 1}
+
+test checks-exit-no-boundary "the kit exits 2 when the library description names no boundary" {
+    puts "checks: bin/pusheet on a library description without a boundary"
+    set gds [file join $::checks_test::folder check_cells.gds]
+    lassign [::checks_test::kit [list no_boundary "set library {name no_boundary gds $gds cells {drawn} manifests [file join $::checks_test::folder manifest]}"]] code output
+    list $code [regexp -line {^labels: did not run, because the library description gives no boundary$} $output] \
+        [regexp -line {^pins: did not run, because the library description gives no boundary$} $output]
+} {2 1 1}
+
 test checks-exit-nokit "the kit runs no check and exits 2 when the kit is not installed" {
     puts "checks: bin/pusheet with PDK=nokit"
     set gds [file join $::checks_test::folder check_cells.gds]
@@ -230,25 +337,87 @@ proc ::checks_test::fake_root {name script} {
     return $fake
 }
 
-test checks-hidden-map "a map with every layer hidden and recoloured leaves the report unchanged but for the map's path" {
-    puts "checks: bin/pusheet on the library with a hidden copy of the layer map"
-    set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set fake [::checks_test::fake_root fake_root {
-        set text [regsub -all {<visible>true</visible>} $text {<visible>false</visible>}]
-        set text [regsub -all {<(frame|fill)-color>#[0-9a-fA-F]+</(frame|fill)-color>} $text {<\1-color>#123456</\2-color>}]
-        regsub -all {<dither-pattern>[^<]*</dither-pattern>} $text {<dither-pattern>I1</dither-pattern>}
-    }]
+# Write a test library with findings in every check but map, and its manifests
+proc ::checks_test::display_library {} {
+    variable folder
+    set manifests [file join $folder display_manifests]
+    file delete -force $manifests
+    file copy [file join $folder manifest] $manifests
+    set path [file join $manifests pad.cuts]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [string map {"67/44 mcon 2" "67/44 mcon 3"} $text]
+    close $handle
+    set gds [file join $folder check_cells.gds]
+    return [list display "set library {name display gds $gds cells {unheld mask_layer missing pad label_off pin_past pin_pwell_over_nwell} manifests $manifests boundary 235/4}"]
+}
 
-    # Compare every report line but those that name the map
-    set reports {}
-    foreach setting [list PDK_ROOT=$pdk_root PDK_ROOT=$fake] {
-        lassign [::checks_test::kit [list pusheet_copy "source [file join $root libraries pusheet.tcl]"] $setting] code output
-        lappend reports [lmap line [split $output \n] {
-            expr {[regexp {^(layer map:|pusheet: wrote)} $line] ? [continue] : $line}
-        }]
+# Return the report lines of a kit run that do not name the layer map
+proc ::checks_test::unmapped_report {description setting} {
+    lassign [kit $description $setting] code output
+    return [list $code [lmap line [split $output \n] {
+        expr {[regexp {^(layer map:|pusheet: wrote)} $line] ? [continue] : $line}
+    }]]
+}
+
+# Each display setting a user can change in the layer map
+set ::checks_test::displays {
+    hidden {
+        regsub -all {<visible>true</visible>} $text {<visible>false</visible>}
     }
-    expr {[lindex $reports 0] eq [lindex $reports 1] && [llength [lindex $reports 0]] > 10}
-} 1
+    colours {
+        set text [regsub -all {<(frame|fill)-color>#[0-9a-fA-F]+</(frame|fill)-color>} $text {<\1-color>#123456</\2-color>}]
+        regsub -all {<(frame|fill)-brightness>[^<]*</} $text {<\1-brightness>-40</}
+    }
+    patterns {
+        set text [regsub -all {<dither-pattern>[^<]*</dither-pattern>} $text {<dither-pattern>I1</dither-pattern>}]
+        set text [regsub -all {<line-style>[^<]*</line-style>} $text {<line-style>I2</line-style>}]
+        set text [regsub -all {<width>[^<]*</width>} $text {<width>3</width>}]
+        regsub -all {<(xfill|transparent|marked)>false</} $text {<\1>true</}
+    }
+    hidden_labels {
+        regsub -all {<visible>true</visible>(\s*<transparent>[^<]*</transparent>\s*<width>[^<]*</width>\s*<marked>[^<]*</marked>\s*<xfill>[^<]*</xfill>\s*<animation>[^<]*</animation>\s*<name>[^<]*\.label )} $text {<visible>false</visible>\1}
+    }
+    invalid {
+        set text [string map {<valid>true</valid> <valid>swap</valid>} $text]
+        set text [string map {<valid>false</valid> <valid>true</valid>} $text]
+        string map {<valid>swap</valid> <valid>false</valid>} $text
+    }
+}
+
+foreach {display script} $::checks_test::displays {
+    test checks-display-$display "the $display layer map leaves every check's report unchanged but for the map's path" [list apply {{display script} {
+        puts "checks: bin/pusheet with the $display copy of the layer map"
+        set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        set fake [::checks_test::fake_root display_$display $script]
+        set description [::checks_test::display_library]
+        lassign [::checks_test::unmapped_report $description PDK_ROOT=$pdk_root] code_installed installed
+        lassign [::checks_test::unmapped_report $description PDK_ROOT=$fake] code_changed changed
+
+        # Every check must have run and found something, so that an unchanged report means something
+        set found 0
+        foreach check {unknown mask cut_on_metal cuts labels pins} {
+            incr found [expr {[lsearch -regexp $installed "^$check: ran on 7 cells, \[1-9\]\\d* findings"] >= 0}]
+        }
+        list $code_installed $code_changed $found [expr {$installed eq $changed}]
+    }} $display $script] {1 1 6 1}
+}
+
+test checks-display-changed "each display copy of the layer map differs from the installed map" {
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set installed [::pusheet::layermap::read [file join $pdk_root $pdk libs.tech klayout tech $pdk.lyp]]
+    set same {}
+    foreach {display script} $::checks_test::displays {
+        set copy [::pusheet::layermap::read [file join $::checks_test::folder display_$display $pdk libs.tech klayout tech $pdk.lyp]]
+        if {[dict get $copy checksum] eq [dict get $installed checksum]} {
+            lappend same $display
+        }
+    }
+    set same
+} {}
 
 test checks-map-failed "with 67/44 missing from the map, the other checks name the map check as the reason they did not run" {
     puts "checks: bin/pusheet with a layer map that lacks 67/44"

@@ -97,11 +97,14 @@ test layermap-counts "the installed map reads with its checksum, pairs and mask-
         [regexp {^[0-9a-f]{64}$} [dict get $map checksum]]
 } {1 1 1}
 
-test layermap-checksum "the checksum is the sha256 of the file" {
-    puts "layermap: checksum against sha256sum"
+test layermap-checksum "the checksum is the sha256 of the file, as tcllib computes it" {
+    puts "layermap: checksum against tcllib's sha256"
+    package require sha256
     set map [::layermap_test::installed]
-    set digest [lindex [exec sha256sum [dict get $map path]] 0]
-    expr {$digest eq [dict get $map checksum]}
+    set handle [open [dict get $map path] rb]
+    set bytes [read $handle]
+    close $handle
+    expr {[::sha2::sha256 -hex -- $bytes] eq [dict get $map checksum]}
 } 1
 
 test layermap-relied "the map holds all 14 relied-on pairs with their purpose" {

@@ -43,6 +43,29 @@ namespace eval ::check_cases::cells {
     set mask_fill [list [rect 36 28 0 0 500 500] [rect 68 20 0 0 500 500]]
     set drawn [list [rect 68 20 0 0 500 500] [rect 67 20 0 0 500 500] [label 67 5 100 100 A -mag 0.1]]
 
+    # Put labels on the edge of their film and one unit off it
+    set frame [rect 235 4 0 0 1440 3330]
+    set well [rect 64 20 -190 1665 1630 3520]
+    set label_edge [list $frame [rect 67 20 100 400 300 900] [label 67 5 300 900 A]]
+    set label_off [list $frame [rect 67 20 100 400 300 900] [label 67 5 301 900 A]]
+    set label_gap [list $frame [rect 67 20 100 400 300 900] [rect 67 20 301 400 500 900] [label 67 5 300 600 A]]
+    set label_substrate [list $frame $well [label 64 59 240 1665 VNB] [label 64 5 240 1665 VPB]]
+    set label_substrate_off [list $frame $well [label 64 59 240 1666 VNB]]
+    set label_no_frame [list $well [label 64 59 240 240 VNB]]
+    set label_outside_frame [list $frame $well [label 64 59 240 -1 VNB]]
+    set label_on_pin [list $frame [rect 67 16 100 400 300 900] [label 67 5 200 600 A]]
+
+    # Put pins exactly on their drawing and one unit past it
+    set pin_edge [list $frame [rect 67 20 100 400 300 900] [rect 67 16 100 400 300 900]]
+    set pin_past [list $frame [rect 67 20 100 400 300 900] [rect 67 16 100 400 301 900]]
+    set pin_pieces [list $frame [rect 67 20 100 400 300 650] [rect 67 20 100 650 300 900] [rect 67 16 100 400 300 900]]
+    set pin_nwell [list $frame $well [rect 64 16 0 2850 480 3330] [rect 122 16 0 0 480 480]]
+    set pin_pwell_over_nwell [list $frame $well [rect 122 16 0 1600 480 2080]]
+    set pin_pwell_at_edge [list $frame $well [rect 122 16 0 1185 480 1665]]
+    set pin_pwell_below_frame [list $frame $well [rect 122 16 0 -1 480 480]]
+    set pin_nwell_past [list $frame $well [rect 64 16 0 2850 480 3521]]
+    set pin_met1_on_li1 [list $frame [rect 67 20 100 400 300 900] [rect 68 16 100 400 300 900]]
+
     # Put shapes on a pair the map holds and on one it does not
     set held [list [rect 235 0 0 0 500 500]]
     set unheld [list [rect 235 1 0 0 500 500]]
@@ -54,6 +77,13 @@ namespace eval ::check_cases::cells {
         halves_overlap $halves_overlap halves_cut_pieces $halves_cut_pieces \
         collinear $collinear collinear_covered $collinear_covered collinear_larger $collinear_larger \
         repeated $repeated square_path $square_path strap $strap \
+        label_edge $label_edge label_off $label_off label_gap $label_gap label_substrate $label_substrate \
+        label_substrate_off $label_substrate_off label_no_frame $label_no_frame \
+        label_outside_frame $label_outside_frame label_on_pin $label_on_pin \
+        pin_edge $pin_edge pin_past $pin_past pin_pieces $pin_pieces pin_nwell $pin_nwell \
+        pin_pwell_over_nwell $pin_pwell_over_nwell pin_pwell_at_edge $pin_pwell_at_edge \
+        pin_pwell_below_frame $pin_pwell_below_frame pin_nwell_past $pin_nwell_past \
+        pin_met1_on_li1 $pin_met1_on_li1 \
         mask_layer $mask_layer mask_fill $mask_fill drawn $drawn held $held unheld $unheld]]
 }
 
