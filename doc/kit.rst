@@ -66,7 +66,9 @@ exit        meaning
 Tests and faults
 ----------------
 
-The kit's tests are ``tests/gds.test``, ``tests/layermap.test`` and ``tests/checks.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes. For example, an mcon shifted 5 nm off its met1 square is flagged and one covering it exactly passes. A 36/28 shape is tried next to a 36/0 one. A map copy with every layer hidden and recoloured must leave every report line unchanged except those that name the map. The shape count of each pair in one cell is compared with KLayout's reading of the same GDS.
+The kit's tests are ``tests/gds.test``, ``tests/layermap.test``, ``tests/region.test``, ``tests/sheets.test`` and ``tests/checks.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes. For example, an mcon shifted 5 nm off its met1 square is flagged and one covering it exactly passes. A 36/28 shape is tried next to a 36/0 one. A map copy with every layer hidden and recoloured must leave every report line unchanged except those that name the map. The shape count of each pair in one cell is compared with KLayout's reading of the same GDS.
+
+The region geometry is compared with KLayout's Region booleans on 16 layouts of two layers, among them rings, paths, shapes that meet only at a corner and 80 rectangles from a fixed seed. Union, intersection, both differences, the merge, ``outside`` and ``clip`` must give the same area and the same merged polygons, holes included. The cut counts of the PDK's sky130_fd_sc_hd__macro_sparecell, whose cuts lie mostly in the four cells it places, and of sky130_fd_sc_hd__mux2_1 must equal KLayout's count through the hierarchy and the committed manifest.
 
 Three faults of ``signoff/pusheet.toml`` run the kit in a damaged copy of the build. The damage scripts in ``tests/faults/`` say in their first lines that they are deliberate test bugs.
 

@@ -301,6 +301,9 @@ proc ::pusheet::region::difference {first second} {
 # Return the part of a region within a box, cut to the box
 proc ::pusheet::region::clip {region box} {
     lassign $box x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        return {}
+    }
 
     # Find the first slab that ends above the box's bottom
     set low 0
