@@ -13,28 +13,30 @@ Each run writes ``build/reports/LIBRARY.txt`` and prints the same text. ``make``
 Libraries
 ---------
 
-A library is described by a Tcl file in ``libraries/`` that sets one dict, ``library``, with three keys.
+A library is described by a Tcl file in ``libraries/`` that sets one dict, ``library``.
 
-=========  ==========================================================================
-key        meaning
-=========  ==========================================================================
-``name``   the library's name
-``gds``    the GDS files to read
-``cells``  the cells to check, or ``*`` for every structure in the files
-=========  ==========================================================================
+=============  ==========================================================================
+key            meaning
+=============  ==========================================================================
+``name``       the library's name
+``gds``        the GDS files to read
+``cells``      the cells to check, or ``*`` for every structure in the files
+``manifests``  the folder of the committed cut manifests, relative to the project's root
+``boundary``   the pair that draws each cell's outline
+=============  ==========================================================================
 
-The file runs in its own interpreter with ``root`` (the project's root) and ``env`` set. ``libraries/pusheet.tcl`` takes the cells of ``cells/cells.tcl`` and their GDS in ``build/gds/``. ``libraries/sky130_fd_sc_hd.tcl`` takes every structure of the PDK's high-density library GDS.
+The file runs in its own interpreter with ``root`` (the project's root) and ``env`` set. ``libraries/pusheet.tcl`` takes the cells of ``cells/cells.tcl``, their GDS in ``build/gds/``, the manifests in ``manifest/`` and the outline on prBoundary 235/4. ``libraries/sky130_fd_sc_hd.tcl`` takes every structure of the PDK's high-density library GDS, the manifests in ``manifest/sky130_fd_sc_hd/`` and the outline on 236/0, which is where the PDK's cells draw it. A check that needs a key the description does not give does not run, and the report says which key is missing. No key has a default.
 
 Inputs
 ------
 
 The kit reads GDS with its own stream reader, ``pusheet/gds.tcl``, so it sees every pair as written, including pairs that Magic would drop on input. It takes BOUNDARY, BOX, PATH, TEXT, SREF and AREF. TEXT may carry MAG, PRESENTATION and ANGLE, which do not move its point. The reader stops with an error that names the record and its byte offset on an unknown record, any other element, a non-Manhattan edge, a magnification other than 1 or an angle that is not a multiple of 90 on SREF or AREF, or a truncated stream. Each cell is flattened, with references expanded, and its elements are counted by pair.
 
-The layer map is ``$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp``, read by ``pusheet/layermap.tcl`` by name, purpose, layer and datatype. Display settings (visibility, colours, patterns) are ignored. An unset or unknown kit, or a missing or garbled map, stops the run before any check.
+The layer map is ``$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp``, read by ``pusheet/layermap.tcl`` by name, purpose, layer and datatype. Display settings (visibility, validity, colours, brightness, patterns, line styles and widths) are ignored. An unset or unknown kit, or a missing or garbled map, stops the run before any check. The map's SHA-256 is taken with ``sha256sum``.
 
-The mcon size for ``cut_on_metal`` is read from the gdsii output style of the PDK's Magic technology file (0.17 um on sky130A).
+The mcon size for ``cut_on_metal`` is read from the gdsii output style of the PDK's Magic technology file (0.17 um on sky130A). No check runs Magic or reads its startup file, so the layers that a user hides in Magic cannot change a report.
 
-``cut_on_metal`` looks for the square however it is written. A 68/20 element counts as the square when its filled outline is exactly the square, so repeated or collinear vertices and a flush-ended path make no difference. Touching or overlapping 68/20 elements that each fit inside the square count as the square when together they fill it exactly, which catches an mcon redrawn as two halves. Met1 larger than the square is never merged in, because most mcons sit under a rail and the rail would hide the square. The square is then held to the union of every 67/44 shape, so a cut written in pieces still covers it.
+Geometry is done on integer database units by ``pusheet/region.tcl``. A region is a merged set of rectangles held in horizontal slabs, so two regions that cover the same area compare equal however they were drawn. It gives union, intersection and difference, the test that a point lies on a region (inside or on its edge) and the test that one region lies inside another.
 
 Checks
 ------
@@ -46,14 +48,35 @@ map             one of the 14 relied-on pairs is missing from the map, or held w
 unknown         a shape on a pair that the map does not hold
 mask            a shape on a mask-level pair, which is any pair of a layer name that the map also gives a mask purpose
 cut_on_metal    a met1 square of the mcon size that the merged 67/44 sheet does not cover
+cuts            a cell whose licon (66/44) or mcon (67/44) count differs from its committed manifest
+labels          a label whose point is not on a drawn shape of its own film
+pins            a pin shape that reaches outside the drawing of its own film
 ==============  ===================================================================================
 
 The relied-on pairs are keyed by number and purpose: nwell 64/20, diff 65/20, poly 66/20, 66/16 and 66/5, li1 67/20, 67/16 and 67/5, met1 68/20, 68/16 and 68/5, licon 66/44, mcon 67/44 and met1 blockage 68/10. The report gives the map's own name for each (the installed map calls 66/44 ``licon1.drawing``). Map entries with no purpose, such as ``boundary`` 235/0, are valid pairs. Because the mask purpose marks a whole layer, cmm1.fill 36/28 is mask-level as well as cmm1.mask 36/0.
 
+``cut_on_metal`` looks for the square however it is written. A 68/20 element counts as the square when its filled outline is exactly the square, so repeated or collinear vertices and a flush-ended path make no difference. Touching or overlapping 68/20 elements that each fit inside the square count as the square when together they fill it exactly, which catches an mcon redrawn as two halves. Met1 larger than the square is never merged in, because most mcons sit under a rail and the rail would hide the square. The square is then held to the union of every 67/44 shape, so a cut written in pieces still covers it.
+
+A label is a text on a pair that the map gives the purpose label (5 on most layers, 59 on pwell), and a pin shape is a shape on a pair of the purpose pin (16 on most layers). The film of either is the drawing of the same layer name in the map, so li1.label 67/5 and li1.pin 67/16 are held to li1.drawing 67/20, and nwell.pin 64/16 to 64/20. The film of pwell is the substrate, which is the cell's outline less nwell 64/20, because a standard cell draws no pwell 64/44. A label on the edge of its film is on it. A pwell label or pin in a cell with no outline is a finding, because its substrate cannot be found.
+
+Cut manifests
+-------------
+
+The manifest of a cell gives its licon and mcon counts. ``bin/pusheet manifest LIBRARY`` writes one file a cell under ``build/``, in the library's manifest folder below it, from the GDS that the library description names. Its first line names the command:
+
+.. code-block:: text
+
+   # Generated by bin/pusheet manifest libraries/pusheet.tcl
+   cell inv_1
+   66/44 licon1 11
+   67/44 mcon 6
+
+``make manifest`` writes ``build/manifest/CELL.cuts`` for the project's cells, and the committed copies in ``manifest/`` are held equal to them by a ``[[rebuilt]]`` entry of ``signoff/pusheet.toml``, so the manifest follows the layout. The ``cuts`` check holds the GDS under test to the committed manifest, so a stream that is damaged after the build is caught even when its source is clean. For sky130_fd_sc_hd, ``manifest/sky130_fd_sc_hd/`` was written by ``bin/pusheet manifest libraries/sky130_fd_sc_hd.tcl`` from the installed PDK, so a change in the PDK's GDS shows up as findings. A cell with no manifest, or a manifest line that does not parse, stops the ``cuts`` check and the run exits 2.
+
 Report and exit status
 ----------------------
 
-The report names the library description, the commit, the layer map with its SHA-256 checksum, the GDS files and the number of cells. Each check then says whether it ran and on what, how many findings it made, and the findings, the first 50 in full and the rest counted. A check that did not run says so, with the reason.
+The report names the library description, the commit, the layer map with its SHA-256 checksum, the GDS files and the number of cells. Each check then says whether it ran and on what, how many findings it made, and the findings, the first 50 in full and the rest counted. A check that did not run says so, with the step that stopped it (``did not run, because the map check failed``).
 
 ==========  ===========================================================
 exit        meaning
@@ -68,19 +91,54 @@ exit        meaning
 Tests and faults
 ----------------
 
-The kit's tests are ``tests/gds.test``, ``tests/layermap.test`` and ``tests/checks.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes. For example, an mcon shifted 5 nm off its met1 square is flagged and one covering it exactly passes. For ``cut_on_metal``, ``tests/cases/cut_pieces.tcl`` also damages copies of the library's own cells: in tap, conb_1, inv_1 and xor2_1 a rail mcon is replaced by two met1 halves, side by side or stacked, and in xor2_1 and tgmux2_1 an inner mcon is replaced by one five-vertex met1 boundary. Each copy is flagged, the same pieces over the kept mcon pass, and pieces that make a 175 nm square pass. A 36/28 shape is tried next to a 36/0 one. A map copy with every layer hidden and recoloured must leave every report line unchanged except those that name the map. The shape count of each pair in one cell is compared with KLayout's reading of the same GDS.
+The kit's tests are ``tests/gds.test``, ``tests/layermap.test``, ``tests/region.test``, ``tests/sheets.test`` and ``tests/checks.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes.
 
-Three faults of ``signoff/pusheet.toml`` run the kit in a damaged copy of the build. The damage scripts in ``tests/faults/`` say in their first lines that they are deliberate test bugs.
+=============  ==============================================================  ==============================================================
+check          just past (flagged)                                             just inside (clean)
+=============  ==============================================================  ==============================================================
+cut_on_metal   an mcon shifted 5 nm off its met1 square; a square of two       the square exactly over an mcon; pieces that make a 175 nm square
+               halves, or of one five-vertex boundary, with no mcon
+cuts           an mcon count one above and one below the manifest              the count equal to the manifest
+labels         a li1 label 1 unit right of its li1; a pwell label 1 unit       a label on the corner of its li1; pwell and nwell labels on the well
+               inside nwell or below the outline                               edge
+pins           a li1 pin 1 unit past its drawing; a pwell pin over nwell or    a pin exactly on its drawing, or on a drawing in two pieces; a pwell
+               1 unit below the outline                                        pin that ends at the well edge
+=============  ==============================================================  ==============================================================
 
-====================  ============================================================  ==============
-fault                 damage                                                        caught by
-====================  ============================================================  ==============
-``mcon_on_met1``      one 67/44 element of inv_1's GDS rewritten as 68/20            cut_on_metal
-``mask_layer_shape``  a 36/0 rectangle added to xor2_1's GDS                        mask
-``mask_fill_shape``   a 36/28 rectangle added to xor2_1's GDS                       mask
-====================  ============================================================  ==============
+For ``cut_on_metal``, ``tests/cases/cut_pieces.tcl`` also damages copies of the library's own cells: in tap, conb_1, inv_1 and xor2_1 a rail mcon is replaced by two met1 halves, side by side or stacked, and in xor2_1 and tgmux2_1 an inner mcon is replaced by one five-vertex met1 boundary. Each copy is flagged, the same pieces over the kept mcon pass, and pieces that make a 175 nm square pass. A missing, garbled, short or repeated manifest line must stop the ``cuts`` check, and so must a library description without a boundary for ``labels`` and ``pins``.
+
+Five copies of the layer map change only display settings: every layer hidden, colours and brightness changed, fill patterns, line styles and widths changed, every label purpose hidden, and every entry's validity flipped. The kit is run on a test library with findings in every check but ``map``, and each copy must give the same exit status and the same report line for line, except the lines that name the map.
+
+The region geometry is compared with KLayout's Region booleans on 16 layouts of two layers, among them rings, paths, shapes that meet only at a corner and 80 rectangles from a fixed seed. Union, intersection, both differences, the merge, ``outside`` and ``clip`` must give the same area and the same merged polygons, holes included. The shape count of each pair of inv_1 is compared with KLayout's reading of the same GDS. The cut counts of the PDK's sky130_fd_sc_hd__macro_sparecell, whose cuts lie mostly in the four cells it places, and of sky130_fd_sc_hd__mux2_1 must equal KLayout's count through the hierarchy and the committed manifest.
+
+Four faults of ``signoff/pusheet.toml`` run the kit in a damaged copy of the project. The damage scripts and patches in ``tests/faults/`` say in their first lines that they are deliberate test bugs.
+
+=========================  ================================================================  ==============
+fault                      damage                                                            caught by
+=========================  ================================================================  ==============
+``mcon_on_met1``           one 67/44 element of inv_1's GDS rewritten as 68/20               cut_on_metal
+``mask_layer_shape``       a 36/0 rectangle added to xor2_1's GDS                            mask
+``mask_fill_shape``        a 36/28 rectangle added to xor2_1's GDS                           mask
+``label_off_conductor``    inv_1's A port moved in its layout script to a box with no li1    labels
+=========================  ================================================================  ==============
 
 Results
 -------
 
-These are from ``make test`` in the clean-clone CI run at commit 075ae6b. On the project's library, all four checks ran on 7 cells and found nothing. On sky130_fd_sc_hd, they ran on 446 structures and found nothing either: the PDK's cells use no pair outside the map, no mask-level pair and no met1 square of the mcon size without an mcon. Reading and checking the whole high-density library takes about 2 s.
+These figures are from ``bin/pusheet check`` on both libraries at commit 3459e1f, after ``make gds``. On the project's library, all seven checks ran on 7 cells and found nothing.
+
+On sky130_fd_sc_hd the checks ran on 446 structures. ``map``, ``unknown``, ``mask``, ``cut_on_metal`` and ``cuts`` found nothing. ``labels`` and ``pins`` made these findings, grouped from the full list of findings.
+
+======  ========  ==========================================================================================
+check   findings  what they are
+======  ========  ==========================================================================================
+pins    483       VNB pin shapes on 122/16 centred on the cell's bottom edge, so the lower half lies below the 236/0 outline (in sky130_fd_sc_hd__inv_1, 0.145 to 0.315 um by -0.085 to 0.085 um)
+pins    8         VNB pin shapes in sky130_fd_sc_hd__fill_1 to fill_8, sky130_ef_sc_hd__fill_2 to fill_8 and sky130_fd_sc_hd__probec_p_8, which draw no 236/0 outline, so the substrate cannot be found
+pins    1         the VNB pin of sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at 5.32 um, which lies on nwell
+labels  8         the VNB labels of the same eight cells without an outline
+labels  1         the VNB label of sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4, on nwell
+======  ========  ==========================================================================================
+
+The PDK draws every VNB pin astride the rail, half outside the cell, where the project's cells keep it inside their outline. The rule that a pwell pin lies inside the outline is the project's, so these are findings on the PDK's library and not errors in it.
+
+Reading and checking the whole high-density library with the seven checks took 3.98 s as the median of five runs, with a peak resident memory of 160 MB, measured with ``/usr/bin/time -f "%e %M"`` on one otherwise busy 8-core machine at the same commit. The run is single-threaded. Reading the GDS takes about 1.3 s of it.

@@ -2,7 +2,7 @@
 
 pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell library on which the kit is proved. The kit reads a library the way the fab does, as a stack of GDS sheets in which every layer/datatype pair is a separate job, and checks each sheet against the layer map of the installed PDK. The library holds pass-transistor and modified gate-diffusion-input cells on a 3.33 um row, in the style of the PDK's high-speed library, and is signed off with `signoff`.
 
-The QA kit is being built check by check. It now reads GDS with its own stream reader and audits every layer/datatype pair against the installed map in four checks: `map`, `unknown`, `mask` and `cut_on_metal`. `doc/kit.rst` describes it.
+The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`) and checks each single sheet: the licon and mcon counts against each cell's committed manifest (`cuts`), labels on their own film (`labels`) and pin shapes inside their drawing (`pins`). `doc/kit.rst` describes it.
 
 The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the two transmission-gate cells meet the stated swing at both corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -12,9 +12,10 @@ You run the commands from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | builds every view of the library from source into `build/`: schematic netlists, Magic layouts, GDS, LEF, the site LEF, the extracted netlists, Liberty at both corners and the Verilog models, and then the routed block (`make block`) |
+| `make` | builds every view of the library from source into `build/`: schematic netlists, Magic layouts, GDS, LEF, the site LEF, the cut manifests, the extracted netlists, Liberty at both corners and the Verilog models, and then the routed block (`make block`) |
 | `make test` | runs the Tcl tests, runs the QA kit on both libraries (`make reports`), brings every view up to date, runs `signoff run signoff/pusheet.toml`, then characterises three PDK cells (`make kitref`) and runs `signoff run signoff/kitref.toml`, and fails when the tests, the kit on the project's library, a kit run that cannot finish, or either sign-off fail |
 | `bin/pusheet check libraries/LIBRARY.tcl` | runs the QA kit on one library and writes `build/reports/LIBRARY.txt`; it exits 0 when clean, 1 on findings and 2 on an error or a check that did not run |
+| `bin/pusheet manifest libraries/LIBRARY.tcl` | counts each cell's licon and mcon cuts into `build/` below the library's manifest folder (`make manifest` does this for the project's cells); copy the files to `manifest/` to commit them |
 | `tclsh scripts/sim.tcl -corner CORNER -netlist FILE DECK` | runs one bench outside `signoff` with the PDK's models at a corner of the specification, as the tests do |
 | `tclsh char/characterise.tcl [-jobs N] [-corner NAME] [-cell NAME]` | characterises the library (or `-library kitref`, the three PDK cells) from `build/extracted/`, one ngspice run a core |
 | `make bias` | simulates the PDK's inv_1 at its fastest input and largest load, from the extracted and the PDK's netlist with and without the devices' sa and sb, and prints the delays beside the PDK's table |
@@ -40,7 +41,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | Tcl | 8.6 with tcllib 2.0 | build scripts and tests (`tcltest`) |
 | GNU make | 4.4 | the build |
 
-The QA kit reads the layer map `$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp` and the PDK's Magic technology file, and for the PDK's report the GDS of sky130_fd_sc_hd. It takes PDK_ROOT and PDK from the environment and runs no check when either is unset, so set them when you call `bin/pusheet` yourself (`make` exports its defaults). The block's flow needs OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`).
+The QA kit reads the layer map `$PDK_ROOT/$PDK/libs.tech/klayout/tech/$PDK.lyp`, the PDK's Magic technology file and the committed cut manifests in `manifest/`, and for the PDK's report the GDS of sky130_fd_sc_hd. It takes the map's checksum with `sha256sum` (GNU coreutils). It takes PDK_ROOT and PDK from the environment and runs no check when either is unset, so set them when you call `bin/pusheet` yourself (`make` exports its defaults). The block's flow needs OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`).
 
 The PDK is read where it is installed, from `$PDK_ROOT/$PDK` (defaults `/opt/pdk` and `sky130A`). The build uses the PDK's Magic technology file and startup file, its xschemrc and the device symbols that xschemrc finds. Nothing of the PDK is copied into the repository.
 
@@ -74,7 +75,7 @@ The template is explained in `doc/template.rst`, with the PDK rule behind each v
 
 ## Sign-off
 
-`signoff/pusheet.limits.toml` is the locked specification: kind, kit, corners, the swing rows and the area goals. `signoff/pusheet.toml` includes it and adds the cells, their paths, the benches, the routed block, the views that must equal the rebuilt ones (LEF, Liberty and Verilog) and four faults: `tgmux2_swap`, which `logic` must catch, and the three of the QA kit (`doc/kit.rst`). The tap and fill cells have no logic, so `benches/tap.sp` and `benches/fill.sp` stand in for their logic and arcs and hold the DC current between the rails to 1 pA.
+`signoff/pusheet.limits.toml` is the locked specification: kind, kit, corners, the swing rows and the area goals. `signoff/pusheet.toml` includes it and adds the cells, their paths, the benches, the routed block, the views that must equal the rebuilt ones (LEF, Liberty, Verilog and the cut manifests) and five faults: `tgmux2_swap`, which `logic` must catch, and the four of the QA kit (`doc/kit.rst`). The tap and fill cells have no logic, so `benches/tap.sp` and `benches/fill.sp` stand in for their logic and arcs and hold the DC current between the rails to 1 pA.
 
 The benches run at both corners on the netlists that `signoff` extracts.
 
