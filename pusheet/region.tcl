@@ -387,3 +387,74 @@ proc ::pusheet::region::extent {region} {
     return [list [tcl::mathfunc::min {*}$left] [lindex $region 0 0] \
         [tcl::mathfunc::max {*}$right] [lindex $region end 1]]
 }
+
+# Return the connected parts of a region, joined where they share an edge of some length
+# Parts that touch only at a corner stay apart, as Magic's connectivity keeps them.
+proc ::pusheet::region::components {region} {
+    set parent {}
+    set count [llength $region]
+
+    # Name each interval by its slab and position
+    for {set slab 0} {$slab < $count} {incr slab} {
+        set intervals [lindex $region $slab 2]
+        for {set index 0} {$index < [llength $intervals] / 2} {incr index} {
+            dict set parent $slab,$index $slab,$index
+        }
+    }
+
+    # Join intervals of slabs that meet, where they overlap in x
+    for {set slab 0} {$slab < $count - 1} {incr slab} {
+        lassign [lindex $region $slab] y0 y1 lower
+        lassign [lindex $region $slab+1] upper_y0 upper_y1 upper
+        if {$y1 != $upper_y0} {
+            continue
+        }
+        set i 0
+        set j 0
+        while {$i < [llength $lower] && $j < [llength $upper]} {
+            set a0 [lindex $lower $i]
+            set a1 [lindex $lower $i+1]
+            set b0 [lindex $upper $j]
+            set b1 [lindex $upper $j+1]
+            if {min($a1, $b1) > max($a0, $b0)} {
+                set root_a [find_root parent $slab,[expr {$i / 2}]]
+                set root_b [find_root parent [expr {$slab + 1}],[expr {$j / 2}]]
+                if {$root_a ne $root_b} {
+                    dict set parent $root_a $root_b
+                }
+            }
+            if {$a1 < $b1} {
+                incr i 2
+            } else {
+                incr j 2
+            }
+        }
+    }
+
+    # Collect the boxes of each part
+    set parts {}
+    for {set slab 0} {$slab < $count} {incr slab} {
+        lassign [lindex $region $slab] y0 y1 intervals
+        for {set index 0} {$index < [llength $intervals] / 2} {incr index} {
+            set root [find_root parent $slab,$index]
+            dict lappend parts $root [list [lindex $intervals [expr {2 * $index}]] $y0 \
+                [lindex $intervals [expr {2 * $index + 1}]] $y1]
+        }
+    }
+    set result {}
+    dict for {root boxes} $parts {
+        lappend result [boxes $boxes]
+    }
+    return $result
+}
+
+# Return the root of a name in a union-find dict held in the caller's variable
+proc ::pusheet::region::find_root {variable name} {
+    upvar 1 $variable parent
+    while {[dict get $parent $name] ne $name} {
+        set next [dict get $parent $name]
+        dict set parent $name [dict get $parent $next]
+        set name $next
+    }
+    return $name
+}

@@ -110,6 +110,12 @@ proc ::pusheet::sheets::sheets {shapes} {
 
 # Return the film of a layer name in one cell, and what it is, or an error when it can't be found
 # The substrate is the film of pwell, because a cell draws no 64/44.
+# Forget the films of the last cell
+proc ::pusheet::sheets::forget {} {
+    variable films
+    array unset films
+}
+
 proc ::pusheet::sheets::film {name regions drawings boundary} {
     variable films
     if {[info exists films($name)]} {
@@ -143,8 +149,7 @@ proc ::pusheet::sheets::film_of {name regions drawings boundary} {
 
 # Return the findings of labels that lie off a drawn shape of their own film
 proc ::pusheet::sheets::labels {cell shapes map boundary unit_um {regions ""}} {
-    variable films
-    array unset films
+    forget
     if {$regions eq ""} {
         set regions [sheets $shapes]
     }
@@ -176,8 +181,7 @@ proc ::pusheet::sheets::labels {cell shapes map boundary unit_um {regions ""}} {
 
 # Return the findings of pin shapes that reach outside the drawing of their own film
 proc ::pusheet::sheets::pins {cell shapes map boundary unit_um {regions ""}} {
-    variable films
-    array unset films
+    forget
     if {$regions eq ""} {
         set regions [sheets $shapes]
     }
