@@ -30,8 +30,10 @@ KIT_LIBERTY := build/kitref/kitref__tt_025C_1v80.lib
 BLOCK_RESULTS := build/block/results/pusheet/secded_decoder/base
 BLOCK_SOURCES := block/secded_decoder.sdc block/config.mk block/platform.tcl block/tapcell.tcl
 BLOCK_SYNTH := build/block/secded_decoder_synth.v
+HD_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+HD_LEFS := build/lef/sky130_fd_sc_hd.cells
 
-.PHONY: all views schematic mag gds lef manifest extract liberty verilog kitref bias block reports test tests signoff signoff-kitref clean
+.PHONY: all views schematic mag gds lef hdlef manifest extract liberty verilog kitref bias block reports test tests signoff signoff-kitref clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -62,6 +64,14 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag scripts/mag_views.tcl
 
 build/lef/$(SITE).lef: scripts/site_lef.tcl template/pusheet.tcl
 	tclsh scripts/site_lef.tcl $@
+
+# Write the LEF abstract of every sky130_fd_sc_hd cell from the PDK's GDS, for the QA kit
+hdlef: $(HD_LEFS)
+$(HD_LEFS): $(HD_GDS) scripts/hd_lef.tcl
+	@mkdir -p build/lef
+	@start=$$(date +%s); $(MAGIC) scripts/hd_lef.tcl < /dev/null > build/hd_lef.log 2>&1 || { cat build/hd_lef.log; exit 1; }; \
+	grep "^hd_lef:" build/hd_lef.log; echo "make: hdlef took $$(( $$(date +%s) - start )) s"
+	@grep -q "^hd_lef: wrote" build/hd_lef.log || { cat build/hd_lef.log; exit 1; }
 
 # Count each cell's licon and mcon cuts with the QA kit
 manifest: $(MANIFESTS)
@@ -106,7 +116,7 @@ $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_fin
 
 # Audit both libraries with the QA kit
 # Findings fail the project's own library; on the PDK's library only a check that cannot run fails.
-reports: gds
+reports: gds hdlef
 	@start=$$(date +%s); bin/pusheet check libraries/pusheet.tcl > build/pusheet_check.log; status=$$?; \
 	grep "^result:" build/pusheet_check.log; echo "make: pusheet check of pusheet took $$(( $$(date +%s) - start )) s"; \
 	if [ $$status -ne 0 ]; then cat build/pusheet_check.log; exit 1; fi
