@@ -83,12 +83,17 @@ $(KIT_EXTRACTED) &: signoff/kitref.toml
 $(KIT_LIBERTY): $(KIT_EXTRACTED) $(CHAR) signoff/kitref.toml
 	tclsh char/characterise.tcl -library kitref
 
-# Place and route the SECDED decoder through ORFS on the library's own platform
+# Place and route the SECDED decoder through ORFS on the library's own platform, then time it at both corners
 # The flow starts from the netlist of block/synth.tcl and keeps its own results, so stale ones are removed first.
 block: $(BLOCK_RESULTS)/6_final.odb
+	@for corner in $(CORNERS); do \
+	    BLOCK_CORNER=$$corner sta -no_splash -exit block/sta.tcl > build/block/sta_$$corner.log 2>&1 \
+	        || { cat build/block/sta_$$corner.log; exit 1; }; \
+	    grep "^sta: $$corner worst setup slack " build/block/sta_$$corner.log || { cat build/block/sta_$$corner.log; exit 1; }; \
+	done
 $(BLOCK_SYNTH): block/secded_decoder.v block/synth.tcl block/cells_map.v liberty/pusheet__tt_025C_1v80.lib
 	yosys -q -c block/synth.tcl
-$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v &: $(BLOCK_SYNTH) $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef)
+$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef &: $(BLOCK_SYNTH) $(BLOCK_SOURCES) liberty/pusheet__ss_100C_1v60.lib $(GDS) $(CELLS:%=lef/%.lef)
 	tclsh block/platform.tcl
 	rm -rf build/block/results build/block/objects build/block/logs build/block/reports
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk BLOCK_ROOT=$(CURDIR) \

@@ -43,6 +43,22 @@ set tlef [slurp [file join $source lef sky130_fd_sc_hs.tlef]]
 if {[regsub -all -line {^(SITE|END) unit$} $tlef "\\1 $site" tlef] != 2} {
     fail "the sky130hs technology LEF has no single site unit"
 }
+
+# Add the well layers that the cells' well pins name, ahead of the routing layers as in sky130hd
+# The sky130hs technology LEF has neither, so OpenROAD would warn of undefined layers on every read of the cells.
+if {[regexp -line {^LAYER (nwell|pwell)$} $tlef]} {
+    fail "the sky130hs technology LEF already holds a well layer"
+}
+if {![regexp -line {^\s*LAYER LEF58_TYPE STRING ;$} $tlef]} {
+    fail "the sky130hs technology LEF defines no LEF58_TYPE layer property"
+}
+set wells ""
+foreach {layer type} {nwell NWELL pwell PWELL} {
+    append wells "LAYER $layer\n  TYPE MASTERSLICE ;\n  PROPERTY LEF58_TYPE \"TYPE $type ;\" ;\nEND $layer\n\n"
+}
+if {[regsub -all -line {^LAYER li1$} $tlef "${wells}LAYER li1" tlef] != 1} {
+    fail "the sky130hs technology LEF has no single layer li1"
+}
 spit [file join $platform lef pusheet.tlef] $tlef
 
 # Merge the cells' LEF into one library
@@ -58,9 +74,11 @@ foreach cell $cells {
 spit [file join $platform lef pusheet_merged.lef] \
     "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n\n${macros}\nEND LIBRARY\n"
 
-# Copy the typical Liberty and each cell's GDS
+# Copy the slow Liberty and each cell's GDS
+# The flow times and repairs at the slow corner, because the library is signed off there.
+set liberty pusheet__ss_100C_1v60.lib
 file mkdir [file join $platform lib] [file join $platform gds]
-file copy [file join $root liberty pusheet__tt_025C_1v80.lib] [file join $platform lib]
+file copy [file join $root liberty $liberty] [file join $platform lib]
 foreach cell $cells {
     set gds [file join $root build gds $cell.gds]
     if {![file isfile $gds]} {
@@ -116,7 +134,7 @@ spit [file join $platform config.mk] [join [list \
     "export PROCESS = 130" \
     "export TECH_LEF = \$(PLATFORM_DIR)/lef/pusheet.tlef" \
     "export SC_LEF = \$(PLATFORM_DIR)/lef/pusheet_merged.lef" \
-    "export LIB_FILES = \$(PLATFORM_DIR)/lib/pusheet__tt_025C_1v80.lib \$(ADDITIONAL_LIBS)" \
+    "export LIB_FILES = \$(PLATFORM_DIR)/lib/$liberty \$(ADDITIONAL_LIBS)" \
     "export GDS_FILES = [join $gds_files " "] \$(ADDITIONAL_GDS)" \
     "export DONT_USE_CELLS +=" \
     "export FILL_CELLS = fill_1" \

@@ -34,6 +34,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | signoff | 1.6c | sign-off of the library and of the characteriser's reference |
 | Yosys | 0.69 | synthesis of the block |
 | OpenROAD, ORFS | 26Q2, in `$FLOW_HOME` | placement and routing of the block |
+| OpenSTA | 3.1.0 (`sta`) | timing of the routed block at both corners |
 | Icarus Verilog | 13.0 | the tests simulate the block and the Verilog models |
 | Verilator | 5.046 | lint of the Verilog models |
 | Tcl | 8.6 with tcllib 2.0 | build scripts and tests (`tcltest`) |
@@ -86,7 +87,7 @@ The benches run at both corners on the netlists that `signoff` extracts.
 
 `benches/swing.tcl` writes the swing decks from `cells/cells.tcl`; run it after you change a cell's pins or pass nodes. You can run one bench with `signoff sim signoff/pusheet.toml BENCH`.
 
-The block is a SECDED decoder for 32 data bits and 7 check bits, placed and routed with the library by ORFS (`make block`), and `signoff` holds it in `routed`. `doc/block.rst` gives its flow, its tap placement and its figures.
+The block is a SECDED decoder for 32 data bits and 7 check bits, placed and routed with the library by ORFS (`make block`), and `signoff` holds it in `routed`. It is closed at the slow corner with a period of 7.35 ns, and `make block` fails when OpenSTA finds a negative setup slack on the routed netlist at either corner. `doc/block.rst` gives its flow, its tap placement and its figures.
 
 `doc/characterisation.rst` describes the characteriser and gives its error against the PDK's own tables, which `signoff/kitref.toml` holds to a median of 10% in the check `reference`.
 
