@@ -21,16 +21,19 @@ The clearing muxes are tgmux2_1 instances, and their constant input comes from a
 
 The testbench ``block/secded_decoder_tb.v`` checks 140 clean words, every single-bit error on 16 words (624 cases) and every double error on 6 words (4,446 cases). It ends with ``PASS 5210 checks``. ``tests/block.test`` runs it with Icarus on the RTL and on the routed netlist, each with the library's Verilog models. The routed run uses the models' ``specify`` delays and a settle time of 5 ns. A settle time of 0.5 ns fails, which shows that the delays are in the run.
 
-``block/secded_decoder.sdc`` times the decoder against a virtual clock ``vclk`` of 5.0 ns. Every input and output takes 20% of the period outside the block, so 3.0 ns are left inside. The inputs have a 0.1 ns transition and the outputs a 0.005 pF load.
+``block/secded_decoder.sdc`` times the decoder against a virtual clock ``vclk`` of 7.35 ns. Every input and output takes 20% of the period outside the block, so 4.41 ns are left inside. The inputs have a 0.1 ns transition and the outputs a 0.005 pF load.
 
 Flow
 ----
 
-``make block`` runs three steps.
+``make block`` runs four steps.
 
 1. ``block/synth.tcl`` synthesises the RTL with Yosys into ``build/block/secded_decoder_synth.v``. ABC maps the logic onto plain AND, OR, XOR and MUX gates, and ``block/cells_map.v`` maps those onto the cells. The library has no AND or OR gate yet, so each takes a tgmux2_1 whose select is also one of its data inputs (AND is ``A ? B : A``). ABC cannot map onto the Liberty file directly, because its cut matcher finds no cell for an AND and stops.
-2. ``block/platform.tcl`` writes the ORFS platform ``build/platform/pusheet/`` from the ORFS sky130hs technology LEF, with the site renamed ``pusheet_unit``, and from the library's LEF, typical Liberty and GDS. It sets ``tap`` as the tap cell, ``fill_1`` as the fill cell, ``conb_1`` as the tie cell and ``buf_2`` as the buffer, and writes the met1 tracks of the template. Its KLayout technology comes from the ORFS sky130hd platform, because KLayout 0.30 no longer reads the LEF/DEF layer suffixes of the sky130hs file and would stream the routing out on unmapped layers.
-3. ORFS places and routes the netlist into ``build/block/`` (``OR_SEED`` 1, 40% core utilisation before buffering).
+2. ``block/platform.tcl`` writes the ORFS platform ``build/platform/pusheet/`` from the ORFS sky130hs technology LEF and from the library's LEF, slow Liberty (ss_100C_1v60) and GDS. In the technology LEF the site is renamed ``pusheet_unit``, and ``nwell`` and ``pwell`` are added as masterslice layers ahead of the routing layers, as the ORFS sky130hd technology LEF holds them. The sky130hs file has no well layers, and without them OpenROAD warns (ODB-0176) that the cells' well pins name an undefined layer. The platform sets ``tap`` as the tap cell, ``fill_1`` as the fill cell, ``conb_1`` as the tie cell and ``buf_2`` as the buffer, and writes the met1 tracks of the template. Its KLayout technology comes from the ORFS sky130hd platform, because KLayout 0.30 no longer reads the LEF/DEF layer suffixes of the sky130hs file and would stream the routing out on unmapped layers.
+3. ORFS places and routes the netlist into ``build/block/`` (``OR_SEED`` 1, 40% core utilisation before buffering). It times and repairs the netlist with the slow Liberty.
+4. ``block/sta.tcl`` times the routed netlist (``6_final.v``) with its parasitics (``6_final.spef``) and ``block/secded_decoder.sdc`` in OpenSTA, once with each corner's Liberty from ``liberty/``, and prints the worst setup slack of each. ``make block`` fails when either slack is negative. It also fails when a file is missing or empty, when an instance has no cell in the Liberty, when a driven net has no parasitics in the SPEF, when the SDC defines other than one clock, and when no path is timed.
+
+``tests/sta.test`` runs ``block/sta.tcl`` on a one-buffer netlist with its own SPEF, at periods that leave a slack of +0.001 ns (passes) and -0.001 ns (fails), and with each of the faults above (each fails). It also runs the script on the routed block at both corners. ``tests/block.test`` fails on any ODB-0176 line in the flow's logs under ``build/block/logs``, and when there are no logs.
 
 Taps
 ----
@@ -39,24 +42,85 @@ Taps
 
 ``tests/tapcell.test`` holds the derivation to the hand calculation (62 sites, 29.76 um), rejects 63 sites, and walks every site of every row of the routed block to check that its diffusion lies within the reach of a tap that shares its well.
 
+Timing
+------
+
+The block is closed at ss_100C_1v60, because the library is signed off at its slow corner. The period is the smallest that the routed block meets at ss, plus a margin of 5%, so that the 1% that ``signoff`` allows between committed and rebuilt Liberty, and the next cell added to the block, do not make it fail.
+
+The smallest period was found by a sweep of full flow runs. ``block/sweep.sh PERIOD...`` copies the SDC with the period changed into ``build/sweep/PERIOD/``, runs ORFS there on the same platform, and times the routed netlist with ``block/sta.tcl`` at both corners. Because the external budgets take 20% of the period on each side, the slack is 0.6 times the period less the delay through the block, and the first estimate was 7.18 ns (the 4.308 ns of the ss path of the tt-closed block at 5.0 ns, divided by 0.6). The sweep was run at commit dd6ea22 in batches on one platform, first as ``NUM_CORES=3 block/sweep.sh 7.2 7.0``, then with 6.0, 6.5, 6.8, 6.9, 7.1 and 7.3, and last with 7.35 and ``NUM_CORES=2``.
+
+===========  ==============  ==============
+period (ns)  ss slack (ns)   tt slack (ns)
+===========  ==============  ==============
+6.0          -0.713          +0.748
+6.5          -0.312          +1.121
+6.8          -0.147          +1.282
+6.9          -0.036          +1.380
+7.0          +0.004          +1.432
+7.1          +0.071          +1.497
+7.2          -0.009          +1.453
+7.3          +0.101          +1.546
+7.35         +0.145          +1.602
+===========  ==============  ==============
+
+The smallest period met at ss is 7.0 ns, since 6.9 ns fails. Note that 7.2 ns fails by 9 ps: the repair and the routing differ from run to run, so the delay through the block varies between 4.18 and 4.33 ns over the sweep, and the slack is not monotonic in the period. The margin of 5% (0.35 ns of period, 0.21 ns of slack) covers that spread. The run at 7.35 ns with 2 threads gave the same netlist as ``make block`` with 3.
+
+=====================================  ==============
+item                                   value
+=====================================  ==============
+smallest period met at ss              7.0 ns
+margin                                 5%
+period                                 7.35 ns
+worst setup slack at ss_100C_1v60      +0.145 ns
+worst setup slack at tt_025C_1v80      +1.602 ns
+smallest period met at tt              4.681 ns
+=====================================  ==============
+
+The slacks are those that ``make block`` prints. The routed block at 7.35 ns has a delay of 4.265 ns at ss and 2.809 ns at tt, so on the same netlist it meets ss down to 7.109 ns and tt down to 4.681 ns. The tt figure was confirmed by ``block/sta.tcl`` with the period set to 4.681 ns (+0.0001 ns) and 4.680 ns (-0.0005 ns). The tt figure is for the block repaired at ss, and no flow was run with the tt Liberty at that period.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+One short path at ss is compared with a sum of Liberty table lookups: a falling ``codeword[12]`` through the input buffer, the correcting xor2_1, the clearing mux and the output buffer to a rising ``data_out[12]``. OpenSTA's arrival comes from this command, after the reading steps of ``block/sta.tcl`` with the ss Liberty:
+
+.. code-block:: tcl
+
+   report_checks -path_delay max -fall_from {codeword[12]} -through {_338_/A} \
+       -through {clear[12].select/A0} -to {data_out[12]} -fields {slew cap input_pin} -digits 4
+
+Each stage's delay and output slew are interpolated bilinearly in the arc's 7 by 7 tables of ``liberty/pusheet__ss_100C_1v60.lib``, at the stage's input slew and its load. The load is the output net's total capacitance in the SPEF plus the capacitance of the pins that it drives, and for the output buffer the 0.005 pF port load. The first input slew is the SDC's 0.1 ns, and each later one is the output slew of the stage before. The xor2_1 arc is the one with B high (negative unate), which OpenSTA chose for this path. The lookups were made with a short script that is not part of the project, and the table gives every input and result, so each row can be checked against the Liberty.
+
+=====  ================  ========  =========================  ===============  =========  ================  ================  ==================
+stage  instance          cell      arc                        input slew (ns)  load (pF)  table delay (ns)  output slew (ns)  OpenSTA delay (ns)
+=====  ================  ========  =========================  ===============  =========  ================  ================  ==================
+1      input36           buf_2     A fall to X fall           0.1000           0.00916    0.1782            0.0492            0.1782
+2      _338_             xor2_1    A fall to X rise (B high)  0.0492           0.00266    0.2109            0.0653            0.2103
+3      clear[12].select  tgmux2_1  A0 rise to X rise          0.0653           0.00241    0.2035            0.0611            0.2032
+4      output75          buf_2     A rise to X rise           0.0611           0.00603    0.1542            0.0520            0.1536
+=====  ================  ========  =========================  ===============  =========  ================  ================  ==================
+
+The stages sum to 0.7468 ns. The Elmore delays of the five nets in the SPEF add 0.0005 ns, so the path takes 0.7474 ns and arrives at 2.2174 ns after the input delay of 1.47 ns. OpenSTA gives 0.7458 ns through the block and an arrival of 2.2158 ns, so the hand calculation is 0.2% above OpenSTA through the block and no stage differs by more than 0.4%. The library's rise and fall delays are close, so taking the other output edge's table would move a stage by only 1.1% to 3.7%, and the xor2_1 arc with B low would move stage 2 by about 20%. Both lie well outside the agreement. The figures are from the block of ``make block`` at commit dd6ea22.
+
 Results
 -------
 
-These figures are from ``make block`` at tt_025C_1v80 (ORFS's ``6_report.json`` and ``6_finish.rpt``).
+These figures are from ``make block`` at commit dd6ea22 (ORFS's ``6_report.json``, and ``block/sta.tcl`` for the slacks).
 
 =================================  ==============
 item                               value
 =================================  ==============
 cells after synthesis              237 (123 xor2_1, 103 tgmux2_1, 10 inv_1, 1 conb_1)
-cells placed, without fill         435: 123 xor2_1, 103 tgmux2_1, 102 buf_2, 65 tap, 32 conb_1, 10 inv_1
-fill_1 instances                   1,763
-cell area, without fill            4,010 um2
+cells placed, without fill         436: 123 xor2_1, 103 tgmux2_1, 103 buf_2, 65 tap, 32 conb_1, 10 inv_1
+fill_1 instances                   1,758
+cell area, without fill            4,018 um2
 core area                          6,828 um2 (24 rows)
 die area                           8,793 um2
-utilisation                        58.7%
-worst setup slack at 5.0 ns        +0.163 ns
+utilisation                        58.8%
+period                             7.35 ns
+worst setup slack at ss_100C_1v60  +0.145 ns
+worst setup slack at tt_025C_1v80  +1.602 ns
 =================================  ==============
 
-The flow gives every load of the tie cell its own conb_1, so the one instance of the RTL becomes 32. The cell area agrees with a sum by hand over the cell counts and the Liberty areas: 226 cells of 12.7872 um2, 102 of 7.992, 65 of 1.5984, 32 of 4.7952 and 10 of 4.7952 give 4,010.4 um2.
+The flow gives every load of the tie cell its own conb_1, so the one instance of the RTL becomes 32. The cell area agrees with a sum by hand over the cell counts and the Liberty areas: 226 cells of 12.7872 um2, 103 of 7.992, 65 of 1.5984, 32 of 4.7952 and 10 of 4.7952 give 4,018.4 um2.
 
-The worst path runs from ``codeword[11]`` through an input buffer, five xor2_1 of the syndrome tree, six tgmux2_1 of the syndrome decode, two buffers that the flow added, the clearing mux and an output buffer to ``data_out[1]``. It arrives at 3.84 ns against a required time of 4.0 ns. The block is timed at tt_025C_1v80 only, and ``signoff`` does not judge its timing.
+The worst path at ss runs from ``codeword[0]`` through an input buffer, five xor2_1 of the syndrome tree, six tgmux2_1 of the syndrome decode, one buffer that the flow added, the clearing mux and an output buffer to ``data_out[14]``. It arrives at 5.735 ns against a required time of 5.88 ns. The same path is the worst at tt, where it arrives at 4.279 ns. ``signoff`` does not judge the block's timing, so ``make block`` does.
