@@ -87,7 +87,8 @@ $(KIT_LIBERTY): $(KIT_EXTRACTED) $(CHAR) signoff/kitref.toml
 # The flow starts from the netlist of block/synth.tcl and keeps its own results, so stale ones are removed first.
 block: $(BLOCK_RESULTS)/6_final.odb
 	@for corner in $(CORNERS); do \
-	    BLOCK_CORNER=$$corner sta -no_splash -exit block/sta.tcl > build/block/sta_$$corner.log 2>&1 \
+	    BLOCK_CORNER=$$corner BLOCK_RESULTS=$(CURDIR)/$(BLOCK_RESULTS) BLOCK_SDC=$(CURDIR)/block/secded_decoder.sdc \
+	        sta -no_splash -exit block/sta.tcl > build/block/sta_$$corner.log 2>&1 \
 	        || { cat build/block/sta_$$corner.log; exit 1; }; \
 	    grep "^sta: $$corner worst setup slack " build/block/sta_$$corner.log || { cat build/block/sta_$$corner.log; exit 1; }; \
 	done
