@@ -1,9 +1,11 @@
 # pusheet library
 
 source [file join $root cells cells.tcl]
+set cells [dict keys $::pusheet::cells]
 set library [dict create \
     name pusheet \
-    gds [lmap cell [dict keys $::pusheet::cells] {file join $root build gds $cell.gds}] \
-    cells [dict keys $::pusheet::cells] \
+    gds [lmap cell $cells {file join $root build gds $cell.gds}] \
+    cells $cells \
     manifests manifest \
-    boundary 235/4]
+    boundary 235/4 \
+    abstracts [dict create magic [lmap cell $cells {file join build lef $cell.lef}]]]

@@ -1,9 +1,13 @@
 # sky130_fd_sc_hd, the PDK's high-density library
 
 # The PDK's cells mark their outline on 236/0, not on prBoundary 235/4.
+set library_root [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd]
 set library [dict create \
     name sky130_fd_sc_hd \
-    gds [list [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]] \
+    gds [list [file join $library_root gds sky130_fd_sc_hd.gds]] \
     cells * \
     manifests [file join manifest sky130_fd_sc_hd] \
-    boundary 236/0]
+    boundary 236/0 \
+    abstracts [dict create \
+        shipped [list [file join $library_root lef sky130_fd_sc_hd.lef] [file join $library_root lef sky130_ef_sc_hd.lef]] \
+        magic [list [file join build lef sky130_fd_sc_hd *.lef]]]]

@@ -11,6 +11,9 @@ namespace eval ::pusheet::abstract {
 
     # Boxes listed in full in one finding
     variable shown 4
+
+    # Bin size in database units for finding the parts a cut overlaps
+    variable bin 500
 }
 
 # Return the merged region of some pairs of a cell's sheets
@@ -25,23 +28,84 @@ proc ::pusheet::abstract::merged {sheets pairs} {
 }
 
 # Return the connectivity of one cell: its conductor parts and what joins them
-proc ::pusheet::abstract::netlist {sheets} {
+# A tap joins the well it lies in, nwell or the substrate outside it, as in Magic.
+proc ::pusheet::abstract::netlist {sheets boundary} {
     variable conductors
     variable cuts
-    set poly [merged $sheets 66/20]
+    set nwell [merged $sheets 64/20]
+
+    # Take each conductor's boxes as drawn, and cut the gates out of diffusion
+    set regions {}
+    dict for {name pair} $conductors {
+        set boxes [expr {[dict exists $sheets $pair] ? [dict get $sheets $pair] : {}}]
+        if {$name eq "diff"} {
+            set pieces {}
+            set gates [expr {[dict exists $sheets 66/20] ? [dict get $sheets 66/20] : {}}]
+            foreach box $boxes {
+                lassign $box x0 y0 x1 y1
+                set over {}
+                foreach gate $gates {
+                    lassign $gate gx0 gy0 gx1 gy1
+                    if {$gx0 < $x1 && $x0 < $gx1 && $gy0 < $y1 && $y0 < $gy1} {
+                        lappend over $gate
+                    }
+                }
+                if {![llength $over]} {
+                    lappend pieces $box
+                    continue
+                }
+                lappend pieces {*}[::pusheet::region::rects [::pusheet::region::difference \
+                    [::pusheet::region::boxes [list $box]] [::pusheet::region::boxes $over]]]
+            }
+            set boxes $pieces
+        }
+        dict set regions $name $boxes
+    }
+    dict set regions nwell [expr {[dict exists $sheets 64/20] ? [dict get $sheets 64/20] : {}}]
+    set outline [merged $sheets [list $boundary]]
+    if {[llength $outline]} {
+        dict set regions pwell [::pusheet::region::rects [::pusheet::region::difference $outline $nwell]]
+    }
+
+    # Split every conductor into its parts
     set parts {}
     set layers {}
-    dict for {name pair} $conductors {
-        set region [merged $sheets $pair]
-        if {$name eq "diff"} {
-            set region [::pusheet::region::difference $region $poly]
-        }
-        foreach part [::pusheet::region::components $region] {
+    dict for {name boxes} $regions {
+        foreach group [::pusheet::region::groups $boxes] {
             set id [dict size $parts]
-            dict set parts $id [dict create layer $name region $part box [::pusheet::region::extent $part]]
+            set xs0 {}
+            set ys0 {}
+            set xs1 {}
+            set ys1 {}
+            foreach box $group {
+                lassign $box x0 y0 x1 y1
+                lappend xs0 $x0
+                lappend ys0 $y0
+                lappend xs1 $x1
+                lappend ys1 $y1
+            }
+            dict set parts $id [dict create layer $name boxes $group box [list \
+                [tcl::mathfunc::min {*}$xs0] [tcl::mathfunc::min {*}$ys0] \
+                [tcl::mathfunc::max {*}$xs1] [tcl::mathfunc::max {*}$ys1]]]
             dict lappend layers $name $id
         }
     }
+
+    # Bin every part's boxes by layer, to find what a cut overlaps
+    variable bin
+    set index {}
+    dict for {id part} $parts {
+        set name [dict get $part layer]
+        foreach box [dict get $part boxes] {
+            lassign $box x0 y0 x1 y1
+            for {set bx [expr {$x0 / $bin}]} {$bx <= $x1 / $bin} {incr bx} {
+                for {set by [expr {$y0 / $bin}]} {$by <= $y1 / $bin} {incr by} {
+                    dict lappend index $name,$bx,$by [list $id {*}$box]
+                }
+            }
+        }
+    }
+    set netlist [dict create parts $parts layers $layers index $index]
 
     # Join the parts that each cut overlaps from below and from above
     set links {}
@@ -52,39 +116,56 @@ proc ::pusheet::abstract::netlist {sheets} {
         if {![dict exists $sheets $pair]} {
             continue
         }
-        foreach cut [::pusheet::region::rects [merged $sheets $pair]] {
-            set lower [touching $parts $layers $below $cut]
-            set upper [touching $parts $layers $above $cut]
-            foreach a $lower {
-                foreach b $upper {
-                    dict lappend links $a $b
-                    dict lappend links $b $a
+        foreach cut [dict get $sheets $pair] {
+            link links [touching $netlist $below $cut] [touching $netlist $above $cut]
+        }
+    }
+
+    # Join each tap to its well
+    if {[dict exists $layers tap]} {
+        foreach id [dict get $layers tap] {
+            foreach box [dict get $parts $id boxes] {
+                link links [list $id] [touching $netlist {nwell pwell} $box]
+            }
+        }
+    }
+    dict set netlist links $links
+    return $netlist
+}
+
+# Join every part of one list to every part of another, in the caller's links
+proc ::pusheet::abstract::link {variable lower upper} {
+    upvar 1 $variable links
+    foreach a $lower {
+        foreach b $upper {
+            dict lappend links $a $b
+            dict lappend links $b $a
+        }
+    }
+}
+
+# Return the parts of some layers that overlap a box by some area
+proc ::pusheet::abstract::touching {netlist names box} {
+    variable bin
+    lassign $box x0 y0 x1 y1
+    set index [dict get $netlist index]
+    set found {}
+    foreach name $names {
+        for {set bx [expr {$x0 / $bin}]} {$bx <= $x1 / $bin} {incr bx} {
+            for {set by [expr {$y0 / $bin}]} {$by <= $y1 / $bin} {incr by} {
+                if {![dict exists $index $name,$bx,$by]} {
+                    continue
+                }
+                foreach entry [dict get $index $name,$bx,$by] {
+                    lassign $entry id bx0 by0 bx1 by1
+                    if {$bx0 < $x1 && $x0 < $bx1 && $by0 < $y1 && $y0 < $by1} {
+                        dict set found $id 1
+                    }
                 }
             }
         }
     }
-    return [dict create parts $parts layers $layers links $links]
-}
-
-# Return the parts of some layers that overlap a box by some area
-proc ::pusheet::abstract::touching {parts layers names box} {
-    lassign $box x0 y0 x1 y1
-    set found {}
-    foreach name $names {
-        if {![dict exists $layers $name]} {
-            continue
-        }
-        foreach id [dict get $layers $name] {
-            lassign [dict get $parts $id box] px0 py0 px1 py1
-            if {$px0 >= $x1 || $x0 >= $px1 || $py0 >= $y1 || $y0 >= $py1} {
-                continue
-            }
-            if {[llength [::pusheet::region::clip [dict get $parts $id region] $box]]} {
-                lappend found $id
-            }
-        }
-    }
-    return $found
+    return [dict keys $found]
 }
 
 # Return the parts reached from a set of parts through the cuts
@@ -118,20 +199,16 @@ proc ::pusheet::abstract::boxes_text {region unit_um} {
     return $text
 }
 
-# Return the region of LEF shapes on one layer, in database units and moved by the macro's origin
-proc ::pusheet::abstract::lef_region {shapes layer origin unit_um} {
-    lassign $origin ox oy
+# Return the region of LEF shapes on one layer, in database units
+# LEF shapes share the cell's own coordinates, and ORIGIN only places the outline, as KLayout reads it.
+proc ::pusheet::abstract::lef_region {shapes layer unit_um} {
     set boxes {}
     foreach shape $shapes {
-        lassign $shape name xy
-        if {$name ne $layer} {
+        if {[dict get $shape layer] ne $layer} {
             continue
         }
-        set moved {}
-        foreach {x y} $xy {
-            lappend moved [expr {$x + $ox}] [expr {$y + $oy}]
-        }
-        lappend boxes {*}[::pusheet::region::rects [::pusheet::region::polygon [::pusheet::lef::to_db $moved $unit_um]]]
+        set xy [::pusheet::lef::to_db [dict get $shape xy] $unit_um]
+        lappend boxes {*}[::pusheet::region::rects [::pusheet::region::polygon $xy]]
     }
     return [::pusheet::region::boxes $boxes]
 }
@@ -156,18 +233,24 @@ proc ::pusheet::abstract::labels {shapes map} {
 
 # Return the pin pair of a layer name in the map, or ""
 proc ::pusheet::abstract::pin_pair {map name} {
-    dict for {pair entry} [dict get $map pairs] {
-        if {[dict get $entry name] eq $name && [dict get $entry purpose] eq "pin"} {
-            return $pair
+    variable pin_pairs
+    set key [dict get $map checksum]
+    if {![info exists pin_pairs($key)]} {
+        set pin_pairs($key) {}
+        dict for {pair entry} [dict get $map pairs] {
+            if {[dict get $entry purpose] eq "pin" && ![dict exists $pin_pairs($key) [dict get $entry name]]} {
+                dict set pin_pairs($key) [dict get $entry name] $pair
+            }
         }
+    }
+    if {[dict exists $pin_pairs($key) $name]} {
+        return [dict get $pin_pairs($key) $name]
     }
     return ""
 }
 
 # Return the pins a cell's drawing gives: for each label name, its 16-purpose shapes and connected drawing by layer
 proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
-    ::pusheet::sheets::forget
-    set drawings [::pusheet::sheets::drawings $map]
     set netlist ""
     set pins {}
     set problems {}
@@ -197,38 +280,42 @@ proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
             lappend pin_shapes {*}[lmap box $under {list $layer $box}]
         }
 
-        # Take the well films whole, and grow the conductors through the cuts
-        if {$layer in {nwell pwell}} {
-            lassign [::pusheet::sheets::film $layer $sheets $drawings $boundary] film
-            set reached {}
-            foreach part [::pusheet::region::components $film] {
-                foreach box $under {
-                    if {[llength [::pusheet::region::clip $part $box]]} {
-                        set reached [::pusheet::region::union $reached $part]
-                        break
-                    }
-                }
-            }
-            dict with pins $name {
-                set old [expr {[dict exists $layers $layer] ? [dict get $layers $layer] : {}}]
-                dict set layers $layer [::pusheet::region::union $old $reached]
-            }
-            continue
-        }
+        # Grow the net from the parts under its pin shapes
         if {$netlist eq ""} {
-            set netlist [netlist $sheets]
+            set netlist [netlist $sheets $boundary]
+        }
+        if {$layer eq "pwell" && ![dict exists $netlist layers pwell]} {
+            lappend problems "$cell: label $name on [dict get $label pair] lies on the substrate, but the cell has no $boundary outline"
+            continue
         }
         set start {}
         foreach box $under {
-            lappend start {*}[touching [dict get $netlist parts] [dict get $netlist layers] [list $layer] $box]
+            lappend start {*}[touching $netlist [list $layer] $box]
         }
         foreach id [reach $netlist $start] {
             set part [dict get $netlist parts $id]
-            set part_layer [dict get $part layer]
-            dict with pins $name {
-                set old [expr {[dict exists $layers $part_layer] ? [dict get $layers $part_layer] : {}}]
-                dict set layers $part_layer [::pusheet::region::union $old [dict get $part region]]
+            dict lappend reached($name) [dict get $part layer] {*}[dict get $part boxes]
+        }
+    }
+
+    # Merge what each pin reached, layer by layer, and take every pin shape on it
+    foreach name [array names reached] {
+        set found {}
+        dict for {layer boxes} $reached($name) {
+            set region [::pusheet::region::boxes $boxes]
+            dict set pins $name layers $layer $region
+            set pair [pin_pair $map $layer]
+            if {$pair eq "" || ![dict exists $sheets $pair]} {
+                continue
             }
+            foreach box [dict get $sheets $pair] {
+                if {[llength [::pusheet::region::clip $region $box]]} {
+                    dict set found [list $layer $box] 1
+                }
+            }
+        }
+        dict with pins $name {
+            set pin_shapes [lsort -unique [concat $pin_shapes [dict keys $found]]]
         }
     }
     return [list $pins $problems]
@@ -251,18 +338,24 @@ proc ::pusheet::abstract::differ {text lef drawn unit_um} {
 # Return the lef_pins findings of one cell against one macro
 # The drawn pins are the result of drawn_pins.
 proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_um} {
-    set origin [expr {[dict exists $macro origin] ? [dict get $macro origin] : {0 0}}]
     lassign $drawn_pins pins findings
 
-    # Hold the SIZE to the outline
+    # Hold the outline that SIZE and ORIGIN give to the drawn one
     if {![dict exists $macro size]} {
         lappend findings "$cell: the macro gives no SIZE"
     } else {
         lassign [dict get $macro size] width height
+        lassign [expr {[dict exists $macro origin] ? [dict get $macro origin] : {0 0}}] ox oy
+        set x0 [expr {-$ox}]
+        set y0 [expr {-$oy}]
+        set x1 [expr {$width - $ox}]
+        set y1 [expr {$height - $oy}]
+        set size [::pusheet::region::polygon [::pusheet::lef::to_db [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1] $unit_um]]
         set outline [merged $sheets [list $boundary]]
-        set size [::pusheet::region::polygon [::pusheet::lef::to_db [list 0 0 $width 0 $width $height 0 $height] $unit_um]]
-        if {$outline ne $size} {
-            lappend findings "$cell: SIZE $width BY $height differs from the $boundary outline [expr {[llength $outline] ? [boxes_text $outline $unit_um] : {, which is missing}}]"
+        if {![llength $outline]} {
+            lappend findings "$cell: the cell has no $boundary outline to hold SIZE $width BY $height to"
+        } elseif {$outline ne $size} {
+            lappend findings "$cell: SIZE $width BY $height at ORIGIN $ox $oy differs from the $boundary outline [boxes_text $outline $unit_um]"
         }
     }
 
@@ -283,13 +376,15 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_u
         # Compare layer by layer
         set names [dict keys [dict get $drawn layers]]
         foreach shape $shapes_of_pin {
-            lappend names [lindex $shape 0]
+            lappend names [dict get $shape layer]
         }
+        set lef_of {}
         foreach layer [lsort -unique $names] {
             if {$layer in {poly diff tap}} {
                 continue
             }
-            set lef [lef_region $shapes_of_pin $layer $origin $unit_um]
+            set lef [lef_region $shapes_of_pin $layer $unit_um]
+            dict set lef_of $layer $lef
             set region [expr {[dict exists $drawn layers $layer] ? [dict get $drawn layers $layer] : {}}]
             lappend findings {*}[differ "$cell: pin $name on $layer" $lef $region $unit_um]
         }
@@ -297,7 +392,7 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_u
         # Hold every 16-purpose shape of the pin
         foreach item [dict get $drawn pin_shapes] {
             lassign $item layer box
-            set lef [lef_region $shapes_of_pin $layer $origin $unit_um]
+            set lef [expr {[dict exists $lef_of $layer] ? [dict get $lef_of $layer] : [lef_region $shapes_of_pin $layer $unit_um]}]
             set region [::pusheet::region::boxes [list $box]]
             if {![::pusheet::region::inside $region $lef]} {
                 lappend findings "$cell: pin $name does not hold its $layer pin shape [boxes_text $region $unit_um]"
@@ -309,7 +404,6 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_u
 
 # Return the lef_obs findings of one cell against one macro
 proc ::pusheet::abstract::lef_obs {cell drawn_pins sheets macro unit_um} {
-    set origin [expr {[dict exists $macro origin] ? [dict get $macro origin] : {0 0}}]
     lassign $drawn_pins pins
 
     # Take the met1 of no pin, with the met1 blockage
@@ -321,6 +415,6 @@ proc ::pusheet::abstract::lef_obs {cell drawn_pins sheets macro unit_um} {
     }
     set expected [::pusheet::region::union \
         [::pusheet::region::difference [merged $sheets 68/20] $pin_metal] [merged $sheets 68/10]]
-    set obs [lef_region [dict get $macro obs] met1 $origin $unit_um]
+    set obs [lef_region [dict get $macro obs] met1 $unit_um]
     return [differ "$cell: OBS on met1" $obs $expected $unit_um]
 }

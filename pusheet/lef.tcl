@@ -527,12 +527,10 @@ proc ::pusheet::lef::to_db {xy unit_um {where ""}} {
     set unit_um [scan $unit_um %g]
     set units {}
     foreach value $xy {
-        if {![regexp $number $value]} {
+        # Scan the value so that leading zeros are not taken for octal
+        if {[scan $value "%g%c" micrometres trailing] != 1} {
             error "$prefix \"$value\" is not a number"
         }
-
-        # Scan the value so that leading zeros are not taken for octal
-        scan $value %g micrometres
         set count [expr {round($micrometres / $unit_um)}]
         set off [expr {abs($micrometres - $count * $unit_um)}]
         if {$off > 1e-6} {

@@ -126,6 +126,22 @@ proc ::pusheet::region::polygon {xy} {
         lappend xy {*}[lrange $xy 0 1]
     }
 
+    # Take a plain rectangle directly
+    if {[llength $xy] == 10} {
+        lassign $xy ax ay bx by cx cy dx dy
+        if {($ax == $bx && $by == $cy && $cx == $dx && $dy == $ay) ||
+            ($ay == $by && $bx == $cx && $cy == $dy && $dx == $ax)} {
+            set x0 [expr {min($ax, $cx)}]
+            set x1 [expr {max($ax, $cx)}]
+            set y0 [expr {min($ay, $cy)}]
+            set y1 [expr {max($ay, $cy)}]
+            if {$x1 > $x0 && $y1 > $y0} {
+                return [list [list $y0 $y1 [list $x0 $x1]]]
+            }
+            return {}
+        }
+    }
+
     # Collect the vertical edges with their direction
     set edges {}
     set ys {}
@@ -174,24 +190,7 @@ proc ::pusheet::region::polygon {xy} {
 
 # Return the region of one flattened shape, or of a list of them
 proc ::pusheet::region::shape {shape} {
-    set xy [dict get $shape xy]
-
-    # Take a plain closed rectangle directly
-    if {[llength $xy] == 10 && [lrange $xy 0 1] eq [lrange $xy 8 9]} {
-        lassign $xy ax ay bx by cx cy dx dy
-        if {($ax == $bx && $by == $cy && $cx == $dx && $dy == $ay) ||
-            ($ay == $by && $bx == $cx && $cy == $dy && $dx == $ax)} {
-            set x0 [expr {min($ax, $cx)}]
-            set x1 [expr {max($ax, $cx)}]
-            set y0 [expr {min($ay, $cy)}]
-            set y1 [expr {max($ay, $cy)}]
-            if {$x1 > $x0 && $y1 > $y0} {
-                return [list [list $y0 $y1 [list $x0 $x1]]]
-            }
-            return {}
-        }
-    }
-    return [polygon $xy]
+    return [polygon [dict get $shape xy]]
 }
 
 proc ::pusheet::region::shapes {shapes} {
@@ -391,15 +390,17 @@ proc ::pusheet::region::extent {region} {
 # Return the connected parts of a region, joined where they share an edge of some length
 # Parts that touch only at a corner stay apart, as Magic's connectivity keeps them.
 proc ::pusheet::region::components {region} {
-    set parent {}
     set count [llength $region]
 
-    # Name each interval by its slab and position
-    for {set slab 0} {$slab < $count} {incr slab} {
-        set intervals [lindex $region $slab 2]
-        for {set index 0} {$index < [llength $intervals] / 2} {incr index} {
-            dict set parent $slab,$index $slab,$index
-        }
+    # Number the intervals slab by slab
+    set first {}
+    set total 0
+    foreach slab $region {
+        lappend first $total
+        incr total [expr {[llength [lindex $slab 2]] / 2}]
+    }
+    for {set id 0} {$id < $total} {incr id} {
+        set parent($id) $id
     }
 
     # Join intervals of slabs that meet, where they overlap in x
@@ -409,18 +410,26 @@ proc ::pusheet::region::components {region} {
         if {$y1 != $upper_y0} {
             continue
         }
+        set base_lower [lindex $first $slab]
+        set base_upper [lindex $first $slab+1]
         set i 0
         set j 0
-        while {$i < [llength $lower] && $j < [llength $upper]} {
-            set a0 [lindex $lower $i]
+        set lower_count [llength $lower]
+        set upper_count [llength $upper]
+        while {$i < $lower_count && $j < $upper_count} {
             set a1 [lindex $lower $i+1]
-            set b0 [lindex $upper $j]
             set b1 [lindex $upper $j+1]
-            if {min($a1, $b1) > max($a0, $b0)} {
-                set root_a [find_root parent $slab,[expr {$i / 2}]]
-                set root_b [find_root parent [expr {$slab + 1}],[expr {$j / 2}]]
-                if {$root_a ne $root_b} {
-                    dict set parent $root_a $root_b
+            if {min($a1, $b1) > max([lindex $lower $i], [lindex $upper $j])} {
+                set a [expr {$base_lower + $i / 2}]
+                while {$parent($a) != $a} {
+                    set a $parent($a)
+                }
+                set b [expr {$base_upper + $j / 2}]
+                while {$parent($b) != $b} {
+                    set b $parent($b)
+                }
+                if {$a != $b} {
+                    set parent($a) $b
                 }
             }
             if {$a1 < $b1} {
@@ -431,30 +440,100 @@ proc ::pusheet::region::components {region} {
         }
     }
 
-    # Collect the boxes of each part
-    set parts {}
+    # Gather each part's slabs in order, then join them as a region
+    set id 0
+    set roots {}
     for {set slab 0} {$slab < $count} {incr slab} {
         lassign [lindex $region $slab] y0 y1 intervals
-        for {set index 0} {$index < [llength $intervals] / 2} {incr index} {
-            set root [find_root parent $slab,$index]
-            dict lappend parts $root [list [lindex $intervals [expr {2 * $index}]] $y0 \
-                [lindex $intervals [expr {2 * $index + 1}]] $y1]
+        foreach {x0 x1} $intervals {
+            set root $id
+            while {$parent($root) != $root} {
+                set root $parent($root)
+            }
+            if {![info exists slabs($root)]} {
+                lappend roots $root
+                set slabs($root) {}
+            }
+            if {[llength $slabs($root)] && [lindex $slabs($root) end 0] == $y0} {
+                lset slabs($root) end 2 [list {*}[lindex $slabs($root) end 2] $x0 $x1]
+            } else {
+                lappend slabs($root) [list $y0 $y1 [list $x0 $x1]]
+            }
+            incr id
         }
     }
     set result {}
-    dict for {root boxes} $parts {
-        lappend result [boxes $boxes]
+    foreach root $roots {
+        lappend result [canonical $slabs($root)]
     }
     return $result
 }
 
-# Return the root of a name in a union-find dict held in the caller's variable
-proc ::pusheet::region::find_root {variable name} {
-    upvar 1 $variable parent
-    while {[dict get $parent $name] ne $name} {
-        set next [dict get $parent $name]
-        dict set parent $name [dict get $parent $next]
-        set name $next
+# Return the boxes {x0 y0 x1 y1} in groups that overlap or share an edge of some length
+# Boxes are binned on a coarse grid, so only boxes that share a bin are compared.
+proc ::pusheet::region::groups {boxes {bin 500}} {
+    set count [llength $boxes]
+    set i 0
+    foreach box $boxes {
+        set parent($i) $i
+        lassign $box x0 y0 x1 y1
+        set left($i) $x0
+        set bottom($i) $y0
+        set right($i) $x1
+        set top($i) $y1
+        for {set bx [expr {$x0 / $bin}]} {$bx <= $x1 / $bin} {incr bx} {
+            for {set by [expr {$y0 / $bin}]} {$by <= $y1 / $bin} {incr by} {
+                lappend bins($bx,$by) $i
+            }
+        }
+        incr i
     }
-    return $name
+
+    # Join the boxes of each bin that touch along an edge or overlap
+    foreach key [array names bins] {
+        set members $bins($key)
+        set rest $members
+        foreach i $members {
+            set rest [lrange $rest 1 end]
+            set ax0 $left($i)
+            set ay0 $bottom($i)
+            set ax1 $right($i)
+            set ay1 $top($i)
+            foreach j $rest {
+                if {$left($j) > $ax1 || $right($j) < $ax0 || $bottom($j) > $ay1 || $top($j) < $ay0} {
+                    continue
+                }
+                if {($left($j) == $ax1 || $right($j) == $ax0) && ($bottom($j) == $ay1 || $top($j) == $ay0)} {
+                    continue
+                }
+                set a $i
+                while {$parent($a) != $a} {
+                    set a $parent($a)
+                }
+                set b $j
+                while {$parent($b) != $b} {
+                    set b $parent($b)
+                }
+                if {$a != $b} {
+                    set parent($a) $b
+                }
+            }
+        }
+    }
+
+    # Collect each group's boxes
+    set roots {}
+    set i 0
+    foreach box $boxes {
+        set root $i
+        while {$parent($root) != $root} {
+            set root $parent($root)
+        }
+        if {![info exists members_of($root)]} {
+            lappend roots $root
+        }
+        lappend members_of($root) $box
+        incr i
+    }
+    return [lmap root $roots {set members_of($root)}]
 }

@@ -1,6 +1,7 @@
 # Audit check tests
 
-foreach part {gds layermap region checks sheets} {
+source [file join $root cells cells.tcl]
+foreach part {gds layermap region checks sheets lef abstract} {
     source [file join $root pusheet $part.tcl]
 }
 
@@ -34,7 +35,8 @@ proc ::checks_test::manifests {gds folder} {
 # Return a test library description of some cells of one GDS
 proc ::checks_test::describe {name gds cells} {
     variable folder
-    return [list $name "set library {name $name gds $gds cells {$cells} manifests [file join $folder manifest] boundary 235/4}"]
+    set abstracts [list test [list [file join $folder check_cells.lef]]]
+    return [list $name "set library {name $name gds $gds cells {$cells} manifests [file join $folder manifest] boundary 235/4 abstracts {$abstracts}}"]
 }
 
 # Return the installed layer map
@@ -201,6 +203,63 @@ test checks-pin-finding "a pin finding gives the box of what lies outside the fi
     lindex [::checks_test::sheet pins pin_pwell_over_nwell] 0
 } {pin_pwell_over_nwell: pin shape on 122/16 (pwell.pin) at (0.000, 1.600)-(0.480, 2.080) reaches outside the substrate (235/4 outside 64/20) at (0.000, 1.665)-(0.480, 2.080)}
 
+# Run lef_pins or lef_obs on one test cell against its macro in the test abstract
+proc ::checks_test::abstract {check name} {
+    variable folder
+    set macros [dict get [::pusheet::lef::read [file join $folder check_cells.lef]] macros]
+    set shapes [cell $name]
+    set sheets [::pusheet::sheets::sheets $shapes]
+    set drawn [::pusheet::abstract::drawn_pins $name $shapes $sheets [map] 235/4]
+    set macro [dict get $macros $name]
+    if {$check eq "lef_pins"} {
+        return [::pusheet::abstract::lef_pins $name $drawn $sheets 235/4 $macro 0.001]
+    }
+    return [::pusheet::abstract::lef_obs $name $drawn $sheets $macro 0.001]
+}
+
+foreach {check name count about} {
+    lef_pins lef_clean 0 "a pin of three touching li1 boxes against one LEF rectangle"
+    lef_obs lef_clean 0 "inner met1 against an OBS of two overlapping rectangles"
+    lef_pins lef_pin_short 2 "a LEF pin one grid step short of its li1, which then misses part of its pin shape"
+    lef_pins lef_pin_shape_outside 2 "a pin shape on li1 that the LEF pin does not reach"
+    lef_obs lef_obs_short 1 "a met1 OBS one grid step short of the met1 it covers"
+    lef_obs lef_blockage 1 "a 68/10 blockage with no OBS over it"
+    lef_obs lef_blockage_covered 0 "a 68/10 blockage that the OBS covers"
+    lef_pins lef_no_label 1 "a LEF pin B with no label in the GDS"
+    lef_pins lef_no_label_gds 1 "a label B in the GDS with no pin in the LEF"
+    lef_pins lef_size 1 "a SIZE one grid step short of the outline"
+} {
+    test checks-$check-$name "$check on $about finds $count" [list apply {{check name} {
+        puts "checks: $check on $name"
+        set findings [::checks_test::abstract $check $name]
+        foreach finding $findings {
+            puts "checks:   $finding"
+        }
+        llength $findings
+    }} $check $name] $count
+}
+
+test checks-lef-pins-finding "a lef_pins finding gives the pin, the layer and the box of the difference" {
+    lindex [::checks_test::abstract lef_pins lef_pin_short] 0
+} {lef_pin_short: pin A on li1: the drawing holds (0.100, 0.895)-(0.300, 0.900) that the LEF does not}
+
+test checks-lef-library "every cell of the library compares equal with the LEF that Magic writes, supply straps and wells included" {
+    puts "checks: lef_pins and lef_obs on the library's own cells"
+    set findings {}
+    set count 0
+    foreach cell [dict keys $::pusheet::cells] {
+        set library [::pusheet::gds::read [file join $root build gds $cell.gds]]
+        set shapes [::pusheet::gds::flatten $library $cell]
+        set sheets [::pusheet::sheets::sheets $shapes]
+        set drawn [::pusheet::abstract::drawn_pins $cell $shapes $sheets [::checks_test::map] 235/4]
+        set macro [dict get [::pusheet::lef::read [file join $root build lef $cell.lef]] macros $cell]
+        lappend findings {*}[::pusheet::abstract::lef_pins $cell $drawn $sheets 235/4 $macro 0.001]
+        lappend findings {*}[::pusheet::abstract::lef_obs $cell $drawn $sheets $macro 0.001]
+        incr count [dict size [lindex $drawn 0]]
+    }
+    list [expr {$count >= 30}] $findings
+} {1 {}}
+
 # Cut counts against manifests one above and one below
 proc ::checks_test::manifest_case {name text} {
     variable folder
@@ -270,7 +329,7 @@ proc ::checks_test::kit {description args} {
 test checks-exit-clean "the kit exits 0 on a clean library" {
     puts "checks: bin/pusheet on the drawn test cell"
     set gds [file join $::checks_test::folder check_cells.gds]
-    lindex [::checks_test::kit [::checks_test::describe clean $gds {drawn covered}]] 0
+    lindex [::checks_test::kit [::checks_test::describe clean $gds {lef_clean lef_blockage_covered}]] 0
 } 0
 
 test checks-exit-findings "the kit exits 1 on findings and reports them" {
@@ -310,6 +369,29 @@ test checks-exit-no-boundary "the kit exits 2 when the library description names
     list $code [regexp -line {^labels: did not run, because the library description gives no boundary$} $output] \
         [regexp -line {^pins: did not run, because the library description gives no boundary$} $output]
 } {2 1 1}
+
+foreach {name text pattern} {
+    missing "" {no LEF file matches .*missing\.lef of abstract test}
+    garbled "VERSION 5.7 ;\nMACRO lef_clean\n  SIZE 1.440 BY zero ;\nEND lef_clean\nEND LIBRARY\n" {garbled\.lef:3}
+    unknown "VERSION 5.7 ;\nMACRO lef_clean\n  SIZE 1.440 BY 3.330 ;\n  PIN A\n    PORT\n      LAYER li1 ;\n      SPACING 0.1 ;\n    END\n  END A\nEND lef_clean\nEND LIBRARY\n" {unknown\.lef:7}
+} {
+    test checks-exit-lef-$name "the kit exits 2 and runs no LEF check on a $name LEF" [list apply {{name text pattern} {
+        puts "checks: bin/pusheet with a $name LEF"
+        set gds [file join $::checks_test::folder check_cells.gds]
+        set path [file join $::checks_test::folder $name.lef]
+        file delete $path
+        if {$text ne ""} {
+            set handle [open $path w]
+            puts -nonewline $handle [subst -nocommands -novariables $text]
+            close $handle
+        }
+        set description "set library {name lef_$name gds $gds cells {lef_clean} manifests [file join $::checks_test::folder manifest] boundary 235/4 abstracts {test $path}}"
+        lassign [::checks_test::kit [list lef_$name $description]] code output
+        list $code [regexp -line "^lef_pins: did not run, because .*$pattern" $output] \
+            [regexp -line "^lef_obs: did not run, because .*$pattern" $output] \
+            [regexp -line {^pins: ran on 1 cells, 0 findings} $output]
+    }} $name $text $pattern] {2 1 1 1}
+}
 
 test checks-exit-nokit "the kit runs no check and exits 2 when the kit is not installed" {
     puts "checks: bin/pusheet with PDK=nokit"
@@ -351,7 +433,9 @@ proc ::checks_test::display_library {} {
     puts -nonewline $handle [string map {"67/44 mcon 2" "67/44 mcon 3"} $text]
     close $handle
     set gds [file join $folder check_cells.gds]
-    return [list display "set library {name display gds $gds cells {unheld mask_layer missing pad label_off pin_past pin_pwell_over_nwell} manifests $manifests boundary 235/4}"]
+    set abstracts [list test [list [file join $folder check_cells.lef]]]
+    set cells {unheld mask_layer missing pad label_off pin_past pin_pwell_over_nwell lef_pin_short lef_obs_short}
+    return [list display "set library {name display gds $gds cells {$cells} manifests $manifests boundary 235/4 abstracts {$abstracts}}"]
 }
 
 # Return the report lines of a kit run that do not name the layer map
@@ -398,11 +482,11 @@ foreach {display script} $::checks_test::displays {
 
         # Every check must have run and found something, so that an unchanged report means something
         set found 0
-        foreach check {unknown mask cut_on_metal cuts labels pins} {
-            incr found [expr {[lsearch -regexp $installed "^$check: ran on 7 cells, \[1-9\]\\d* findings"] >= 0}]
+        foreach check {unknown mask cut_on_metal cuts labels pins lef_pins lef_obs} {
+            incr found [expr {[lsearch -regexp $installed "^$check: ran on 9 cells(, 1 abstracts)?, \[1-9\]\\d* findings"] >= 0}]
         }
         list $code_installed $code_changed $found [expr {$installed eq $changed}]
-    }} $display $script] {1 1 6 1}
+    }} $display $script] {1 1 8 1}
 }
 
 test checks-display-changed "each display copy of the layer map differs from the installed map" {

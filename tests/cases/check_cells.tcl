@@ -66,6 +66,22 @@ namespace eval ::check_cases::cells {
     set pin_nwell_past [list $frame $well [rect 64 16 0 2850 480 3521]]
     set pin_met1_on_li1 [list $frame [rect 67 20 100 400 300 900] [rect 68 16 100 400 300 900]]
 
+    # Draw a small cell whose pin A is three touching li1 boxes and whose inner met1 is an obstruction
+    set lef_cell [list $frame \
+        [rect 67 20 100 400 300 600] [rect 67 20 100 600 300 800] [rect 67 20 100 800 300 900] \
+        [rect 67 16 100 400 300 900] [label 67 5 200 650 A] \
+        [rect 68 20 0 -240 1440 240] [rect 68 16 0 -240 1440 240] [label 68 5 720 0 VGND] \
+        [rect 68 20 600 1000 800 1300]]
+    set lef_clean $lef_cell
+    set lef_pin_short $lef_cell
+    set lef_pin_shape_outside [list {*}$lef_cell [rect 67 20 100 900 300 1000] [rect 67 16 100 900 300 1000]]
+    set lef_obs_short $lef_cell
+    set lef_blockage [list {*}$lef_cell [rect 68 10 1000 1500 1200 1700]]
+    set lef_blockage_covered $lef_blockage
+    set lef_no_label $lef_cell
+    set lef_no_label_gds [list {*}$lef_cell [rect 67 20 500 400 700 900] [rect 67 16 500 400 700 900] [label 67 5 600 650 B]]
+    set lef_size $lef_cell
+
     # Put shapes on a pair the map holds and on one it does not
     set held [list [rect 235 0 0 0 500 500]]
     set unheld [list [rect 235 1 0 0 500 500]]
@@ -84,10 +100,52 @@ namespace eval ::check_cases::cells {
         pin_pwell_over_nwell $pin_pwell_over_nwell pin_pwell_at_edge $pin_pwell_at_edge \
         pin_pwell_below_frame $pin_pwell_below_frame pin_nwell_past $pin_nwell_past \
         pin_met1_on_li1 $pin_met1_on_li1 \
+        lef_clean $lef_clean lef_pin_short $lef_pin_short lef_pin_shape_outside $lef_pin_shape_outside \
+        lef_obs_short $lef_obs_short lef_blockage $lef_blockage lef_blockage_covered $lef_blockage_covered \
+        lef_no_label $lef_no_label lef_no_label_gds $lef_no_label_gds lef_size $lef_size \
         mask_layer $mask_layer mask_fill $mask_fill drawn $drawn held $held unheld $unheld]]
 }
 
 file mkdir $::check_cases::folder
 set path [file join $::check_cases::folder check_cells.gds]
 ::pusheet::gds::write $path $::check_cases::cells::library
+puts "check case: wrote $path"
+
+# Write the abstracts of the LEF cases, each just past or just inside one limit
+proc ::check_cases::macro {name pins obs {size "1.440 BY 3.330"}} {
+    set text "MACRO $name\n  CLASS CORE ;\n  ORIGIN 0.000 0.000 ;\n  SIZE $size ;\n"
+    foreach {pin layer rects} $pins {
+        append text "  PIN $pin\n    DIRECTION INOUT ;\n    PORT\n      LAYER $layer ;\n"
+        foreach rect $rects {
+            append text "        RECT $rect ;\n"
+        }
+        append text "    END\n  END $pin\n"
+    }
+    if {[llength $obs]} {
+        append text "  OBS\n      LAYER met1 ;\n"
+        foreach rect $obs {
+            append text "        RECT $rect ;\n"
+        }
+        append text "  END\n"
+    }
+    return "${text}END $name\n"
+}
+set pin_a {A li1 {{0.100 0.400 0.300 0.900}}}
+set pin_vgnd {VGND met1 {{0.000 -0.240 1.440 0.240}}}
+set obs {{0.600 1.000 0.800 1.200} {0.600 1.100 0.800 1.300}}
+set text "VERSION 5.7 ;\n"
+append text [::check_cases::macro lef_clean [concat $pin_a $pin_vgnd] $obs]
+append text [::check_cases::macro lef_pin_short [concat {A li1 {{0.100 0.400 0.300 0.895}}} $pin_vgnd] $obs]
+append text [::check_cases::macro lef_pin_shape_outside [concat $pin_a $pin_vgnd] $obs]
+append text [::check_cases::macro lef_obs_short [concat $pin_a $pin_vgnd] {{0.600 1.000 0.800 1.295}}]
+append text [::check_cases::macro lef_blockage [concat $pin_a $pin_vgnd] $obs]
+append text [::check_cases::macro lef_blockage_covered [concat $pin_a $pin_vgnd] [list {*}$obs {1.000 1.500 1.200 1.700}]]
+append text [::check_cases::macro lef_no_label [concat $pin_a $pin_vgnd {B li1 {{0.500 0.400 0.700 0.900}}}] $obs]
+append text [::check_cases::macro lef_no_label_gds [concat $pin_a $pin_vgnd] $obs]
+append text [::check_cases::macro lef_size [concat $pin_a $pin_vgnd] $obs "1.440 BY 3.325"]
+append text "END LIBRARY\n"
+set path [file join $::check_cases::folder check_cells.lef]
+set handle [open $path w]
+puts -nonewline $handle $text
+close $handle
 puts "check case: wrote $path"
