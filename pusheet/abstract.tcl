@@ -2,11 +2,19 @@
 
 namespace eval ::pusheet::abstract {
     # Conductors, and the cuts that join them, by pair
-    # Diffusion conducts only outside poly, so a gate does not join its source and drain.
     variable conductors {poly 66/20 diff 65/20 tap 65/44 li1 67/20 met1 68/20}
     variable cuts {
         66/44 {poly diff tap} {li1}
         67/44 {li1} {met1}
+    }
+
+    # Pairs that break each conductor: gates in diffusion, and the resistor bodies Magic extracts as devices
+    variable breaks {
+        poly {66/13 66/15}
+        diff {66/20 65/13}
+        tap {}
+        li1 {67/13}
+        met1 {68/13}
     }
 
     # Boxes listed in full in one finding
@@ -34,20 +42,26 @@ proc ::pusheet::abstract::netlist {sheets boundary} {
     variable cuts
     set nwell [merged $sheets 64/20]
 
-    # Take each conductor's boxes as drawn, and cut the gates out of diffusion
+    # Take each conductor's boxes as drawn, less the gates and resistor bodies that break it
+    variable breaks
     set regions {}
     dict for {name pair} $conductors {
         set boxes [expr {[dict exists $sheets $pair] ? [dict get $sheets $pair] : {}}]
-        if {$name eq "diff"} {
+        set cutters {}
+        foreach cutter [dict get $breaks $name] {
+            if {[dict exists $sheets $cutter]} {
+                lappend cutters {*}[dict get $sheets $cutter]
+            }
+        }
+        if {[llength $cutters]} {
             set pieces {}
-            set gates [expr {[dict exists $sheets 66/20] ? [dict get $sheets 66/20] : {}}]
             foreach box $boxes {
                 lassign $box x0 y0 x1 y1
                 set over {}
-                foreach gate $gates {
-                    lassign $gate gx0 gy0 gx1 gy1
-                    if {$gx0 < $x1 && $x0 < $gx1 && $gy0 < $y1 && $y0 < $gy1} {
-                        lappend over $gate
+                foreach cutter $cutters {
+                    lassign $cutter cx0 cy0 cx1 cy1
+                    if {$cx0 < $x1 && $x0 < $cx1 && $cy0 < $y1 && $y0 < $cy1} {
+                        lappend over $cutter
                     }
                 }
                 if {![llength $over]} {
