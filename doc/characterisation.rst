@@ -3,6 +3,18 @@ Characterisation
 
 ``char/characterise.tcl`` writes one Liberty file for each corner of the specification, ``build/liberty/pusheet__tt_025C_1v80.lib`` and ``build/liberty/pusheet__ss_100C_1v60.lib``. It simulates the netlists that ``signoff extract signoff/pusheet.toml`` writes to ``build/extracted/``, with the PDK's ``libs.tech/combined/sky130.lib.spice``, so the tables describe the same netlist that ``signoff`` simulates again in its ``arcs`` check. ``make liberty`` runs it, and ``make verilog`` then writes the Verilog models from the typical file with ``char/liberty2verilog.tcl``. Both views are committed in ``liberty/`` and ``verilog/`` and held equal to the rebuilt ones by ``signoff``.
 
+Corners
+-------
+
+===============  =======  =====  ===========  ================================
+corner           process  VDD    temperature  interconnect
+===============  =======  =====  ===========  ================================
+tt_025C_1v80     tt       1.80   25 C         nominal, C-only extraction
+ss_100C_1v60     ss       1.60   100 C        nominal, the same C-only netlist
+===============  =======  =====  ===========  ================================
+
+Both corners simulate the same extracted netlist, whose parasitics are plain capacitors, so the interconnect is nominal at both and the model corner and the supply set the difference. The corners are those of the locked limits file.
+
 Conventions
 -----------
 

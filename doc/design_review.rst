@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before any design work, and every finding below was shown with a failing case and fixed in the plan. This table says, for each finding, what now covers it in the repository. Where the part that will carry the covering test is not built yet, the table names that part, and the part stands as an ``unbuilt:`` row in ``signoff/pending``.
 
-The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification.
+The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification. R16 to R20 come from the review of the plan's changes, which worked cases through the changed parts, and are quoted from it. R21 to R24 are the four repairs that the review after the first cells and the layer audit asked for, with its failing cases. R25 and later were found while the project's own checks were built.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - Magic's ``lef write`` puts the whole connected li1 of a net in the LEF pin, while the 67/16 shape is only the label box, and VGND's pin also carries the li1 straps. A plain comparison flags every correct cell.
      - ``lef_pins`` compares each LEF pin, layer by layer, with the drawing connected through licon and mcon to the pin's 16-purpose shapes, and requires those shapes inside it.
-     - Not built yet: the kit's ``lef_pins`` check (``unbuilt:check:lef_pins``) brings a test that passes on every Magic-written cell and fails on a pin one grid step short. The committed ``lef/inv_1.lef`` shows the case: pin A is the whole li1 L (0.085 0.47 to 0.65 2.49) while its 67/16 shape is the vertical strip only.
+     - ``tests/checks.test`` runs ``lef_pins`` and ``lef_obs`` on every cell of the library against the LEF that Magic writes for it and finds nothing, so pin A of inv_1, the whole li1 L while its 67/16 shape is the vertical strip only, and the supply pins with their li1 straps all compare equal. A case whose LEF pin is one grid step short of its li1 (``lef_pin_short``) is flagged. ``make reports`` runs both checks on the library, clean.
    * - R2
      - high
      - VNB labelled on pwell is written as text 64/59 and pin 122/16 with no 64/44 drawing, so ``pins`` and ``labels`` would flag VNB in every cell.
      - The film of a pwell pin or label is the cell's area outside nwell, and labels are found by the map's label purpose.
-     - Not built yet: the ``pins`` and ``labels`` checks (``unbuilt:check:pins``, ``unbuilt:check:labels``). The cells already carry the case: ``inv_1`` and ``fill_1`` write VNB as 122/16 and 64/59 and no 64/44.
+     - ``labels`` and ``pins`` take the film of pwell as the outline less nwell. ``tests/checks.test`` passes a pwell label and an nwell label on the well edge and a pwell pin that ends at the well edge, and flags a 122/16 pin reaching over nwell, a pwell label one unit inside nwell and a pwell pin one unit below the outline. Every cell of the library, whose VNB is 122/16 and 64/59 with no 64/44, is clean in ``make reports``.
    * - R3
      - high
      - The block was planned before fill_1, buf_2 and conb_1. A gap of 1 to 3 sites leaves nwell 0.10, 0.58 or 1.06 um apart, below nwell.2a (1.27 um).
@@ -68,17 +68,17 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - A 5 by 5 grid misses the midpoint of sky130_fd_sc_hd__inv_1 by 5.2 to 7.7% in delay and up to 8.5% in slew, which ``reference`` does not accept.
      - 7 by 7 tables; the characteriser's own test simulates one midpoint of each table; kitref runs in CI with ``parasitics = "c"``.
-     - Not built yet: the characteriser and kitref (``unbuilt:char:characterise``, ``unbuilt:char:kitref``).
+     - The tables are 7 by 7 (``char/characterise.tcl``). ``tests/characterise.test`` simulates the middle of each inv_1 table, halfway between grid points, and holds it to 5% or 2 ps. ``make kitref`` and ``signoff run signoff/kitref.toml`` run in CI, and ``reference`` passes with a median error of 8.66% against the limit of 10%.
    * - R12
      - high
      - ``pusheet check`` was to copy the verdict from ``signoff``'s report.json, which ``signoff`` deletes at the start of a run, while its faults run ``pusheet check`` in between.
      - ``pusheet check`` never reads ``signoff``'s output; ``pusheet report`` adds the verdict after ``signoff run``.
-     - ``bin/pusheet check`` reads no output of ``signoff``. The three faults that run it as their command (``mcon_on_met1``, ``mask_layer_shape``, ``mask_fill_shape``) pass on the clean copy and are caught in ``signoff run signoff/pusheet.toml``. Not built yet: ``bin/pusheet report``, which is to add the verdict (``unbuilt:kit:report``).
+     - ``bin/pusheet check`` reads no output of ``signoff``. The four faults that run it as their command (``mcon_on_met1``, ``mask_layer_shape``, ``mask_fill_shape``, ``label_off_conductor``) pass on the clean copy and are caught in ``signoff run signoff/pusheet.toml``. Not built yet: ``bin/pusheet report``, which is to add the verdict (``unbuilt:kit:report``).
    * - R13
      - medium
      - The ss corner was labelled "RC high", but the extracted netlist holds plain capacitors, so the label claimed nothing.
      - Both corners state nominal interconnect from the same C-only extraction.
-     - The locked limits file sets no ``res`` or ``cap`` on either corner, so both are nominal. The corner table of the characterisation document comes with the characteriser (``unbuilt:char:characterise``).
+     - The locked limits file sets no ``res`` or ``cap`` on either corner, so both are nominal, and the corner table of the characterisation guide states nominal interconnect from the same C-only extraction at both.
    * - R14
      - high
      - Two cells that are each DRC clean can break a spacing rule where they abut, and the kit's edge profiles hold only rails, wells and implants that reach the edge. Shown by moving li1 of ``inv_1`` to 0.05 um from both side edges in a copy of the repository: ``signoff run signoff/pusheet.toml --only drc,abutment`` passed drc and failed abutment on li.3 (0.17 um), in KLayout and in Magic.
@@ -89,3 +89,58 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - The exit status of ``pusheet check`` was not defined, so ``make test`` could ignore it, and a pusheet cell with one reachable track would end in SIGNOFF PASS and green CI, because ``signoff`` does not judge track access.
      - ``pusheet check`` exits 0 when every check ran clean, 1 on findings and 2 on an error or a check that did not run. ``make test`` fails on 1 or 2 for the pusheet library and on 2 for sky130_fd_sc_hd.
      - ``bin/pusheet`` exits so, and ``make test`` fails so (``make reports``). ``tests/checks.test`` checks each status: 0 on a clean test library, 1 on one with a 36/0 shape and a lone met1 square, and 2 on a missing cell and on ``PDK=nokit``. The track access check is not built yet (``unbuilt:check:access``).
+   * - R16
+     - medium
+     - Closing the block at the smallest ss period rounded up to 0.1 ns leaves about 0.012 ns of slack at 7.2 ns, less than the 1% (43 ps on that path) by which ``rebuilt`` lets the committed Liberty differ from the rebuilt one.
+     - The period is the smallest met at ss plus 5%, and the block's guide records both.
+     - ``make block`` prints both slacks and fails when either is negative (``block/sta.tcl``, tested in ``tests/sta.test``). The sweep found 7.0 ns as the smallest period met at ss, and the period is 7.35 ns with +0.145 ns of slack at ss and +1.602 ns at tt, as the routed-block guide records with its run.
+   * - R17
+     - medium
+     - A LEF reader that stops on any statement outside the geometric ones stops on line 2 of every Magic LEF (VERSION) and on SHAPE and ANTENNADIFFAREA in the PDK's HD LEF, so the LEF checks never run.
+     - The reader passes over a named list of statements with no geometry and stops on any other, and on anything unknown inside PORT or OBS.
+     - ``pusheet/lef.tcl`` reads the library's LEFs and both HD abstracts in ``make reports``. ``tests/lef.test`` reads a LEF with VERSION, SHAPE and ANTENNADIFFAREA, compares every shape of all 437 HD macros with KLayout's reading, and fails on an unknown statement in a PORT with its line. ``tests/checks.test`` shows that such a LEF stops both LEF checks and the run exits 2.
+   * - R18
+     - medium
+     - ``signoff extract`` matches a schematic before it writes a netlist, and the PDK here ships no hs SPICE, so hs schematics written from the devices of that extraction cannot exist before it.
+     - The hs schematics are written first from a plain Magic extraction of the hs GDS, and said to be derived from the reference's layout.
+     - Not built yet: the cell study of ``make compare`` (``unbuilt:study:compare_hs``), whose hs netlists must each give a device count and a netgen match.
+   * - R19
+     - low
+     - The block closed with the ss Liberty, compared with a stock hs block sized with its tt Liberty, compares netlists repaired at different corners.
+     - For ``make compare`` the project's block is also placed and routed with its tt Liberty.
+     - Not built yet: the block half of ``make compare`` (``unbuilt:study:compare_hs``), whose report must name the corner each block was sized at.
+   * - R20
+     - low
+     - A marker database placed on its cell and box has no place for findings with no cell or box, for abutment findings that stand for many cell pairs, or for arrays that are in no GDS.
+     - The kit writes one layout of every cell, pair and array it built; abutment findings go on the first pair, array findings on their array, and findings with no geometry are items with text only.
+     - Not built yet: the marker database of ``bin/pusheet`` (``unbuilt:kit:report``), with a test that reads it back with KLayout and counts its items per category against the report.
+   * - R21
+     - high
+     - ``cut_on_metal`` missed 7 of 90 damaged copies of the library's GDS: an mcon replaced by two 68/20 halves (in tap, conb_1, inv_1 and xor2_1), or by one 68/20 boundary with a fifth vertex in an edge (in xor2_1 and tgmux2_1). The cut sheet was as empty as in ``mcon_on_met1``, and the kit exited 0.
+     - A square of the mcon size is found as one element whatever its vertices, or as touching pieces each no larger than it that together make it, and is held to the merged cut sheet.
+     - ``tests/checks.test`` flags each of the seven copies (``tests/cases/cut_pieces.tcl``) and passes the same pieces over the kept mcon and pieces that make a 175 nm square. Synthetic cases add overlapping halves, a repeated vertex, a flush path, a cut written in halves and a strap over a rail.
+   * - R22
+     - high
+     - OpenSTA on the routed block with its SPEF and the ss Liberty gave a worst setup slack of -1.31 ns at 5.0 ns, while the block was timed at tt only.
+     - The platform times and repairs at ss, the period is the smallest met at ss plus 5%, and ``make block`` times both corners.
+     - ``make block`` runs ``block/sta.tcl`` at both corners and fails on a negative slack or on a missing netlist, SPEF, Liberty or SDC (``tests/sta.test``). The routed-block guide compares OpenSTA's arrival on one path at ss with a sum of Liberty table lookups (0.2% apart).
+   * - R23
+     - medium
+     - The flow printed ``[WARNING ODB-0176] error: undefined layer (nwell) referenced`` and the same for pwell 14 times, because the sky130hs technology LEF has no well layers.
+     - ``block/platform.tcl`` adds nwell and pwell as MASTERSLICE layers, as the sky130hd one holds them.
+     - ``tests/block.test`` fails on any ODB-0176 line in the flow's logs and when the logs are missing, with a case of each.
+   * - R24
+     - medium
+     - The characteriser's reference bias (rising edges about 12% slow, falling about 4%) had no known source.
+     - A bench shows it in the devices: the extracted netlist carries no sa and sb.
+     - ``make bias`` simulates the PDK's inv_1 at 0.01 ns and 0.181 pF from the extracted and the pre-layout netlist with and without sa and sb. The characterisation guide gives its figures: the rise error moves from +30.8% to +12.7% and the fall error from -3.5% to +2.7%, and the two netlists agree within 0.5%. ``tests/bias.test`` covers its reading of the lengths, the table and the netlists.
+   * - R25
+     - low
+     - ``region::clip`` given a box with its x corners swapped returned the strip between them, where ``region::boxes`` treats such a box as empty.
+     - ``clip`` returns nothing for an inverted box.
+     - ``tests/region.test`` clips to an inverted box and gets nothing.
+   * - R26
+     - low
+     - Growing a pin's net through poly joined HI of the PDK's conb_1 to VPWR through its poly resistor, which Magic extracts as a device, so ``lef_pins`` flagged conb_1's pins on both HD abstracts.
+     - Resistor bodies (66/13, 66/15, 65/13, 67/13, 68/13) break their conductor, as gates break diffusion.
+     - The HD report no longer flags conb_1's HI and LO pins against either abstract (``bin/pusheet check libraries/sky130_fd_sc_hd.tcl``).
