@@ -1,5 +1,6 @@
 # GDS reader and writer tests
 
+source [file join $root tests klayout.tcl]
 source [file join $root pusheet gds.tcl]
 
 namespace eval ::gds_test {
@@ -206,22 +207,9 @@ proc ::gds_test::listing {cell shapes} {
     return $lines
 }
 
-# Run a KLayout script with PYTHON_EXE, or python3 when it is not set
+# Run a KLayout script
 proc ::gds_test::python {script args} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        set python $::env(PYTHON_EXE)
-    } else {
-        set python [auto_execok python3]
-    }
-    if {$python eq ""} {
-        error "no Python: PYTHON_EXE is not set and python3 is not on the PATH"
-    }
-    puts "gds: KLayout reads [file tail [lindex $args 0]] through $python"
-    set output [exec $python - {*}$args << $script 2>@1]
-    if {[lindex [split $output \n] end] ne "klayout: done"} {
-        error "the KLayout script did not finish:\n$output"
-    }
-    return $output
+    return [::klayout_run gds $script {*}$args]
 }
 
 # Run the KLayout script on a stream and return its counts and its listing

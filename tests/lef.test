@@ -1,5 +1,6 @@
 # LEF reader tests
 
+source [file join $root tests klayout.tcl]
 source [file join $root pusheet lef.tcl]
 source [file join $root pusheet region.tcl]
 
@@ -74,23 +75,10 @@ proc ::lef_test::refusal {args} {
     return "no error"
 }
 
-# Run the KLayout script with PYTHON_EXE, or python3 when it is not set
+# Run the KLayout script on some LEF files and return its shapes
 proc ::lef_test::klayout {paths} {
     variable klayout_script
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        set python $::env(PYTHON_EXE)
-    } else {
-        set python [auto_execok python3]
-    }
-    if {$python eq ""} {
-        error "no Python: PYTHON_EXE is not set and python3 is not on the PATH"
-    }
-    puts "lef: KLayout reads [join [lmap path $paths {file tail $path}] {, }] through $python"
-    set output [exec $python - {*}$paths << $klayout_script 2>@1]
-    set lines [split $output \n]
-    if {[lindex $lines end] ne "klayout: done"} {
-        error "the KLayout script did not finish:\n$output"
-    }
+    set lines [split [::klayout_run lef $klayout_script {*}$paths] \n]
 
     # Group the shapes by kind, cell, pin and layer
     set listing [dict create]

@@ -1,5 +1,6 @@
 # Region geometry tests
 
+source [file join $root tests klayout.tcl]
 source [file join $root pusheet gds.tcl]
 source [file join $root pusheet region.tcl]
 
@@ -95,22 +96,9 @@ proc ::region_test::operate {shapes} {
         clip [::pusheet::region::clip $a $window]]
 }
 
-# Run a KLayout script with PYTHON_EXE, or python3 when it is not set
+# Run a KLayout script
 proc ::region_test::python {script args} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        set python $::env(PYTHON_EXE)
-    } else {
-        set python [auto_execok python3]
-    }
-    if {$python eq ""} {
-        error "no Python: PYTHON_EXE is not set and python3 is not on the PATH"
-    }
-    puts "region: KLayout reads [file tail [lindex $args 0]] through $python"
-    set output [exec $python - {*}$args << $script 2>@1]
-    if {[lindex [split $output \n] end] ne "klayout: done"} {
-        error "the KLayout script did not finish:\n$output"
-    }
-    return $output
+    return [::klayout_run region $script {*}$args]
 }
 
 # Do every case in Tcl, write the results as rectangles and read KLayout's comparison, once

@@ -1,5 +1,6 @@
 # Cut count tests
 
+source [file join $root tests klayout.tcl]
 source [file join $root pusheet gds.tcl]
 source [file join $root pusheet sheets.tcl]
 
@@ -36,22 +37,9 @@ print("klayout: done")
 }
 }
 
-# Run a KLayout script with PYTHON_EXE, or python3 when it is not set
+# Run a KLayout script
 proc ::sheets_test::python {script args} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        set python $::env(PYTHON_EXE)
-    } else {
-        set python [auto_execok python3]
-    }
-    if {$python eq ""} {
-        error "no Python: PYTHON_EXE is not set and python3 is not on the PATH"
-    }
-    puts "sheets: KLayout reads [file tail [lindex $args 0]] through $python"
-    set output [exec $python - {*}$args << $script 2>@1]
-    if {[lindex [split $output \n] end] ne "klayout: done"} {
-        error "the KLayout script did not finish:\n$output"
-    }
-    return $output
+    return [::klayout_run sheets $script {*}$args]
 }
 
 # Return KLayout's cut counts and child cell counts of some cells of a stream
