@@ -10,4 +10,6 @@ set library [dict create \
     boundary 236/0 \
     abstracts [dict create \
         shipped [list [file join $library_root lef sky130_fd_sc_hd.lef] [file join $library_root lef sky130_ef_sc_hd.lef]] \
-        magic [list [file join build lef sky130_fd_sc_hd *.lef]]]]
+        magic [list [file join build lef sky130_fd_sc_hd *.lef]]] \
+    template libraries/sky130_fd_sc_hd.template.tcl \
+    kinds {sky130_fd_sc_hd__tap* tap sky130_*_sc_hd__fill_* fill * logic}]

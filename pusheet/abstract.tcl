@@ -35,12 +35,19 @@ proc ::pusheet::abstract::netlist {sheets boundary} {
     set nwell [merged $sheets 64/20]
 
     # Take each conductor's boxes as drawn, and cut the gates out of diffusion
+    # Sheets are taken with if rather than expr, which would build the string form of a whole sheet.
     set regions {}
     dict for {name pair} $conductors {
-        set boxes [expr {[dict exists $sheets $pair] ? [dict get $sheets $pair] : {}}]
+        set boxes {}
+        if {[dict exists $sheets $pair]} {
+            set boxes [dict get $sheets $pair]
+        }
         if {$name eq "diff"} {
             set pieces {}
-            set gates [expr {[dict exists $sheets 66/20] ? [dict get $sheets 66/20] : {}}]
+            set gates {}
+            if {[dict exists $sheets 66/20]} {
+                set gates [dict get $sheets 66/20]
+            }
             foreach box $boxes {
                 lassign $box x0 y0 x1 y1
                 set over {}
@@ -61,7 +68,10 @@ proc ::pusheet::abstract::netlist {sheets boundary} {
         }
         dict set regions $name $boxes
     }
-    dict set regions nwell [expr {[dict exists $sheets 64/20] ? [dict get $sheets 64/20] : {}}]
+    dict set regions nwell {}
+    if {[dict exists $sheets 64/20]} {
+        dict set regions nwell [dict get $sheets 64/20]
+    }
     set outline [merged $sheets [list $boundary]]
     if {[llength $outline]} {
         dict set regions pwell [::pusheet::region::rects [::pusheet::region::difference $outline $nwell]]
@@ -267,7 +277,8 @@ proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
         set under {}
         if {$pair ne "" && [dict exists $sheets $pair]} {
             foreach box [dict get $sheets $pair] {
-                if {[::pusheet::region::on [::pusheet::region::boxes [list $box]] $x $y]} {
+                lassign $box x0 y0 x1 y1
+                if {$x1 > $x0 && $y1 > $y0 && $x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {
                     lappend under $box
                 }
             }
@@ -295,22 +306,25 @@ proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
         foreach id [reach $netlist $start] {
             set part [dict get $netlist parts $id]
             dict lappend reached($name) [dict get $part layer] {*}[dict get $part boxes]
+            dict set ids($name) $id 1
         }
     }
 
-    # Merge what each pin reached, layer by layer, and take every pin shape on it
+    # Merge what each pin reached, layer by layer, and take every pin shape that overlaps one of its parts
     foreach name [array names reached] {
         set found {}
         dict for {layer boxes} $reached($name) {
-            set region [::pusheet::region::boxes $boxes]
-            dict set pins $name layers $layer $region
+            dict set pins $name layers $layer [::pusheet::region::boxes $boxes]
             set pair [pin_pair $map $layer]
             if {$pair eq "" || ![dict exists $sheets $pair]} {
                 continue
             }
             foreach box [dict get $sheets $pair] {
-                if {[llength [::pusheet::region::clip $region $box]]} {
-                    dict set found [list $layer $box] 1
+                foreach id [touching $netlist [list $layer] $box] {
+                    if {[dict exists $ids($name) $id]} {
+                        dict set found [list $layer $box] 1
+                        break
+                    }
                 }
             }
         }
@@ -323,6 +337,9 @@ proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
 
 # Return the difference of two regions in both directions as findings
 proc ::pusheet::abstract::differ {text lef drawn unit_um} {
+    if {$lef eq $drawn} {
+        return {}
+    }
     set findings {}
     set extra [::pusheet::region::difference $lef $drawn]
     set missing [::pusheet::region::difference $drawn $lef]
@@ -385,14 +402,21 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_u
             }
             set lef [lef_region $shapes_of_pin $layer $unit_um]
             dict set lef_of $layer $lef
-            set region [expr {[dict exists $drawn layers $layer] ? [dict get $drawn layers $layer] : {}}]
+            set region {}
+            if {[dict exists $drawn layers $layer]} {
+                set region [dict get $drawn layers $layer]
+            }
             lappend findings {*}[differ "$cell: pin $name on $layer" $lef $region $unit_um]
         }
 
         # Hold every 16-purpose shape of the pin
         foreach item [dict get $drawn pin_shapes] {
             lassign $item layer box
-            set lef [expr {[dict exists $lef_of $layer] ? [dict get $lef_of $layer] : [lef_region $shapes_of_pin $layer $unit_um]}]
+            if {[dict exists $lef_of $layer]} {
+                set lef [dict get $lef_of $layer]
+            } else {
+                set lef [lef_region $shapes_of_pin $layer $unit_um]
+            }
             set region [::pusheet::region::boxes [list $box]]
             if {![::pusheet::region::inside $region $lef]} {
                 lappend findings "$cell: pin $name does not hold its $layer pin shape [boxes_text $region $unit_um]"

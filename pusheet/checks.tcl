@@ -5,21 +5,31 @@ namespace eval ::pusheet::checks {
     variable shown 50
 }
 
-# Return the mcon size in um from the gdsii style of the PDK's Magic technology file
-proc ::pusheet::checks::mcon_size {{path ""}} {
+# Return the text of the PDK's Magic technology file, read once
+proc ::pusheet::checks::tech_text {{path ""}} {
     global env
+    variable tech_texts
     if {$path eq ""} {
         if {![info exists env(PDK_ROOT)] || ![info exists env(PDK)]} {
             error "checks: PDK_ROOT and PDK must be set to find the Magic technology file"
         }
         set path [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).tech]
     }
+    if {[info exists tech_texts($path)]} {
+        return [list $path $tech_texts($path)]
+    }
     if {![file isfile $path]} {
         error "checks: no Magic technology file at $path"
     }
     set handle [open $path]
-    set text [read $handle]
+    set tech_texts($path) [read $handle]
     close $handle
+    return [list $path $tech_texts($path)]
+}
+
+# Return the mcon size in um from the gdsii style of the PDK's Magic technology file
+proc ::pusheet::checks::mcon_size {{path ""}} {
+    lassign [tech_text $path] path text
 
     # Take the first MCON layer of the gdsii output style; its lengths are in nm
     set start [string first "\nstyle gdsii" $text]
@@ -30,6 +40,62 @@ proc ::pusheet::checks::mcon_size {{path ""}} {
         error "checks: no MCON squares in the gdsii style of $path"
     }
     return [expr {$size / 1000.0}]
+}
+
+# Return the distance in um of one design rule of the PDK's Magic technology file
+# The rule is found by the name at the end of its message, such as (met1.2). The
+# drc section gives distances in lambda over its scalefactor, and the gdsii style
+# gives lambda in nanometres.
+proc ::pusheet::checks::rule {name {path ""}} {
+    lassign [tech_text $path] path text
+
+    # Take lambda from the gdsii style
+    set start [string first "\nstyle gdsii" $text]
+    if {$start < 0 || ![regexp -start $start -line {^\s*scalefactor\s+(\d+)\s+nanometers\s*$} $text -> lambda_nm]} {
+        error "checks: no scalefactor in nanometers in the gdsii style of $path"
+    }
+
+    # Cut out the drc section and join its continued lines
+    if {![regexp -line -indices {^drc\s*$} $text section_start]} {
+        error "checks: no drc section in $path"
+    }
+    set from [lindex $section_start 1]
+    if {![regexp -start $from -line -indices {^end\s*$} $text section_end]} {
+        error "checks: the drc section of $path has no end"
+    }
+    set section [string range $text $from [lindex $section_end 0]]
+    set section [regsub -all {\\\n\s*} $section " "]
+    if {![regexp -line {^\s*scalefactor\s+(\d+)\s*$} $section -> scale]} {
+        error "checks: no scalefactor in the drc section of $path"
+    }
+
+    # Find every statement whose message ends with the rule's name
+    set values {}
+    foreach line [split $section \n] {
+        if {[string first "($name)\"" $line] < 0} {
+            continue
+        }
+        set words [regexp -inline -all {\S+} [string range $line 0 [string first \" $line]-1]]
+        switch -- [lindex $words 0] {
+            width { set value [lindex $words 2] }
+            spacing - surround { set value [lindex $words 3] }
+            default {
+                error "checks: rule $name of $path is a [lindex $words 0] statement, which the kit does not read"
+            }
+        }
+        if {![string is digit -strict $value]} {
+            error "checks: rule $name of $path gives no distance: [string trim $line]"
+        }
+        lappend values $value
+    }
+    set values [lsort -unique $values]
+    if {![llength $values]} {
+        error "checks: no rule $name in the drc section of $path"
+    }
+    if {[llength $values] > 1} {
+        error "checks: rule $name of $path is given as [join $values { and }]"
+    }
+    return [expr {$values / double($scale) * $lambda_nm / 1000.0}]
 }
 
 # Return the unknown pairs of one cell's shapes as findings

@@ -122,7 +122,7 @@ proc ::pusheet::region::polygon {xy} {
     if {[llength $xy] % 2 || [llength $xy] < 6} {
         error "region: a polygon needs at least three points"
     }
-    if {[lrange $xy 0 1] ne [lrange $xy end-1 end]} {
+    if {[lindex $xy 0] != [lindex $xy end-1] || [lindex $xy 1] != [lindex $xy end]} {
         lappend xy {*}[lrange $xy 0 1]
     }
 
@@ -334,6 +334,39 @@ proc ::pusheet::region::outside {inner outer} {
         return {}
     }
     return [difference $inner [clip $outer $box]]
+}
+
+# Return the part of a region that lies outside a box, walking the region once
+proc ::pusheet::region::beyond {region box} {
+    lassign $box x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        return $region
+    }
+    set slabs {}
+    foreach slab $region {
+        lassign $slab sy0 sy1 intervals
+        if {$sy1 <= $y0 || $sy0 >= $y1} {
+            lappend slabs $slab
+            continue
+        }
+        if {$sy0 < $y0} {
+            lappend slabs [list $sy0 $y0 $intervals]
+        }
+        set rest {}
+        foreach {a b} $intervals {
+            if {$a < $x0} {
+                lappend rest $a [expr {min($b, $x0)}]
+            }
+            if {$b > $x1} {
+                lappend rest [expr {max($a, $x1)}] $b
+            }
+        }
+        lappend slabs [list [expr {max($sy0, $y0)}] [expr {min($sy1, $y1)}] $rest]
+        if {$sy1 > $y1} {
+            lappend slabs [list $y1 $sy1 $intervals]
+        }
+    }
+    return [canonical $slabs]
 }
 
 # Tell whether region inner lies inside region outer, edges included

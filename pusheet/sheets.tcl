@@ -103,26 +103,47 @@ proc ::pusheet::sheets::sheets {shapes} {
             continue
         }
         set pair [dict get $shape layer]/[dict get $shape datatype]
+
+        # Take a closed rectangle directly, as region::polygon would
+        set xy [dict get $shape xy]
+        if {[llength $xy] == 10} {
+            lassign $xy ax ay bx by cx cy dx dy ex ey
+            if {$ex == $ax && $ey == $ay && (($ax == $bx && $by == $cy && $cx == $dx && $dy == $ay) ||
+                    ($ay == $by && $bx == $cx && $cy == $dy && $dx == $ax))} {
+                set x0 [expr {min($ax, $cx)}]
+                set x1 [expr {max($ax, $cx)}]
+                set y0 [expr {min($ay, $cy)}]
+                set y1 [expr {max($ay, $cy)}]
+                if {$x1 > $x0 && $y1 > $y0} {
+                    dict lappend boxes $pair [list $x0 $y0 $x1 $y1]
+                } else {
+                    dict lappend boxes $pair
+                }
+                continue
+            }
+        }
         dict lappend boxes $pair {*}[::pusheet::region::rects [::pusheet::region::shape $shape]]
     }
     return $boxes
 }
 
-# Return the film of a layer name in one cell, and what it is, or an error when it can't be found
-# The substrate is the film of pwell, because a cell draws no 64/44.
-# Forget the films of the last cell
+# Forget the films of every cell
 proc ::pusheet::sheets::forget {} {
     variable films
     array unset films
 }
 
-proc ::pusheet::sheets::film {name regions drawings boundary} {
+# Return the film of a layer name in one cell, and what it is, or an error when it can't be found
+# The substrate is the film of pwell, because a cell draws no 64/44. Films are
+# kept by cell name until forget is called, so a caller that reads two cells of
+# one name must call forget between them.
+proc ::pusheet::sheets::film {cell name regions drawings boundary} {
     variable films
-    if {[info exists films($name)]} {
-        return $films($name)
+    if {[info exists films($cell,$name)]} {
+        return $films($cell,$name)
     }
-    set films($name) [film_of $name $regions $drawings $boundary]
-    return $films($name)
+    set films($cell,$name) [film_of $name $regions $drawings $boundary]
+    return $films($cell,$name)
 }
 
 proc ::pusheet::sheets::film_of {name regions drawings boundary} {
@@ -130,7 +151,10 @@ proc ::pusheet::sheets::film_of {name regions drawings boundary} {
         if {![dict exists $regions $boundary]} {
             error "the cell has no $boundary boundary, so its substrate can't be found"
         }
-        set nwell [expr {[dict exists $regions 64/20] ? [dict get $regions 64/20] : {}}]
+        set nwell {}
+        if {[dict exists $regions 64/20]} {
+            set nwell [dict get $regions 64/20]
+        }
         return [list [::pusheet::region::difference [::pusheet::region::boxes [dict get $regions $boundary]] \
             [::pusheet::region::boxes $nwell]] \
             "the substrate ($boundary outside 64/20)"]
@@ -149,8 +173,8 @@ proc ::pusheet::sheets::film_of {name regions drawings boundary} {
 
 # Return the findings of labels that lie off a drawn shape of their own film
 proc ::pusheet::sheets::labels {cell shapes map boundary unit_um {regions ""}} {
-    forget
-    if {$regions eq ""} {
+    if {![dict size $regions]} {
+        forget
         set regions [sheets $shapes]
     }
     set drawings [drawings $map]
@@ -167,7 +191,7 @@ proc ::pusheet::sheets::labels {cell shapes map boundary unit_um {regions ""}} {
         lassign [dict get $shape xy] x y
         set where [format "(%.3f, %.3f)" [expr {$x * $unit_um}] [expr {$y * $unit_um}]]
         set text "$cell: label [dict get $shape string] on $pair ([::pusheet::layermap::full_name $entry]) at $where"
-        if {[catch {film [dict get $entry name] $regions $drawings $boundary} result]} {
+        if {[catch {film $cell [dict get $entry name] $regions $drawings $boundary} result]} {
             lappend findings "$text: $result"
             continue
         }
@@ -181,8 +205,8 @@ proc ::pusheet::sheets::labels {cell shapes map boundary unit_um {regions ""}} {
 
 # Return the findings of pin shapes that reach outside the drawing of their own film
 proc ::pusheet::sheets::pins {cell shapes map boundary unit_um {regions ""}} {
-    forget
-    if {$regions eq ""} {
+    if {![dict size $regions]} {
+        forget
         set regions [sheets $shapes]
     }
     set drawings [drawings $map]
@@ -205,7 +229,7 @@ proc ::pusheet::sheets::pins {cell shapes map boundary unit_um {regions ""}} {
         set where [format "(%.3f, %.3f)-(%.3f, %.3f)" [expr {$x0 * $unit_um}] [expr {$y0 * $unit_um}] \
             [expr {$x1 * $unit_um}] [expr {$y1 * $unit_um}]]
         set text "$cell: pin shape on $pair ([::pusheet::layermap::full_name $entry]) at $where"
-        if {[catch {film [dict get $entry name] $regions $drawings $boundary} result]} {
+        if {[catch {film $cell [dict get $entry name] $regions $drawings $boundary} result]} {
             lappend findings "$text: $result"
             continue
         }

@@ -32,11 +32,19 @@ proc ::checks_test::manifests {gds folder} {
 }
 ::checks_test::manifests [file join $::checks_test::folder check_cells.gds] [file join $::checks_test::folder manifest]
 
-# Return a test library description of some cells of one GDS
+# Build the template test cells too, for the library that must come out clean
+puts "checks: [exec [info nameofexecutable] [file join $root tests cases template_cells.tcl]]"
+set ::checks_test::template_gds [file join $root build tests template template_cells.gds]
+::checks_test::manifests $::checks_test::template_gds [file join $::checks_test::folder manifest]
+
+# Return a test library description of some cells of the test GDS files, on the project's template
 proc ::checks_test::describe {name gds cells} {
     variable folder
-    set abstracts [list test [list [file join $folder check_cells.lef]]]
-    return [list $name "set library {name $name gds $gds cells {$cells} manifests [file join $folder manifest] boundary 235/4 abstracts {$abstracts}}"]
+    variable root
+    set abstracts [list test [list [file join $folder check_cells.lef] [file join $root build tests template template_cells.lef]]]
+    set template [file join $root template pusheet.tcl]
+    return [list $name "set library {name $name gds {$gds} cells {$cells} manifests [file join $folder manifest] boundary 235/4\
+        abstracts {$abstracts} template $template kinds {* logic}}"]
 }
 
 # Return the installed layer map
@@ -327,9 +335,8 @@ proc ::checks_test::kit {description args} {
 }
 
 test checks-exit-clean "the kit exits 0 on a clean library" {
-    puts "checks: bin/pusheet on the drawn test cell"
-    set gds [file join $::checks_test::folder check_cells.gds]
-    lindex [::checks_test::kit [::checks_test::describe clean $gds {lef_clean lef_blockage_covered}]] 0
+    puts "checks: bin/pusheet on the clean template test cell"
+    lindex [::checks_test::kit [::checks_test::describe clean $::checks_test::template_gds {template_clean}]] 0
 } 0
 
 test checks-exit-findings "the kit exits 1 on findings and reports them" {
@@ -434,8 +441,10 @@ proc ::checks_test::display_library {} {
     close $handle
     set gds [file join $folder check_cells.gds]
     set abstracts [list test [list [file join $folder check_cells.lef]]]
+    set template [file join $::root template pusheet.tcl]
     set cells {unheld mask_layer missing pad label_off pin_past pin_pwell_over_nwell lef_pin_short lef_obs_short}
-    return [list display "set library {name display gds $gds cells {$cells} manifests $manifests boundary 235/4 abstracts {$abstracts}}"]
+    return [list display "set library {name display gds $gds cells {$cells} manifests $manifests boundary 235/4\
+        abstracts {$abstracts} template $template kinds {* logic}}"]
 }
 
 # Return the report lines of a kit run that do not name the layer map
@@ -482,11 +491,11 @@ foreach {display script} $::checks_test::displays {
 
         # Every check must have run and found something, so that an unchanged report means something
         set found 0
-        foreach check {unknown mask cut_on_metal cuts labels pins lef_pins lef_obs} {
+        foreach check {unknown mask cut_on_metal cuts labels pins lef_pins lef_obs template access} {
             incr found [expr {[lsearch -regexp $installed "^$check: ran on 9 cells(, 1 abstracts)?, \[1-9\]\\d* findings"] >= 0}]
         }
         list $code_installed $code_changed $found [expr {$installed eq $changed}]
-    }} $display $script] {1 1 8 1}
+    }} $display $script] {1 1 10 1}
 }
 
 test checks-display-changed "each display copy of the layer map differs from the installed map" {

@@ -11,7 +11,7 @@ namespace eval ::region_test {
 
     # Each operation with the layer that carries its Tcl result
     variable operations {
-        or 10 and 11 a_not_b 12 b_not_a 13 merged_a 14 outside 15 clip 16
+        or 10 and 11 a_not_b 12 b_not_a 13 merged_a 14 outside 15 clip 16 beyond 17
     }
 
     # Do each operation with KLayout's Region booleans and compare it with the Tcl result
@@ -44,7 +44,7 @@ for cell in sorted(cases.each_cell(), key=lambda cell: cell.name):
     window = region(cases, cell, 3)
     expected = {
         "or": a | b, "and": a & b, "a_not_b": a - b, "b_not_a": b - a,
-        "merged_a": a.merged(), "outside": a - b, "clip": a & window,
+        "merged_a": a.merged(), "outside": a - b, "clip": a & window, "beyond": a - window,
     }
     for operation, layer in zip(layers[0::2], layers[1::2]):
         theirs = expected[operation].merged()
@@ -92,7 +92,8 @@ proc ::region_test::operate {shapes} {
         b_not_a [::pusheet::region::difference $b $a] \
         merged_a $a \
         outside [::pusheet::region::outside $a $b] \
-        clip [::pusheet::region::clip $a $window]]
+        clip [::pusheet::region::clip $a $window] \
+        beyond [::pusheet::region::beyond $a $window]]
 }
 
 # Run a KLayout script with PYTHON_EXE, or python3 when it is not set
@@ -201,7 +202,7 @@ test region-cases "every case layout is written" {
 } {apart collinear corner empty_b l_u meet orientation overlap path path_fold random ring_cut ring_rects self_overlap sliver touching}
 
 foreach name $::region_test::names {
-    test region-klayout-$name "$name: or, and, both differences, merged A, outside and clip match KLayout" \
+    test region-klayout-$name "$name: or, and, both differences, merged A, outside, clip and beyond match KLayout" \
         [list ::region_test::compare $name] {}
 }
 
@@ -260,6 +261,12 @@ test region-extent-order "the extent takes the left and right ends from differen
         [::pusheet::region::extent [::pusheet::region::boxes {{0 0 40 10} {10 10 50 20}}]] \
         [::pusheet::region::extent {}]
 } {{0 0 50 20} {0 0 50 20} {}}
+
+test region-beyond-inverted "a box with its corners swapped takes nothing away" {
+    puts "region: beyond of 0 0 100 10 and 60 0 40 10"
+    set region [::pusheet::region::boxes {{0 0 100 10}}]
+    list [::pusheet::region::beyond $region {60 0 40 10}] [::pusheet::region::beyond $region {40 0 60 10}]
+} {{{0 10 {0 100}}} {{0 10 {0 40 60 100}}}}
 
 test region-clip-inverted "a clip box with its corners swapped holds nothing" {
     puts "region: clip of 0 0 100 10 to 60 0 40 10 and to 40 10 60 0"

@@ -1,0 +1,339 @@
+# Cell template check
+
+namespace eval ::pusheet::templates {
+    # Layers held to each setback of the template, by map name
+    variable setback_layers {
+        diff {diff tap}
+        poly {poly}
+        npc {npc}
+        li1 {li1}
+        met1 {met1}
+        implant {nsdm psdm}
+    }
+
+    # Labels on these layers belong to a well, not to a signal
+    variable wells {nwell pwell}
+}
+
+# Read a template file into its dict
+# The file runs in its own interpreter and must set ::pusheet::template.
+proc ::pusheet::templates::read {path} {
+    if {![file isfile $path]} {
+        error "no template at $path"
+    }
+    set interpreter [interp create]
+    set status [catch {interp eval $interpreter [list source $path]} message]
+    if {!$status && [catch {interp eval $interpreter {set ::pusheet::template}} template]} {
+        set status 1
+        set message "$path sets no ::pusheet::template"
+    }
+    interp delete $interpreter
+    if {$status} {
+        error "template $path: $message"
+    }
+    if {[catch {dict size $template}]} {
+        error "template $path: ::pusheet::template is not a dict"
+    }
+    return $template
+}
+
+# Return a template value, or an error that names the missing key
+proc ::pusheet::templates::value {template args} {
+    if {![dict exists $template {*}$args]} {
+        error "the template gives no [join $args { }]"
+    }
+    return [dict get $template {*}$args]
+}
+
+# Convert a length in um to database units, or stop when it is off the database grid
+proc ::pusheet::templates::units {value what unit_um} {
+    if {![string is double -strict $value]} {
+        error "the template's $what \"$value\" is not a number"
+    }
+    set count [expr {round($value / $unit_um)}]
+    if {abs($value - $count * $unit_um) > 1e-6} {
+        error "the template's $what $value um is off the $unit_um um grid"
+    }
+    return $count
+}
+
+# Return the values the template check needs, in database units
+proc ::pusheet::templates::prepare {template unit_um} {
+    variable setback_layers
+    set prepared [dict create pin_layer [value $template pin_layer]]
+    foreach {key name} {
+        site_width site row_height height rail_width rail strap_width strap
+        well_edge well_edge nwell_overhang overhang
+    } {
+        dict set prepared $name [units [value $template $key] $key $unit_um]
+    }
+    foreach key [dict keys $setback_layers] {
+        dict set prepared setback $key [units [value $template setback $key] "setback of $key" $unit_um]
+    }
+
+    # Read each kind's implant spans as pairs of y from bottom to top
+    set implants {}
+    dict for {kind spans} [value $template implants] {
+        dict set implants $kind {}
+        if {[catch {dict size $spans}]} {
+            error "the template's implants of $kind are not a dict"
+        }
+        dict for {layer pairs} $spans {
+            if {[llength $pairs] % 2 || ![llength $pairs]} {
+                error "the template's $layer span of $kind is not pairs of y"
+            }
+            set ys {}
+            foreach y $pairs {
+                lappend ys [units $y "$layer span of $kind" $unit_um]
+            }
+            foreach {y0 y1} $ys {
+                if {$y1 <= $y0} {
+                    error "the template's $layer span of $kind runs down from $y0 to $y1"
+                }
+            }
+            dict set implants $kind $layer $ys
+        }
+    }
+    dict set prepared implants $implants
+    return $prepared
+}
+
+# Return the kind of a cell from the library's list of name patterns and kinds
+proc ::pusheet::templates::kind {cell kinds} {
+    foreach {pattern kind} $kinds {
+        if {[string match $pattern $cell]} {
+            return $kind
+        }
+    }
+    error "no pattern of the library's kinds matches cell $cell"
+}
+
+# Return each label name of a cell with its role (signal, supply or well) and label layers
+# A pin is a supply where any abstract gives it USE POWER or GROUND, and a well
+# where it is labelled on nwell or pwell.
+proc ::pusheet::templates::roles {shapes map macros} {
+    variable wells
+    set layers {}
+    foreach label [::pusheet::abstract::labels $shapes $map] {
+        dict lappend layers [dict get $label name] [dict get $label layer]
+    }
+    set roles {}
+    dict for {name on} $layers {
+        set role signal
+        foreach macro $macros {
+            if {[dict exists $macro pins $name use] && [dict get $macro pins $name use] in {POWER GROUND}} {
+                set role supply
+            }
+        }
+        foreach layer $on {
+            if {$layer in $wells} {
+                set role well
+            }
+        }
+        dict set roles $name [dict create role $role layers [lsort -unique $on]]
+    }
+    return $roles
+}
+
+# Return a box as a region
+proc ::pusheet::templates::box {x0 y0 x1 y1} {
+    return [::pusheet::region::boxes [list [list $x0 $y0 $x1 $y1]]]
+}
+
+# Format a length in database units as um
+proc ::pusheet::templates::um {value unit_um} {
+    return [format %.3f [expr {$value * $unit_um}]]
+}
+
+# Return the findings of one cell against the template
+# Macros is a dict of abstract name and the cell's macro in it, empty where it has none.
+proc ::pusheet::templates::cell {cell shapes sheets map boundary macros kind prepared unit_um} {
+    variable setback_layers
+    set drawings [::pusheet::sheets::drawings $map]
+    dict with prepared {}
+    set findings {}
+
+    # Merge each layer the check reads once
+    set implant_layers [lsort -unique [concat {*}[lmap {name pattern} $implants {dict keys $pattern}]]]
+    foreach name [lsort -unique [concat met1 nwell $implant_layers {*}[dict values $setback_layers]]] {
+        set merged($name) [lindex [::pusheet::sheets::film $cell $name $sheets $drawings $boundary] 0]
+    }
+
+    # Take the outline, or the first abstract's SIZE where the cell draws none
+    set outline [::pusheet::abstract::merged $sheets [list $boundary]]
+    if {[llength $outline]} {
+        lassign [::pusheet::region::extent $outline] x0 y0 x1 y1
+        if {[llength [::pusheet::region::rects $outline]] != 1} {
+            lappend findings "$cell: the $boundary outline is not one rectangle: [::pusheet::abstract::boxes_text $outline $unit_um]"
+        }
+        if {$x0 != 0 || $y0 != 0} {
+            lappend findings "$cell: the outline's lower left corner is at ([um $x0 $unit_um], [um $y0 $unit_um]), not at the origin"
+        }
+    } else {
+        set sized ""
+        dict for {abstract macro} $macros {
+            if {[dict size $macro] && [dict exists $macro size]} {
+                set sized $abstract
+                break
+            }
+        }
+        if {$sized eq ""} {
+            return [list "$cell: no $boundary outline and no LEF SIZE, so the template can't be held"]
+        }
+        lassign [::pusheet::lef::to_db [dict get $macros $sized size] $unit_um] x1 y1
+        set x0 0
+        set y0 0
+        lappend findings "$cell: no $boundary outline; the rest is held to the SIZE of abstract $sized"
+    }
+    set width [expr {$x1 - $x0}]
+    set cell_height [expr {$y1 - $y0}]
+    if {$cell_height != $height} {
+        lappend findings "$cell: height [um $cell_height $unit_um] um, not the row height of [um $height $unit_um] um; the rest is not held"
+        return $findings
+    }
+    if {$width <= 0 || $width % $site} {
+        lappend findings "$cell: width [um $width $unit_um] um is not a whole number of [um $site $unit_um] um sites"
+    }
+
+    # Hold each abstract's SIZE and ORIGIN to the outline
+    dict for {abstract macro} $macros {
+        if {![dict size $macro]} {
+            lappend findings "$cell: abstract $abstract has no macro, so its SIZE can't be held"
+            continue
+        }
+        if {![dict exists $macro size]} {
+            lappend findings "$cell: abstract $abstract gives no SIZE"
+            continue
+        }
+        lassign [::pusheet::lef::to_db [dict get $macro size] $unit_um] size_x size_y
+        set origin [expr {[dict exists $macro origin] ? [::pusheet::lef::to_db [dict get $macro origin] $unit_um] : {0 0}}]
+        if {$size_x != $width || $size_y != $cell_height || $origin ne {0 0}} {
+            lappend findings "$cell: abstract $abstract gives SIZE [join [dict get $macro size] { BY }] at ORIGIN\
+                [join [lmap value $origin {um $value $unit_um}]], not the outline [um $width $unit_um] BY [um $cell_height $unit_um] at the origin"
+        }
+    }
+
+    # Hold the rails on both edges, across the full width
+    set met1 $merged(met1)
+    set half [expr {$rail / 2}]
+    set exempt(met1) {}
+    foreach edge [list 0 $height] name {bottom top} {
+        set band_box [list 0 [expr {$edge - $half}] $width [expr {$edge + $half}]]
+        set band [box {*}$band_box]
+        set exempt(met1) [::pusheet::region::union $exempt(met1) $band]
+        set missing [::pusheet::region::difference $band [::pusheet::region::clip $met1 $band_box]]
+        if {[llength $missing]} {
+            lappend findings "$cell: the $name rail lacks met1 at [::pusheet::abstract::boxes_text $missing $unit_um]"
+        }
+        foreach x [list 0 [expr {$width - 1}]] side {left right} {
+            set column [list $x [expr {$edge - $half - 1}] [expr {$x + 1}] [expr {$edge + $half + 1}]]
+            set found [::pusheet::region::clip $met1 $column]
+            if {$found ne [::pusheet::region::clip $band $column]} {
+                set spans [join [lmap slab $found {format "%s to %s" [um [lindex $slab 0] $unit_um] [um [lindex $slab 1] $unit_um]}] ", "]
+                lappend findings "$cell: the $name rail at the $side edge spans y = [expr {$spans eq "" ? "nothing" : $spans}],\
+                    not [um [expr {$edge - $half}] $unit_um] to [um [expr {$edge + $half}] $unit_um]"
+            }
+        }
+    }
+
+    # Take the li1 straps under the rails as joined
+    set half [expr {$strap / 2}]
+    set exempt(li1) [::pusheet::region::union [box 0 -$half $width $half] \
+        [box 0 [expr {$height - $half}] $width [expr {$height + $half}]]]
+
+    # Hold nwell to its template rectangle where it meets the neighbours
+    set nwell $merged(nwell)
+    set template_well [box -$overhang $well_edge [expr {$width + $overhang}] [expr {$height + $overhang}]]
+    set beyond [::pusheet::region::difference $nwell $template_well]
+    if {[llength $beyond]} {
+        lappend findings "$cell: nwell lies outside the template's nwell [::pusheet::abstract::boxes_text $template_well $unit_um]\
+            at [::pusheet::abstract::boxes_text $beyond $unit_um]"
+    }
+    set joins [::pusheet::region::union [box -$overhang $well_edge $overhang [expr {$height + $overhang}]] \
+        [box [expr {$width - $overhang}] $well_edge [expr {$width + $overhang}] [expr {$height + $overhang}]]]
+    set joins [::pusheet::region::union $joins [box -$overhang $height [expr {$width + $overhang}] [expr {$height + $overhang}]]]
+    set missing [::pusheet::region::difference $joins $nwell]
+    if {[llength $missing]} {
+        lappend findings "$cell: nwell is missing where it joins the neighbours' at [::pusheet::abstract::boxes_text $missing $unit_um]"
+    }
+
+    # Hold the implants to the kind's spans at both side edges
+    if {![dict exists $implants $kind]} {
+        error "the template gives no implants for kind $kind"
+    }
+    set spans [dict get $implants $kind]
+    foreach layer $implant_layers {
+        set region $merged($layer)
+        if {![dict exists $spans $layer]} {
+            if {[llength $region]} {
+                lappend findings "$cell: $kind cells draw no $layer, but it has [::pusheet::abstract::boxes_text $region $unit_um]"
+            }
+            continue
+        }
+        set wanted {}
+        foreach {bottom top} [dict get $spans $layer] {
+            lappend wanted [list $bottom $top]
+        }
+        foreach x [list 0 [expr {$width - 1}]] side {left right} {
+            set column [list $x -$height [expr {$x + 1}] [expr {2 * $height}]]
+            set found [lmap slab [::pusheet::region::clip $region $column] {lrange $slab 0 1}]
+            if {$found ne $wanted} {
+                set text [join [lmap span $found {format "%s to %s" [um [lindex $span 0] $unit_um] [um [lindex $span 1] $unit_um]}] ", "]
+                set text_wanted [join [lmap span $wanted {format "%s to %s" [um [lindex $span 0] $unit_um] [um [lindex $span 1] $unit_um]}] ", "]
+                lappend findings "$cell: $layer at the $side edge spans y = [expr {$text eq "" ? "nothing" : $text}], not $text_wanted"
+            }
+        }
+        set outside [::pusheet::region::beyond $region [list 0 -$height $width [expr {2 * $height}]]]
+        if {[llength $outside]} {
+            lappend findings "$cell: $layer reaches past the side edges at [::pusheet::abstract::boxes_text $outside $unit_um]"
+        }
+    }
+
+    # Hold every shape that does not join its neighbour's to its setback from the edges
+    dict for {key names} $setback_layers {
+        set distance [dict get $setback $key]
+        set region {}
+        foreach name $names {
+            if {![llength $region]} {
+                set region $merged($name)
+            } elseif {[llength $merged($name)]} {
+                set region [::pusheet::region::union $region $merged($name)]
+            }
+        }
+        if {![llength $region]} {
+            continue
+        }
+        if {$key eq "implant"} {
+            lassign [::pusheet::region::extent $region] left bottom right top
+            set inner [list [expr {$left - 1}] $distance [expr {$right + 1}] [expr {$height - $distance}]]
+            set edges "top or bottom edge"
+        } else {
+            set inner [list $distance $distance [expr {$width - $distance}] [expr {$height - $distance}]]
+            set edges "edges"
+        }
+        set near [::pusheet::region::beyond $region $inner]
+        if {[info exists exempt([lindex $names 0])]} {
+            set near [::pusheet::region::difference $near $exempt([lindex $names 0])]
+        }
+        if {[llength $near]} {
+            lappend findings "$cell: [join $names { and }] within the [um $distance $unit_um] um setback of the $edges at\
+                [::pusheet::abstract::boxes_text $near $unit_um]"
+        }
+    }
+    return $findings
+}
+
+# Return the findings on the layers of a cell's signal pins
+proc ::pusheet::templates::pin_layers {cell roles pin_layer} {
+    set findings {}
+    dict for {name pin} $roles {
+        if {[dict get $pin role] ne "signal"} {
+            continue
+        }
+        set others [lsearch -all -inline -not -exact [dict get $pin layers] $pin_layer]
+        if {[llength $others]} {
+            lappend findings "$cell: signal pin $name is labelled on [join $others { and }], not on $pin_layer"
+        }
+    }
+    return $findings
+}
