@@ -83,20 +83,7 @@ proc ::pusheet::abstract::netlist {sheets boundary} {
     dict for {name boxes} $regions {
         foreach group [::pusheet::region::groups $boxes] {
             set id [dict size $parts]
-            set xs0 {}
-            set ys0 {}
-            set xs1 {}
-            set ys1 {}
-            foreach box $group {
-                lassign $box x0 y0 x1 y1
-                lappend xs0 $x0
-                lappend ys0 $y0
-                lappend xs1 $x1
-                lappend ys1 $y1
-            }
-            dict set parts $id [dict create layer $name boxes $group box [list \
-                [tcl::mathfunc::min {*}$xs0] [tcl::mathfunc::min {*}$ys0] \
-                [tcl::mathfunc::max {*}$xs1] [tcl::mathfunc::max {*}$ys1]]]
+            dict set parts $id [dict create layer $name boxes $group]
             dict lappend layers $name $id
         }
     }

@@ -123,7 +123,10 @@ proc ::pusheet::access::tracks {li1 obstacles prepared} {
             set blocked {}
             foreach box $obstacles {
                 lassign $box ox0 oy0 ox1 oy1
-                set offset [expr {max(0, $oy0 - $high, $low - $oy1)}]
+                set offset [expr {$oy0 - $high > $low - $oy1 ? $oy0 - $high : $low - $oy1}]
+                if {$offset < 0} {
+                    set offset 0
+                }
                 if {$offset >= $space} {
                     continue
                 }

@@ -131,10 +131,10 @@ proc ::pusheet::region::polygon {xy} {
         lassign $xy ax ay bx by cx cy dx dy
         if {($ax == $bx && $by == $cy && $cx == $dx && $dy == $ay) ||
             ($ay == $by && $bx == $cx && $cy == $dy && $dx == $ax)} {
-            set x0 [expr {min($ax, $cx)}]
-            set x1 [expr {max($ax, $cx)}]
-            set y0 [expr {min($ay, $cy)}]
-            set y1 [expr {max($ay, $cy)}]
+            set x0 [expr {$ax < $cx ? $ax : $cx}]
+            set x1 [expr {$ax > $cx ? $ax : $cx}]
+            set y0 [expr {$ay < $cy ? $ay : $cy}]
+            set y1 [expr {$ay > $cy ? $ay : $cy}]
             if {$x1 > $x0 && $y1 > $y0} {
                 return [list [list $y0 $y1 [list $x0 $x1]]]
             }
@@ -151,7 +151,7 @@ proc ::pusheet::region::polygon {xy} {
             error "region: a non-Manhattan edge from ($lastx,$lasty) to ($x,$y)"
         }
         if {$x == $lastx && $y != $lasty} {
-            lappend edges [list $x [expr {min($y, $lasty)}] [expr {max($y, $lasty)}] [expr {$y > $lasty ? 1 : -1}]]
+            lappend edges [list $x [expr {$y < $lasty ? $y : $lasty}] [expr {$y > $lasty ? $y : $lasty}] [expr {$y > $lasty ? 1 : -1}]]
         }
         lappend ys $y
         set lastx $x
@@ -321,7 +321,7 @@ proc ::pusheet::region::clip {region box} {
         if {$sy0 >= $y1} {
             break
         }
-        lappend slabs [list [expr {max($sy0, $y0)}] [expr {min($sy1, $y1)}] \
+        lappend slabs [list [expr {$sy0 > $y0 ? $sy0 : $y0}] [expr {$sy1 < $y1 ? $sy1 : $y1}] \
             [combine_intervals and $intervals [list $x0 $x1]]]
     }
     return [canonical $slabs]
@@ -355,13 +355,13 @@ proc ::pusheet::region::beyond {region box} {
         set rest {}
         foreach {a b} $intervals {
             if {$a < $x0} {
-                lappend rest $a [expr {min($b, $x0)}]
+                lappend rest $a [expr {$b < $x0 ? $b : $x0}]
             }
             if {$b > $x1} {
-                lappend rest [expr {max($a, $x1)}] $b
+                lappend rest [expr {$a > $x1 ? $a : $x1}] $b
             }
         }
-        lappend slabs [list [expr {max($sy0, $y0)}] [expr {min($sy1, $y1)}] $rest]
+        lappend slabs [list [expr {$sy0 > $y0 ? $sy0 : $y0}] [expr {$sy1 < $y1 ? $sy1 : $y1}] $rest]
         if {$sy1 > $y1} {
             lappend slabs [list $y1 $sy1 $intervals]
         }

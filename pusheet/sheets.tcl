@@ -110,10 +110,10 @@ proc ::pusheet::sheets::sheets {shapes} {
             lassign $xy ax ay bx by cx cy dx dy ex ey
             if {$ex == $ax && $ey == $ay && (($ax == $bx && $by == $cy && $cx == $dx && $dy == $ay) ||
                     ($ay == $by && $bx == $cx && $cy == $dy && $dx == $ax))} {
-                set x0 [expr {min($ax, $cx)}]
-                set x1 [expr {max($ax, $cx)}]
-                set y0 [expr {min($ay, $cy)}]
-                set y1 [expr {max($ay, $cy)}]
+                set x0 [expr {$ax < $cx ? $ax : $cx}]
+                set x1 [expr {$ax > $cx ? $ax : $cx}]
+                set y0 [expr {$ay < $cy ? $ay : $cy}]
+                set y1 [expr {$ay > $cy ? $ay : $cy}]
                 if {$x1 > $x0 && $y1 > $y0} {
                     dict lappend boxes $pair [list $x0 $y0 $x1 $y1]
                 } else {
