@@ -204,7 +204,22 @@ proc ::pusheet::abstract::lef_region {shapes layer unit_um} {
         if {[dict get $shape layer] ne $layer} {
             continue
         }
-        set xy [::pusheet::lef::to_db [dict get $shape xy] $unit_um]
+
+        # Convert the two corners of a RECT alone, which hold every value of its outline
+        set xy [dict get $shape xy]
+        lassign $xy ax ay bx by cx cy dx dy ex ey
+        if {[llength $xy] == 10 && $bx eq $cx && $dx eq $ax && $ex eq $ax && $by eq $ay && $cy eq $dy && $ey eq $ay} {
+            lassign [::pusheet::lef::to_db [list $ax $ay $cx $cy] $unit_um] x0 y0 x1 y1
+            if {$x0 > $x1} {
+                lassign [list $x1 $x0] x0 x1
+            }
+            if {$y0 > $y1} {
+                lassign [list $y1 $y0] y0 y1
+            }
+            lappend boxes [list $x0 $y0 $x1 $y1]
+            continue
+        }
+        set xy [::pusheet::lef::to_db $xy $unit_um]
         lappend boxes {*}[::pusheet::region::rects [::pusheet::region::polygon $xy]]
     }
     return [::pusheet::region::boxes $boxes]
@@ -307,7 +322,10 @@ proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
                 continue
             }
             foreach box [dict get $sheets $pair] {
-                foreach id [touching $netlist [list $layer] $box] {
+                if {![info exists under_box($layer,$box)]} {
+                    set under_box($layer,$box) [touching $netlist [list $layer] $box]
+                }
+                foreach id $under_box($layer,$box) {
                     if {[dict exists $ids($name) $id]} {
                         dict set found [list $layer $box] 1
                         break

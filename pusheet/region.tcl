@@ -315,14 +315,24 @@ proc ::pusheet::region::clip {region box} {
             set high $middle
         }
     }
+    # Cut each slab's intervals to the box, which needs no sort because they are disjoint
     set slabs {}
     foreach slab [lrange $region $low end] {
         lassign $slab sy0 sy1 intervals
         if {$sy0 >= $y1} {
             break
         }
-        lappend slabs [list [expr {$sy0 > $y0 ? $sy0 : $y0}] [expr {$sy1 < $y1 ? $sy1 : $y1}] \
-            [combine_intervals and $intervals [list $x0 $x1]]]
+        set kept {}
+        foreach {a b} $intervals {
+            if {$b <= $x0} {
+                continue
+            }
+            if {$a >= $x1} {
+                break
+            }
+            lappend kept [expr {$a > $x0 ? $a : $x0}] [expr {$b < $x1 ? $b : $x1}]
+        }
+        lappend slabs [list [expr {$sy0 > $y0 ? $sy0 : $y0}] [expr {$sy1 < $y1 ? $sy1 : $y1}] $kept]
     }
     return [canonical $slabs]
 }
@@ -370,7 +380,13 @@ proc ::pusheet::region::beyond {region box} {
 }
 
 # Tell whether region inner lies inside region outer, edges included
+# A single box is tested by clipping, which walks only the slabs it spans.
 proc ::pusheet::region::inside {inner outer} {
+    if {[llength $inner] == 1 && [llength [lindex $inner 0 2]] == 2} {
+        lassign [lindex $inner 0] y0 y1 intervals
+        lassign $intervals x0 x1
+        return [expr {[clip $outer [list $x0 $y0 $x1 $y1]] eq $inner}]
+    }
     return [expr {![llength [outside $inner $outer]]}]
 }
 

@@ -234,6 +234,9 @@ proc ::pusheet::sheets::pins {cell shapes map boundary unit_um {regions ""}} {
             continue
         }
         lassign $result film about
+        if {[::pusheet::region::inside $region $film]} {
+            continue
+        }
         set outside [::pusheet::region::outside $region $film]
         if {[llength $outside]} {
             set boxes [lmap box [::pusheet::region::rects $outside] {
