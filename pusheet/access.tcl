@@ -95,13 +95,14 @@ proc ::pusheet::access::on_grid {intervals grid} {
     return 0
 }
 
-# Return the reachable tracks of a pin from its li1 region and the boxes of the cell's other met1
+# Return the tracks on which an mcon fits in a pin's li1, and those of them that are reachable
 # A track is reachable where an mcon centred on it, at an x on the grid, lies
 # inside the li1 and its met1 landing in either orientation keeps the met1
 # spacing from every other met1 box, measured as a Euclidean distance.
 proc ::pusheet::access::tracks {li1 obstacles prepared} {
     dict with prepared {}
     set half [expr {$cut / 2}]
+    set fits {}
     set reachable {}
     foreach {k y} $tracks {
 
@@ -112,9 +113,10 @@ proc ::pusheet::access::tracks {li1 obstacles prepared} {
                 lappend centres [expr {$x0 + $half}] [expr {$x1 - $half + 1}]
             }
         }
-        if {![llength $centres]} {
+        if {![on_grid $centres $grid]} {
             continue
         }
+        lappend fits $k
 
         # Take away the centres whose landing comes too near other met1, in each orientation
         foreach {half_x half_y} [list [expr {$half + $two}] [expr {$half + $all}] [expr {$half + $all}] [expr {$half + $two}]] {
@@ -144,7 +146,7 @@ proc ::pusheet::access::tracks {li1 obstacles prepared} {
             }
         }
     }
-    return $reachable
+    return [list $fits $reachable]
 }
 
 # Return the findings and the report lines of one cell's signal pins
@@ -173,21 +175,28 @@ proc ::pusheet::access::cell {cell drawn_pins roles sheets prepared} {
         if {[dict exists $pins $name layers met1]} {
             set others [::pusheet::region::difference $metal [dict get $pins $name layers met1]]
         }
-        set reachable [tracks [dict get $pins $name layers li1] [::pusheet::region::rects $others] $prepared]
+        lassign [tracks [dict get $pins $name layers li1] [::pusheet::region::rects $others] $prepared] fits reachable
         switch [llength $reachable] {
             0 {
-                lappend lines "pin $cell $name: 0 crossings"
+                set line "pin $cell $name: 0 crossings"
                 set found "no reachable crossing"
             }
             1 {
-                lappend lines "pin $cell $name: 1 crossing, track $reachable"
+                set line "pin $cell $name: 1 crossing, track $reachable"
                 set found "1 reachable crossing (track $reachable)"
             }
             default {
-                lappend lines "pin $cell $name: [llength $reachable] crossings, tracks [join $reachable { }]"
+                set line "pin $cell $name: [llength $reachable] crossings, tracks [join $reachable { }]"
                 set found "[llength $reachable] reachable crossings (tracks [join $reachable { }])"
             }
         }
+
+        # Name the tracks on which the mcon fits but its landing comes too near other met1
+        set blocked [lmap k $fits {expr {$k in $reachable ? [continue] : $k}}]
+        if {[llength $blocked]} {
+            append line ", landing blocked on track[expr {[llength $blocked] > 1 ? "s" : ""}] [join $blocked { }]"
+        }
+        lappend lines $line
         if {[llength $reachable] < $minimum} {
             lappend findings "$cell: pin $name has $found, fewer than the minimum of $minimum"
         }

@@ -213,7 +213,7 @@ test access-finding "an access finding names the pin, its tracks and the minimum
 
 test access-landing-tracks "the blocked landing takes track 2 away and leaves track 3" {
     lindex [::template_test::access landing_near] 1
-} {{pin landing_near A: 1 crossing, track 3}}
+} {{pin landing_near A: 1 crossing, track 3, landing blocked on track 2}}
 
 test access-clearance "the landing clearance is the least whole distance that keeps the spacing" {
     puts "template check: clearance of 140 at offsets 0, 99 and 100"
