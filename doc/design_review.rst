@@ -83,9 +83,9 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - Two cells that are each DRC clean can break a spacing rule where they abut, and the kit's edge profiles hold only rails, wells and implants that reach the edge. Shown by moving li1 of ``inv_1`` to 0.05 um from both side edges in a copy of the repository: ``signoff run signoff/pusheet.toml --only drc,abutment`` passed drc and failed abutment on li.3 (0.17 um), in KLayout and in Magic.
      - Every shape that does not join its neighbour's keeps half its spacing rule from all four edges (diff 0.135, poly 0.105, npc 0.135, li1 0.085, met1 0.07, implants 0.19 from the top and bottom), as ``doc/template.rst`` gives. The kit's ``template`` check enforces the setbacks, and its edge profiles hold every shape within its setback of an edge.
-     - The three cells are drawn to the setbacks and pass ``signoff`` abutment in every pair and flip. Not built yet: the kit's ``template`` and ``abutment`` checks (``unbuilt:check:template``, ``unbuilt:check:abutment``), each with a case just past a setback and one on it.
+     - The three cells are drawn to the setbacks and pass ``signoff`` abutment in every pair and flip. The kit's ``template`` check holds every shape that does not join its neighbour's to its setback, and ``tests/template_check.test`` puts a shape of each setback layer on its setback (clean) and 5 nm inside it (flagged). Every cell of the library passes the check. Not built yet: the kit's ``abutment`` check (``unbuilt:check:abutment``).
    * - R15
      - high
      - The exit status of ``pusheet check`` was not defined, so ``make test`` could ignore it, and a pusheet cell with one reachable track would end in SIGNOFF PASS and green CI, because ``signoff`` does not judge track access.
      - ``pusheet check`` exits 0 when every check ran clean, 1 on findings and 2 on an error or a check that did not run. ``make test`` fails on 1 or 2 for the pusheet library and on 2 for sky130_fd_sc_hd.
-     - ``bin/pusheet`` exits so, and ``make test`` fails so (``make reports``). ``tests/checks.test`` checks each status: 0 on a clean test library, 1 on one with a 36/0 shape and a lone met1 square, and 2 on a missing cell and on ``PDK=nokit``. The track access check is not built yet (``unbuilt:check:access``).
+     - ``bin/pusheet`` exits so, and ``make test`` fails so (``make reports``). ``tests/checks.test`` checks each status: 0 on a clean test library, 1 on one with a 36/0 shape and a lone met1 square, and 2 on a missing cell and on ``PDK=nokit``. The kit's ``access`` check counts every signal pin's reachable track crossings, and the fault ``pin_one_short`` of ``signoff/pusheet.toml`` leaves A of inv_1 with one crossing, which the kit reports under ``access`` with exit status 1.

@@ -23,9 +23,14 @@ key            meaning
 ``cells``      the cells to check, or ``*`` for every structure in the files
 ``manifests``  the folder of the committed cut manifests, relative to the project's root
 ``boundary``   the pair that draws each cell's outline
+``abstracts``  each abstract's name and its LEF files
+``template``   the template file, relative to the project's root
+``kinds``      name patterns and cell kinds (logic, tap or fill), the first match counting
 =============  ==========================================================================
 
 The file runs in its own interpreter with ``root`` (the project's root) and ``env`` set. ``libraries/pusheet.tcl`` takes the cells of ``cells/cells.tcl``, their GDS in ``build/gds/``, the manifests in ``manifest/`` and the outline on prBoundary 235/4. ``libraries/sky130_fd_sc_hd.tcl`` takes every structure of the PDK's high-density library GDS, the manifests in ``manifest/sky130_fd_sc_hd/`` and the outline on 236/0, which is where the PDK's cells draw it. A check that needs a key the description does not give does not run, and the report says which key is missing. No key has a default.
+
+The project's library takes its template from ``template/pusheet.tcl``, the file that the layout scripts also read, and the kind of each cell from ``cells/cells.tcl``. sky130_fd_sc_hd takes its template from ``libraries/sky130_fd_sc_hd.template.tcl`` and its kinds from name patterns: ``sky130_fd_sc_hd__tap*`` are taps, ``sky130_*_sc_hd__fill_*`` are fill and every other cell is logic. A cell that no pattern matches stops the ``template`` check.
 
 Inputs
 ------
@@ -51,6 +56,8 @@ cut_on_metal    a met1 square of the mcon size that the merged 67/44 sheet does 
 cuts            a cell whose licon (66/44) or mcon (67/44) count differs from its committed manifest
 labels          a label whose point is not on a drawn shape of its own film
 pins            a pin shape that reaches outside the drawing of its own film
+template        a cell off its library's template in height, width, origin, outline, rails, nwell, implants or signal pin layer, or a shape within its setback of an edge
+access          a signal pin with fewer reachable met1 track crossings than the template's minimum
 ==============  ===================================================================================
 
 The relied-on pairs are keyed by number and purpose: nwell 64/20, diff 65/20, poly 66/20, 66/16 and 66/5, li1 67/20, 67/16 and 67/5, met1 68/20, 68/16 and 68/5, licon 66/44, mcon 67/44 and met1 blockage 68/10. The report gives the map's own name for each (the installed map calls 66/44 ``licon1.drawing``). Map entries with no purpose, such as ``boundary`` 235/0, are valid pairs. Because the mask purpose marks a whole layer, cmm1.fill 36/28 is mask-level as well as cmm1.mask 36/0.
@@ -58,6 +65,61 @@ The relied-on pairs are keyed by number and purpose: nwell 64/20, diff 65/20, po
 ``cut_on_metal`` looks for the square however it is written. A 68/20 element counts as the square when its filled outline is exactly the square, so repeated or collinear vertices and a flush-ended path make no difference. Touching or overlapping 68/20 elements that each fit inside the square count as the square when together they fill it exactly, which catches an mcon redrawn as two halves. Met1 larger than the square is never merged in, because most mcons sit under a rail and the rail would hide the square. The square is then held to the union of every 67/44 shape, so a cut written in pieces still covers it.
 
 A label is a text on a pair that the map gives the purpose label (5 on most layers, 59 on pwell), and a pin shape is a shape on a pair of the purpose pin (16 on most layers). The film of either is the drawing of the same layer name in the map, so li1.label 67/5 and li1.pin 67/16 are held to li1.drawing 67/20, and nwell.pin 64/16 to 64/20. The film of pwell is the substrate, which is the cell's outline less nwell 64/20, because a standard cell draws no pwell 64/44. A label on the edge of its film is on it. A pwell label or pin in a cell with no outline is a finding, because its substrate cannot be found.
+
+Template and pin access
+-----------------------
+
+You describe a library's row in a template file, which sets one dict, ``::pusheet::template``, and runs in its own interpreter. The kit reads the keys below from it. A key that a check needs and the file does not give stops that check, and the run exits 2.
+
+================================  ============================  ===========================
+key                               pusheet                       sky130_fd_sc_hd
+================================  ============================  ===========================
+``site_width``, ``row_height``    0.48, 3.33                    0.46, 2.72
+``met1_pitch``, ``track_first``   0.37, 0.185                   0.34, 0.17
+``track_reachable``               1 to 7                        1 to 6
+``min_crossings``                 2                             2
+``rail_width``, ``strap_width``   0.48, 0.17                    0.48, 0.17
+``well_edge``                     1.665                         1.305
+``nwell_overhang``                0.19                          0.19
+``pin_layer``                     li1                           li1
+``setback``                       diff 0.135, poly 0.105,       the same, with implant
+                                  npc 0.135, li1 0.085,         -0.19
+                                  met1 0.07, implant 0.19
+``implants`` of logic cells       nsdm 0.19 to 1.665,           nsdm -0.19 to 1.015,
+                                  psdm 1.665 to 3.14            psdm 1.355 to 2.91
+``implants`` of tap cells         psdm 0.19 to 1.285,           nsdm -0.19 to 0.19 and
+                                  nsdm 2.045 to 3.14            1.395 to 2.53, psdm 0.19
+                                                                to 0.975 and 2.53 to 2.91
+``implants`` of fill cells        none                          as logic cells
+================================  ============================  ===========================
+
+The project's values, and the design rule behind each, are explained in the *Cell template* document. The values for sky130_fd_sc_hd are taken from the PDK as follows.
+
+- The site is ``unithd``, 0.46 by 2.72 um, as the library's technology LEF (``techlef/sky130_fd_sc_hd__nom.tlef``) defines it and every macro of the shipped LEF names it.
+- The met1 tracks are those of ``make_tracks.tcl`` in the sky130hd platform of OpenROAD-flow-scripts (``$FLOW_HOME/platforms/sky130hd``), with a y offset of 0.17 and a pitch of 0.34 um. Tracks 0 and 7 lie under the rails, so tracks 1 to 6 are reachable.
+- The rails are the VGND and VPWR rectangles of the shipped LEF, 0.48 um wide and centred on y = 0 and y = 2.72 um, and the li1 straps are the 0.17 um li1 under them in the GDS.
+- The nwell edge, the overhang and the implant spans are read from the GDS. Every logic cell draws nwell from (-0.19, 1.305) to 0.19 um past its top right corner. The taps ``sky130_fd_sc_hd__tap_1``, ``tap_2``, ``tapvgnd_1``, ``tapvgnd2_1`` and ``tapvpwrvgnd_1`` reverse the implants around their two tap diffusions, and the fill cells draw the logic cells' implants.
+- The implants reach 0.19 um past the top and bottom edges, where they join the same implant of the flipped row, so their setback is -0.19 um. The other setbacks are half the PDK's spacing rules, as for the project.
+- The minimum of 2 crossings is the project's own bar, applied so that the two libraries compare.
+
+The ``template`` check holds each cell to its template as follows.
+
+- The outline (the library's boundary pair) is one rectangle with its lower left corner at the origin. Its height is the row height, its width a whole number of sites, and it equals the SIZE of the cell's macro in every abstract, at ORIGIN 0 0. A cell without an outline is a finding, and the rest is held to the SIZE of its first abstract. A cell of the wrong height is a finding, and nothing more is held.
+- Each rail is met1 over the full width and the rail width, centred on the edge. At both side edges the met1 within 1 database unit of the rail must be exactly the rail, so a rail one unit narrow or wide is flagged.
+- nwell lies inside the template's rectangle (from the well edge to the overhang above the top edge, and the overhang past both sides), and covers it wherever it meets a neighbour, which is within the overhang of either side edge and above the top edge. Inside the cell the well edge may step up.
+- At each side edge the implants cover exactly the spans of the cell's kind and nothing else, and no implant reaches past a side edge. A kind without an implant draws none of it anywhere.
+- Every signal pin is labelled on the pin layer only.
+- Every shape of diff and tap, poly, npc, li1, met1 and the implants keeps its setback from all four edges. The rails, the li1 straps under them and nwell join their neighbours' and are exempt, and the implants are held to their setback at the top and bottom edges only, because at the side edges the span check above holds them.
+
+A pin is a signal pin unless an abstract gives it USE POWER or USE GROUND, or it is labelled on nwell or pwell. The ``access`` check counts the crossings of every signal pin labelled on the pin layer, as the *Cell template* document defines them in its section on pins. A crossing is a track k within the template's reachable range on which an mcon of mcon.1 fits inside the pin's li1, with its centre on the track and its x on the 0.005 um manufacturing grid. The pin's li1 is all li1 joined to its pin shape through licon and mcon, as the LEF checks find it. The mcon's met1 landing encloses it by met1.4 on all sides and by met1.5 on two opposite sides, and both orientations are tried. The landing must keep met1.2 from every other met1 drawing (68/20) and met1 blockage (68/10) of the cell, measured as a Euclidean distance, while the pin's own met1 is no obstacle. mcon.1, met1.4, met1.5 and met1.2 are read by name from the drc section of the PDK's Magic technology file (0.17, 0.03, 0.06 and 0.14 um on sky130A). A pin whose li1 can't be found is a finding, because its crossings can't be counted.
+
+The report lists every signal pin's crossings under ``access`` after the findings, one line a pin, whether or not it has findings. Where an mcon fits on a track but its landing is too near other met1, the line names that track too:
+
+.. code-block:: text
+
+   access: ran on 7 cells, 0 findings, 13 signal pins, at least 2 crossings on tracks 1 to 7 ...
+     pin inv_1 A: 6 crossings, tracks 1 2 3 4 5 6
+     pin xor2_1 B: 2 crossings, tracks 2 4, landing blocked on tracks 3 5
 
 Cut manifests
 -------------
@@ -76,7 +138,7 @@ The manifest of a cell gives its licon and mcon counts. ``bin/pusheet manifest L
 Report and exit status
 ----------------------
 
-The report names the library description, the commit, the layer map with its SHA-256 checksum, the GDS files and the number of cells. Each check then says whether it ran and on what, how many findings it made, and the findings, the first 50 in full and the rest counted. A check that did not run says so, with the step that stopped it (``did not run, because the map check failed``).
+The report names the library description, the commit, the layer map with its SHA-256 checksum, the GDS files and the number of cells. Each check then says whether it ran and on what, how many findings it made, and the findings, the first 50 in full and the rest counted. A check may then list lines of its own in full, as ``access`` lists the crossings of every pin. A check that did not run says so, with the step that stopped it (``did not run, because the map check failed``).
 
 ==========  ===========================================================
 exit        meaning
@@ -91,7 +153,7 @@ exit        meaning
 Tests and faults
 ----------------
 
-The kit's tests are ``tests/gds.test``, ``tests/layermap.test``, ``tests/region.test``, ``tests/sheets.test`` and ``tests/checks.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes.
+The kit's tests are ``tests/gds.test``, ``tests/layermap.test``, ``tests/region.test``, ``tests/sheets.test``, ``tests/checks.test`` and ``tests/template_check.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes.
 
 =============  ==============================================================  ==============================================================
 check          just past (flagged)                                             just inside (clean)
@@ -103,15 +165,27 @@ labels         a li1 label 1 unit right of its li1; a pwell label 1 unit       a
                inside nwell or below the outline                               edge
 pins           a li1 pin 1 unit past its drawing; a pwell pin over nwell or    a pin exactly on its drawing, or on a drawing in two pieces; a pwell
                1 unit below the outline                                        pin that ends at the well edge
+template       a rail 1 unit narrow or 1 unit wide; nwell 1 unit short of      a logic, tap and fill cell on the template; a shape of each setback
+               its overhang or below the well edge; nsdm 5 nm short of the     layer exactly at its setback
+               well edge; a shape of each setback layer 5 nm inside it; an
+               outline 5 nm too tall, too wide or off the origin; a SIZE
+               5 nm wider than the outline; a signal pin labelled on met1;
+               nsdm in a fill cell; logic implants in a tap cell
+access         a strip 1 unit short of track 3's mcon (1 crossing); a strip    a strip over exactly tracks 2 and 3 (2 crossings, the minimum); a
+               1 unit narrower than the mcon, or as wide with its centre off   strip 1 unit wider than the mcon; met1 0.14 um from both landings;
+               the 5 nm grid (0); met1 0.135 um from the track 2 landing in    met1 0.135 um from one landing only, in either orientation
+               both orientations (1)
 =============  ==============================================================  ==============================================================
 
 For ``cut_on_metal``, ``tests/cases/cut_pieces.tcl`` also damages copies of the library's own cells: in tap, conb_1, inv_1 and xor2_1 a rail mcon is replaced by two met1 halves, side by side or stacked, and in xor2_1 and tgmux2_1 an inner mcon is replaced by one five-vertex met1 boundary. Each copy is flagged, the same pieces over the kept mcon pass, and pieces that make a 175 nm square pass. A missing, garbled, short or repeated manifest line must stop the ``cuts`` check, and so must a library description without a boundary for ``labels`` and ``pins``.
 
+For ``template`` and ``access``, ``tests/cases/template_cells.tcl`` draws a clean three-site logic cell with pin A as a li1 strip over tracks 2 and 3, and the cells above as changes to it. The kit must exit 0 on the clean cell and list its pin, and exit 1 on the strip one unit short. It must exit 2, with the check that can't run naming the reason, on a library without a template or with a template file that is missing or garbled (both checks), on a library without kinds or abstracts and a template without ``rail_width`` or ``setback`` (``template``), and on a template without ``min_crossings`` (``access``). The first pattern of ``kinds`` must win in either order, and a cell that no pattern matches must stop the check. The worked calculation of pin A of inv_1 in the *Cell template* document is the hand calculation for ``access``, and the kit must give the same tracks, 1 to 6, on the library's own inv_1. The rule reader must return mcon.1, met1.4, met1.5 and met1.2 from the installed technology file, and must stop on a copy without met1.2, with mcon.1 given twice at different widths, or without the drc section's scalefactor.
+
 Five copies of the layer map change only display settings: every layer hidden, colours and brightness changed, fill patterns, line styles and widths changed, every label purpose hidden, and every entry's validity flipped. The kit is run on a test library with findings in every check but ``map``, and each copy must give the same exit status and the same report line for line, except the lines that name the map.
 
-The region geometry is compared with KLayout's Region booleans on 16 layouts of two layers, among them rings, paths, shapes that meet only at a corner and 80 rectangles from a fixed seed. Union, intersection, both differences, the merge, ``outside`` and ``clip`` must give the same area and the same merged polygons, holes included. The shape count of each pair of inv_1 is compared with KLayout's reading of the same GDS. The cut counts of the PDK's sky130_fd_sc_hd__macro_sparecell, whose cuts lie mostly in the four cells it places, and of sky130_fd_sc_hd__mux2_1 must equal KLayout's count through the hierarchy and the committed manifest.
+The region geometry is compared with KLayout's Region booleans on 16 layouts of two layers, among them rings, paths, shapes that meet only at a corner and 80 rectangles from a fixed seed. Union, intersection, both differences, the merge, ``outside``, ``clip`` and ``beyond`` (the part of a region outside a box) must give the same area and the same merged polygons, holes included. The shape count of each pair of inv_1 is compared with KLayout's reading of the same GDS. The cut counts of the PDK's sky130_fd_sc_hd__macro_sparecell, whose cuts lie mostly in the four cells it places, and of sky130_fd_sc_hd__mux2_1 must equal KLayout's count through the hierarchy and the committed manifest.
 
-Four faults of ``signoff/pusheet.toml`` run the kit in a damaged copy of the project. The damage scripts and patches in ``tests/faults/`` say in their first lines that they are deliberate test bugs.
+Five faults of ``signoff/pusheet.toml`` run the kit in a damaged copy of the project. The damage scripts and patches in ``tests/faults/`` say in their first lines that they are deliberate test bugs.
 
 =========================  ================================================================  ==============
 fault                      damage                                                            caught by
@@ -120,6 +194,7 @@ fault                      damage                                               
 ``mask_layer_shape``       a 36/0 rectangle added to xor2_1's GDS                            mask
 ``mask_fill_shape``        a 36/28 rectangle added to xor2_1's GDS                           mask
 ``label_off_conductor``    inv_1's A port moved in its layout script to a box with no li1    labels
+``pin_one_short``          inv_1's A strip shortened to 1.0 to 1.735 um, leaving track 3     access
 =========================  ================================================================  ==============
 
 Results
@@ -141,4 +216,90 @@ labels  1         the VNB label of sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4, o
 
 The PDK draws every VNB pin astride the rail, half outside the cell, where the project's cells keep it inside their outline. The rule that a pwell pin lies inside the outline is the project's, so these are findings on the PDK's library and not errors in it.
 
-Reading and checking the whole high-density library with the seven checks took 3.98 s as the median of five runs, with a peak resident memory of 160 MB, measured with ``/usr/bin/time -f "%e %M"`` on one otherwise busy 8-core machine at the same commit. The run is single-threaded. Reading the GDS takes about 1.3 s of it.
+
+Template and access findings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures are from ``bin/pusheet check libraries/pusheet.tcl`` and ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` at commit 035d44e, after ``make views hdlef``. The groups below were sorted from the full list of findings and from the pin lines of the report.
+
+On the project's library ``template`` and ``access`` ran on 7 cells (5 logic, 1 tap and 1 fill) and found nothing. The 13 signal pins have these crossings. The column "mcon fits" gives the tracks on which an mcon fits inside the pin's li1, and "reachable" those on which its landing also clears the cell's other met1, as the pin lines of the report give them.
+
+========  =====  ==============  ==============  =========
+cell      pin    mcon fits       reachable       crossings
+========  =====  ==============  ==============  =========
+inv_1     A      1 to 6          1 to 6          6
+inv_1     Y      1 to 7          1 to 7          7
+tgmux2_1  A0     4, 5            4, 5            2
+tgmux2_1  A1     3, 4, 5         3, 5            2
+tgmux2_1  S      1, 2            1, 2            2
+tgmux2_1  X      1 to 7          1, 2, 4 to 7    6
+xor2_1    A      1, 2            1, 2            2
+xor2_1    B      2 to 5          2, 4            2
+xor2_1    X      1 to 7          1, 2, 4 to 7    6
+buf_2     A      3, 4, 5         3, 4, 5         3
+buf_2     X      1 to 7          1 to 7          7
+conb_1    HI     3 to 7          3 to 7          5
+conb_1    LO     1 to 4          1 to 4          4
+========  =====  ==============  ==============  =========
+
+Five pins have exactly the minimum of 2, so none of them has a crossing to spare. In tgmux2_1 and xor2_1 the met1 that crosses the cell takes track 3 from X, track 4 from A1 and tracks 3 and 5 from B.
+
+On sky130_fd_sc_hd ``template`` ran on 446 cells (433 logic, 8 fill and 5 tap) and made 669 findings in 445 cells.
+
+========  =====  ==========================================================================================
+findings  cells  what they are
+========  =====  ==========================================================================================
+425       425    npc within 0.135 um of both side edges. The library draws npc as a band across the full width (from y = 0.975 to 1.345 um in sky130_fd_sc_hd__inv_1) that joins the neighbour's, where the template keeps npc back from the edges
+114       87     psdm at a side edge that starts above 1.355 um, at 1.685 um at one edge of 48 flip-flops and latches, at 1.485 um at both edges of the 16 decap cells and at 2.53 um in sky130_fd_sc_hd__conb_1
+105       7      the level shifters ``lpflow_lsbuf_lh_isowell_4`` and ``lpflow_lsbuf_lh_hl_isowell_tap_1`` to ``_4`` and ``lpflow_lsbuf_lh_isowell_tap_1`` to ``_4``, whose 236/0 outline is one row tall while their SIZE is 5.44 um, so that their upper row is held as shapes beyond the top edge
+13        13     no 236/0 outline in the seven fill cells, sky130_fd_sc_hd__probec_p_8 and the five taps, which are held to their LEF SIZE instead
+9         8      signal pins labelled off li1: on met1 in a211oi_4 (B1), fah_1, fahcin_1 and fahcon_1 (B), macro_sparecell (LO) and mux2_8 (A1, S), on met3 in probec_p_8 and on met5 in probe_p_8 (X)
+1         1      no macro for sky130_ef_sc_hd__fill_2 in the shipped LEF
+1         1      the Magic-written abstract of sky130_fd_sc_hd__macro_sparecell, with SIZE 13.72 by 3.2 um at ORIGIN 0.19 0.24
+1         1      met1 of sky130_fd_sc_hd__probec_p_8 past its right edge, from x = 5.52 to 5.84 um at both rails
+========  =====  ==========================================================================================
+
+The npc band is the library's own way of joining cells, and its setback is the project's rule, so those findings describe the difference between the two templates rather than errors in the PDK. No cell but the seven level shifters is off the template in its rails or nwell.
+
+``access`` counted 1764 signal pins of sky130_fd_sc_hd and made 650 findings. 649 pins have a single reachable crossing, and the li1 of the RESET_B pin of sky130_fd_sc_hd__dfbbp_1 can't be found, because its label has no li1 pin shape under it. The landing rule removes 142 of the 4924 tracks on which an mcon fits, in 119 pins.
+
+=========  ====
+crossings  pins
+=========  ====
+1          649
+2          450
+3          145
+4          107
+5          102
+6          310
+=========  ====
+
+Of the pins with one crossing, 582 reach track 3 (y = 1.19 um) only. They are li1 pads about 0.25 um tall around that track, such as A2 of sky130_fd_sc_hd__a2111o_1 from y = 1.025 to 1.29 um, which an mcon crosses on that track alone.
+
+Run time
+~~~~~~~~
+
+The run is single-threaded. ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` with all eleven checks took 9.1 s as the median of five runs at commit ae0e116, with a peak resident memory of 217 MB. The nine checks of commit cf9caf4 took 11.8 s and 201 MB. Both were measured with ``/usr/bin/time -f "%e %M"``, one run of each in turn, on one busy 8-core machine whose speed varied by a fifth from run to run. Counted with ``valgrind --tool=callgrind``, which that load does not change, the run at ae0e116 executes 41.0 G instructions against 56.2 G at cf9caf4.
+
+==============================================  ======
+step                                            time
+==============================================  ======
+reading the GDS                                 1.1 s
+reading the layer map                           0.35 s
+sorting each cell's shapes into sheets          0.4 s
+reading the 448 LEF files of both abstracts     1.2 s
+finding the drawn pins through licon and mcon   2.1 s
+comparing them with the LEF pins and OBS        1.1 s
+``template``                                    0.5 s
+``access``                                      0.14 s
+the other checks                                1.0 s
+==============================================  ======
+
+The step times are single runs with each step timed by ``clock microseconds``, so they are good to about 20%. The drawn pins are found once a cell and shared by ``lef_pins``, ``lef_obs`` and ``access``, and the merged film of each layer once a cell and shared by ``labels``, ``pins`` and ``template``. These changes made the older checks faster without changing any report line, as a comparison of the full lists of findings at both commits shows:
+
+- a sheet is taken from a dict with ``if`` rather than through ``expr``, which would build the string form of the whole sheet,
+- two-value minimum and maximum in inner loops are taken by comparison rather than through ``tcl::mathfunc``,
+- ``clip`` cuts each slab in one pass, and a box is tested inside a region by clipping the region to it,
+- a rectangular GDS boundary goes straight into its sheet, and a LEF RECT is converted by its two corners,
+- a label's pin shape is found by comparing coordinates, and the parts under each pin shape are found once a cell,
+- a LEF pin that equals its drawing skips the two differences.

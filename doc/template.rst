@@ -1,7 +1,7 @@
 Cell template
 =============
 
-Every pusheet cell is drawn on one template, which is held as a Tcl dict in ``template/pusheet.tcl``. The layout helpers in ``template/draw.tcl`` read it to draw what the cells share, and the kit's checks will read the same dict, so you change a value in one place. Rule names are those of the SkyWater SKY130 design rules as the PDK's Magic technology file states them. Lengths are in um.
+Every pusheet cell is drawn on one template, which is held as a Tcl dict in ``template/pusheet.tcl``. The layout helpers in ``template/draw.tcl`` read it to draw what the cells share, and the kit's ``template`` and ``access`` checks read the same dict, so you change a value in one place. Rule names are those of the SkyWater SKY130 design rules as the PDK's Magic technology file states them. Lengths are in um.
 
 Row and site
 ------------

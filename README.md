@@ -2,7 +2,7 @@
 
 pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell library on which the kit is proved. The kit reads a library the way the fab does, as a stack of GDS sheets in which every layer/datatype pair is a separate job, and checks each sheet against the layer map of the installed PDK. The library holds pass-transistor and modified gate-diffusion-input cells on a 3.33 um row, in the style of the PDK's high-speed library, and is signed off with `signoff`.
 
-The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`) and checks each single sheet: the licon and mcon counts against each cell's committed manifest (`cuts`), labels on their own film (`labels`) and pin shapes inside their drawing (`pins`). `doc/kit.rst` describes it.
+The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`) and checks each single sheet: the licon and mcon counts against each cell's committed manifest (`cuts`), labels on their own film (`labels`) and pin shapes inside their drawing (`pins`). It holds every cell to its library's template (`template`) and counts the met1 track crossings that a router can reach on each signal pin (`access`). `doc/kit.rst` describes it.
 
 The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the two transmission-gate cells meet the stated swing at both corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -71,13 +71,13 @@ The template is explained in `doc/template.rst`, with the PDK rule behind each v
 - A row must be filled from tap to tap. A gap of one to three sites leaves the nwell of its neighbours 0.10 to 1.06 um apart, below nwell.2a (1.27 um).
 - Tap cells must be placed no more than 62 sites (29.76 um) apart, centre to centre, along every well band. `doc/template.rst` derives this pitch from LU.2 and LU.3. In a block, `block/tapcell.tcl` passes OpenROAD's `tapcell` half of it, 14.88 um, because `tapcell` staggers alternate rows (`doc/block.rst`).
 - The library has no AND, OR, NAND or NOR gate yet. Synthesis maps AND and OR onto tgmux2_1 (`block/synth.tcl`), because ABC cannot map onto the Liberty file alone.
-- The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), which their LEF carries as obstructions, so a router must reach their pins on the other tracks. The kit's access check, which is to count each pin's reachable crossings, is not built yet.
+- The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), which their LEF carries as obstructions, so a router must reach their pins on the other tracks. The kit's `access` check counts each pin's reachable crossings with that met1 in the way, and every pin keeps at least the 2 that the template asks for.
 - Liberty covers the two corners of the specification only, tt_025C_1v80 and ss_100C_1v60, with C-only extraction (nominal interconnect) at both. Each table is 7 by 7, from 0.01 to 1.5 ns of input transition and from 0.0005 pF to the drive class's largest load, so `max_transition` is 1.5 ns on inputs. `max_capacitance` is 0.1812843 pF on drive-1 outputs and 0.3158668 pF on buf_2's.
 - The Verilog models' `specify` delays are the typical Liberty's at one index point, which `char/liberty2verilog.tcl` states in each file.
 
 ## Sign-off
 
-`signoff/pusheet.limits.toml` is the locked specification: kind, kit, corners, the swing rows and the area goals. `signoff/pusheet.toml` includes it and adds the cells, their paths, the benches, the routed block, the views that must equal the rebuilt ones (LEF, Liberty, Verilog and the cut manifests) and five faults: `tgmux2_swap`, which `logic` must catch, and the four of the QA kit (`doc/kit.rst`). The tap and fill cells have no logic, so `benches/tap.sp` and `benches/fill.sp` stand in for their logic and arcs and hold the DC current between the rails to 1 pA.
+`signoff/pusheet.limits.toml` is the locked specification: kind, kit, corners, the swing rows and the area goals. `signoff/pusheet.toml` includes it and adds the cells, their paths, the benches, the routed block, the views that must equal the rebuilt ones (LEF, Liberty, Verilog and the cut manifests) and six faults: `tgmux2_swap`, which `logic` must catch, and the five of the QA kit (`doc/kit.rst`). The tap and fill cells have no logic, so `benches/tap.sp` and `benches/fill.sp` stand in for their logic and arcs and hold the DC current between the rails to 1 pA.
 
 The benches run at both corners on the netlists that `signoff` extracts.
 
