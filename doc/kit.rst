@@ -251,7 +251,7 @@ findings  cells  what they are
 ========  =====  ==========================================================================================
 425       425    npc within 0.135 um of both side edges. The library draws npc as a band across the full width (from y = 0.975 to 1.345 um in sky130_fd_sc_hd__inv_1) that joins the neighbour's, where the template keeps npc back from the edges
 114       87     psdm at a side edge that starts above 1.355 um, at 1.685 um at one edge of 48 flip-flops and latches, at 1.485 um at both edges of the 16 decap cells and at 2.53 um in sky130_fd_sc_hd__conb_1
-105       7      the level shifters ``lpflow_lsbuf_lh_isowell_4`` and ``lpflow_lsbuf_lh_hl_isowell_tap_1`` to ``_4`` and ``lpflow_lsbuf_lh_isowell_tap_1`` to ``_4``, whose 236/0 outline is one row tall while their SIZE is 5.44 um, so that their upper row is held as shapes beyond the top edge
+105       7      the level shifters ``lpflow_lsbuf_lh_isowell_4``, ``lpflow_lsbuf_lh_hl_isowell_tap_1``, ``_2`` and ``_4`` and ``lpflow_lsbuf_lh_isowell_tap_1``, ``_2`` and ``_4``, whose 236/0 outline is one row tall while their SIZE is 5.44 um tall, so that their upper row is held as shapes beyond the top edge
 13        13     no 236/0 outline in the seven fill cells, sky130_fd_sc_hd__probec_p_8 and the five taps, which are held to their LEF SIZE instead
 9         8      signal pins labelled off li1: on met1 in a211oi_4 (B1), fah_1, fahcin_1 and fahcon_1 (B), macro_sparecell (LO) and mux2_8 (A1, S), on met3 in probec_p_8 and on met5 in probe_p_8 (X)
 1         1      no macro for sky130_ef_sc_hd__fill_2 in the shipped LEF
