@@ -43,10 +43,14 @@ proc ::pusheet::abstract::netlist {sheets boundary} {
     set nwell [merged $sheets 64/20]
 
     # Take each conductor's boxes as drawn, less the gates and resistor bodies that break it
+    # Sheets are taken with if rather than expr, which would build the string form of a whole sheet.
     variable breaks
     set regions {}
     dict for {name pair} $conductors {
-        set boxes [expr {[dict exists $sheets $pair] ? [dict get $sheets $pair] : {}}]
+        set boxes {}
+        if {[dict exists $sheets $pair]} {
+            set boxes [dict get $sheets $pair]
+        }
         set cutters {}
         foreach cutter [dict get $breaks $name] {
             if {[dict exists $sheets $cutter]} {
@@ -75,7 +79,10 @@ proc ::pusheet::abstract::netlist {sheets boundary} {
         }
         dict set regions $name $boxes
     }
-    dict set regions nwell [expr {[dict exists $sheets 64/20] ? [dict get $sheets 64/20] : {}}]
+    dict set regions nwell {}
+    if {[dict exists $sheets 64/20]} {
+        dict set regions nwell [dict get $sheets 64/20]
+    }
     set outline [merged $sheets [list $boundary]]
     if {[llength $outline]} {
         dict set regions pwell [::pusheet::region::rects [::pusheet::region::difference $outline $nwell]]
@@ -87,20 +94,7 @@ proc ::pusheet::abstract::netlist {sheets boundary} {
     dict for {name boxes} $regions {
         foreach group [::pusheet::region::groups $boxes] {
             set id [dict size $parts]
-            set xs0 {}
-            set ys0 {}
-            set xs1 {}
-            set ys1 {}
-            foreach box $group {
-                lassign $box x0 y0 x1 y1
-                lappend xs0 $x0
-                lappend ys0 $y0
-                lappend xs1 $x1
-                lappend ys1 $y1
-            }
-            dict set parts $id [dict create layer $name boxes $group box [list \
-                [tcl::mathfunc::min {*}$xs0] [tcl::mathfunc::min {*}$ys0] \
-                [tcl::mathfunc::max {*}$xs1] [tcl::mathfunc::max {*}$ys1]]]
+            dict set parts $id [dict create layer $name boxes $group]
             dict lappend layers $name $id
         }
     }
@@ -221,7 +215,22 @@ proc ::pusheet::abstract::lef_region {shapes layer unit_um} {
         if {[dict get $shape layer] ne $layer} {
             continue
         }
-        set xy [::pusheet::lef::to_db [dict get $shape xy] $unit_um]
+
+        # Convert the two corners of a RECT alone, which hold every value of its outline
+        set xy [dict get $shape xy]
+        lassign $xy ax ay bx by cx cy dx dy ex ey
+        if {[llength $xy] == 10 && $bx eq $cx && $dx eq $ax && $ex eq $ax && $by eq $ay && $cy eq $dy && $ey eq $ay} {
+            lassign [::pusheet::lef::to_db [list $ax $ay $cx $cy] $unit_um] x0 y0 x1 y1
+            if {$x0 > $x1} {
+                lassign [list $x1 $x0] x0 x1
+            }
+            if {$y0 > $y1} {
+                lassign [list $y1 $y0] y0 y1
+            }
+            lappend boxes [list $x0 $y0 $x1 $y1]
+            continue
+        }
+        set xy [::pusheet::lef::to_db $xy $unit_um]
         lappend boxes {*}[::pusheet::region::rects [::pusheet::region::polygon $xy]]
     }
     return [::pusheet::region::boxes $boxes]
@@ -281,7 +290,8 @@ proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
         set under {}
         if {$pair ne "" && [dict exists $sheets $pair]} {
             foreach box [dict get $sheets $pair] {
-                if {[::pusheet::region::on [::pusheet::region::boxes [list $box]] $x $y]} {
+                lassign $box x0 y0 x1 y1
+                if {$x1 > $x0 && $y1 > $y0 && $x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {
                     lappend under $box
                 }
             }
@@ -309,22 +319,28 @@ proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
         foreach id [reach $netlist $start] {
             set part [dict get $netlist parts $id]
             dict lappend reached($name) [dict get $part layer] {*}[dict get $part boxes]
+            dict set ids($name) $id 1
         }
     }
 
-    # Merge what each pin reached, layer by layer, and take every pin shape on it
+    # Merge what each pin reached, layer by layer, and take every pin shape that overlaps one of its parts
     foreach name [array names reached] {
         set found {}
         dict for {layer boxes} $reached($name) {
-            set region [::pusheet::region::boxes $boxes]
-            dict set pins $name layers $layer $region
+            dict set pins $name layers $layer [::pusheet::region::boxes $boxes]
             set pair [pin_pair $map $layer]
             if {$pair eq "" || ![dict exists $sheets $pair]} {
                 continue
             }
             foreach box [dict get $sheets $pair] {
-                if {[llength [::pusheet::region::clip $region $box]]} {
-                    dict set found [list $layer $box] 1
+                if {![info exists under_box($layer,$box)]} {
+                    set under_box($layer,$box) [touching $netlist [list $layer] $box]
+                }
+                foreach id $under_box($layer,$box) {
+                    if {[dict exists $ids($name) $id]} {
+                        dict set found [list $layer $box] 1
+                        break
+                    }
                 }
             }
         }
@@ -337,6 +353,9 @@ proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
 
 # Return the difference of two regions in both directions as findings
 proc ::pusheet::abstract::differ {text lef drawn unit_um} {
+    if {$lef eq $drawn} {
+        return {}
+    }
     set findings {}
     set extra [::pusheet::region::difference $lef $drawn]
     set missing [::pusheet::region::difference $drawn $lef]
@@ -399,14 +418,21 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_u
             }
             set lef [lef_region $shapes_of_pin $layer $unit_um]
             dict set lef_of $layer $lef
-            set region [expr {[dict exists $drawn layers $layer] ? [dict get $drawn layers $layer] : {}}]
+            set region {}
+            if {[dict exists $drawn layers $layer]} {
+                set region [dict get $drawn layers $layer]
+            }
             lappend findings {*}[differ "$cell: pin $name on $layer" $lef $region $unit_um]
         }
 
         # Hold every 16-purpose shape of the pin
         foreach item [dict get $drawn pin_shapes] {
             lassign $item layer box
-            set lef [expr {[dict exists $lef_of $layer] ? [dict get $lef_of $layer] : [lef_region $shapes_of_pin $layer $unit_um]}]
+            if {[dict exists $lef_of $layer]} {
+                set lef [dict get $lef_of $layer]
+            } else {
+                set lef [lef_region $shapes_of_pin $layer $unit_um]
+            }
             set region [::pusheet::region::boxes [list $box]]
             if {![::pusheet::region::inside $region $lef]} {
                 lappend findings "$cell: pin $name does not hold its $layer pin shape [boxes_text $region $unit_um]"

@@ -122,7 +122,7 @@ proc ::pusheet::region::polygon {xy} {
     if {[llength $xy] % 2 || [llength $xy] < 6} {
         error "region: a polygon needs at least three points"
     }
-    if {[lrange $xy 0 1] ne [lrange $xy end-1 end]} {
+    if {[lindex $xy 0] != [lindex $xy end-1] || [lindex $xy 1] != [lindex $xy end]} {
         lappend xy {*}[lrange $xy 0 1]
     }
 
@@ -131,10 +131,10 @@ proc ::pusheet::region::polygon {xy} {
         lassign $xy ax ay bx by cx cy dx dy
         if {($ax == $bx && $by == $cy && $cx == $dx && $dy == $ay) ||
             ($ay == $by && $bx == $cx && $cy == $dy && $dx == $ax)} {
-            set x0 [expr {min($ax, $cx)}]
-            set x1 [expr {max($ax, $cx)}]
-            set y0 [expr {min($ay, $cy)}]
-            set y1 [expr {max($ay, $cy)}]
+            set x0 [expr {$ax < $cx ? $ax : $cx}]
+            set x1 [expr {$ax > $cx ? $ax : $cx}]
+            set y0 [expr {$ay < $cy ? $ay : $cy}]
+            set y1 [expr {$ay > $cy ? $ay : $cy}]
             if {$x1 > $x0 && $y1 > $y0} {
                 return [list [list $y0 $y1 [list $x0 $x1]]]
             }
@@ -151,7 +151,7 @@ proc ::pusheet::region::polygon {xy} {
             error "region: a non-Manhattan edge from ($lastx,$lasty) to ($x,$y)"
         }
         if {$x == $lastx && $y != $lasty} {
-            lappend edges [list $x [expr {min($y, $lasty)}] [expr {max($y, $lasty)}] [expr {$y > $lasty ? 1 : -1}]]
+            lappend edges [list $x [expr {$y < $lasty ? $y : $lasty}] [expr {$y > $lasty ? $y : $lasty}] [expr {$y > $lasty ? 1 : -1}]]
         }
         lappend ys $y
         set lastx $x
@@ -315,14 +315,24 @@ proc ::pusheet::region::clip {region box} {
             set high $middle
         }
     }
+    # Cut each slab's intervals to the box, which needs no sort because they are disjoint
     set slabs {}
     foreach slab [lrange $region $low end] {
         lassign $slab sy0 sy1 intervals
         if {$sy0 >= $y1} {
             break
         }
-        lappend slabs [list [expr {max($sy0, $y0)}] [expr {min($sy1, $y1)}] \
-            [combine_intervals and $intervals [list $x0 $x1]]]
+        set kept {}
+        foreach {a b} $intervals {
+            if {$b <= $x0} {
+                continue
+            }
+            if {$a >= $x1} {
+                break
+            }
+            lappend kept [expr {$a > $x0 ? $a : $x0}] [expr {$b < $x1 ? $b : $x1}]
+        }
+        lappend slabs [list [expr {$sy0 > $y0 ? $sy0 : $y0}] [expr {$sy1 < $y1 ? $sy1 : $y1}] $kept]
     }
     return [canonical $slabs]
 }
@@ -336,8 +346,47 @@ proc ::pusheet::region::outside {inner outer} {
     return [difference $inner [clip $outer $box]]
 }
 
+# Return the part of a region that lies outside a box, walking the region once
+proc ::pusheet::region::beyond {region box} {
+    lassign $box x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        return $region
+    }
+    set slabs {}
+    foreach slab $region {
+        lassign $slab sy0 sy1 intervals
+        if {$sy1 <= $y0 || $sy0 >= $y1} {
+            lappend slabs $slab
+            continue
+        }
+        if {$sy0 < $y0} {
+            lappend slabs [list $sy0 $y0 $intervals]
+        }
+        set rest {}
+        foreach {a b} $intervals {
+            if {$a < $x0} {
+                lappend rest $a [expr {$b < $x0 ? $b : $x0}]
+            }
+            if {$b > $x1} {
+                lappend rest [expr {$a > $x1 ? $a : $x1}] $b
+            }
+        }
+        lappend slabs [list [expr {$sy0 > $y0 ? $sy0 : $y0}] [expr {$sy1 < $y1 ? $sy1 : $y1}] $rest]
+        if {$sy1 > $y1} {
+            lappend slabs [list $y1 $sy1 $intervals]
+        }
+    }
+    return [canonical $slabs]
+}
+
 # Tell whether region inner lies inside region outer, edges included
+# A single box is tested by clipping, which walks only the slabs it spans.
 proc ::pusheet::region::inside {inner outer} {
+    if {[llength $inner] == 1 && [llength [lindex $inner 0 2]] == 2} {
+        lassign [lindex $inner 0] y0 y1 intervals
+        lassign $intervals x0 x1
+        return [expr {[clip $outer [list $x0 $y0 $x1 $y1]] eq $inner}]
+    }
     return [expr {![llength [outside $inner $outer]]}]
 }
 
