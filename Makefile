@@ -122,13 +122,14 @@ $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_fin
 
 # Audit both libraries with the QA kit
 # Findings fail the project's own library; on the PDK's library only a check that cannot run fails.
-reports: gds hdlef
+reports: gds lef hdlef
 	@start=$$(date +%s); bin/pusheet check libraries/pusheet.tcl > build/pusheet_check.log; status=$$?; \
 	grep "^result:" build/pusheet_check.log; echo "make: pusheet check of pusheet took $$(( $$(date +%s) - start )) s"; \
 	if [ $$status -ne 0 ]; then cat build/pusheet_check.log; exit 1; fi
 	@start=$$(date +%s); bin/pusheet check libraries/sky130_fd_sc_hd.tcl > build/pusheet_check_hd.log; status=$$?; \
 	grep "^result:" build/pusheet_check_hd.log; echo "make: pusheet check of sky130_fd_sc_hd took $$(( $$(date +%s) - start )) s"; \
 	if [ $$status -eq 2 ]; then cat build/pusheet_check_hd.log; exit 1; fi
+	cp build/reports/pusheet.txt build/reports/sky130_fd_sc_hd.txt reports/
 
 test: tests reports signoff signoff-kitref
 
@@ -137,9 +138,12 @@ tests: schematic liberty block
 	echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Bring the views and the block up to date, then sign off
-signoff: views liberty verilog block
+# The verdict goes into the kit's report of the library whatever it is, and make fails as signoff does.
+signoff: views liberty verilog block reports
 	@start=$$(date +%s); $(SIGNOFF) run signoff/pusheet.toml; status=$$?; \
-	echo "make: signoff took $$(( $$(date +%s) - start )) s"; exit $$status
+	echo "make: signoff took $$(( $$(date +%s) - start )) s"; \
+	bin/pusheet report libraries/pusheet.tcl > build/pusheet_report.log || { cat build/pusheet_report.log; exit 1; }; \
+	exit $$status
 
 signoff-kitref: kitref
 	@start=$$(date +%s); $(SIGNOFF) run signoff/kitref.toml; status=$$?; \

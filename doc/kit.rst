@@ -144,7 +144,9 @@ The manifest of a cell gives its licon and mcon counts. ``bin/pusheet manifest L
 Report and exit status
 ----------------------
 
-The report names the library description, the commit, the layer map with its SHA-256 checksum, the GDS files and the number of cells. Each check then says whether it ran and on what, how many findings it made, and the findings, the first 50 in full and the rest counted. A check may then list lines of its own in full, as ``access`` lists the crossings of every pin. A check that did not run says so, with the step that stopped it (``did not run, because the map check failed``).
+``bin/pusheet check`` writes one text report a library, ``build/reports/LIBRARY.txt``. Its first line names the command and the commit it was made from (with ``-dirty`` where the working tree held changes). It then lists what the run read, in this order: the library description, the commit, the layer map and its SHA-256, the PDK's Magic technology file, the GDS files, the LEF files of each abstract, the manifest folder, the template and the number of cells. An item that the run never reached is written ``not read``. Paths are given relative to the project, or below ``$PDK_ROOT`` or ``$FLOW_HOME``.
+
+Then comes one section for each check, in a fixed order, which says whether it ran and on what, how many findings it made, and the findings, the first 50 in full and the rest counted. A check may then list lines of its own in full, as ``access`` lists the crossings of every pin. A check that did not run is never left out: its section says so, with the step that stopped it (``did not run, because the map check failed``). The last line gives the result.
 
 ==========  ===========================================================
 exit        meaning
@@ -154,7 +156,21 @@ exit        meaning
 2           an error, or a check that did not run
 ==========  ===========================================================
 
-``make test`` fails on 1 or 2 for the project's own library, and on 2 alone for sky130_fd_sc_hd, whose findings are the PDK's.
+``make reports`` runs the kit on both libraries and copies both text reports into ``reports/``, where they are committed. ``make test`` fails on 1 or 2 for the project's own library, and on 2 alone for sky130_fd_sc_hd, whose findings are the PDK's.
+
+Beside each text report the kit writes ``build/reports/LIBRARY.lyrdb``, a KLayout marker database, and ``build/reports/LIBRARY.gds``, one layout of every cell that the run read, placed in rows under the top cell ``LIBRARY_layout``, with the cells that the checks built. Open the layout in KLayout, load the markers with *Tools, Marker Browser*, and step through the findings. The database has one category for each check, named after it and described as ran or not, and one item for each finding, the findings past the first 50 included. A finding is placed on its cell, with the boxes and points its text gives in um in the cell's own coordinates. A finding of no cell, such as a map finding, is an item on the top cell with its text alone, and so is a cut count, which names its cell but no box. The cells of the project's library come from one GDS file each and those of sky130_fd_sc_hd from the PDK's one file, so the layout copies the structures of the checked cells, and every structure they place, byte for byte from their streams.
+
+Signoff's verdict
+~~~~~~~~~~~~~~~~~
+
+The checks never read ``signoff``'s output, because ``signoff`` runs the kit as the command of its faults before its own report exists (design review R12). After ``signoff run``, ``bin/pusheet report libraries/pusheet.tcl`` adds a last section to the library's text report with the verdict and every failing or open item of ``build/signoff/pusheet/report.json``, and replaces the section of an earlier run. The library description names the configuration (``signoff pusheet``). Where the description names none, or the file is missing, empty or has no verdict, the section says that ``signoff`` did not run, and the command exits 2. ``make signoff`` runs it after every ``signoff run``.
+
+.. code-block:: text
+
+   # Added by bin/pusheet report libraries/pusheet.tcl
+   signoff: SIGNOFF OPEN pusheet, from build/signoff/pusheet/report.json
+     spec: open, 10 of 16 items passed
+       xnor2_1_pass_high: fail: there is no [[bench]] named swing_xnor2_1 yet
 
 Tests and faults
 ----------------

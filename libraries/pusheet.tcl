@@ -8,6 +8,7 @@ set library [dict create \
     cells $cells \
     manifests manifest \
     boundary 235/4 \
+    signoff pusheet \
     abstracts [dict create magic [lmap cell $cells {file join build lef $cell.lef}]] \
     template template/pusheet.tcl \
     kinds [dict map {cell fields} $::pusheet::cells {dict get $fields kind}]]

@@ -5,15 +5,20 @@ namespace eval ::pusheet::checks {
     variable shown 50
 }
 
+# Return the path of the PDK's Magic technology file
+proc ::pusheet::checks::technology_file {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || ![info exists env(PDK)]} {
+        error "checks: PDK_ROOT and PDK must be set to find the Magic technology file"
+    }
+    return [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).tech]
+}
+
 # Return the text of the PDK's Magic technology file, read once
 proc ::pusheet::checks::tech_text {{path ""}} {
-    global env
     variable tech_texts
     if {$path eq ""} {
-        if {![info exists env(PDK_ROOT)] || ![info exists env(PDK)]} {
-            error "checks: PDK_ROOT and PDK must be set to find the Magic technology file"
-        }
-        set path [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).tech]
+        set path [technology_file]
     }
     if {[info exists tech_texts($path)]} {
         return [list $path $tech_texts($path)]

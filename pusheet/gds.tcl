@@ -907,3 +907,88 @@ proc ::pusheet::gds::aref {name x y columns xstep rows ystep args} {
 proc ::pusheet::gds::raw {records} {
     return [dict create kind raw records $records]
 }
+
+# Return the structure records of a GDSII stream as they stand, those of the named structures alone
+proc ::pusheet::gds::structures {path names} {
+    set channel [open $path rb]
+    set data [::read $channel]
+    close $channel
+    set size [string length $data]
+    set offset 0
+    set out ""
+    set start -1
+    set name ""
+    while {$offset + 4 <= $size} {
+        binary scan $data @${offset}SuSu bytes number
+        if {$bytes < 4} {
+            error "gds: record at offset $offset of $path has length $bytes"
+        }
+        switch -- $number {
+            1282 {
+                set start $offset
+            }
+            1542 {
+                binary scan $data @[expr {$offset + 4}]a[expr {$bytes - 4}] text
+                set name [string trimright $text \0]
+            }
+            1792 {
+                if {$name in $names} {
+                    append out [string range $data $start [expr {$offset + $bytes - 1}]]
+                }
+            }
+            1024 {
+                return $out
+            }
+        }
+        incr offset $bytes
+    }
+    error "gds: $path ends without ENDLIB"
+}
+
+# Return the names of some structures and of every structure they place, at any depth
+proc ::pusheet::gds::closure {library names} {
+    set cells [dict get $library cells]
+    set found {}
+    set queue $names
+    while {[llength $queue]} {
+        set name [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        if {[dict exists $found $name] || ![dict exists $cells $name]} {
+            continue
+        }
+        dict set found $name 1
+        foreach element [dict get $cells $name] {
+            if {[dict get $element kind] in {sref aref}} {
+                lappend queue [dict get $element sname]
+            }
+        }
+    }
+    return [dict keys $found]
+}
+
+# Write one stream of structures taken as they stand from other streams, and of a library dict's cells
+# Each source is a stream and the names of its structures to take. The streams must share the
+# library's units; the reader has held each of them to that already.
+proc ::pusheet::gds::merge {path library sources} {
+    set user [dict get $library user_unit]
+    set meter [dict get $library db_unit_m]
+    set dates [lrepeat 12 0]
+    set out [record HEADER 600][record BGNLIB $dates][record LIBNAME [dict get $library name]]
+    append out [record UNITS [list $user $meter]]
+    foreach source $sources {
+        append out [structures {*}$source]
+    }
+    dict for {cell elements} [dict get $library cells] {
+        append out [record BGNSTR $dates][record STRNAME $cell]
+        foreach item $elements {
+            append out [element $item]
+        }
+        append out [record ENDSTR]
+    }
+    append out [record ENDLIB]
+    file mkdir [file dirname $path]
+    set channel [open $path wb]
+    puts -nonewline $channel $out
+    close $channel
+    return [string length $out]
+}

@@ -1,7 +1,8 @@
 # Audit check tests
 
 source [file join $root cells cells.tcl]
-foreach part {gds layermap region checks sheets lef abstract} {
+source [file join $root tests klayout.tcl]
+foreach part {gds layermap region checks sheets lef abstract markers} {
     source [file join $root pusheet $part.tcl]
 }
 
@@ -451,7 +452,7 @@ proc ::checks_test::display_library {} {
 proc ::checks_test::unmapped_report {description setting} {
     lassign [kit $description $setting] code output
     return [list $code [lmap line [split $output \n] {
-        expr {[regexp {^(layer map:|pusheet: wrote)} $line] ? [continue] : $line}
+        expr {[regexp {^(layer map(:| SHA-256:)|pusheet: wrote)} $line] ? [continue] : $line}
     }]]
 }
 
@@ -526,3 +527,135 @@ test checks-map-failed "with 67/44 missing from the map, the other checks name t
         [regexp -line {^cut_on_metal: did not run, because the map check failed$} $output] \
         [regexp -line {^unknown: did not run, because the map check failed$} $output]
 } {2 1 1 1}
+
+# Read a marker database and a layout back with KLayout: items per category, and cells
+proc ::checks_test::markers {base} {
+    set script {
+import sys
+import klayout.db as db
+import klayout.rdb as rdb
+database = rdb.ReportDatabase("markers")
+database.load(sys.argv[1] + ".lyrdb")
+for category in database.each_category():
+    print("category", category.name(), category.num_items())
+layout = db.Layout()
+layout.read(sys.argv[1] + ".gds")
+print("top", " ".join(cell.name for cell in layout.top_cells()))
+print("cells", layout.cells())
+print("klayout: done")
+}
+    set counts {}
+    set top ""
+    set cells 0
+    foreach line [split [::klayout_run checks $script $base] \n] {
+        switch -- [lindex $line 0] {
+            category { dict set counts [lindex $line 1] [lindex $line 2] }
+            top { set top [lrange $line 1 end] }
+            cells { set cells [lindex $line 1] }
+        }
+    }
+    return [list $counts $top $cells]
+}
+
+# Return each check's finding count from a report
+proc ::checks_test::report_counts {output} {
+    set counts {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+): ran on .*?, (\d+) findings} $line -> check count]} {
+            dict set counts $check $count
+        } elseif {[regexp {^(\w+): did not run} $line -> check]} {
+            dict set counts $check 0
+        }
+    }
+    return $counts
+}
+
+test checks-markers-findings "the marker database holds one item for each finding, in one category for each check" {
+    puts "checks: marker database of the test library with findings in every check but map"
+    set description [::checks_test::display_library]
+    lassign [::checks_test::kit $description] code output
+    set base [file join $::root build reports display]
+    lassign [::checks_test::markers $base] counts top cells
+    set reported [::checks_test::report_counts $output]
+    list $code [expr {$counts eq $reported}] [expr {[dict size $counts] >= 11}] \
+        [expr {[tcl::mathop::+ {*}[dict values $counts]] > 10}] $top $cells
+} {1 1 1 1 display_layout 10}
+
+test checks-markers-clean "a clean library's marker database still holds every category, with no item" {
+    puts "checks: marker database of a clean library"
+    lassign [::checks_test::kit [::checks_test::describe clean $::checks_test::template_gds {template_clean}]] code output
+    lassign [::checks_test::markers [file join $::root build reports clean]] counts top
+    list $code [expr {[dict keys $counts] eq [dict keys [::checks_test::report_counts $output]]}] \
+        [expr {[dict size $counts] >= 11}] [tcl::mathop::+ {*}[dict values $counts]] $top
+} {0 1 1 0 clean_layout}
+
+test checks-markers-place "a finding goes on its cell with its boxes and points, and one of no cell on the top cell" {
+    set cells {inv_1 {1440 3330}}
+    list [::pusheet::markers::place "inv_1: label A on 67/5 (li1.label) at (0.340, 0.535) is not on 67/20" $cells] \
+        [::pusheet::markers::place "magic: inv_1: pin A on li1: the LEF holds (0.100, 0.895)-(0.300, 0.900) that the drawing does not" $cells] \
+        [::pusheet::markers::place "map: 67/44, relied on as drawing, is not in the layer map" $cells]
+} {{inv_1 {} {{0.340 0.535}}} {inv_1 {{0.100 0.895 0.300 0.900}} {}} {{} {} {}}}
+
+test checks-markers-map "a map finding is an item on the top cell with its text and no box" {
+    puts "checks: marker database of a run whose map check failed"
+    set fake [file join $::checks_test::folder no_mcon_root]
+    set gds [file join $::checks_test::folder check_cells.gds]
+    lassign [::checks_test::kit [::checks_test::describe map_failed $gds {drawn}] PDK_ROOT=$fake] code output
+    lassign [::checks_test::markers [file join $::root build reports map_failed]] counts top
+    list $code [dict get $counts map] [tcl::mathop::+ {*}[dict values $counts]]
+} {2 1 1}
+
+# Run bin/pusheet report on a library description whose signoff configuration has the given report.json
+proc ::checks_test::verdict {name json} {
+    variable folder
+    set gds [file join $folder check_cells.gds]
+    set description [::checks_test::describe $name $gds {lef_clean}]
+    lset description 1 [string map [list "boundary 235/4" "boundary 235/4 signoff $name"] [lindex $description 1]]
+    ::checks_test::kit $description
+    set path [file join $::root build signoff $name report.json]
+    file delete -force [file dirname $path]
+    if {$json ne "missing"} {
+        file mkdir [file dirname $path]
+        set handle [open $path w]
+        puts -nonewline $handle $json
+        close $handle
+    }
+    set status [catch {exec [file join $::root bin pusheet] report [file join $folder $name.tcl] 2>@1} output options]
+    set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+    set handle [open [file join $::root build reports $name.txt]]
+    set report [read $handle]
+    close $handle
+    return [list $code $report]
+}
+
+foreach {name json pattern} {
+    verdict_missing missing {signoff: did not run, because build/signoff/verdict_missing/report.json is missing}
+    verdict_empty "" {signoff: did not run, because build/signoff/verdict_empty/report.json does not parse}
+    verdict_none {{"name": "x", "checks": {}}} {signoff: did not run, because .* does not parse: it has no verdict}
+} {
+    test checks-$name "bin/pusheet report exits 2 and says signoff did not run when report.json is [string range $name 8 end]" \
+        [list apply {{name json pattern} {
+            puts "checks: bin/pusheet report with report.json [string range $name 8 end]"
+            lassign [::checks_test::verdict $name $json] code report
+            list $code [regexp -line $pattern $report]
+        }} $name $json $pattern] {2 1}
+}
+
+test checks-verdict-open "bin/pusheet report adds the verdict and every failing or open item, once however often it runs" {
+    puts "checks: bin/pusheet report on an open report.json"
+    set json {{"verdict": "OPEN", "name": "verdict_open", "checks": {
+        "drc": {"status": "pass", "items": [{"name": "inv_1", "status": "pass", "text": "clean"}]},
+        "spec": {"status": "open", "items": [{"name": "row_a", "status": "pass"}, {"name": "row_b", "status": "fail", "text": "no bench yet"}]}}}}
+    ::checks_test::verdict verdict_open $json
+    lassign [::checks_test::verdict verdict_open $json] code report
+    list $code [regexp -all -line {^signoff: SIGNOFF OPEN verdict_open} $report] \
+        [regexp -line {^  spec: open, 1 of 2 items passed$} $report] [regexp -line {^    row_b: fail: no bench yet$} $report] \
+        [regexp -line {drc} $report]
+} {0 1 1 1 0}
+
+test checks-report-first-line "the report's first line names the command and the commit" {
+    set handle [open [file join $::root build reports clean.txt]]
+    set first [gets $handle]
+    close $handle
+    regexp {^# Generated by bin/pusheet: bin/pusheet check \S+clean\.tcl, at commit [0-9a-f]+(-dirty)?$} $first
+} 1
