@@ -88,8 +88,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - The exit status of ``pusheet check`` was not defined, so ``make test`` could ignore it, and a pusheet cell with one reachable track would end in SIGNOFF PASS and green CI, because ``signoff`` does not judge track access.
      - ``pusheet check`` exits 0 when every check ran clean, 1 on findings and 2 on an error or a check that did not run. ``make test`` fails on 1 or 2 for the pusheet library and on 2 for sky130_fd_sc_hd.
-<<<<<<< HEAD
-     - ``bin/pusheet`` exits so, and ``make test`` fails so (``make reports``). ``tests/checks.test`` checks each status: 0 on a clean test library, 1 on one with a 36/0 shape and a lone met1 square, and 2 on a missing cell and on ``PDK=nokit``. The track access check is not built yet (``unbuilt:check:access``).
+     - ``bin/pusheet`` exits so, and ``make test`` fails so (``make reports``). ``tests/checks.test`` checks each status: 0 on a clean test library, 1 on one with a 36/0 shape and a lone met1 square, and 2 on a missing cell and on ``PDK=nokit``. The kit's ``access`` check counts every signal pin's reachable track crossings, and the fault ``pin_one_short`` of ``signoff/pusheet.toml`` leaves A of inv_1 with one crossing, which the kit reports under ``access`` with exit status 1.
    * - R16
      - medium
      - Closing the block at the smallest ss period rounded up to 0.1 ns leaves about 0.012 ns of slack at 7.2 ns, less than the 1% (43 ps on that path) by which ``rebuilt`` lets the committed Liberty differ from the rebuilt one.
@@ -145,6 +144,3 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - Growing a pin's net through poly joined HI of the PDK's conb_1 to VPWR through its poly resistor, which Magic extracts as a device, so ``lef_pins`` flagged conb_1's pins on both HD abstracts.
      - Resistor bodies (66/13, 66/15, 65/13, 67/13, 68/13) break their conductor, as gates break diffusion.
      - The HD report no longer flags conb_1's HI and LO pins against either abstract (``bin/pusheet check libraries/sky130_fd_sc_hd.tcl``).
-=======
-     - ``bin/pusheet`` exits so, and ``make test`` fails so (``make reports``). ``tests/checks.test`` checks each status: 0 on a clean test library, 1 on one with a 36/0 shape and a lone met1 square, and 2 on a missing cell and on ``PDK=nokit``. The kit's ``access`` check counts every signal pin's reachable track crossings, and the fault ``pin_one_short`` of ``signoff/pusheet.toml`` leaves A of inv_1 with one crossing, which the kit reports under ``access`` with exit status 1.
->>>>>>> i16-template

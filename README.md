@@ -2,11 +2,7 @@
 
 pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell library on which the kit is proved. The kit reads a library the way the fab does, as a stack of GDS sheets in which every layer/datatype pair is a separate job, and checks each sheet against the layer map of the installed PDK. The library holds pass-transistor and modified gate-diffusion-input cells on a 3.33 um row, in the style of the PDK's high-speed library, and is signed off with `signoff`.
 
-<<<<<<< HEAD
-The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`) checks each single sheet (the licon and mcon counts against each cell's committed manifest in `cuts`, labels on their own film in `labels` and pin shapes inside their drawing in `pins`), and holds each LEF abstract to the sheets (`lef_pins` and `lef_obs`). `doc/kit.rst` describes it.
-=======
-The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`) and checks each single sheet: the licon and mcon counts against each cell's committed manifest (`cuts`), labels on their own film (`labels`) and pin shapes inside their drawing (`pins`). It holds every cell to its library's template (`template`) and counts the met1 track crossings that a router can reach on each signal pin (`access`). `doc/kit.rst` describes it.
->>>>>>> i16-template
+The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`), checks each single sheet (the licon and mcon counts against each cell's committed manifest in `cuts`, labels on their own film in `labels` and pin shapes inside their drawing in `pins`), holds each LEF abstract to the sheets (`lef_pins` and `lef_obs`), holds every cell to its library's template (`template`) and counts the met1 track crossings that a router can reach on each signal pin (`access`). `doc/kit.rst` describes it.
 
 The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the two transmission-gate cells meet the stated swing at both corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
