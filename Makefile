@@ -103,15 +103,22 @@ $(KIT_LIBERTY): $(KIT_EXTRACTED) $(CHAR) signoff/kitref.toml
 bias: build/extracted/sky130_fd_sc_hd__inv_1.spice
 	tclsh char/bias.tcl
 
-# Place and route the SECDED decoder through ORFS on the library's own platform, then time it at both corners
+# Place and route the SECDED decoder through ORFS on the library's own platform, time it at both corners,
+# then compare the router's pin vias with the kit's reachable tracks
 # The flow starts from the netlist of block/synth.tcl and keeps its own results, so stale ones are removed first.
-block: $(BLOCK_RESULTS)/6_final.odb
+block: $(BLOCK_RESULTS)/6_final.odb build/reports/pusheet.txt
 	@for corner in $(CORNERS); do \
 	    BLOCK_CORNER=$$corner BLOCK_RESULTS=$(CURDIR)/$(BLOCK_RESULTS) BLOCK_SDC=$(CURDIR)/block/secded_decoder.sdc \
 	        sta -no_splash -exit block/sta.tcl > build/block/sta_$$corner.log 2>&1 \
 	        || { cat build/block/sta_$$corner.log; exit 1; }; \
 	    grep "^sta: $$corner worst setup slack " build/block/sta_$$corner.log || { cat build/block/sta_$$corner.log; exit 1; }; \
 	done
+	@BLOCK_DEF=$(CURDIR)/$(BLOCK_RESULTS)/6_final.def KIT_REPORT=$(CURDIR)/build/reports/pusheet.txt \
+	    BLOCK_LEF="$(CURDIR)/build/platform/pusheet/lef/pusheet.tlef $(CURDIR)/build/platform/pusheet/lef/pusheet_merged.lef" \
+	    PIN_ACCESS_REPORT=$(CURDIR)/reports/pin_access.txt \
+	    openroad -no_splash -exit block/pin_access.tcl > build/block/pin_access.log 2>&1 \
+	    || { cat build/block/pin_access.log; exit 1; }
+	@grep "^pin_access: \|^landings on \|^pins at or below \|^vias off \|^pins reached \|^pins not " build/block/pin_access.log
 $(BLOCK_SYNTH): block/secded_decoder.v block/synth.tcl block/cells_map.v liberty/pusheet__tt_025C_1v80.lib
 	yosys -q -c block/synth.tcl
 $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef &: $(BLOCK_SYNTH) $(BLOCK_SOURCES) liberty/pusheet__ss_100C_1v60.lib $(GDS) $(CELLS:%=lef/%.lef)
@@ -119,6 +126,13 @@ $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_fin
 	rm -rf build/block/results build/block/objects build/block/logs build/block/reports
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk BLOCK_ROOT=$(CURDIR) \
 	    WORK_HOME=$(CURDIR)/build/block
+
+# Audit the project's library for the block's pin-access comparison
+# Only the access lines are read there, so findings are left for make reports to fail on.
+build/reports/pusheet.txt: $(GDS) $(CELLS:%=build/lef/%.lef) $(CELLS:%=manifest/%.cuts) bin/pusheet $(wildcard pusheet/*.tcl) \
+        libraries/pusheet.tcl cells/cells.tcl $(TEMPLATE)
+	@bin/pusheet check libraries/pusheet.tcl > build/pusheet_check.log; \
+	if [ $$? -eq 2 ]; then cat build/pusheet_check.log; exit 1; fi; grep "^result:" build/pusheet_check.log
 
 # Audit both libraries with the QA kit
 # Findings fail the project's own library; on the PDK's library only a check that cannot run fails.
