@@ -327,3 +327,135 @@ The step times are single runs with each step timed by ``clock microseconds``, s
 - a rectangular GDS boundary goes straight into its sheet, and a LEF RECT is converted by its two corners,
 - a label's pin shape is found by comparing coordinates, and the parts under each pin shape are found once a cell,
 - a LEF pin that equals its drawing skips the two differences.
+
+Pin access on the routed block
+------------------------------
+
+The ``access`` check counts the met1 tracks on which a router can reach each signal pin. ``block/pin_access.tcl`` compares that count with the tracks that OpenROAD actually used when it routed the SECDED decoder. ``make block`` runs it after the block is routed and timed, and it writes ``reports/pin_access.txt``, which is committed. The first line of the report names the script, the command and the commit it was run at.
+
+.. code-block:: sh
+
+   make block
+
+What it reads
+~~~~~~~~~~~~~
+
+The script runs in OpenROAD and reads the routed DEF of the block (``6_final.def`` in ``build/block/results/pusheet/secded_decoder/base/``) into a fresh database, after the platform's technology LEF and the merged LEF of the library's cells in ``build/platform/pusheet/lef/``. It takes the row height, the met1 tracks and the minimum of 2 crossings from ``template/pusheet.tcl``, and each pin's reachable tracks from the pin lines under ``access`` in ``build/reports/pusheet.txt``. ``make block`` runs ``bin/pusheet check libraries/pusheet.tcl`` first when that report is older than the cells or the kit. Findings in the report do not stop the comparison, but a kit run that exits 2 does. The environment variables ``BLOCK_DEF``, ``BLOCK_LEF``, ``KIT_REPORT`` and ``PIN_ACCESS_REPORT`` name the four files, and ``make block`` sets all of them.
+
+Every signal pin of every cell in the LEF must have a line in the kit's report, and every pin line must name a pin of the LEF. The script stops with exit 1 and names the cause when either is not so, and when:
+
+- the DEF, a LEF or the kit's report is missing or empty, or OpenROAD can't read the DEF or a LEF,
+- the DEF holds no li1-to-met1 via at all, as an unrouted DEF would,
+- an instance is rotated out of its row (E, W, FE or FW),
+- a net's routing holds an li1 patch (a DEF RECT), which the script does not read,
+- the kit's report has no ``access`` section, the check did not run, or a pin line does not parse, gives a count that differs from its tracks, or repeats a pin,
+- a cell is not 3.33 um tall, or the tracks are not symmetric in the row.
+
+How a via is mapped to a track
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+met1 is the lowest routing layer of the platform, so the router reaches a li1 pin through an li1-to-met1 via, one of the ``L1M1_PR`` vias of the technology LEF, whose cut is a 0.17 um mcon square with li1 of the same size and a met1 landing of 0.29 by 0.23 um. For each signal net the script walks the routing, collects every via whose bottom layer is li1 and top layer met1, and takes its cut as a box. For each instance pin on the net it then moves the cut into the cell's own coordinates, undoing the placement and orientation that the DEF gives the instance. The placement point (x0, y0) is the lower left corner of the placed cell, w is the cell's width and 3.33 um its height.
+
+===========  ==============  ================
+orientation  cell x          cell y
+===========  ==============  ================
+N            x - x0          y - y0
+FS           x - x0          y0 + 3.33 - y
+FN           x0 + w - x      y - y0
+S            x0 + w - x      y0 + 3.33 - y
+===========  ==============  ================
+
+The cell's met1 tracks lie at y = 0.185 + 0.37 k um for k = 0 to 8. They are symmetric about the middle of the row, so a flipped cell keeps them. Every row of the block starts a whole number of pitches above the block's first track (the first row at y = 6.66 um, 18 pitches, and each next one 9 pitches higher), so the cell's tracks are also the block's. A via is given track k when the centre of its cut lies exactly on that track in DEF units (1 nm). A via whose centre lies on no track is listed with its cell y, and it is never dropped or counted as a track.
+
+The cut is then held to the pin's li1 in the LEF.
+
+- A cut inside the pin's li1 is a via on the pin, and its track is counted.
+- A cut that overlaps the pin's li1 but is not inside it is also a via on the pin, and its track is counted. The report gives how far the cut reaches past the pin, as the least distance by which the pin's li1 boxes must grow to cover it. The via's own li1 joins the pin there.
+- A pin with no via on it is reached some other way. A via whose li1 touches the pin while its cut does not overlap it is a via off the pin, and an li1 wire of the net that touches the pin is an li1 wire. Both are listed.
+- A pin on a net without routing, or that nothing of its net touches, is not reached, and is listed.
+
+The report
+~~~~~~~~~~
+
+The report holds one row for each signal pin of the library, whether or not the block uses its cell.
+
+=================  ============================================================================
+column             meaning
+=================  ============================================================================
+kit tracks         the reachable tracks that the kit gives the pin
+pins               the instance pins of the cell on signal nets of the block
+vias by track      track:count for every track on which a via on the pin lands
+off track          the vias on the pin whose centre lies on no track
+cut past the pin   count at distance, for the vias whose cut reaches past the pin's li1
+flags              ``UNREACHABLE k`` when a via lands on a track k that the kit leaves out, ``MINIMUM`` or ``BELOW MINIMUM`` when the kit's count is at or below 2, ``OTHER n`` for pins reached some other way and ``UNREACHED n`` for pins not reached
+=================  ============================================================================
+
+Below the table the report lists every landing on a track that the kit calls unreachable, every pin at or below the kit's minimum, every via off every track, every pin reached some other way and every pin not reached, with the instance, its placement and orientation and the via's point in the DEF.
+
+Results
+~~~~~~~
+
+These figures are from ``make block`` at commit 80f579b. The block has 2194 instances and 1043 li1-to-met1 vias, and every via lies on one of the 1039 instance pins of the library's cells. Each of those pins has a via on it. None is reached by an li1 wire or a via beside it, and none is left unreached.
+
+========  ===  ============  ====  ==============================  =========  ========================
+cell      pin  kit tracks    pins  vias by track                   off track  cut past the pin
+========  ===  ============  ====  ==============================  =========  ========================
+inv_1     A    1 to 6        10    3:6 4:4                                    4 at 15 nm
+inv_1     Y    1 to 7        10    1:6 4:1 5:2 6:1                            10 at 20 nm
+tgmux2_1  A0   4, 5          103   4:34 5:60                       9
+tgmux2_1  A1   3, 5          103   **2:41** 3:12 5:51                         41 at 5 nm
+tgmux2_1  S    1, 2          103   1:44 2:56                       3
+tgmux2_1  X    1, 2, 4 to 7  103   1:27 4:9 5:11 6:13 7:44                    20 at 70 nm
+xor2_1    A    1, 2          123   1:85 2:36                       2
+xor2_1    B    2, 4          123   2:67 4:53                       3
+xor2_1    X    1, 2, 4 to 7  123   1:46 4:2 5:9 6:28 7:39                     11 at 70 nm
+buf_2     A    3, 4, 5       103   3:38 4:12 5:53
+buf_2     X    1 to 7        103   1:43 2:7 3:4 4:1 5:5 6:16 7:28             104 at 20 nm
+conb_1    HI   3 to 7        0
+conb_1    LO   1 to 4        32    1:3 2:9 3:1 **5:19**                       13 at 20 nm, 19 at 40 nm
+========  ===  ============  ====  ==============================  =========  ========================
+
+OpenROAD landed on a track that the kit calls unreachable 60 times, on two pins, in both row orientations. On tgmux2_1 A1 it used track 2 at 41 instances, with the cut's lower edge at y = 0.840 um, 5 nm below the end of the pin's li1 at 0.845 um. On conb_1 LO it used track 5 at 19 instances, with the cut's upper edge at 2.120 um, 40 nm above the top of the pin's li1 at 2.080 um. In both the router lets the via's own li1 extend the pin, where the kit requires the mcon to fit inside the pin's li1, so the kit's count is the stricter of the two. It never used a track on which the kit finds the mcon fits but the landing is blocked (track 4 of tgmux2_1 A1, tracks 3 and 5 of xor2_1 B, and track 3 of both X pins).
+
+The 17 vias off every track all lie on four of the five pins at the minimum of 2 crossings. On tgmux2_1 A0, 9 vias lie at y = 1.850 um, midway between tracks 4 and 5. On tgmux2_1 S and xor2_1 A, 3 and 2 vias lie at 0.740 um, midway between tracks 1 and 2. On xor2_1 B, 3 vias lie at 0.865 um, where the cut's lower edge meets the bottom end of the pin's li1 at 0.780 um. The fifth pin at the minimum, tgmux2_1 A1, is the one that the router also reached on track 2. The router thus went outside the kit's tracks at some instance of every pin at the minimum, and of only one other pin, conb_1 LO.
+
+222 vias reach past their pin's li1 while their track is one the kit gives. The vias on inv_1 Y and buf_2 X reach 20 nm past one side of the pin's 0.17 um li1 strip, and those on the X pins of tgmux2_1 and xor2_1 reach 70 nm past it. Whether li1 spacing holds around these pads is judged by the DRC of the routed block in ``signoff``, not here. The run takes 0.3 s.
+
+Hand check
+~~~~~~~~~~
+
+The first landing listed on an unreachable track is the via of instance ``clear\[0\].select_1``. Its component line in ``6_final.def`` is
+
+.. code-block:: text
+
+   - clear\[0\].select_1 conb_1 + SOURCE TIMING + PLACED ( 12480 43290 ) FS ;
+
+and its net holds the via
+
+.. code-block:: text
+
+   NEW li1 ( 12720 44585 ) L1M1_PR_MR
+
+so the cut's centre is at (12.720, 44.585) um. The cell is placed FS at (12.480, 43.290) um, flipped about its horizontal centre line, so it covers y = 43.290 to 46.620 um and its own coordinates are
+
+- x = 12.720 - 12.480 = 0.240 um,
+- y = 43.290 + 3.330 - 44.585 = 2.035 um.
+
+(2.035 - 0.185) / 0.37 = 5 exactly, so the via lies on track 5, which is the track the script assigns (``conb_1 LO track 5: clear\[0\].select_1, placed FS at (12480 43290), L1M1_PR_MR at (12720 44585)``). In the chip, (44.585 - 0.185) / 0.37 = 120, so it is also on the block's met1 track 120. The cut covers x = 0.155 to 0.325 um and y = 1.950 to 2.120 um. LO's li1 in the LEF is the box (0.175, 1.750) to (0.685, 2.080) and the box (0.175, 0.360) to (0.345, 1.750). The cut overlaps the upper box and reaches 0.020 um past its left edge and 0.040 um past its top, so it is a via on the pin whose cut reaches 40 nm past it. The kit gives LO tracks 1 to 4, because on track 5 an mcon from 1.950 to 2.120 um does not fit below the top of the li1 at 2.080 um, so the landing is flagged ``UNREACHABLE 5``.
+
+Tests
+~~~~~
+
+``tests/pin_access.test`` runs the script in OpenROAD on small routed DEFs that ``tests/cases/pin_access_block.tcl`` writes, with the platform's LEF, the way ``make block`` runs it on the block. Each DEF places inv_1 in rows at y = 0, 3.33 and 6.66 um, and each via's point is worked out by hand in the case file.
+
+==============================  =============================================================  =====================================================
+case                            just past                                                      just inside
+==============================  =============================================================  =====================================================
+track                           a via 1 nm above track 1, listed off every track               a via on track 1, counted
+pin edge                        a cut that only touches the edge of A, a via off the pin       a cut overlapping A by 1 nm, counted, 169 nm past it
+cut inside                      the cut above, which reaches past the pin                      cuts exactly inside A and Y, with nothing past them
+unreachable                     a landing on track 1 when the kit gives A tracks 2 to 6        a landing on a track the kit gives
+minimum                         buf_2 A with 2 crossings (MINIMUM) and 1 (BELOW MINIMUM)       buf_2 A with 3 crossings, not flagged
+==============================  =============================================================  =====================================================
+
+Vias on A in FS, FN and S and on Y in FS are counted on tracks 1 and 5. Y is placed so that reading FS as N would put its via on track 3, and A so that its via would miss the pin. A pin reached by an li1 wire and a pin on an unrouted net are listed as such. A missing DEF, a DEF cut off in its components, a DEF with no via, an instance placed W and a missing kit report each make the script exit 1, and so do kit reports with no ``access`` section, with the check not run, with a pin missing, a pin line garbled or miscounted, a pin the LEF does not hold, or a pin listed twice.
