@@ -132,7 +132,7 @@ reports: gds hdlef
 
 test: tests reports signoff signoff-kitref
 
-tests: schematic liberty block
+tests: schematic liberty block hdlef
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 	echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 

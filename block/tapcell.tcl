@@ -39,7 +39,8 @@ proc ::tapcell::tech_file {} {
 }
 
 # Return the latch-up reach in um from a tap contact's centre, the smaller of LU.2 and LU.3
-proc ::tapcell::contact_reach {{path ""}} {
+# The contact is the template's cut unless another size is given.
+proc ::tapcell::contact_reach {{path ""} {cut ""}} {
     if {$path eq ""} {
         set path [tech_file]
     }
@@ -50,20 +51,27 @@ proc ::tapcell::contact_reach {{path ""}} {
     set text [read $handle]
     close $handle
     set grown [expr {min([reach $text ptap_reach], [reach $text ntap_reach])}]
-    return [expr {$grown + [::pusheet::tval cut_size] / 2.0}]
+    if {$cut eq ""} {
+        set cut [::pusheet::tval cut_size]
+    }
+    return [expr {$grown + $cut / 2.0}]
 }
 
 # Tell whether taps the given number of sites apart leave no part of the row beyond reach
 # The tap contacts sit at site centres, so two reaches meet when the pitch is at most twice the reach.
-proc ::tapcell::covered {sites reach} {
-    set pitch [expr {$sites * [::pusheet::tval site_width]}]
+# The site is the template's unless another width is given.
+proc ::tapcell::covered {sites reach {site ""}} {
+    if {$site eq ""} {
+        set site [::pusheet::tval site_width]
+    }
+    set pitch [expr {$sites * $site}]
     return [expr {$pitch <= 2.0 * $reach + 1e-9}]
 }
 
 # Return the largest tap pitch in sites
-proc ::tapcell::largest_pitch {reach} {
+proc ::tapcell::largest_pitch {reach {site ""}} {
     set sites 1
-    while {[covered [expr {$sites + 1}] $reach]} {
+    while {[covered [expr {$sites + 1}] $reach $site]} {
         incr sites
     }
     return $sites

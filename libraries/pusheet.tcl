@@ -10,4 +10,5 @@ set library [dict create \
     boundary 235/4 \
     abstracts [dict create magic [lmap cell $cells {file join build lef $cell.lef}]] \
     template template/pusheet.tcl \
+    tap tap \
     kinds [dict map {cell fields} $::pusheet::cells {dict get $fields kind}]]

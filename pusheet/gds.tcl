@@ -736,6 +736,17 @@ proc ::pusheet::gds::record {name {values {}}} {
 # Encode an element dict as its records
 proc ::pusheet::gds::element {element} {
     set kind [dict get $element kind]
+
+    # Encode a boundary in one step, as boundaries are most of a large library
+    if {$kind eq "boundary"} {
+        set xy [dict get $element xy]
+        set bytes [expr {4 + 4 * [llength $xy]}]
+        if {$bytes > 0xffff} {
+            error "gds: XY record of $bytes bytes is too long"
+        }
+        return [binary format SuSuSuSuSSuSuSSuSuI*SuSu 4 0x0800 6 0x0D02 [dict get $element layer] \
+            6 0x0E02 [dict get $element datatype] $bytes 0x1003 $xy 4 0x1100]
+    }
     set turned [expr {[dict exists $element reflect] || [dict exists $element mag] || [dict exists $element angle]}]
     set reflect [expr {[dict exists $element reflect] ? [dict get $element reflect] : 0}]
     set mag [expr {[dict exists $element mag] ? [dict get $element mag] : 1}]

@@ -60,7 +60,7 @@ proc ::pusheet::templates::units {value what unit_um} {
 # Return the values the template check needs, in database units
 proc ::pusheet::templates::prepare {template unit_um} {
     variable setback_layers
-    set prepared [dict create pin_layer [value $template pin_layer]]
+    set prepared [dict create pin_layer [value $template pin_layer] side_joins [value $template side_joins]]
     foreach {key name} {
         site_width site row_height height rail_width rail strap_width strap
         well_edge well_edge nwell_overhang overhang
@@ -290,34 +290,41 @@ proc ::pusheet::templates::cell {cell shapes sheets map boundary macros kind pre
     }
 
     # Hold every shape that does not join its neighbour's to its setback from the edges
+    # The implants, and the layers the template names in side_joins, join at the side edges and are held at the top and bottom only.
     dict for {key names} $setback_layers {
         set distance [dict get $setback $key]
-        set region {}
-        foreach name $names {
-            if {![llength $region]} {
-                set region $merged($name)
-            } elseif {[llength $merged($name)]} {
-                set region [::pusheet::region::union $region $merged($name)]
+        foreach group [list [lmap name $names {expr {$name in $side_joins ? [continue] : $name}}] \
+                [lmap name $names {expr {$name in $side_joins ? $name : [continue]}}]] joined {0 1} {
+            if {$key eq "implant"} {
+                set joined 1
             }
-        }
-        if {![llength $region]} {
-            continue
-        }
-        if {$key eq "implant"} {
-            lassign [::pusheet::region::extent $region] left bottom right top
-            set inner [list [expr {$left - 1}] $distance [expr {$right + 1}] [expr {$height - $distance}]]
-            set edges "top or bottom edge"
-        } else {
-            set inner [list $distance $distance [expr {$width - $distance}] [expr {$height - $distance}]]
-            set edges "edges"
-        }
-        set near [::pusheet::region::beyond $region $inner]
-        if {[info exists exempt([lindex $names 0])]} {
-            set near [::pusheet::region::difference $near $exempt([lindex $names 0])]
-        }
-        if {[llength $near]} {
-            lappend findings "$cell: [join $names { and }] within the [um $distance $unit_um] um setback of the $edges at\
-                [::pusheet::abstract::boxes_text $near $unit_um]"
+            set region {}
+            foreach name $group {
+                if {![llength $region]} {
+                    set region $merged($name)
+                } elseif {[llength $merged($name)]} {
+                    set region [::pusheet::region::union $region $merged($name)]
+                }
+            }
+            if {![llength $region]} {
+                continue
+            }
+            if {$joined} {
+                lassign [::pusheet::region::extent $region] left bottom right top
+                set inner [list [expr {$left - 1}] $distance [expr {$right + 1}] [expr {$height - $distance}]]
+                set edges "top or bottom edge"
+            } else {
+                set inner [list $distance $distance [expr {$width - $distance}] [expr {$height - $distance}]]
+                set edges "edges"
+            }
+            set near [::pusheet::region::beyond $region $inner]
+            if {[info exists exempt([lindex $group 0])]} {
+                set near [::pusheet::region::difference $near $exempt([lindex $group 0])]
+            }
+            if {[llength $near]} {
+                lappend findings "$cell: [join $group { and }] within the [um $distance $unit_um] um setback of the $edges at\
+                    [::pusheet::abstract::boxes_text $near $unit_um]"
+            }
         }
     }
     return $findings

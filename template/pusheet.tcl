@@ -20,6 +20,8 @@ set ::pusheet::template [dict create \
     gate_length         0.15 \
     pin_layer           li1 \
     setback             {diff 0.135 poly 0.105 npc 0.135 li1 0.085 met1 0.07 implant 0.19} \
+    side_joins          {} \
+    implant_spacing     0.38 \
     implants            {logic {nsdm {0.19 1.665} psdm {1.665 3.14}} \
                          tap   {psdm {0.19 1.285} nsdm {2.045 3.14}} \
                          fill  {}} \

@@ -37,14 +37,23 @@ puts "checks: [exec [info nameofexecutable] [file join $root tests cases templat
 set ::checks_test::template_gds [file join $root build tests template template_cells.gds]
 ::checks_test::manifests $::checks_test::template_gds [file join $::checks_test::folder manifest]
 
+# Build the abutment test cells, whose tap and fill bound every test library's rows
+puts "checks: [exec [info nameofexecutable] [file join $root tests cases abutment_cells.tcl]]"
+set ::checks_test::abutment_gds [file join $root build tests abutment abutment_cells.gds]
+::checks_test::manifests $::checks_test::abutment_gds [file join $::checks_test::folder manifest]
+
 # Return a test library description of some cells of the test GDS files, on the project's template
+# The tap and fill of the abutment cases join every library, so that its rows can be built.
 proc ::checks_test::describe {name gds cells} {
     variable folder
     variable root
-    set abstracts [list test [list [file join $folder check_cells.lef] [file join $root build tests template template_cells.lef]]]
+    variable abutment_gds
+    set abstracts [list test [list [file join $folder check_cells.lef] [file join $root build tests template template_cells.lef] \
+        [file join $root build tests abutment abutment_cells.lef]]]
     set template [file join $root template pusheet.tcl]
-    return [list $name "set library {name $name gds {$gds} cells {$cells} manifests [file join $folder manifest] boundary 235/4\
-        abstracts {$abstracts} template $template kinds {* logic}}"]
+    return [list $name "set library {name $name gds {$gds $abutment_gds} cells {$cells abut_tap abut_fill}\
+        manifests [file join $folder manifest] boundary 235/4 abstracts {$abstracts} template $template tap abut_tap\
+        kinds {abut_tap tap abut_fill fill * logic}}"]
 }
 
 # Return the installed layer map
@@ -343,7 +352,7 @@ test checks-exit-findings "the kit exits 1 on findings and reports them" {
     puts "checks: bin/pusheet on the 36/0 and lone-square test cells"
     set gds [file join $::checks_test::folder check_cells.gds]
     lassign [::checks_test::kit [::checks_test::describe findings $gds {mask_layer missing}]] code output
-    list $code [regexp -line {^mask: ran on 2 cells, 1 findings} $output] [regexp -line {^cut_on_metal: ran on 2 cells, 1 findings} $output]
+    list $code [regexp -line {^mask: ran on 4 cells, 1 findings} $output] [regexp -line {^cut_on_metal: ran on 4 cells, 1 findings} $output]
 } {1 1 1}
 
 test checks-exit-missing-cell "the kit exits 2 when a cell is missing" {
@@ -357,7 +366,8 @@ test checks-exit-no-cells "the kit exits 2 when the GDS holds no cell, rather th
     puts "checks: bin/pusheet on a GDS with no structure"
     set gds [file join $::checks_test::folder empty.gds]
     ::pusheet::gds::write $gds [::pusheet::gds::library empty]
-    lassign [::checks_test::kit [::checks_test::describe empty $gds *]] code output
+    lassign [::checks_test::kit [list empty "set library {name empty gds {$gds} cells * manifests [file join $::checks_test::folder manifest]\
+        boundary 235/4}"]] code output
     list $code [regexp -line {^error: the GDS files hold no cell} $output] [regexp -line {^unknown: did not run} $output]
 } {2 1 1}
 
@@ -439,19 +449,19 @@ proc ::checks_test::display_library {} {
     set handle [open $path w]
     puts -nonewline $handle [string map {"67/44 mcon 2" "67/44 mcon 3"} $text]
     close $handle
-    set gds [file join $folder check_cells.gds]
-    set abstracts [list test [list [file join $folder check_cells.lef]]]
+    set gds [list [file join $folder check_cells.gds] $::checks_test::abutment_gds]
+    set abstracts [list test [list [file join $folder check_cells.lef] [file join $::root build tests abutment abutment_cells.lef]]]
     set template [file join $::root template pusheet.tcl]
-    set cells {unheld mask_layer missing pad label_off pin_past pin_pwell_over_nwell lef_pin_short lef_obs_short}
-    return [list display "set library {name display gds $gds cells {$cells} manifests $manifests boundary 235/4\
-        abstracts {$abstracts} template $template kinds {* logic}}"]
+    set cells {unheld mask_layer missing pad label_off pin_past pin_pwell_over_nwell lef_pin_short lef_obs_short abut_tap abut_fill}
+    return [list display "set library {name display gds {$gds} cells {$cells} manifests $manifests boundary 235/4\
+        abstracts {$abstracts} template $template tap abut_tap kinds {abut_tap tap abut_fill fill * logic}}"]
 }
 
-# Return the report lines of a kit run that do not name the layer map
+# Return the report lines of a kit run that do not name the layer map or give a run time
 proc ::checks_test::unmapped_report {description setting} {
     lassign [kit $description $setting] code output
     return [list $code [lmap line [split $output \n] {
-        expr {[regexp {^(layer map:|pusheet: wrote)} $line] ? [continue] : $line}
+        expr {[regexp {^(layer map:|pusheet: wrote|  time: )} $line] ? [continue] : $line}
     }]]
 }
 
@@ -491,11 +501,11 @@ foreach {display script} $::checks_test::displays {
 
         # Every check must have run and found something, so that an unchanged report means something
         set found 0
-        foreach check {unknown mask cut_on_metal cuts labels pins lef_pins lef_obs template access} {
-            incr found [expr {[lsearch -regexp $installed "^$check: ran on 9 cells(, 1 abstracts)?, \[1-9\]\\d* findings"] >= 0}]
+        foreach check {unknown mask cut_on_metal cuts labels pins lef_pins lef_obs template access abutment array} {
+            incr found [expr {[lsearch -regexp $installed "^$check: ran on \\d+ (row )?cells(, 1 abstracts)?, \[1-9\]\\d* findings"] >= 0}]
         }
         list $code_installed $code_changed $found [expr {$installed eq $changed}]
-    }} $display $script] {1 1 10 1}
+    }} $display $script] {1 1 12 1}
 }
 
 test checks-display-changed "each display copy of the layer map differs from the installed map" {

@@ -11,8 +11,9 @@ namespace eval ::template_test {
     variable lef [file join $folder template_cells.lef]
 }
 
-# Build the test cells once
+# Build the test cells once, and the abutment cases' tap and fill
 puts "template check: [exec [info nameofexecutable] [file join $root tests cases template_cells.tcl]]"
+puts "template check: [exec [info nameofexecutable] [file join $root tests cases abutment_cells.tcl]]"
 
 # Return the installed layer map, read once
 proc ::template_test::map {} {
@@ -39,8 +40,8 @@ proc ::template_test::macro {{size {1.440 3.330}}} {
         pins {A {use SIGNAL} VGND {use GROUND} VNB {use GROUND} VPB {use POWER} VPWR {use POWER}}]
 }
 
-# Run the template check on one test cell against the project's template
-proc ::template_test::template {name {kind logic} {macro ""}} {
+# Run the template check on one test cell against the project's template, with some of its keys changed
+proc ::template_test::template {name {kind logic} {macro ""} {changes {}}} {
     variable root
     if {$macro eq ""} {
         set macro [macro]
@@ -48,7 +49,8 @@ proc ::template_test::template {name {kind logic} {macro ""}} {
     ::pusheet::sheets::forget
     set shapes [cell $name]
     set sheets [::pusheet::sheets::sheets $shapes]
-    set prepared [::pusheet::templates::prepare [::pusheet::templates::read [file join $root template pusheet.tcl]] 0.001]
+    set template [dict merge [::pusheet::templates::read [file join $root template pusheet.tcl]] $changes]
+    set prepared [::pusheet::templates::prepare $template 0.001]
     set findings [::pusheet::templates::cell $name $shapes $sheets [map] 235/4 [dict create test $macro] $kind $prepared 0.001]
     set roles [::pusheet::templates::roles $shapes [map] [list $macro]]
     lappend findings {*}[::pusheet::templates::pin_layers $name $roles [dict get $prepared pin_layer]]
@@ -175,6 +177,18 @@ foreach layer {li1 met1 poly diff tap npc nsdm psdm} {
     }} $layer] {1 1}
 }
 
+# A layer that joins at the side edges keeps its setback at the top and bottom only
+
+test template-side-joins "an npc band across the width is held to its setback unless side_joins names npc" {
+    puts "template check: template on npc_band, without and with npc in side_joins"
+    list [::template_test::template npc_band] [::template_test::template npc_band logic "" {side_joins npc}]
+} {{{npc_band: npc within the 0.135 um setback of the edges at (0.000, 0.975)-(0.135, 1.345), (1.305, 0.975)-(1.440, 1.345)}} {}}
+
+test template-side-joins-top "npc 5 nm inside the top setback is flagged when side_joins names npc" {
+    puts "template check: template on npc_band_top with npc in side_joins"
+    ::template_test::template npc_band_top logic "" {side_joins npc}
+} {{npc_band_top: npc within the 0.135 um setback of the top or bottom edge at (0.500, 3.195)-(0.700, 3.200)}}
+
 test template-kind-order "the first pattern that matches a cell gives its kind, in either order" {
     puts "template check: kinds of template_clean from two orders of patterns"
     list [::pusheet::templates::kind template_clean {template_* tap * logic}] \
@@ -245,6 +259,7 @@ proc ::template_test::kit {name description} {
 }
 
 # Return a library description of some template cells, with the keys of the caller's changed
+# The tap and fill of the abutment cases join the library, so that its rows can be built.
 proc ::template_test::describe {cells args} {
     variable root
     variable folder
@@ -252,14 +267,19 @@ proc ::template_test::describe {cells args} {
     variable lef
     set manifests [file join $folder manifest]
     file mkdir $manifests
-    set library [::pusheet::gds::read $gds]
-    foreach cell $cells {
-        set handle [open [file join $manifests $cell.cuts] w]
-        puts -nonewline $handle [::pusheet::sheets::manifest_text $cell [::pusheet::gds::flatten $library $cell] tests/template_check.test]
-        close $handle
+    set abutment [file join $root build tests abutment]
+    foreach path [list $gds [file join $abutment abutment_cells.gds]] names [list $cells {abut_tap abut_fill}] {
+        set library [::pusheet::gds::read $path]
+        foreach cell $names {
+            set handle [open [file join $manifests $cell.cuts] w]
+            puts -nonewline $handle [::pusheet::sheets::manifest_text $cell [::pusheet::gds::flatten $library $cell] tests/template_check.test]
+            close $handle
+        }
     }
-    set description [dict create name template_cells gds [list $gds] cells $cells manifests $manifests \
-        boundary 235/4 abstracts [list test [list $lef]] template [file join $root template pusheet.tcl] kinds {* logic}]
+    set description [dict create name template_cells gds [list $gds [file join $abutment abutment_cells.gds]] \
+        cells [concat $cells abut_tap abut_fill] manifests $manifests boundary 235/4 \
+        abstracts [list test [list $lef [file join $abutment abutment_cells.lef]]] template [file join $root template pusheet.tcl] \
+        tap abut_tap kinds {abut_tap tap abut_fill fill * logic}]
     foreach {key value} $args {
         if {$value eq "-"} {
             dict unset description $key
@@ -273,15 +293,15 @@ proc ::template_test::describe {cells args} {
 test access-kit-clean "the kit exits 0 on the clean cell and lists its pin's crossings" {
     puts "template check: bin/pusheet on template_clean"
     lassign [::template_test::kit clean [::template_test::describe template_clean]] code output
-    list $code [regexp -line {^template: ran on 1 cells, 0 findings} $output] \
-        [regexp -line {^access: ran on 1 cells, 0 findings, 1 signal pins} $output] \
+    list $code [regexp -line {^template: ran on 3 cells, 0 findings} $output] \
+        [regexp -line {^access: ran on 3 cells, 0 findings, 1 signal pins} $output] \
         [regexp -line {^  pin template_clean A: 2 crossings, tracks 2 3$} $output]
 } {0 1 1 1}
 
 test access-kit-short "the kit exits 1 and reports the pin one crossing short under access" {
     puts "template check: bin/pusheet on access_one_fewer"
     lassign [::template_test::kit short [::template_test::describe access_one_fewer]] code output
-    list $code [regexp -line {^access: ran on 1 cells, 1 findings} $output] \
+    list $code [regexp -line {^access: ran on 3 cells, 1 findings} $output] \
         [regexp -line {^  access_one_fewer: pin A has 1 reachable crossing \(track 2\), fewer than the minimum of 2$} $output]
 } {1 1 1}
 
@@ -323,7 +343,7 @@ foreach {name key stopped ran pattern} {
             lappend results [regexp -line "^$check: did not run, because $pattern" $output]
         }
         foreach check $ran {
-            lappend results [regexp -line "^$check: ran on 1 cells, 0 findings" $output]
+            lappend results [regexp -line "^$check: ran on 3 cells, 0 findings" $output]
         }
         set results
     }} $name $key $stopped $ran $pattern] {2 1 1}

@@ -72,6 +72,10 @@ namespace eval ::template_cases::cells {
         set setback_${layer}_inside [list {*}$template_clean [rect $number $datatype {*}$inside]]
     }
 
+    # Draw npc as a band across the full width, as sky130_fd_sc_hd does, and with a shape 5 nm inside the top setback
+    set npc_band [list {*}$template_clean [rect 95 20 0 975 1440 1345]]
+    set npc_band_top [list {*}$npc_band [rect 95 20 500 3000 700 3200]]
+
     # Move nwell and the implant edge by one unit
     set nwell_short [list {*}[lsearch -all -inline -not -exact $template_clean $well] [rect 64 20 -189 1665 1630 3520]]
     set nwell_low [list {*}[lsearch -all -inline -not -exact $template_clean $well] [rect 64 20 -190 1664 1630 3520]]
@@ -102,7 +106,8 @@ namespace eval ::template_cases::cells {
         }]] \
         nwell_short $nwell_short nwell_low $nwell_low implant_edge_off $implant_edge_off \
         height_off $height_off width_off $width_off origin_off $origin_off pin_on_met1 $pin_on_met1 \
-        fill_clean $fill_clean fill_implant $fill_implant tap_clean $tap_clean]]
+        fill_clean $fill_clean fill_implant $fill_implant tap_clean $tap_clean \
+        npc_band $npc_band npc_band_top $npc_band_top]]
 }
 
 file mkdir $::template_cases::folder

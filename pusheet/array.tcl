@@ -1,0 +1,288 @@
+# Tap-bounded arrays of row cells
+
+namespace eval ::pusheet::array {}
+
+# Return the tap pitch and the latch-up reach in database units
+# The pitch is the one block/tapcell.tcl derives, on the library's site and cut.
+proc ::pusheet::array::prepare {template unit_um {path ""}} {
+    lassign [::pusheet::checks::tech_text $path] path text
+    set site_um [::pusheet::templates::value $template site_width]
+    set cut_um [::pusheet::templates::value $template cut_size]
+    set prepared [dict create \
+        site [::pusheet::templates::units $site_um site_width $unit_um] \
+        height [::pusheet::templates::units [::pusheet::templates::value $template row_height] row_height $unit_um]]
+    foreach {name layer rule} {ptap ptap_reach LU.2 ntap ntap_reach LU.3} {
+        if {[catch {::tapcell::reach $text $layer} grown]} {
+            error "the $rule reach could not be read: $grown"
+        }
+        dict set prepared $name [::pusheet::templates::units $grown "$layer growth" $unit_um]
+    }
+    set reach [::tapcell::contact_reach $path $cut_um]
+    set sites [::tapcell::largest_pitch $reach $site_um]
+    dict set prepared pitch $sites
+    dict set prepared reach $reach
+    dict set prepared note "tap pitch $sites sites ([format %.2f [expr {$sites * $site_um}]] um) from LU.2 and LU.3,\
+        [format %.3f $reach] um from a [format %.2f $cut_um] um contact's centre, grown by\
+        [format %.3f [expr {[dict get $prepared ptap] * $unit_um}]] um from P-tap and\
+        [format %.3f [expr {[dict get $prepared ntap] * $unit_um}]] um from N-tap contacts in the Magic technology file"
+    return $prepared
+}
+
+# Return what the array check needs of one row cell, from its merged nwell, diff and tap and its licon boxes
+# Each is moved by dx and dy to a frame at the origin. A contact is licon on tap.
+proc ::pusheet::array::parts {nwell diff tap licon width dx dy} {
+    set over {}
+    set taps [::pusheet::region::rects $tap]
+    foreach box $licon {
+        lassign $box x0 y0 x1 y1
+        foreach other $taps {
+            lassign $other tx0 ty0 tx1 ty1
+            if {$x0 < $tx1 && $tx0 < $x1 && $y0 < $ty1 && $ty0 < $y1} {
+                lappend over $box
+                break
+            }
+        }
+    }
+    set contacts {}
+    if {[llength $over]} {
+        set contacts [::pusheet::region::intersect [::pusheet::region::boxes $over] $tap]
+    }
+    return [dict create width $width \
+        nwell [::pusheet::region::rects [::pusheet::abutment::shift $nwell $dx $dy]] \
+        diff [::pusheet::abutment::shift $diff $dx $dy] \
+        contacts [::pusheet::region::rects [::pusheet::abutment::shift $contacts $dx $dy]]]
+}
+
+# Return the placements {cell x} of a tap-bounded row of a cell at a pitch in sites
+# A row that can't be built is an error with the code PUSHEET ROW and the reason.
+# The cell is repeated as often as fits between the taps and the rest is made up with fill cells, widest first.
+proc ::pusheet::array::row {cell tap fills widths pitch site} {
+    set tap_width [dict get $widths $tap]
+    set width [dict get $widths $cell]
+    set space [expr {$pitch * $site - $tap_width}]
+    set copies [expr {$space / $width}]
+    if {!$copies} {
+        return -code error -errorcode {PUSHEET ROW} \
+            "$cell is [expr {$width / $site}] sites wide, more than the [expr {$space / $site}] sites between the taps"
+    }
+    set placements [list [list $tap 0]]
+    set x $tap_width
+    for {set index 0} {$index < $copies} {incr index} {
+        lappend placements [list $cell $x]
+        incr x $width
+    }
+    set rest [expr {$pitch * $site - $x}]
+    foreach fill [lsort -command [list apply {{widths a b} {
+        set difference [expr {[dict get $widths $b] - [dict get $widths $a]}]
+        expr {$difference ? $difference : [string compare $a $b]}
+    }} $widths] $fills] {
+        set fill_width [dict get $widths $fill]
+        while {$rest >= $fill_width} {
+            lappend placements [list $fill $x]
+            incr x $fill_width
+            incr rest -$fill_width
+        }
+    }
+    if {$rest} {
+        return -code error -errorcode {PUSHEET ROW} \
+            "no fill cell makes up the [format %g [expr {double($rest) / $site}]] sites left beside $copies copies of $cell"
+    }
+    lappend placements [list $tap $x]
+    return [list $placements $copies]
+}
+
+# Return the component of a region that holds a point, or -1
+proc ::pusheet::array::component {components x y} {
+    set index 0
+    foreach component $components {
+        if {[::pusheet::region::on $component $x $y]} {
+            return $index
+        }
+        incr index
+    }
+    return -1
+}
+
+# Tell whether a box lies inside another
+proc ::pusheet::array::within {inner outer} {
+    lassign $inner x0 y0 x1 y1
+    lassign $outer ox0 oy0 ox1 oy1
+    return [expr {$x0 >= $ox0 && $y0 >= $oy0 && $x1 <= $ox1 && $y1 <= $oy1}]
+}
+
+# Return the findings of one tap-bounded row, given the parts of each cell and the placements
+proc ::pusheet::array::judge {cell placements copies parts prepared unit_um} {
+    set height [dict get $prepared height]
+    set total [lindex $placements end 1]
+    set total [expr {$total + [dict get $parts [lindex $placements end 0] width]}]
+    set about "$cell: in its row of $copies copies between taps [dict get $prepared pitch] sites apart"
+
+    # Merge the row's nwell, and take the substrate as the row less nwell
+    set boxes {}
+    foreach placement $placements {
+        lassign $placement name x
+        foreach box [dict get $parts $name nwell] {
+            lassign $box x0 y0 x1 y1
+            lappend boxes [list [expr {$x0 + $x}] $y0 [expr {$x1 + $x}] $y1]
+        }
+    }
+    set nwell [::pusheet::region::boxes $boxes]
+    set wells(n) [::pusheet::region::components $nwell]
+    set wells(p) [::pusheet::region::components [::pusheet::region::difference \
+        [::pusheet::region::boxes [list [list 0 0 $total $height]]] $nwell]]
+
+    # Sort the tap contacts by the well under their centre, each grown into its square
+    foreach kind {n p} {
+        set count [llength $wells($kind)]
+        set squares($kind) [lrepeat $count {}]
+    }
+    foreach placement $placements {
+        lassign $placement name x
+        foreach box [dict get $parts $name contacts] {
+            lassign $box x0 y0 x1 y1
+            set cx [expr {$x + ($x0 + $x1) / 2}]
+            set cy [expr {($y0 + $y1) / 2}]
+            set index [component $wells(n) $cx $cy]
+            if {$index >= 0} {
+                set kind n
+                set grow [dict get $prepared ntap]
+            } else {
+                set kind p
+                set grow [dict get $prepared ptap]
+                set index [component $wells(p) $cx $cy]
+                if {$index < 0} {
+                    continue
+                }
+            }
+            lset squares($kind) $index [list {*}[lindex $squares($kind) $index] \
+                [list [expr {$x + $x0 - $grow}] [expr {$y0 - $grow}] [expr {$x + $x1 + $grow}] [expr {$y1 + $grow}]]]
+        }
+    }
+
+    # Find the well regions that no tap of their kind joins
+    set findings {}
+    foreach kind {n p} name {nwell substrate} tap {N-tap P-tap} {
+        foreach well $wells($kind) contacts $squares($kind) {
+            if {![llength $contacts]} {
+                lappend findings "$about, the $name at [::pusheet::abstract::boxes_text [::pusheet::region::boxes [list [::pusheet::region::extent $well]]] $unit_um]\
+                    holds no $tap contact"
+            }
+        }
+    }
+
+    # Hold each diffusion to the reach of the taps in its well
+    # Diffusion is sorted into P and N by the row's nwell over the cell, once for each run of neighbours and each such nwell.
+    set contexts {}
+    set sorted_by {}
+    set beyond(n) {}
+    set beyond(p) {}
+    set previous ""
+    foreach placement $placements next [lrange $placements 1 end] {
+        lassign $placement name x
+        set diff [dict get $parts $name diff]
+        if {![llength $diff]} {
+            set previous $name
+            continue
+        }
+        set context [list $previous $name [lindex $next 0]]
+        set previous $name
+        if {![dict exists $contexts $context]} {
+            set width [dict get $parts $name width]
+            set local [::pusheet::abutment::shift [::pusheet::region::clip $nwell \
+                [list $x [expr {-$height}] [expr {$x + $width}] [expr {2 * $height}]]] [expr {-$x}] 0]
+            set key [list $name $local]
+            if {![dict exists $sorted_by $key]} {
+                set sorted {}
+                foreach kind {n p} region [list [::pusheet::region::intersect $diff $local] \
+                        [::pusheet::region::difference $diff $local]] {
+                    dict set sorted $kind [list [::pusheet::region::rects $region] [::pusheet::region::extent $region]]
+                }
+                dict set sorted_by $key $sorted
+            }
+            dict set contexts $context [dict get $sorted_by $key]
+        }
+        set sorted [dict get $contexts $context]
+        foreach kind {n p} {
+            lassign [dict get $sorted $kind] rects extent
+            if {![llength $rects]} {
+                continue
+            }
+
+            # Pass the whole placement when one square holds it and its well is the only one of its kind
+            if {[llength $wells($kind)] == 1} {
+                lassign $extent x0 y0 x1 y1
+                set x0 [expr {$x0 + $x}]
+                set x1 [expr {$x1 + $x}]
+                set held 0
+                foreach square [lindex $squares($kind) 0] {
+                    lassign $square sx0 sy0 sx1 sy1
+                    if {$x0 >= $sx0 && $y0 >= $sy0 && $x1 <= $sx1 && $y1 <= $sy1} {
+                        set held 1
+                        break
+                    }
+                }
+                if {$held} {
+                    continue
+                }
+            }
+            foreach rect $rects {
+                lassign $rect x0 y0 x1 y1
+                set box [list [expr {$x0 + $x}] $y0 [expr {$x1 + $x}] $y1]
+                set index [component $wells($kind) [expr {($x0 + $x1) / 2 + $x}] [expr {($y0 + $y1) / 2}]]
+                set candidates [expr {$index >= 0 ? [lindex $squares($kind) $index] : {}}]
+                set held 0
+                foreach square $candidates {
+                    if {[within $box $square]} {
+                        set held 1
+                        break
+                    }
+                }
+                if {$held} {
+                    continue
+                }
+                set rest [::pusheet::region::difference [::pusheet::region::boxes [list $box]] \
+                    [::pusheet::region::boxes $candidates]]
+                if {[llength $rest]} {
+                    lappend beyond($kind) {*}[::pusheet::region::rects $rest]
+                }
+            }
+        }
+    }
+    foreach kind {n p} diffusion {P-diffusion N-diffusion} tap {N-tap P-tap} rule {LU.3 LU.2} {
+        if {![llength $beyond($kind)]} {
+            continue
+        }
+        set region [::pusheet::region::boxes $beyond($kind)]
+        lappend findings "$about, $diffusion at [::pusheet::abstract::boxes_text $region $unit_um] lies beyond the\
+            [format %.3f [dict get $prepared reach]] um reach of every $tap contact of its well ($rule)"
+    }
+    return $findings
+}
+
+# Return the GDS structures of a cell's shapes and of its row
+# A flattened box or path holds its outline, so it is written as a boundary.
+proc ::pusheet::array::structure {shapes} {
+    return [lmap shape $shapes {
+        if {[dict get $shape kind] in {box path}} {
+            dict set shape kind boundary
+        }
+        set shape
+    }]
+}
+
+proc ::pusheet::array::references {placements copies} {
+    lassign [lindex $placements 0] tap x
+    set elements [list [::pusheet::gds::ref $tap $x 0]]
+    lassign [lindex $placements 1] cell x
+    if {$copies > 1} {
+        set step [expr {[lindex $placements 2 1] - $x}]
+        lappend elements [::pusheet::gds::aref $cell $x 0 $copies $step 1 1]
+    } else {
+        lappend elements [::pusheet::gds::ref $cell $x 0]
+    }
+    foreach placement [lrange $placements [expr {$copies + 1}] end] {
+        lassign $placement name x
+        lappend elements [::pusheet::gds::ref $name $x 0]
+    }
+    return $elements
+}
