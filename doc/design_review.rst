@@ -53,7 +53,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - A tap needs psdm around its ptap and nsdm around its ntap, the reverse of a logic cell, and fill_1 has no implant; a fixed implant edge flags every pair that holds them.
      - Tap and fill have their own implant pattern in the template; nsdm and psdm never overlap, and implants of one kind join or stay 0.38 um apart.
-     - ``signoff`` abutment passes on every pair and flip of inv_1, tgmux2_1, xor2_1, tap and fill_1. The case was seen while drawing: with the tap's implants meeting the well edge at y = 1.665, ``signoff run signoff/pusheet.toml --only drc,abutment`` found nsdm.1, nsdm.2, psdm.1 and psdm.2 errors at every corner where the tap met inv_1. The template's tap spans now stop 0.38 short of the logic spans. The kit's own test with implants 0.375 um apart comes with its ``abutment`` check (``unbuilt:check:abutment``).
+     - ``signoff`` abutment passes on every pair and flip of inv_1, tgmux2_1, xor2_1, tap and fill_1. The case was seen while drawing: with the tap's implants meeting the well edge at y = 1.665, ``signoff run signoff/pusheet.toml --only drc,abutment`` found nsdm.1, nsdm.2, psdm.1 and psdm.2 errors at every corner where the tap met inv_1. The template's tap spans now stop 0.38 short of the logic spans. The kit's ``abutment`` check judges every pair of the library's edge profiles, tap, fill and logic alike, and finds nothing (``make reports``, and ``tests/abutment.test`` on the built cells). In the same test a tap whose psdm stops 0.375 um from a logic cell's is flagged in both orders, and one whose psdm stops 0.38 um from it passes.
    * - R9
      - high
      - The map holds cmm1.fill 36/28 as well as cmm1.mask 36/0; a purpose-only rule passes a 36/28 shape.
@@ -63,7 +63,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - sky130_fd_sc_hd has 430 row cells, so every ordered pair in every flip is 739,600 junctions, which Tcl geometry cannot check in the 2 minutes of its step.
      - Each cell and orientation reduces to a left and a right edge profile, and equal profiles are checked once.
-     - Not built yet: the kit's ``abutment`` check (``unbuilt:check:abutment``), whose HD report gives its junction and profile counts and its time in ``reports/ci_times.txt``.
+     - The kit's ``abutment`` check judges each distinct pair of profiles once. On sky130_fd_sc_hd its 439 row cells give 878 side edges in 535 profiles for 770,884 ordered junctions. Their rails, nwell and joining layers fall into 31 profiles (496 pairs), the nearest approaches of the held layers into 340 values judged in order, and the top and bottom edges into 5 and 44 profiles. The check took 0.2 s (``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` at commit 2e60ca9), and ``tests/abutment.test`` shows the counts on every run. The 2-core CI run of that commit is in ``reports/ci_times.txt``.
    * - R11
      - high
      - A 5 by 5 grid misses the midpoint of sky130_fd_sc_hd__inv_1 by 5.2 to 7.7% in delay and up to 8.5% in slew, which ``reference`` does not accept.
@@ -73,7 +73,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - ``pusheet check`` was to copy the verdict from ``signoff``'s report.json, which ``signoff`` deletes at the start of a run, while its faults run ``pusheet check`` in between.
      - ``pusheet check`` never reads ``signoff``'s output; ``pusheet report`` adds the verdict after ``signoff run``.
-     - ``bin/pusheet check`` reads no output of ``signoff``. The four faults that run it as their command (``mcon_on_met1``, ``mask_layer_shape``, ``mask_fill_shape``, ``label_off_conductor``) pass on the clean copy and are caught in ``signoff run signoff/pusheet.toml``. Not built yet: ``bin/pusheet report``, which is to add the verdict (``unbuilt:kit:report``).
+     - ``bin/pusheet check`` reads no output of ``signoff``. The six faults that run it as their command (``mcon_on_met1``, ``mask_layer_shape``, ``mask_fill_shape``, ``label_off_conductor``, ``pin_one_short``, ``nwell_gap``) pass on the clean copy and are caught in ``signoff run signoff/pusheet.toml``. Not built yet: ``bin/pusheet report``, which is to add the verdict (``unbuilt:kit:report``).
    * - R13
      - medium
      - The ss corner was labelled "RC high", but the extracted netlist holds plain capacitors, so the label claimed nothing.
@@ -83,13 +83,12 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - Two cells that are each DRC clean can break a spacing rule where they abut, and the kit's edge profiles hold only rails, wells and implants that reach the edge. Shown by moving li1 of ``inv_1`` to 0.05 um from both side edges in a copy of the repository: ``signoff run signoff/pusheet.toml --only drc,abutment`` passed drc and failed abutment on li.3 (0.17 um), in KLayout and in Magic.
      - Every shape that does not join its neighbour's keeps half its spacing rule from all four edges (diff 0.135, poly 0.105, npc 0.135, li1 0.085, met1 0.07, implants 0.19 from the top and bottom), as ``doc/template.rst`` gives. The kit's ``template`` check enforces the setbacks, and its edge profiles hold every shape within its setback of an edge.
-     - The three cells are drawn to the setbacks and pass ``signoff`` abutment in every pair and flip. The kit's ``template`` check holds every shape that does not join its neighbour's to its setback, and ``tests/template_check.test`` puts a shape of each setback layer on its setback (clean) and 5 nm inside it (flagged). Every cell of the library passes the check. Not built yet: the kit's ``abutment`` check (``unbuilt:check:abutment``).
+     - The three cells are drawn to the setbacks and pass ``signoff`` abutment in every pair and flip. The kit's ``template`` check holds every shape that does not join its neighbour's to its setback, and ``tests/template_check.test`` puts a shape of each setback layer on its setback (clean) and 5 nm inside it (flagged). Every cell of the library passes the check. The kit's ``abutment`` check also sums the nearest approach of each held layer on both sides of every edge, and flags a pair that comes nearer than twice the setback. ``tests/abutment.test`` passes diffusion 0.27 um apart across an edge and flags 0.265 um in both orders.
    * - R15
      - high
      - The exit status of ``pusheet check`` was not defined, so ``make test`` could ignore it, and a pusheet cell with one reachable track would end in SIGNOFF PASS and green CI, because ``signoff`` does not judge track access.
      - ``pusheet check`` exits 0 when every check ran clean, 1 on findings and 2 on an error or a check that did not run. ``make test`` fails on 1 or 2 for the pusheet library and on 2 for sky130_fd_sc_hd.
-<<<<<<< HEAD
-     - ``bin/pusheet`` exits so, and ``make test`` fails so (``make reports``). ``tests/checks.test`` checks each status: 0 on a clean test library, 1 on one with a 36/0 shape and a lone met1 square, and 2 on a missing cell and on ``PDK=nokit``. The track access check is not built yet (``unbuilt:check:access``).
+     - ``bin/pusheet`` exits so, and ``make test`` fails so (``make reports``). ``tests/checks.test`` checks each status: 0 on a clean test library, 1 on one with a 36/0 shape and a lone met1 square, and 2 on a missing cell and on ``PDK=nokit``. The kit's ``access`` check counts every signal pin's reachable track crossings, and the fault ``pin_one_short`` of ``signoff/pusheet.toml`` leaves A of inv_1 with one crossing, which the kit reports under ``access`` with exit status 1.
    * - R16
      - medium
      - Closing the block at the smallest ss period rounded up to 0.1 ns leaves about 0.012 ns of slack at 7.2 ns, less than the 1% (43 ps on that path) by which ``rebuilt`` lets the committed Liberty differ from the rebuilt one.
@@ -145,6 +144,8 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - Growing a pin's net through poly joined HI of the PDK's conb_1 to VPWR through its poly resistor, which Magic extracts as a device, so ``lef_pins`` flagged conb_1's pins on both HD abstracts.
      - Resistor bodies (66/13, 66/15, 65/13, 67/13, 68/13) break their conductor, as gates break diffusion.
      - The HD report no longer flags conb_1's HI and LO pins against either abstract (``bin/pusheet check libraries/sky130_fd_sc_hd.tcl``).
-=======
-     - ``bin/pusheet`` exits so, and ``make test`` fails so (``make reports``). ``tests/checks.test`` checks each status: 0 on a clean test library, 1 on one with a 36/0 shape and a lone met1 square, and 2 on a missing cell and on ``PDK=nokit``. The kit's ``access`` check counts every signal pin's reachable track crossings, and the fault ``pin_one_short`` of ``signoff/pusheet.toml`` leaves A of inv_1 with one crossing, which the kit reports under ``access`` with exit status 1.
->>>>>>> i16-template
+   * - R27
+     - low
+     - The ``template`` check held npc to its setback of 0.135 um from the side edges, so it flagged 425 cells of sky130_fd_sc_hd, whose npc is a band across the full width (from y = 0.975 to 1.345 um in sky130_fd_sc_hd__inv_1) that joins the neighbour's, as the implants do.
+     - A template names in ``side_joins`` the layers that join at the side edges. The ``template`` check holds them to their setback at the top and bottom only, and the ``abutment`` check holds them at the side edges, joined or their spacing apart (twice the setback, 0.27 um for npc). The sky130_fd_sc_hd template names npc and the project's names none.
+     - ``tests/template_check.test`` flags an npc band across a test cell when ``side_joins`` is empty, passes it when it names npc, and then flags npc 5 nm inside the top setback. The HD report's ``template`` findings fell from 669 to 244, and ``abutment`` finds no pair of npc bands nearer than 0.27 um (``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` at commit 2e60ca9).

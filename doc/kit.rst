@@ -8,7 +8,7 @@ The QA kit reads a cell library the way the fab does, as a stack of sheets in wh
    bin/pusheet check libraries/pusheet.tcl
    bin/pusheet check libraries/sky130_fd_sc_hd.tcl
 
-Each run writes ``build/reports/LIBRARY.txt`` and prints the same text. ``make`` and ``make test`` run both. The kit never reads the output of ``signoff``.
+Each run writes ``build/reports/LIBRARY.txt`` and prints the same text, and writes the rows that the ``array`` check builds to ``build/arrays/LIBRARY.gds``. ``make`` and ``make test`` run both. The kit never reads the output of ``signoff``.
 
 Libraries
 ---------
@@ -26,11 +26,14 @@ key            meaning
 ``abstracts``  the LEF abstracts to hold to the GDS, as a dict of a name and its files (glob patterns relative to the project's root)
 ``template``   the template file, relative to the project's root
 ``kinds``      name patterns and cell kinds (logic, tap or fill), the first match counting
+``tap``        the tap cell that bounds the rows of the ``array`` check
 =============  ==========================================================================
 
 The file runs in its own interpreter with ``root`` (the project's root) and ``env`` set. ``libraries/pusheet.tcl`` takes the cells of ``cells/cells.tcl``, their GDS in ``build/gds/``, the manifests in ``manifest/``, the outline on prBoundary 235/4, and the abstracts that Magic writes in ``build/lef/`` from the built layout (``signoff`` holds those equal to the committed ``lef/``). ``libraries/sky130_fd_sc_hd.tcl`` takes every structure of the PDK's high-density library GDS, the manifests in ``manifest/sky130_fd_sc_hd/``, the outline on 236/0, which is where the PDK's cells draw it, and two abstracts: ``shipped``, the PDK's own ``sky130_fd_sc_hd.lef`` and ``sky130_ef_sc_hd.lef``, and ``magic``, one LEF a cell that ``make hdlef`` has Magic write in batch mode from the PDK's GDS into ``build/lef/sky130_fd_sc_hd/``. A check that needs a key the description does not give does not run, and the report says which key is missing. No key has a default.
 
-The project's library takes its template from ``template/pusheet.tcl``, the file that the layout scripts also read, and the kind of each cell from ``cells/cells.tcl``. sky130_fd_sc_hd takes its template from ``libraries/sky130_fd_sc_hd.template.tcl`` and its kinds from name patterns: ``sky130_fd_sc_hd__tap*`` are taps, ``sky130_*_sc_hd__fill_*`` are fill and every other cell is logic. A cell that no pattern matches stops the ``template`` check.
+The project's library takes its template from ``template/pusheet.tcl``, the file that the layout scripts also read, and the kind of each cell from ``cells/cells.tcl``. sky130_fd_sc_hd takes its template from ``libraries/sky130_fd_sc_hd.template.tcl`` and its kinds from name patterns: ``sky130_fd_sc_hd__tap*`` are taps, ``sky130_*_sc_hd__fill_*`` are fill and every other cell is logic. A cell that no pattern matches stops the ``template`` and ``array`` checks.
+
+The project's rows are bounded by its cell ``tap``. Those of sky130_fd_sc_hd are bounded by ``sky130_fd_sc_hd__tapvpwrvgnd_1``, because it is the one tap of the library whose li1 ties both its ptap to VGND and its ntap to VPWR, and it is the tap that the sky130hd platform of OpenROAD-flow-scripts places (``TAP_CELL_NAME``). ``tap_1`` leaves both taps off the rails and ``tapvgnd_1`` and ``tapvgnd2_1`` leave the ntap off, for wells biased apart from the rails.
 
 Inputs
 ------
@@ -62,6 +65,8 @@ lef_pins        a LEF pin whose geometry on a layer differs from the drawing con
 lef_obs         LEF met1 OBS that differs from 68/10 together with the met1 of no pin
 template        a cell off its library's template in height, width, origin, outline, rails, nwell, implants or signal pin layer, or a shape within its setback of an edge
 access          a signal pin with fewer reachable met1 track crossings than the template's minimum
+abutment        a pair of row cells, side by side in N and FN or facing across a shared rail, whose rails or nwell do not continue, whose nsdm and psdm overlap, whose implants or other joining layers stop short of each other by less than their spacing, or whose held layers come nearer than twice their setback; a row cell with no outline
+array           a row of a cell between two taps at the largest tap pitch in which a well region holds no tap contact of its kind or a diffusion lies beyond the latch-up reach of every tap contact of its well; a row that can't be built
 ==============  ===================================================================================
 
 The relied-on pairs are keyed by number and purpose: nwell 64/20, diff 65/20, poly 66/20, 66/16 and 66/5, li1 67/20, 67/16 and 67/5, met1 68/20, 68/16 and 68/5, licon 66/44, mcon 67/44 and met1 blockage 68/10. The report gives the map's own name for each (the installed map calls 66/44 ``licon1.drawing``). Map entries with no purpose, such as ``boundary`` 235/0, are valid pairs. Because the mask purpose marks a whole layer, cmm1.fill 36/28 is mask-level as well as cmm1.mask 36/0.
@@ -85,12 +90,15 @@ key                               pusheet                       sky130_fd_sc_hd
 ``track_reachable``               1 to 7                        1 to 6
 ``min_crossings``                 2                             2
 ``rail_width``, ``strap_width``   0.48, 0.17                    0.48, 0.17
+``cut_size``                      0.17                          0.17
 ``well_edge``                     1.665                         1.305
 ``nwell_overhang``                0.19                          0.19
 ``pin_layer``                     li1                           li1
 ``setback``                       diff 0.135, poly 0.105,       the same, with implant
                                   npc 0.135, li1 0.085,         -0.19
                                   met1 0.07, implant 0.19
+``side_joins``                    none                          npc
+``implant_spacing``               0.38                          0.38
 ``implants`` of logic cells       nsdm 0.19 to 1.665,           nsdm -0.19 to 1.015,
                                   psdm 1.665 to 3.14            psdm 1.355 to 2.91
 ``implants`` of tap cells         psdm 0.19 to 1.285,           nsdm -0.19 to 0.19 and
@@ -106,6 +114,8 @@ The project's values, and the design rule behind each, are explained in the *Cel
 - The rails are the VGND and VPWR rectangles of the shipped LEF, 0.48 um wide and centred on y = 0 and y = 2.72 um, and the li1 straps are the 0.17 um li1 under them in the GDS.
 - The nwell edge, the overhang and the implant spans are read from the GDS. Every logic cell draws nwell from (-0.19, 1.305) to 0.19 um past its top right corner. The taps ``sky130_fd_sc_hd__tap_1``, ``tap_2``, ``tapvgnd_1``, ``tapvgnd2_1`` and ``tapvpwrvgnd_1`` reverse the implants around their two tap diffusions, and the fill cells draw the logic cells' implants.
 - The implants reach 0.19 um past the top and bottom edges, where they join the same implant of the flipped row, so their setback is -0.19 um. The other setbacks are half the PDK's spacing rules, as for the project.
+- npc is drawn as a band across the full width (from y = 0.975 to 1.345 um in sky130_fd_sc_hd__inv_1) that joins the neighbour's, as the implants do, so ``side_joins`` names it. The project's cells draw no npc band and name nothing there.
+- ``cut_size`` is the licon of the PDK (licon.1, 0.17 um), the tap contact whose reach sets the tap pitch. ``implant_spacing`` is nsd.2 and psd.2 (0.38 um), which the PDK's Magic technology file does not state by name.
 - The minimum of 2 crossings is the project's own bar, applied so that the two libraries compare.
 
 The ``template`` check holds each cell to its template as follows.
@@ -115,7 +125,7 @@ The ``template`` check holds each cell to its template as follows.
 - nwell lies inside the template's rectangle (from the well edge to the overhang above the top edge, and the overhang past both sides), and covers it wherever it meets a neighbour, which is within the overhang of either side edge and above the top edge. Inside the cell the well edge may step up.
 - At each side edge the implants cover exactly the spans of the cell's kind and nothing else, and no implant reaches past a side edge. A kind without an implant draws none of it anywhere.
 - Every signal pin is labelled on the pin layer only.
-- Every shape of diff and tap, poly, npc, li1, met1 and the implants keeps its setback from all four edges. The rails, the li1 straps under them and nwell join their neighbours' and are exempt, and the implants are held to their setback at the top and bottom edges only, because at the side edges the span check above holds them.
+- Every shape of diff and tap, poly, npc, li1, met1 and the implants keeps its setback from all four edges. The rails, the li1 straps under them and nwell join their neighbours' and are exempt. The implants are held to their setback at the top and bottom edges only, because at the side edges the span check above holds them, and so are the layers that ``side_joins`` names, which the ``abutment`` check holds at the side edges.
 
 A pin is a signal pin unless an abstract gives it USE POWER or USE GROUND, or it is labelled on nwell or pwell. The ``access`` check counts the crossings of every signal pin labelled on the pin layer, as the *Cell template* document defines them in its section on pins. A crossing is a track k within the template's reachable range on which an mcon of mcon.1 fits inside the pin's li1, with its centre on the track and its x on the 0.005 um manufacturing grid. The pin's li1 is all li1 joined to its pin shape through licon and mcon, as the LEF checks find it. The mcon's met1 landing encloses it by met1.4 on all sides and by met1.5 on two opposite sides, and both orientations are tried. The landing must keep met1.2 from every other met1 drawing (68/20) and met1 blockage (68/10) of the cell, measured as a Euclidean distance, while the pin's own met1 is no obstacle. mcon.1, met1.4, met1.5 and met1.2 are read by name from the drc section of the PDK's Magic technology file (0.17, 0.03, 0.06 and 0.14 um on sky130A). A pin whose li1 can't be found is a finding, because its crossings can't be counted.
 
@@ -126,6 +136,67 @@ The report lists every signal pin's crossings under ``access`` after the finding
    access: ran on 7 cells, 0 findings, 13 signal pins, at least 2 crossings on tracks 1 to 7 ...
      pin inv_1 A: 6 crossings, tracks 1 2 3 4 5 6
      pin xor2_1 B: 2 crossings, tracks 2 4, landing blocked on tracks 3 5
+
+Abutment
+--------
+
+The ``abutment`` check judges how row cells meet. A row cell is a cell whose outline is one row tall and whose first abstract with a SIZE gives the same height. Cells of another height, such as the seven double-height level shifters of sky130_fd_sc_hd, are listed in the report as left out. A cell without an outline is a finding. Where an abstract gives its SIZE, the cell's edges are taken from it and its pairs are still judged. Where none does, its profiles can't be built and it joins no pair.
+
+Each row cell is reduced to four edge profiles, each measured outward from its edge.
+
+============  ==============================================================================================
+profile       what it holds
+============  ==============================================================================================
+left, right   The met1 at the edge within each rail band, nwell within the overhang of the edge (plus one database unit) on either side of it, nsdm, psdm and each layer of ``side_joins`` within its spacing of the edge, and the nearest approach to the edge of every other setback layer (the held layers), not counting the rails and the li1 straps under them.
+top, bottom   For nwell, nsdm and psdm, every distinct height above the top edge (or depth below the bottom edge) at which the layer ends over some x of the cell, negative where it stops short.
+============  ==============================================================================================
+
+Because a side profile is measured from its own edge, the left edge of a cell in FN is its right edge in N. Every ordered pair of cells in N and FN is therefore a pair of side profiles, and a junction of P then Q is the mirror image of Q then P. The check judges each unordered pair of distinct profiles once, and the result stands for every cell pair in either order. A row of FS and S cells is the mirror image of a row of N and FN cells, so its side junctions are the same pairs. Across a shared rail a cell of the flipped row can sit anywhere along the one below, so every value of one top (or bottom) profile is held against every value of the other.
+
+===========  ==============  ==================================================================================
+where        layer           finding
+===========  ==============  ==================================================================================
+side edge    rail met1       The met1 of the two cells at the shared edge differs in a rail band, or neither has it there.
+side edge    nwell           A piece of nwell near the edge does not overlap or touch the other cell's, or neither cell's nwell reaches the edge.
+side edge    nsdm, psdm      nsdm of one cell overlaps psdm of the other.
+side edge    joining layers  Pieces of one layer that do not join lie nearer than its spacing, as a Euclidean distance.
+side edge    held layers     The nearest approaches of one layer sum to less than twice its setback.
+shared rail  nwell           The nwells stop apart by less than nwell.2a.
+shared rail  nsdm, psdm      One implant stops apart from the same implant by less than its spacing, or nsdm overlaps psdm.
+===========  ==============  ==================================================================================
+
+A gap of any width between the nwells of two abutted cells is a finding, because a well that does not join floats until a tap reaches it. Across a shared rail the nwells of two rows need not join, because each row's well is tied by its own taps, so there they must join or keep nwell.2a (1.27 um) apart. The spacing of nsdm and psdm is nsd.2 and psd.2, and that of npc is npc.2. The kit reads each of them from the PDK's Magic technology file where the file states it by name. The file states none of them, so nsd.2 and psd.2 come from the template's ``implant_spacing`` and npc.2 is twice the template's npc setback, and the report names the source of each. nwell.2a is read from the Magic technology file.
+
+Each finding names the first cell pair, in the library's order with N before FN, whose edges meet in that pair of profiles, and the number of ordered cell pairs that share them. This is the finding of the fault ``nwell_gap``:
+
+.. code-block:: text
+
+   inv_1 (N) then inv_1 (N): nwell break: the nwell of inv_1 on the right at y = 1.665 to 3.520 meets no nwell of inv_1 on the left, which draws none within 0.191 um of the shared edge; 18 cell pairs share these edges
+
+After the findings the report counts the edges, profiles and pairs, gives the nwell continuity of all pairs on a line of its own, and names the cells left out and the time the check took. On the project's library it reads:
+
+.. code-block:: text
+
+   side edges: 14 edges of 7 row cells in 10 profiles for 196 ordered junctions in N and FN; their rails, nwell and joining layers in 3 profiles, 6 pairs judged; the nearest approaches of 5 held layers in 31 values, judged in order
+   shared rails: 3 top and 3 bottom profiles, 6 and 6 pairs judged for 49 cell pairs across each rail in N or FN below FS or S
+   nwell continuity: 18 pairs judged, 0 nwell breaks
+   time: 0.01 s
+
+The rails, nwell and joining layers of the side profiles are judged pair by pair. The nearest approaches are judged layer by layer, each value against the values that fall short of twice the setback with it, so the many values that cells give there do not multiply the pairs.
+
+Rows between taps
+-----------------
+
+The ``array`` check builds a row of every row cell between two taps at the largest tap pitch, and holds the row to the latch-up rules LU.2 and LU.3. The pitch is derived with the procedures of ``block/tapcell.tcl``, which place the taps of the routed block, from the growth of ``ptap_reach`` and ``ntap_reach`` in the PDK's Magic technology file and the template's ``site_width`` and ``cut_size``. The project's pitch is 62 sites (29.76 um), as the worked calculation in the *Cell template* document gives, and that of sky130_fd_sc_hd is 65 sites (29.9 um).
+
+A row holds the library's tap cell at x = 0, the cell repeated as often as fits, fill cells that make up the rest, widest first, and a second tap one pitch from the first. A cell wider than the space between the taps, or a rest that no fill cell makes up, is a finding, because its row can't be built. In each row the check finds:
+
+- every well region that holds no tap contact of its kind, where a well region is a connected part of the row's nwell or of the row less nwell, and a tap contact is licon on tap whose centre lies in it,
+- every diffusion (65/20) that lies beyond the reach of all tap contacts of its own well region, P-diffusion under nwell against the N-tap contacts (LU.3) and N-diffusion against the P-tap contacts (LU.2).
+
+A contact reaches as far as Magic grows it. Its box is grown by the technology file's growth in x and in y separately, so the reach is a square, 15.0 um from the contact's centre on sky130A. Magic grows in steps and drops what lies across nwell after each step. The kit instead keeps only what lies in the contact's own well region, which comes to the same in a row whose wells run along it.
+
+The rows are written with the kit's GDS writer to ``build/arrays/LIBRARY.gds``, which holds every row cell and one structure ``array__CELL`` for each row, with the copies as one AREF, so that you can open a row in KLayout.
 
 Cut manifests
 -------------
@@ -159,7 +230,7 @@ exit        meaning
 Tests and faults
 ----------------
 
-The kit's tests are ``tests/gds.test``, ``tests/layermap.test``, ``tests/region.test``, ``tests/sheets.test``, ``tests/checks.test`` and ``tests/template_check.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes.
+The kit's tests are ``tests/gds.test``, ``tests/layermap.test``, ``tests/region.test``, ``tests/sheets.test``, ``tests/checks.test``, ``tests/template_check.test`` and ``tests/abutment.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes.
 
 =============  ==============================================================  ==============================================================
 check          just past (flagged)                                             just inside (clean)
@@ -181,19 +252,30 @@ access         a strip 1 unit short of track 3's mcon (1 crossing); a strip    a
                1 unit narrower than the mcon, or as wide with its centre off   strip 1 unit wider than the mcon; met1 0.14 um from both landings;
                the 5 nm grid (0); met1 0.135 um from the track 2 landing in    met1 0.135 um from one landing only, in either orientation
                both orientations (1)
+abutment       a tap whose psdm stops 0.375 um from a logic cell's; nwell      a tap whose implants stop 0.38 um from a logic cell's; nwells that
+               5 nm short of the edge; nwell pulled in 0.4 um; a rail 5 nm     meet exactly at the edge; full rails; diffusion 0.27 um apart
+               short of the edge; diffusion 0.265 um apart across the edge;    across the edge; psdm 0.38 um apart across the top rail; the
+               psdm 0.375 um apart across the top rail; a cell with no         project's tap, fill and logic cells in every pair
+               outline
+array          a row one site longer than the pitch (63 sites), whose          a row exactly at the pitch (62 sites); the pitch of 62 sites
+               diffusion from x = 15.24 to 15.48 um is beyond both taps;       (29.76 um) and the reach of 15.0 um of the worked calculation
+               nwell pulled in from a cell's edge, which leaves 29 wells
+               with no tap
 =============  ==============================================================  ==============================================================
 
 For ``cut_on_metal``, ``tests/cases/cut_pieces.tcl`` also damages copies of the library's own cells: in tap, conb_1, inv_1 and xor2_1 a rail mcon is replaced by two met1 halves, side by side or stacked, and in xor2_1 and tgmux2_1 an inner mcon is replaced by one five-vertex met1 boundary. Each copy is flagged, the same pieces over the kept mcon pass, and pieces that make a 175 nm square pass. A missing, garbled, short or repeated manifest line must stop the ``cuts`` check, and so must a library description without a boundary for ``labels`` and ``pins``.
 
-For ``template`` and ``access``, ``tests/cases/template_cells.tcl`` draws a clean three-site logic cell with pin A as a li1 strip over tracks 2 and 3, and the cells above as changes to it. The kit must exit 0 on the clean cell and list its pin, and exit 1 on the strip one unit short. It must exit 2, with the check that can't run naming the reason, on a library without a template or with a template file that is missing or garbled (both checks), on a library without kinds or abstracts and a template without ``rail_width`` or ``setback`` (``template``), and on a template without ``min_crossings`` (``access``). The first pattern of ``kinds`` must win in either order, and a cell that no pattern matches must stop the check. The worked calculation of pin A of inv_1 in the *Cell template* document is the hand calculation for ``access``, and the kit must give the same tracks, 1 to 6, on the library's own inv_1. The rule reader must return mcon.1, met1.4, met1.5 and met1.2 from the installed technology file, and must stop on a copy without met1.2, with mcon.1 given twice at different widths, or without the drc section's scalefactor.
+For ``template`` and ``access``, ``tests/cases/template_cells.tcl`` draws a clean three-site logic cell with pin A as a li1 strip over tracks 2 and 3, and the cells above as changes to it. The kit must exit 0 on the clean cell and list its pin, and exit 1 on the strip one unit short. The tap and fill of the abutment cases join every test library of these runs, so that its rows can be built. It must exit 2, with the check that can't run naming the reason, on a library without a template or with a template file that is missing or garbled (both checks), on a library without kinds or abstracts and a template without ``rail_width`` or ``setback`` (``template``), and on a template without ``min_crossings`` (``access``). The first pattern of ``kinds`` must win in either order, and a cell that no pattern matches must stop the check. The worked calculation of pin A of inv_1 in the *Cell template* document is the hand calculation for ``access``, and the kit must give the same tracks, 1 to 6, on the library's own inv_1. The rule reader must return mcon.1, met1.4, met1.5 and met1.2 from the installed technology file, and must stop on a copy without met1.2, with mcon.1 given twice at different widths, or without the drc section's scalefactor.
 
-Five copies of the layer map change only display settings: every layer hidden, colours and brightness changed, fill patterns, line styles and widths changed, every label purpose hidden, and every entry's validity flipped. The kit is run on a test library with findings in every check but ``map``, and each copy must give the same exit status and the same report line for line, except the lines that name the map.
+Five copies of the layer map change only display settings: every layer hidden, colours and brightness changed, fill patterns, line styles and widths changed, every label purpose hidden, and every entry's validity flipped. The kit is run on a test library with findings in every check but ``map``, and each copy must give the same exit status and the same report line for line, except the lines that name the map and the run times of ``abutment`` and ``array``.
+
+For ``abutment`` and ``array``, ``tests/cases/abutment_cells.tcl`` draws a one-site tap and fill, a two-site logic cell whose diffusion spans it within the setbacks, and the cells of the table above as changes to them. Each side junction of two unequal profiles is judged with either cell on the left, each pair across a rail with either cell below, and the nearer of two psdm spans across a rail is the one reported whichever comes first. A finding must name the first cell pair in the library's order, in either order of the cells. The kit must exit 0 on the tap, fill and logic cell and give its counts and time, exit 1 on a cell whose nwell is pulled in and report the break under ``abutment``, exit 1 on a cell with no outline and no LEF SIZE under both checks, and exit 2 on a library without a tap or with a tap that is not among its cells (``array``) and on a template without ``side_joins`` (``abutment``). A template without ``cut_size``, a technology file without ``ntap_reach`` and a row that no fill cell completes must each stop the row. The rows of the clean run are read back from their GDS. The test of design review R8 judges the project's built cells and finds nothing, and the test of R10 runs the kit on sky130_fd_sc_hd and checks that its pairs of profiles, under 1000, stand for every ordered junction.
 
 The LEF cases in ``tests/cases/check_cells.tcl`` draw one small cell and write a LEF for each case. A pin drawn as three touching li1 boxes against one LEF rectangle, and inner met1 against an OBS of two overlapping rectangles, are clean. A LEF pin one grid step short of its li1, a pin shape that the LEF pin does not reach, a met1 OBS one step short, a 68/10 blockage with no OBS, a LEF pin with no label, a label with no LEF pin and a SIZE one step short are each flagged. A missing LEF, a garbled number and an unknown statement inside a PORT stop both LEF checks and the run exits 2. Every cell of the project's library, supply straps and well pins included, compares equal with the LEF that Magic writes for it. ``tests/lef.test`` holds the LEF reader to KLayout's: every shape of the library's seven LEFs and of all 437 macros of the PDK's HD LEF, pin by pin and layer by layer, compares equal.
 
 The region geometry is compared with KLayout's Region booleans on 16 layouts of two layers, among them rings, paths, shapes that meet only at a corner and 80 rectangles from a fixed seed. Union, intersection, both differences, the merge, ``outside``, ``clip`` and ``beyond`` (the part of a region outside a box) must give the same area and the same merged polygons, holes included. The shape count of each pair of inv_1 is compared with KLayout's reading of the same GDS. The cut counts of the PDK's sky130_fd_sc_hd__macro_sparecell, whose cuts lie mostly in the four cells it places, and of sky130_fd_sc_hd__mux2_1 must equal KLayout's count through the hierarchy and the committed manifest.
 
-Five faults of ``signoff/pusheet.toml`` run the kit in a damaged copy of the project. The damage scripts and patches in ``tests/faults/`` say in their first lines that they are deliberate test bugs.
+Six faults of ``signoff/pusheet.toml`` run the kit in a damaged copy of the project. The damage scripts and patches in ``tests/faults/`` say in their first lines that they are deliberate test bugs.
 
 =========================  ================================================================  ==============
 fault                      damage                                                            caught by
@@ -203,6 +285,8 @@ fault                      damage                                               
 ``mask_fill_shape``        a 36/28 rectangle added to xor2_1's GDS                           mask
 ``label_off_conductor``    inv_1's A port moved in its layout script to a box with no li1    labels
 ``pin_one_short``          inv_1's A strip shortened to 1.0 to 1.735 um, leaving track 3     access
+``nwell_gap``              inv_1's nwell erased in its layout script from x = 1.2 um to      abutment
+                           past its right edge, 0.05 um short of the neighbour's overhang
 =========================  ================================================================  ==============
 
 Results
@@ -283,7 +367,48 @@ findings  cells  what they are
 1         1      met1 of sky130_fd_sc_hd__probec_p_8 past its right edge, from x = 5.52 to 5.84 um at both rails
 ========  =====  ==========================================================================================
 
-The npc band is the library's own way of joining cells, and its setback is the project's rule, so those findings describe the difference between the two templates rather than errors in the PDK. No cell but the seven level shifters is off the template in its rails or nwell.
+The npc band is the library's own way of joining cells, and its setback is the project's rule, so those findings describe the difference between the two templates rather than errors in the PDK. No cell but the seven level shifters is off the template in its rails or nwell. The template of sky130_fd_sc_hd now names npc in ``side_joins``, so the ``abutment`` check holds the band at the side edges instead, and at commit 2e60ca9 ``template`` makes the other 244 findings of the table (design review R27).
+
+Abutment and array findings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures are from ``bin/pusheet check libraries/pusheet.tcl`` and ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` at commit 2e60ca9, after ``make views hdlef``.
+
+On the project's library ``abutment`` ran on 7 row cells and found nothing. Their 14 edges give 10 side profiles, and their rails, nwell and implants fall into 3 profiles, one each for the tap, fill_1 and the logic cells. The 6 pairs of those therefore hold every pair of tap, fill and logic cell (design review R8). ``array`` built the row of each of the 7 cells between taps 62 sites apart and found nothing.
+
+On sky130_fd_sc_hd 439 of the 446 structures are row cells. The seven double-height level shifters ``lpflow_lsbuf_lh_isowell_4``, ``lpflow_lsbuf_lh_hl_isowell_tap_1``, ``_2`` and ``_4`` and ``lpflow_lsbuf_lh_isowell_tap_1``, ``_2`` and ``_4`` are left out, because the shipped LEF gives them a height of 5.44 um. The design review had estimated 430 row cells. The counts are those of design review R10:
+
+==================================================================  =======================
+item                                                                count
+==================================================================  =======================
+side edges of the row cells                                         878
+ordered junctions in N and FN that they stand for                   770,884
+side profiles                                                       535
+profiles of their rails, nwell and joining layers                   31, 496 pairs judged
+nearest-approach values of diff and tap, poly, li1 and met1         340
+top and bottom profiles                                             5 and 44, 15 and 990 pairs judged
+cell pairs across each shared rail                                  192,721
+==================================================================  =======================
+
+``abutment`` made 18 findings and ``array`` 13.
+
+========  ========  ==========================================================================================
+check     findings  what they are
+========  ========  ==========================================================================================
+abutment  13        no 236/0 outline in the seven fill cells, sky130_fd_sc_hd__probec_p_8 and the five taps, whose edges are taken from the SIZE of the shipped LEF (of the Magic LEF for sky130_ef_sc_hd__fill_2, which the shipped LEFs do not hold)
+abutment  5         met1 of sky130_fd_sc_hd__probec_p_8 reaching 0.32 um past its right edge at both rails, which comes nearer than 0.14 um to the met1 of the neighbour in 95 ordered cell pairs
+array     13        the same 13 cells without an outline, whose widths are taken from their SIZE
+========  ========  ==========================================================================================
+
+The first findings of ``abutment`` after the cells without an outline are these. The met1 of each named cell lies 0.07 to 0.09 um from its edge, which keeps the setback of 0.07 um, and the overlap comes from the probe cell alone.
+
+.. code-block:: text
+
+   sky130_fd_sc_hd__probec_p_8 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__probec_p_8 on the left and sky130_fd_sc_hd__probec_p_8 on the right come -0.640 um apart across the shared edge (-0.320 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 1 cell pair has these edges
+   sky130_fd_sc_hd__lpflow_clkbufkapwr_1 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 and sky130_fd_sc_hd__probec_p_8 come -0.250 um apart across the shared edge (0.070 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 64 cell pairs share these edges
+   sky130_fd_sc_hd__o211ai_4 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__o211ai_4 and sky130_fd_sc_hd__probec_p_8 come -0.240 um apart across the shared edge (0.080 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 2 cell pairs share these edges
+
+No pair of row cells breaks its rails or nwell, overlaps nsdm with psdm or brings two implants or two npc bands nearer than their spacing, side by side or across a shared rail. Every row between two ``tapvpwrvgnd_1`` taps 65 sites apart holds each well to a tap and each diffusion within 15.0 um of a tap contact of its well. The sky130hd platform of OpenROAD-flow-scripts places its taps with ``tapcell -distance 14``, 28 um apart in an inner row, within that pitch.
 
 ``access`` counted 1764 signal pins of sky130_fd_sc_hd and made 650 findings. 649 pins have a single reachable crossing, and the li1 of the RESET_B pin of sky130_fd_sc_hd__dfbbp_1 can't be found, because its label has no li1 pin shape under it. The landing rule removes 142 of the 4924 tracks on which an mcon fits, in 119 pins.
 
@@ -327,3 +452,17 @@ The step times are single runs with each step timed by ``clock microseconds``, s
 - a rectangular GDS boundary goes straight into its sheet, and a LEF RECT is converted by its two corners,
 - a label's pin shape is found by comparing coordinates, and the parts under each pin shape are found once a cell,
 - a LEF pin that equals its drawing skips the two differences.
+
+At commit 2e60ca9 the thirteen checks execute 45.6 G instructions, counted with ``valgrind --tool=callgrind tclsh bin/pusheet check libraries/sky130_fd_sc_hd.tcl``, against 41.0 G for the eleven checks of commit 1825be6, so ``abutment`` and ``array`` add 11% to the run. The peak resident memory rose from 217 MB to 249 MB, mostly for the rows held before they are written. In five runs at that commit, each step timed by ``clock microseconds`` on the same busy machine, the two checks took:
+
+==============================================  ==============
+step                                            time
+==============================================  ==============
+``abutment``, the profiles of 439 row cells     0.16 to 0.30 s
+``abutment``, judging the pairs                 0.07 to 0.15 s
+``array``, the parts of each cell               0.05 to 0.09 s
+``array``, building and judging 439 rows        0.25 to 0.49 s
+``array``, writing the rows and cells to GDS    0.25 to 0.46 s
+==============================================  ==============
+
+The profiles of a large cell are found slab by slab rather than box by box, and the kit's GDS writer encodes a boundary in one step. Both were changed for these checks, and the writer writes the same bytes as before.

@@ -49,7 +49,7 @@ tap    y = 2.045 to 3.14, full width      y = 0.19 to 1.285, full width
 fill   none                               none
 =====  =================================  =======================================
 
-Two implants of the same kind must be 0.38 apart or join (nsd.2, psd.2, and the same width rules). The spans follow from that rule.
+Two implants of the same kind must be 0.38 apart or join (nsd.2, psd.2, and the same width rules). The spans follow from that rule. The PDK's Magic technology file does not state nsd.2 and psd.2 by name, so the template holds the spacing as ``implant_spacing``, which the kit's ``abutment`` check reads.
 
 - Every implant stops 0.19 short of the top and bottom edges. Cells in a flipped row above or below then leave exactly 0.38 between implants, whatever the two cells are, and no implant can meet another at a corner across the row boundary.
 - In logic cells both implants reach the side edges, so neighbouring logic cells share one implant.
@@ -74,7 +74,7 @@ met1       0.07     met1.2 (0.14)
 implants   0.19     nsd.2 and psd.2 (0.38), top and bottom edges only
 =========  =======  =============================
 
-The rails, the li1 straps under them and the nwell join their neighbours' and are exempt. So are the implants of logic and tap cells at the side edges, where the implant table above shows how they meet.
+The rails, the li1 straps under them and the nwell join their neighbours' and are exempt. So are the implants of logic and tap cells at the side edges, where the implant table above shows how they meet. A template can name more layers that join at the side edges in ``side_joins``, and this one names none.
 
 Pins
 ----
@@ -123,3 +123,5 @@ Place a tap at site 0 and the next at site n. Their contacts are centred at x = 
 - At n = 63 (30.24) the span from x = 15.24 to 15.48 is reached by neither tap. A cell on sites 30 to 32, such as ``inv_1``, has diffusion from x = 14.765 to 15.485, so it would be flagged.
 
 The largest tap pitch is therefore 62 sites, 29.76 um between tap contact centres.
+
+The kit's ``array`` check derives the same 62 sites with the procedures of ``block/tapcell.tcl`` and builds a row of every cell between two taps at that pitch. In its tests a row of a two-site cell at 63 sites leaves diffusion from x = 15.24 to 15.48 beyond the reach of both taps.
