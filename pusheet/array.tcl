@@ -259,7 +259,7 @@ proc ::pusheet::array::judge {cell placements copies parts prepared unit_um} {
     return $findings
 }
 
-# Return the GDS structures of a cell's shapes and of its row
+# Return the GDS structure of a cell's flattened shapes
 # A flattened box or path holds its outline, so it is written as a boundary.
 proc ::pusheet::array::structure {shapes} {
     return [lmap shape $shapes {
@@ -270,6 +270,7 @@ proc ::pusheet::array::structure {shapes} {
     }]
 }
 
+# Return the references that place a row, with the copies of its cell as one AREF
 proc ::pusheet::array::references {placements copies} {
     lassign [lindex $placements 0] tap x
     set elements [list [::pusheet::gds::ref $tap $x 0]]
