@@ -113,7 +113,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - low
      - A marker database placed on its cell and box has no place for findings with no cell or box, for abutment findings that stand for many cell pairs, or for arrays that are in no GDS.
      - The kit writes one layout of every cell, pair and array it built; abutment findings go on the first pair, array findings on their array, and findings with no geometry are items with text only.
-     - ``bin/pusheet check`` writes ``build/reports/LIBRARY.lyrdb`` and ``LIBRARY.gds`` beside each report. A finding of no cell, such as a map finding, is an item on the layout's top cell with its text alone. ``tests/checks.test`` reads the database and the layout back with KLayout's Python API: on a test library with findings in every check but ``map`` the item count of each category equals the report's finding count, on a clean library every category is there with no item, and a map finding is one item on the top cell.
+     - ``bin/pusheet check`` writes ``build/reports/LIBRARY.lyrdb`` and ``LIBRARY.gds`` beside each report. An abutment finding goes on the first pair of cells its profiles stand for, built as ``pair__...`` with an edge along the shared side, and an array finding on its row, ``array__CELL``. A finding of no cell, such as a map finding, is an item on the layout's top cell with its text alone. ``tests/checks.test`` reads the database and the layout back with KLayout's Python API: on a test library with findings in every check but ``map`` the item count of each category equals the report's finding count and every abutment finding of a pair lies on its pair cell, on a clean library every category is there with no item, and a map finding is one item on the top cell.
    * - R21
      - high
      - ``cut_on_metal`` missed 7 of 90 damaged copies of the library's GDS: an mcon replaced by two 68/20 halves (in tap, conb_1, inv_1 and xor2_1), or by one 68/20 boundary with a fifth vertex in an edge (in xor2_1 and tgmux2_1). The cut sheet was as empty as in ``mcon_on_met1``, and the kit exited 0.

@@ -8,7 +8,7 @@ The QA kit reads a cell library the way the fab does, as a stack of sheets in wh
    bin/pusheet check libraries/pusheet.tcl
    bin/pusheet check libraries/sky130_fd_sc_hd.tcl
 
-Each run writes ``build/reports/LIBRARY.txt`` and prints the same text, and writes the rows that the ``array`` check builds to ``build/arrays/LIBRARY.gds``. ``make`` and ``make test`` run both. The kit never reads the output of ``signoff``.
+Each run writes ``build/reports/LIBRARY.txt`` and prints the same text, and beside it a KLayout marker database and a layout that holds every cell with the rows and pairs that the checks build. ``make`` and ``make test`` run both. The kit never reads the output of ``signoff``.
 
 Libraries
 ---------
@@ -196,7 +196,7 @@ A row holds the library's tap cell at x = 0, the cell repeated as often as fits,
 
 A contact reaches as far as Magic grows it. Its box is grown by the technology file's growth in x and in y separately, so the reach is a square, 15.0 um from the contact's centre on sky130A. Magic grows in steps and drops what lies across nwell after each step. The kit instead keeps only what lies in the contact's own well region, which comes to the same in a row whose wells run along it.
 
-The rows are written with the kit's GDS writer to ``build/arrays/LIBRARY.gds``, which holds every row cell and one structure ``array__CELL`` for each row, with the copies as one AREF, so that you can open a row in KLayout.
+Each row is written with the kit's GDS writer into the library's layout ``build/reports/LIBRARY.gds`` as one structure ``array__CELL``, which places the taps and the copies, the copies as one AREF, so that you can open a row in KLayout.
 
 Cut manifests
 -------------
@@ -229,7 +229,7 @@ exit        meaning
 
 ``make reports`` runs the kit on both libraries and copies both text reports into ``reports/``, where they are committed. ``make test`` fails on 1 or 2 for the project's own library, and on 2 alone for sky130_fd_sc_hd, whose findings are the PDK's.
 
-Beside each text report the kit writes ``build/reports/LIBRARY.lyrdb``, a KLayout marker database, and ``build/reports/LIBRARY.gds``, one layout of every cell that the run read, placed in rows under the top cell ``LIBRARY_layout``, with the cells that the checks built. Open the layout in KLayout, load the markers with *Tools, Marker Browser*, and step through the findings. The database has one category for each check, named after it and described as ran or not, and one item for each finding, the findings past the first 50 included. A finding is placed on its cell, with the boxes and points its text gives in um in the cell's own coordinates. A finding of no cell, such as a map finding, is an item on the top cell with its text alone, and so is a cut count, which names its cell but no box. The cells of the project's library come from one GDS file each and those of sky130_fd_sc_hd from the PDK's one file, so the layout copies the structures of the checked cells, and every structure they place, byte for byte from their streams.
+Beside each text report the kit writes ``build/reports/LIBRARY.lyrdb``, a KLayout marker database, and ``build/reports/LIBRARY.gds``, one layout of every cell that the run read, placed in rows under the top cell ``LIBRARY_layout``, with the cells that the checks built. Open the layout in KLayout, load the markers with *Tools, Marker Browser*, and step through the findings. The database has one category for each check, named after it and described as ran or not, and one item for each finding, the findings past the first 50 included. A finding is placed on its cell, with the boxes and points its text gives in um in the cell's own coordinates. An ``array`` finding is placed on its row, ``array__CELL``, whose coordinates its boxes use. An ``abutment`` finding is placed on the first pair of cells that its profiles stand for, which the kit builds for it as ``pair__A__N__then__B__FN`` (or ``under`` and ``over`` for a flipped row sharing a rail), with an edge along the shared side or rail. A finding of no cell, such as a map finding, is an item on the top cell with its text alone. A cut count names its cell but no box, so it is an item on its cell with no geometry. The cells of the project's library come from one GDS file each and those of sky130_fd_sc_hd from the PDK's one file, so the layout copies the structures of the checked cells, and every structure they place, byte for byte from their streams.
 
 Signoff's verdict
 ~~~~~~~~~~~~~~~~~

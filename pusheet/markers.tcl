@@ -38,9 +38,9 @@ proc ::pusheet::markers::quoted {text} {
 }
 
 # Write the marker database of the report's checks
-# Each check is a category, each finding an item on its cell with its boxes and points;
-# a finding of no cell goes on the top cell with its text alone.
-proc ::pusheet::markers::write {path description top cells sections checks} {
+# Each check is a category, and each item {check cell boxes points edges text} goes
+# on its cell with its boxes, points and edges in um.
+proc ::pusheet::markers::write {path description top cells sections checks items} {
     set lines [list {<?xml version="1.0" encoding="utf-8"?>} <report-database>]
     lappend lines " <description>[xml $description]</description>" " <original-file/>" \
         " <generator>bin/pusheet</generator>" " <top-cell>[xml $top]</top-cell>" " <tags>" " </tags>" " <categories>"
@@ -56,28 +56,23 @@ proc ::pusheet::markers::write {path description top cells sections checks} {
             "   <references>" "   </references>" "  </cell>"
     }
     lappend lines " </cells>" " <items>"
-    set count 0
-    foreach check $checks {
-        foreach finding [dict get $sections $check findings] {
-            lassign [place $finding $cells] cell boxes points
-            if {$cell eq ""} {
-                set cell $top
-                set boxes {}
-                set points {}
-            }
-            lappend lines "  <item>" "   <tags/>" "   <category>[xml $check]</category>" "   <cell>[xml $cell]</cell>" \
-                "   <visited>false</visited>" "   <multiplicity>1</multiplicity>" "   <comment/>" "   <image/>" "   <values>"
-            foreach box $boxes {
-                lassign $box x0 y0 x1 y1
-                lappend lines "    <value>box: ($x0,$y0;$x1,$y1)</value>"
-            }
-            foreach point $points {
-                lassign $point x y
-                lappend lines "    <value>label: ('',r0 $x,$y)</value>"
-            }
-            lappend lines "    <value>text: [xml [quoted $finding]]</value>" "   </values>" "  </item>"
-            incr count
+    foreach item $items {
+        lassign $item check cell boxes points edges text
+        lappend lines "  <item>" "   <tags/>" "   <category>[xml $check]</category>" "   <cell>[xml $cell]</cell>" \
+            "   <visited>false</visited>" "   <multiplicity>1</multiplicity>" "   <comment/>" "   <image/>" "   <values>"
+        foreach box $boxes {
+            lassign $box x0 y0 x1 y1
+            lappend lines "    <value>box: ($x0,$y0;$x1,$y1)</value>"
         }
+        foreach point $points {
+            lassign $point x y
+            lappend lines "    <value>label: ('',r0 $x,$y)</value>"
+        }
+        foreach edge $edges {
+            lassign $edge x0 y0 x1 y1
+            lappend lines "    <value>edge: ($x0,$y0;$x1,$y1)</value>"
+        }
+        lappend lines "    <value>text: [xml [quoted $text]]</value>" "   </values>" "  </item>"
     }
     lappend lines " </items>" </report-database>
     file mkdir [file dirname $path]
@@ -85,7 +80,7 @@ proc ::pusheet::markers::write {path description top cells sections checks} {
     fconfigure $handle -encoding utf-8
     puts $handle [join $lines \n]
     close $handle
-    return $count
+    return [llength $items]
 }
 
 # Return a top cell that places the given cells side by side in rows, each at its outline's size

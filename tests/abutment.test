@@ -371,13 +371,13 @@ test abutment-kit-no-outline "a cell with no outline and no LEF SIZE is a findin
         [regexp -line {^  abut_no_outline: no 235/4 outline and no LEF SIZE, so its row can't be built$} $output]
 } {1 1 1}
 
-test abutment-kit-arrays "the kit writes each row as an array between its taps" {
-    puts "abutment: read back build/arrays/abut_clean.gds"
-    set library [::pusheet::gds::read [file join $root build arrays abut_clean.gds]]
+test abutment-kit-arrays "the kit places each row in the library's layout as an array between its taps" {
+    puts "abutment: read back build/reports/abut_clean.gds"
+    set library [::pusheet::gds::read [file join $root build reports abut_clean.gds]]
     set row [dict get $library cells array__abut_logic]
     list [lsort [dict keys [dict get $library cells]]] [lmap element $row {list [dict get $element sname] [lrange [dict get $element xy] 0 1]}] \
         [dict get [lindex $row 1] columns]
-} {{abut_fill abut_logic abut_tap array__abut_fill array__abut_logic array__abut_tap} {{abut_tap {0 0}} {abut_logic {480 0}} {abut_fill {29280 0}} {abut_tap {29760 0}}} 30}
+} {{abut_clean_layout abut_fill abut_logic abut_tap array__abut_fill array__abut_logic array__abut_tap} {{abut_tap {0 0}} {abut_logic {480 0}} {abut_fill {29280 0}} {abut_tap {29760 0}}} 30}
 
 foreach {name keys check pattern} {
     no_tap {tap -} array "the library description gives no tap"

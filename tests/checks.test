@@ -548,6 +548,8 @@ database = rdb.ReportDatabase("markers")
 database.load(sys.argv[1] + ".lyrdb")
 for category in database.each_category():
     print("category", category.name(), category.num_items())
+for item in database.each_item():
+    print("item", database.category_by_id(item.category_id()).name(), database.cell_by_id(item.cell_id()).name())
 layout = db.Layout()
 layout.read(sys.argv[1] + ".gds")
 print("top", " ".join(cell.name for cell in layout.top_cells()))
@@ -557,14 +559,16 @@ print("klayout: done")
     set counts {}
     set top ""
     set cells 0
+    set placed {}
     foreach line [split [::klayout_run checks $script $base] \n] {
         switch -- [lindex $line 0] {
             category { dict set counts [lindex $line 1] [lindex $line 2] }
+            item { dict lappend placed [lindex $line 1] [lindex $line 2] }
             top { set top [lrange $line 1 end] }
             cells { set cells [lindex $line 1] }
         }
     }
-    return [list $counts $top $cells]
+    return [list $counts $top $cells $placed]
 }
 
 # Return each check's finding count from a report
@@ -585,11 +589,16 @@ test checks-markers-findings "the marker database holds one item for each findin
     set description [::checks_test::display_library]
     lassign [::checks_test::kit $description] code output
     set base [file join $::root build reports display]
-    lassign [::checks_test::markers $base] counts top cells
+    lassign [::checks_test::markers $base] counts top cells placed
     set reported [::checks_test::report_counts $output]
-    list $code [expr {$counts eq $reported}] [expr {[dict size $counts] >= 11}] \
-        [expr {[tcl::mathop::+ {*}[dict values $counts]] > 10}] $top $cells
-} {1 1 1 1 display_layout 10}
+
+    # Abutment findings of a pair lie on that pair of cells, which the layout holds beside a row of each row cell
+    set pairs [regexp -all -line {^  \S+ \(\w+\) (?:then|under|over) \S+ \(\w+\): } $output]
+    set on_pairs [expr {$pairs > 0 && [llength [lsearch -all [dict get $placed abutment] pair__*]] == $pairs}]
+    list $code [expr {$counts eq $reported}] [expr {[dict size $counts] >= 13}] \
+        [expr {[tcl::mathop::+ {*}[dict values $counts]] > 10}] $top [expr {$cells > 12}] \
+        [expr {[dict get $counts abutment] > 0}] $on_pairs
+} {1 1 1 1 display_layout 1 1 1}
 
 test checks-markers-clean "a clean library's marker database still holds every category, with no item" {
     puts "checks: marker database of a clean library"
@@ -611,9 +620,9 @@ test checks-markers-map "a map finding is an item on the top cell with its text 
     set fake [file join $::checks_test::folder no_mcon_root]
     set gds [file join $::checks_test::folder check_cells.gds]
     lassign [::checks_test::kit [::checks_test::describe map_failed $gds {drawn}] PDK_ROOT=$fake] code output
-    lassign [::checks_test::markers [file join $::root build reports map_failed]] counts top
-    list $code [dict get $counts map] [tcl::mathop::+ {*}[dict values $counts]]
-} {2 1 1}
+    lassign [::checks_test::markers [file join $::root build reports map_failed]] counts top cells placed
+    list $code [dict get $counts map] [tcl::mathop::+ {*}[dict values $counts]] [dict get $placed map]
+} {2 1 1 map_failed_layout}
 
 # Run bin/pusheet report on a library description whose signoff configuration has the given report.json
 proc ::checks_test::verdict {name json} {
