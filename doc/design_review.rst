@@ -73,7 +73,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - ``pusheet check`` was to copy the verdict from ``signoff``'s report.json, which ``signoff`` deletes at the start of a run, while its faults run ``pusheet check`` in between.
      - ``pusheet check`` never reads ``signoff``'s output; ``pusheet report`` adds the verdict after ``signoff run``.
-     - ``bin/pusheet check`` reads no output of ``signoff``. The six faults that run it as their command (``mcon_on_met1``, ``mask_layer_shape``, ``mask_fill_shape``, ``label_off_conductor``, ``pin_one_short``, ``nwell_gap``) pass on the clean copy and are caught in ``signoff run signoff/pusheet.toml``. Not built yet: ``bin/pusheet report``, which is to add the verdict (``unbuilt:kit:report``).
+     - ``bin/pusheet check`` reads no output of ``signoff``. The six faults that run it as their command (``mcon_on_met1``, ``mask_layer_shape``, ``mask_fill_shape``, ``label_off_conductor``, ``pin_one_short``, ``nwell_gap``) pass on the clean copy and are caught in ``signoff run signoff/pusheet.toml``. ``bin/pusheet report`` adds the verdict after ``signoff run`` (``make signoff`` runs it), and ``tests/checks.test`` shows it exits 2 and says that ``signoff`` did not run when report.json is missing, empty or has no verdict.
    * - R13
      - medium
      - The ss corner was labelled "RC high", but the extracted netlist holds plain capacitors, so the label claimed nothing.
