@@ -82,7 +82,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
    * - R14
      - high
      - Two cells that are each DRC clean can break a spacing rule where they abut, and the kit's edge profiles hold only rails, wells and implants that reach the edge. Shown by moving li1 of ``inv_1`` to 0.05 um from both side edges in a copy of the repository: ``signoff run signoff/pusheet.toml --only drc,abutment`` passed drc and failed abutment on li.3 (0.17 um), in KLayout and in Magic.
-     - Every shape that does not join its neighbour's keeps half its spacing rule from all four edges (diff 0.135, poly 0.105, npc 0.135, li1 0.085, met1 0.07, implants 0.19 from the top and bottom), as ``doc/template.rst`` gives. The kit's ``template`` check enforces the setbacks, and its edge profiles hold every shape within its setback of an edge.
+     - Every shape that does not join its neighbour's keeps half its spacing rule from all four edges (diff 0.135, poly 0.105, npc 0.135, li1 0.085, met1 0.07, implants 0.19 from the top and bottom), as the *Cell template* guide gives. The kit's ``template`` check enforces the setbacks, and its edge profiles hold every shape within its setback of an edge.
      - The three cells are drawn to the setbacks and pass ``signoff`` abutment in every pair and flip. The kit's ``template`` check holds every shape that does not join its neighbour's to its setback, and ``tests/template_check.test`` puts a shape of each setback layer on its setback (clean) and 5 nm inside it (flagged). Every cell of the library passes the check. The kit's ``abutment`` check also sums the nearest approach of each held layer on both sides of every edge, and flags a pair that comes nearer than twice the setback. ``tests/abutment.test`` passes diffusion 0.27 um apart across an edge and flags 0.265 um in both orders.
    * - R15
      - high

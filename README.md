@@ -2,9 +2,11 @@
 
 pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell library on which the kit is proved. The kit reads a library the way the fab does, as a stack of GDS sheets in which every layer/datatype pair is a separate job, and checks each sheet against the layer map of the installed PDK. The library holds pass-transistor and modified gate-diffusion-input cells on a 3.33 um row, in the style of the PDK's high-speed library, and is signed off with `signoff`.
 
-The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`), checks each single sheet (the licon and mcon counts against each cell's committed manifest in `cuts`, labels on their own film in `labels` and pin shapes inside their drawing in `pins`), holds each LEF abstract to the sheets (`lef_pins` and `lef_obs`), holds every cell to its library's template (`template`) and counts the met1 track crossings that a router can reach on each signal pin (`access`). `doc/kit.rst` describes it.
+The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`), checks each single sheet (the licon and mcon counts against each cell's committed manifest in `cuts`, labels on their own film in `labels` and pin shapes inside their drawing in `pins`), holds each LEF abstract to the sheets (`lef_pins` and `lef_obs`), holds every cell to its library's template (`template`) and counts the met1 track crossings that a router can reach on each signal pin (`access`). The *QA kit* guide describes it.
 
 The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the two transmission-gate cells meet the stated swing at both corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
+
+The guides that this file names by title (*QA kit*, *Cell template*, *Cells*, *Characterisation*, *Routed block* and *Design review findings*) are the reStructuredText files in `doc/`.
 
 ## Commands
 
@@ -51,7 +53,7 @@ The PDK is read where it is installed, from `$PDK_ROOT/$PDK` (defaults `/opt/pdk
 
 Each cell's layout is a Magic Tcl script, `cells/CELL/layout.tcl`, which draws the cell with the helpers in `template/draw.tcl`. The two transmission-gate cells share one floorplan, drawn by `cells/tgate.tcl`. The helpers draw what every cell shares (rails, li1 straps and their mcons, wells, implant hints, boundary and supply labels) from the values in `template/pusheet.tcl`, so each value is held once. `make mag` writes `build/mag/CELL.mag`, which you can open in Magic, and `make gds lef` writes the GDS and LEF from that file.
 
-The template is explained in `doc/template.rst`, with the PDK rule behind each value and two worked calculations: the reachable met1 track crossings of a pin and the largest tap pitch.
+The template is explained in the *Cell template* guide, with the PDK rule behind each value and two worked calculations: the reachable met1 track crossings of a pin and the largest tap pitch.
 
 | cell | function | sites | ports |
 |---|---|---|---|
@@ -63,13 +65,13 @@ The template is explained in `doc/template.rst`, with the PDK rule behind each v
 | tap | ties nwell to VPWR and the substrate to VGND | 1 | VGND VPWR |
 | fill_1 | none | 1 | VGND VNB VPB VPWR |
 
-`cells/cells.tcl` gives each cell's kind, width, ports, function, drive class and pass nodes. `doc/cells.rst` describes the circuits, their sizing and the floorplan of the transmission-gate cells.
+`cells/cells.tcl` gives each cell's kind, width, ports, function, drive class and pass nodes. The *Cells* guide describes the circuits, their sizing and the floorplan of the transmission-gate cells.
 
 ## Limits
 
 - Every row cell is a whole number of 0.48 um sites wide and 3.33 um high, with its origin at the lower left corner.
 - A row must be filled from tap to tap. A gap of one to three sites leaves the nwell of its neighbours 0.10 to 1.06 um apart, below nwell.2a (1.27 um).
-- Tap cells must be placed no more than 62 sites (29.76 um) apart, centre to centre, along every well band. `doc/template.rst` derives this pitch from LU.2 and LU.3. In a block, `block/tapcell.tcl` passes OpenROAD's `tapcell` half of it, 14.88 um, because `tapcell` staggers alternate rows (`doc/block.rst`).
+- Tap cells must be placed no more than 62 sites (29.76 um) apart, centre to centre, along every well band. The *Cell template* guide derives this pitch from LU.2 and LU.3. In a block, `block/tapcell.tcl` passes OpenROAD's `tapcell` half of it, 14.88 um, because `tapcell` staggers alternate rows (the *Routed block* guide).
 - The library has no AND, OR, NAND or NOR gate yet. Synthesis maps AND and OR onto tgmux2_1 (`block/synth.tcl`), because ABC cannot map onto the Liberty file alone.
 - The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), which their LEF carries as obstructions, so a router must reach their pins on the other tracks. The kit's `access` check counts each pin's reachable crossings with that met1 in the way, and every pin keeps at least the 2 that the template asks for.
 - Liberty covers the two corners of the specification only, tt_025C_1v80 and ss_100C_1v60, with C-only extraction (nominal interconnect) at both. Each table is 7 by 7, from 0.01 to 1.5 ns of input transition and from 0.0005 pF to the drive class's largest load, so `max_transition` is 1.5 ns on inputs. `max_capacitance` is 0.1812843 pF on drive-1 outputs and 0.3158668 pF on buf_2's.
@@ -77,7 +79,7 @@ The template is explained in `doc/template.rst`, with the PDK rule behind each v
 
 ## Sign-off
 
-`signoff/pusheet.limits.toml` is the locked specification: kind, kit, corners, the swing rows and the area goals. `signoff/pusheet.toml` includes it and adds the cells, their paths, the benches, the routed block, the views that must equal the rebuilt ones (LEF, Liberty, Verilog and the cut manifests) and six faults: `tgmux2_swap`, which `logic` must catch, and the five of the QA kit (`doc/kit.rst`). The tap and fill cells have no logic, so `benches/tap.sp` and `benches/fill.sp` stand in for their logic and arcs and hold the DC current between the rails to 1 pA.
+`signoff/pusheet.limits.toml` is the locked specification: kind, kit, corners, the swing rows and the area goals. `signoff/pusheet.toml` includes it and adds the cells, their paths, the benches, the routed block, the views that must equal the rebuilt ones (LEF, Liberty, Verilog and the cut manifests) and six faults: `tgmux2_swap`, which `logic` must catch, and the five of the QA kit (the *QA kit* guide). The tap and fill cells have no logic, so `benches/tap.sp` and `benches/fill.sp` stand in for their logic and arcs and hold the DC current between the rails to 1 pA.
 
 The benches run at both corners on the netlists that `signoff` extracts.
 
@@ -90,8 +92,8 @@ The benches run at both corners on the netlists that `signoff` extracts.
 
 `benches/swing.tcl` writes the swing decks from `cells/cells.tcl`; run it after you change a cell's pins or pass nodes. You can run one bench with `signoff sim signoff/pusheet.toml BENCH`.
 
-The block is a SECDED decoder for 32 data bits and 7 check bits, placed and routed with the library by ORFS (`make block`), and `signoff` holds it in `routed`. It is closed at the slow corner with a period of 7.35 ns, and `make block` fails when OpenSTA finds a negative setup slack on the routed netlist at either corner. `doc/block.rst` gives its flow, its tap placement and its figures.
+The block is a SECDED decoder for 32 data bits and 7 check bits, placed and routed with the library by ORFS (`make block`), and `signoff` holds it in `routed`. It is closed at the slow corner with a period of 7.35 ns, and `make block` fails when OpenSTA finds a negative setup slack on the routed netlist at either corner. The *Routed block* guide gives its flow, its tap placement and its figures.
 
-`doc/characterisation.rst` describes the characteriser and gives its error against the PDK's own tables, which `signoff/kitref.toml` holds to a median of 10% in the check `reference`.
+The *Characterisation* guide describes the characteriser and gives its error against the PDK's own tables, which `signoff/kitref.toml` holds to a median of 10% in the check `reference`.
 
-Design review findings and the tests or runs that cover them are listed in `doc/design_review.rst`.
+Design review findings and the tests or runs that cover them are listed in the *Design review findings*.
