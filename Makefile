@@ -32,8 +32,13 @@ BLOCK_SOURCES := block/secded_decoder.sdc block/config.mk block/platform.tcl blo
 BLOCK_SYNTH := build/block/secded_decoder_synth.v
 HD_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 HD_LEFS := build/lef/sky130_fd_sc_hd.cells
+HS_CELLS := sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__mux2_1 sky130_fd_sc_hs__xor2_1 sky130_fd_sc_hs__buf_2 sky130_fd_sc_hs__conb_1
+HS_GDS := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
+HS_PLAIN := $(HS_CELLS:%=build/compare/magic/%.spice)
+HS_SCHEMATICS := $(HS_CELLS:%=build/compare/schematic/%.spice)
+HS_EXTRACTED := $(HS_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views schematic mag gds lef hdlef manifest extract liberty verilog kitref bias block reports test tests signoff signoff-kitref clean
+.PHONY: all views schematic mag gds lef hdlef manifest extract liberty verilog kitref bias compare-cells block reports test tests signoff signoff-kitref clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -102,6 +107,20 @@ $(KIT_LIBERTY): $(KIT_EXTRACTED) $(CHAR) signoff/kitref.toml
 # Simulate the PDK's inv_1 at one point with and without sa and sb, beside the PDK's table
 bias: build/extracted/sky130_fd_sc_hd__inv_1.spice
 	tclsh char/bias.tcl
+
+# Put each row cell beside its sky130_fd_sc_hs counterpart on one bench, a study that CI does not run
+compare-cells: $(EXTRACTED) $(HS_EXTRACTED) char/compare.tcl $(CHAR)
+	tclsh char/compare.tcl
+
+# Write each hs schematic from a plain Magic extraction of the hs GDS, then extract the hs cells with signoff
+$(HS_PLAIN) &: $(HS_GDS) scripts/hs_extract.tcl
+	@mkdir -p build/compare
+	CELLS="$(HS_CELLS)" $(MAGIC) scripts/hs_extract.tcl < /dev/null > build/compare/hs_extract.log 2>&1 || { cat build/compare/hs_extract.log; exit 1; }
+	@grep -q "^hs_extract: done" build/compare/hs_extract.log || { cat build/compare/hs_extract.log; exit 1; }
+$(HS_SCHEMATICS) &: $(HS_PLAIN) char/compare.tcl cells/cells.tcl
+	tclsh char/compare.tcl -schematics
+$(HS_EXTRACTED) &: $(HS_SCHEMATICS) signoff/compare_hs.toml
+	$(SIGNOFF) extract signoff/compare_hs.toml
 
 # Place and route the SECDED decoder through ORFS on the library's own platform, then time it at both corners
 # The flow starts from the netlist of block/synth.tcl and keeps its own results, so stale ones are removed first.

@@ -19,6 +19,7 @@ You run the commands from the repository's root.
 | `make hdlef` | writes a LEF abstract of every cell in the PDK's sky130_fd_sc_hd GDS with Magic, one file a cell in `build/lef/sky130_fd_sc_hd/`, for the kit's report on that library (`make reports` runs it first) |
 | `tclsh scripts/sim.tcl -corner CORNER -netlist FILE DECK` | runs one bench outside `signoff` with the PDK's models at a corner of the specification, as the tests do |
 | `tclsh char/characterise.tcl [-jobs N] [-corner NAME] [-cell NAME]` | characterises the library (or `-library kitref`, the three PDK cells) from `build/extracted/`, one ngspice run a core |
+| `make compare-cells` | puts each row cell beside its sky130_fd_sc_hs counterpart on one bench at both corners and writes `reports/compare_hs.txt`; a study that neither `make test` nor CI runs |
 | `make bias` | simulates the PDK's inv_1 at its fastest input and largest load, from the extracted and the PDK's netlist with and without the devices' sa and sb, and prints the delays beside the PDK's table |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is not a sign-off, and no release is cut while that list holds a row. `SIGNOFF FAIL` fails `make test` and CI.
