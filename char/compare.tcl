@@ -695,6 +695,8 @@ proc ::compare::main {argv} {
     if {[auto_execok ngspice] eq ""} {
         error "compare: ngspice is not installed"
     }
+    platform lef sky130_fd_sc_hs_merged.lef
+    platform lib sky130_fd_sc_hs__tt_025C_1v80.lib
 
     # Count the devices of each hs netlist
     set netlists {}
