@@ -1,0 +1,128 @@
+Comparison with sky130_fd_sc_hs
+===============================
+
+The library is built in the style of the PDK's high-speed library, sky130_fd_sc_hs, so each row cell with logic is compared with its hs counterpart on one bench. The comparison is a study and not a gate, so neither ``make test`` nor CI runs it. The comparison of the routed block on the stock sky130hs platform is not built yet.
+
+Cell study
+----------
+
+Each pair is simulated from the netlists that ``signoff extract`` writes from the two layouts, with C-only parasitics, the PDK's ``libs.tech/combined/sky130.lib.spice`` and the corners of the specification. The hs layouts are read from the ORFS sky130hs platform in ``$FLOW_HOME``, and nothing of them is copied into the repository.
+
+========  ===================  ==============
+cell      hs counterpart       hs sites
+========  ===================  ==============
+inv_1     inv_1                3
+tgmux2_1  mux2_1               9
+xor2_1    xor2_1               8
+buf_2     buf_2                5
+conb_1    conb_1               3
+========  ===================  ==============
+
+You run it with ``make compare-cells``. It takes about 10 s on 8 cores and writes ``reports/compare_hs.txt``, whose first line names the command and the commit. The target runs these steps.
+
+1. ``scripts/hs_extract.tcl`` extracts each hs cell from the platform's GDS in Magic, devices only, into ``build/compare/magic/``.
+2. ``tclsh char/compare.tcl -schematics`` writes each hs schematic from that extraction into ``build/compare/schematic/``.
+3. ``signoff extract signoff/compare_hs.toml`` matches each hs layout to its schematic and writes ``build/extracted/sky130_fd_sc_hs__CELL.spice``, beside the library's own netlists.
+4. ``tclsh char/compare.tcl`` simulates every arc of both cells of every pair at both corners and writes the report.
+
+The simulation uses the characteriser's arc deck, side states and pool (``char/characterise.tcl``): one ngspice process for each arc, side state and corner, each with one thread in its own folder under ``build/compare/runs/``, and one process for each core (``-jobs N`` sets another count). Nothing is random, so a rerun gives the same report.
+
+The hs schematics
+~~~~~~~~~~~~~~~~~
+
+``signoff extract`` matches a layout to its schematic before it writes a netlist, and the PDK here ships no SPICE of sky130_fd_sc_hs. Each hs schematic is therefore derived from the reference's layout, from a plain Magic extraction of the hs GDS, and never from the project's cells. The schematic keeps each device's kind, nodes, w, l and m, and drops Magic's diffusion areas and perimeters. Its ports are put in the order of the project's counterpart (``cells/cells.tcl``), so one testbench line fits both cells. Magic marks its own net names with a trailing ``#``, which is dropped. In these cells hs draws every nFET as sky130_fd_pr__nfet_01v8_lvt and every pFET as sky130_fd_pr__pfet_01v8, and the schematics keep those kinds.
+
+``signoff/compare_hs.toml`` names the five hs cells, the platform's GDS as their layout and these schematics. Only ``signoff extract`` reads it. It is never given to ``signoff run``, so it is not part of the library's sign-off and does not change the verdict of ``signoff/pusheet.toml``. A schematic that does not match its layout stops the extraction (a pFET written 1.0 um wide for the 1.12 um that inv_1 draws was refused). The study then checks that each extracted netlist holds the same devices as its schematic. These are the counts from the run below.
+
+=======================  =============  =========  ==============
+hs cell                  nfet_01v8_lvt  pfet_01v8  res_generic_po
+=======================  =============  =========  ==============
+sky130_fd_sc_hs__inv_1   1              1
+sky130_fd_sc_hs__mux2_1  6              6
+sky130_fd_sc_hs__xor2_1  5              5
+sky130_fd_sc_hs__buf_2   3              3
+sky130_fd_sc_hs__conb_1                            2
+=======================  =============  =========  ==============
+
+hs conb_1 ties HI and LO to the rails through two poly resistors.
+
+Bench and figures
+~~~~~~~~~~~~~~~~~
+
+=====================  ==========================================================================
+item                   value
+=====================  ==========================================================================
+input                  one straight ramp of 50 ps from 20% to 80% of VDD, rising then falling
+loads                  5 fF and 10 fF
+delay                  from 50% of the input to 50% of the output
+arcs                   every input under every side state that makes the output depend on it
+energy                 supply charge times VDD, less leakage and less the load's C·VDD² where
+                       the supply charges the load
+input capacitance      charge of the input source over one edge divided by VDD, at 5 fF
+corners                tt_025C_1v80 and ss_100C_1v60, both for both libraries
+=====================  ==========================================================================
+
+hs has no Liberty at ss_100C_1v60, but its extracted netlist simulates there like the project's. The report gives these figures for every corner and load.
+
+- The delay of every arc, rise and fall, for both cells, and its ratio.
+- The worst delay of each cell, the greatest over all arcs, side states and edges, and the ratio of the two.
+- The largest arc ratio, which is the arc, side state and edge of the project's cell with the greatest delay against the same arc of the hs cell.
+- The energy per transition, the mean over every arc, side state and output edge, and its ratio.
+- Each input's capacitance, the mean over its side states and both edges, beside the hs Liberty's pin capacitance at tt.
+- Each cell's area, from the template for the project's cells and from the LEF ``SIZE`` for the hs cells.
+
+conb_1 has no input, so only its area is compared.
+
+Results
+~~~~~~~
+
+These figures are from ``make compare-cells`` at commit 11cf3e5. Delays are in ps.
+
+============  =====  ========  ====  ===================  =====  ======================================================  ======
+corner        load   cell      area  worst delay          ratio  largest arc ratio                                       energy
+============  =====  ========  ====  ===================  =====  ======================================================  ======
+tt_025C_1v80  5 fF   inv_1     1.00  56.7 against 56.5    1.00   A to Y fall, 1.18 (41.0 against 34.6)                   1.00
+tt_025C_1v80  5 fF   tgmux2_1  0.89  160.1 against 194.3  0.82   A0 to X rise with A1=1 S=0, 1.46 (142.8 against 97.9)   0.84
+tt_025C_1v80  5 fF   xor2_1    1.00  201.2 against 135.4  1.49   B to X fall with A=1, 3.66 (201.2 against 55.0)         1.75
+tt_025C_1v80  5 fF   buf_2     1.00  105.8 against 88.9   1.19   A to X rise, 1.36 (97.9 against 72.2)                   0.97
+tt_025C_1v80  10 fF  inv_1     1.00  81.6 against 81.3    1.00   A to Y fall, 1.16 (55.1 against 47.5)                   1.01
+tt_025C_1v80  10 fF  tgmux2_1  0.89  187.7 against 214.0  0.88   A0 to X rise with A1=1 S=0, 1.40 (173.0 against 123.8)  0.84
+tt_025C_1v80  10 fF  xor2_1    1.00  230.9 against 186.3  1.24   B to X fall with A=1, 3.03 (226.7 against 74.8)         1.75
+tt_025C_1v80  10 fF  buf_2     1.00  117.1 against 98.8   1.19   A to X rise, 1.31 (111.9 against 85.3)                  0.96
+ss_100C_1v60  5 fF   inv_1     1.00  69.1 against 68.8    1.00   A to Y fall, 1.15 (55.1 against 47.9)                   1.01
+ss_100C_1v60  5 fF   tgmux2_1  0.89  237.9 against 283.1  0.84   A0 to X rise with A1=1 S=0, 1.56 (222.5 against 142.9)  0.84
+ss_100C_1v60  5 fF   xor2_1    1.00  309.0 against 190.6  1.62   B to X fall with A=1, 3.66 (309.0 against 84.4)         1.71
+ss_100C_1v60  5 fF   buf_2     1.00  145.9 against 119.6  1.22   A to X rise, 1.45 (145.9 against 101.0)                 0.97
+ss_100C_1v60  10 fF  inv_1     1.00  101.0 against 100.7  1.00   A to Y fall, 1.16 (76.5 against 66.0)                   1.01
+ss_100C_1v60  10 fF  tgmux2_1  0.89  275.2 against 310.8  0.89   A0 to X rise with A1=1 S=0, 1.49 (263.4 against 177.1)  0.84
+ss_100C_1v60  10 fF  xor2_1    1.00  346.5 against 254.5  1.36   B to X fall with A=1, 2.98 (346.5 against 116.5)        1.71
+ss_100C_1v60  10 fF  buf_2     1.00  165.2 against 133.5  1.24   A to X rise, 1.40 (165.2 against 118.4)                 0.96
+============  =====  ========  ====  ===================  =====  ======================================================  ======
+
+The area and energy columns are ratios to hs. At tt and 10 fF, tgmux2_1's A0 and A1 rising arcs lie between 1.34 and 1.40 times hs's, against hs delays of 123.8 to 128.0 ps. Only tgmux2_1 has a worst delay below its counterpart's. The report also lists the delay of every arc and each input's capacitance.
+
+Second readings
+~~~~~~~~~~~~~~~
+
+Each kind of figure is read a second way, and the study writes no report when a reading differs. The figures are from the same run.
+
+===========  ===========================================================  ===================  ===========  =======
+figure       reading                                                      study                other        bound
+===========  ===========================================================  ===================  ===========  =======
+delay        inv_1 worst delay at tt, 10 fF, against the review           81.6 ps              81.6 ps      1 ps
+delay        hs inv_1 worst delay at tt, 10 fF, against the review        81.3 ps              81.3 ps      1 ps
+capacitance  hs inv_1 A at tt against the hs Liberty                      2.912 fF             2.950 fF     5%
+energy       inv_1 supply energy growth from 5 to 10 fF at tt             16.39 fJ             16.20 fJ     5%
+energy       hs inv_1 supply energy growth from 5 to 10 fF at tt          16.36 fJ             16.20 fJ     5%
+energy       inv_1 supply energy growth from 5 to 10 fF at ss             12.95 fJ             12.80 fJ     5%
+energy       hs inv_1 supply energy growth from 5 to 10 fF at ss          12.95 fJ             12.80 fJ     5%
+area         each hs cell's LEF area against the hs Liberty's area        equal for all five
+===========  ===========================================================  ===================  ===========  =======
+
+The delays of both inverters are compared with the figures that the review took on the same bench. The rest of the review's table is reproduced within 0.1 ps and 0.01 in each ratio.
+
+The energy reading is a hand calculation. A rising output draws the load's C·VDD² from the supply on top of the internal energy, so the supply energy must grow by 5 fF × VDD² (16.20 fJ at 1.80 V and 12.80 fJ at 1.60 V) between the two loads. The reading adds the load's share back to the reported energies and compares the growth with that figure. The hs Liberty's ``internal_power`` is not used, because its tables split the load's energy between the rising and the falling edge, so they are not on the study's basis.
+
+Only hs inv_1 is held to its Liberty's capacitance, because its input drives one gate pair, so the capacitance does not depend on a side state. The inputs of hs mux2_1 reach gates in series stacks whose inner nodes follow the side state, and the study measures only the states that decide the output. Their figures lie 13% below to 22% above the Liberty's.
+
+The tests in ``tests/compare.test`` cover the pick of the worst arc and of the largest arc ratio with the greater first and last, the ratio, the energy mean, each second reading just inside and just past its bound on both sides, and the hs schematic writer on a test extraction in ``tests/cases/``. A missing netlist, a run that printed one load of two, a measure that printed nothing, an extraction with another cell, port or no ``.ends``, a garbled device and an extracted netlist whose devices differ from its schematic's must fail.
