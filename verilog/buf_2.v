@@ -39,7 +39,7 @@ module buf_2 (
 
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.145067, 0.151073);
+        (A +=> X) = (0.113323, 0.1301);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

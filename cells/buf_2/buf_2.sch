@@ -7,7 +7,7 @@ E {}
 T {input inverter} 60 -300 0 0 0.3 0.3 {}
 T {output inverter, two fingers} 260 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 150 0 0 {name=M1
-W=0.42
+W=0.90
 L=0.15
 nf=1
 mult=1
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 120 120 2 0 {name=l2 sig_type=std_logic lab=a_n}
 C {devices/lab_pin.sym} 120 180 2 0 {name=l3 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 120 150 2 0 {name=l4 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -150 0 0 {name=M2
-W=0.78
+W=1.17
 L=0.15
 nf=1
 mult=1
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 120 -180 2 0 {name=l6 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 120 -120 2 0 {name=l7 sig_type=std_logic lab=a_n}
 C {devices/lab_pin.sym} 120 -150 2 0 {name=l8 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M3
-W=0.74
+W=0.90
 L=0.15
 nf=1
 mult=1
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 320 -180 2 0 {name=l14 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 320 -120 2 0 {name=l15 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 320 -150 2 0 {name=l16 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=M5
-W=0.74
+W=0.90
 L=0.15
 nf=1
 mult=1
