@@ -61,7 +61,7 @@ proc ::resize::matches {device gate net type} {
 }
 
 # Return a netlist with the subcircuit renamed, widths changed and models swapped
-# Each change of width must name exactly one device.
+# Each change of width must name a device, and it sets every finger that it names.
 proc ::resize::netlist {text cell label widths models} {
     set lines {}
     set found {}
@@ -96,8 +96,8 @@ proc ::resize::netlist {text cell label widths models} {
     }
     foreach {change width} $widths {
         set names [expr {[dict exists $found $change] ? [dict get $found $change] : {}}]
-        if {[llength $names] != 1} {
-            error "resize: $change names [llength $names] devices, not one"
+        if {![llength $names]} {
+            error "resize: $change names no device"
         }
     }
     return [join $lines \n]

@@ -27,12 +27,12 @@ Cw0 A Y 1e-16
 
 test resize-no-device "a change that names no device fails" {
     list [catch {::resize::netlist $::resize_test::text inv inv_wide {A:X:p 1.2} {}} message] $message
-} {1 {resize: A:X:p names 0 devices, not one}}
+} {1 {resize: A:X:p names no device}}
 
-test resize-two-devices "a change that names two devices fails" {
-    set text [string map {"X1 VPWR A Y VPB" "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\nX2 Y A VPWR VPB"} $::resize_test::text]
-    list [catch {::resize::netlist $text inv inv_wide {A:Y:p 1.2} {}} message] $message
-} {1 {resize: A:Y:p names 2 devices, not one}}
+test resize-two-fingers "a change that names two fingers sets both" {
+    set text [string map {"X1 VPWR A Y VPB" "X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\nX1 VPWR A Y VPB"} $::resize_test::text]
+    regexp -all -inline {w=\S+} [::resize::netlist $text inv inv_wide {A:Y:p 1.2} {}]
+} {w=0.5 w=1.2 w=1.2}
 
 test resize-other-cell "a netlist of another cell fails" {
     list [catch {::resize::netlist $::resize_test::text buf inv_wide {} {}} message] $message
