@@ -71,12 +71,13 @@ item                                   value
 smallest period met at ss              7.0 ns
 margin                                 5%
 period                                 7.35 ns
-worst setup slack at ss_100C_1v60      +0.145 ns
-worst setup slack at tt_025C_1v80      +1.602 ns
-smallest period met at tt              4.681 ns
+worst setup slack at ss_100C_1v60      +0.154 ns
+worst setup slack at tt_025C_1v80      +1.589 ns
+smallest period at ss, same netlist    7.094 ns
+smallest period at tt, same netlist    4.702 ns
 =====================================  ==============
 
-The slacks are those that ``make block`` prints. The routed block at 7.35 ns has a delay of 4.265 ns at ss and 2.809 ns at tt, so on the same netlist it meets ss down to 7.109 ns and tt down to 4.681 ns. The tt figure was confirmed by ``block/sta.tcl`` with the period set to 4.681 ns (+0.0001 ns) and 4.680 ns (-0.0005 ns). The tt figure is for the block repaired at ss, and no flow was run with the tt Liberty at that period.
+The slacks are those that ``make block`` prints at commit 9259ee7, where buf_2 was resized (issue 19), so the period still closes at ss. The routed block at 7.35 ns has a delay of 4.256 ns at ss and 2.821 ns at tt, so on the same netlist it meets ss down to 7.094 ns and tt down to 4.702 ns. Both figures were confirmed by ``block/sta.tcl`` with the SDC's period changed: 7.094 ns (+0.0005 ns) and 7.092 ns (-0.0007 ns) at ss, 4.702 ns (+0.0005 ns) and 4.701 ns (-0.0001 ns) at tt. The tt figure is for the block repaired at ss, and no flow was run with the tt Liberty at that period. The sweep above was run before the resize, on the block at commit dd6ea22, whose delay through the block was 4.265 ns at ss.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
@@ -99,28 +100,28 @@ stage  instance          cell      arc                        input slew (ns)  l
 4      output75          buf_2     A rise to X rise           0.0611           0.00603    0.1542            0.0520            0.1536
 =====  ================  ========  =========================  ===============  =========  ================  ================  ==================
 
-The stages sum to 0.7468 ns. The Elmore delays of the five nets in the SPEF add 0.0005 ns, so the path takes 0.7474 ns and arrives at 2.2174 ns after the input delay of 1.47 ns. OpenSTA gives 0.7458 ns through the block and an arrival of 2.2158 ns, so the hand calculation is 0.2% above OpenSTA through the block and no stage differs by more than 0.4%. The library's rise and fall delays are close, so taking the other output edge's table would move a stage by only 1.1% to 3.7%, and the xor2_1 arc with B low would move stage 2 by about 20%. Both lie well outside the agreement. The figures are from the block of ``make block`` at commit dd6ea22.
+The stages sum to 0.7468 ns. The Elmore delays of the five nets in the SPEF add 0.0005 ns, so the path takes 0.7474 ns and arrives at 2.2174 ns after the input delay of 1.47 ns. OpenSTA gives 0.7458 ns through the block and an arrival of 2.2158 ns, so the hand calculation is 0.2% above OpenSTA through the block and no stage differs by more than 0.4%. The library's rise and fall delays are close, so taking the other output edge's table would move a stage by only 1.1% to 3.7%, and the xor2_1 arc with B low would move stage 2 by about 20%. Both lie well outside the agreement. The figures are from the block of ``make block`` at commit dd6ea22, and stages 1 and 4 use buf_2's tables as they were there, before buf_2 was resized.
 
 Results
 -------
 
-These figures are from ``make block`` at commit dd6ea22 (ORFS's ``6_report.json``, and ``block/sta.tcl`` for the slacks).
+These figures are from ``make block`` at commit 9259ee7 (ORFS's ``6_report.json``, and ``block/sta.tcl`` for the slacks).
 
 =================================  ==============
 item                               value
 =================================  ==============
 cells after synthesis              237 (123 xor2_1, 103 tgmux2_1, 10 inv_1, 1 conb_1)
-cells placed, without fill         436: 123 xor2_1, 103 tgmux2_1, 103 buf_2, 65 tap, 32 conb_1, 10 inv_1
-fill_1 instances                   1,758
-cell area, without fill            4,018 um2
+cells placed, without fill         432: 123 xor2_1, 103 tgmux2_1, 99 buf_2, 65 tap, 32 conb_1, 10 inv_1
+fill_1 instances                   1,778
+cell area, without fill            3,986 um2
 core area                          6,828 um2 (24 rows)
 die area                           8,793 um2
-utilisation                        58.8%
+utilisation                        58.4%
 period                             7.35 ns
-worst setup slack at ss_100C_1v60  +0.145 ns
-worst setup slack at tt_025C_1v80  +1.602 ns
+worst setup slack at ss_100C_1v60  +0.154 ns
+worst setup slack at tt_025C_1v80  +1.589 ns
 =================================  ==============
 
-The flow gives every load of the tie cell its own conb_1, so the one instance of the RTL becomes 32. The cell area agrees with a sum by hand over the cell counts and the Liberty areas: 226 cells of 12.7872 um2, 103 of 7.992, 65 of 1.5984, 32 of 4.7952 and 10 of 4.7952 give 4,018.4 um2.
+The flow gives every load of the tie cell its own conb_1, so the one instance of the RTL becomes 32. The cell area agrees with a sum by hand over the cell counts and the Liberty areas: 226 cells of 12.7872 um2, 99 of 7.992, 65 of 1.5984, 32 of 4.7952 and 10 of 4.7952 give 3,986.4 um2.
 
-The worst path at ss runs from ``codeword[0]`` through an input buffer, five xor2_1 of the syndrome tree, six tgmux2_1 of the syndrome decode, one buffer that the flow added, the clearing mux and an output buffer to ``data_out[14]``. It arrives at 5.735 ns against a required time of 5.88 ns. The same path is the worst at tt, where it arrives at 4.279 ns. ``signoff`` does not judge the block's timing, so ``make block`` does.
+The worst path at ss runs from ``codeword[0]`` through an input buffer, five xor2_1 of the syndrome tree, six tgmux2_1 of the syndrome decode, two buffers that the flow added, the clearing mux and an output buffer to ``data_out[7]``. It arrives at 5.726 ns against a required time of 5.88 ns. The same path is the worst at tt, where it arrives at 4.291 ns. ``signoff`` does not judge the block's timing, so ``make block`` does.

@@ -86,7 +86,86 @@ The bench reads a level as settled when it moved less than 0.2% of VDD over the 
 buf_2
 -----
 
-X = A. A small input inverter (nFET 0.42 um, pFET 0.78 um) drives an output inverter of two fingers, each with an nFET of 0.74 um and a pFET of 1.12 um as in inv_1, so the output stage is twice inv_1 and the input stage loads A with about a third of inv_1's input. The cell is 5 sites wide. The diffusion steps up from the input inverter's widths to the output's between the two stages, and the two output gates are joined by poly under the X strap.
+X = A. An input inverter (nFET 0.90 um, pFET 1.17 um) drives an output inverter of two fingers, each with an nFET of 0.90 um and a pFET of 1.12 um. The cell is 5 sites wide.
+
+========  =========  ================  ==========
+device    type       drain, gate       W (um)
+========  =========  ================  ==========
+M1, M2    n, p       a_n, A            0.90, 1.17
+M3, M4    n, p       X, a_n            0.90, 1.12
+M5, M6    n, p       X, a_n            0.90, 1.12
+========  =========  ================  ==========
+
+The widths are set by the speed of sky130_fd_sc_hs__buf_2, whose nFETs are low-Vt. The slowest arc is A to X fall, in which the input pFET charges both output gates, so that pFET takes the greatest width that the pFET row holds. The output pFETs are 1.12 um rather than 1.17 um, because the smaller gate load on ``a_n`` gains more on the falling arc than the rising arc loses.
+
+All three gates share one nFET diffusion from y = 0.315 to 1.215 um. Both gate contacts sit between the rows at y = 1.51 um. A poly contact must stay 0.19 um from N diffusion (licon.14) and 0.235 um from P diffusion, so under a 1.17 um pFET the nFETs can be at most 0.935 um tall. The pFET diffusion is 1.17 um tall under the input gate and steps down to 1.12 um 0.25 um past it (poly.7). ``a_n`` runs on li1 over the nFETs, below the contact of A, to the contact that joins both output gates, and pin A rises from its contact to y = 2.2 um, which gives it the tracks 4 and 5.
+
+Against sky130_fd_sc_hs
+-----------------------
+
+tgmux2_1, xor2_1 and buf_2 are held to their sky130_fd_sc_hs counterparts (mux2_1, xor2_1 and buf_2) on the bench of the cell study, which ``doc/compare.rst`` describes. Each target must hold at both corners and at loads of 5 and 10 fF.
+
+======================  ==========================================
+figure                  target
+======================  ==========================================
+worst delay             no greater than the hs cell's worst delay
+each arc                at most 1.2 times the same arc of the hs cell
+area                    the area goal, no greater than the hs cell's
+energy per transition   at most 1.2 times the hs cell's
+======================  ==========================================
+
+These figures are from ``make compare-cells`` at commit 9259ee7 (``reports/compare_hs.txt``). Delays are in ps, and the last two columns are ratios to hs.
+
+========  ============  =====  ===================  =================  ======
+cell      corner        load   worst delay          largest arc ratio  energy
+========  ============  =====  ===================  =================  ======
+buf_2     tt_025C_1v80  5 fF   88.4 against 88.9    1.00               1.10
+buf_2     tt_025C_1v80  10 fF  97.4 against 98.8    1.00               1.10
+buf_2     ss_100C_1v60  5 fF   118.7 against 119.6  0.99               1.11
+buf_2     ss_100C_1v60  10 fF  131.5 against 133.5  0.98               1.11
+tgmux2_1  tt_025C_1v80  5 fF   160.1 against 194.3  1.46               0.84
+tgmux2_1  tt_025C_1v80  10 fF  187.7 against 214.0  1.40               0.84
+tgmux2_1  ss_100C_1v60  5 fF   237.9 against 283.1  1.56               0.84
+tgmux2_1  ss_100C_1v60  10 fF  275.2 against 310.8  1.49               0.84
+xor2_1    tt_025C_1v80  5 fF   201.2 against 135.4  3.66               1.75
+xor2_1    tt_025C_1v80  10 fF  230.9 against 186.3  3.03               1.75
+xor2_1    ss_100C_1v60  5 fF   309.0 against 190.6  3.66               1.71
+xor2_1    ss_100C_1v60  10 fF  346.5 against 254.5  2.98               1.71
+========  ============  =====  ===================  =================  ======
+
+buf_2 meets every target, with 5 sites against hs's 5. tgmux2_1 meets its worst delay, its energy and its area (8 sites against 9), and misses the arc target on its data inputs' rising arcs (A0 to X rise with A1=1 S=0 is the largest). xor2_1 meets its area (8 sites against 8) and misses the other three targets. Its slowest arc, B to X fall with A=1, takes 201.2 ps where hs takes 55.0 ps.
+
+Why the transmission-gate cells miss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``char/resize.tcl`` changes device widths or models in an extracted netlist and runs the result on the study's bench beside the hs cell. It keeps the netlist's wiring, scales each resized device's diffusion areas with its width and grows its perimeters, so the figures are estimates for a layout that would hold the new widths. Run without changes, it gives the study's figures for tgmux2_1 and buf_2 to the last digit. The figures below are from ``tclsh char/resize.tcl`` at commit 9635422, each the worst of both corners at 5 fF. The widths are nFET/pFET in um. "Inner" means the data inverters and the transmission gates, and in xor2_1 also ``b_p``'s and ``a_n``'s inverters.
+
+================================================  ===========================  =====  =================  ======
+candidate                                         options                      worst  largest arc ratio  energy
+================================================  ===========================  =====  =================  ======
+hs xor2_1 with nfet_01v8 for its lvt nFETs        ``xor2_1 -hs -model ...``    1.11   1.25               1.04
+hs mux2_1 with nfet_01v8 for its lvt nFETs        ``tgmux2_1 -hs -model ...``  1.14   1.16               1.03
+hs buf_2 with nfet_01v8 for its lvt nFETs         ``buf_2 -hs -model ...``     1.10   1.13               1.03
+xor2_1, inner 0.74/1.12, output 1.0/1.17          ``xor2_1 -width ...``        1.31   3.08               2.36
+tgmux2_1, inner 0.55/0.65 (the present band)      ``tgmux2_1 -width ...``      0.94   1.32               0.85
+tgmux2_1, inner 0.64/0.78, output 0.74/1.12       ``tgmux2_1 -width ...``      0.85   1.23               0.96
+tgmux2_1, inner 0.84/1.0, output 0.74/1.12        ``tgmux2_1 -width ...``      0.80   1.13               1.09
+================================================  ===========================  =====  =================  ======
+
+The first three rows are the hs cells themselves with the nFET that this library draws (``-model sky130_fd_pr__nfet_01v8_lvt=sky130_fd_pr__nfet_01v8``). On the standard-Vt nFET, hs's own xor2_1 is 1.07 to 1.11 times slower at its worst and 1.25 times slower on its fastest arc, so no xor2_1 of hs's circuit and sizes meets the worst-delay or the arc target with nfet_01v8. The library's xor2_1 is further behind, because B reaches X through ``b_n``, ``b_p``, a transmission gate and the output inverter, three gate stages where hs has one (B to X fall with A=1 is hs's A and B nFETs in series pulling X down). With every device at the full height of its row it still runs 1.28 times hs's worst delay at tt and 5 fF, and its energy grows to 2.36 times hs's. No ordering of the transmission gates avoids the third stage: ``pass`` must equal B when A is high, and a static stage inverts, so a buffered true copy of B takes two stages before the output inverter.
+
+tgmux2_1's rising data arcs need wider inner nFETs. Inner devices of 0.84/1.0 um bring the largest arc ratio to 1.13 at both corners with energy at 1.09 times hs's, and 0.64/0.78 um leaves it at 1.23. The floorplan of 8 sites cannot hold either. Each split transmission gate needs a poly contact below and above the select poly, which takes 1.495 um between the nFET and pFET rows, so the inner nFET and pFET together get 1.2 um. A split of 0.55/0.65 um gives 1.32. Inner devices of 0.84/1.0 um leave 0.86 um between the rows. One contact and a select poly that jogs between the two gates fit there once the pFETs are trimmed to 0.97 um, but the select then needs its own contact and a met1 link to the select inverter. Counted at the contacted pitches, that plan needs about 4.45 um, more than the 4.32 um of 9 sites that the area goal allows.
+
+The library therefore keeps tgmux2_1 and xor2_1 as drawn, and ``signoff/pending`` holds their unmet goals with these reasons.
+
+Delay goals
+~~~~~~~~~~~
+
+``benches/arcs.tcl`` writes ``benches/arcs_CELL.sp`` for buf_2, tgmux2_1 and xor2_1 from ``cells/cells.tcl``. The deck steps the inputs through every arc and side state of the cell with the study's edge (50 ps from 20% to 80%), drives one copy of the cell into 5 fF and one into 10 fF, and prints the slowest arc at each load (``worst_5f_ps``, ``worst_10f_ps``). For tgmux2_1 and xor2_1 it also prints the arc that misses its bound by the most (``held_5f_ps``, ``held_10f_ps``): A0 to X rise with A1=1 S=0, and B to X fall with A=1.
+
+``signoff/pusheet.toml`` has one stretch row for each figure and corner, because hs's figures differ between the corners, and a ``[[goal]]`` on each row's figure bounds it. A worst-delay goal is hs's worst delay at that corner and load, and an arc goal is 1.2 times hs's same arc, both from ``make compare-cells`` at commit 11cf3e5. A change that slows a cell past hs fails ``goals``. The goals of buf_2 and tgmux2_1's worst delays pass. Those of xor2_1 and tgmux2_1's held arc fail and stand in ``signoff/pending`` (``pusheet:goals:spec.xor2_1_*`` and ``pusheet:goals:spec.tgmux2_1_held_*``). Energy has no goal, because no bench of the library measures it yet.
+
+Run on the extracted netlists with ``tclsh scripts/sim.tcl -corner CORNER -netlist build/extracted/CELL.spice benches/arcs_CELL.sp``, the decks give every arc delay of the study's report to 0.1 ps at both corners. ``tests/arcs.test`` checks the deck's pick of the slowest and the held arc on a stand-in xor2_1 whose output follows A after 100 ps and B after 200 ps, and compares buf_2's deck with the characteriser's own arc deck at the same edge and loads, within 0.5 ps.
 
 conb_1
 ------

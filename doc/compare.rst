@@ -76,7 +76,7 @@ conb_1 has no input, so only its area is compared.
 Results
 ~~~~~~~
 
-These figures are from ``make compare-cells`` at commit 11cf3e5. Delays are in ps.
+These figures are from ``make compare-cells`` at commit 9259ee7, with buf_2 as resized in issue 19. Delays are in ps.
 
 ============  =====  ========  ====  ===================  =====  ======================================================  ======
 corner        load   cell      area  worst delay          ratio  largest arc ratio                                       energy
@@ -84,22 +84,22 @@ corner        load   cell      area  worst delay          ratio  largest arc rat
 tt_025C_1v80  5 fF   inv_1     1.00  56.7 against 56.5    1.00   A to Y fall, 1.18 (41.0 against 34.6)                   1.00
 tt_025C_1v80  5 fF   tgmux2_1  0.89  160.1 against 194.3  0.82   A0 to X rise with A1=1 S=0, 1.46 (142.8 against 97.9)   0.84
 tt_025C_1v80  5 fF   xor2_1    1.00  201.2 against 135.4  1.49   B to X fall with A=1, 3.66 (201.2 against 55.0)         1.75
-tt_025C_1v80  5 fF   buf_2     1.00  105.8 against 88.9   1.19   A to X rise, 1.36 (97.9 against 72.2)                   0.97
+tt_025C_1v80  5 fF   buf_2     1.00  88.4 against 88.9    0.99   A to X rise, 1.00 (72.1 against 72.2)                   1.10
 tt_025C_1v80  10 fF  inv_1     1.00  81.6 against 81.3    1.00   A to Y fall, 1.16 (55.1 against 47.5)                   1.01
 tt_025C_1v80  10 fF  tgmux2_1  0.89  187.7 against 214.0  0.88   A0 to X rise with A1=1 S=0, 1.40 (173.0 against 123.8)  0.84
 tt_025C_1v80  10 fF  xor2_1    1.00  230.9 against 186.3  1.24   B to X fall with A=1, 3.03 (226.7 against 74.8)         1.75
-tt_025C_1v80  10 fF  buf_2     1.00  117.1 against 98.8   1.19   A to X rise, 1.31 (111.9 against 85.3)                  0.96
+tt_025C_1v80  10 fF  buf_2     1.00  97.4 against 98.8    0.99   A to X rise, 1.00 (85.0 against 85.3)                   1.10
 ss_100C_1v60  5 fF   inv_1     1.00  69.1 against 68.8    1.00   A to Y fall, 1.15 (55.1 against 47.9)                   1.01
 ss_100C_1v60  5 fF   tgmux2_1  0.89  237.9 against 283.1  0.84   A0 to X rise with A1=1 S=0, 1.56 (222.5 against 142.9)  0.84
 ss_100C_1v60  5 fF   xor2_1    1.00  309.0 against 190.6  1.62   B to X fall with A=1, 3.66 (309.0 against 84.4)         1.71
-ss_100C_1v60  5 fF   buf_2     1.00  145.9 against 119.6  1.22   A to X rise, 1.45 (145.9 against 101.0)                 0.97
+ss_100C_1v60  5 fF   buf_2     1.00  118.7 against 119.6  0.99   A to X fall, 0.99 (118.7 against 119.6)                 1.11
 ss_100C_1v60  10 fF  inv_1     1.00  101.0 against 100.7  1.00   A to Y fall, 1.16 (76.5 against 66.0)                   1.01
 ss_100C_1v60  10 fF  tgmux2_1  0.89  275.2 against 310.8  0.89   A0 to X rise with A1=1 S=0, 1.49 (263.4 against 177.1)  0.84
 ss_100C_1v60  10 fF  xor2_1    1.00  346.5 against 254.5  1.36   B to X fall with A=1, 2.98 (346.5 against 116.5)        1.71
-ss_100C_1v60  10 fF  buf_2     1.00  165.2 against 133.5  1.24   A to X rise, 1.40 (165.2 against 118.4)                 0.96
+ss_100C_1v60  10 fF  buf_2     1.00  131.5 against 133.5  0.98   A to X fall, 0.98 (131.5 against 133.5)                 1.11
 ============  =====  ========  ====  ===================  =====  ======================================================  ======
 
-The area and energy columns are ratios to hs. At tt and 10 fF, tgmux2_1's A0 and A1 rising arcs lie between 1.34 and 1.40 times hs's, against hs delays of 123.8 to 128.0 ps. Only tgmux2_1 has a worst delay below its counterpart's. The report also lists the delay of every arc and each input's capacitance.
+The area and energy columns are ratios to hs. At tt and 10 fF, tgmux2_1's A0 and A1 rising arcs lie between 1.34 and 1.40 times hs's, against hs delays of 123.8 to 128.0 ps. tgmux2_1 and buf_2 have worst delays below their counterparts', and buf_2 meets every target of the cells against hs. ``doc/cells.rst`` gives the targets and shows why tgmux2_1 and xor2_1 miss theirs. The report also lists the delay of every arc and each input's capacitance.
 
 Second readings
 ~~~~~~~~~~~~~~~

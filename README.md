@@ -20,6 +20,7 @@ You run the commands from the repository's root.
 | `tclsh scripts/sim.tcl -corner CORNER -netlist FILE DECK` | runs one bench outside `signoff` with the PDK's models at a corner of the specification, as the tests do |
 | `tclsh char/characterise.tcl [-jobs N] [-corner NAME] [-cell NAME]` | characterises the library (or `-library kitref`, the three PDK cells) from `build/extracted/`, one ngspice run a core |
 | `make compare-cells` | puts each row cell beside its sky130_fd_sc_hs counterpart on one bench at both corners and writes `reports/compare_hs.txt`; a study that neither `make test` nor CI runs |
+| `tclsh char/resize.tcl CELL [-hs] [-width GATE:NET:TYPE=UM]... [-model FROM=TO]...` | changes device widths or models in one extracted netlist (or its hs counterpart's with `-hs`) and runs it beside the hs cell on the study's bench, printing the worst delay, the largest arc ratio and the energy ratio at each corner and load |
 | `make bias` | simulates the PDK's inv_1 at its fastest input and largest load, from the extracted and the PDK's netlist with and without the devices' sa and sb, and prints the delays beside the PDK's table |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is not a sign-off, and no release is cut while that list holds a row. `SIGNOFF FAIL` fails `make test` and CI.
@@ -86,10 +87,11 @@ The benches run at both corners on the netlists that `signoff` extracts.
 |---|---|---|
 | `benches/swing_tgmux2_1.sp`, `benches/swing_xor2_1.sp` | `high`, the lowest settled high level, and `low`, the highest settled low level, of the pass node as a share of VDD | high at least 0.90 and low at most 0.10 (stretch 0.95 and 0.05), from the specification |
 | `benches/delay_tgmux2_1.sp`, `benches/delay_xor2_1.sp` | rise and fall delay at 5 fF and their ratio `balance` | balance at most 1.2, the project's own row |
+| `benches/arcs_buf_2.sp`, `benches/arcs_tgmux2_1.sp`, `benches/arcs_xor2_1.sp` | the slowest arc at 5 and 10 fF (`worst_5f_ps`, `worst_10f_ps`), and for tgmux2_1 and xor2_1 the arc furthest over its bound (`held_5f_ps`, `held_10f_ps`), with the cell study's 50 ps edge | stretch rows for each corner, and goals at the sky130_fd_sc_hs figures (`doc/cells.rst`) |
 | `benches/conb_1.sp` | resistance of HI to VPWR and of LO to VGND, from 10 uA | 10 kohm, the project's own row |
 | `benches/tap.sp`, `benches/fill.sp` | DC current between the rails | 0.001 nA |
 
-`benches/swing.tcl` writes the swing decks from `cells/cells.tcl`; run it after you change a cell's pins or pass nodes. You can run one bench with `signoff sim signoff/pusheet.toml BENCH`.
+`benches/swing.tcl` writes the swing decks and `benches/arcs.tcl` the arc decks from `cells/cells.tcl`; run them after you change a cell's pins, function or pass nodes. You can run one bench with `signoff sim signoff/pusheet.toml BENCH`.
 
 The block is a SECDED decoder for 32 data bits and 7 check bits, placed and routed with the library by ORFS (`make block`), and `signoff` holds it in `routed`. It is closed at the slow corner with a period of 7.35 ns, and `make block` fails when OpenSTA finds a negative setup slack on the routed netlist at either corner. `doc/block.rst` gives its flow, its tap placement and its figures.
 
