@@ -158,14 +158,14 @@ tgmux2_1's rising data arcs need wider inner nFETs. Inner devices of 0.84/1.0 um
 
 The library therefore keeps tgmux2_1 and xor2_1 as drawn, and ``signoff/pending`` holds their unmet goals with these reasons.
 
-Delay goals
-~~~~~~~~~~~
+Goals against hs
+~~~~~~~~~~~~~~~~
 
-``benches/arcs.tcl`` writes ``benches/arcs_CELL.sp`` for buf_2, tgmux2_1 and xor2_1 from ``cells/cells.tcl``. The deck steps the inputs through every arc and side state of the cell with the study's edge (50 ps from 20% to 80%), drives one copy of the cell into 5 fF and one into 10 fF, and prints the slowest arc at each load (``worst_5f_ps``, ``worst_10f_ps``). For tgmux2_1 and xor2_1 it also prints the arc that misses its bound by the most (``held_5f_ps``, ``held_10f_ps``): A0 to X rise with A1=1 S=0, and B to X fall with A=1.
+``benches/arcs.tcl`` writes ``benches/arcs_CELL.sp`` for buf_2, tgmux2_1 and xor2_1 from ``cells/cells.tcl``. The deck steps the inputs through every arc and side state of the cell with the study's edge (50 ps from 20% to 80%), drives one copy of the cell into 5 fF and one into 10 fF, each from its own supply, and prints the slowest arc at each load (``worst_5f_ps``, ``worst_10f_ps``) and the energy per transition averaged over every arc (``energy_5f_fj``, ``energy_10f_fj``). An arc's energy is the supply's charge over its 2 ns step times VDD, less the leakage that the supply draws over the step's last 0.5 ns, and less the load's C·VDD² where the output rises, as in the study. For tgmux2_1 and xor2_1 it also prints the arc that misses its bound by the most (``held_5f_ps``, ``held_10f_ps``): A0 to X rise with A1=1 S=0, and B to X fall with A=1.
 
-``signoff/pusheet.toml`` has one stretch row for each figure and corner, because hs's figures differ between the corners, and a ``[[goal]]`` on each row's figure bounds it. A worst-delay goal is hs's worst delay at that corner and load, and an arc goal is 1.2 times hs's same arc, both from ``make compare-cells`` at commit 11cf3e5. A change that slows a cell past hs fails ``goals``. The goals of buf_2 and tgmux2_1's worst delays pass. Those of xor2_1 and tgmux2_1's held arc fail and stand in ``signoff/pending`` (``pusheet:goals:spec.xor2_1_*`` and ``pusheet:goals:spec.tgmux2_1_held_*``). Energy has no goal, because no bench of the library measures it yet.
+``signoff/pusheet.toml`` has one stretch row for each figure and corner, because hs's figures differ between the corners, and a ``[[goal]]`` on each row's figure bounds it. A worst-delay goal is hs's worst delay at that corner and load, an arc goal is 1.2 times hs's same arc, and an energy goal is 1.2 times hs's energy, all from ``make compare-cells`` at commit 11cf3e5. A change that slows a cell past hs, or makes it spend more, fails ``goals``. Every goal of buf_2 passes, and so do tgmux2_1's worst-delay and energy goals. xor2_1's goals and tgmux2_1's held-arc goals fail and stand in ``signoff/pending`` (``pusheet:goals:spec.xor2_1_*`` and ``pusheet:goals:spec.tgmux2_1_held_*``).
 
-Run on the extracted netlists with ``tclsh scripts/sim.tcl -corner CORNER -netlist build/extracted/CELL.spice benches/arcs_CELL.sp``, the decks give every arc delay of the study's report to 0.1 ps at both corners. ``tests/arcs.test`` checks the deck's pick of the slowest and the held arc on a stand-in xor2_1 whose output follows A after 100 ps and B after 200 ps, and compares buf_2's deck with the characteriser's own arc deck at the same edge and loads, within 0.5 ps.
+Run on the extracted netlists with ``tclsh scripts/sim.tcl -corner CORNER -netlist build/extracted/CELL.spice benches/arcs_CELL.sp``, the decks give every arc delay of the study's report to 0.1 ps and every energy to 0.01 fJ at both corners. ``tests/arcs.test`` checks the deck's pick of the slowest and the held arc on a stand-in xor2_1 whose output follows A after 100 ps and B after 200 ps, checks that a stand-in drawing nothing from its supply gives minus half the load's C·VDD² as its mean energy, and compares buf_2's deck with the characteriser's own arc deck at the same edge and loads, within 0.5 ps and 1%.
 
 conb_1
 ------

@@ -24,7 +24,7 @@ proc ::arcs_test::simulate {deck netlist} {
     return [list $status $output]
 }
 
-# Return the figures that a run printed, rounded to the given digits
+# Return the delay figures that a run printed, rounded to the given digits
 proc ::arcs_test::figures {output {digits 1}} {
     set found {}
     foreach {line name value} [regexp -all -inline -line {^(\w+_ps) = (\S+)$} $output] {
@@ -36,8 +36,17 @@ proc ::arcs_test::figures {output {digits 1}} {
 # Return the delay of each arc and load that a run printed
 proc ::arcs_test::arc_lines {output {digits 1}} {
     set found {}
-    foreach {line arc load value} [regexp -all -inline -line {^arc (.+) (\d+) fF (\S+) ps$} $output] {
+    foreach {line arc load value} [regexp -all -inline -line {^arc (.+) (\d+) fF (\S+) ps \S+ fJ$} $output] {
         dict set found "$arc $load" [format %.${digits}f $value]
+    }
+    return $found
+}
+
+# Return the energy figures that a run printed
+proc ::arcs_test::energies {output} {
+    set found {}
+    foreach {line load value} [regexp -all -inline -line {^energy_(\d+)f_fj = (\S+)$} $output] {
+        dict set found $load $value
     }
     return $found
 }
@@ -73,6 +82,13 @@ test arcs-stand-in "the bench takes the slowest arc and the held arc on a stand-
         [lsort -unique [lmap {name value} $arcs {expr {[string match A* $name] ? "A $value" : "B $value"}}]]
 } {0 {worst_5f_ps 200 worst_10f_ps 200 held_5f_ps 200 held_10f_ps 200} 16 {{A 100} {B 200}}}
 
+test arcs-load-share "a stand-in that draws nothing from its supply gives minus half the load's CV2 as its mean energy" {
+    puts "arcs: xor2_1 stand-in with no supply current, half of its output edges rising"
+    lassign [::arcs_test::simulate [file join $root benches arcs_xor2_1.sp] \
+        [file join $::arcs_test::cases xor2_1_delays.spice]] status output
+    list $status [dict map {load value} [::arcs_test::energies $output] {format %.2f $value}]
+} {0 {5 -8.10 10 -16.20}}
+
 test arcs-wrong-cell "a netlist of another cell stops the run and gives no figures" {
     puts "arcs: the xor2_1 stand-in under the tgmux2_1 bench"
     lassign [::arcs_test::simulate [file join $root benches arcs_tgmux2_1.sp] \
@@ -80,13 +96,14 @@ test arcs-wrong-cell "a netlist of another cell stops the run and gives no figur
     list $status [::arcs_test::figures $output]
 } {1 {}}
 
-test arcs-against-characteriser "buf_2's bench delays agree with the characteriser's arc deck within 0.5 ps" {
+test arcs-against-characteriser "buf_2's bench delays agree with the characteriser's arc deck within 0.5 ps, and its energies within 1%" {
     set netlist [file join $root build extracted buf_2.spice]
     lassign [::arcs_test::simulate [file join $root benches arcs_buf_2.sp] $netlist] status output
     if {$status} {
         error "the bench failed:\n$output"
     }
     set bench [::arcs_test::arc_lines $output]
+    set energies [::arcs_test::energies $output]
 
     # Run the characteriser's deck at the bench's edge and loads
     set corner [lindex [lsearch -inline -index 1 [lmap entry [::pusheet::corners [file join $root signoff pusheet.limits.toml]] \
@@ -107,6 +124,14 @@ test arcs-against-characteriser "buf_2's bench delays agree with the characteris
             if {abs($measured - $reference) > 0.5} {
                 lappend misses "$edge $load fF: $measured against $reference"
             }
+        }
+    }
+    foreach j {0 1} load {5 10} {
+        set reference [expr {([dict get $points 0,$j rise_power] + [dict get $points 0,$j fall_power]) / 2 * 1e15}]
+        set measured [dict get $energies $load]
+        puts "arcs: buf_2 energy at $load fF, bench [format %.2f $measured] fJ, characteriser [format %.2f $reference] fJ"
+        if {abs($measured / $reference - 1) > 0.01} {
+            lappend misses "energy $load fF: $measured against $reference"
         }
     }
     set misses

@@ -87,7 +87,7 @@ The benches run at both corners on the netlists that `signoff` extracts.
 |---|---|---|
 | `benches/swing_tgmux2_1.sp`, `benches/swing_xor2_1.sp` | `high`, the lowest settled high level, and `low`, the highest settled low level, of the pass node as a share of VDD | high at least 0.90 and low at most 0.10 (stretch 0.95 and 0.05), from the specification |
 | `benches/delay_tgmux2_1.sp`, `benches/delay_xor2_1.sp` | rise and fall delay at 5 fF and their ratio `balance` | balance at most 1.2, the project's own row |
-| `benches/arcs_buf_2.sp`, `benches/arcs_tgmux2_1.sp`, `benches/arcs_xor2_1.sp` | the slowest arc at 5 and 10 fF (`worst_5f_ps`, `worst_10f_ps`), and for tgmux2_1 and xor2_1 the arc furthest over its bound (`held_5f_ps`, `held_10f_ps`), with the cell study's 50 ps edge | stretch rows for each corner, and goals at the sky130_fd_sc_hs figures (`doc/cells.rst`) |
+| `benches/arcs_buf_2.sp`, `benches/arcs_tgmux2_1.sp`, `benches/arcs_xor2_1.sp` | the slowest arc at 5 and 10 fF (`worst_5f_ps`, `worst_10f_ps`), the energy per transition (`energy_5f_fj`, `energy_10f_fj`), and for tgmux2_1 and xor2_1 the arc furthest over its bound (`held_5f_ps`, `held_10f_ps`), with the cell study's 50 ps edge | stretch rows for each corner, and goals at the sky130_fd_sc_hs figures (`doc/cells.rst`) |
 | `benches/conb_1.sp` | resistance of HI to VPWR and of LO to VGND, from 10 uA | 10 kohm, the project's own row |
 | `benches/tap.sp`, `benches/fill.sp` | DC current between the rails | 0.001 nA |
 
