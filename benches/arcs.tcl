@@ -1,10 +1,10 @@
-# Arc delay benches
+# Arc delay and energy benches
 
 namespace eval ::pusheet::arcs {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Times in ps; the edge is the study's 50 ps from 20% to 80%, run from rail to rail
-    # Each arc's energy is taken over its hold, and leakage over the hold's last settle ps.
+    # Times in ps, with the study's edge of 50 ps from 20% to 80% run from rail to rail
+    # An arc's energy is taken over its hold, less the leakage over the hold's last settle ps.
     variable hold 2000
     variable settle 500
     variable edge [expr {50.0 / 0.6}]

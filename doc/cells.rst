@@ -96,7 +96,7 @@ M3, M4    n, p       X, a_n            0.90, 1.12
 M5, M6    n, p       X, a_n            0.90, 1.12
 ========  =========  ================  ==========
 
-The widths are set by the speed of sky130_fd_sc_hs__buf_2, whose nFETs are low-Vt. The slowest arc is A to X fall, in which the input pFET charges both output gates, so that pFET takes the greatest width that the pFET row holds. The output pFETs are 1.12 um rather than 1.17 um, because the smaller gate load on ``a_n`` gains more on the falling arc than the rising arc loses.
+The widths are set by the speed of sky130_fd_sc_hs__buf_2, whose nFETs are low-Vt. The slowest arc is A to X fall, in which the input pFET charges both output gates, so that pFET takes the greatest width that the pFET row holds. The output pFETs are 1.12 um rather than 1.17 um, because the smaller gate load on ``a_n`` gains more on the falling arc than the rising arc loses. At 1.17 um the falling arc would take 89.3 ps at tt and 5 fF, over hs's 88.9 ps (``tclsh char/resize.tcl buf_2 -width a_n:X:p=1.17`` at commit 9635422).
 
 All three gates share one nFET diffusion from y = 0.315 to 1.215 um. Both gate contacts sit between the rows at y = 1.51 um. A poly contact must stay 0.19 um from N diffusion (licon.14) and 0.235 um from P diffusion, so under a 1.17 um pFET the nFETs can be at most 0.935 um tall. The pFET diffusion is 1.17 um tall under the input gate and steps down to 1.12 um 0.25 um past it (poly.7). ``a_n`` runs on li1 over the nFETs, below the contact of A, to the contact that joins both output gates, and pin A rises from its contact to y = 2.2 um, which gives it the tracks 4 and 5.
 
