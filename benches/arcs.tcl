@@ -15,6 +15,8 @@ namespace eval ::pusheet::arcs {
         tgmux2_1 {input A0 side {A1 1 S 0} edge rise}
         xor2_1 {input B side {A 1} edge fall}
         buf_2 {}
+        inv_4 {input A side {} edge fall}
+        xnor2_1 {input B side {A 0} edge fall}
     }
 }
 source [file join $::pusheet::arcs::root cells cells.tcl]

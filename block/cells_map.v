@@ -14,6 +14,10 @@ module \$_XOR_ (input A, input B, output Y);
     xor2_1 _TECHMAP_REPLACE_ (.A(A), .B(B), .X(Y));
 endmodule
 
+module \$_XNOR_ (input A, input B, output Y);
+    xnor2_1 _TECHMAP_REPLACE_ (.A(A), .B(B), .Y(Y));
+endmodule
+
 module \$_MUX_ (input A, input B, input S, output Y);
     tgmux2_1 _TECHMAP_REPLACE_ (.A0(A), .A1(B), .S(S), .X(Y));
 endmodule

@@ -79,7 +79,11 @@ module secded_decoder (
     // An odd error count whose syndrome names no position (39 to 63) cannot be
     // corrected, so it is reported as double_error and the data is cleared.
     assign single_error = parity_error && syndrome <= 6'd38;
-    assign double_error = syndrome != 6'd0 && !single_error;
+
+    // Drive the select of all 32 clearing muxes, the netlist's largest fanout, from inv_4
+    // The flow leaves every inverter at inv_1 by itself, because no load breaks a limit of inv_1's tables.
+    wire keep_data = !(syndrome != 6'd0 && !single_error);
+    inv_4 clear_drive (.A(keep_data), .Y(double_error));
 
 endmodule
 

@@ -14,7 +14,7 @@ synth -top secded_decoder -flatten
 
 # Map to plain gates with ABC, then the gates onto the cells
 # ABC cannot map onto the Liberty itself, because a cell library without AND or OR gives its cut matcher no match.
-abc -g AND,OR,XOR,MUX
+abc -g AND,OR,XOR,XNOR,MUX
 opt_clean
 techmap -map [file join $root block cells_map.v]
 opt_clean -purge

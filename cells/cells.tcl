@@ -50,6 +50,24 @@ set ::pusheet::cells {
         drive 1
         pass_nodes {}
     }
+    inv_4 {
+        kind logic
+        sites 5
+        ports {A VGND VNB VPB VPWR Y}
+        inputs {A}
+        outputs {Y {!A}}
+        drive 4
+        pass_nodes {}
+    }
+    xnor2_1 {
+        kind logic
+        sites 7
+        ports {A B VGND VNB VPB VPWR Y}
+        inputs {A B}
+        outputs {Y {(A&B) | (!A&!B)}}
+        drive 1
+        pass_nodes {pass {(A&!B) | (!A&B)}}
+    }
     tap {
         kind tap
         sites 1

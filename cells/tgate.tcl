@@ -159,13 +159,3 @@ proc ::pusheet::draw::tgate {name variant} {
     }
     pin X locali {*}$x_pin $next output signal
 }
-
-# Join mcons at the given x positions with a met1 line along y
-proc ::pusheet::draw::met1_link {y args} {
-    set xs [lsort -real $args]
-    foreach x $xs {
-        via viali $x $y
-        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    }
-    rect metal1 [lindex $xs 0] [expr {$y - 0.07}] [lindex $xs end] [expr {$y + 0.07}]
-}

@@ -3,8 +3,8 @@
 namespace eval ::char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Largest output load in pF for each drive class
-    variable largest_load {1 0.1812843 2 0.3158668}
+    # Largest output load in pF for each drive class, the last index_2 point of sky130_fd_sc_hd's inv_1, buf_2 and inv_4 tables
+    variable largest_load {1 0.1812843 2 0.3158668 4 0.5630591}
 
     # Input transition range in ns, 20% to 80%
     variable slew_range {0.01 1.5}

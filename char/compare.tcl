@@ -10,6 +10,8 @@ namespace eval ::compare {
         xor2_1 sky130_fd_sc_hs__xor2_1
         buf_2 sky130_fd_sc_hs__buf_2
         conb_1 sky130_fd_sc_hs__conb_1
+        inv_4 sky130_fd_sc_hs__inv_4
+        xnor2_1 sky130_fd_sc_hs__xnor2_1
     }
 
     # Input transition from 20% to 80% in ns, and output loads in pF

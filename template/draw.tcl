@@ -109,6 +109,16 @@ proc ::pusheet::draw::supplies {index {wells 1}} {
     return [incr index]
 }
 
+# Join mcons at the given x positions with a met1 line along y
+proc ::pusheet::draw::met1_link {y args} {
+    set xs [lsort -real $args]
+    foreach x $xs {
+        via viali $x $y
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    }
+    rect metal1 [lindex $xs 0] [expr {$y - 0.07}] [lindex $xs end] [expr {$y + 0.07}]
+}
+
 # Write the cell to the output folder
 proc ::pusheet::draw::finish {outdir} {
     variable cell

@@ -68,6 +68,14 @@ test arcs-every-buf_2 "buf_2 has one arc, rise and fall" {
     lmap arc [::pusheet::arcs::every_arc buf_2] {::pusheet::arcs::label $arc}
 } {{A rise} {A fall}}
 
+test arcs-every-inv_4 "inv_4 has one arc, its falling output first" {
+    lmap arc [::pusheet::arcs::every_arc inv_4] {::pusheet::arcs::label $arc}
+} {{A fall} {A rise}}
+
+test arcs-every-xnor2_1 "xnor2_1 has each input under both side states, both edges" {
+    lmap arc [::pusheet::arcs::every_arc xnor2_1] {::pusheet::arcs::label $arc}
+} {{A fall B=0} {A rise B=0} {A rise B=1} {A fall B=1} {B fall A=0} {B rise A=0} {B rise A=1} {B fall A=1}}
+
 test arcs-no-held "a cell that is not held gets no deck" {
     set folder [file join $root build tests arcs]
     list [catch {::pusheet::arcs::deck inv_1 [file join $folder arcs_inv_1.sp]} message] $message

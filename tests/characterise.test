@@ -181,3 +181,42 @@ proc ::char_test::midpoint {cell input side sense related} {
 test characterise-midpoint "one midpoint of each table of inv_1 is within 5% or 2 ps of the table" {
     ::char_test::midpoint inv_1 A {} negative_unate A
 } {}
+
+# Return the last load index point of a cell's tables in the PDK's sky130_fd_sc_hd typical Liberty
+proc ::char_test::hd_largest_load {cell} {
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set path [file join $pdk_root $pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set begin [string first "cell (\"sky130_fd_sc_hd__$cell\")" $text]
+    if {$begin < 0 || ![regexp -start $begin {index_2\("([^"]+)"\)} $text -> loads]} {
+        error "no load index of $cell in $path"
+    }
+    return [lindex [split $loads ", "] end]
+}
+
+test characterise-drive-classes "each drive class ends its loads at the largest load of the PDK's inv_1, buf_2 and inv_4" {
+    set misses {}
+    foreach {drive cell} {1 inv_1 2 buf_2 4 inv_4} {
+        set listed [::char_test::hd_largest_load $cell]
+        set ours [dict get $::char::largest_load $drive]
+        puts "characterise: drive class $drive ends at $ours pF, sky130_fd_sc_hd__$cell at $listed pF"
+        if {$ours != $listed} {
+            lappend misses "drive $drive: $ours against $listed"
+        }
+    }
+    set misses
+} {}
+
+test characterise-inv_4-grid "inv_4's load index runs from 0.5 fF to the largest load of drive class 4" {
+    lassign [::char::grid [::char::library pusheet] inv_4 [::char_test::corner tt_025C_1v80]] slews loads
+    list [llength $loads] [format %.7f [lindex $loads 0]] [format %.7f [lindex $loads end]]
+} {7 0.0005000 0.5630591}
+
+test characterise-unknown-drive "a cell of a drive class with no largest load stops the run" {
+    set library [dict create name pusheet cells [dict create odd_1 [dict create kind logic ports {A Y} \
+        inputs {A} outputs {Y !A} drive 3 area 1.0]] folder /nonexistent prefix pusheet]
+    list [catch {::char::grid $library odd_1 [::char_test::corner tt_025C_1v80]} message] $message
+} {1 {characterise: no largest load for drive class '3' of odd_1}}

@@ -11,7 +11,7 @@ namespace eval ::lef_test {
     variable pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     variable hd [file join $pdk_root $pdk libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
     variable inv [file join $root lef inv_1.lef]
-    variable library [lmap cell {buf_2 conb_1 fill_1 inv_1 tap tgmux2_1 xor2_1} {file join $root lef $cell.lef}]
+    variable library [lmap cell {buf_2 conb_1 fill_1 inv_1 inv_4 tap tgmux2_1 xnor2_1 xor2_1} {file join $root lef $cell.lef}]
 
     # Readings by the kit and by KLayout, kept by their list of files
     variable readings
@@ -278,7 +278,7 @@ test lef-several-files "the library's LEFs, one a cell, read together" {
     set library [::lef_test::timed_read {*}$::lef_test::library]
     set macros [dict get $library macros]
     list [dict keys $macros] [file tail [dict get $macros tap file]]
-} {{buf_2 conb_1 fill_1 inv_1 tap tgmux2_1 xor2_1} tap.lef}
+} {{buf_2 conb_1 fill_1 inv_1 inv_4 tap tgmux2_1 xnor2_1 xor2_1} tap.lef}
 
 test lef-same-macro-twice "a macro in two files read together is refused" {
     ::lef_test::refusal $::lef_test::inv [file join $::lef_test::cases lef_header.lef] $::lef_test::inv

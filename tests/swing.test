@@ -149,6 +149,10 @@ test swing-xor2_1-vector "the bench level of xor2_1 at A=1 B=1 matches an operat
     ::swing_test::vector_check xor2_1 {A 1 B 1}
 } {}
 
+test swing-xnor2_1-vector "the bench level of xnor2_1 at A=1 B=0 matches an operating point" {
+    ::swing_test::vector_check xnor2_1 {A 1 B 0}
+} {}
+
 test swing-generated "benches/swing.tcl writes exactly the committed decks" {
     set folder [file join $root build tests swing generated]
     file delete -force $folder
