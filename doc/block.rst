@@ -17,7 +17,7 @@ port              direction   meaning
 ``double_error``  out         two bits were wrong; the data is cleared
 ================  ==========  =========================================
 
-The clearing muxes are tgmux2_1 instances, and their constant input comes from a conb_1 instance in the RTL, so the block uses the tie cell for real work.
+The clearing muxes are tgmux2_1 instances, and their constant input comes from a conb_1 instance in the RTL, so the block uses the tie cell for real work. Their select, ``double_error``, is driven by an inv_4 instance of the RTL, ``clear_drive``, which the section on inv_4 below explains.
 
 The testbench ``block/secded_decoder_tb.v`` checks 140 clean words, every single-bit error on 16 words (624 cases) and every double error on 6 words (4,446 cases). It ends with ``PASS 5210 checks``. ``tests/block.test`` runs it with Icarus on the RTL and on the routed netlist, each with the library's Verilog models. The routed run uses the models' ``specify`` delays and a settle time of 5 ns. A settle time of 0.5 ns fails, which shows that the delays are in the run.
 
@@ -28,12 +28,21 @@ Flow
 
 ``make block`` runs four steps.
 
-1. ``block/synth.tcl`` synthesises the RTL with Yosys into ``build/block/secded_decoder_synth.v``. ABC maps the logic onto plain AND, OR, XOR and MUX gates, and ``block/cells_map.v`` maps those onto the cells. The library has no AND or OR gate yet, so each takes a tgmux2_1 whose select is also one of its data inputs (AND is ``A ? B : A``). ABC cannot map onto the Liberty file directly, because its cut matcher finds no cell for an AND and stops.
+1. ``block/synth.tcl`` synthesises the RTL with Yosys into ``build/block/secded_decoder_synth.v``. ABC maps the logic onto plain AND, OR, XOR, XNOR and MUX gates, and ``block/cells_map.v`` maps those onto the cells, XNOR onto xnor2_1 and XOR onto xor2_1. The library has no AND or OR gate yet, so each takes a tgmux2_1 whose select is also one of its data inputs (AND is ``A ? B : A``). ABC cannot map onto the Liberty file directly, because its cut matcher finds no cell for an AND and stops.
 2. ``block/platform.tcl`` writes the ORFS platform ``build/platform/pusheet/`` from the ORFS sky130hs technology LEF and from the library's LEF, slow Liberty (ss_100C_1v60) and GDS. In the technology LEF the site is renamed ``pusheet_unit``, and ``nwell`` and ``pwell`` are added as masterslice layers ahead of the routing layers, as the ORFS sky130hd technology LEF holds them. The sky130hs file has no well layers, and without them OpenROAD warns (ODB-0176) that the cells' well pins name an undefined layer. The platform sets ``tap`` as the tap cell, ``fill_1`` as the fill cell, ``conb_1`` as the tie cell and ``buf_2`` as the buffer, and writes the met1 tracks of the template. Its KLayout technology comes from the ORFS sky130hd platform, because KLayout 0.30 no longer reads the LEF/DEF layer suffixes of the sky130hs file and would stream the routing out on unmapped layers.
 3. ORFS places and routes the netlist into ``build/block/`` (``OR_SEED`` 1, 40% core utilisation before buffering). It times and repairs the netlist with the slow Liberty.
 4. ``block/sta.tcl`` times the routed netlist (``6_final.v``) with its parasitics (``6_final.spef``) and ``block/secded_decoder.sdc`` in OpenSTA, once with each corner's Liberty from ``liberty/``, and prints the worst setup slack of each. ``make block`` fails when either slack is negative. It also fails when a file is missing or empty, when an instance has no cell in the Liberty, when a driven net has no parasitics in the SPEF, when the SDC defines other than one clock, and when no path is timed.
 
 ``tests/sta.test`` runs ``block/sta.tcl`` on a one-buffer netlist with its own SPEF, at periods that leave a slack of +0.001 ns (passes) and -0.001 ns (fails), and with each of the faults above (each fails). It also runs the script on the routed block at both corners. ``tests/block.test`` fails on any ODB-0176 line in the flow's logs under ``build/block/logs``, and when there are no logs.
+
+inv_4
+-----
+
+The flow does not choose inv_4 by itself. ORFS's resizer changes a gate's size only to repair a slew, capacitance or fanout violation, or a path with negative slack, and in the synthesised netlist no inverter breaks a limit of inv_1's tables. The most that one inv_1 drives there is four pins, against the 0.1812843 pF that its tables reach. The inverters that timing repair adds are inv_1 as well.
+
+The RTL therefore places inv_4 where the netlist drives its largest fanout. ``double_error`` is the select of all 32 clearing muxes and an output, 33 loads. ABC computes its inverse, ``keep_data``, and ``clear_drive`` (inv_4) drives ``double_error``. The tie net ``zero`` also has 32 loads, but the flow gives each of them its own conb_1.
+
+Timing repair at ss then splits those loads, because the worst path runs through the select. ``clear_drive`` keeps 9 of the clearing muxes, and two inv_1 copies that the flow makes of it (``clone118`` and ``clone147``) drive the other 23 and the output through buffers.
 
 Taps
 ----
@@ -68,16 +77,18 @@ The smallest period met at ss is 7.0 ns, since 6.9 ns fails. Note that 7.2 ns fa
 =====================================  ==============
 item                                   value
 =====================================  ==============
-smallest period met at ss              7.0 ns
-margin                                 5%
+smallest period met at ss (sweep)      7.0 ns
+margin at the sweep                    5%
 period                                 7.35 ns
-worst setup slack at ss_100C_1v60      +0.154 ns
-worst setup slack at tt_025C_1v80      +1.589 ns
-smallest period at ss, same netlist    7.094 ns
-smallest period at tt, same netlist    4.702 ns
+worst setup slack at ss_100C_1v60      +0.046 ns
+worst setup slack at tt_025C_1v80      +1.525 ns
+smallest period at ss, same netlist    7.274 ns
+smallest period at tt, same netlist    4.808 ns
 =====================================  ==============
 
-The slacks are those that ``make block`` prints at commit 9259ee7, where buf_2 was resized (issue 19), so the period still closes at ss. The routed block at 7.35 ns has a delay of 4.256 ns at ss and 2.821 ns at tt, so on the same netlist it meets ss down to 7.094 ns and tt down to 4.702 ns. Both figures were confirmed by ``block/sta.tcl`` with the SDC's period changed: 7.094 ns (+0.0005 ns) and 7.092 ns (-0.0007 ns) at ss, 4.702 ns (+0.0005 ns) and 4.701 ns (-0.0001 ns) at tt. The tt figure is for the block repaired at ss, and no flow was run with the tt Liberty at that period. The sweep above was run before the resize, on the block at commit dd6ea22, whose delay through the block was 4.265 ns at ss.
+The slacks are those that ``make block`` prints at commit 27f1059, where xnor2_1 and inv_4 joined the block (issue 20), so the period still closes at ss. The routed block at 7.35 ns has a delay of 4.364 ns at ss and 2.885 ns at tt, so on the same netlist it meets ss down to 7.274 ns and tt down to 4.808 ns. Both figures were confirmed by ``block/sta.tcl`` with the SDC's period changed: 7.275 ns (+0.0006 ns) and 7.273 ns (-0.0006 ns) at ss, 4.809 ns (+0.0007 ns) and 4.807 ns (-0.0005 ns) at tt. The tt figure is for the block repaired at ss, and no flow was run with the tt Liberty at that period.
+
+The margin over the smallest period of the same netlist is now 1.0%, down from 3.6% at commit 9259ee7. The delay at ss grew by 0.108 ns, because 86 gates of the syndrome tree and the decode are now xnor2_1, whose slowest arc takes 4 to 5% longer than xor2_1's, and because timing repair must split the select's loads. The sweep above was run at commit dd6ea22, whose delay through the block was 4.265 ns at ss, and it has not been run again with the new cells, so the period stays at 7.35 ns.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
@@ -105,23 +116,23 @@ The stages sum to 0.7468 ns. The Elmore delays of the five nets in the SPEF add 
 Results
 -------
 
-These figures are from ``make block`` at commit 9259ee7 (ORFS's ``6_report.json``, and ``block/sta.tcl`` for the slacks).
+These figures are from ``make block`` at commit 27f1059 (ORFS's ``6_report.json``, and ``block/sta.tcl`` for the slacks).
 
 =================================  ==============
 item                               value
 =================================  ==============
-cells after synthesis              237 (123 xor2_1, 103 tgmux2_1, 10 inv_1, 1 conb_1)
-cells placed, without fill         432: 123 xor2_1, 103 tgmux2_1, 99 buf_2, 65 tap, 32 conb_1, 10 inv_1
-fill_1 instances                   1,778
-cell area, without fill            3,986 um2
-core area                          6,828 um2 (24 rows)
-die area                           8,793 um2
-utilisation                        58.4%
+cells after synthesis              238 (104 tgmux2_1, 86 xnor2_1, 36 xor2_1, 10 inv_1, 1 inv_4, 1 conb_1)
+cells placed, without fill         433: 104 tgmux2_1, 97 buf_2, 86 xnor2_1, 65 tap, 36 xor2_1, 32 conb_1, 12 inv_1, 1 inv_4
+fill_1 instances                   1,767
+cell area, without fill            3,851 um2
+core area                          6,675 um2 (24 rows)
+die area                           8,438 um2
+utilisation                        57.7%
 period                             7.35 ns
-worst setup slack at ss_100C_1v60  +0.154 ns
-worst setup slack at tt_025C_1v80  +1.589 ns
+worst setup slack at ss_100C_1v60  +0.046 ns
+worst setup slack at tt_025C_1v80  +1.525 ns
 =================================  ==============
 
-The flow gives every load of the tie cell its own conb_1, so the one instance of the RTL becomes 32. The cell area agrees with a sum by hand over the cell counts and the Liberty areas: 226 cells of 12.7872 um2, 99 of 7.992, 65 of 1.5984, 32 of 4.7952 and 10 of 4.7952 give 3,986.4 um2.
+The flow gives every load of the tie cell its own conb_1, so the one instance of the RTL becomes 32. The cell area agrees with a sum by hand over the cell counts and the Liberty areas: 140 cells of 12.7872 um2, 86 of 11.1888, 98 of 7.992, 65 of 1.5984 and 44 of 4.7952 give 3,850.5 um2.
 
-The worst path at ss runs from ``codeword[0]`` through an input buffer, five xor2_1 of the syndrome tree, six tgmux2_1 of the syndrome decode, two buffers that the flow added, the clearing mux and an output buffer to ``data_out[7]``. It arrives at 5.726 ns against a required time of 5.88 ns. The same path is the worst at tt, where it arrives at 4.291 ns. ``signoff`` does not judge the block's timing, so ``make block`` does.
+The worst path at ss runs from ``codeword[23]`` through an input buffer, two xor2_1 and four xnor2_1 of the syndrome tree, five tgmux2_1 of the syndrome decode that end in ``keep_data``, a buffer, the copy ``clone147`` of ``clear_drive`` and a buffer that the flow added, the select of the clearing mux and an output buffer to ``data_out[9]``. It arrives at 5.834 ns against a required time of 5.88 ns. At tt the worst path is the same from ``codeword[21]``, and it arrives at 4.355 ns. ``signoff`` does not judge the block's timing, so ``make block`` does.

@@ -3,7 +3,7 @@ Cells
 
 The library's logic cells keep three circuit rules. Every input pin drives transistor gates only, so a pin's capacitance does not depend on the state of the cell. Every output is driven by a static CMOS stage from the rails. Every internal pass node settles within 10% of each rail at both corners after extraction, which the swing benches show.
 
-inv_1 is a single static CMOS inverter, and buf_2 and conb_1 are described at the end. The two transmission-gate cells below each have twelve transistors: three input inverters, two transmission gates that share the pass node ``pass``, and an output inverter.
+inv_1 is a single static CMOS inverter, and inv_4, buf_2 and conb_1 are described at the end. The three transmission-gate cells below each have twelve transistors: three input inverters, two transmission gates that share the pass node ``pass``, and an output inverter.
 
 tgmux2_1
 --------
@@ -26,10 +26,28 @@ xor2_1
 
 X = A ^ B. B is inverted twice (``b_n``, then ``b_p``) and A once (``a_n``). The transmission gate of ``b_n`` conducts while A is low and the one of ``b_p`` while A is high, so ``pass`` is A XNOR B, and the output inverter gives A XOR B. The circuit is tgmux2_1's with A in the place of S, B in the place of A0 and ``b_n`` in the place of A1.
 
+xnor2_1
+-------
+
+Y = !(A ^ B). The circuit is xor2_1's with the data inputs of the two transmission gates exchanged. B is inverted to ``b_n`` and again to ``b_p``, and A to ``a_n``. The transmission gate of ``b_n`` conducts while A is high and the one of ``b_p`` while A is low, so ``pass`` is A XOR B, and the output inverter gives A XNOR B.
+
+========  =========  =====================================  ===========
+device    type       drain, gate, source                    W (um)
+========  =========  =====================================  ===========
+M1, M2    n, p       b_n, B, rail                           0.42, 0.555
+M3, M4    n, p       b_p, b_n, rail                         0.42, 0.78
+M5, M6    n, p       a_n, A, rail                           0.42, 0.78
+M7, M8    n, p       b_n, A (n) and a_n (p), pass           0.42, 0.78
+M9, M10   n, p       b_p, a_n (n) and A (p), pass           0.42, 0.78
+M11, M12  n, p       Y, pass, rail                          0.70, 0.895
+========  =========  =====================================  ===========
+
+The inner devices keep xor2_1's widths. The output inverter and the B inverter are sized by the floorplan of 7 sites, which the section on it below explains.
+
 Sizing of the transmission-gate cells
 -------------------------------------
 
-All gates are 0.15 um long. The output inverter has an nFET of 0.60 um and a pFET of 0.98 um. Every other device has an nFET of 0.42 um and a pFET of 0.78 um. The reasons are these.
+This section covers tgmux2_1 and xor2_1. All gates are 0.15 um long. The output inverter has an nFET of 0.60 um and a pFET of 0.98 um. Every other device has an nFET of 0.42 um and a pFET of 0.78 um. The reasons are these.
 
 - The output stage sets the cell's drive. Its pFET is 1.6 times its nFET, which balances the delay of a rising and a falling output through the whole cell rather than the output slews alone, because the inner path is slower to pull ``pass`` up than down.
 - Each transmission gate has both devices, so ``pass`` reaches both rails and the swing does not depend on the device widths.
@@ -47,8 +65,8 @@ xor2_1    tt_025C_1v80  169.5       192.0       1.133
 xor2_1    ss_100C_1v60  265.3       277.4       1.046
 ========  ============  ==========  ==========  =======
 
-Floorplan of the transmission-gate cells
-----------------------------------------
+Floorplan of tgmux2_1 and xor2_1
+--------------------------------
 
 Both cells are 8 sites (3.84 um) wide, the area goal of xor2_1 and one site under that of tgmux2_1. They are drawn by one script, ``cells/tgate.tcl``. From left to right, the gate columns are the output inverter, the first data inverter (A0 or B), the two transmission gates, the second data inverter (A1 or ``b_n``) and the select inverter. The nFETs and pFETs each share one continuous diffusion. It is full height under the output inverter and steps down to the inner widths 0.25 um past that gate (poly.7).
 
@@ -65,12 +83,37 @@ b_n         5      the first data inverter's output and the second
 
 The signal pins are on li1 only. The output X is a strap along the left edge. A0 (or B) sits beside the first data inverter, above the output inverter's gate contact. S (or A) sits over the lower half of the right transmission gate. A1 is the li1 that joins the halves of the second data inverter's gate.
 
+Floorplan of xnor2_1
+--------------------
+
+xnor2_1 is 7 sites (3.36 um) wide, its area goal, and is drawn by its own script, ``cells/xnor2_1/layout.tcl``. From left to right, the gate columns are the output inverter, the B inverter, the transmission gates of ``b_n`` and ``b_p``, the ``b_n`` inverter and the A inverter. The floorplan of tgmux2_1 and xor2_1 does not fit in 7 sites, because each split gate there takes its poly contacts between the li1 straps of the inner nets, which sets the contact columns 0.34 um from the transmission gates. In xnor2_1 no poly contact sits between those straps, so the two transmission gates and their three contact columns are at the least pitch of 0.21 um between a gate and a diffusion contact.
+
+A runs as poly on two lanes, one below the inner nFETs and one above the inner pFETs, and both join the A inverter's gate, which runs the full height of the cell. The lower lane feeds the nFET of ``b_n``'s gate and the upper lane the pFET of ``b_p``'s. The lanes sit on the template's poly setback, 0.105 um from the bottom and top edges, so they keep 0.21 um (poly.2) from the lanes of a flipped row. The other two gate halves take ``a_n`` and are joined by poly between the rows. ``a_n`` is contacted above the pFET of ``b_n``'s gate, where the upper lane does not reach.
+
+The rows follow from the lanes. Right of the B inverter the nFETs run from y = 0.595 to 1.015 um, 0.28 um higher than in xor2_1, so that their gates end 0.21 um above the lower lane after the 0.13 um endcap (poly.8). The inner pFETs run from y = 1.845 um, the lowest edge that the nwell allows, to 2.625 um under ``a_n``'s contact. Between the rows, the poly that joins the ``a_n`` halves then clears the A halves by 0.21 um. The output nFET is 0.70 um and the output pFET 0.895 um. The B inverter's contact sits 0.19 um above the output nFET, the pass node's contact 0.21 um of poly above it, and the output pFET and the B inverter's pFET start 0.235 um above that contact (licon.9 with psdm.5a). The B inverter's pFET must also stay 0.235 um from ``a_n``'s contact, which leaves it 0.555 um.
+
+Three nets cross the cell on met1, and ``a_n`` also joins the two rows of the A inverter's drain on a vertical strap.
+
+==========  ===============  ==================================================
+net         met1             between
+==========  ===============  ==================================================
+b_n         track 3          the B inverter's output and the ``b_n`` inverter's
+                             gate
+pass        track 4          the pass node strap and the output inverter's gate
+a_n         y = 2.835 um     the contact above the transmission gates and the
+                             A inverter's drain
+a_n         x = 3.10 um      the A inverter's nFET and pFET drains, from
+                             y = 0.74 to 2.835 um
+==========  ===============  ==================================================
+
+The A inverter's drains are joined on met1 rather than li1, because pin A sits on li1 0.21 um left of them. The output Y is a strap along the left edge. B sits beside the B inverter, above the output nFET. A sits over the A inverter's gate contact. A has 2 reachable met1 track crossings (tracks 4 and 5), B has 2 (tracks 2 and 5) and Y has 6. These counts are from the access check of ``bin/pusheet check libraries/pusheet.tcl`` at commit 54ed4db, run on the GDS and LEF of commit 27f1059.
+
 Swing
 -----
 
-The only pass node of each cell is ``pass``. ``benches/swing_tgmux2_1.sp`` and ``benches/swing_xor2_1.sp`` step the inputs through every ordered pair of distinct input vectors, so each level of ``pass`` is written from the opposite one, and print the lowest settled high level and the highest settled low level as a share of VDD. ``benches/swing.tcl`` writes both decks from ``cells/cells.tcl``.
+The only pass node of each cell is ``pass``. ``benches/swing_tgmux2_1.sp``, ``benches/swing_xor2_1.sp`` and ``benches/swing_xnor2_1.sp`` step the inputs through every ordered pair of distinct input vectors, so each level of ``pass`` is written from the opposite one, and print the lowest settled high level and the highest settled low level as a share of VDD. ``benches/swing.tcl`` writes the decks from ``cells/cells.tcl``.
 
-These figures are from ``signoff run signoff/pusheet.toml`` on the extracted netlists. Both cells pass full rails through their transmission gates, so they also meet the stretch rows.
+These figures are from ``signoff run signoff/pusheet.toml`` on the extracted netlists, for xnor2_1 at commit 27f1059. The three cells pass full rails through their transmission gates, so they also meet the stretch rows.
 
 ========  ============  ========  ==========
 cell      corner        high      low
@@ -79,9 +122,37 @@ tgmux2_1  tt_025C_1v80  0.999999  7.1e-07
 tgmux2_1  ss_100C_1v60  0.99999   9.2e-06
 xor2_1    tt_025C_1v80  0.999999  7.1e-07
 xor2_1    ss_100C_1v60  0.99999   9.2e-06
+xnor2_1   tt_025C_1v80  0.999999  7.1e-07
+xnor2_1   ss_100C_1v60  0.99999   9.2e-06
 ========  ============  ========  ==========
 
 The bench reads a level as settled when it moved less than 0.2% of VDD over the last 1 ns of its 5 ns step. A level that has not settled, or a missing node, leaves the figures unprinted, so the spec row fails. The tests in ``tests/swing.test`` check the pick of the lowest high and the highest low on stand-in netlists, the settle limit from both sides, a missing node, and one vector of each cell against a DC operating point of the same netlist.
+
+inv_4
+-----
+
+Y = !A. Four inverter fingers share one gate net, each with an nFET of 0.88 um and a pFET of 1.17 um. The cell is 5 sites wide. Its Liberty tables run to the largest load of drive class 4, 0.5630591 pF, which is the last load index point of sky130_fd_sc_hd__inv_4's tables in the PDK's typical Liberty (Characterisation, Conventions).
+
+========  =========  ================  ==========
+device    type       drain, gate       W (um)
+========  =========  ================  ==========
+M1..M8    n, p       Y, A              0.88, 1.17
+========  =========  ================  ==========
+
+The sources lie at x = 0.26, 1.10 and 1.94 um and the two drains at x = 0.68 and 1.52 um, each between two fingers. The four gates are joined by a poly bar between the rows, contacted once at x = 1.10 um. Y is the two drain straps, joined on li1 below that contact and above the middle source's single nFET contact. Pin A is a li1 strip over the contact, between the drain straps, with the tracks 3 and 4. The pFETs start at y = 1.845 um, the lowest edge that the nwell allows, and end at 3.015 um inside the psdm, so 1.17 um is the tallest pFET of the row. The nFETs end 0.19 um below the gate contact (licon.14).
+
+The widths are set by sky130_fd_sc_hs__inv_4, whose nFETs are low-Vt. Four fingers of inv_1 (0.74/1.12 um) meet hs's worst delay, which is the rising arc, but the falling arc runs 1.30 times hs's at tt and 5 fF. Wider nFETs speed the fall, and their added drain capacitance slows the rise, so the pFETs take the full row and the nFETs the width at which both targets hold. These figures are from ``tclsh char/resize.tcl inv_4`` at commit 27f1059, each the worst of both corners and loads, as ratios to hs.
+
+======================  =============================================  =====  =================  ======
+widths, nFET/pFET (um)  options                                        worst  largest arc ratio  energy
+======================  =============================================  =====  =================  ======
+0.74/1.12               ``-width A:Y:n=0.74 -width A:Y:p=1.12``        0.99   1.30               0.97
+0.74/1.17               ``-width A:Y:n=0.74``                          0.97   1.31               0.99
+0.88/1.17, as drawn     none                                           1.00   1.20               1.06
+0.935/1.17              ``-width A:Y:n=0.935``                         1.01   1.16               1.08
+======================  =============================================  =====  =================  ======
+
+At 0.935 um, the tallest nFET that the gate contact allows, the worst delay at ss and 5 fF is 41.7 ps against hs's 41.5 ps. As drawn, the arc bench gives 41.34 ps against 41.48 ps there, and A to Y fall takes 22.60 ps at tt and 5 fF against a bound of 22.68 ps, 1.2 times hs's 18.9 ps.
 
 buf_2
 -----
@@ -103,7 +174,7 @@ All three gates share one nFET diffusion from y = 0.315 to 1.215 um. Both gate c
 Against sky130_fd_sc_hs
 -----------------------
 
-tgmux2_1, xor2_1 and buf_2 are held to their sky130_fd_sc_hs counterparts (mux2_1, xor2_1 and buf_2) on the bench of the cell study, which ``doc/compare.rst`` describes. Each target must hold at both corners and at loads of 5 and 10 fF.
+tgmux2_1, xor2_1, xnor2_1, buf_2 and inv_4 are held to their sky130_fd_sc_hs counterparts (mux2_1, xor2_1, xnor2_1, buf_2 and inv_4) on the bench of the cell study, which ``doc/compare.rst`` describes. Each target must hold at both corners and at loads of 5 and 10 fF.
 
 ======================  ==========================================
 figure                  target
@@ -114,7 +185,7 @@ area                    the area goal, no greater than the hs cell's
 energy per transition   at most 1.2 times the hs cell's
 ======================  ==========================================
 
-These figures are from ``make compare-cells`` at commit 9259ee7 (``reports/compare_hs.txt``). Delays are in ps, and the last two columns are ratios to hs.
+These figures are from ``make compare-cells`` at commit 27f1059 (``reports/compare_hs.txt``). Delays are in ps, and the last two columns are ratios to hs.
 
 ========  ============  =====  ===================  =================  ======
 cell      corner        load   worst delay          largest arc ratio  energy
@@ -123,6 +194,10 @@ buf_2     tt_025C_1v80  5 fF   88.4 against 88.9    1.00               1.10
 buf_2     tt_025C_1v80  10 fF  97.4 against 98.8    1.00               1.10
 buf_2     ss_100C_1v60  5 fF   118.7 against 119.6  0.99               1.11
 buf_2     ss_100C_1v60  10 fF  131.5 against 133.5  0.98               1.11
+inv_4     tt_025C_1v80  5 fF   34.3 against 34.6    1.20               1.03
+inv_4     tt_025C_1v80  10 fF  41.5 against 42.0    1.13               1.04
+inv_4     ss_100C_1v60  5 fF   41.3 against 41.5    1.10               1.06
+inv_4     ss_100C_1v60  10 fF  49.1 against 49.6    1.07               1.06
 tgmux2_1  tt_025C_1v80  5 fF   160.1 against 194.3  1.46               0.84
 tgmux2_1  tt_025C_1v80  10 fF  187.7 against 214.0  1.40               0.84
 tgmux2_1  ss_100C_1v60  5 fF   237.9 against 283.1  1.56               0.84
@@ -131,9 +206,13 @@ xor2_1    tt_025C_1v80  5 fF   201.2 against 135.4  3.66               1.75
 xor2_1    tt_025C_1v80  10 fF  230.9 against 186.3  3.03               1.75
 xor2_1    ss_100C_1v60  5 fF   309.0 against 190.6  3.66               1.71
 xor2_1    ss_100C_1v60  10 fF  346.5 against 254.5  2.98               1.71
+xnor2_1   tt_025C_1v80  5 fF   211.3 against 129.0  3.36               1.74
+xnor2_1   tt_025C_1v80  10 fF  243.4 against 181.0  2.74               1.74
+xnor2_1   ss_100C_1v60  5 fF   320.8 against 168.4  3.28               1.71
+xnor2_1   ss_100C_1v60  10 fF  364.1 against 236.6  2.65               1.72
 ========  ============  =====  ===================  =================  ======
 
-buf_2 meets every target, with 5 sites against hs's 5. tgmux2_1 meets its worst delay, its energy and its area (8 sites against 9), and misses the arc target on its data inputs' rising arcs (A0 to X rise with A1=1 S=0 is the largest). xor2_1 meets its area (8 sites against 8) and misses the other three targets. Its slowest arc, B to X fall with A=1, takes 201.2 ps where hs takes 55.0 ps.
+buf_2 meets every target, with 5 sites against hs's 5. tgmux2_1 meets its worst delay, its energy and its area (8 sites against 9), and misses the arc target on its data inputs' rising arcs (A0 to X rise with A1=1 S=0 is the largest). xor2_1 meets its area (8 sites against 8) and misses the other three targets. Its slowest arc, B to X fall with A=1, takes 201.2 ps where hs takes 55.0 ps. xnor2_1 does the same with 7 sites against 7, and its arc furthest over its bound is B to Y fall with A=0, 177.1 ps against hs's 52.8 ps at tt and 5 fF. inv_4 meets every target with 5 sites against 5.
 
 Why the transmission-gate cells miss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -150,20 +229,36 @@ xor2_1, inner 0.74/1.12, output 1.0/1.17          ``xor2_1 -width ...``        1
 tgmux2_1, inner 0.55/0.65 (the present band)      ``tgmux2_1 -width ...``      0.94   1.32               0.85
 tgmux2_1, inner 0.64/0.78, output 0.74/1.12       ``tgmux2_1 -width ...``      0.85   1.23               0.96
 tgmux2_1, inner 0.84/1.0, output 0.74/1.12        ``tgmux2_1 -width ...``      0.80   1.13               1.09
+hs xnor2_1 with nfet_01v8 for its lvt nFETs       ``xnor2_1 -hs -model ...``   1.02   1.24               1.03
+xnor2_1, B inverter's pFET 0.78                   ``xnor2_1 -width ...``       1.73   3.38               1.75
 ================================================  ===========================  =====  =================  ======
+
+The two xnor2_1 rows are from commit 27f1059.
 
 The first three rows are the hs cells themselves with the nFET that this library draws (``-model sky130_fd_pr__nfet_01v8_lvt=sky130_fd_pr__nfet_01v8``). On the standard-Vt nFET, hs's own xor2_1 is 1.07 to 1.11 times slower at its worst and 1.25 times slower on its fastest arc, so no xor2_1 of hs's circuit and sizes meets the worst-delay or the arc target with nfet_01v8. The library's xor2_1 is further behind, because B reaches X through ``b_n``, ``b_p``, a transmission gate and the output inverter, three gate stages where hs has one (B to X fall with A=1 is hs's A and B nFETs in series pulling X down). With every device at the full height of its row it still runs 1.28 times hs's worst delay at tt and 5 fF, and its energy grows to 2.36 times hs's. No ordering of the transmission gates avoids the third stage: ``pass`` must equal B when A is high, and a static stage inverts, so a buffered true copy of B takes two stages before the output inverter.
 
+xnor2_1 misses for the same reason, with ``pass`` equal to B while A is low. hs's own xnor2_1 on the standard-Vt nFET already runs its falling B arc 1.24 times slower. The 7-site floorplan leaves the B inverter's pFET at 0.555 um, which makes B to Y rise with A=0 the slowest arc, but at xor2_1's 0.78 um the cell would still run 1.73 times hs's worst delay at ss and 5 fF (``-width B:b_n:p=0.78``).
+
 tgmux2_1's rising data arcs need wider inner nFETs. Inner devices of 0.84/1.0 um bring the largest arc ratio to 1.13 at both corners with energy at 1.09 times hs's, and 0.64/0.78 um leaves it at 1.23. The floorplan of 8 sites cannot hold either. Each split transmission gate needs a poly contact below and above the select poly, which takes 1.495 um between the nFET and pFET rows, so the inner nFET and pFET together get 1.2 um. A split of 0.55/0.65 um gives 1.32. Inner devices of 0.84/1.0 um leave 0.86 um between the rows. One contact and a select poly that jogs between the two gates fit there once the pFETs are trimmed to 0.97 um, but the select then needs its own contact and a met1 link to the select inverter. Counted at the contacted pitches, that plan needs about 4.45 um, more than the 4.32 um of 9 sites that the area goal allows.
 
-The library therefore keeps tgmux2_1 and xor2_1 as drawn, and ``signoff/pending`` holds their unmet goals with these reasons.
+The library therefore keeps tgmux2_1, xor2_1 and xnor2_1 as drawn, and ``signoff/pending`` holds their unmet goals with these reasons.
 
 Goals against hs
 ~~~~~~~~~~~~~~~~
 
-``benches/arcs.tcl`` writes ``benches/arcs_CELL.sp`` for buf_2, tgmux2_1 and xor2_1 from ``cells/cells.tcl``. The deck steps the inputs through every arc and side state of the cell with the study's edge (50 ps from 20% to 80%), drives one copy of the cell into 5 fF and one into 10 fF, each from its own supply, and prints the slowest arc at each load (``worst_5f_ps``, ``worst_10f_ps``) and the energy per transition averaged over every arc (``energy_5f_fj``, ``energy_10f_fj``). An arc's energy is the supply's charge over its 2 ns step times VDD, less the leakage that the supply draws over the step's last 0.5 ns, and less the load's C·VDD² where the output rises, as in the study. For tgmux2_1 and xor2_1 it also prints the arc that misses its bound by the most (``held_5f_ps``, ``held_10f_ps``): A0 to X rise with A1=1 S=0, and B to X fall with A=1.
+``benches/arcs.tcl`` writes ``benches/arcs_CELL.sp`` for buf_2, inv_4, tgmux2_1, xor2_1 and xnor2_1 from ``cells/cells.tcl``. The deck steps the inputs through every arc and side state of the cell with the study's edge (50 ps from 20% to 80%), drives one copy of the cell into 5 fF and one into 10 fF, each from its own supply, and prints the slowest arc at each load (``worst_5f_ps``, ``worst_10f_ps``) and the energy per transition averaged over every arc (``energy_5f_fj``, ``energy_10f_fj``). An arc's energy is the supply's charge over its 2 ns step times VDD, less the leakage that the supply draws over the step's last 0.5 ns, and less the load's C·VDD² where the output rises, as in the study. For every cell but buf_2 it also prints the arc that the study found furthest over its bound (``held_5f_ps``, ``held_10f_ps``).
 
-``signoff/pusheet.toml`` has one stretch row for each figure and corner, because hs's figures differ between the corners, and a ``[[goal]]`` on each row's figure bounds it. A worst-delay goal is hs's worst delay at that corner and load, an arc goal is 1.2 times hs's same arc, and an energy goal is 1.2 times hs's energy, all from ``make compare-cells`` at commit 11cf3e5. A change that slows a cell past hs, or makes it spend more, fails ``goals``. Every goal of buf_2 passes, and so do tgmux2_1's worst-delay and energy goals. xor2_1's goals and tgmux2_1's held-arc goals fail and stand in ``signoff/pending`` (``pusheet:goals:spec.xor2_1_*`` and ``pusheet:goals:spec.tgmux2_1_held_*``).
+========  ================================
+cell      held arc
+========  ================================
+tgmux2_1  A0 to X rise with A1=1 S=0
+xor2_1    B to X fall with A=1
+xnor2_1   B to Y fall with A=0
+inv_4     A to Y fall
+========  ================================
+
+
+``signoff/pusheet.toml`` has one stretch row for each figure and corner, because hs's figures differ between the corners, and a ``[[goal]]`` on each row's figure bounds it. A worst-delay goal is hs's worst delay at that corner and load, an arc goal is 1.2 times hs's same arc, and an energy goal is 1.2 times hs's energy, all from ``make compare-cells``, at commit 11cf3e5 for buf_2, tgmux2_1 and xor2_1 and at commit 27f1059 for inv_4 and xnor2_1. A change that slows a cell past hs, or makes it spend more, fails ``goals``. Every goal of buf_2 and inv_4 passes, and so do tgmux2_1's worst-delay and energy goals. xor2_1's and xnor2_1's goals and tgmux2_1's held-arc goals fail and stand in ``signoff/pending`` (``pusheet:goals:spec.xor2_1_*``, ``pusheet:goals:spec.xnor2_1_*`` and ``pusheet:goals:spec.tgmux2_1_held_*``).
 
 Run on the extracted netlists with ``tclsh scripts/sim.tcl -corner CORNER -netlist build/extracted/CELL.spice benches/arcs_CELL.sp``, the decks give every arc delay of the study's report to 0.1 ps and every energy to 0.01 fJ at both corners. ``tests/arcs.test`` checks the deck's pick of the slowest and the held arc on a stand-in xor2_1 whose output follows A after 100 ps and B after 200 ps, checks that a stand-in drawing nothing from its supply gives minus half the load's C·VDD² as its mean energy, and compares buf_2's deck with the characteriser's own arc deck at the same edge and loads, within 0.5 ps and 1%.
 

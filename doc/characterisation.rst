@@ -19,12 +19,13 @@ input transition index       7 points from 0.01 to 1.5 ns, evenly spaced on a lo
 output load index            7 points from 0.0005 pF to the drive class's largest load
 largest load, drive class 1  0.1812843 pF, the largest load of the PDK's inv_1
 largest load, drive class 2  0.3158668 pF, the largest load of the PDK's buf_2
+largest load, drive class 4  0.5630591 pF, the largest load of the PDK's inv_4
 ===========================  ==================================================
 
 Arcs
 ----
 
-Each cell's function comes from ``cells/cells.tcl``. For every input, the characteriser finds the side states of the other inputs under which the output depends on that input, and the sense in each state. Each side state is simulated. Where all states of an input have one sense, the arc takes, at each grid point and for each output edge, the delay of the slowest state and that state's slew. Where the sense differs between states, each sense gets its own timing group with a ``when`` condition, so xor2_1 has two groups for A and two for B, and tgmux2_1 has two for S.
+Each cell's function comes from ``cells/cells.tcl``. For every input, the characteriser finds the side states of the other inputs under which the output depends on that input, and the sense in each state. Each side state is simulated. Where all states of an input have one sense, the arc takes, at each grid point and for each output edge, the delay of the slowest state and that state's slew. Where the sense differs between states, each sense gets its own timing group with a ``when`` condition, so xor2_1 and xnor2_1 have two groups for A and two for B, and tgmux2_1 has two for S.
 
 Each arc at one corner is one ngspice process, which sweeps the whole grid in a ``.control`` loop, so the models load once. Each grid point is one transient with a rising and then a falling input edge. Every level is held long enough for the output to settle at the largest load, and the time step stays under a twenty-fifth of the input ramp and under about a tenth of the output edge. A pool runs one process for each core (``-jobs N`` sets another count), each in its own folder under ``build/liberty/runs/`` with one thread. Nothing is random, so a rerun gives the same file. The progress is printed as each run ends.
 
@@ -41,7 +42,7 @@ Each run must print a result line for every grid point. A missing point, a measu
 Checks
 ------
 
-``signoff`` simulates the Liberty again in its ``arcs`` check and judges its function in ``logic``. The characteriser's own tests in ``tests/characterise.test`` check what ``signoff`` does not. They cover the choice of the slowest side state with the slower state first and last, the side states and senses, and a missing netlist and garbled result lines, which must stop the run. In one test, the middle of each inv_1 table, halfway between grid points on both axes, is simulated and held to 5% or 2 ps of the table's linear interpolation. That run gave these figures.
+``signoff`` simulates the Liberty again in its ``arcs`` check and judges its function in ``logic``. The characteriser's own tests in ``tests/characterise.test`` check what ``signoff`` does not. They cover the choice of the slowest side state with the slower state first and last, the side states and senses, and a missing netlist and garbled result lines, which must stop the run. Each drive class's largest load is held to the last load index point of its PDK cell (sky130_fd_sc_hd__inv_1, buf_2 or inv_4) in the PDK's sky130_fd_sc_hd__tt_025C_1v80.lib, and a drive class with no largest load must stop the run. In one test, the middle of each inv_1 table, halfway between grid points on both axes, is simulated and held to 5% or 2 ps of the table's linear interpolation. That run gave these figures.
 
 ===============  ===========  =============
 table            table (ns)   simulated (ns)

@@ -4,7 +4,7 @@ pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell
 
 The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`) and checks each single sheet: the licon and mcon counts against each cell's committed manifest (`cuts`), labels on their own film (`labels`) and pin shapes inside their drawing (`pins`). `doc/kit.rst` describes it.
 
-The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the two transmission-gate cells meet the stated swing at both corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
+The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `inv_4`, `xnor2_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the three transmission-gate cells meet the stated swing at both corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Commands
 
@@ -51,7 +51,7 @@ The PDK is read where it is installed, from `$PDK_ROOT/$PDK` (defaults `/opt/pdk
 
 ## Layout
 
-Each cell's layout is a Magic Tcl script, `cells/CELL/layout.tcl`, which draws the cell with the helpers in `template/draw.tcl`. The two transmission-gate cells share one floorplan, drawn by `cells/tgate.tcl`. The helpers draw what every cell shares (rails, li1 straps and their mcons, wells, implant hints, boundary and supply labels) from the values in `template/pusheet.tcl`, so each value is held once. `make mag` writes `build/mag/CELL.mag`, which you can open in Magic, and `make gds lef` writes the GDS and LEF from that file.
+Each cell's layout is a Magic Tcl script, `cells/CELL/layout.tcl`, which draws the cell with the helpers in `template/draw.tcl`. tgmux2_1 and xor2_1 share one floorplan, drawn by `cells/tgate.tcl`, and xnor2_1 has a tighter one of its own. The helpers draw what every cell shares (rails, li1 straps and their mcons, wells, implant hints, boundary and supply labels) from the values in `template/pusheet.tcl`, so each value is held once. `make mag` writes `build/mag/CELL.mag`, which you can open in Magic, and `make gds lef` writes the GDS and LEF from that file.
 
 The template is explained in `doc/template.rst`, with the PDK rule behind each value and two worked calculations: the reachable met1 track crossings of a pin and the largest tap pitch.
 
@@ -62,6 +62,8 @@ The template is explained in `doc/template.rst`, with the PDK rule behind each v
 | xor2_1 | X = A ^ B | 8 | A B VGND VNB VPB VPWR X |
 | buf_2 | X = A | 5 | A VGND VNB VPB VPWR X |
 | conb_1 | HI = 1, LO = 0 | 3 | VGND VNB VPB VPWR HI LO |
+| inv_4 | Y = !A | 5 | A VGND VNB VPB VPWR Y |
+| xnor2_1 | Y = !(A ^ B) | 7 | A B VGND VNB VPB VPWR Y |
 | tap | ties nwell to VPWR and the substrate to VGND | 1 | VGND VPWR |
 | fill_1 | none | 1 | VGND VNB VPB VPWR |
 
@@ -73,8 +75,8 @@ The template is explained in `doc/template.rst`, with the PDK rule behind each v
 - A row must be filled from tap to tap. A gap of one to three sites leaves the nwell of its neighbours 0.10 to 1.06 um apart, below nwell.2a (1.27 um).
 - Tap cells must be placed no more than 62 sites (29.76 um) apart, centre to centre, along every well band. `doc/template.rst` derives this pitch from LU.2 and LU.3. In a block, `block/tapcell.tcl` passes OpenROAD's `tapcell` half of it, 14.88 um, because `tapcell` staggers alternate rows (`doc/block.rst`).
 - The library has no AND, OR, NAND or NOR gate yet. Synthesis maps AND and OR onto tgmux2_1 (`block/synth.tcl`), because ABC cannot map onto the Liberty file alone.
-- The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), which their LEF carries as obstructions, so a router must reach their pins on the other tracks. The kit's access check, which is to count each pin's reachable crossings, is not built yet.
-- Liberty covers the two corners of the specification only, tt_025C_1v80 and ss_100C_1v60, with C-only extraction (nominal interconnect) at both. Each table is 7 by 7, from 0.01 to 1.5 ns of input transition and from 0.0005 pF to the drive class's largest load, so `max_transition` is 1.5 ns on inputs. `max_capacitance` is 0.1812843 pF on drive-1 outputs and 0.3158668 pF on buf_2's.
+- The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), and xnor2_1 also at y = 2.835 um and on a vertical strap at x = 3.10 um. Their LEF carries this met1 as obstructions, so a router must reach their pins on the other tracks. The kit's access check, which is to count each pin's reachable crossings, is not built yet.
+- Liberty covers the two corners of the specification only, tt_025C_1v80 and ss_100C_1v60, with C-only extraction (nominal interconnect) at both. Each table is 7 by 7, from 0.01 to 1.5 ns of input transition and from 0.0005 pF to the drive class's largest load, so `max_transition` is 1.5 ns on inputs. `max_capacitance` is 0.1812843 pF on drive-1 outputs, 0.3158668 pF on buf_2's and 0.5630591 pF on inv_4's.
 - The Verilog models' `specify` delays are the typical Liberty's at one index point, which `char/liberty2verilog.tcl` states in each file.
 
 ## Sign-off
@@ -85,9 +87,9 @@ The benches run at both corners on the netlists that `signoff` extracts.
 
 | bench | figures | limit |
 |---|---|---|
-| `benches/swing_tgmux2_1.sp`, `benches/swing_xor2_1.sp` | `high`, the lowest settled high level, and `low`, the highest settled low level, of the pass node as a share of VDD | high at least 0.90 and low at most 0.10 (stretch 0.95 and 0.05), from the specification |
+| `benches/swing_tgmux2_1.sp`, `benches/swing_xor2_1.sp`, `benches/swing_xnor2_1.sp` | `high`, the lowest settled high level, and `low`, the highest settled low level, of the pass node as a share of VDD | high at least 0.90 and low at most 0.10 (stretch 0.95 and 0.05), from the specification |
 | `benches/delay_tgmux2_1.sp`, `benches/delay_xor2_1.sp` | rise and fall delay at 5 fF and their ratio `balance` | balance at most 1.2, the project's own row |
-| `benches/arcs_buf_2.sp`, `benches/arcs_tgmux2_1.sp`, `benches/arcs_xor2_1.sp` | the slowest arc at 5 and 10 fF (`worst_5f_ps`, `worst_10f_ps`), the energy per transition (`energy_5f_fj`, `energy_10f_fj`), and for tgmux2_1 and xor2_1 the arc furthest over its bound (`held_5f_ps`, `held_10f_ps`), with the cell study's 50 ps edge | stretch rows for each corner, and goals at the sky130_fd_sc_hs figures (`doc/cells.rst`) |
+| `benches/arcs_buf_2.sp`, `benches/arcs_inv_4.sp`, `benches/arcs_tgmux2_1.sp`, `benches/arcs_xor2_1.sp`, `benches/arcs_xnor2_1.sp` | the slowest arc at 5 and 10 fF (`worst_5f_ps`, `worst_10f_ps`), the energy per transition (`energy_5f_fj`, `energy_10f_fj`), and for every cell but buf_2 the arc that the cell study found furthest over its bound (`held_5f_ps`, `held_10f_ps`), with the cell study's 50 ps edge | stretch rows for each corner, and goals at the sky130_fd_sc_hs figures (`doc/cells.rst`) |
 | `benches/conb_1.sp` | resistance of HI to VPWR and of LO to VGND, from 10 uA | 10 kohm, the project's own row |
 | `benches/tap.sp`, `benches/fill.sp` | DC current between the rails | 0.001 nA |
 
