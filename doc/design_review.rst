@@ -43,7 +43,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - At ss_100C_1v60 a basic GDI AND passes both a weak 1 and a weak 0; with a keeper one of the two writes stays short of every trip point, so the cell sticks.
      - and2_1 uses the NAND form and or2_1 the NOR form, so only one polarity is weak, and the output-driven keeper is off while that level is written.
-     - The swing benches exist for tgmux2_1 and xor2_1 (``benches/swing_tgmux2_1.sp``, ``benches/swing_xor2_1.sp``). They step through every ordered pair of input vectors, so each level of the pass node is written from the opposite one, and ``signoff run signoff/pusheet.toml`` runs them at both corners on the extracted netlists. Not built yet: and2_1 and or2_1, the cells with weak levels (``unbuilt:cell:and2_1``, ``unbuilt:cell:or2_1``), their swing benches and ``signoff`` logic at ss.
+     - The swing benches exist for tgmux2_1, xor2_1 and xnor2_1 (``benches/swing_tgmux2_1.sp``, ``benches/swing_xor2_1.sp``, ``benches/swing_xnor2_1.sp``). They step through every ordered pair of input vectors, so each level of the pass node is written from the opposite one, and ``signoff run signoff/pusheet.toml`` runs them at both corners on the extracted netlists. Not built yet: and2_1 and or2_1, the cells with weak levels (``unbuilt:cell:and2_1``, ``unbuilt:cell:or2_1``), their swing benches and ``signoff`` logic at ss.
    * - R7
      - high
      - 6,142 of the 6,143 TEXT elements of sky130_fd_sc_hd.gds carry MAG, and Magic writes MAG on flabel ports; a reader that stops on any magnification stops on the first label.
