@@ -86,7 +86,7 @@ smallest period at ss, same netlist    7.274 ns
 smallest period at tt, same netlist    4.808 ns
 =====================================  ==============
 
-The slacks are those that ``make block`` prints at commit 27f1059, where xnor2_1 and inv_4 joined the block (issue 20), so the period still closes at ss. The routed block at 7.35 ns has a delay of 4.364 ns at ss and 2.885 ns at tt, so on the same netlist it meets ss down to 7.274 ns and tt down to 4.808 ns. Both figures were confirmed by ``block/sta.tcl`` with the SDC's period changed: 7.275 ns (+0.0006 ns) and 7.273 ns (-0.0006 ns) at ss, 4.809 ns (+0.0007 ns) and 4.807 ns (-0.0005 ns) at tt. The tt figure is for the block repaired at ss, and no flow was run with the tt Liberty at that period.
+The slacks are those that ``make block`` prints at commit 27f1059, where xnor2_1 and inv_4 joined the block, so the period still closes at ss. The routed block at 7.35 ns has a delay of 4.364 ns at ss and 2.885 ns at tt, so on the same netlist it meets ss down to 7.274 ns and tt down to 4.808 ns. Both figures were confirmed by ``block/sta.tcl`` with the SDC's period changed: 7.275 ns (+0.0006 ns) and 7.273 ns (-0.0006 ns) at ss, 4.809 ns (+0.0007 ns) and 4.807 ns (-0.0005 ns) at tt. The tt figure is for the block repaired at ss, and no flow was run with the tt Liberty at that period.
 
 The margin over the smallest period of the same netlist is now 1.0%, down from 3.6% at commit 9259ee7. The delay at ss grew by 0.108 ns, because 86 gates of the syndrome tree and the decode are now xnor2_1, whose slowest arc takes 4 to 5% longer than xor2_1's, and because timing repair must split the select's loads. The sweep above was run at commit dd6ea22, whose delay through the block was 4.265 ns at ss, and it has not been run again with the new cells, so the period stays at 7.35 ns.
 

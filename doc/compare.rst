@@ -80,7 +80,7 @@ conb_1 has no input, so only its area is compared.
 Results
 ~~~~~~~
 
-These figures are from ``make compare-cells`` at commit 27f1059, with buf_2 as resized in issue 19 and with inv_4 and xnor2_1 as drawn in issue 20. The rows of the other cells are the same as at commit 9259ee7. Delays are in ps.
+These figures are from ``make compare-cells`` at commit 27f1059, with buf_2 resized and with inv_4 and xnor2_1 drawn. The rows of the other cells are the same as at commit 9259ee7. Delays are in ps.
 
 ============  =====  ========  ====  ===================  =====  ======================================================  ======
 corner        load   cell      area  worst delay          ratio  largest arc ratio                                       energy

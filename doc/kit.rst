@@ -346,7 +346,7 @@ Template and access findings
 
 These figures are from ``bin/pusheet check libraries/pusheet.tcl`` and ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` at commit 035d44e, after ``make views hdlef``. The groups below were sorted from the full list of findings and from the pin lines of the report.
 
-On the project's library ``template`` and ``access`` ran on 7 cells (5 logic, 1 tap and 1 fill) and found nothing. The 13 signal pins have these crossings. The column "mcon fits" gives the tracks on which an mcon fits inside the pin's li1, and "reachable" those on which its landing also clears the cell's other met1, as the pin lines of the report give them.
+On the project's library ``template`` and ``access`` ran on 9 cells (7 logic, 1 tap and 1 fill) and found nothing. The 18 signal pins have these crossings, from ``bin/pusheet check libraries/pusheet.tcl`` after inv_4 and xnor2_1 joined the library (commit 8bc7ba1 and its rebuilt views). The column "mcon fits" gives the tracks on which an mcon fits inside the pin's li1, and "reachable" those on which its landing also clears the cell's other met1, as the pin lines of the report give them.
 
 ========  =====  ==============  ==============  =========
 cell      pin    mcon fits       reachable       crossings
@@ -354,19 +354,24 @@ cell      pin    mcon fits       reachable       crossings
 inv_1     A      1 to 6          1 to 6          6
 inv_1     Y      1 to 7          1 to 7          7
 tgmux2_1  A0     4, 5            4, 5            2
-tgmux2_1  A1     3, 4, 5         3, 5            2
+tgmux2_1  A1     3 to 5          3, 5            2
 tgmux2_1  S      1, 2            1, 2            2
 tgmux2_1  X      1 to 7          1, 2, 4 to 7    6
 xor2_1    A      1, 2            1, 2            2
 xor2_1    B      2 to 5          2, 4            2
 xor2_1    X      1 to 7          1, 2, 4 to 7    6
-buf_2     A      3, 4, 5         3, 4, 5         3
+buf_2     A      4, 5            4, 5            2
 buf_2     X      1 to 7          1 to 7          7
 conb_1    HI     3 to 7          3 to 7          5
 conb_1    LO     1 to 4          1 to 4          4
+inv_4     A      3, 4            3, 4            2
+inv_4     Y      1 to 7          1 to 7          7
+xnor2_1   A      3 to 5          4, 5            2
+xnor2_1   B      2 to 5          2, 5            2
+xnor2_1   Y      1 to 7          1 to 3, 5 to 7  6
 ========  =====  ==============  ==============  =========
 
-Five pins have exactly the minimum of 2, so none of them has a crossing to spare. In tgmux2_1 and xor2_1 the met1 that crosses the cell takes track 3 from X, track 4 from A1 and tracks 3 and 5 from B.
+Nine pins have exactly the minimum of 2, so none of them has a crossing to spare: A0, A1 and S of tgmux2_1, A and B of xor2_1 and xnor2_1, and A of buf_2 and inv_4. In the transmission-gate cells the met1 that crosses the cell takes track 3 from X, track 4 from A1, tracks 3 and 5 from xor2_1's B, tracks 3 and 4 from xnor2_1's B, track 3 from its A and track 4 from its Y.
 
 On sky130_fd_sc_hd ``template`` ran on 446 cells (433 logic, 8 fill and 5 tap) and made 669 findings in 445 cells.
 

@@ -239,15 +239,7 @@ proc ::pusheet::abstract::lef_region {shapes layer unit_um} {
 # Return the labels of a cell on label pairs, as dicts of name, pair, layer name and point
 proc ::pusheet::abstract::labels {shapes map} {
     set labels {}
-    foreach shape $shapes {
-        if {[dict get $shape kind] ne "text"} {
-            continue
-        }
-        set pair [dict get $shape layer]/[dict get $shape texttype]
-        set entry [::pusheet::layermap::lookup $map {*}[split $pair /]]
-        if {$entry eq "" || [dict get $entry purpose] ne "label"} {
-            continue
-        }
+    foreach {shape pair entry} [::pusheet::sheets::of_purpose $shapes $map label] {
         lappend labels [dict create name [dict get $shape string] pair $pair \
             layer [dict get $entry name] xy [dict get $shape xy]]
     }

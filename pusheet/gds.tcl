@@ -810,11 +810,16 @@ proc ::pusheet::gds::element {element} {
 }
 
 # Write a library dict as a GDSII stream, -truncate N drops the last N bytes
+# -sources takes a list of streams and the names of their structures, which are
+# copied as they stand ahead of the library's cells. The streams must share the
+# library's units; the reader has held each of them to that already.
 proc ::pusheet::gds::write {path library args} {
     set truncate 0
+    set sources {}
     foreach {option value} $args {
         switch -- $option {
             -truncate { set truncate $value }
+            -sources { set sources $value }
             default { error "gds: unknown option $option" }
         }
     }
@@ -825,6 +830,9 @@ proc ::pusheet::gds::write {path library args} {
     set dates [lrepeat 12 0]
     set out [record HEADER 600][record BGNLIB $dates][record LIBNAME [dict get $library name]]
     append out [record UNITS [list $user $meter]]
+    foreach source $sources {
+        append out [structures {*}$source]
+    }
 
     dict for {cell elements} [dict get $library cells] {
         append out [record BGNSTR $dates][record STRNAME $cell]
@@ -975,31 +983,4 @@ proc ::pusheet::gds::closure {library names} {
         }
     }
     return [dict keys $found]
-}
-
-# Write one stream of structures taken as they stand from other streams, and of a library dict's cells
-# Each source is a stream and the names of its structures to take. The streams must share the
-# library's units; the reader has held each of them to that already.
-proc ::pusheet::gds::merge {path library sources} {
-    set user [dict get $library user_unit]
-    set meter [dict get $library db_unit_m]
-    set dates [lrepeat 12 0]
-    set out [record HEADER 600][record BGNLIB $dates][record LIBNAME [dict get $library name]]
-    append out [record UNITS [list $user $meter]]
-    foreach source $sources {
-        append out [structures {*}$source]
-    }
-    dict for {cell elements} [dict get $library cells] {
-        append out [record BGNSTR $dates][record STRNAME $cell]
-        foreach item $elements {
-            append out [element $item]
-        }
-        append out [record ENDSTR]
-    }
-    append out [record ENDLIB]
-    file mkdir [file dirname $path]
-    set channel [open $path wb]
-    puts -nonewline $channel $out
-    close $channel
-    return [string length $out]
 }

@@ -171,6 +171,24 @@ proc ::pusheet::sheets::film_of {name regions drawings boundary} {
     return [list [::pusheet::region::boxes $boxes] [join [dict get $drawings $name] " and "]]
 }
 
+# Return each shape of a cell on a pair of the given purpose in the map, with its pair and map entry
+# Labels are texts and pins are shapes, so a text counts for the purpose label alone.
+proc ::pusheet::sheets::of_purpose {shapes map purpose} {
+    set found {}
+    foreach shape $shapes {
+        set text [expr {[dict get $shape kind] eq "text"}]
+        if {$text != ($purpose eq "label")} {
+            continue
+        }
+        set pair [dict get $shape layer]/[dict get $shape [expr {$text ? "texttype" : "datatype"}]]
+        set entry [::pusheet::layermap::lookup $map {*}[split $pair /]]
+        if {$entry ne "" && [dict get $entry purpose] eq $purpose} {
+            lappend found $shape $pair $entry
+        }
+    }
+    return $found
+}
+
 # Return the findings of labels that lie off a drawn shape of their own film
 proc ::pusheet::sheets::labels {cell shapes map boundary unit_um {regions ""}} {
     if {![dict size $regions]} {
@@ -179,15 +197,7 @@ proc ::pusheet::sheets::labels {cell shapes map boundary unit_um {regions ""}} {
     }
     set drawings [drawings $map]
     set findings {}
-    foreach shape $shapes {
-        if {[dict get $shape kind] ne "text"} {
-            continue
-        }
-        set pair [dict get $shape layer]/[dict get $shape texttype]
-        set entry [::pusheet::layermap::lookup $map {*}[split $pair /]]
-        if {$entry eq "" || [dict get $entry purpose] ne "label"} {
-            continue
-        }
+    foreach {shape pair entry} [of_purpose $shapes $map label] {
         lassign [dict get $shape xy] x y
         set where [format "(%.3f, %.3f)" [expr {$x * $unit_um}] [expr {$y * $unit_um}]]
         set text "$cell: label [dict get $shape string] on $pair ([::pusheet::layermap::full_name $entry]) at $where"
@@ -211,15 +221,7 @@ proc ::pusheet::sheets::pins {cell shapes map boundary unit_um {regions ""}} {
     }
     set drawings [drawings $map]
     set findings {}
-    foreach shape $shapes {
-        if {[dict get $shape kind] eq "text"} {
-            continue
-        }
-        set pair [dict get $shape layer]/[dict get $shape datatype]
-        set entry [::pusheet::layermap::lookup $map {*}[split $pair /]]
-        if {$entry eq "" || [dict get $entry purpose] ne "pin"} {
-            continue
-        }
+    foreach {shape pair entry} [of_purpose $shapes $map pin] {
         set region [::pusheet::region::shape $shape]
         if {![llength $region]} {
             lappend findings "$cell: pin shape on $pair has no area"
