@@ -174,7 +174,7 @@ All three gates share one nFET diffusion from y = 0.315 to 1.215 um. Both gate c
 Against sky130_fd_sc_hs
 -----------------------
 
-tgmux2_1, xor2_1, xnor2_1, buf_2 and inv_4 are held to their sky130_fd_sc_hs counterparts (mux2_1, xor2_1, xnor2_1, buf_2 and inv_4) on the bench of the cell study, which ``doc/compare.rst`` describes. Each target must hold at both corners and at loads of 5 and 10 fF.
+tgmux2_1, xor2_1, xnor2_1, buf_2 and inv_4 are held to their sky130_fd_sc_hs counterparts (mux2_1, xor2_1, xnor2_1, buf_2 and inv_4) on the bench of the cell study, which the *Comparison with sky130_fd_sc_hs* guide describes. Each target must hold at both corners and at loads of 5 and 10 fF.
 
 ======================  ==========================================
 figure                  target

@@ -111,7 +111,7 @@ ss_100C_1v60  10 fF  inv_4     1.00  49.1 against 49.6    0.99   A to Y fall, 1.
 ss_100C_1v60  10 fF  xnor2_1   1.00  364.1 against 236.6  1.54   B to Y fall with A=0, 2.65 (301.9 against 114.0)        1.72
 ============  =====  ========  ====  ===================  =====  ======================================================  ======
 
-The area and energy columns are ratios to hs. At tt and 10 fF, tgmux2_1's A0 and A1 rising arcs lie between 1.34 and 1.40 times hs's, against hs delays of 123.8 to 128.0 ps. tgmux2_1, buf_2 and inv_4 have worst delays below their counterparts', and buf_2 and inv_4 meet every target of the cells against hs. ``doc/cells.rst`` gives the targets and shows why tgmux2_1, xor2_1 and xnor2_1 miss theirs. The report also lists the delay of every arc and each input's capacitance.
+The area and energy columns are ratios to hs. At tt and 10 fF, tgmux2_1's A0 and A1 rising arcs lie between 1.34 and 1.40 times hs's, against hs delays of 123.8 to 128.0 ps. tgmux2_1, buf_2 and inv_4 have worst delays below their counterparts', and buf_2 and inv_4 meet every target of the cells against hs. The *Cells* guide gives the targets and shows why tgmux2_1, xor2_1 and xnor2_1 miss theirs. The report also lists the delay of every arc and each input's capacitance.
 
 Second readings
 ~~~~~~~~~~~~~~~

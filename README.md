@@ -6,7 +6,7 @@ The QA kit is being built check by check. It now reads GDS with its own stream r
 
 The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `inv_4`, `xnor2_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the three transmission-gate cells meet the stated swing at both corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-The guides that this file names by title (*QA kit*, *Cell template*, *Cells*, *Characterisation*, *Routed block* and *Design review findings*) are the reStructuredText files in `doc/`.
+The guides that this file names by title (*QA kit*, *Cell template*, *Cells*, *Comparison with sky130_fd_sc_hs*, *Characterisation*, *Routed block* and *Design review findings*) are the reStructuredText files in `doc/`.
 
 ## Commands
 
@@ -91,7 +91,7 @@ The benches run at both corners on the netlists that `signoff` extracts.
 |---|---|---|
 | `benches/swing_tgmux2_1.sp`, `benches/swing_xor2_1.sp`, `benches/swing_xnor2_1.sp` | `high`, the lowest settled high level, and `low`, the highest settled low level, of the pass node as a share of VDD | high at least 0.90 and low at most 0.10 (stretch 0.95 and 0.05), from the specification |
 | `benches/delay_tgmux2_1.sp`, `benches/delay_xor2_1.sp` | rise and fall delay at 5 fF and their ratio `balance` | balance at most 1.2, the project's own row |
-| `benches/arcs_buf_2.sp`, `benches/arcs_inv_4.sp`, `benches/arcs_tgmux2_1.sp`, `benches/arcs_xor2_1.sp`, `benches/arcs_xnor2_1.sp` | the slowest arc at 5 and 10 fF (`worst_5f_ps`, `worst_10f_ps`), the energy per transition (`energy_5f_fj`, `energy_10f_fj`), and for every cell but buf_2 the arc that the cell study found furthest over its bound (`held_5f_ps`, `held_10f_ps`), with the cell study's 50 ps edge | stretch rows for each corner, and goals at the sky130_fd_sc_hs figures (`doc/cells.rst`) |
+| `benches/arcs_buf_2.sp`, `benches/arcs_inv_4.sp`, `benches/arcs_tgmux2_1.sp`, `benches/arcs_xor2_1.sp`, `benches/arcs_xnor2_1.sp` | the slowest arc at 5 and 10 fF (`worst_5f_ps`, `worst_10f_ps`), the energy per transition (`energy_5f_fj`, `energy_10f_fj`), and for every cell but buf_2 the arc that the cell study found furthest over its bound (`held_5f_ps`, `held_10f_ps`), with the cell study's 50 ps edge | stretch rows for each corner, and goals at the sky130_fd_sc_hs figures (the *Cells* guide) |
 | `benches/conb_1.sp` | resistance of HI to VPWR and of LO to VGND, from 10 uA | 10 kohm, the project's own row |
 | `benches/tap.sp`, `benches/fill.sp` | DC current between the rails | 0.001 nA |
 
