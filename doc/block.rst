@@ -74,10 +74,26 @@ period (ns)  ss slack (ns)   tt slack (ns)
 
 The smallest period met at ss is 7.0 ns, since 6.9 ns fails. Note that 7.2 ns fails by 9 ps: the repair and the routing differ from run to run, so the delay through the block varies between 4.18 and 4.33 ns over the sweep, and the slack is not monotonic in the period. The margin of 5% (0.35 ns of period, 0.21 ns of slack) covers that spread. The run at 7.35 ns with 2 threads gave the same netlist as ``make block`` with 3.
 
+The sweep was run again at commit 8bc7ba1, once inv_4 and xnor2_1 had joined the block, as ``NUM_CORES=4 block/sweep.sh 7.3 7.4 7.2 7.5`` and then ``NUM_CORES=4 block/sweep.sh 7.1 7.0 6.9``.
+
+===========  ==============  ==============
+period (ns)  ss slack (ns)   tt slack (ns)
+===========  ==============  ==============
+6.9          -0.054          +1.354
+7.0          +0.013          +1.428
+7.1          +0.024          +1.442
+7.2          +0.077          +1.507
+7.3          +0.019          +1.497
+7.4          +0.085          +1.545
+7.5          +0.170          +1.620
+===========  ==============  ==============
+
+The smallest period met at ss is still 7.0 ns, since 6.9 ns fails, so the period stays at 7.35 ns. The slack at 7.35 ns is smaller than before because xnor2_1 is slower than the xor2_1 it replaces in most of the syndrome tree, and the spread of the flow from run to run (7.3 ns meets by 19 ps, 7.2 ns by 77 ps) is again about the size of the margin.
+
 =====================================  ==============
 item                                   value
 =====================================  ==============
-smallest period met at ss (sweep)      7.0 ns
+smallest period met at ss (sweep)      7.0 ns (at dd6ea22 and at 8bc7ba1)
 margin at the sweep                    5%
 period                                 7.35 ns
 worst setup slack at ss_100C_1v60      +0.046 ns

@@ -93,7 +93,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - medium
      - Closing the block at the smallest ss period rounded up to 0.1 ns leaves about 0.012 ns of slack at 7.2 ns, less than the 1% (43 ps on that path) by which ``rebuilt`` lets the committed Liberty differ from the rebuilt one.
      - The period is the smallest met at ss plus 5%, and the block's guide records both.
-     - ``make block`` prints both slacks and fails when either is negative (``block/sta.tcl``, tested in ``tests/sta.test``). The sweep found 7.0 ns as the smallest period met at ss, and the period is 7.35 ns with +0.145 ns of slack at ss and +1.602 ns at tt, as the routed-block guide records with its run.
+     - ``make block`` prints both slacks and fails when either is negative (``block/sta.tcl``, tested in ``tests/sta.test``). The sweep found 7.0 ns as the smallest period met at ss, both with the first seven cells and again after inv_4 and xnor2_1 joined the block, so the period is 7.35 ns. ``make block`` gives +0.046 ns of slack at ss and +1.525 ns at tt there, as the *Routed block* guide records with its runs.
    * - R17
      - medium
      - A LEF reader that stops on any statement outside the geometric ones stops on line 2 of every Magic LEF (VERSION) and on SHAPE and ANTENNADIFFAREA in the PDK's HD LEF, so the LEF checks never run.

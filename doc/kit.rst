@@ -555,53 +555,58 @@ Below the table the report lists every landing on a track that the kit calls unr
 Results
 ~~~~~~~
 
-These figures are from ``make block`` at commit 80f579b. The block has 2194 instances and 1043 li1-to-met1 vias, and every via lies on one of the 1039 instance pins of the library's cells. Each of those pins has a via on it. None is reached by an li1 wire or a via beside it, and none is left unreached.
+These figures are from ``make block`` at commit 17a8b6d, with inv_4 and xnor2_1 in the library. The block has 2200 instances and 1044 li1-to-met1 vias, and every via lies on an instance pin of the library's cells. Each of those pins has a via on it. None is reached by an li1 wire or a via beside it, and none is left unreached.
 
-========  ===  ============  ====  ==============================  =========  ========================
-cell      pin  kit tracks    pins  vias by track                   off track  cut past the pin
-========  ===  ============  ====  ==============================  =========  ========================
-inv_1     A    1 to 6        10    3:6 4:4                                    4 at 15 nm
-inv_1     Y    1 to 7        10    1:6 4:1 5:2 6:1                            10 at 20 nm
-tgmux2_1  A0   4, 5          103   4:34 5:60                       9
-tgmux2_1  A1   3, 5          103   **2:41** 3:12 5:51                         41 at 5 nm
-tgmux2_1  S    1, 2          103   1:44 2:56                       3
-tgmux2_1  X    1, 2, 4 to 7  103   1:27 4:9 5:11 6:13 7:44                    20 at 70 nm
-xor2_1    A    1, 2          123   1:85 2:36                       2
-xor2_1    B    2, 4          123   2:67 4:53                       3
-xor2_1    X    1, 2, 4 to 7  123   1:46 4:2 5:9 6:28 7:39                     11 at 70 nm
-buf_2     A    3, 4, 5       103   3:38 4:12 5:53
-buf_2     X    1 to 7        103   1:43 2:7 3:4 4:1 5:5 6:16 7:28             104 at 20 nm
-conb_1    HI   3 to 7        0
-conb_1    LO   1 to 4        32    1:3 2:9 3:1 **5:19**                       13 at 20 nm, 19 at 40 nm
-========  ===  ============  ====  ==============================  =========  ========================
+========  ===  ==============  ====  ==============================  =========  ========================
+cell      pin  kit tracks      pins  vias by track                   off track  cut past the pin
+========  ===  ==============  ====  ==============================  =========  ========================
+inv_1     A    1 to 6          12    3:6 4:6                                    6 at 15 nm
+inv_1     Y    1 to 7          12    1:4 2:3 4:1 5:1 7:3                        12 at 20 nm
+tgmux2_1  A0   4, 5            104   4:28 5:66                       10
+tgmux2_1  A1   3, 5            104   **2:55** 3:4 5:49                          55 at 5 nm
+tgmux2_1  S    1, 2            104   1:51 2:50                       3
+tgmux2_1  X    1, 2, 4 to 7    104   1:27 4:3 5:22 6:9 7:47                     25 at 70 nm
+xor2_1    A    1, 2            36    1:29 2:7
+xor2_1    B    2, 4            36    2:19 4:14                       3
+xor2_1    X    1, 2, 4 to 7    36    1:15 5:3 6:7 7:13                          3 at 70 nm
+buf_2     A    4, 5            97    4:43 5:51                       3
+buf_2     X    1 to 7          97    1:45 2:7 3:7 4:2 5:4 6:8 7:24              97 at 20 nm
+conb_1    HI   3 to 7          0
+conb_1    LO   1 to 4          32    1:3 2:8 **5:21**                           11 at 20 nm, 21 at 40 nm
+inv_4     A    3, 4            1     4:1
+inv_4     Y    1 to 7          1     3:1                                        1 at 40 nm
+xnor2_1   A    4, 5            86    5:81                            5
+xnor2_1   B    2, 5            86    2:53 5:33
+xnor2_1   Y    1 to 3, 5 to 7  86    1:28 2:6 3:3 6:14 7:35                     3 at 70 nm
+========  ===  ==============  ====  ==============================  =========  ========================
 
-OpenROAD landed on a track that the kit calls unreachable 60 times, on two pins, in both row orientations. On tgmux2_1 A1 it used track 2 at 41 instances, with the cut's lower edge at y = 0.840 um, 5 nm below the end of the pin's li1 at 0.845 um. On conb_1 LO it used track 5 at 19 instances, with the cut's upper edge at 2.120 um, 40 nm above the top of the pin's li1 at 2.080 um. In both the router lets the via's own li1 extend the pin, where the kit requires the mcon to fit inside the pin's li1, so the kit's count is the stricter of the two. It never used a track on which the kit finds the mcon fits but the landing is blocked (track 4 of tgmux2_1 A1, tracks 3 and 5 of xor2_1 B, and track 3 of both X pins).
+OpenROAD landed on a track that the kit calls unreachable 76 times, on two pins, in both row orientations. On tgmux2_1 A1 it used track 2 at 55 instances, with the cut's lower edge at y = 0.840 um, 5 nm below the end of the pin's li1 at 0.845 um. On conb_1 LO it used track 5 at 21 instances, with the cut's upper edge at 2.120 um, 40 nm above the top of the pin's li1 at 2.080 um. In both the router lets the via's own li1 extend the pin, where the kit requires the mcon to fit inside the pin's li1, so the kit's count is the stricter of the two. It never used a track on which the kit finds the mcon fits but the landing is blocked.
 
-The 17 vias off every track all lie on four of the five pins at the minimum of 2 crossings. On tgmux2_1 A0, 9 vias lie at y = 1.850 um, midway between tracks 4 and 5. On tgmux2_1 S and xor2_1 A, 3 and 2 vias lie at 0.740 um, midway between tracks 1 and 2. On xor2_1 B, 3 vias lie at 0.865 um, where the cut's lower edge meets the bottom end of the pin's li1 at 0.780 um. The fifth pin at the minimum, tgmux2_1 A1, is the one that the router also reached on track 2. The router thus went outside the kit's tracks at some instance of every pin at the minimum, and of only one other pin, conb_1 LO.
+The 24 vias off every track all lie on pins at the minimum of 2 crossings. On tgmux2_1 A0 and xnor2_1 A, 10 and 5 vias lie at y = 1.850 um, midway between tracks 4 and 5. On tgmux2_1 S, 3 vias lie at 0.740 um, midway between tracks 1 and 2. On xor2_1 B, 3 vias lie at 0.865 um, where the cut's lower edge meets the bottom end of the pin's li1, and on buf_2 A, 3 vias lie at 1.480 um, midway between tracks 3 and 4. The router thus went outside the kit's tracks at some instance of most pins at the minimum, and of only one other pin, conb_1 LO.
 
-222 vias reach past their pin's li1 while their track is one the kit gives. The vias on inv_1 Y and buf_2 X reach 20 nm past one side of the pin's 0.17 um li1 strip, and those on the X pins of tgmux2_1 and xor2_1 reach 70 nm past it. Whether li1 spacing holds around these pads is judged by the DRC of the routed block in ``signoff``, not here. The run takes 0.3 s.
+The vias on inv_1 Y and buf_2 X reach 20 nm past one side of the pin's 0.17 um li1 strip, and those on the X and Y pins of tgmux2_1, xor2_1 and xnor2_1 reach 70 nm past it, while their track is one the kit gives. Whether li1 spacing holds around these pads is judged by the DRC of the routed block in ``signoff``, not here.
 
 Hand check
 ~~~~~~~~~~
 
-The first landing listed on an unreachable track is the via of instance ``clear\[0\].select_1``. Its component line in ``6_final.def`` is
+The first landing listed on an unreachable track is the via of instance ``clear\[1\].select_12``. Its component line in ``6_final.def`` is
 
 .. code-block:: text
 
-   - clear\[0\].select_1 conb_1 + SOURCE TIMING + PLACED ( 12480 43290 ) FS ;
+   - clear\[1\].select_12 conb_1 + SOURCE TIMING + PLACED ( 24960 9990 ) FS ;
 
 and its net holds the via
 
 .. code-block:: text
 
-   NEW li1 ( 12720 44585 ) L1M1_PR_MR
+   NEW li1 ( 25200 11285 ) L1M1_PR_MR
 
-so the cut's centre is at (12.720, 44.585) um. The cell is placed FS at (12.480, 43.290) um, flipped about its horizontal centre line, so it covers y = 43.290 to 46.620 um and its own coordinates are
+so the cut's centre is at (25.200, 11.285) um. The cell is placed FS at (24.960, 9.990) um, flipped about its horizontal centre line, so it covers y = 9.990 to 13.320 um and its own coordinates are
 
-- x = 12.720 - 12.480 = 0.240 um,
-- y = 43.290 + 3.330 - 44.585 = 2.035 um.
+- x = 25.200 - 24.960 = 0.240 um,
+- y = 9.990 + 3.330 - 11.285 = 2.035 um.
 
-(2.035 - 0.185) / 0.37 = 5 exactly, so the via lies on track 5, which is the track the script assigns (``conb_1 LO track 5: clear\[0\].select_1, placed FS at (12480 43290), L1M1_PR_MR at (12720 44585)``). In the chip, (44.585 - 0.185) / 0.37 = 120, so it is also on the block's met1 track 120. The cut covers x = 0.155 to 0.325 um and y = 1.950 to 2.120 um. LO's li1 in the LEF is the box (0.175, 1.750) to (0.685, 2.080) and the box (0.175, 0.360) to (0.345, 1.750). The cut overlaps the upper box and reaches 0.020 um past its left edge and 0.040 um past its top, so it is a via on the pin whose cut reaches 40 nm past it. The kit gives LO tracks 1 to 4, because on track 5 an mcon from 1.950 to 2.120 um does not fit below the top of the li1 at 2.080 um, so the landing is flagged ``UNREACHABLE 5``.
+(2.035 - 0.185) / 0.37 = 5 exactly, so the via lies on track 5, which is the track the script assigns (``conb_1 LO track 5: clear\[1\].select_12, placed FS at (24960 9990), L1M1_PR_MR at (25200 11285)``). In the chip, (11.285 - 0.185) / 0.37 = 30, so it is also on the block's met1 track 30. The cut covers x = 0.155 to 0.325 um and y = 1.950 to 2.120 um. LO's li1 in the LEF is the box (0.175, 1.750) to (0.685, 2.080) and the box (0.175, 0.360) to (0.345, 1.750). The cut overlaps the upper box and reaches 0.020 um past its left edge and 0.040 um past its top, so it is a via on the pin whose cut reaches 40 nm past it. The kit gives LO tracks 1 to 4, because on track 5 an mcon from 1.950 to 2.120 um does not fit below the top of the li1 at 2.080 um, so the landing is flagged ``UNREACHABLE 5``.
 
 Tests
 ~~~~~
