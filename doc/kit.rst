@@ -308,7 +308,29 @@ fault                      damage                                               
 Results
 -------
 
-These figures are from ``make reports`` at commit 62d8e14, after ``make gds lef hdlef``. On the project's library, all nine checks ran on 7 cells and found nothing.
+At commit 76701c4, ``make reports`` runs all thirteen checks. On the project's library they ran on its 9 cells and found nothing, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made these findings, which ``reports/sky130_fd_sc_hd.txt`` gives in full, the first 50 of each check.
+
+============  ========
+check         findings
+============  ========
+map           0
+unknown       0
+mask          0
+cut_on_metal  0
+cuts          0
+labels        9
+pins          492
+lef_pins      3005
+lef_obs       5
+template      244
+access        650
+abutment      18
+array         13
+============  ========
+
+The sections below say what the findings of each check are. Their figures are from the runs they name, each made when its check was added. Of those counts only ``template``'s has changed since, from 669 to 244 when the sky130_fd_sc_hd template named npc as a layer that joins at the side edges (design review R27).
+
+These figures are from ``make reports`` at commit 62d8e14, after ``make gds lef hdlef``. On the project's library, all nine checks then in the kit ran on its 7 cells and found nothing.
 
 On sky130_fd_sc_hd the checks ran on 446 structures. ``map``, ``unknown``, ``mask``, ``cut_on_metal`` and ``cuts`` found nothing. The other checks made these findings, grouped from the full list of findings.
 
@@ -449,7 +471,9 @@ Of the pins with one crossing, 582 reach track 3 (y = 1.19 um) only. They are li
 Run time
 ~~~~~~~~
 
-The run is single-threaded. ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` with all eleven checks took 9.1 s as the median of five runs at commit ae0e116, with a peak resident memory of 217 MB. The nine checks of commit cf9caf4 took 11.8 s and 201 MB. Both were measured with ``/usr/bin/time -f "%e %M"``, one run of each in turn, on one busy 8-core machine whose speed varied by a fifth from run to run. Counted with ``valgrind --tool=callgrind``, which that load does not change, the run at ae0e116 executes 41.0 G instructions against 56.2 G at cf9caf4.
+The run is single-threaded. With all thirteen checks, the marker database and the layout, ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` took 8.05 s as the median of five runs at commit 76701c4 (7.75, 7.87, 8.05, 10.21 and 12.74 s), with a peak resident memory of 261 MB, measured with ``/usr/bin/time -f "%e %M"`` on an 8-core machine with nothing else running. The spread comes from the machine, not the kit. The figures below trace how the run grew.
+
+Before the marker database, ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` with eleven checks took 9.1 s as the median of five runs at commit ae0e116, with a peak resident memory of 217 MB. The nine checks of commit cf9caf4 took 11.8 s and 201 MB. Both were measured with ``/usr/bin/time -f "%e %M"``, one run of each in turn, on one busy 8-core machine whose speed varied by a fifth from run to run. Counted with ``valgrind --tool=callgrind``, which that load does not change, the run at ae0e116 executes 41.0 G instructions against 56.2 G at cf9caf4.
 
 ==============================================  ======
 step                                            time
