@@ -150,7 +150,7 @@ $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_fin
 # Audit the project's library for the block's pin-access comparison
 # Only the access lines are read there, so findings are left for make reports to fail on.
 build/reports/pusheet.txt: $(GDS) $(CELLS:%=build/lef/%.lef) $(CELLS:%=manifest/%.cuts) bin/pusheet $(wildcard pusheet/*.tcl) \
-        libraries/pusheet.tcl cells/cells.tcl $(TEMPLATE)
+        block/tapcell.tcl libraries/pusheet.tcl cells/cells.tcl $(TEMPLATE)
 	@bin/pusheet check libraries/pusheet.tcl > build/pusheet_check.log; \
 	if [ $$? -eq 2 ]; then cat build/pusheet_check.log; exit 1; fi; grep "^result:" build/pusheet_check.log
 

@@ -493,7 +493,7 @@ foreach row $rows {
 }
 
 # Write the report
-if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} commit]} {
+if {[catch {exec git -C $root describe --always --dirty --abbrev=7 2>/dev/null} commit]} {
     set commit none
 }
 set lines [list \

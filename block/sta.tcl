@@ -56,7 +56,7 @@ set period [get_property [lindex $clocks 0] period]
 read_spef $spef
 
 # Check that every driven net took its parasitics from the SPEF
-# Only the unused HI outputs of the tie cells drive no net, and they are not counted.
+# A pin that drives no net, such as an unused HI output of a tie cell, has nothing to annotate and is not counted.
 sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]

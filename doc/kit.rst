@@ -320,7 +320,7 @@ cut_on_metal  0
 cuts          0
 labels        9
 pins          492
-lef_pins      3005
+lef_pins      2985
 lef_obs       5
 template      244
 access        650
@@ -346,7 +346,7 @@ labels  1         the VNB label of sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4, o
 
 The PDK draws every VNB pin astride the rail, half outside the cell, where the project's cells keep it inside their outline. The rule that a pwell pin lies inside the outline is the project's, so these are findings on the PDK's library and not errors in it.
 
-``lef_pins`` made 2,059 findings against the shipped LEF and 946 against the one Magic writes, and ``lef_obs`` 4 and 1, among them the one cell that the shipped LEFs do not hold. The largest groups:
+``lef_pins`` made 2,059 findings against the shipped LEF and 946 against the one Magic writes, and ``lef_obs`` 4 and 1, among them the one cell that the shipped LEFs do not hold. The drawing's own problems (a label with no pin shape under it, or on the substrate of a cell with no outline) were then given once for each abstract. Since commit 76701c4 they are given once, without an abstract, so ``lef_pins`` makes 21 findings of the drawing, 2,039 against the shipped LEF and 925 against Magic's, 2,985 in all. The largest groups:
 
 =========  ========  =====  ===============================================================================
 abstract   findings  cells  what they are
@@ -447,9 +447,9 @@ The first findings of ``abutment`` after the cells without an outline are these.
 
 .. code-block:: text
 
-   sky130_fd_sc_hd__probec_p_8 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__probec_p_8 on the left and sky130_fd_sc_hd__probec_p_8 on the right come -0.640 um apart across the shared edge (-0.320 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 1 cell pair has these edges
-   sky130_fd_sc_hd__lpflow_clkbufkapwr_1 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 and sky130_fd_sc_hd__probec_p_8 come -0.250 um apart across the shared edge (0.070 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 64 cell pairs share these edges
-   sky130_fd_sc_hd__o211ai_4 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__o211ai_4 and sky130_fd_sc_hd__probec_p_8 come -0.240 um apart across the shared edge (0.080 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 2 cell pairs share these edges
+   sky130_fd_sc_hd__probec_p_8 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__probec_p_8 on the left and sky130_fd_sc_hd__probec_p_8 on the right overlap by 0.640 um across the shared edge (-0.320 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 1 cell pair has these edges
+   sky130_fd_sc_hd__lpflow_clkbufkapwr_1 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 and sky130_fd_sc_hd__probec_p_8 overlap by 0.250 um across the shared edge (0.070 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 64 cell pairs share these edges
+   sky130_fd_sc_hd__o211ai_4 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__o211ai_4 and sky130_fd_sc_hd__probec_p_8 overlap by 0.240 um across the shared edge (0.080 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 2 cell pairs share these edges
 
 No pair of row cells breaks its rails or nwell, overlaps nsdm with psdm or brings two implants or two npc bands nearer than their spacing, side by side or across a shared rail. Every row between two ``tapvpwrvgnd_1`` taps 65 sites apart holds each well to a tap and each diffusion within 15.0 um of a tap contact of its well. The sky130hd platform of OpenROAD-flow-scripts places its taps with ``tapcell -distance 14``, 28 um apart in an inner row, within that pitch.
 

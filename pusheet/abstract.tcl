@@ -363,7 +363,8 @@ proc ::pusheet::abstract::differ {text lef drawn unit_um} {
 # Return the lef_pins findings of one cell against one macro
 # The drawn pins are the result of drawn_pins.
 proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_um} {
-    lassign $drawn_pins pins findings
+    lassign $drawn_pins pins
+    set findings {}
 
     # Hold the outline that SIZE and ORIGIN give to the drawn one
     if {![dict exists $macro size]} {

@@ -484,8 +484,10 @@ proc ::pusheet::abutment::side_held {left right prepared unit_um} {
         }
         set spacing [dict get $entry spacing]
         if {$a + $b < $spacing} {
-            lappend findings [list approach "[join [dict get $entry names] { and }] of @A@ and @B@ come\
-                [::pusheet::templates::um [expr {$a + $b}] $unit_um] um apart across the shared edge\
+            set gap [expr {$a + $b}]
+            set apart [expr {$gap < 0 ? "overlap by [::pusheet::templates::um [expr {-$gap}] $unit_um] um" :
+                "come [::pusheet::templates::um $gap $unit_um] um apart"}]
+            lappend findings [list approach "[join [dict get $entry names] { and }] of @A@ and @B@ $apart across the shared edge\
                 ([::pusheet::templates::um $a $unit_um] and [::pusheet::templates::um $b $unit_um] um from it), less than\
                 twice the setback of $key ([::pusheet::templates::um $spacing $unit_um] um)"]
         }

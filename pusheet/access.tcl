@@ -161,7 +161,13 @@ proc ::pusheet::access::cell {cell drawn_pins roles sheets prepared} {
     set lines {}
     foreach name [lsort -dictionary [dict keys $roles]] {
         set pin [dict get $roles $name]
-        if {[dict get $pin role] ne "signal" || "li1" ni [dict get $pin layers]} {
+        if {[dict get $pin role] ne "signal"} {
+            continue
+        }
+
+        # List a signal pin off li1, which the template check flags, with no count
+        if {"li1" ni [dict get $pin layers]} {
+            lappend lines "pin $cell $name: labelled on [join [dict get $pin layers] { and }], crossings not counted"
             continue
         }
         if {![dict exists $pins $name layers li1]} {

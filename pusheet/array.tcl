@@ -28,9 +28,10 @@ proc ::pusheet::array::prepare {template unit_um {path ""}} {
     return $prepared
 }
 
-# Return what the array check needs of one row cell, from its merged nwell, diff and tap and its licon boxes
-# Each is moved by dx and dy to a frame at the origin. A contact is licon on tap.
-proc ::pusheet::array::parts {nwell diff tap licon width dx dy} {
+# Return what the array check needs of one row cell, from its merged nwell, diff, tap and implants and its licon boxes
+# Each is moved by dx and dy to a frame at the origin. A contact is licon on tap, an N-tap contact
+# where the tap lies in nsdm and a P-tap contact where it lies in psdm, as Magic's nsc and psc are.
+proc ::pusheet::array::parts {nwell diff tap nsdm psdm licon width dx dy} {
     set over {}
     set taps [::pusheet::region::rects $tap]
     foreach box $licon {
@@ -47,10 +48,14 @@ proc ::pusheet::array::parts {nwell diff tap licon width dx dy} {
     if {[llength $over]} {
         set contacts [::pusheet::region::intersect [::pusheet::region::boxes $over] $tap]
     }
+    set n_contacts [::pusheet::region::intersect $contacts $nsdm]
+    set p_contacts [::pusheet::region::intersect $contacts $psdm]
     return [dict create width $width \
         nwell [::pusheet::region::rects [::pusheet::abutment::shift $nwell $dx $dy]] \
         diff [::pusheet::abutment::shift $diff $dx $dy] \
-        contacts [::pusheet::region::rects [::pusheet::abutment::shift $contacts $dx $dy]]]
+        contacts [dict create \
+            n [::pusheet::region::rects [::pusheet::abutment::shift $n_contacts $dx $dy]] \
+            p [::pusheet::region::rects [::pusheet::abutment::shift $p_contacts $dx $dy]]]]
 }
 
 # Return the placements {cell x} of a tap-bounded row of a cell at a pitch in sites
@@ -103,13 +108,6 @@ proc ::pusheet::array::component {components x y} {
     return -1
 }
 
-# Tell whether a box lies inside another
-proc ::pusheet::array::within {inner outer} {
-    lassign $inner x0 y0 x1 y1
-    lassign $outer ox0 oy0 ox1 oy1
-    return [expr {$x0 >= $ox0 && $y0 >= $oy0 && $x1 <= $ox1 && $y1 <= $oy1}]
-}
-
 # Return the findings of one tap-bounded row, given the parts of each cell and the placements
 proc ::pusheet::array::judge {cell placements copies parts prepared unit_um} {
     set height [dict get $prepared height]
@@ -131,31 +129,24 @@ proc ::pusheet::array::judge {cell placements copies parts prepared unit_um} {
     set wells(p) [::pusheet::region::components [::pusheet::region::difference \
         [::pusheet::region::boxes [list [list 0 0 $total $height]]] $nwell]]
 
-    # Sort the tap contacts by the well under their centre, each grown into its square
+    # Give each well region the squares of the tap contacts of its kind whose centre lies in it
+    # A contact of the other kind ties nothing, as an nsdm tap in the substrate does not.
     foreach kind {n p} {
         set count [llength $wells($kind)]
         set squares($kind) [lrepeat $count {}]
     }
     foreach placement $placements {
         lassign $placement name x
-        foreach box [dict get $parts $name contacts] {
-            lassign $box x0 y0 x1 y1
-            set cx [expr {$x + ($x0 + $x1) / 2}]
-            set cy [expr {($y0 + $y1) / 2}]
-            set index [component $wells(n) $cx $cy]
-            if {$index >= 0} {
-                set kind n
-                set grow [dict get $prepared ntap]
-            } else {
-                set kind p
-                set grow [dict get $prepared ptap]
-                set index [component $wells(p) $cx $cy]
+        foreach kind {n p} grow [list [dict get $prepared ntap] [dict get $prepared ptap]] {
+            foreach box [dict get $parts $name contacts $kind] {
+                lassign $box x0 y0 x1 y1
+                set index [component $wells($kind) [expr {$x + ($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
                 if {$index < 0} {
                     continue
                 }
+                lset squares($kind) $index [list {*}[lindex $squares($kind) $index] \
+                    [list [expr {$x + $x0 - $grow}] [expr {$y0 - $grow}] [expr {$x + $x1 + $grow}] [expr {$y1 + $grow}]]]
             }
-            lset squares($kind) $index [list {*}[lindex $squares($kind) $index] \
-                [list [expr {$x + $x0 - $grow}] [expr {$y0 - $grow}] [expr {$x + $x1 + $grow}] [expr {$y1 + $grow}]]]
         }
     }
 
@@ -232,7 +223,7 @@ proc ::pusheet::array::judge {cell placements copies parts prepared unit_um} {
                 set candidates [expr {$index >= 0 ? [lindex $squares($kind) $index] : {}}]
                 set held 0
                 foreach square $candidates {
-                    if {[within $box $square]} {
+                    if {[::pusheet::region::contains $square $box]} {
                         set held 1
                         break
                     }
@@ -257,17 +248,6 @@ proc ::pusheet::array::judge {cell placements copies parts prepared unit_um} {
             [format %.3f [dict get $prepared reach]] um reach of every $tap contact of its well ($rule)"
     }
     return $findings
-}
-
-# Return the GDS structure of a cell's flattened shapes
-# A flattened box or path holds its outline, so it is written as a boundary.
-proc ::pusheet::array::structure {shapes} {
-    return [lmap shape $shapes {
-        if {[dict get $shape kind] in {box path}} {
-            dict set shape kind boundary
-        }
-        set shape
-    }]
 }
 
 # Return the references that place a row, with the copies of its cell as one AREF

@@ -83,7 +83,7 @@ proc ::pusheet::markers::write {path description top cells sections checks items
     return [llength $items]
 }
 
-# Return a top cell that places the given cells side by side in rows, each at its outline's size
+# Return a top cell that places the given cells side by side in rows, each at its given size
 proc ::pusheet::markers::top {sizes unit_um} {
     set gap [expr {round(2.0 / $unit_um)}]
     set row_width [expr {round(200.0 / $unit_um)}]

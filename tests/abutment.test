@@ -236,7 +236,7 @@ proc ::abutment_test::parts {names} {
         ::pusheet::sheets::forget
         lassign [cell $gds $name] shapes sheets
         lassign [::pusheet::abutment::frame $sheets 235/4 {} 0.001] x0 y0 x1 y1
-        set films [lmap layer {nwell diff tap} {lindex [::pusheet::sheets::film $name $layer $sheets $drawings 235/4] 0}]
+        set films [lmap layer {nwell diff tap nsdm psdm} {lindex [::pusheet::sheets::film $name $layer $sheets $drawings 235/4] 0}]
         set licon [expr {[dict exists $sheets 66/44] ? [dict get $sheets 66/44] : {}}]
         dict set parts $name [::pusheet::array::parts {*}$films $licon [expr {$x1 - $x0}] 0 0]
         dict set widths $name [expr {$x1 - $x0}]
@@ -245,11 +245,11 @@ proc ::abutment_test::parts {names} {
 }
 
 # Build and judge the row of one test cell at a pitch in sites
-proc ::abutment_test::row {name pitch {fills abut_fill}} {
+proc ::abutment_test::row {name pitch {fills abut_fill} {tap abut_tap}} {
     set prepared [::pusheet::array::prepare [::pusheet::templates::read [file join $::root template pusheet.tcl]] 0.001]
     dict set prepared pitch $pitch
-    lassign [parts [list abut_tap $name {*}$fills]] parts widths
-    lassign [::pusheet::array::row $name abut_tap $fills $widths $pitch 480] placements copies
+    lassign [parts [list $tap $name {*}$fills]] parts widths
+    lassign [::pusheet::array::row $name $tap $fills $widths $pitch 480] placements copies
     set findings [::pusheet::array::judge $name $placements $copies $parts $prepared 0.001]
     foreach finding $findings {
         puts "array:   $finding"
@@ -275,6 +275,13 @@ test array-well-unjoined "nwell pulled in from a cell's edge leaves each copy's 
     list [llength $findings] [string match "abut_nwell_gap: in its row of 30 copies *, the nwell at (1.250, 1.665)-(2.000, 3.520) holds no N-tap contact" \
         [lindex $findings 0]]
 } {29 1}
+
+test array-tap-swapped "a tap whose ptap lies in nsdm and ntap in psdm ties neither well" {
+    puts "array: abut_logic between taps with swapped implants"
+    lassign [::abutment_test::row abut_logic 62 abut_fill abut_tap_swapped] placements findings
+    list [llength $findings] [llength [lsearch -all $findings "*holds no N-tap contact"]] \
+        [llength [lsearch -all $findings "*holds no P-tap contact"]]
+} {4 1 1}
 
 test array-no-fill "a row whose remainder no fill cell makes up can't be built" {
     puts "array: abut_logic between taps 62 sites apart with no fill cell"

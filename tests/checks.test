@@ -550,10 +550,15 @@ for category in database.each_category():
     print("category", category.name(), category.num_items())
 for item in database.each_item():
     print("item", database.category_by_id(item.category_id()).name(), database.cell_by_id(item.cell_id()).name())
-layout = db.Layout()
-layout.read(sys.argv[1] + ".gds")
-print("top", " ".join(cell.name for cell in layout.top_cells()))
-print("cells", layout.cells())
+import os
+if os.path.exists(sys.argv[1] + ".gds"):
+    layout = db.Layout()
+    layout.read(sys.argv[1] + ".gds")
+    print("top", " ".join(cell.name for cell in layout.top_cells()))
+    print("cells", layout.cells())
+else:
+    print("top none")
+    print("cells 0")
 print("klayout: done")
 }
     set counts {}
@@ -615,14 +620,15 @@ test checks-markers-place "a finding goes on its cell with its boxes and points,
         [::pusheet::markers::place "map: 67/44, relied on as drawing, is not in the layer map" $cells]
 } {{inv_1 {} {{0.340 0.535}}} {inv_1 {{0.100 0.895 0.300 0.900}} {}} {{} {} {}}}
 
-test checks-markers-map "a map finding is an item on the top cell with its text and no box" {
+test checks-markers-map "a map finding is an item on the top cell with its text and no box, and no layout is written without a GDS" {
     puts "checks: marker database of a run whose map check failed"
     set fake [file join $::checks_test::folder no_mcon_root]
     set gds [file join $::checks_test::folder check_cells.gds]
     lassign [::checks_test::kit [::checks_test::describe map_failed $gds {drawn}] PDK_ROOT=$fake] code output
     lassign [::checks_test::markers [file join $::root build reports map_failed]] counts top cells placed
-    list $code [dict get $counts map] [tcl::mathop::+ {*}[dict values $counts]] [dict get $placed map]
-} {2 1 1 map_failed_layout}
+    list $code [dict get $counts map] [tcl::mathop::+ {*}[dict values $counts]] [dict get $placed map] $top \
+        [regexp -line {^pusheet: wrote \S+ with 1 markers and no layout, because no GDS was read$} $output]
+} {2 1 1 map_failed_layout none 1}
 
 # Run bin/pusheet report on a library description whose signoff configuration has the given report.json
 proc ::checks_test::verdict {name json} {

@@ -40,6 +40,10 @@ namespace eval ::abutment_cases::cells {
     # Bring the tap's psdm 5 nm nearer the logic cells' psdm, 0.375 um below it
     set abut_tap_375 [tap 1290]
 
+    # Swap the tap's implants, so that its ptap is nsdm in the substrate and its ntap psdm in nwell
+    set abut_tap_swapped [list {*}[row 1] [rect 93 44 0 190 480 1285] [rect 94 20 0 2045 480 3140] \
+        {*}[lrange $abut_tap end-5 end]]
+
     # End nwell flush with both side edges, or 5 nm short of the right one
     proc plain {sites well} {
         set cell [lsearch -all -inline -not -glob [row $sites] {*layer 64 *}]
@@ -64,6 +68,7 @@ namespace eval ::abutment_cases::cells {
 
     variable library [library abutment_cells [dict create \
         abut_tap $abut_tap abut_fill $abut_fill abut_logic $abut_logic abut_tap_375 $abut_tap_375 \
+        abut_tap_swapped $abut_tap_swapped \
         abut_nwell_flush $abut_nwell_flush abut_nwell_short $abut_nwell_short abut_nwell_gap $abut_nwell_gap \
         abut_rail_short $abut_rail_short abut_psdm_375 $abut_psdm_375 abut_no_outline $abut_no_outline]]
 }
@@ -101,7 +106,7 @@ END @NAME@
 }]
 }
 set text "VERSION 5.7 ;\n"
-foreach {name sites} {abut_tap 1 abut_fill 1 abut_logic 2 abut_tap_375 1 abut_nwell_flush 1 abut_nwell_short 1
+foreach {name sites} {abut_tap 1 abut_fill 1 abut_logic 2 abut_tap_375 1 abut_tap_swapped 1 abut_nwell_flush 1 abut_nwell_short 1
         abut_nwell_gap 2 abut_rail_short 1 abut_psdm_375 1} {
     append text [::abutment_cases::macro $name $sites]
 }
