@@ -308,7 +308,7 @@ fault                      damage                                               
 Results
 -------
 
-At commit 76701c4, ``make reports`` runs all thirteen checks. On the project's library they ran on its 9 cells and found nothing, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made these findings, which ``reports/sky130_fd_sc_hd.txt`` gives in full, the first 50 of each check.
+At commit bf683af, ``make reports`` runs all thirteen checks. On the project's library they ran on its 9 cells and found nothing, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made these findings, which ``reports/sky130_fd_sc_hd.txt`` gives in full, the first 50 of each check.
 
 ============  ========
 check         findings
@@ -346,7 +346,7 @@ labels  1         the VNB label of sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4, o
 
 The PDK draws every VNB pin astride the rail, half outside the cell, where the project's cells keep it inside their outline. The rule that a pwell pin lies inside the outline is the project's, so these are findings on the PDK's library and not errors in it.
 
-``lef_pins`` made 2,059 findings against the shipped LEF and 946 against the one Magic writes, and ``lef_obs`` 4 and 1, among them the one cell that the shipped LEFs do not hold. The drawing's own problems (a label with no pin shape under it, or on the substrate of a cell with no outline) were then given once for each abstract. Since commit 76701c4 they are given once, without an abstract, so ``lef_pins`` makes 21 findings of the drawing, 2,039 against the shipped LEF and 925 against Magic's, 2,985 in all. The largest groups:
+``lef_pins`` made 2,059 findings against the shipped LEF and 946 against the one Magic writes, and ``lef_obs`` 4 and 1, among them the one cell that the shipped LEFs do not hold. The drawing's own problems (a label with no pin shape under it, or on the substrate of a cell with no outline) were then given once for each abstract. Since commit bf683af they are given once, without an abstract, so ``lef_pins`` makes 21 findings of the drawing, 2,039 against the shipped LEF and 925 against Magic's, 2,985 in all. The largest groups:
 
 =========  ========  =====  ===============================================================================
 abstract   findings  cells  what they are
