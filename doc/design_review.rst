@@ -103,7 +103,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - medium
      - ``signoff extract`` matches a schematic before it writes a netlist, and the PDK here ships no hs SPICE, so hs schematics written from the devices of that extraction cannot exist before it.
      - The hs schematics are written first from a plain Magic extraction of the hs GDS, and said to be derived from the reference's layout.
-     - Not built yet: the cell study of ``make compare`` (``unbuilt:study:compare_hs``), whose hs netlists must each give a device count and a netgen match.
+     - ``make compare-cells`` extracts each hs cell with Magic first (``scripts/hs_extract.tcl``), writes its schematic from that extraction, and then has ``signoff extract signoff/compare_hs.toml`` match it with netgen before it writes the netlist that the study simulates. The *Comparison with sky130_fd_sc_hs* guide gives each hs cell's device count, and ``reports/compare_hs.txt`` names its run. ``tests/compare.test`` fails on extracted devices that differ from the schematic.
    * - R19
      - low
      - The block closed with the ss Liberty, compared with a stock hs block sized with its tt Liberty, compares netlists repaired at different corners.
