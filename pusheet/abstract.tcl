@@ -115,39 +115,58 @@ proc ::pusheet::abstract::netlist {sheets boundary} {
     }
     set netlist [dict create parts $parts layers $layers index $index]
 
-    # Join the parts that each cut overlaps from below and from above
-    set links {}
+    # Join the parts that each cut overlaps from below and from above, and each tap to its well
     dict for {id part} $parts {
-        dict set links $id {}
+        set parent($id) $id
     }
     foreach {pair below above} $cuts {
         if {![dict exists $sheets $pair]} {
             continue
         }
         foreach cut [dict get $sheets $pair] {
-            link links [touching $netlist $below $cut] [touching $netlist $above $cut]
+            join_parts parent [touching $netlist $below $cut] [touching $netlist $above $cut]
         }
     }
-
-    # Join each tap to its well
     if {[dict exists $layers tap]} {
         foreach id [dict get $layers tap] {
             foreach box [dict get $parts $id boxes] {
-                link links [list $id] [touching $netlist {nwell pwell} $box]
+                join_parts parent [list $id] [touching $netlist {nwell pwell} $box]
             }
         }
     }
-    dict set netlist links $links
+
+    # Gather the parts of each net under its root
+    set nets {}
+    set roots {}
+    dict for {id part} $parts {
+        set root $id
+        while {$parent($root) != $root} {
+            set root $parent($root)
+        }
+        dict set roots $id $root
+        dict lappend nets $root $id
+    }
+    dict set netlist roots $roots
+    dict set netlist nets $nets
     return $netlist
 }
 
-# Join every part of one list to every part of another, in the caller's links
-proc ::pusheet::abstract::link {variable lower upper} {
-    upvar 1 $variable links
-    foreach a $lower {
-        foreach b $upper {
-            dict lappend links $a $b
-            dict lappend links $b $a
+# Join the parts of one list with those of another, where both hold some, in the caller's union-find array
+proc ::pusheet::abstract::join_parts {variable lower upper} {
+    upvar 1 $variable parent
+    if {![llength $lower] || ![llength $upper]} {
+        return
+    }
+    foreach id [list {*}$lower {*}$upper] {
+        while {$parent($id) != $id} {
+            set id $parent($id)
+        }
+        lappend roots $id
+    }
+    set first [lindex $roots 0]
+    foreach root [lrange $roots 1 end] {
+        if {$root != $first} {
+            set parent($root) $first
         }
     }
 }
@@ -176,20 +195,16 @@ proc ::pusheet::abstract::touching {netlist names box} {
     return [dict keys $found]
 }
 
-# Return the parts reached from a set of parts through the cuts
+# Return every part of the nets of a set of parts
 proc ::pusheet::abstract::reach {netlist start} {
-    set seen {}
-    set queue $start
-    while {[llength $queue]} {
-        set id [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        if {[dict exists $seen $id]} {
-            continue
+    set found {}
+    foreach id $start {
+        set root [dict get $netlist roots $id]
+        if {![dict exists $found $root]} {
+            dict set found $root [dict get $netlist nets $root]
         }
-        dict set seen $id 1
-        lappend queue {*}[dict get $netlist links $id]
     }
-    return [dict keys $seen]
+    return [concat {*}[dict values $found]]
 }
 
 # Format boxes in um, the first few in full

@@ -266,6 +266,29 @@ proc ::pusheet::gds::read {path} {
                 set element [dict create kind [string tolower $record] offset $offset]
                 set xy_offset -1
                 set state element
+
+                # Take a plain boundary (LAYER, DATATYPE, XY, ENDEL) in one step, as most are
+                # Any other record order falls through to the record-by-record path below.
+                set next [expr {$offset + $bytes}]
+                if {$record eq "BOUNDARY" && $next + 16 <= $size} {
+                    binary scan $data @${next}SuSuSuSuSuSuSuSu layer_bytes layer_code layer \
+                        type_bytes type_code datatype xy_bytes xy_code
+                    set end [expr {$next + 12 + $xy_bytes}]
+                    if {$layer_bytes == 6 && $layer_code == 0x0D02 && $type_bytes == 6 && $type_code == 0x0E02 &&
+                            $xy_code == 0x1003 && $xy_bytes >= 12 && ($xy_bytes - 4) % 8 == 0 && $end + 4 <= $size} {
+                        binary scan $data @${end}SuSu end_bytes end_code
+                        if {$end_bytes == 4 && $end_code == 0x1100} {
+                            binary scan $data @[expr {$next + 16}]I[expr {($xy_bytes - 4) / 4}] xy
+                            dict set element layer $layer
+                            dict set element datatype $datatype
+                            dict set element xy $xy
+                            lappend elements [finish $element $end [expr {$next + 12}]]
+                            set state structure
+                            set offset [expr {$end + 4}]
+                            continue
+                        }
+                    }
+                }
             }
             ENDEL {
                 if {$state ne "element"} {
