@@ -471,7 +471,7 @@ Of the pins with one crossing, 582 reach track 3 (y = 1.19 um) only. They are li
 Run time
 ~~~~~~~~
 
-The run is single-threaded. With all thirteen checks, the marker database and the layout, ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` took 8.05 s as the median of five runs at commit 76701c4 (7.75, 7.87, 8.05, 10.21 and 12.74 s), with a peak resident memory of 261 MB, measured with ``/usr/bin/time -f "%e %M"`` on an 8-core machine with nothing else running. The spread comes from the machine, not the kit. The figures below trace how the run grew.
+The run is single-threaded. With all thirteen checks, the marker database and the layout, ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` took 7.58 s as the median of five runs at commit 1ddf074 (7.20, 7.49, 7.58, 8.53 and 10.07 s), with a peak resident memory of 267 MB, measured with ``/usr/bin/time -f "%e %M"`` on one core of an 8-core machine with nothing else running. The speed of that machine drifts by a third from one quarter of an hour to the next, so compare runs that alternate. Run in turn with the kit of commit 76701c4, three runs each, the kit at 1ddf074 took 7.50, 7.80 and 7.89 s against 8.92, 8.43 and 8.60 s, because it reads a plain boundary of the GDS in one step and joins a cell's conductors through the cuts in one union-find. The 2-core CI run at 80fe9f7 took 11 s for this step, as make times it in whole seconds. The figures below trace how the run grew.
 
 Before the marker database, ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` with eleven checks took 9.1 s as the median of five runs at commit ae0e116, with a peak resident memory of 217 MB. The nine checks of commit cf9caf4 took 11.8 s and 201 MB. Both were measured with ``/usr/bin/time -f "%e %M"``, one run of each in turn, on one busy 8-core machine whose speed varied by a fifth from run to run. Counted with ``valgrind --tool=callgrind``, which that load does not change, the run at ae0e116 executes 41.0 G instructions against 56.2 G at cf9caf4.
 
