@@ -66,7 +66,7 @@ proc ::resize::netlist {text cell label widths models} {
     set lines {}
     set found {}
     set inside 0
-    foreach line [split $text \n] {
+    foreach line [::compare::lines $text] {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
             if {$name ne $cell} {
                 error "resize: the netlist holds $name, not $cell"
@@ -157,6 +157,9 @@ proc ::resize::main {argv} {
                 set cell $word
             }
         }
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "resize: -jobs must be a positive count"
     }
     if {![dict exists $::compare::pairs $cell]} {
         error "resize: no cell '$cell' in the study"

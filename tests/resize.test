@@ -42,3 +42,12 @@ test resize-garbled "a garbled parameter fails" {
     set text [string map {w=0.5 w=wide} $::resize_test::text]
     list [catch {::resize::netlist $text inv inv_wide {} {}} message] $message
 } {1 {resize: garbled parameter 'w=wide' in 'X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt ad=0.1 pd=1.2 as=0.2 ps=2.0 w=wide l=0.15'}}
+
+test resize-continued "a device written over a continuation line is read whole and resized" {
+    set text [string map {"as=0.3 ps=2.6 w=1 l=0.15" "as=0.3 ps=2.6\n+ w=1 l=0.15"} $::resize_test::text]
+    regexp -all -inline {X1 [^\n]*} [::resize::netlist $text inv inv_wide {A:Y:p 1.2} {}]
+} {{X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 ad=0.36 pd=3 as=0.36 ps=3 w=1.2 l=0.15}}
+
+test resize-bad-jobs "a count of workers that is not a positive count fails" {
+    list [catch {::resize::main {inv_1 -jobs 0}} message] $message
+} {1 {resize: -jobs must be a positive count}}
