@@ -12,7 +12,7 @@ export FLOW_HOME
 
 CELLS := inv_1 tgmux2_1 xor2_1 buf_2 conb_1 inv_4 xnor2_1 tap fill_1
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xor2_1
-CORNERS := tt_025C_1v80 ss_100C_1v60
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 SITE := pusheet_unit
 TEMPLATE := template/pusheet.tcl template/draw.tcl
 CHAR := char/characterise.tcl char/kitref.tcl cells/cells.tcl cells/logic.tcl scripts/models.tcl
@@ -89,7 +89,7 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/pusheet.toml
 	$(SIGNOFF) extract signoff/pusheet.toml
 
-# Characterise both corners, then write the Verilog models from the typical one
+# Characterise every corner, then write the Verilog models from the typical one
 liberty: $(LIBERTY)
 $(LIBERTY) &: $(EXTRACTED) $(CHAR) signoff/pusheet.limits.toml
 	tclsh char/characterise.tcl
@@ -123,7 +123,7 @@ $(HS_SCHEMATICS) &: $(HS_PLAIN) char/compare.tcl cells/cells.tcl
 $(HS_EXTRACTED) &: $(HS_SCHEMATICS) signoff/compare_hs.toml
 	$(SIGNOFF) extract signoff/compare_hs.toml
 
-# Place and route the SECDED decoder through ORFS on the library's own platform, time it at both corners,
+# Place and route the SECDED decoder through ORFS on the library's own platform, time it at every corner,
 # then compare the router's pin vias with the kit's reachable tracks
 # The flow starts from the netlist of block/synth.tcl and keeps its own results, so stale ones are removed first.
 block: $(BLOCK_RESULTS)/6_final.odb build/reports/pusheet.txt

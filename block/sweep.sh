@@ -37,8 +37,8 @@ for period in "$@"; do
         exit 1
     fi
 
-    # Time the routed netlist at both corners; a negative slack is a result here, not an error
-    for corner in ss_100C_1v60 tt_025C_1v80; do
+    # Time the routed netlist at every corner; a negative slack is a result here, not an error
+    for corner in ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95; do
         BLOCK_CORNER=$corner BLOCK_RESULTS=$results BLOCK_SDC="$work/secded_decoder.sdc" \
             sta -no_splash -exit block/sta.tcl > "$work/sta_$corner.log" 2>&1 || true
         grep -q "^sta: $corner worst setup slack " "$work/sta_$corner.log" || { cat "$work/sta_$corner.log"; exit 1; }

@@ -137,7 +137,8 @@ proc ::char::arc_deck {job} {
     lappend lines {let i = 0} "while i < [llength $ramps]" {  let j = 0} "  while j < [llength $capacitances]"
 
     # Hold each input level long enough for the slowest output to settle
-    # Keep the time step well under both the input ramp and the output edge, which is near 20 ps at the smallest load.
+    # Cap the time step at about a tenth of the output edge, near 20 ps at the smallest load. The input ramp needs no
+    # cap, because its corners are breakpoints of the pulse source, where ngspice cuts its step to a tenth of the ramp.
     lappend lines \
         {    let ramp = ramps[i]} \
         {    let load = loads[j]} \
@@ -148,10 +149,7 @@ proc ::char::arc_deck {job} {
         {    let stop = start + period} \
         {    let settled_a = falling - 5e-10} \
         {    let settled_b = stop - 5e-10} \
-        {    let step = ramp / 25} \
-        {    if step > 2e-12 + 200 * load} \
-        {      let step = 2e-12 + 200 * load} \
-        {    end} \
+        {    let step = 2e-12 + 200 * load} \
         {    alter cload = $&load} \
         {    alter @vin[pulse] = [ 0 $&supply $&start $&ramp $&ramp $&hold $&period ]} \
         {    tran $&step $&stop 0 $&step}

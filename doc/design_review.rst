@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before any design work, and every finding below was shown with a failing case and fixed in the plan. This table says, for each finding, what now covers it in the repository. Where the part that will carry the covering test is not built yet, the table names that part, and the part stands as an ``unbuilt:`` row in ``signoff/pending``.
 
-The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification. R16 to R20 come from the review of the plan's changes, which worked cases through the changed parts, and are quoted from it. R21 to R24 are the four repairs that the review after the first cells and the layer audit asked for, with its failing cases. R25 and later were found while the project's own checks were built.
+The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification. R16 to R20 come from the review of the plan's changes, which worked cases through the changed parts, and are quoted from it. R21 to R24 are the four repairs that the review after the first cells and the layer audit asked for, with its failing cases. R25 to R27 were found while the project's own checks were built. R28 to R31 come from the review of the plan's changes for the fast corner, the flip-flop and the kit's findings, and are quoted from it.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - At ss_100C_1v60 a basic GDI AND passes both a weak 1 and a weak 0; with a keeper one of the two writes stays short of every trip point, so the cell sticks.
      - and2_1 uses the NAND form and or2_1 the NOR form, so only one polarity is weak, and the output-driven keeper is off while that level is written.
-     - The swing benches exist for tgmux2_1, xor2_1 and xnor2_1 (``benches/swing_tgmux2_1.sp``, ``benches/swing_xor2_1.sp``, ``benches/swing_xnor2_1.sp``). They step through every ordered pair of input vectors, so each level of the pass node is written from the opposite one, and ``signoff run signoff/pusheet.toml`` runs them at both corners on the extracted netlists. Not built yet: and2_1 and or2_1, the cells with weak levels (``unbuilt:cell:and2_1``, ``unbuilt:cell:or2_1``), their swing benches and ``signoff`` logic at ss.
+     - The swing benches exist for tgmux2_1, xor2_1 and xnor2_1 (``benches/swing_tgmux2_1.sp``, ``benches/swing_xor2_1.sp``, ``benches/swing_xnor2_1.sp``). They step through every ordered pair of input vectors, so each level of the pass node is written from the opposite one, and ``signoff run signoff/pusheet.toml`` runs them at all three corners on the extracted netlists. Not built yet: and2_1 and or2_1, the cells with weak levels (``unbuilt:cell:and2_1``, ``unbuilt:cell:or2_1``), their swing benches and ``signoff`` logic at ss.
    * - R7
      - high
      - 6,142 of the 6,143 TEXT elements of sky130_fd_sc_hd.gds carry MAG, and Magic writes MAG on flabel ports; a reader that stops on any magnification stops on the first label.
@@ -78,7 +78,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - medium
      - The ss corner was labelled "RC high", but the extracted netlist holds plain capacitors, so the label claimed nothing.
      - Both corners state nominal interconnect from the same C-only extraction.
-     - The locked limits file sets no ``res`` or ``cap`` on either corner, so both are nominal, and the corner table of the characterisation guide states nominal interconnect from the same C-only extraction at both.
+     - The locked limits file sets no ``res`` or ``cap`` on any of its three corners, so each is nominal, and the corner table of the characterisation guide states nominal interconnect from the same C-only extraction at each.
    * - R14
      - high
      - Two cells that are each DRC clean can break a spacing rule where they abut, and the kit's edge profiles hold only rails, wells and implants that reach the edge. Shown by moving li1 of ``inv_1`` to 0.05 um from both side edges in a copy of the repository: ``signoff run signoff/pusheet.toml --only drc,abutment`` passed drc and failed abutment on li.3 (0.17 um), in KLayout and in Magic.
@@ -123,7 +123,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - OpenSTA on the routed block with its SPEF and the ss Liberty gave a worst setup slack of -1.31 ns at 5.0 ns, while the block was timed at tt only.
      - The platform times and repairs at ss, the period is the smallest met at ss plus 5%, and ``make block`` times both corners.
-     - ``make block`` runs ``block/sta.tcl`` at both corners and fails on a negative slack or on a missing netlist, SPEF, Liberty or SDC (``tests/sta.test``). The routed-block guide compares OpenSTA's arrival on one path at ss with a sum of Liberty table lookups (0.2% apart).
+     - ``make block`` runs ``block/sta.tcl`` at every corner of the specification and fails on a negative slack or on a missing netlist, SPEF, Liberty or SDC (``tests/sta.test``). The routed-block guide compares OpenSTA's arrival on one path at ss with a sum of Liberty table lookups (0.2% apart).
    * - R23
      - medium
      - The flow printed ``[WARNING ODB-0176] error: undefined layer (nwell) referenced`` and the same for pwell 14 times, because the sky130hs technology LEF has no well layers.
@@ -149,3 +149,23 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - The ``template`` check held npc to its setback of 0.135 um from the side edges, so it flagged 425 cells of sky130_fd_sc_hd, whose npc is a band across the full width (from y = 0.975 to 1.345 um in sky130_fd_sc_hd__inv_1) that joins the neighbour's, as the implants do.
      - A template names in ``side_joins`` the layers that join at the side edges. The ``template`` check holds them to their setback at the top and bottom only, and the ``abutment`` check holds them at the side edges, joined or their spacing apart (twice the setback, 0.27 um for npc). The sky130_fd_sc_hd template names npc and the project's names none.
      - ``tests/template_check.test`` flags an npc band across a test cell when ``side_joins`` is empty, passes it when it names npc, and then flags npc 5 nm inside the top setback. The HD report's ``template`` findings fell from 669 to 244, and ``abutment`` finds no pair of npc bands nearer than 0.27 um (``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` at commit 2e60ca9).
+   * - R28
+     - high
+     - Comparing a LEF well pin with the cell's well pin shapes alone flags every correct cell: Magic writes inv_1's VPB as the whole nwell (-0.190, 1.665)-(1.630, 3.520) and VNB as the whole substrate (0, 0)-(1.44, 1.665), while its 64/16 and 122/16 shapes are 0.48 um squares, and the PDK's HD LEF also gives sky130_fd_sc_hd__inv_1's VPB as the whole nwell.
+     - A LEF well pin must hold the pin shapes of its well and lie within the well film connected to them.
+     - Not built yet: ``lef_pins`` still holds a well pin to the whole film (``unbuilt:check:lef_pins_well``). The rule comes with the kit's findings on sky130_fd_sc_hd, whose tests must flag a well pin one grid step short of its pin shape and one reaching past its film, and keep ``lef_pins`` clean on every cell of the library and on the well pins of HD.
+   * - R29
+     - high
+     - The CI budget of 15 minutes for characterisation is passed before the flip-flop: 63 combinational arcs at three corners at the loaded rate of 539 s for 34 arcs is 999 s, and 7 by 7 setup and hold tables would add about 28 minutes on 2 cores.
+     - The budget is restated from measured rates, the constraint tables are 3 by 3, each searched in one ngspice process and held by the midpoint test, and each issue records a 2-core run.
+     - ``reports/ci_times.txt`` holds the 2-core run after the third corner, with the characterisation of the combinational cells at three corners inside its 8 minutes. The run after dfxtp_1 comes with that cell (``unbuilt:cell:dfxtp_1``).
+   * - R30
+     - medium
+     - An equality between LEF li1 OBS and the li1 of no pin flags all 437 macros of the PDK's HD LEF, which carries the supply li1 as OBS; sky130_fd_sc_hd__inv_1 has no inner li1 and four li1 OBS rectangles.
+     - One-sided tests: li1 of no pin that no OBS covers, and li1 OBS with no li1 drawn under it. OBS over a pin's own li1 is not flagged.
+     - Not built yet: ``lef_obs`` holds met1 OBS alone (``unbuilt:check:lef_obs_li1``). Its tests must find no li1 finding on HD's inv_1 and flag a LEF with an inner li1 OBS deleted.
+   * - R31
+     - low
+     - Magic writes 81/4 only where a device is drawn, so the library's tap and fill_1 have none, and a rule that an outline must equal 81/4 leaves both unjudged.
+     - Only an 81/4 that is present can disagree; a cell without one is judged by its boundary and LEF SIZE.
+     - Today every check takes the outline from the boundary pair 235/4 and reads no 81/4, so ``bin/pusheet check libraries/pusheet.tcl`` judges tap and fill_1 in all thirteen checks and is clean on both (``reports/pusheet.txt``). The comparison with 81/4 where it is present is not built yet (``unbuilt:check:outline``).

@@ -157,14 +157,18 @@ test sta-no-clock "constraints without a clock fail" {
     list $status [string match "*defines 0 clocks, not one" $line]
 } {1 1}
 
-test sta-routed-block "the routed block meets its period at both corners" {
-    puts "sta: routed block at both corners"
+test sta-routed-block "the routed block meets its period at every corner of the specification" {
+    puts "sta: routed block at every corner"
+    source [file join $root scripts models.tcl]
     set results [file join $root build block results pusheet secded_decoder base]
     set outcome {}
-    foreach corner {tt_025C_1v80 ss_100C_1v60} {
-        lassign [::sta_test::run $results $corner [file join $root block secded_decoder.sdc]] status line
+    set expected {}
+    foreach corner [::pusheet::corners [file join $root signoff pusheet.limits.toml]] {
+        set name [dict get $corner name]
+        lassign [::sta_test::run $results $name [file join $root block secded_decoder.sdc]] status line
         puts $line
-        lappend outcome $status [regexp "^sta: $corner worst setup slack \\+" $line]
+        lappend outcome $name $status [regexp "^sta: $name worst setup slack \\+" $line]
+        lappend expected $name 0 1
     }
-    set outcome
-} {0 1 0 1}
+    expr {[llength $expected] == 9 && $outcome eq $expected ? "met at 3 corners" : $outcome}
+} {met at 3 corners}

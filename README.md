@@ -4,7 +4,7 @@ pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell
 
 The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`), checks each single sheet (the licon and mcon counts against each cell's committed manifest in `cuts`, labels on their own film in `labels` and pin shapes inside their drawing in `pins`), holds each LEF abstract to the sheets (`lef_pins` and `lef_obs`), holds every cell to its library's template (`template`) and counts the met1 track crossings that a router can reach on each signal pin (`access`). The *QA kit* guide describes it.
 
-The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `inv_4`, `xnor2_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the three transmission-gate cells meet the stated swing at both corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
+The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `inv_4`, `xnor2_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the three transmission-gate cells meet the stated swing at all three corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
 The guides that this file names by title (*QA kit*, *Cell template*, *Cells*, *Comparison with sky130_fd_sc_hs*, *Characterisation*, *Routed block* and *Design review findings*) are the reStructuredText files in `doc/`.
 
@@ -14,7 +14,7 @@ You run the commands from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | builds every view of the library from source into `build/`: schematic netlists, Magic layouts, GDS, LEF, the site LEF, the cut manifests, the extracted netlists, Liberty at both corners and the Verilog models, and then the routed block (`make block`) |
+| `make` | builds every view of the library from source into `build/`: schematic netlists, Magic layouts, GDS, LEF, the site LEF, the cut manifests, the extracted netlists, Liberty at the three corners and the Verilog models, and then the routed block (`make block`) |
 | `make test` | runs the Tcl tests, runs the QA kit on both libraries (`make reports`), brings every view up to date, runs `signoff run signoff/pusheet.toml`, then characterises three PDK cells (`make kitref`) and runs `signoff run signoff/kitref.toml`, and fails when the tests, the kit on the project's library, a kit run that cannot finish, or either sign-off fail |
 | `bin/pusheet check libraries/LIBRARY.tcl` | runs the QA kit on one library and writes `build/reports/LIBRARY.txt`; it exits 0 when clean, 1 on findings and 2 on an error or a check that did not run |
 | `bin/pusheet manifest libraries/LIBRARY.tcl` | counts each cell's licon and mcon cuts into `build/` below the library's manifest folder (`make manifest` does this for the project's cells); copy the files to `manifest/` to commit them |
@@ -41,7 +41,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | signoff | 1.6c | sign-off of the library and of the characteriser's reference |
 | Yosys | 0.69 | synthesis of the block |
 | OpenROAD, ORFS | 26Q2, in `$FLOW_HOME` | placement and routing of the block |
-| OpenSTA | 3.1.0 (`sta`) | timing of the routed block at both corners |
+| OpenSTA | 3.1.0 (`sta`) | timing of the routed block at the three corners |
 | Icarus Verilog | 13.0 | the tests simulate the block and the Verilog models |
 | Verilator | 5.046 | lint of the Verilog models |
 | Tcl | 8.6 with tcllib 2.0 | build scripts and tests (`tcltest`) |
@@ -78,14 +78,14 @@ The template is explained in the *Cell template* guide, with the PDK rule behind
 - Tap cells must be placed no more than 62 sites (29.76 um) apart, centre to centre, along every well band. The *Cell template* guide derives this pitch from LU.2 and LU.3. In a block, `block/tapcell.tcl` passes OpenROAD's `tapcell` half of it, 14.88 um, because `tapcell` staggers alternate rows (the *Routed block* guide).
 - The library has no AND, OR, NAND or NOR gate yet. Synthesis maps AND and OR onto tgmux2_1 (`block/synth.tcl`), because ABC cannot map onto the Liberty file alone.
 - The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), and xnor2_1 also at y = 2.835 um and on a vertical strap at x = 3.10 um. Their LEF carries this met1 as obstructions, so a router must reach their pins on the other tracks. The kit's `access` check counts each pin's reachable crossings with that met1 in the way, and every pin keeps at least the 2 that the template asks for.
-- Liberty covers the two corners of the specification only, tt_025C_1v80 and ss_100C_1v60, with C-only extraction (nominal interconnect) at both. Each table is 7 by 7, from 0.01 to 1.5 ns of input transition and from 0.0005 pF to the drive class's largest load, so `max_transition` is 1.5 ns on inputs. `max_capacitance` is 0.1812843 pF on drive-1 outputs, 0.3158668 pF on buf_2's and 0.5630591 pF on inv_4's.
+- Liberty covers the three corners of the specification only, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with C-only extraction (nominal interconnect) at each. Each table is 7 by 7, from 0.01 to 1.5 ns of input transition and from 0.0005 pF to the drive class's largest load, so `max_transition` is 1.5 ns on inputs. `max_capacitance` is 0.1812843 pF on drive-1 outputs, 0.3158668 pF on buf_2's and 0.5630591 pF on inv_4's.
 - The Verilog models' `specify` delays are the typical Liberty's at one index point, which `char/liberty2verilog.tcl` states in each file.
 
 ## Sign-off
 
 `signoff/pusheet.limits.toml` is the locked specification: kind, kit, corners, the swing rows and the area goals. `signoff/pusheet.toml` includes it and adds the cells, their paths, the benches, the routed block, the views that must equal the rebuilt ones (LEF, Liberty, Verilog and the cut manifests) and six faults: `tgmux2_swap`, which `logic` must catch, and the five of the QA kit (the *QA kit* guide). The tap and fill cells have no logic, so `benches/tap.sp` and `benches/fill.sp` stand in for their logic and arcs and hold the DC current between the rails to 1 pA.
 
-The benches run at both corners on the netlists that `signoff` extracts.
+The benches run at all three corners on the netlists that `signoff` extracts.
 
 | bench | figures | limit |
 |---|---|---|
@@ -97,7 +97,7 @@ The benches run at both corners on the netlists that `signoff` extracts.
 
 `benches/swing.tcl` writes the swing decks and `benches/arcs.tcl` the arc decks from `cells/cells.tcl`; run them after you change a cell's pins, function or pass nodes. You can run one bench with `signoff sim signoff/pusheet.toml BENCH`.
 
-The block is a SECDED decoder for 32 data bits and 7 check bits, placed and routed with the library by ORFS (`make block`), and `signoff` holds it in `routed`. It is closed at the slow corner with a period of 7.35 ns, and `make block` fails when OpenSTA finds a negative setup slack on the routed netlist at either corner. The *Routed block* guide gives its flow, its tap placement and its figures.
+The block is a SECDED decoder for 32 data bits and 7 check bits, placed and routed with the library by ORFS (`make block`), and `signoff` holds it in `routed`. It is closed at the slow corner with a period of 7.35 ns, and `make block` fails when OpenSTA finds a negative setup slack on the routed netlist at any of the three corners. The *Routed block* guide gives its flow, its tap placement and its figures.
 
 The *Characterisation* guide describes the characteriser and gives its error against the PDK's own tables, which `signoff/kitref.toml` holds to a median of 10% in the check `reference`.
 
