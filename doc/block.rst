@@ -31,9 +31,9 @@ Flow
 1. ``block/synth.tcl`` synthesises the RTL with Yosys into ``build/block/secded_decoder_synth.v``. ABC maps the logic onto plain AND, OR, XOR, XNOR and MUX gates, and ``block/cells_map.v`` maps those onto the cells, XNOR onto xnor2_1 and XOR onto xor2_1. The library has no AND or OR gate yet, so each takes a tgmux2_1 whose select is also one of its data inputs (AND is ``A ? B : A``). ABC cannot map onto the Liberty file directly, because its cut matcher finds no cell for an AND and stops.
 2. ``block/platform.tcl`` writes the ORFS platform ``build/platform/pusheet/`` from the ORFS sky130hs technology LEF and from the library's LEF, slow Liberty (ss_100C_1v60) and GDS. In the technology LEF the site is renamed ``pusheet_unit``, and ``nwell`` and ``pwell`` are added as masterslice layers ahead of the routing layers, as the ORFS sky130hd technology LEF holds them. The sky130hs file has no well layers, and without them OpenROAD warns (ODB-0176) that the cells' well pins name an undefined layer. The platform sets ``tap`` as the tap cell, ``fill_1`` as the fill cell, ``conb_1`` as the tie cell and ``buf_2`` as the buffer, and writes the met1 tracks of the template. Its KLayout technology comes from the ORFS sky130hd platform, because KLayout 0.30 no longer reads the LEF/DEF layer suffixes of the sky130hs file and would stream the routing out on unmapped layers.
 3. ORFS places and routes the netlist into ``build/block/`` (``OR_SEED`` 1, 40% core utilisation before buffering). It times and repairs the netlist with the slow Liberty.
-4. ``block/sta.tcl`` times the routed netlist (``6_final.v``) with its parasitics (``6_final.spef``) and ``block/secded_decoder.sdc`` in OpenSTA, once with each corner's Liberty from ``liberty/``, and prints the worst setup slack of each. ``make block`` fails when either slack is negative. It also fails when a file is missing or empty, when an instance has no cell in the Liberty, when a driven net has no parasitics in the SPEF, when the SDC defines other than one clock, and when no path is timed.
+4. ``block/sta.tcl`` times the routed netlist (``6_final.v``) with its parasitics (``6_final.spef``) and ``block/secded_decoder.sdc`` in OpenSTA, once with each corner's Liberty from ``liberty/``, and prints the worst setup slack of each. ``make block`` fails when any of the three slacks is negative. It also fails when a file is missing or empty, when an instance has no cell in the Liberty, when a driven net has no parasitics in the SPEF, when the SDC defines other than one clock, and when no path is timed.
 
-``tests/sta.test`` runs ``block/sta.tcl`` on a one-buffer netlist with its own SPEF, at periods that leave a slack of +0.001 ns (passes) and -0.001 ns (fails), and with each of the faults above (each fails). It also runs the script on the routed block at both corners. ``tests/block.test`` fails on any ODB-0176 line in the flow's logs under ``build/block/logs``, and when there are no logs.
+``tests/sta.test`` runs ``block/sta.tcl`` on a one-buffer netlist with its own SPEF, at periods that leave a slack of +0.001 ns (passes) and -0.001 ns (fails), and with each of the faults above (each fails). It also runs the script on the routed block at every corner of the specification. ``tests/block.test`` fails on any ODB-0176 line in the flow's logs under ``build/block/logs``, and when there are no logs.
 
 inv_4
 -----
@@ -56,7 +56,7 @@ Timing
 
 The block is closed at ss_100C_1v60, because the library is signed off at its slow corner. The period is the smallest that the routed block meets at ss, plus a margin of 5%, so that the 1% that ``signoff`` allows between committed and rebuilt Liberty, and the next cell added to the block, do not make it fail.
 
-The smallest period was found by a sweep of full flow runs. ``block/sweep.sh PERIOD...`` copies the SDC with the period changed into ``build/sweep/PERIOD/``, runs ORFS there on the same platform, and times the routed netlist with ``block/sta.tcl`` at both corners. Because the external budgets take 20% of the period on each side, the slack is 0.6 times the period less the delay through the block, and the first estimate was 7.18 ns (the 4.308 ns of the ss path of the tt-closed block at 5.0 ns, divided by 0.6). The sweep was run at commit dd6ea22 in batches on one platform, first as ``NUM_CORES=3 block/sweep.sh 7.2 7.0``, then with 6.0, 6.5, 6.8, 6.9, 7.1 and 7.3, and last with 7.35 and ``NUM_CORES=2``.
+The smallest period was found by a sweep of full flow runs. ``block/sweep.sh PERIOD...`` copies the SDC with the period changed into ``build/sweep/PERIOD/``, runs ORFS there on the same platform, and times the routed netlist with ``block/sta.tcl`` at each corner (ss and tt when the sweep below was run). Because the external budgets take 20% of the period on each side, the slack is 0.6 times the period less the delay through the block, and the first estimate was 7.18 ns (the 4.308 ns of the ss path of the tt-closed block at 5.0 ns, divided by 0.6). The sweep was run at commit dd6ea22 in batches on one platform, first as ``NUM_CORES=3 block/sweep.sh 7.2 7.0``, then with 6.0, 6.5, 6.8, 6.9, 7.1 and 7.3, and last with 7.35 and ``NUM_CORES=2``.
 
 ===========  ==============  ==============
 period (ns)  ss slack (ns)   tt slack (ns)
@@ -96,15 +96,17 @@ item                                   value
 smallest period met at ss (sweep)      7.0 ns (at dd6ea22 and at 8bc7ba1)
 margin at the sweep                    5%
 period                                 7.35 ns
-worst setup slack at ss_100C_1v60      +0.046 ns
-worst setup slack at tt_025C_1v80      +1.525 ns
-smallest period at ss, same netlist    7.274 ns
-smallest period at tt, same netlist    4.808 ns
+worst setup slack at ss_100C_1v60      +0.1016 ns
+worst setup slack at tt_025C_1v80      +1.5518 ns
+worst setup slack at ff_n40C_1v95      +2.2942 ns
+smallest period at ss, same netlist    7.181 ns
+smallest period at tt, same netlist    4.764 ns
+smallest period at ff, same netlist    3.527 ns
 =====================================  ==============
 
-The slacks are those that ``make block`` prints at commit 27f1059, where xnor2_1 and inv_4 joined the block, so the period still closes at ss. The routed block at 7.35 ns has a delay of 4.364 ns at ss and 2.885 ns at tt, so on the same netlist it meets ss down to 7.274 ns and tt down to 4.808 ns. Both figures were confirmed by ``block/sta.tcl`` with the SDC's period changed: 7.275 ns (+0.0006 ns) and 7.273 ns (-0.0006 ns) at ss, 4.809 ns (+0.0007 ns) and 4.807 ns (-0.0005 ns) at tt. The tt figure is for the block repaired at ss, and no flow was run with the tt Liberty at that period.
+The slacks are those that ``make block`` prints at commit f2c8763, where the fast corner joined the library, so the period still closes at ss. The routed block at 7.35 ns has a delay of 4.308 ns at ss, 2.858 ns at tt and 2.116 ns at ff, so on the same netlist it meets ss down to 7.181 ns, tt down to 4.764 ns and ff down to 3.527 ns. Each figure was confirmed by ``block/sta.tcl`` with the SDC's period changed, one step of 1 ps on either side: 7.181 ns (+0.0002 ns) and 7.180 ns (-0.0004 ns) at ss, 4.764 ns (+0.0002 ns) and 4.763 ns (-0.0004 ns) at tt, 3.527 ns (+0.0004 ns) and 3.526 ns (-0.0002 ns) at ff. The tt and ff figures are for the block repaired at ss, and no flow was run with the tt or ff Liberty at those periods.
 
-The margin over the smallest period of the same netlist is now 1.0%, down from 3.6% at commit 9259ee7. The delay at ss grew by 0.108 ns, because 86 gates of the syndrome tree and the decode are now xnor2_1, whose slowest arc takes 4 to 5% longer than xor2_1's, and because timing repair must split the select's loads. The sweep above was run at commit dd6ea22, whose delay through the block was 4.265 ns at ss, and it has not been run again with the new cells, so the period stays at 7.35 ns.
+The margin over the smallest period of the same netlist is 2.4%. It was 1.0% at commit 27f1059, whose delay at ss was 4.364 ns. Nothing in the block changed since, but the characteriser's time step did (the *Characterisation* guide), which moves the Liberty's delays by up to 1.4%, and the repair and routing of a flow run follow small changes of the Liberty, so the routed netlist differs. The sweep above was run at commit dd6ea22, whose delay through the block was 4.265 ns at ss, and it has not been run again, so the period stays at 7.35 ns. The block is not registered yet, so the fast corner times setup alone and there is no hold path to time.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
@@ -132,23 +134,24 @@ The stages sum to 0.7468 ns. The Elmore delays of the five nets in the SPEF add 
 Results
 -------
 
-These figures are from ``make block`` at commit 27f1059 (ORFS's ``6_report.json``, and ``block/sta.tcl`` for the slacks).
+These figures are from ``make block`` at commit f2c8763 (ORFS's ``6_report.json``, and ``block/sta.tcl`` for the slacks).
 
 =================================  ==============
 item                               value
 =================================  ==============
 cells after synthesis              238 (104 tgmux2_1, 86 xnor2_1, 36 xor2_1, 10 inv_1, 1 inv_4, 1 conb_1)
-cells placed, without fill         433: 104 tgmux2_1, 97 buf_2, 86 xnor2_1, 65 tap, 36 xor2_1, 32 conb_1, 12 inv_1, 1 inv_4
-fill_1 instances                   1,767
-cell area, without fill            3,851 um2
+cells placed, without fill         442: 106 buf_2, 104 tgmux2_1, 86 xnor2_1, 65 tap, 36 xor2_1, 32 conb_1, 12 inv_1, 1 inv_4
+fill_1 instances                   1,722
+cell area, without fill            3,922 um2
 core area                          6,675 um2 (24 rows)
 die area                           8,438 um2
-utilisation                        57.7%
+utilisation                        58.8%
 period                             7.35 ns
-worst setup slack at ss_100C_1v60  +0.046 ns
-worst setup slack at tt_025C_1v80  +1.525 ns
+worst setup slack at ss_100C_1v60  +0.1016 ns
+worst setup slack at tt_025C_1v80  +1.5518 ns
+worst setup slack at ff_n40C_1v95  +2.2942 ns
 =================================  ==============
 
-The flow gives every load of the tie cell its own conb_1, so the one instance of the RTL becomes 32. The cell area agrees with a sum by hand over the cell counts and the Liberty areas: 140 cells of 12.7872 um2, 86 of 11.1888, 98 of 7.992, 65 of 1.5984 and 44 of 4.7952 give 3,850.5 um2.
+The flow gives every load of the tie cell its own conb_1, so the one instance of the RTL becomes 32. The cell area agrees with a sum by hand over the cell counts and the Liberty areas: 140 cells of 12.7872 um2, 86 of 11.1888, 107 of 7.992, 65 of 1.5984 and 44 of 4.7952 give 3,922.5 um2.
 
-The worst path at ss runs from ``codeword[23]`` through an input buffer, two xor2_1 and four xnor2_1 of the syndrome tree, five tgmux2_1 of the syndrome decode that end in ``keep_data``, a buffer, the copy ``clone147`` of ``clear_drive`` and a buffer that the flow added, the select of the clearing mux and an output buffer to ``data_out[9]``. It arrives at 5.834 ns against a required time of 5.88 ns. At tt the worst path is the same from ``codeword[21]``, and it arrives at 4.355 ns. ``signoff`` does not judge the block's timing, so ``make block`` does.
+The worst path is the same at all three corners. It runs from ``codeword[21]`` through an input buffer, two xor2_1 and four xnor2_1 of the syndrome tree, five tgmux2_1 of the syndrome decode, the copy ``clone118`` of ``clear_drive`` and a buffer that the flow added, the select of the clearing mux and an output buffer to ``data_out[14]``. Against a required time of 5.88 ns it arrives at 5.778 ns at ss, 4.328 ns at tt and 3.586 ns at ff. ``signoff`` does not judge the block's timing, so ``make block`` does.

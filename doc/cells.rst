@@ -1,7 +1,7 @@
 Cells
 =====
 
-The library's logic cells keep three circuit rules. Every input pin drives transistor gates only, so a pin's capacitance does not depend on the state of the cell. Every output is driven by a static CMOS stage from the rails. Every internal pass node settles within 10% of each rail at both corners after extraction, which the swing benches show.
+The library's logic cells keep three circuit rules. Every input pin drives transistor gates only, so a pin's capacitance does not depend on the state of the cell. Every output is driven by a static CMOS stage from the rails. Every internal pass node settles within 10% of each rail at every corner after extraction, which the swing benches show.
 
 inv_1 is a single static CMOS inverter, and inv_4, buf_2 and conb_1 are described at the end. The three transmission-gate cells below each have twelve transistors: three input inverters, two transmission gates that share the pass node ``pass``, and an output inverter.
 
@@ -54,15 +54,17 @@ This section covers tgmux2_1 and xor2_1. All gates are 0.15 um long. The output 
 - The inner pFETs cannot be wider than 0.78 um. The split gates of the transmission gates and of the second data inverter need a poly contact below and above the select poly between the diffusions, and a poly contact must stay 0.19 um from N diffusion (licon.14) and 0.235 um from P diffusion (licon.9 with psdm.5a).
 - The output inverter's diffusions are as tall as the two poly contacts stacked between them allow, its own gate contact and the first data inverter's, by the same rules.
 
-The balance is held by two spec rows of the project's own, ``tgmux2_1_delay_balance`` and ``xor2_1_delay_balance``: the slower of the rise and fall delays over the faster, with a 5 fF load and a 0.1 ns input edge, must not exceed 1.2 at either corner. The benches are ``benches/delay_tgmux2_1.sp`` (A0 to X with S low) and ``benches/delay_xor2_1.sp`` (B to X with A low). These figures are from ``signoff sim signoff/pusheet.toml delay_tgmux2_1`` and ``delay_xor2_1`` on the extracted netlists.
+The balance is held by two spec rows of the project's own, ``tgmux2_1_delay_balance`` and ``xor2_1_delay_balance``: the slower of the rise and fall delays over the faster, with a 5 fF load and a 0.1 ns input edge, must not exceed 1.2 at any corner. The benches are ``benches/delay_tgmux2_1.sp`` (A0 to X with S low) and ``benches/delay_xor2_1.sp`` (B to X with A low). These figures are from ``signoff sim signoff/pusheet.toml delay_tgmux2_1`` and ``delay_xor2_1`` on the extracted netlists, and for ff_n40C_1v95 from ``signoff run signoff/pusheet.toml`` at commit f2c8763.
 
 ========  ============  ==========  ==========  =======
 cell      corner        rise (ps)   fall (ps)   balance
 ========  ============  ==========  ==========  =======
 tgmux2_1  tt_025C_1v80  146.3       159.4       1.090
 tgmux2_1  ss_100C_1v60  226.5       233.1       1.029
+tgmux2_1  ff_n40C_1v95  109.5       116.6       1.065
 xor2_1    tt_025C_1v80  169.5       192.0       1.133
 xor2_1    ss_100C_1v60  265.3       277.4       1.046
+xor2_1    ff_n40C_1v95  125.9       141.5       1.124
 ========  ============  ==========  ==========  =======
 
 Floorplan of tgmux2_1 and xor2_1
@@ -113,17 +115,20 @@ Swing
 
 The only pass node of each cell is ``pass``. ``benches/swing_tgmux2_1.sp``, ``benches/swing_xor2_1.sp`` and ``benches/swing_xnor2_1.sp`` step the inputs through every ordered pair of distinct input vectors, so each level of ``pass`` is written from the opposite one, and print the lowest settled high level and the highest settled low level as a share of VDD. ``benches/swing.tcl`` writes the decks from ``cells/cells.tcl``.
 
-These figures are from ``signoff run signoff/pusheet.toml`` on the extracted netlists, for xnor2_1 at commit 27f1059. The three cells pass full rails through their transmission gates, so they also meet the stretch rows.
+These figures are from ``signoff run signoff/pusheet.toml`` on the extracted netlists at commit f2c8763 (``build/signoff/pusheet/spec/values.csv``). The three cells pass full rails through their transmission gates, so they also meet the stretch rows at every corner. At ff_n40C_1v95 both levels settle to within 1e-6 of VDD, which the bench prints as 1.0.
 
 ========  ============  ========  ==========
 cell      corner        high      low
 ========  ============  ========  ==========
 tgmux2_1  tt_025C_1v80  0.999999  7.1e-07
 tgmux2_1  ss_100C_1v60  0.99999   9.2e-06
+tgmux2_1  ff_n40C_1v95  1.0       9.0e-08
 xor2_1    tt_025C_1v80  0.999999  7.1e-07
 xor2_1    ss_100C_1v60  0.99999   9.2e-06
+xor2_1    ff_n40C_1v95  1.0       9.0e-08
 xnor2_1   tt_025C_1v80  0.999999  7.1e-07
-xnor2_1   ss_100C_1v60  0.99999   9.2e-06
+xnor2_1   ss_100C_1v60  0.999988  9.2e-06
+xnor2_1   ff_n40C_1v95  1.0       9.0e-08
 ========  ============  ========  ==========
 
 The bench reads a level as settled when it moved less than 0.2% of VDD over the last 1 ns of its 5 ns step. A level that has not settled, or a missing node, leaves the figures unprinted, so the spec row fails. The tests in ``tests/swing.test`` check the pick of the lowest high and the highest low on stand-in netlists, the settle limit from both sides, a missing node, and one vector of each cell against a DC operating point of the same netlist.
@@ -154,6 +159,18 @@ widths, nFET/pFET (um)  options                                        worst  la
 
 At 0.935 um, the tallest nFET that the gate contact allows, the worst delay at ss and 5 fF is 41.7 ps against hs's 41.5 ps. As drawn, the arc bench gives 41.34 ps against 41.48 ps there, and A to Y fall takes 22.60 ps at tt and 5 fF against a bound of 22.68 ps, 1.2 times hs's 18.9 ps.
 
+At ff_n40C_1v95 the falling arc misses its bound. A to Y fall takes 14.9 ps at 5 fF against hs's 11.1 ps (1.33 times) and 19.6 ps at 10 fF against 16.2 ps (1.21 times), while the worst delay, the rising arc, stays under hs's at 29.9 against 30.7 ps. The ratio of the falling arcs is 1.20 at tt, 1.10 at ss and 1.33 at ff, so it follows the nFET, and the low-Vt nFET of hs gains most at the fast, cold corner. These figures are from ``tclsh char/resize.tcl`` at commit f2c8763, at 5 fF.
+
+=====================================  ==============================================================  ================
+candidate                              options                                                         ff ratio, A fall
+=====================================  ==============================================================  ================
+as drawn, 0.88/1.17                    none                                                            1.33
+tallest nFET, 0.935/1.17               ``-width A:Y:n=0.935``                                          1.29
+nfet_01v8_lvt for the nFETs, as drawn  ``-model sky130_fd_pr__nfet_01v8=sky130_fd_pr__nfet_01v8_lvt``  0.98
+=====================================  ==============================================================  ================
+
+The template draws every nFET as nfet_01v8, and the tallest nFET that the gate contact allows still leaves 1.29, so inv_4 keeps its drawing and its two held-arc goals at ff_n40C_1v95 stand in ``signoff/pending``.
+
 buf_2
 -----
 
@@ -174,7 +191,7 @@ All three gates share one nFET diffusion from y = 0.315 to 1.215 um. Both gate c
 Against sky130_fd_sc_hs
 -----------------------
 
-tgmux2_1, xor2_1, xnor2_1, buf_2 and inv_4 are held to their sky130_fd_sc_hs counterparts (mux2_1, xor2_1, xnor2_1, buf_2 and inv_4) on the bench of the cell study, which the *Comparison with sky130_fd_sc_hs* guide describes. Each target must hold at both corners and at loads of 5 and 10 fF.
+tgmux2_1, xor2_1, xnor2_1, buf_2 and inv_4 are held to their sky130_fd_sc_hs counterparts (mux2_1, xor2_1, xnor2_1, buf_2 and inv_4) on the bench of the cell study, which the *Comparison with sky130_fd_sc_hs* guide describes. Each target must hold at every corner and at loads of 5 and 10 fF.
 
 ======================  ==========================================
 figure                  target
@@ -185,7 +202,7 @@ area                    the area goal, no greater than the hs cell's
 energy per transition   at most 1.2 times the hs cell's
 ======================  ==========================================
 
-These figures are from ``make compare-cells`` at commit 27f1059 (``reports/compare_hs.txt``). Delays are in ps, and the last two columns are ratios to hs.
+These figures are from ``make compare-cells`` at commit 27f1059, and those of ff_n40C_1v95 at commit f2c8763 (``reports/compare_hs.txt``). Delays are in ps, and the last two columns are ratios to hs.
 
 ========  ============  =====  ===================  =================  ======
 cell      corner        load   worst delay          largest arc ratio  energy
@@ -194,25 +211,35 @@ buf_2     tt_025C_1v80  5 fF   88.4 against 88.9    1.00               1.10
 buf_2     tt_025C_1v80  10 fF  97.4 against 98.8    1.00               1.10
 buf_2     ss_100C_1v60  5 fF   118.7 against 119.6  0.99               1.11
 buf_2     ss_100C_1v60  10 fF  131.5 against 133.5  0.98               1.11
+buf_2     ff_n40C_1v95  5 fF   72.9 against 74.3    1.01               1.08
+buf_2     ff_n40C_1v95  10 fF  80.0 against 82.2    1.01               1.09
 inv_4     tt_025C_1v80  5 fF   34.3 against 34.6    1.20               1.03
 inv_4     tt_025C_1v80  10 fF  41.5 against 42.0    1.13               1.04
 inv_4     ss_100C_1v60  5 fF   41.3 against 41.5    1.10               1.06
 inv_4     ss_100C_1v60  10 fF  49.1 against 49.6    1.07               1.06
+inv_4     ff_n40C_1v95  5 fF   29.9 against 30.7    1.33               0.97
+inv_4     ff_n40C_1v95  10 fF  36.9 against 37.8    1.21               0.99
 tgmux2_1  tt_025C_1v80  5 fF   160.1 against 194.3  1.46               0.84
 tgmux2_1  tt_025C_1v80  10 fF  187.7 against 214.0  1.40               0.84
 tgmux2_1  ss_100C_1v60  5 fF   237.9 against 283.1  1.56               0.84
 tgmux2_1  ss_100C_1v60  10 fF  275.2 against 310.8  1.49               0.84
+tgmux2_1  ff_n40C_1v95  5 fF   123.8 against 147.5  1.42               0.84
+tgmux2_1  ff_n40C_1v95  10 fF  151.2 against 163.1  1.37               0.84
 xor2_1    tt_025C_1v80  5 fF   201.2 against 135.4  3.66               1.75
 xor2_1    tt_025C_1v80  10 fF  230.9 against 186.3  3.03               1.75
 xor2_1    ss_100C_1v60  5 fF   309.0 against 190.6  3.66               1.71
 xor2_1    ss_100C_1v60  10 fF  346.5 against 254.5  2.98               1.71
+xor2_1    ff_n40C_1v95  5 fF   152.4 against 109.4  3.53               1.78
+xor2_1    ff_n40C_1v95  10 fF  179.8 against 153.5  2.98               1.78
 xnor2_1   tt_025C_1v80  5 fF   211.3 against 129.0  3.36               1.74
 xnor2_1   tt_025C_1v80  10 fF  243.4 against 181.0  2.74               1.74
 xnor2_1   ss_100C_1v60  5 fF   320.8 against 168.4  3.28               1.71
 xnor2_1   ss_100C_1v60  10 fF  364.1 against 236.6  2.65               1.72
+xnor2_1   ff_n40C_1v95  5 fF   156.2 against 108.7  3.38               1.77
+xnor2_1   ff_n40C_1v95  10 fF  184.1 against 153.0  2.77               1.77
 ========  ============  =====  ===================  =================  ======
 
-buf_2 meets every target, with 5 sites against hs's 5. tgmux2_1 meets its worst delay, its energy and its area (8 sites against 9), and misses the arc target on its data inputs' rising arcs (A0 to X rise with A1=1 S=0 is the largest). xor2_1 meets its area (8 sites against 8) and misses the other three targets. Its slowest arc, B to X fall with A=1, takes 201.2 ps where hs takes 55.0 ps. xnor2_1 does the same with 7 sites against 7, and its arc furthest over its bound is B to Y fall with A=0, 177.1 ps against hs's 52.8 ps at tt and 5 fF. inv_4 meets every target with 5 sites against 5.
+buf_2 meets every target, with 5 sites against hs's 5. tgmux2_1 meets its worst delay, its energy and its area (8 sites against 9), and misses the arc target on its data inputs' rising arcs (A0 to X rise with A1=1 S=0 is the largest). xor2_1 meets its area (8 sites against 8) and misses the other three targets. Its slowest arc, B to X fall with A=1, takes 201.2 ps where hs takes 55.0 ps. xnor2_1 does the same with 7 sites against 7, and its arc furthest over its bound is B to Y fall with A=0, 177.1 ps against hs's 52.8 ps at tt and 5 fF. inv_4 meets every target at tt and ss with 5 sites against 5, and misses its arc target at ff_n40C_1v95, where A to Y fall takes 1.33 times hs's at 5 fF (the inv_4 section).
 
 Why the transmission-gate cells miss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -258,20 +285,21 @@ inv_4     A to Y fall
 ========  ================================
 
 
-``signoff/pusheet.toml`` has one stretch row for each figure and corner, because hs's figures differ between the corners, and a ``[[goal]]`` on each row's figure bounds it. A worst-delay goal is hs's worst delay at that corner and load, an arc goal is 1.2 times hs's same arc, and an energy goal is 1.2 times hs's energy, all from ``make compare-cells``, at commit 11cf3e5 for buf_2, tgmux2_1 and xor2_1 and at commit 27f1059 for inv_4 and xnor2_1. A change that slows a cell past hs, or makes it spend more, fails ``goals``. Every goal of buf_2 and inv_4 passes, and so do tgmux2_1's worst-delay and energy goals. xor2_1's and xnor2_1's goals and tgmux2_1's held-arc goals fail and stand in ``signoff/pending`` (``pusheet:goals:spec.xor2_1_*``, ``pusheet:goals:spec.xnor2_1_*`` and ``pusheet:goals:spec.tgmux2_1_held_*``).
+``signoff/pusheet.toml`` has one stretch row for each figure and corner, because hs's figures differ from corner to corner, and a ``[[goal]]`` on each row's figure bounds it. A worst-delay goal is hs's worst delay at that corner and load, an arc goal is 1.2 times hs's same arc, and an energy goal is 1.2 times hs's energy, all from ``make compare-cells``, at commit 11cf3e5 for buf_2, tgmux2_1 and xor2_1 and at commit 27f1059 for inv_4 and xnor2_1, and at commit f2c8763 for every row of ff_n40C_1v95. A change that slows a cell past hs, or makes it spend more, fails ``goals``. Every goal of buf_2 passes, and so do inv_4's but its held-arc goals at ff_n40C_1v95, and tgmux2_1's worst-delay and energy goals. xor2_1's and xnor2_1's goals, tgmux2_1's held-arc goals and inv_4's held-arc goals at ff_n40C_1v95 fail and stand in ``signoff/pending`` (``pusheet:goals:spec.xor2_1_*``, ``pusheet:goals:spec.xnor2_1_*``, ``pusheet:goals:spec.tgmux2_1_held_*`` and ``pusheet:goals:spec.inv_4_held_*_ff``).
 
-Run on the extracted netlists with ``tclsh scripts/sim.tcl -corner CORNER -netlist build/extracted/CELL.spice benches/arcs_CELL.sp``, the decks give every arc delay of the study's report to 0.1 ps and every energy to 0.01 fJ at both corners. ``tests/arcs.test`` checks the deck's pick of the slowest and the held arc on a stand-in xor2_1 whose output follows A after 100 ps and B after 200 ps, checks that a stand-in drawing nothing from its supply gives minus half the load's C·VDD² as its mean energy, and compares buf_2's deck with the characteriser's own arc deck at the same edge and loads, within 0.5 ps and 1%.
+Run on the extracted netlists with ``tclsh scripts/sim.tcl -corner CORNER -netlist build/extracted/CELL.spice benches/arcs_CELL.sp``, the decks give every arc delay of the study's report to 0.1 ps and every energy to 0.01 fJ at every corner. ``tests/arcs.test`` checks the deck's pick of the slowest and the held arc on a stand-in xor2_1 whose output follows A after 100 ps and B after 200 ps, checks that a stand-in drawing nothing from its supply gives minus half the load's C·VDD² as its mean energy, and compares buf_2's deck with the characteriser's own arc deck at the same edge and loads, within 0.5 ps and 1%.
 
 conb_1
 ------
 
 HI = 1 and LO = 0, driven through transistors so that no gate of a block is tied straight to a rail. A pFET (0.78 um) from VPWR drives HI, and an nFET (0.42 um) from VGND drives LO. Each transistor's gate is held by the other's output: LO turns the pFET on and HI turns the nFET on, so the pair settles in that one state. The gate is split between the two transistors, and HI and LO reach the opposite halves as two li1 shapes that do not cross. The cell is 3 sites wide.
 
-``benches/conb_1.sp`` takes the output resistance of each output from two DC operating points, 10 uA apart: a current drawn from HI, then a current pushed into LO. Two spec rows of the project's own, ``conb_1_hi_resistance`` and ``conb_1_lo_resistance``, hold each to 10 kohm, which a transistor that is off or missing would exceed by orders of magnitude. These figures are from ``signoff sim signoff/pusheet.toml conb_1`` on the extracted netlist.
+``benches/conb_1.sp`` takes the output resistance of each output from two DC operating points, 10 uA apart: a current drawn from HI, then a current pushed into LO. Two spec rows of the project's own, ``conb_1_hi_resistance`` and ``conb_1_lo_resistance``, hold each to 10 kohm, which a transistor that is off or missing would exceed by orders of magnitude. These figures are from ``signoff sim signoff/pusheet.toml conb_1`` on the extracted netlist, and for ff_n40C_1v95 from ``signoff run signoff/pusheet.toml`` at commit f2c8763.
 
 ============  ============  ===========
 corner        HI (kohm)     LO (kohm)
 ============  ============  ===========
 tt_025C_1v80  4.80          2.33
 ss_100C_1v60  6.30          4.02
+ff_n40C_1v95  3.93          1.57
 ============  ============  ===========

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-``char/characterise.tcl`` writes one Liberty file for each corner of the specification, ``build/liberty/pusheet__tt_025C_1v80.lib`` and ``build/liberty/pusheet__ss_100C_1v60.lib``. It simulates the netlists that ``signoff extract signoff/pusheet.toml`` writes to ``build/extracted/``, with the PDK's ``libs.tech/combined/sky130.lib.spice``, so the tables describe the same netlist that ``signoff`` simulates again in its ``arcs`` check. ``make liberty`` runs it, and ``make verilog`` then writes the Verilog models from the typical file with ``char/liberty2verilog.tcl``. Both views are committed in ``liberty/`` and ``verilog/`` and held equal to the rebuilt ones by ``signoff``.
+``char/characterise.tcl`` writes one Liberty file for each corner of the specification, ``build/liberty/pusheet__tt_025C_1v80.lib``, ``build/liberty/pusheet__ss_100C_1v60.lib`` and ``build/liberty/pusheet__ff_n40C_1v95.lib``. It simulates the netlists that ``signoff extract signoff/pusheet.toml`` writes to ``build/extracted/``, with the PDK's ``libs.tech/combined/sky130.lib.spice``, so the tables describe the same netlist that ``signoff`` simulates again in its ``arcs`` check. ``make liberty`` runs it, and ``make verilog`` then writes the Verilog models from the typical file with ``char/liberty2verilog.tcl``. Both views are committed in ``liberty/`` and ``verilog/`` and held equal to the rebuilt ones by ``signoff``.
 
 Corners
 -------
@@ -11,9 +11,10 @@ corner           process  VDD    temperature  interconnect
 ===============  =======  =====  ===========  ================================
 tt_025C_1v80     tt       1.80   25 C         nominal, C-only extraction
 ss_100C_1v60     ss       1.60   100 C        nominal, the same C-only netlist
+ff_n40C_1v95     ff       1.95   -40 C        nominal, the same C-only netlist
 ===============  =======  =====  ===========  ================================
 
-Both corners simulate the same extracted netlist, whose parasitics are plain capacitors, so the interconnect is nominal at both and the model corner and the supply set the difference. The corners are those of the locked limits file.
+Every corner simulates the same extracted netlist, whose parasitics are plain capacitors, so the interconnect is nominal at each and the model corner, the supply and the temperature set the difference. The corners are those of the locked limits file. The fast corner is there for hold: the registered block's hold paths and the flip-flop's hold times are judged at ff_n40C_1v95.
 
 Conventions
 -----------
@@ -39,7 +40,7 @@ Arcs
 
 Each cell's function comes from ``cells/cells.tcl``. For every input, the characteriser finds the side states of the other inputs under which the output depends on that input, and the sense in each state. Each side state is simulated. Where all states of an input have one sense, the arc takes, at each grid point and for each output edge, the delay of the slowest state and that state's slew. Where the sense differs between states, each sense gets its own timing group with a ``when`` condition, so xor2_1 and xnor2_1 have two groups for A and two for B, and tgmux2_1 has two for S.
 
-Each arc at one corner is one ngspice process, which sweeps the whole grid in a ``.control`` loop, so the models load once. Each grid point is one transient with a rising and then a falling input edge. Every level is held long enough for the output to settle at the largest load, and the time step stays under a twenty-fifth of the input ramp and under about a tenth of the output edge. A pool runs one process for each core (``-jobs N`` sets another count), each in its own folder under ``build/liberty/runs/`` with one thread. Nothing is random, so a rerun gives the same file. The progress is printed as each run ends.
+Each arc at one corner is one ngspice process, which sweeps the whole grid in a ``.control`` loop, so the models load once. Each grid point is one transient with a rising and then a falling input edge. Every level is held long enough for the output to settle at the largest load. The time step is capped at about a tenth of the output edge (2 ps plus 200 ps per pF of load). The input ramp needs no cap of its own, because its two corners are breakpoints of the source, where ngspice cuts its step to a tenth of the ramp, and a cap at a twenty-fifth of the ramp held the whole hold time to that step. Dropping it halved the run time and moved every delay of the library by at most 1.4% and every slew by at most 5.3% (0.25 ps, at inv_4's fastest edge). ``internal_power`` moved by more than 5% at 30 of its entries, by up to 35%, all at the three largest loads, where the internal energy is a small difference of two large charges (about 1.5% of the load's C·VDD² for buf_2), so the table carries that much uncertainty there with either step. These figures compare the tables of commit f2c8763 with those of aea55db. A pool runs one process for each core (``-jobs N`` sets another count), each in its own folder under ``build/liberty/runs/`` with one thread. Nothing is random, so a rerun gives the same file. The progress is printed as each run ends.
 
 conb_1 has no input, so it has no arc. Its Liberty entry gives the constant function of each output and its leakage.
 

@@ -20,12 +20,12 @@ inv_4     inv_4                5
 xnor2_1   xnor2_1              7
 ========  ===================  ==============
 
-You run it with ``make compare-cells``. It takes about 10 s on 8 cores and writes ``reports/compare_hs.txt``, whose first line names the command and the commit. The target runs these steps.
+You run it with ``make compare-cells``. It takes about 30 s on 8 cores and writes ``reports/compare_hs.txt``, whose first line names the command and the commit. The target runs these steps.
 
 1. ``scripts/hs_extract.tcl`` extracts each hs cell from the platform's GDS in Magic, devices only, into ``build/compare/magic/``.
 2. ``tclsh char/compare.tcl -schematics`` writes each hs schematic from that extraction into ``build/compare/schematic/``.
 3. ``signoff extract signoff/compare_hs.toml`` matches each hs layout to its schematic and writes ``build/extracted/sky130_fd_sc_hs__CELL.spice``, beside the library's own netlists.
-4. ``tclsh char/compare.tcl`` simulates every arc of both cells of every pair at both corners and writes the report.
+4. ``tclsh char/compare.tcl`` simulates every arc of both cells of every pair at every corner and writes the report.
 
 The simulation uses the characteriser's arc deck, side states and pool (``char/characterise.tcl``): one ngspice process for each arc, side state and corner, each with one thread in its own folder under ``build/compare/runs/``, and one process for each core (``-jobs N`` sets another count). Nothing is random, so a rerun gives the same report.
 
@@ -63,10 +63,10 @@ arcs                   every input under every side state that makes the output 
 energy                 supply charge times VDD, less leakage and less the load's C·VDD² where
                        the supply charges the load
 input capacitance      charge of the input source over one edge divided by VDD, at 5 fF
-corners                tt_025C_1v80 and ss_100C_1v60, both for both libraries
+corners                tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, each for both libraries
 =====================  ==========================================================================
 
-hs has no Liberty at ss_100C_1v60, but its extracted netlist simulates there like the project's. The report gives these figures for every corner and load.
+hs has no Liberty at ss_100C_1v60 or ff_n40C_1v95 on this machine, but its extracted netlist simulates there like the project's. The report gives these figures for every corner and load.
 
 - The delay of every arc, rise and fall, for both cells, and its ratio.
 - The worst delay of each cell, the greatest over all arcs, side states and edges, and the ratio of the two.
@@ -80,7 +80,7 @@ conb_1 has no input, so only its area is compared.
 Results
 ~~~~~~~
 
-These figures are from ``make compare-cells`` at commit 27f1059, with buf_2 resized and with inv_4 and xnor2_1 drawn. The rows of the other cells are the same as at commit 9259ee7. Delays are in ps.
+These figures are from ``make compare-cells`` at commit 27f1059, with buf_2 resized and with inv_4 and xnor2_1 drawn, and the rows of ff_n40C_1v95 at commit f2c8763. The rows of the other cells are the same as at commit 9259ee7. At commit f2c8763 the rows of tt and ss agree with these within 0.1 ps and 0.01 in each ratio. Delays are in ps.
 
 ============  =====  ========  ====  ===================  =====  ======================================================  ======
 corner        load   cell      area  worst delay          ratio  largest arc ratio                                       energy
@@ -109,14 +109,26 @@ ss_100C_1v60  10 fF  xor2_1    1.00  346.5 against 254.5  1.36   B to X fall wit
 ss_100C_1v60  10 fF  buf_2     1.00  131.5 against 133.5  0.98   A to X fall, 0.98 (131.5 against 133.5)                 1.11
 ss_100C_1v60  10 fF  inv_4     1.00  49.1 against 49.6    0.99   A to Y fall, 1.07 (38.6 against 36.1)                   1.06
 ss_100C_1v60  10 fF  xnor2_1   1.00  364.1 against 236.6  1.54   B to Y fall with A=0, 2.65 (301.9 against 114.0)        1.72
+ff_n40C_1v95  5 fF   inv_1     1.00  50.7 against 50.9    1.00   A to Y fall, 1.22 (30.7 against 25.1)                   0.97
+ff_n40C_1v95  5 fF   tgmux2_1  0.89  123.8 against 147.5  0.84   A0 to X rise with A1=1 S=0, 1.42 (106.7 against 75.4)   0.84
+ff_n40C_1v95  5 fF   xor2_1    1.00  152.4 against 109.4  1.39   B to X fall with A=1, 3.53 (141.4 against 40.1)         1.78
+ff_n40C_1v95  5 fF   buf_2     1.00  72.9 against 74.3    0.98   A to X rise, 1.01 (57.4 against 56.7)                   1.08
+ff_n40C_1v95  5 fF   inv_4     1.00  29.9 against 30.7    0.97   A to Y fall, 1.33 (14.9 against 11.1)                   0.97
+ff_n40C_1v95  5 fF   xnor2_1   1.00  156.2 against 108.7  1.44   B to Y fall with A=0, 3.38 (125.5 against 37.1)         1.77
+ff_n40C_1v95  10 fF  inv_1     1.00  73.0 against 73.0    1.00   A to Y fall, 1.16 (42.3 against 36.5)                   0.99
+ff_n40C_1v95  10 fF  tgmux2_1  0.89  151.2 against 163.1  0.93   A0 to X rise with A1=1 S=0, 1.37 (134.1 against 98.2)   0.84
+ff_n40C_1v95  10 fF  xor2_1    1.00  179.8 against 153.5  1.17   B to X fall with A=1, 2.98 (160.0 against 53.7)         1.78
+ff_n40C_1v95  10 fF  buf_2     1.00  80.0 against 82.2    0.97   A to X rise, 1.01 (68.8 against 68.2)                   1.09
+ff_n40C_1v95  10 fF  inv_4     1.00  36.9 against 37.8    0.98   A to Y fall, 1.21 (19.6 against 16.2)                   0.99
+ff_n40C_1v95  10 fF  xnor2_1   1.00  184.1 against 153.0  1.20   B to Y fall with A=0, 2.77 (141.7 against 51.1)         1.77
 ============  =====  ========  ====  ===================  =====  ======================================================  ======
 
-The area and energy columns are ratios to hs. At tt and 10 fF, tgmux2_1's A0 and A1 rising arcs lie between 1.34 and 1.40 times hs's, against hs delays of 123.8 to 128.0 ps. tgmux2_1, buf_2 and inv_4 have worst delays below their counterparts', and buf_2 and inv_4 meet every target of the cells against hs. The *Cells* guide gives the targets and shows why tgmux2_1, xor2_1 and xnor2_1 miss theirs. The report also lists the delay of every arc and each input's capacitance.
+The area and energy columns are ratios to hs. At tt and 10 fF, tgmux2_1's A0 and A1 rising arcs lie between 1.34 and 1.40 times hs's, against hs delays of 123.8 to 128.0 ps. tgmux2_1, buf_2 and inv_4 have worst delays below their counterparts' at every corner. buf_2 meets every target of the cells against hs, and inv_4 every target but its falling arc at ff_n40C_1v95. The *Cells* guide gives the targets and shows why tgmux2_1, xor2_1 and xnor2_1 miss theirs. The report also lists the delay of every arc and each input's capacitance.
 
 Second readings
 ~~~~~~~~~~~~~~~
 
-Each kind of figure is read a second way, and the study writes no report when a reading differs. The figures are from the same run.
+Each kind of figure is read a second way, and the study writes no report when a reading differs. The figures are from the same runs, those of ff_n40C_1v95 from commit f2c8763.
 
 ===========  ===========================================================  ===================  ===========  =======
 figure       reading                                                      study                other        bound
@@ -128,12 +140,14 @@ energy       inv_1 supply energy growth from 5 to 10 fF at tt             16.39 
 energy       hs inv_1 supply energy growth from 5 to 10 fF at tt          16.36 fJ             16.20 fJ     5%
 energy       inv_1 supply energy growth from 5 to 10 fF at ss             12.95 fJ             12.80 fJ     5%
 energy       hs inv_1 supply energy growth from 5 to 10 fF at ss          12.95 fJ             12.80 fJ     5%
+energy       inv_1 supply energy growth from 5 to 10 fF at ff             19.16 fJ             19.01 fJ     5%
+energy       hs inv_1 supply energy growth from 5 to 10 fF at ff          19.08 fJ             19.01 fJ     5%
 area         each hs cell's LEF area against the hs Liberty's area        equal for all seven
 ===========  ===========================================================  ===================  ===========  =======
 
 The delays of both inverters are compared with the figures that the review took on the same bench. The rest of the review's table is reproduced within 0.1 ps and 0.01 in each ratio.
 
-The energy reading is a hand calculation. A rising output draws the load's C·VDD² from the supply on top of the internal energy, so the supply energy must grow by 5 fF × VDD² (16.20 fJ at 1.80 V and 12.80 fJ at 1.60 V) between the two loads. The reading adds the load's share back to the reported energies and compares the growth with that figure. The hs Liberty's ``internal_power`` is not used, because its tables split the load's energy between the rising and the falling edge, so they are not on the study's basis.
+The energy reading is a hand calculation. A rising output draws the load's C·VDD² from the supply on top of the internal energy, so the supply energy must grow by 5 fF × VDD² (16.20 fJ at 1.80 V, 12.80 fJ at 1.60 V and 19.01 fJ at 1.95 V) between the two loads. The reading adds the load's share back to the reported energies and compares the growth with that figure. The hs Liberty's ``internal_power`` is not used, because its tables split the load's energy between the rising and the falling edge, so they are not on the study's basis.
 
 Only hs inv_1 is held to its Liberty's capacitance, because its input drives one gate pair, so the capacitance does not depend on a side state. The inputs of hs mux2_1 reach gates in series stacks whose inner nodes follow the side state, and the study measures only the states that decide the output. Their figures lie 13% below to 22% above the Liberty's.
 
