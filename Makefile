@@ -26,7 +26,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/liberty/pusheet__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
-KIT_LIBERTY := build/kitref/kitref__tt_025C_1v80.lib
+KIT_LIBERTY := $(shell sed -n 's|^lib = \["\(build/kitref/[^"]*\)"\]$$|\1|p' signoff/kitref.toml)
 BLOCK_RESULTS := build/block/results/pusheet/secded_decoder/base
 BLOCK_SOURCES := block/secded_decoder.sdc block/config.mk block/platform.tcl block/tapcell.tcl
 BLOCK_SYNTH := build/block/secded_decoder_synth.v
@@ -98,16 +98,19 @@ verilog: $(VERILOG)
 $(VERILOG) &: build/liberty/pusheet__tt_025C_1v80.lib char/liberty2verilog.tcl
 	tclsh char/liberty2verilog.tcl build/liberty/pusheet__tt_025C_1v80.lib build/verilog
 
-# Characterise the PDK's own cells as the outside reference
+# Characterise the PDK's own cells as the outside reference, at each corner of signoff/kitref.toml that has a lib
 kitref: $(KIT_LIBERTY)
 $(KIT_EXTRACTED) &: signoff/kitref.toml
 	$(SIGNOFF) extract signoff/kitref.toml
-$(KIT_LIBERTY): $(KIT_EXTRACTED) $(CHAR) signoff/kitref.toml
-	tclsh char/characterise.tcl -library kitref
+$(KIT_LIBERTY) &: $(KIT_EXTRACTED) $(CHAR) signoff/kitref.toml
+	tclsh char/characterise.tcl -library kitref $(KIT_LIBERTY:build/kitref/kitref__%.lib=-corner %)
 
-# Simulate the PDK's inv_1 at one point with and without sa and sb, beside the PDK's table
+# Simulate the PDK's inv_1 at each corner of signoff/kitref.toml in both of the PDK's model libraries, over their
+# sections, temperatures, supplies and sa and sb, beside the PDK's tables
 bias: build/extracted/sky130_fd_sc_hd__inv_1.spice
-	tclsh char/bias.tcl
+	for corner in $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/kitref.toml); do \
+	    tclsh char/bias.tcl -corner $$corner || exit 1; \
+	done
 
 # Put each row cell beside its sky130_fd_sc_hs counterpart on one bench, a study that CI does not run
 compare-cells: $(EXTRACTED) $(HS_EXTRACTED) char/compare.tcl $(CHAR)

@@ -71,64 +71,147 @@ The fall delay differs by 4.7%, close to the bound, which is why the tables have
 Reference on the PDK's cells
 ----------------------------
 
-The same characteriser is run on three cells of sky130_fd_sc_hd at tt_025C_1v80, with ``-library kitref``. ``signoff/kitref.toml``, of kind models with ``parasitics = "c"``, extracts the PDK's own layouts of inv_1, mux2_1 and xor2_1. ``make kitref`` characterises them at the PDK's own index points into ``build/kitref/kitref__tt_025C_1v80.lib``, and ``signoff run signoff/kitref.toml`` holds the tables to the PDK's Liberty in its ``reference`` check. The PDK's cells are read from the PDK at run time, and nothing of them is committed.
+The same characteriser is run on three cells of sky130_fd_sc_hd with ``-library kitref``. ``signoff/kitref.toml``, of kind models with ``parasitics = "c"``, extracts the PDK's own layouts of inv_1, mux2_1 and xor2_1 and lists the three corners of the specification. ``make kitref`` characterises the cells at the PDK's own index points into ``build/kitref/kitref__CORNER.lib`` for every corner of that file that has a ``lib`` key, and ``signoff run signoff/kitref.toml`` holds those tables to the PDK's Liberty of the same corner in its ``reference`` check. The check allows a median error of 10% over all 1,764 delay and slew entries of a corner. The PDK's cells are read from the PDK at run time, and nothing of them is committed.
 
-These figures are from ``signoff run signoff/kitref.toml`` with this characteriser. The errors are relative to the PDK's tables over all 1,764 table entries, and the check allows a median of 10%.
+Only tt_025C_1v80 meets that median, so only it has a ``lib`` key. ss_100C_1v60 and ff_n40C_1v95 keep their ``[[corner]]`` without one, and ``signoff`` reports each as a failed ``liberty`` item, ``kitref:liberty:ss_100C_1v60/present`` and ``kitref:liberty:ff_n40C_1v95/present``. To see their figures, you put the two ``lib`` keys back (``build/kitref/kitref__CORNER.lib``) and run ``make kitref`` and ``signoff run signoff/kitref.toml`` again.
 
-======================  =======  ============  ==============
-cells                   entries  median error  median bias
-======================  =======  ============  ==============
-inv_1                   196      8.66%         +4.99%
-mux2_1                  784      7.63%         +7.54%
-xor2_1                  784      9.05%         +9.05%
-all three               1,764    8.66%
-======================  =======  ============  ==============
+These figures are from ``tclsh char/characterise.tcl -library kitref -jobs 3`` and ``signoff run signoff/kitref.toml`` with a ``lib`` key at all three corners, at commit 5dea4ab with the changes of this work. The error of an entry is the characteriser's value over the PDK's, less one. The median error is the median of its size, as ``reference`` takes it, and the median bias keeps its sign.
 
-======================  =======  ============  ==============
-table                   entries  median error  median bias
-======================  =======  ============  ==============
-cell_rise               441      11.64%        +11.64%
-rise_transition         441      12.30%        +12.26%
-cell_fall               441      4.19%         +3.54%
-fall_transition         441      4.21%         +4.03%
-======================  =======  ============  ==============
+=============  ============  ======  =======  =======  =========
+corner         median error  inv_1   mux2_1   xor2_1   reference
+=============  ============  ======  =======  =======  =========
+tt_025C_1v80   8.65%         8.66%   7.65%    9.05%    pass
+ss_100C_1v60   10.31%        18.81%  10.29%   7.22%    fail
+ff_n40C_1v95   20.16%        22.43%  21.45%   19.52%   fail
+=============  ============  ======  =======  =======  =========
 
-The characteriser's rising outputs are about 12% slower than the PDK's tables, and its falling outputs about 4% slower. The bias is in one direction and sits mostly in the rising edges.
+Each table below has 441 entries at each corner.
+
+=============  ===============  ============  ===========
+corner         table            median error  median bias
+=============  ===============  ============  ===========
+tt_025C_1v80   cell_rise        11.64%        +11.64%
+tt_025C_1v80   rise_transition  12.30%        +12.26%
+tt_025C_1v80   cell_fall        4.21%         +3.51%
+tt_025C_1v80   fall_transition  4.24%         +4.04%
+ss_100C_1v60   cell_rise        4.15%         -1.20%
+ss_100C_1v60   rise_transition  2.78%         -0.12%
+ss_100C_1v60   cell_fall        17.27%        -17.27%
+ss_100C_1v60   fall_transition  15.70%        -15.70%
+ff_n40C_1v95   cell_rise        26.87%        +26.60%
+ff_n40C_1v95   rise_transition  28.10%        +28.10%
+ff_n40C_1v95   cell_fall        15.23%        +14.59%
+ff_n40C_1v95   fall_transition  6.62%         +6.42%
+=============  ===============  ============  ===========
+
+At tt_025C_1v80 the characteriser's rising outputs are about 12% slower than the PDK's tables and its falling outputs about 4% slower. At ss_100C_1v60 its rising outputs agree within about 1%, and its falling outputs are about 17% faster. At ff_n40C_1v95 every edge is slower, the rising ones by about 27%. The sign and the size of the bias change with the corner.
+
+In the same run, ``liberty`` passed its 13 items and ``logic`` its 3 at each corner. ``arcs`` passed all 92 items at tt_025C_1v80 and at ff_n40C_1v95, and 97 of 98 at ss_100C_1v60. The one it failed is xor2_1 A to X falling with B high, between grid points, where the table gives 1282 ps and ngspice 1350 ps at a 3.387 ns input transition and 42.65 fF (-5.0%, against a bound of 5%). The PDK's index is coarse there, and the point is no longer judged while ss_100C_1v60 has no ``lib``. With the ``lib`` keys of ss_100C_1v60 and ff_n40C_1v95 left out, ``signoff run signoff/kitref.toml`` ends with ``SIGNOFF FAIL kitref (not signed off): 4 passed; failed: liberty``, where the two ``present`` items are the only failures and ``reference`` gives 8.65% at tt_025C_1v80.
 
 Source of the bias
 ~~~~~~~~~~~~~~~~~~
 
-At the point simulated below, most of the bias comes from the devices, not from the characteriser or the extracted parasitics. Magic writes no ``sa`` and ``sb`` on the devices it extracts, and the PDK's pre-layout netlist has none either. The PDK's device subcircuits default both to 0, which turns the models' length-of-diffusion stress off.
+Two things in the device models set the bias, and neither is in the characteriser or the extracted parasitics. Magic writes no ``sa`` and ``sb`` on the devices it extracts, and the PDK's pre-layout netlist has none either. The PDK's device subcircuits default both to 0, which turns the models' length-of-diffusion stress off and slows the rising edge at every corner. The change from corner to corner follows the model library. The characteriser uses the continuous models of ``libs.tech/combined``, and the PDK also installs the older binned models in ``libs.tech/ngspice/sky130.lib.spice``, called the discrete library below and ngspice in the bench's output. With the discrete library and ``sa`` and ``sb`` set, the median error of inv_1 against the PDK's tables is under 10% at all three corners, and its bias changes much less between them.
 
-You can see this with ``make bias``, which runs ``signoff extract signoff/kitref.toml`` when the extracted netlist is missing and then ``tclsh char/bias.tcl``. It is a study and is not part of ``make test``. The bench takes sky130_fd_sc_hd__inv_1 at tt_025C_1v80 at the first input transition and the last load of the PDK's tables (0.01 ns and 0.181284 pF), where the delay hardly depends on the input ramp, and reads the PDK's cell_rise and cell_fall entries there from ``sky130_fd_sc_hd__tt_025C_1v80.lib``. It simulates four netlists with the characteriser's own arc deck, so the delay is taken at 50% and the input is the characteriser's straight ramp. The netlists are the one that ``signoff extract`` writes, the cell's subcircuit in the PDK's pre-layout ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``, and each of these with ``sa`` and ``sb`` set on every device.
+You can see this with ``make bias``, which runs ``signoff extract signoff/kitref.toml`` when the extracted netlist is missing or older than that file, and then ``tclsh char/bias.tcl -corner CORNER`` for each corner of it. You can run one corner with ``tclsh char/bias.tcl -corner ss_100C_1v60``, and ``-jobs N`` sets how many ngspice processes run at once (3 if you leave it out). Each run has its own folder under ``build/bias/CORNER/`` and one thread, and nothing is random, so a rerun prints the same figures. At three workers a corner takes about 9 minutes, most of it spent reading the discrete library, which takes about 40 s for each run. The bench is a study and is not part of ``make test``.
+
+The bench takes sky130_fd_sc_hd__inv_1 at the first input transition and the last load of the PDK's tables of the corner, where the delay hardly depends on the input ramp, and reads the PDK's cell_rise and cell_fall entries there.
+
+=============  ================  ===========  ==============  ==============
+corner         input transition  load         PDK cell_rise   PDK cell_fall
+=============  ================  ===========  ==============  ==============
+tt_025C_1v80   0.01 ns           0.181284 pF  1038.4 ps       616.8 ps
+ss_100C_1v60   0.01 ns           0.409708 pF  3502.7 ps       2559.7 ps
+ff_n40C_1v95   0.01 ns           0.237131 pF  1020.3 ps       554.3 ps
+=============  ================  ===========  ==============  ==============
+
+Every run uses the characteriser's own arc deck, so the delay is taken at 50% and the input is the characteriser's straight ramp. For the discrete library the deck's model section is replaced by a ``.lib`` line of that library. The bench runs these sets, each with its netlist as it is and with ``sa`` and ``sb`` set on every device.
+
+- In the combined library, each of the sections tt, sf, ff, ss and fs at -40, 25 and 100 C and at 1.60, 1.80 and 1.95 V (90 runs).
+- In the discrete library, the corner's own section at those nine temperatures and supplies, and the other four sections at the corner's own temperature and supply (26 runs).
+- The PDK's pre-layout subcircuit of the cell in the combined library at the corner's own condition (2 runs).
+- The PDK's whole 7 by 7 grid at the corner's own condition in both libraries (4 runs).
+
+Both libraries also hold the sections ll, hh, hl and lh, which use the FET parameters of tt and differ only in resistors and capacitors that these netlists do not contain, and the mismatch sections (tt_mm and the like) and mc, which draw random numbers. The bench reads each library's sections, simulates one for each FET parameter set and prints the others with the reason they are left out.
 
 The value of ``sa`` and ``sb`` is the length of diffusion beyond the gate, and the bench reads it from the extracted netlist. For each device, the source and drain areas divided by the width give that length on each side, after each perimeter is checked to be that of a rectangle as wide as the gate. For inv_1 the length is 0.26 um on both sides of both devices (0.169 um² at w = 0.65 um, and 0.26 um² at w = 1 um). The PDK's Magic view of the cell, ``libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__inv_1.mag``, gives the same. Each gate is 30 units long (0.15 um at magscale 1 2), with 52 units (0.26 um) of ndiff or pdiff on either side.
 
-These figures are from ``make bias`` at commit 4842d7e. The errors are relative to the PDK's table.
+These figures are from ``make bias`` at commit 5dea4ab with the changes of this work. The first table gives the extracted netlist at the corner's own section, temperature and supply. Its combined rows without ``sa`` and ``sb`` are the characteriser's own entries at that point, which ``build/kitref/kitref__CORNER.lib`` gives within 0.1 ps. The errors are relative to the PDK's entries above.
 
-=====================  =========  =========  ==========  ==========
-netlist                rise (ps)  fall (ps)  rise error  fall error
-=====================  =========  =========  ==========  ==========
-PDK's table            1038.4     616.8
-extracted              1358.0     595.0      +30.8%      -3.5%
-extracted, sa and sb   1169.9     633.5      +12.7%      +2.7%
-pre-layout             1351.0     591.9      +30.1%      -4.0%
-pre-layout, sa and sb  1163.9     630.2      +12.1%      +2.2%
-=====================  =========  =========  ==========  ==========
+=============  ========  ===========  =========  =========  ==========  ==========
+corner         library   sa and sb    rise (ps)  fall (ps)  rise error  fall error
+=============  ========  ===========  =========  =========  ==========  ==========
+tt_025C_1v80   combined  none         1357.5     594.5      +30.7%      -3.6%
+tt_025C_1v80   combined  0.26 um      1169.4     633.0      +12.6%      +2.6%
+tt_025C_1v80   discrete  none         1216.4     524.9      +17.1%      -14.9%
+tt_025C_1v80   discrete  0.26 um      1051.2     553.9      +1.2%       -10.2%
+ss_100C_1v60   combined  none         4203.9     2018.3     +20.0%      -21.1%
+ss_100C_1v60   combined  0.26 um      3558.1     2176.4     +1.6%       -15.0%
+ss_100C_1v60   discrete  none         4554.3     2162.4     +30.0%      -15.5%
+ss_100C_1v60   discrete  0.26 um      3863.1     2319.1     +10.3%      -9.4%
+ff_n40C_1v95   combined  none         1586.3     548.3      +55.5%      -1.1%
+ff_n40C_1v95   combined  0.26 um      1381.4     578.7      +35.4%      +4.4%
+ff_n40C_1v95   discrete  none         1154.6     481.3      +13.2%      -13.2%
+ff_n40C_1v95   discrete  0.26 um      1006.8     503.6      -1.3%       -9.1%
+=============  ========  ===========  =========  =========  ==========  ==========
 
-The pre-layout netlist is 0.5% faster than the extracted one on both edges, with and without ``sa`` and ``sb``, so the extracted parasitics are not the cause. The extracted row is also the characteriser's own entry at that point, 1.3580 ns and 0.5950 ns in ``build/kitref/kitref__tt_025C_1v80.lib`` from ``tclsh char/characterise.tcl -library kitref -cell sky130_fd_sc_hd__inv_1`` at the same commit. Without ``sa`` and ``sb`` the rising edge is slow and the falling edge fast, and no convention for the input ramp moves the two edges in opposite directions. Setting ``sa`` and ``sb`` brings the rise error from +30.8% to +12.7% and the fall error from -3.5% to +2.7%.
+No section, temperature or supply of the combined library reaches the PDK's entry on the edge that misses at ss_100C_1v60 and ff_n40C_1v95.
 
-The bench also takes each netlist's on currents in an operating point with ``scripts/sim.tcl``. The pull-up current is taken with the input low and the output held at 0 V, and the pull-down current with the input high and the output held at VDD. The delay is then estimated as the load's charge to the midpoint over the on current, C·VDD / 2I.
+- At ss_100C_1v60 the slowest fall of all 90 combined runs is the corner's own condition with ``sa`` and ``sb``, 15.0% faster than the table. That row is also the closest of the 90, taken as the one whose larger error is least.
+- At ff_n40C_1v95 the fastest rise of the 90 is fs at 100 C and 1.95 V with ``sa`` and ``sb``, still 12.4% slower than the table. The closest row is ff at 25 C and 1.95 V with ``sa`` and ``sb`` (+33.2% and +14.8%).
+- At tt_025C_1v80 the closest row is fs at 25 C and 1.95 V without ``sa`` and ``sb`` (-2.2% and -1.9%). That row pairs the fs section, whose pull-up is fast and pull-down slow, with a higher supply, and the bench does not take it as the PDK's condition.
 
-=====================  ============  ==============  ===========================  ===========================
-netlist                pull-up (uA)  pull-down (uA)  rise delay over C·VDD / 2I   fall delay over C·VDD / 2I
-=====================  ============  ==============  ===========================  ===========================
-extracted              133.7         296.2           +11.3%                       +8.0%
-extracted, sa and sb   155.2         278.5           +11.3%                       +8.1%
-=====================  ============  ==============  ===========================  ===========================
+The pre-layout netlist is 0.52%, 0.25% and 0.37% faster than the extracted one on both edges at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with and without ``sa`` and ``sb``, so the extracted parasitics are not the cause.
 
-Each simulated delay stays the same share above its estimate when ``sa`` and ``sb`` are set, so the change follows the devices' currents. The stress raises the pull-up current by a factor of 1.160, and the rise delay falls by a factor of 1.161. It lowers the pull-down current by a factor of 1.064, and the fall delay grows by a factor of 1.065.
+In the discrete library the corner's own condition with ``sa`` and ``sb`` is within 10.3% on both edges at every corner. Its closest rows elsewhere (tt at 100 C and 1.80 V, -5.7% and +0.5%, and ff at 25 C and 1.95 V, +5.5% and -4.7%) trade one edge against the other at a single corner, and the bench does not take them as the PDK's conditions.
 
-The remaining rise error of about 13% at this point is not explained by the bench. It may follow the version of the pull-up's model (sky130_fd_pr__pfet_01v8_hvt) with which the PDK's tables were made, and that was not checked, because only the installed models were at hand. The bench covers one point of one cell at one corner. The effect of ``sa`` and ``sb`` on the whole tables of the three reference cells was not run. The characteriser itself is unchanged, so the tables that ``reference`` holds to the PDK's Liberty are still simulated without ``sa`` and ``sb``.
+The whole grid of inv_1 at the corner's own condition gives the same picture. The columns are the median bias of each table and the median error of all 196 entries. The combined rows without ``sa`` and ``sb`` agree with the inv_1 figures of ``reference`` above.
 
-The bench's tests in ``tests/bias.test`` cover the length it reads, with a length and a perimeter just inside and just past the grid step, the ``sa`` and ``sb`` it adds to every device, the table entry it picks, the subcircuit and port order it takes, and the on currents it reads. A netlist with no device, a missing netlist or table, and a garbled value must stop it.
+=============  ========  =========  =========  ===============  =========  ===============  ============
+corner         library   sa and sb  cell_rise  rise_transition  cell_fall  fall_transition  median error
+=============  ========  =========  =========  ===============  =========  ===============  ============
+tt_025C_1v80   combined  none       +25.6%     +29.6%           -4.0%      -1.4%            8.66%
+tt_025C_1v80   combined  0.26 um    +9.2%      +12.9%           +2.5%      +2.0%            5.90%
+tt_025C_1v80   discrete  none       +16.0%     +14.4%           -14.1%     -8.1%            14.21%
+tt_025C_1v80   discrete  0.26 um    +1.7%      +0.6%            -7.6%      -6.3%            4.45%
+ss_100C_1v60   combined  none       +18.5%     +17.9%           -21.2%     -17.0%           18.81%
+ss_100C_1v60   combined  0.26 um    +1.6%      +1.9%            -15.1%     -13.3%           6.62%
+ss_100C_1v60   discrete  none       +26.7%     +26.0%           -13.7%     -14.5%           16.47%
+ss_100C_1v60   discrete  0.26 um    +9.0%      +8.6%            -6.5%      -9.7%            8.47%
+ff_n40C_1v95   combined  none       +31.8%     +47.6%           +3.0%      -0.2%            22.43%
+ff_n40C_1v95   combined  0.26 um    +18.2%     +31.4%           +8.3%      +2.4%            15.20%
+ff_n40C_1v95   discrete  none       +12.8%     +9.0%            -12.9%     -6.2%            11.78%
+ff_n40C_1v95   discrete  0.26 um    -0.2%      -1.5%            -8.4%      -5.4%            3.26%
+=============  ========  =========  =========  ===============  =========  ===============  ============
+
+With ``sa`` and ``sb``, the combined library's cell_fall bias moves over 23.4 points from corner to corner and its cell_rise bias over 16.6 points. The discrete library's moves over 1.9 and 9.2 points, so most of the corner-dependent part of the bias is in the combined library's corners.
+
+The bench also takes the on currents of the rows named above in an operating point. The pull-up current is taken with the input low and the output held at 0 V, and the pull-down current with the input high and the output held at VDD. Each simulated delay is 6% to 13% above the load's charge to the midpoint over the on current, C·VDD / 2I, and at one corner and edge that share differs by at most 2 points between rows and libraries, so the delays follow the devices' currents. The table gives the currents at the corner's own condition with ``sa`` and ``sb``, and each against its own library's current at tt_025C_1v80.
+
+=============  ========  ============  ==============  =============  ===============
+corner         library   pull-up (uA)  pull-down (uA)  pull-up to tt  pull-down to tt
+=============  ========  ============  ==============  =============  ===============
+tt_025C_1v80   combined  155.2         278.5           1              1
+tt_025C_1v80   discrete  171.5         318.4           1              1
+ss_100C_1v60   combined  100.5         160.5           0.648          0.576
+ss_100C_1v60   discrete  91.9          151.0           0.536          0.474
+ff_n40C_1v95   combined  187.6         433.9           1.209          1.558
+ff_n40C_1v95   discrete  254.9         497.9           1.486          1.564
+=============  ========  ============  ==============  =============  ===============
+
+Against its own tt, the combined library's ss corner keeps about 21% more current than the discrete library's in both the pull-up (sky130_fd_pr__pfet_01v8_hvt) and the pull-down (sky130_fd_pr__nfet_01v8). Its ff corner gives the pull-up 19% less, and the pull-down the same within 0.4%. These currents account for the difference between the two libraries' rows above, because the delay follows the current in both.
+
+Note that in both libraries sf gives inv_1 a slower rise and a faster fall than tt, and fs the reverse. In the combined library at 25 C and 1.80 V without ``sa`` and ``sb``, for example, tt, sf and fs give rises of 1357.5, 1635.3 and 1130.5 ps and falls of 594.5, 535.6 and 666.7 ps at the tt point. For these two devices sf is therefore the corner with the slow pull-up and the fast pull-down, although the comment at the head of the combined library describes sf as slow N and fast P. You should judge a skewed corner by its delays and not by its name.
+
+The bench does not show which models and settings made the PDK's tables. The PDK's Liberty names no model file, and its ``sim_opt`` attributes are options of a simulator other than ngspice. With the discrete library and ``sa`` and ``sb``, cell_fall over the grid stays 6.5% to 8.4% fast at every corner and cell_rise 9.0% slow at ss_100C_1v60, and the bench does not explain these. It covers inv_1 only, whose devices all have 0.26 um of diffusion on each side. mux2_1 and xor2_1 were not run through it, and the discrete library was run at fewer conditions than the combined one and over the whole grid only at the corner's own. The characteriser itself is unchanged, so the tables that ``reference`` holds to the PDK's Liberty are still simulated in the combined library without ``sa`` and ``sb``. ``signoff`` simulates in the combined library in its ``arcs`` check as well, so tables made with the discrete library would be held there to other models than their own.
+
+The bench's tests in ``tests/bias.test`` cover the length it reads, with a length and a perimeter just inside and just past the grid step, the ``sa`` and ``sb`` it adds to every device, the table entry it picks, the subcircuit and port order it takes, and the on currents it reads. They also cover its arguments with one worker and with none, an unknown corner, the sections it reads from both libraries, the one it keeps for each FET parameter set with tt after ll and before it, a random switch of 0 and of 0.001, the condition names with a temperature and a supply just off their steps, the closest row with the better one first and last, the median, the deck whose model section it replaces, and a run that stops before its end. A netlist with no device, a missing netlist or table, a garbled value, a section with no end or no FET parameters, and a run that fails must stop it.
+
+What it means for the library's tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The library's own Liberty is characterised in the same way, in the combined library without ``sa`` and ``sb``, at the same three corners. The ``reference`` figures above therefore show how its tables stand against tables made as the PDK made its own, as far as its cells resemble these three.
+
+- At ss_100C_1v60 the rising edges agree with the PDK's tables within about 1%, and the falling edges are about 17% faster (cell_fall -17.3%, fall_transition -15.7%). Where the PDK's ss tables hold, the library's ss delays of falling outputs are optimistic by about that share, and the setup slack that timing at ss_100C_1v60 reports is too large on paths whose outputs fall.
+- At ff_n40C_1v95 the rising edges are about 27% slower than the PDK's tables and the falling edges about 15% slower (cell_fall +14.6%, fall_transition +6.4%). Where the PDK's ff tables hold, the library's ff delays are too long. A data path that is too slow arrives late, so the hold slack at ff_n40C_1v95 is optimistic. Where the launch and capture clock paths are alike, their errors cancel, and the hold slack is overstated by about that share of the launching register's clock-to-output delay and the data path's delay.
+- The hold times of the flip-flop in the ff Liberty come from a race between the cell's own data and clock paths. The bias of each path does not give the sign of their error, and the bench did not measure them.

@@ -68,7 +68,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - A 5 by 5 grid misses the midpoint of sky130_fd_sc_hd__inv_1 by 5.2 to 7.7% in delay and up to 8.5% in slew, which ``reference`` does not accept.
      - 7 by 7 tables; the characteriser's own test simulates one midpoint of each table; kitref runs in CI with ``parasitics = "c"``.
-     - The tables are 7 by 7 (``char/characterise.tcl``). ``tests/characterise.test`` simulates the middle of each inv_1 table, halfway between grid points, and holds it to 5% or 2 ps. ``make kitref`` and ``signoff run signoff/kitref.toml`` run in CI, and ``reference`` passes with a median error of 8.66% against the limit of 10%.
+     - The tables are 7 by 7 (``char/characterise.tcl``). ``tests/characterise.test`` simulates the middle of each inv_1 table, halfway between grid points, and holds it to 5% or 2 ps. ``make kitref`` and ``signoff run signoff/kitref.toml`` run in CI, and ``reference`` passes at tt_025C_1v80 with a median error of 8.65% against the limit of 10%. ss_100C_1v60 (10.31%) and ff_n40C_1v95 (20.16%) miss it and stand in ``signoff/pending`` with the *Characterisation* guide's account of why.
    * - R12
      - high
      - ``pusheet check`` was to copy the verdict from ``signoff``'s report.json, which ``signoff`` deletes at the start of a run, while its faults run ``pusheet check`` in between.
@@ -93,7 +93,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - medium
      - Closing the block at the smallest ss period rounded up to 0.1 ns leaves about 0.012 ns of slack at 7.2 ns, less than the 1% (43 ps on that path) by which ``rebuilt`` lets the committed Liberty differ from the rebuilt one.
      - The period is the smallest met at ss plus 5%, and the block's guide records both.
-     - ``make block`` prints both slacks and fails when either is negative (``block/sta.tcl``, tested in ``tests/sta.test``). The sweep found 7.0 ns as the smallest period met at ss, both with the first seven cells and again after inv_4 and xnor2_1 joined the block, so the period is 7.35 ns. ``make block`` gives +0.046 ns of slack at ss and +1.525 ns at tt there, as the *Routed block* guide records with its runs.
+     - ``make block`` prints the slack of each corner and fails when any is negative (``block/sta.tcl``, tested in ``tests/sta.test``). The sweep found 7.0 ns as the smallest period met at ss, both with the first seven cells and again after inv_4 and xnor2_1 joined the block, so the period is 7.35 ns. ``make block`` gives +0.1016 ns of slack at ss, +1.5518 ns at tt and +2.2942 ns at ff there at commit f2c8763, as the *Routed block* guide records with its runs.
    * - R17
      - medium
      - A LEF reader that stops on any statement outside the geometric ones stops on line 2 of every Magic LEF (VERSION) and on SHAPE and ANTENNADIFFAREA in the PDK's HD LEF, so the LEF checks never run.
@@ -133,7 +133,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - medium
      - The characteriser's reference bias (rising edges about 12% slow, falling about 4%) had no known source.
      - A bench shows it in the devices: the extracted netlist carries no sa and sb.
-     - ``make bias`` simulates the PDK's inv_1 at 0.01 ns and 0.181 pF from the extracted and the pre-layout netlist with and without sa and sb. The characterisation guide gives its figures: the rise error moves from +30.8% to +12.7% and the fall error from -3.5% to +2.7%, and the two netlists agree within 0.5%. ``tests/bias.test`` covers its reading of the lengths, the table and the netlists.
+     - ``make bias`` simulates the PDK's inv_1 at the first input transition and last load of the PDK's tables of each corner, from the extracted and the pre-layout netlist with and without sa and sb, over the sections, temperatures and supplies of the combined models and in the PDK's older discrete models. The characterisation guide gives its figures: at tt_025C_1v80 sa and sb move the rise error from +30.7% to +12.6% and the fall error from -3.6% to +2.6%, the two netlists agree within 0.52% at every corner, and the corner-dependent part of the bias at ss and ff follows the combined models' corners. ``tests/bias.test`` covers its reading of the lengths, the table, the netlists, the model sections and its arguments.
    * - R25
      - low
      - ``region::clip`` given a box with its x corners swapped returned the strip between them, where ``region::boxes`` treats such a box as empty.

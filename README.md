@@ -23,7 +23,7 @@ You run the commands from the repository's root.
 | `tclsh char/characterise.tcl [-jobs N] [-corner NAME] [-cell NAME]` | characterises the library (or `-library kitref`, the three PDK cells) from `build/extracted/`, one ngspice run a core |
 | `make compare-cells` | puts each row cell beside its sky130_fd_sc_hs counterpart on one bench at both corners and writes `reports/compare_hs.txt`; a study that neither `make test` nor CI runs |
 | `tclsh char/resize.tcl CELL [-hs] [-width GATE:NET:TYPE=UM]... [-model FROM=TO]...` | changes device widths or models in one extracted netlist (or its hs counterpart's with `-hs`) and runs it beside the hs cell on the study's bench, printing the worst delay, the largest arc ratio and the energy ratio at each corner and load |
-| `make bias` | simulates the PDK's inv_1 at its fastest input and largest load, from the extracted and the PDK's netlist with and without the devices' sa and sb, and prints the delays beside the PDK's table |
+| `make bias` | simulates the PDK's inv_1 at its fastest input and largest load at each corner of `signoff/kitref.toml`, from the extracted and the PDK's netlist with and without the devices' sa and sb, over the model sections, temperatures and supplies of the PDK's combined and discrete models, and prints the delays beside the PDK's table; about 9 minutes a corner on 3 cores |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is not a sign-off, and no release is cut while that list holds a row. `SIGNOFF FAIL` fails `make test` and CI.
 
@@ -99,6 +99,6 @@ The benches run at all three corners on the netlists that `signoff` extracts.
 
 The block is a SECDED decoder for 32 data bits and 7 check bits, placed and routed with the library by ORFS (`make block`), and `signoff` holds it in `routed`. It is closed at the slow corner with a period of 7.35 ns, and `make block` fails when OpenSTA finds a negative setup slack on the routed netlist at any of the three corners. The *Routed block* guide gives its flow, its tap placement and its figures.
 
-The *Characterisation* guide describes the characteriser and gives its error against the PDK's own tables, which `signoff/kitref.toml` holds to a median of 10% in the check `reference`.
+The *Characterisation* guide describes the characteriser and gives its error against the PDK's own tables, which `signoff/kitref.toml` holds to a median of 10% in the check `reference`. Only tt_025C_1v80 meets it. ss_100C_1v60 and ff_n40C_1v95 are left out of the reference and stand in `signoff/pending`, because the installed models' corners differ from those the PDK's tables were made with (the guide's *Source of the bias*).
 
 Design review findings and the tests or runs that cover them are listed in the *Design review findings*.
