@@ -672,10 +672,14 @@ proc ::pusheet::gds::expand {cells cell trail} {
                 if {$name in $trail} {
                     error "gds: [which $element] in structure $cell closes a reference cycle [join [list {*}$trail $name] { -> }]"
                 }
+                # Mark the texts of a placed cell, which name its own pins and not the parent's
                 set child [expand $cells $name [list {*}$trail $name]]
                 foreach placement [placements $element] {
                     foreach shape $child {
                         dict set shape xy [transform [dict get $shape xy] $placement]
+                        if {[dict get $shape kind] eq "text"} {
+                            dict set shape placed 1
+                        }
                         lappend shapes $shape
                     }
                 }
@@ -690,6 +694,7 @@ proc ::pusheet::gds::expand {cells cell trail} {
 }
 
 # Flatten a structure into shapes in its own coordinates
+# A text that comes from a placed structure carries placed 1.
 proc ::pusheet::gds::flatten {library cell} {
     variable flat
     set cells [dict get $library cells]

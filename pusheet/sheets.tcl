@@ -172,12 +172,13 @@ proc ::pusheet::sheets::film_of {name regions drawings boundary} {
 }
 
 # Return each shape of a cell on a pair of the given purpose in the map, with its pair and map entry
-# Labels are texts and pins are shapes, so a text counts for the purpose label alone.
+# Labels are texts and pins are shapes, so a text counts for the purpose label alone. The
+# labels of placed cells are left out, because they name the pins of those cells.
 proc ::pusheet::sheets::of_purpose {shapes map purpose} {
     set found {}
     foreach shape $shapes {
         set text [expr {[dict get $shape kind] eq "text"}]
-        if {$text != ($purpose eq "label")} {
+        if {$text != ($purpose eq "label") || ($text && [dict exists $shape placed])} {
             continue
         }
         set pair [dict get $shape layer]/[dict get $shape [expr {$text ? "texttype" : "datatype"}]]
