@@ -183,48 +183,91 @@ proc ::pusheet::abutment::skyline {region side width height} {
     return [lsort -integer -unique $values]
 }
 
+# Return the prepared values with a window for each held layer: its spacing, plus the
+# furthest that any cell's shapes of the layer reach past its own side edges
+# Cells is a list of {width films}. A profile that holds every shape within the window
+# of its edge holds every shape that can come nearer than the spacing to a neighbour's.
+proc ::pusheet::abutment::windows {prepared cells} {
+    dict for {key entry} [dict get $prepared held] {
+        set reach 0
+        foreach cell $cells {
+            lassign $cell width films
+            foreach name [dict get $entry names] {
+                foreach slab [dict get $films $name] {
+                    set past [expr {max(-[lindex $slab 2 0], [lindex $slab 2 end] - $width)}]
+                    if {$past > $reach} {
+                        set reach $past
+                    }
+                }
+            }
+        }
+        dict set prepared held $key window [expr {[dict get $entry spacing] + $reach}]
+    }
+    return $prepared
+}
+
+# Return boxes {distance y0 y1} sorted by y, with boxes of one distance that meet in y joined
+proc ::pusheet::abutment::joined_spans {boxes} {
+    set spans {}
+    foreach box [lsort -integer -index 1 [lsort -integer -index 0 $boxes]] {
+        lassign $box distance y0 y1
+        set last [lindex $spans end]
+        if {[llength $last] && [lindex $last 0] == $distance && [lindex $last 2] == $y0} {
+            lset spans end 2 $y1
+        } else {
+            lappend spans $box
+        }
+    }
+    return [lsort -integer -index 1 $spans]
+}
+
 # Return the edge profiles of one cell, {left P right P top V bottom V}, from its films moved to a frame at the origin
 # Films is a dict of layer name and merged region. A side profile holds the rail
-# met1 at the edge, nwell and the joining layers near it, and the nearest approach
-# of every held layer. A top or bottom profile holds the skyline of nwell and the implants.
+# met1 at the edge, nwell and the joining layers near it, and the shapes of every
+# held layer within its window of the edge as {distance y0 y1}, the distance measured
+# inward from the edge. A top or bottom profile holds the skyline of nwell and the implants.
 proc ::pusheet::abutment::profiles {films width prepared} {
     variable implants
     dict with prepared {}
     set half [expr {$rail / 2}]
     set bands [list bottom [list [expr {-$half}] $half] top [list [expr {$height - $half}] [expr {$height + $half}]]]
 
-    # Take the rails and the li1 straps under them as joined, so that only what lies beside them has an approach
+    # Take the rails and the li1 straps under them as joined, so that only what lies past the edge there counts
     set strap_half [expr {$strap / 2}]
     set exempt(met1) [list -$half $half [expr {$height - $half}] [expr {$height + $half}]]
     set exempt(li1) [list -$strap_half $strap_half [expr {$height - $strap_half}] [expr {$height + $strap_half}]]
 
-    # Find the extent of every held layer once, slab by slab
-    set extents {}
+    # Take the shapes of every held layer near each side edge, slab by slab
+    # The first and last interval of a slab are its nearest to the edges, so the others are left out.
+    set near {left {} right {}}
     dict for {key entry} $held {
-        set left ""
-        set right ""
+        set window [expr {[dict exists $entry window] ? [dict get $entry window] : [dict get $entry spacing]}]
+        set close(left) {}
+        set close(right) {}
         foreach name [dict get $entry names] {
             set joined_bands [expr {[info exists exempt($name)] ? $exempt($name) : {}}]
             foreach slab [dict get $films $name] {
                 lassign $slab y0 y1 intervals
-                set first [lindex $intervals 0]
-                set last [lindex $intervals end]
+                set banded 0
                 foreach {b0 b1} $joined_bands {
                     if {$y0 >= $b0 && $y1 <= $b1} {
-                        set first [expr {$first < 0 ? $first : ""}]
-                        set last [expr {$last > $width ? $last : ""}]
+                        set banded 1
                         break
                     }
                 }
-                if {$first ne "" && ($left eq "" || $first < $left)} {
-                    set left $first
+                set left [lindex $intervals 0]
+                set right [expr {$width - [lindex $intervals end]}]
+                if {$left < $window && (!$banded || $left < 0)} {
+                    lappend close(left) [list $left $y0 $y1]
                 }
-                if {$last ne "" && ($right eq "" || $last > $right)} {
-                    set right $last
+                if {$right < $window && (!$banded || $right < 0)} {
+                    lappend close(right) [list $right $y0 $y1]
                 }
             }
         }
-        dict set extents $key [expr {$left eq "" ? "" : [list $left $right]}]
+        foreach side {left right} {
+            dict set near $side $key [joined_spans $close($side)]
+        }
     }
 
     set met1 [dict get $films met1]
@@ -248,18 +291,7 @@ proc ::pusheet::abutment::profiles {films width prepared} {
             dict set joined $layer [near_edge [dict get $films $layer] $side $width [lindex $entry 0] $height]
         }
 
-        # Nearest approach of each held layer
-        set approach {}
-        dict for {key extent} $extents {
-            if {$extent eq ""} {
-                dict set approach $key ""
-            } elseif {$side eq "left"} {
-                dict set approach $key [lindex $extent 0]
-            } else {
-                dict set approach $key [expr {$width - [lindex $extent 1]}]
-            }
-        }
-        dict set profiles $side [dict create rails $rails joined $joined approach $approach]
+        dict set profiles $side [dict create rails $rails joined $joined approach [dict get $near $side]]
     }
     foreach side {top bottom} {
         set values {}
@@ -473,24 +505,52 @@ proc ::pusheet::abutment::side_joined {left_rails left right_rails right prepare
     return $findings
 }
 
-# Return the findings of the held layers of one side junction, whose approaches must sum to twice the setback
+# Return the nearest distance of one held layer's shapes of two cells across their shared edge, and the two shapes
+# Each list holds {distance y0 y1} of one side profile. The value is negative by the width
+# of an overlap where the shapes overlap in y, and otherwise the Euclidean distance.
+proc ::pusheet::abutment::nearest {left right} {
+    set worst ""
+    foreach a $left {
+        lassign $a da ay0 ay1
+        foreach b $right {
+            lassign $b db by0 by1
+            set gap [expr {$da + $db}]
+            set shared [expr {min($ay1, $by1) - max($ay0, $by0)}]
+            if {$gap < 0 && $shared > 0} {
+                set value $gap
+            } else {
+                set value [expr {sqrt(max($gap, 0) ** 2 + max(-$shared, 0) ** 2)}]
+            }
+            if {$worst eq "" || $value < [lindex $worst 0]} {
+                set worst [list $value $a $b]
+            }
+        }
+    }
+    return $worst
+}
+
+# Return the findings of the held layers of one side junction, whose shapes must keep twice the setback apart
 proc ::pusheet::abutment::side_held {left right prepared unit_um} {
     set findings {}
     dict for {key entry} [dict get $prepared held] {
         set a [dict get $left $key]
         set b [dict get $right $key]
-        if {$a eq "" || $b eq ""} {
+        if {![llength $a] || ![llength $b]} {
             continue
         }
         set spacing [dict get $entry spacing]
-        if {$a + $b < $spacing} {
-            set gap [expr {$a + $b}]
-            set apart [expr {$gap < 0 ? "overlap by [::pusheet::templates::um [expr {-$gap}] $unit_um] um" :
-                "come [::pusheet::templates::um $gap $unit_um] um apart"}]
-            lappend findings [list approach "[join [dict get $entry names] { and }] of @A@ and @B@ $apart across the shared edge\
-                ([::pusheet::templates::um $a $unit_um] and [::pusheet::templates::um $b $unit_um] um from it), less than\
-                twice the setback of $key ([::pusheet::templates::um $spacing $unit_um] um)"]
+        lassign [nearest $a $b] value box_a box_b
+        if {$value >= $spacing} {
+            continue
         }
+        lassign $box_a da ay0 ay1
+        lassign $box_b db by0 by1
+        set apart [expr {$value < 0 ? "overlap by [::pusheet::templates::um [expr {-$value}] $unit_um] um" :
+            "come [::pusheet::templates::um $value $unit_um] um apart"}]
+        lappend findings [list approach "[join [dict get $entry names] { and }] of @A@ at [span $ay0 $ay1 $unit_um] and of @B@\
+            at [span $by0 $by1 $unit_um] $apart across the shared edge ([::pusheet::templates::um $da $unit_um] and\
+            [::pusheet::templates::um $db $unit_um] um from it), less than twice the setback of $key\
+            ([::pusheet::templates::um $spacing $unit_um] um)"]
     }
     return $findings
 }
@@ -616,9 +676,9 @@ proc ::pusheet::abutment::finding {found names first_a first_b words count} {
 # Cells is a list of {name profiles} in library order. A junction of P then Q is
 # the mirror image of Q then P, so each unordered pair is judged once and stands
 # for both orders. The rails, nwell and joining layers of a side profile are
-# judged pair by pair, and the nearest approaches of the held layers, which are
-# judged layer by layer, value against value. Returns the findings as {kind text}
-# and the counts.
+# judged pair by pair, and the near shapes of the held layers layer by layer, each
+# profile against those whose nearest approach falls short of twice the setback with
+# its own. Returns the findings as {kind text} and the counts.
 proc ::pusheet::abutment::judge {cells prepared unit_um} {
     set names [lmap cell $cells {lindex $cell 0}]
 
@@ -679,18 +739,19 @@ proc ::pusheet::abutment::judge {cells prepared unit_um} {
         }
     }
 
-    # Judge each pair of nearest approaches of every held layer, in order, until they keep twice the setback
+    # Judge each pair of near shapes of every held layer, in order of their nearest approach, until those keep twice the setback
     set values 0
     dict for {key entry} $held {
         set spacing [dict get $entry spacing]
         set numbered $approaches($key)
         set list [dict get $numbered profiles]
         incr values [llength $list]
-        set order [lsort -integer -indices $list]
+        set nearest [lmap profile $list {tcl::mathfunc::min {*}[lmap box $profile {lindex $box 0}]}]
+        set order [lsort -integer -indices $nearest]
         foreach i $order {
-            set a [lindex $list $i]
+            set a [lindex $nearest $i]
             foreach j $order {
-                set b [lindex $list $j]
+                set b [lindex $nearest $j]
                 if {$a + $b >= $spacing} {
                     break
                 }
@@ -699,10 +760,15 @@ proc ::pusheet::abutment::judge {cells prepared unit_um} {
                 }
                 set one [concat [dict get $numbered first right $i] [dict get $numbered first left $j]]
                 set two [concat [dict get $numbered first right $j] [dict get $numbered first left $i]]
-                set found [side_held [dict create $key $a] [dict create $key $b] [dict create held [dict create $key $entry]] $unit_um]
+                set p [lindex $list $i]
+                set q [lindex $list $j]
+                set found [side_held [dict create $key $p] [dict create $key $q] [dict create held [dict create $key $entry]] $unit_um]
                 if {$i != $j && [before $two $one]} {
-                    set found [side_held [dict create $key $b] [dict create $key $a] [dict create held [dict create $key $entry]] $unit_um]
+                    set found [side_held [dict create $key $q] [dict create $key $p] [dict create held [dict create $key $entry]] $unit_um]
                     set one $two
+                }
+                if {![llength $found]} {
+                    continue
                 }
                 set counts [dict get $numbered counts]
                 set count [expr {[lindex $counts $i] * [lindex $counts $j] * ($i == $j ? 1 : 2)}]

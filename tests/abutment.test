@@ -175,7 +175,8 @@ test abutment-held "diffusion of two cells 0.27 um apart across the edge passes,
     set none [dict map {key entry} [dict get $prepared held] {string cat}]
     set results {}
     foreach {left right} {135 135 130 135 135 130} {
-        set found [::pusheet::abutment::side_held [dict replace $none diff $left] [dict replace $none diff $right] $prepared 0.001]
+        set found [::pusheet::abutment::side_held [dict replace $none diff [list [list $left 315 1055]]] \
+            [dict replace $none diff [list [list $right 315 1055]]] $prepared 0.001]
         foreach item $found {
             puts "abutment:   [lindex $item 1]"
         }
