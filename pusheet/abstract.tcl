@@ -2,19 +2,34 @@
 
 namespace eval ::pusheet::abstract {
     # Conductors, and the cuts that join them, by pair
-    variable conductors {poly 66/20 diff 65/20 tap 65/44 li1 67/20 met1 68/20}
+    variable conductors {
+        poly 66/20 diff 65/20 tap 65/44 li1 67/20 met1 68/20
+        met2 69/20 met3 70/20 met4 71/20 met5 72/20
+    }
     variable cuts {
         66/44 {poly diff tap} {li1}
         67/44 {li1} {met1}
+        68/44 {met1} {met2}
+        69/44 {met2} {met3}
+        70/44 {met3} {met4}
+        71/44 {met4} {met5}
     }
 
-    # Pairs that break each conductor: gates in diffusion, and the resistor bodies Magic extracts as devices
+    # Layers whose LEF pin is held within its film rather than to it
+    variable wells {nwell pwell}
+
+    # Pairs that break each conductor: gates in diffusion, and the resistor bodies and
+    # shorts that Magic extracts as devices
     variable breaks {
         poly {66/13 66/15}
         diff {66/20 65/13}
         tap {}
-        li1 {67/13}
-        met1 {68/13}
+        li1 {67/13 67/15}
+        met1 {68/13 68/15}
+        met2 {69/13 69/15}
+        met3 {70/13 70/15}
+        met4 {71/13 71/15}
+        met5 {72/13 72/15}
     }
 
     # Boxes listed in full in one finding
