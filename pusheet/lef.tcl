@@ -540,3 +540,46 @@ proc ::pusheet::lef::to_db {xy unit_um {where ""}} {
     }
     return $units
 }
+
+# Return the text of a LEF file that holds some macros, for test cases
+# Macros is a dict of name and a dict of size {w h}, an optional origin {x y}, pins
+# {NAME {use USE layers {LAYER {RECT ...}}}} and obs {LAYER {RECT ...}}, where a
+# RECT is {x0 y0 x1 y1} in um. The file reads back through read as the same shapes.
+proc ::pusheet::lef::text {macros} {
+    set lines [list "VERSION 5.7 ;"]
+    dict for {name macro} $macros {
+        lassign [expr {[dict exists $macro origin] ? [dict get $macro origin] : {0 0}}] ox oy
+        lassign [dict get $macro size] width height
+        lappend lines "MACRO $name" "  CLASS CORE ;" "  FOREIGN $name ;" \
+            [format "  ORIGIN %.3f %.3f ;" $ox $oy] [format "  SIZE %.3f BY %.3f ;" $width $height]
+        if {[dict exists $macro pins]} {
+            dict for {pin entry} [dict get $macro pins] {
+                lappend lines "  PIN $pin" "    DIRECTION INOUT ;"
+                if {[dict exists $entry use]} {
+                    lappend lines "    USE [dict get $entry use] ;"
+                }
+                lappend lines "    PORT"
+                dict for {layer rects} [dict get $entry layers] {
+                    lappend lines "      LAYER $layer ;"
+                    foreach rect $rects {
+                        lappend lines [format "        RECT %.3f %.3f %.3f %.3f ;" {*}$rect]
+                    }
+                }
+                lappend lines "    END" "  END $pin"
+            }
+        }
+        if {[dict exists $macro obs] && [dict size [dict get $macro obs]]} {
+            lappend lines "  OBS"
+            dict for {layer rects} [dict get $macro obs] {
+                lappend lines "      LAYER $layer ;"
+                foreach rect $rects {
+                    lappend lines [format "        RECT %.3f %.3f %.3f %.3f ;" {*}$rect]
+                }
+            }
+            lappend lines "  END"
+        }
+        lappend lines "END $name"
+    }
+    lappend lines "END LIBRARY"
+    return "[join $lines \n]\n"
+}
