@@ -52,7 +52,8 @@ proc ::pusheet::abstract::merged {sheets pairs} {
 
 # Return the connectivity of one cell: its conductor parts and what joins them
 # A tap joins the well it lies in, nwell or the substrate outside it, as in Magic.
-proc ::pusheet::abstract::netlist {sheets boundary} {
+# The substrate is the outline {x0 y0 x1 y1} less nwell, and there is none where the outline is "".
+proc ::pusheet::abstract::netlist {sheets outline} {
     variable conductors
     variable cuts
     set nwell [merged $sheets 64/20]
@@ -98,9 +99,9 @@ proc ::pusheet::abstract::netlist {sheets boundary} {
     if {[dict exists $sheets 64/20]} {
         dict set regions nwell [dict get $sheets 64/20]
     }
-    set outline [merged $sheets [list $boundary]]
-    if {[llength $outline]} {
-        dict set regions pwell [::pusheet::region::rects [::pusheet::region::difference $outline $nwell]]
+    if {$outline ne ""} {
+        dict set regions pwell [::pusheet::region::rects [::pusheet::region::difference \
+            [::pusheet::region::boxes [list $outline]] $nwell]]
     }
 
     # Split every conductor into its parts
@@ -210,6 +211,22 @@ proc ::pusheet::abstract::touching {netlist names box} {
     return [dict keys $found]
 }
 
+# Return the parts of one layer whose boxes hold a point, edges included
+proc ::pusheet::abstract::at {netlist name x y} {
+    variable bin
+    set key $name,[expr {$x / $bin}],[expr {$y / $bin}]
+    set found {}
+    if {[dict exists $netlist index $key]} {
+        foreach entry [dict get $netlist index $key] {
+            lassign $entry id x0 y0 x1 y1
+            if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {
+                dict set found $id 1
+            }
+        }
+    }
+    return [dict keys $found]
+}
+
 # Return every part of the nets of a set of parts
 proc ::pusheet::abstract::reach {netlist start} {
     set found {}
@@ -295,7 +312,12 @@ proc ::pusheet::abstract::pin_pair {map name} {
 }
 
 # Return the pins a cell's drawing gives: for each label name, its 16-purpose shapes and connected drawing by layer
-proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
+# A label off its pin shape but on its conductor is a problem once, and its net is grown
+# from that conductor, so that nothing else is flagged for it. A label off its conductor, or
+# on the substrate of a cell with no outline, is left to the labels and template checks, and
+# its pin is marked lost where no other label of its name finds the net.
+proc ::pusheet::abstract::drawn_pins {cell shapes sheets map outline unit_um} {
+    set drawings [::pusheet::sheets::drawings $map]
     set netlist ""
     set pins {}
     set problems {}
@@ -318,26 +340,30 @@ proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
                 }
             }
         }
-        if {![llength $under]} {
-            lappend problems "$cell: label $name on [dict get $label pair] has no $layer pin shape under it"
-            continue
-        }
-        dict with pins $name {
-            lappend pin_shapes {*}[lmap box $under {list $layer $box}]
-        }
-
-        # Grow the net from the parts under its pin shapes
         if {$netlist eq ""} {
-            set netlist [netlist $sheets $boundary]
-        }
-        if {$layer eq "pwell" && ![dict exists $netlist layers pwell]} {
-            lappend problems "$cell: label $name on [dict get $label pair] lies on the substrate, but the cell has no $boundary outline"
-            continue
+            set netlist [netlist $sheets $outline]
         }
         set start {}
-        foreach box $under {
-            lappend start {*}[touching $netlist [list $layer] $box]
+        if {[llength $under]} {
+            dict with pins $name {
+                lappend pin_shapes {*}[lmap box $under {list $layer $box}]
+            }
+            foreach box $under {
+                lappend start {*}[touching $netlist [list $layer] $box]
+            }
+        } else {
+
+            # Grow the net from the conductor under a label that is off its pin shape
+            if {[catch {::pusheet::sheets::film $cell $layer $sheets $drawings $outline} film]
+                    || ![::pusheet::region::on [lindex $film 0] $x $y]} {
+                set off_conductor($name) 1
+                continue
+            }
+            lappend problems [format "%s: label %s on %s at (%.3f, %.3f) has no %s pin shape under it" \
+                $cell $name [dict get $label pair] [expr {$x * $unit_um}] [expr {$y * $unit_um}] $layer]
+            set start [at $netlist $layer $x $y]
         }
+        set found($name) 1
         foreach id [reach $netlist $start] {
             set part [dict get $netlist parts $id]
             dict lappend reached($name) [dict get $part layer] {*}[dict get $part boxes]
@@ -345,9 +371,16 @@ proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
         }
     }
 
+    # Mark the pins whose every label lies off its conductor
+    foreach name [array names off_conductor] {
+        if {![info exists found($name)]} {
+            dict set pins $name lost 1
+        }
+    }
+
     # Merge what each pin reached, layer by layer, and take every pin shape that overlaps one of its parts
     foreach name [array names reached] {
-        set found {}
+        set found_shapes {}
         dict for {layer boxes} $reached($name) {
             dict set pins $name layers $layer [::pusheet::region::boxes $boxes]
             set pair [pin_pair $map $layer]
@@ -360,14 +393,14 @@ proc ::pusheet::abstract::drawn_pins {cell shapes sheets map boundary} {
                 }
                 foreach id $under_box($layer,$box) {
                     if {[dict exists $ids($name) $id]} {
-                        dict set found [list $layer $box] 1
+                        dict set found_shapes [list $layer $box] 1
                         break
                     }
                 }
             }
         }
         dict with pins $name {
-            set pin_shapes [lsort -unique [concat $pin_shapes [dict keys $found]]]
+            set pin_shapes [lsort -unique [concat $pin_shapes [dict keys $found_shapes]]]
         }
     }
     return [list $pins $problems]
@@ -391,15 +424,17 @@ proc ::pusheet::abstract::differ {text lef drawn unit_um} {
 }
 
 # Return the lef_pins findings of one cell against one macro
-# The drawn pins are the result of drawn_pins.
-proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_um} {
+# The drawn pins are the result of drawn_pins, and the outline {x0 y0 x1 y1} is the one the
+# cell is judged by, or "" where it can't be decided, which the template check reports.
+proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets outline macro unit_um} {
+    variable wells
     lassign $drawn_pins pins
     set findings {}
 
     # Hold the outline that SIZE and ORIGIN give to the drawn one
     if {![dict exists $macro size]} {
         lappend findings "$cell: the macro gives no SIZE"
-    } else {
+    } elseif {$outline ne ""} {
         lassign [dict get $macro size] width height
         lassign [expr {[dict exists $macro origin] ? [dict get $macro origin] : {0 0}}] ox oy
         set x0 [expr {-$ox}]
@@ -407,11 +442,9 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_u
         set x1 [expr {$width - $ox}]
         set y1 [expr {$height - $oy}]
         set size [::pusheet::region::polygon [::pusheet::lef::to_db [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1] $unit_um]]
-        set outline [merged $sheets [list $boundary]]
-        if {![llength $outline]} {
-            lappend findings "$cell: the cell has no $boundary outline to hold SIZE $width BY $height to"
-        } elseif {$outline ne $size} {
-            lappend findings "$cell: SIZE $width BY $height at ORIGIN $ox $oy differs from the $boundary outline [boxes_text $outline $unit_um]"
+        set drawn_outline [::pusheet::region::boxes [list $outline]]
+        if {$drawn_outline ne $size} {
+            lappend findings "$cell: SIZE $width BY $height at ORIGIN $ox $oy differs from the outline [boxes_text $drawn_outline $unit_um]"
         }
     }
 
@@ -423,6 +456,9 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_u
         }
     }
     dict for {name drawn} $pins {
+        if {[dict exists $drawn lost]} {
+            continue
+        }
         if {![dict exists $lef_pins $name]} {
             lappend findings "$cell: label $name of the GDS has no pin in the LEF"
             continue
@@ -445,6 +481,23 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_u
             if {[dict exists $drawn layers $layer]} {
                 set region [dict get $drawn layers $layer]
             }
+
+            # Hold a well pin within its film and pin shapes, because Magic writes the whole
+            # film and the PDK's HD LEF the pin shape alone; the pin shapes are held below
+            if {$layer in $wells} {
+                set allowed $region
+                foreach item [dict get $drawn pin_shapes] {
+                    if {[lindex $item 0] eq $layer} {
+                        set allowed [::pusheet::region::union $allowed [::pusheet::region::boxes [list [lindex $item 1]]]]
+                    }
+                }
+                set beyond [::pusheet::region::difference $lef $allowed]
+                if {[llength $beyond]} {
+                    lappend findings "$cell: pin $name on $layer: the LEF holds [boxes_text $beyond $unit_um]\
+                        beyond the $layer joined to the pin and its pin shapes"
+                }
+                continue
+            }
             lappend findings {*}[differ "$cell: pin $name on $layer" $lef $region $unit_um]
         }
 
@@ -466,13 +519,15 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets boundary macro unit_u
 }
 
 # Return the lef_obs findings of one cell against one macro
+# The met1 of a drawn pin that the macro does not hold is no pin of this LEF, so it must be obstructed.
 proc ::pusheet::abstract::lef_obs {cell drawn_pins sheets macro unit_um} {
     lassign $drawn_pins pins
 
-    # Take the met1 of no pin, with the met1 blockage
+    # Take the met1 of no pin of the macro, with the met1 blockage
     set pin_metal {}
+    set lef_pins [dict get $macro pins]
     dict for {name drawn} $pins {
-        if {[dict exists $drawn layers met1]} {
+        if {[dict exists $lef_pins $name] && [dict exists $drawn layers met1]} {
             set pin_metal [::pusheet::region::union $pin_metal [dict get $drawn layers met1]]
         }
     }

@@ -93,21 +93,6 @@ proc ::pusheet::abutment::prepare {template unit_um} {
     return $prepared
 }
 
-# Return a cell's frame {x0 y0 x1 y1 source} from its outline, or from the first abstract's SIZE, or "" from neither
-proc ::pusheet::abutment::frame {sheets boundary macros unit_um} {
-    set outline [::pusheet::abstract::merged $sheets [list $boundary]]
-    if {[llength $outline]} {
-        return [list {*}[::pusheet::region::extent $outline] outline]
-    }
-    dict for {abstract macro} $macros {
-        if {[dict size $macro] && [dict exists $macro size]} {
-            lassign [::pusheet::lef::to_db [dict get $macro size] $unit_um] x1 y1
-            return [list 0 0 $x1 $y1 "the SIZE of abstract $abstract"]
-        }
-    }
-    return ""
-}
-
 # Return why a framed cell is no row cell, or "" when it is one
 # The first abstract that gives a SIZE is the one a placer reads, so its height counts as well as the frame's.
 proc ::pusheet::abutment::off_row {frame macros height unit_um} {

@@ -134,30 +134,31 @@ proc ::pusheet::sheets::forget {} {
 }
 
 # Return the film of a layer name in one cell, and what it is, or an error when it can't be found
-# The substrate is the film of pwell, because a cell draws no 64/44. Films are
-# kept by cell name until forget is called, so a caller that reads two cells of
-# one name must call forget between them.
-proc ::pusheet::sheets::film {cell name regions drawings boundary} {
+# The substrate is the film of pwell, because a cell draws no 64/44. It is the
+# outline {x0 y0 x1 y1} less nwell, and can't be found where the outline is "".
+# Films are kept by cell name until forget is called, so a caller that reads two
+# cells of one name must call forget between them.
+proc ::pusheet::sheets::film {cell name regions drawings outline} {
     variable films
     if {[info exists films($cell,$name)]} {
         return $films($cell,$name)
     }
-    set films($cell,$name) [film_of $name $regions $drawings $boundary]
+    set films($cell,$name) [film_of $name $regions $drawings $outline]
     return $films($cell,$name)
 }
 
-proc ::pusheet::sheets::film_of {name regions drawings boundary} {
+proc ::pusheet::sheets::film_of {name regions drawings outline} {
     if {$name eq "pwell"} {
-        if {![dict exists $regions $boundary]} {
-            error "the cell has no $boundary boundary, so its substrate can't be found"
+        if {$outline eq ""} {
+            error "the cell has no outline, so its substrate can't be found"
         }
         set nwell {}
         if {[dict exists $regions 64/20]} {
             set nwell [dict get $regions 64/20]
         }
-        return [list [::pusheet::region::difference [::pusheet::region::boxes [dict get $regions $boundary]] \
+        return [list [::pusheet::region::difference [::pusheet::region::boxes [list $outline]] \
             [::pusheet::region::boxes $nwell]] \
-            "the substrate ($boundary outside 64/20)"]
+            "the substrate (the outline outside 64/20)"]
     }
     if {![dict exists $drawings $name]} {
         error "the layer map gives $name no drawing pair"
@@ -191,7 +192,12 @@ proc ::pusheet::sheets::of_purpose {shapes map purpose} {
 }
 
 # Return the findings of labels that lie off a drawn shape of their own film
-proc ::pusheet::sheets::labels {cell shapes map boundary unit_um {regions ""}} {
+# Where the caller names a variable, a pwell label in a cell with no outline is added to
+# it rather than flagged, because the template check reports the missing outline.
+proc ::pusheet::sheets::labels {cell shapes map outline unit_um {regions ""} {unjudged ""}} {
+    if {$unjudged ne ""} {
+        upvar 1 $unjudged left_out
+    }
     if {![dict size $regions]} {
         forget
         set regions [sheets $shapes]
@@ -202,7 +208,11 @@ proc ::pusheet::sheets::labels {cell shapes map boundary unit_um {regions ""}} {
         lassign [dict get $shape xy] x y
         set where [format "(%.3f, %.3f)" [expr {$x * $unit_um}] [expr {$y * $unit_um}]]
         set text "$cell: label [dict get $shape string] on $pair ([::pusheet::layermap::full_name $entry]) at $where"
-        if {[catch {film $cell [dict get $entry name] $regions $drawings $boundary} result]} {
+        if {$unjudged ne "" && $outline eq "" && [dict get $entry name] eq "pwell"} {
+            lappend left_out $text
+            continue
+        }
+        if {[catch {film $cell [dict get $entry name] $regions $drawings $outline} result]} {
             lappend findings "$text: $result"
             continue
         }
@@ -215,7 +225,11 @@ proc ::pusheet::sheets::labels {cell shapes map boundary unit_um {regions ""}} {
 }
 
 # Return the findings of pin shapes that reach outside the drawing of their own film
-proc ::pusheet::sheets::pins {cell shapes map boundary unit_um {regions ""}} {
+# A variable the caller names takes the pwell pins of a cell with no outline, as for labels.
+proc ::pusheet::sheets::pins {cell shapes map outline unit_um {regions ""} {unjudged ""}} {
+    if {$unjudged ne ""} {
+        upvar 1 $unjudged left_out
+    }
     if {![dict size $regions]} {
         forget
         set regions [sheets $shapes]
@@ -232,7 +246,11 @@ proc ::pusheet::sheets::pins {cell shapes map boundary unit_um {regions ""}} {
         set where [format "(%.3f, %.3f)-(%.3f, %.3f)" [expr {$x0 * $unit_um}] [expr {$y0 * $unit_um}] \
             [expr {$x1 * $unit_um}] [expr {$y1 * $unit_um}]]
         set text "$cell: pin shape on $pair ([::pusheet::layermap::full_name $entry]) at $where"
-        if {[catch {film $cell [dict get $entry name] $regions $drawings $boundary} result]} {
+        if {$unjudged ne "" && $outline eq "" && [dict get $entry name] eq "pwell"} {
+            lappend left_out $text
+            continue
+        }
+        if {[catch {film $cell [dict get $entry name] $regions $drawings $outline} result]} {
             lappend findings "$text: $result"
             continue
         }

@@ -145,45 +145,102 @@ proc ::pusheet::templates::um {value unit_um} {
     return [format %.3f [expr {$value * $unit_um}]]
 }
 
+# Format a box {x0 y0 x1 y1} of database units in um
+proc ::pusheet::templates::box_text {box unit_um} {
+    lassign $box x0 y0 x1 y1
+    return "([um $x0 $unit_um], [um $y0 $unit_um])-([um $x1 $unit_um], [um $y1 $unit_um])"
+}
+
+# Return the outline {x0 y0 x1 y1} that a cell is judged by, or "" where it can't be decided, and the findings on it
+# The boundary pair counts unless it is missing, or disagrees with an 81/4 that is
+# present and with every abstract's SIZE. Then the box on which 81/4 and a SIZE agree
+# counts, and the disagreement is a finding. Magic writes 81/4 only where a device is
+# drawn, so a cell without 81/4 is judged by its boundary, or by the SIZE where it has
+# no boundary either. Macros is a dict of abstract name and the cell's macro in it.
+proc ::pusheet::templates::outline {cell sheets boundary macros unit_um} {
+    set findings {}
+    set drawn [::pusheet::abstract::merged $sheets [list $boundary]]
+    set bound [::pusheet::region::extent $drawn]
+    if {[llength [::pusheet::region::rects $drawn]] > 1} {
+        lappend findings "$cell: the $boundary outline is not one rectangle: [::pusheet::abstract::boxes_text $drawn $unit_um]"
+    }
+    set marked [::pusheet::region::extent [::pusheet::abstract::merged $sheets {81/4}]]
+
+    # Take the box that each abstract's SIZE and ORIGIN give
+    set sized {}
+    dict for {abstract macro} $macros {
+        if {![dict size $macro] || ![dict exists $macro size]} {
+            continue
+        }
+        lassign [::pusheet::lef::to_db [dict get $macro size] $unit_um] width height
+        lassign [expr {[dict exists $macro origin] ? [::pusheet::lef::to_db [dict get $macro origin] $unit_um] : {0 0}}] ox oy
+        dict lappend sized [list [expr {-$ox}] [expr {-$oy}] [expr {$width - $ox}] [expr {$height - $oy}]] $abstract
+    }
+    set sizes [expr {[dict size $sized] ? "the SIZE of [join [lmap {box names} $sized {string cat "abstract [join $names { and }] " [box_text $box $unit_um]}] {, }]" : "no LEF SIZE"}]
+
+    # Decide between the boundary, 81/4 and the SIZE
+    if {$bound ne "" && ($marked eq "" || $marked eq $bound)} {
+        return [list $bound $findings]
+    }
+    if {$bound ne ""} {
+        if {[dict exists $sized $bound]} {
+            lappend findings "$cell: 81/4 spans [box_text $marked $unit_um], not the $boundary outline [box_text $bound $unit_um]\
+                that the SIZE of abstract [join [dict get $sized $bound] { and }] gives"
+            return [list $bound $findings]
+        }
+        if {[dict exists $sized $marked]} {
+            lappend findings "$cell: the $boundary outline [box_text $bound $unit_um] disagrees with 81/4 and the SIZE of abstract\
+                [join [dict get $sized $marked] { and }], which agree on [box_text $marked $unit_um], so the cell is judged by theirs"
+            return [list $marked $findings]
+        }
+        lappend findings "$cell: the $boundary outline [box_text $bound $unit_um], 81/4 [box_text $marked $unit_um] and $sizes\
+            disagree, so the cell is judged by no outline"
+        return [list "" $findings]
+    }
+    if {$marked ne "" && [dict exists $sized $marked]} {
+        lappend findings "$cell: no $boundary outline, so the cell is judged by [box_text $marked $unit_um], on which 81/4 and\
+            the SIZE of abstract [join [dict get $sized $marked] { and }] agree"
+        return [list $marked $findings]
+    }
+    if {$marked eq "" && [dict size $sized] == 1} {
+        lassign $sized box names
+        lappend findings "$cell: no $boundary outline and no 81/4, so the cell is judged by the SIZE of abstract\
+            [join $names { and }], [box_text $box $unit_um]"
+        return [list $box $findings]
+    }
+    if {$marked eq "" && ![dict size $sized]} {
+        lappend findings "$cell: no $boundary outline, no 81/4 and no LEF SIZE, so the cell is judged by no outline"
+    } elseif {$marked eq ""} {
+        lappend findings "$cell: no $boundary outline and no 81/4, and $sizes disagree, so the cell is judged by no outline"
+    } else {
+        lappend findings "$cell: no $boundary outline, and 81/4 [box_text $marked $unit_um] and $sizes disagree,\
+            so the cell is judged by no outline"
+    }
+    return [list "" $findings]
+}
+
 # Return the findings of one cell against the template
 # Macros is a dict of abstract name and the cell's macro in it, empty where it has none.
-proc ::pusheet::templates::cell {cell shapes sheets map boundary macros kind prepared unit_um} {
+# The outline {x0 y0 x1 y1} is the one that outline returns; where it is "" nothing is held.
+proc ::pusheet::templates::cell {cell shapes sheets map outline macros kind prepared unit_um} {
     variable setback_layers
     set drawings [::pusheet::sheets::drawings $map]
     dict with prepared {}
     set findings {}
+    if {$outline eq ""} {
+        return {}
+    }
 
     # Merge each layer the check reads once
     set implant_layers [lsort -unique [concat {*}[lmap {name pattern} $implants {dict keys $pattern}]]]
     foreach name [lsort -unique [concat met1 nwell $implant_layers {*}[dict values $setback_layers]]] {
-        set merged($name) [lindex [::pusheet::sheets::film $cell $name $sheets $drawings $boundary] 0]
+        set merged($name) [lindex [::pusheet::sheets::film $cell $name $sheets $drawings $outline] 0]
     }
 
-    # Take the outline, or the first abstract's SIZE where the cell draws none
-    set outline [::pusheet::abstract::merged $sheets [list $boundary]]
-    if {[llength $outline]} {
-        lassign [::pusheet::region::extent $outline] x0 y0 x1 y1
-        if {[llength [::pusheet::region::rects $outline]] != 1} {
-            lappend findings "$cell: the $boundary outline is not one rectangle: [::pusheet::abstract::boxes_text $outline $unit_um]"
-        }
-        if {$x0 != 0 || $y0 != 0} {
-            lappend findings "$cell: the outline's lower left corner is at ([um $x0 $unit_um], [um $y0 $unit_um]), not at the origin"
-        }
-    } else {
-        set sized ""
-        dict for {abstract macro} $macros {
-            if {[dict size $macro] && [dict exists $macro size]} {
-                set sized $abstract
-                break
-            }
-        }
-        if {$sized eq ""} {
-            return [list "$cell: no $boundary outline and no LEF SIZE, so the template can't be held"]
-        }
-        lassign [::pusheet::lef::to_db [dict get $macros $sized size] $unit_um] x1 y1
-        set x0 0
-        set y0 0
-        lappend findings "$cell: no $boundary outline; the rest is held to the SIZE of abstract $sized"
+    # Hold the outline to the origin
+    lassign $outline x0 y0 x1 y1
+    if {$x0 != 0 || $y0 != 0} {
+        lappend findings "$cell: the outline's lower left corner is at ([um $x0 $unit_um], [um $y0 $unit_um]), not at the origin"
     }
     set width [expr {$x1 - $x0}]
     set cell_height [expr {$y1 - $y0}]

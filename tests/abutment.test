@@ -47,9 +47,19 @@ proc ::abutment_test::profiles {name {path ""}} {
     if {$path eq ""} {
         set path $gds
     }
+    lassign [framed $name $path] width films
+    return [::pusheet::abutment::profiles $films $width [prepared]]
+}
+
+# Return the width of one cell of a GDS file and its films moved to a frame at the origin
+proc ::abutment_test::framed {name {path ""}} {
+    variable gds
+    if {$path eq ""} {
+        set path $gds
+    }
     ::pusheet::sheets::forget
     lassign [cell $path $name] shapes sheets
-    set frame [::pusheet::abutment::frame $sheets 235/4 {} 0.001]
+    set frame [lindex [::pusheet::templates::outline $name $sheets 235/4 {} 0.001] 0]
     if {$frame eq ""} {
         error "$name has no outline"
     }
@@ -57,9 +67,10 @@ proc ::abutment_test::profiles {name {path ""}} {
     set drawings [::pusheet::sheets::drawings [map]]
     set films {}
     foreach layer {met1 li1 nwell nsdm psdm diff tap poly npc} {
-        dict set films $layer [lindex [::pusheet::sheets::film $name $layer $sheets $drawings 235/4] 0]
+        dict set films $layer [::pusheet::abutment::shift \
+            [lindex [::pusheet::sheets::film $name $layer $sheets $drawings $frame] 0] [expr {-$x0}] [expr {-$y0}]]
     }
-    return [::pusheet::abutment::profiles $films [expr {$x1 - $x0}] [prepared]]
+    return [list [expr {$x1 - $x0}] $films]
 }
 
 # Return the findings of the edge of one cell against the edge of another, with the cells named
@@ -236,8 +247,9 @@ proc ::abutment_test::parts {names} {
     foreach name $names {
         ::pusheet::sheets::forget
         lassign [cell $gds $name] shapes sheets
-        lassign [::pusheet::abutment::frame $sheets 235/4 {} 0.001] x0 y0 x1 y1
-        set films [lmap layer {nwell diff tap nsdm psdm} {lindex [::pusheet::sheets::film $name $layer $sheets $drawings 235/4] 0}]
+        set frame [lindex [::pusheet::templates::outline $name $sheets 235/4 {} 0.001] 0]
+        lassign $frame x0 y0 x1 y1
+        set films [lmap layer {nwell diff tap nsdm psdm} {lindex [::pusheet::sheets::film $name $layer $sheets $drawings $frame] 0}]
         set licon [expr {[dict exists $sheets 66/44] ? [dict get $sheets 66/44] : {}}]
         dict set parts $name [::pusheet::array::parts {*}$films $licon [expr {$x1 - $x0}] 0 0]
         dict set widths $name [expr {$x1 - $x0}]
@@ -372,12 +384,14 @@ test abutment-kit-nwell-gap "the kit reports an nwell pulled in from a cell's ed
         [regexp -line {^  nwell continuity: \d+ pairs judged, [1-9]\d* nwell breaks$} $output]
 } {1 1 1}
 
-test abutment-kit-no-outline "a cell with no outline and no LEF SIZE is a finding of both checks" {
+test abutment-kit-no-outline "a cell with no outline, no 81/4 and no LEF SIZE is one template finding, which both checks leave out" {
     puts "abutment: bin/pusheet on abut_tap, abut_fill and abut_no_outline"
     lassign [::abutment_test::kit abut_no_outline [::abutment_test::describe {abut_tap abut_fill abut_no_outline}]] code output
-    list $code [regexp -line {^  abut_no_outline: no 235/4 outline and no LEF SIZE, so its edge profiles can't be built$} $output] \
-        [regexp -line {^  abut_no_outline: no 235/4 outline and no LEF SIZE, so its row can't be built$} $output]
-} {1 1 1}
+    list $code [regexp -line {^  abut_no_outline: no 235/4 outline, no 81/4 and no LEF SIZE, so the cell is judged by no outline$} $output] \
+        [regexp -all -line {^  left out as no row cell: abut_no_outline, as its outline can't be decided$} $output] \
+        [regexp -line {^abutment: ran on 2 row cells, 0 findings} $output] [regexp -line {^array: ran on 2 row cells, 0 findings} $output] \
+        [regexp -all -line {^  abut_no_outline: no 235/4 outline} $output]
+} {1 1 2 1 1 1}
 
 test abutment-kit-arrays "the kit places each row in the library's layout as an array between its taps" {
     puts "abutment: read back build/reports/abut_clean.gds"

@@ -2,7 +2,7 @@
 
 source [file join $root cells cells.tcl]
 source [file join $root tests klayout.tcl]
-foreach part {gds layermap region checks sheets lef abstract markers} {
+foreach part {gds layermap region checks sheets lef abstract template markers} {
     source [file join $root pusheet $part.tcl]
 }
 
@@ -179,9 +179,17 @@ test checks-unknown-unheld "a shape on 235/1, which the map does not hold, is fl
     ::pusheet::checks::unknown unheld [::pusheet::gds::pairs [::checks_test::cell unheld]] [::checks_test::map]
 } {{unheld: 1 shapes on 235/1, which the layer map does not hold}}
 
+# Return the outline a test cell is judged by, from its sheets and some macros
+proc ::checks_test::outline {name sheets {macros {}}} {
+    return [lindex [::pusheet::templates::outline $name $sheets 235/4 $macros 0.001] 0]
+}
+
 # Run the labels or pins check on one test cell and return its findings
 proc ::checks_test::sheet {check name} {
-    return [::pusheet::sheets::$check $name [cell $name] [map] 235/4 0.001]
+    ::pusheet::sheets::forget
+    set shapes [cell $name]
+    set sheets [::pusheet::sheets::sheets $shapes]
+    return [::pusheet::sheets::$check $name $shapes [map] [outline $name $sheets] 0.001 $sheets]
 }
 
 foreach {check name count about} {
@@ -219,18 +227,20 @@ test checks-label-finding "a label finding names the cell, the label, its pair, 
 
 test checks-pin-finding "a pin finding gives the box of what lies outside the film" {
     lindex [::checks_test::sheet pins pin_pwell_over_nwell] 0
-} {pin_pwell_over_nwell: pin shape on 122/16 (pwell.pin) at (0.000, 1.600)-(0.480, 2.080) reaches outside the substrate (235/4 outside 64/20) at (0.000, 1.665)-(0.480, 2.080)}
+} {pin_pwell_over_nwell: pin shape on 122/16 (pwell.pin) at (0.000, 1.600)-(0.480, 2.080) reaches outside the substrate (the outline outside 64/20) at (0.000, 1.665)-(0.480, 2.080)}
 
 # Run lef_pins or lef_obs on one test cell against its macro in the test abstract
 proc ::checks_test::abstract {check name} {
     variable folder
     set macros [dict get [::pusheet::lef::read [file join $folder check_cells.lef]] macros]
+    ::pusheet::sheets::forget
     set shapes [cell $name]
     set sheets [::pusheet::sheets::sheets $shapes]
-    set drawn [::pusheet::abstract::drawn_pins $name $shapes $sheets [map] 235/4]
     set macro [dict get $macros $name]
+    set box [outline $name $sheets [dict create test $macro]]
+    set drawn [::pusheet::abstract::drawn_pins $name $shapes $sheets [map] $box 0.001]
     if {$check eq "lef_pins"} {
-        return [::pusheet::abstract::lef_pins $name $drawn $sheets 235/4 $macro 0.001]
+        return [::pusheet::abstract::lef_pins $name $drawn $sheets $box $macro 0.001]
     }
     return [::pusheet::abstract::lef_obs $name $drawn $sheets $macro 0.001]
 }
@@ -269,9 +279,11 @@ test checks-lef-library "every cell of the library compares equal with the LEF t
         set library [::pusheet::gds::read [file join $root build gds $cell.gds]]
         set shapes [::pusheet::gds::flatten $library $cell]
         set sheets [::pusheet::sheets::sheets $shapes]
-        set drawn [::pusheet::abstract::drawn_pins $cell $shapes $sheets [::checks_test::map] 235/4]
         set macro [dict get [::pusheet::lef::read [file join $root build lef $cell.lef]] macros $cell]
-        lappend findings {*}[::pusheet::abstract::lef_pins $cell $drawn $sheets 235/4 $macro 0.001]
+        set box [::checks_test::outline $cell $sheets [dict create magic $macro]]
+        ::pusheet::sheets::forget
+        set drawn [::pusheet::abstract::drawn_pins $cell $shapes $sheets [::checks_test::map] $box 0.001]
+        lappend findings {*}[::pusheet::abstract::lef_pins $cell $drawn $sheets $box $macro 0.001]
         lappend findings {*}[::pusheet::abstract::lef_obs $cell $drawn $sheets $macro 0.001]
         incr count [dict size [lindex $drawn 0]]
     }
@@ -453,7 +465,8 @@ proc ::checks_test::display_library {} {
     set gds [list [file join $folder check_cells.gds] $::checks_test::abutment_gds]
     set abstracts [list test [list [file join $folder check_cells.lef] [file join $::root build tests abutment abutment_cells.lef]]]
     set template [file join $::root template pusheet.tcl]
-    set cells {unheld mask_layer missing pad label_off pin_past pin_pwell_over_nwell lef_pin_short lef_obs_short abut_tap abut_fill}
+    set cells {unheld mask_layer missing pad label_off pin_past pin_pwell_over_nwell lef_pin_short lef_obs_short abut_nwell_gap
+        abut_tap abut_fill}
     return [list display "set library {name display gds {$gds} cells {$cells} manifests $manifests boundary 235/4\
         abstracts {$abstracts} template $template tap abut_tap kinds {abut_tap tap abut_fill fill * logic}}"]
 }

@@ -51,7 +51,8 @@ proc ::template_test::template {name {kind logic} {macro ""} {changes {}}} {
     set sheets [::pusheet::sheets::sheets $shapes]
     set template [dict merge [::pusheet::templates::read [file join $root template pusheet.tcl]] $changes]
     set prepared [::pusheet::templates::prepare $template 0.001]
-    set findings [::pusheet::templates::cell $name $shapes $sheets [map] 235/4 [dict create test $macro] $kind $prepared 0.001]
+    lassign [::pusheet::templates::outline $name $sheets 235/4 [dict create test $macro] 0.001] box findings
+    lappend findings {*}[::pusheet::templates::cell $name $shapes $sheets [map] $box [dict create test $macro] $kind $prepared 0.001]
     set roles [::pusheet::templates::roles $shapes [map] [list $macro]]
     lappend findings {*}[::pusheet::templates::pin_layers $name $roles [dict get $prepared pin_layer]]
     foreach finding $findings {
@@ -79,7 +80,9 @@ proc ::template_test::access {name {path ""}} {
     }
     set sheets [::pusheet::sheets::sheets $shapes]
     set prepared [::pusheet::access::prepare [::pusheet::templates::read [file join $root template pusheet.tcl]] [rules] 0.001]
-    set drawn [::pusheet::abstract::drawn_pins $name $shapes $sheets [map] 235/4]
+    ::pusheet::sheets::forget
+    set box [lindex [::pusheet::templates::outline $name $sheets 235/4 {} 0.001] 0]
+    set drawn [::pusheet::abstract::drawn_pins $name $shapes $sheets [map] $box 0.001]
     set roles [::pusheet::templates::roles $shapes [map] [list [macro]]]
     set result [::pusheet::access::cell $name $drawn $roles $sheets $prepared]
     foreach line [concat {*}$result] {
