@@ -392,6 +392,21 @@ test checks-exit-no-manifest "the kit exits 2 when a cell has no manifest, and t
     list $code [regexp -line {^cuts: did not run, because no manifest for drawn at } $output] [regexp -line {^labels: ran on 1 cells, 0 findings} $output]
 } {2 1 1}
 
+test checks-manifest-folder "bin/pusheet manifest names an absolute manifest folder by where it lies, not by cutting its path" {
+    puts "checks: bin/pusheet manifest with an absolute manifest folder spelled through its parent"
+    set parent [file dirname $root]
+    set folder "$parent/../[file tail $parent]/[file tail $root]/build/tests/checks/manifest_absolute"
+    file delete -force [file join $root build tests checks manifest_absolute]
+    set gds [file join $::checks_test::folder check_cells.gds]
+    set path [file join $::checks_test::folder manifest_absolute.tcl]
+    set handle [open $path w]
+    puts $handle "set library {name manifest_absolute gds $gds cells {drawn pad} manifests $folder boundary 235/4}"
+    close $handle
+    set status [catch {exec [file join $root bin pusheet] manifest $path 2>@1} output]
+    list $status [regexp -line {^pusheet: wrote 2 manifests in build/tests/checks/manifest_absolute$} $output] \
+        [file isfile [file join $root build tests checks manifest_absolute pad.cuts]]
+} {0 1 1}
+
 test checks-exit-no-boundary "the kit exits 2 when the library description names no boundary" {
     puts "checks: bin/pusheet on a library description without a boundary"
     set gds [file join $::checks_test::folder check_cells.gds]
