@@ -95,10 +95,12 @@ proc ::abutment_test::across {first second rail} {
     }]
 }
 
-# Judge some cells of a GDS file in the given order
+# Judge some cells of a GDS file in the given order, each profile holding shapes as far from its edge as the kit's
 proc ::abutment_test::judge {names {path ""}} {
-    set cells [lmap name $names {list $name [profiles $name $path]}]
-    set judged [::pusheet::abutment::judge $cells [prepared] 0.001]
+    set framed [lmap name $names {framed $name $path}]
+    set prepared [::pusheet::abutment::windows [prepared] $framed]
+    set cells [lmap name $names entry $framed {list $name [::pusheet::abutment::profiles [lindex $entry 1] [lindex $entry 0] $prepared]}]
+    set judged [::pusheet::abutment::judge $cells $prepared 0.001]
     foreach item [dict get $judged findings] {
         puts "abutment:   [lindex $item 1]"
     }
@@ -195,6 +197,44 @@ test abutment-held "diffusion of two cells 0.27 um apart across the edge passes,
     }
     set results
 } {0 1 1}
+
+# Held layers in two dimensions: a shape past one cell's edge is held to the other cell's shapes by their distance
+
+test abutment-held-2d-far "met1 0.2 um past an edge beside met1 0.2 um above it passes, and the stub still meets its own copy" {
+    puts "abutment: judge abut_stub and abut_met1_far"
+    set findings [lmap item [dict get [::abutment_test::judge {abut_stub abut_met1_far}] findings] {lindex $item 1}]
+    list [llength $findings] [string match "abut_stub (N) then abut_stub (FN): met1 of abut_stub on the left at y = 1.500 to 1.700\
+        and of abut_stub on the right at y = 1.500 to 1.700 overlap by 0.400 um across the shared edge*" [lindex $findings 0]]
+} {1 1}
+
+foreach {other found about} {
+    abut_met1_at 0 "0.14 um above the stub, exactly twice the setback"
+    abut_met1_near 1 "0.135 um above the stub, one step less"
+    abut_met1_diagonal 0 "0.1 um across and 0.1 um above the stub's corner, 0.141 um away"
+    abut_met1_diagonal_near 1 "0.1 um across and 0.095 um above the stub's corner, 0.138 um away"
+} {
+    test abutment-held-2d-$other "met1 $about is [expr {$found ? "flagged" : "clean"}] beside the stub, in both orders" \
+            [list apply {{other} {
+        puts "abutment: judge abut_stub and $other, in both orders"
+        lmap names [list [list abut_stub $other] [list $other abut_stub]] {
+            llength [lsearch -all [lmap item [dict get [::abutment_test::judge $names] findings] {lindex $item 1}] "*$other*"]
+        }
+    }} $other] [list $found $found]
+}
+
+test abutment-held-2d-text "met1 0.135 um above the stub is named with both spans and the distance" {
+    set findings [lmap item [dict get [::abutment_test::judge {abut_stub abut_met1_near}] findings] {lindex $item 1}]
+    lsearch -inline $findings "*abut_met1_near*"
+} {abut_stub (N) then abut_met1_near (N): met1 of abut_stub at y = 1.500 to 1.700 and of abut_met1_near at y = 1.835 to 2.035 come 0.135 um apart across the shared edge (-0.200 and 0.070 um from it), less than twice the setback of met1 (0.140 um); 2 cell pairs share these edges}
+
+test abutment-held-nearest "the nearest pair of shapes is found whichever order either cell lists them in" {
+    puts "abutment: nearest of two shapes against one, in both orders"
+    set near {70 1835 2035}
+    set far {300 1000 1100}
+    set stub {-200 1500 1700}
+    list [::pusheet::abutment::nearest [list $near $far] [list $stub]] [::pusheet::abutment::nearest [list $far $near] [list $stub]] \
+        [::pusheet::abutment::nearest [list $stub] [list $far $near]]
+} {{135.0 {70 1835 2035} {-200 1500 1700}} {135.0 {70 1835 2035} {-200 1500 1700}} {135.0 {-200 1500 1700} {70 1835 2035}}}
 
 # Judging the library: the first cell pair follows the library order, and the pair count covers both orders
 

@@ -66,11 +66,25 @@ namespace eval ::abutment_cases::cells {
     # Leave out the outline
     set abut_no_outline [lrange [row 1] 1 end]
 
+    # Run met1 0.2 um past the right edge at y = 1.5 to 1.7 um, and put met1 0.07 um from the
+    # left edge of other cells, 0.2 um above it, 0.14 um or one step less, or 0.1 um diagonally
+    proc met1_beside {x0 y0 x1 y1} {
+        return [list {*}[row 2] {*}[implants 2] [rect 68 20 $x0 $y0 $x1 $y1]]
+    }
+    set abut_stub [met1_beside 860 1500 1160 1700]
+    set abut_met1_far [met1_beside 70 1900 300 2100]
+    set abut_met1_at [met1_beside 70 1840 300 2040]
+    set abut_met1_near [met1_beside 70 1835 300 2035]
+    set abut_met1_diagonal [met1_beside 300 1800 500 2000]
+    set abut_met1_diagonal_near [met1_beside 300 1795 500 1995]
+
     variable library [library abutment_cells [dict create \
         abut_tap $abut_tap abut_fill $abut_fill abut_logic $abut_logic abut_tap_375 $abut_tap_375 \
         abut_tap_swapped $abut_tap_swapped \
         abut_nwell_flush $abut_nwell_flush abut_nwell_short $abut_nwell_short abut_nwell_gap $abut_nwell_gap \
-        abut_rail_short $abut_rail_short abut_psdm_375 $abut_psdm_375 abut_no_outline $abut_no_outline]]
+        abut_rail_short $abut_rail_short abut_psdm_375 $abut_psdm_375 abut_no_outline $abut_no_outline \
+        abut_stub $abut_stub abut_met1_far $abut_met1_far abut_met1_at $abut_met1_at abut_met1_near $abut_met1_near \
+        abut_met1_diagonal $abut_met1_diagonal abut_met1_diagonal_near $abut_met1_diagonal_near]]
 }
 
 file mkdir $::abutment_cases::folder
