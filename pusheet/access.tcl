@@ -170,6 +170,10 @@ proc ::pusheet::access::cell {cell drawn_pins roles sheets prepared} {
             lappend lines "pin $cell $name: labelled on [join [dict get $pin layers] { and }], crossings not counted"
             continue
         }
+        if {[dict exists $pins $name lost]} {
+            lappend lines "pin $cell $name: its label lies off its conductor, crossings not counted"
+            continue
+        }
         if {![dict exists $pins $name layers li1]} {
             lappend findings "$cell: pin $name has no li1 joined to its pin shape, so its crossings can't be counted"
             lappend lines "pin $cell $name: no li1"
