@@ -396,7 +396,8 @@ proc ::pusheet::templates::pin_layers {cell roles pin_layer} {
         }
         set others [lsearch -all -inline -not -exact [dict get $pin layers] $pin_layer]
         if {[llength $others]} {
-            lappend findings "$cell: signal pin $name is labelled on [join $others { and }], not on $pin_layer"
+            set also [expr {$pin_layer in [dict get $pin layers] ? " as well as" : ", not"}]
+            lappend findings "$cell: signal pin $name is labelled on [join $others { and }]$also on $pin_layer"
         }
     }
     return $findings

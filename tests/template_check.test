@@ -162,6 +162,13 @@ foreach {name kind} {fill_clean fill tap_clean tap} {
     }} $name $kind] {}
 }
 
+test template-pin-layers "a signal pin labelled on met1 alone, or on met1 as well as li1, is flagged as it is labelled" {
+    puts "template check: pin layers of a pin on met1, and of one on met1 and li1"
+    list [::pusheet::templates::pin_layers cell {B {role signal layers met1}} li1] \
+        [::pusheet::templates::pin_layers cell {B {role signal layers {li1 met1}}} li1] \
+        [::pusheet::templates::pin_layers cell {B {role signal layers li1}} li1]
+} {{{cell: signal pin B is labelled on met1, not on li1}} {{cell: signal pin B is labelled on met1 as well as on li1}} {}}
+
 test template-size "an abstract whose SIZE is one grid step wider than the outline is flagged" {
     puts "template check: template on template_clean with SIZE 1.445 BY 3.330"
     ::template_test::template template_clean logic [::template_test::macro {1.445 3.330}]
