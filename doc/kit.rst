@@ -22,7 +22,7 @@ key            meaning
 ``gds``        the GDS files to read
 ``cells``      the cells to check, or ``*`` for every structure in the files
 ``manifests``  the folder of the committed cut manifests, relative to the project's root
-``boundary``   the pair that draws each cell's outline
+``boundary``   the pair that draws each cell's outline, which 81/4 and the LEF SIZE can overrule (see Outlines)
 ``abstracts``  the LEF abstracts to hold to the GDS, as a dict of a name and its files (glob patterns relative to the project's root)
 ``template``   the template file, relative to the project's root
 ``kinds``      name patterns and cell kinds (logic, tap or fill), the first match counting
@@ -61,11 +61,11 @@ cut_on_metal    a met1 square of the mcon size that the merged 67/44 sheet does 
 cuts            a cell whose licon (66/44) or mcon (67/44) count differs from its committed manifest
 labels          a label whose point is not on a drawn shape of its own film
 pins            a pin shape that reaches outside the drawing of its own film
-lef_pins        a LEF pin whose geometry on a layer differs from the drawing connected to its pin shapes, or that does not hold every pin shape of its net; a LEF pin with no label, or a label with no LEF pin; a SIZE that differs from the outline
-lef_obs         LEF met1 OBS that differs from 68/10 together with the met1 of no pin
-template        a cell off its library's template in height, width, origin, outline, rails, nwell, implants or signal pin layer, or a shape within its setback of an edge
+lef_pins        a label off the pin shape of its own layer; a LEF pin whose geometry on a layer differs from the drawing connected to its pin shapes, or that does not hold every pin shape of its net; a well pin that reaches past its well and pin shapes; a LEF pin with no label, or a label with no LEF pin; a SIZE that differs from the outline
+lef_obs         LEF met1 OBS that differs from 68/10 together with the met1 that is no pin of the macro
+template        a cell whose boundary pair is missing or disagrees with 81/4 and the LEF SIZE; a cell off its library's template in height, width, origin, rails, nwell, implants or signal pin layer, or a shape within its setback of an edge
 access          a signal pin with fewer reachable met1 track crossings than the template's minimum
-abutment        a pair of row cells, side by side in N and FN or facing across a shared rail, whose rails or nwell do not continue, whose nsdm and psdm overlap, whose implants or other joining layers stop short of each other by less than their spacing, or whose held layers come nearer than twice their setback; a row cell with no outline
+abutment        a pair of row cells, side by side in N and FN or facing across a shared rail, whose rails or nwell do not continue, whose nsdm and psdm overlap, whose implants or other joining layers stop short of each other by less than their spacing, or whose held layers come nearer than twice their setback, measured in two dimensions
 array           a row of a cell between two taps at the largest tap pitch in which a well region holds no tap contact of its kind or a diffusion lies beyond the latch-up reach of every tap contact of its well; a row that can't be built
 ==============  ===================================================================================
 
@@ -73,9 +73,33 @@ The relied-on pairs are keyed by number and purpose: nwell 64/20, diff 65/20, po
 
 ``cut_on_metal`` looks for the square however it is written. A 68/20 element counts as the square when its filled outline is exactly the square, so repeated or collinear vertices and a flush-ended path make no difference. Touching or overlapping 68/20 elements that each fit inside the square count as the square when together they fill it exactly, which catches an mcon redrawn as two halves. Met1 larger than the square is never merged in, because most mcons sit under a rail and the rail would hide the square. The square is then held to the union of every 67/44 shape, so a cut written in pieces still covers it.
 
-A label is a text on a pair that the map gives the purpose label (5 on most layers, 59 on pwell), and a pin shape is a shape on a pair of the purpose pin (16 on most layers). The film of either is the drawing of the same layer name in the map, so li1.label 67/5 and li1.pin 67/16 are held to li1.drawing 67/20, and nwell.pin 64/16 to 64/20. The film of pwell is the substrate, which is the cell's outline less nwell 64/20, because a standard cell draws no pwell 64/44. A label on the edge of its film is on it. A pwell label or pin in a cell with no outline is a finding, because its substrate cannot be found.
+A label is a text on a pair that the map gives the purpose label (5 on most layers, 59 on pwell), and a pin shape is a shape on a pair of the purpose pin (16 on most layers). The film of either is the drawing of the same layer name in the map, so li1.label 67/5 and li1.pin 67/16 are held to li1.drawing 67/20, and nwell.pin 64/16 to 64/20. The film of pwell is the substrate, which is the cell's outline less nwell 64/20, because a standard cell draws no pwell 64/44. A label on the edge of its film is on it. The labels of a cell that another cell places name the pins of the placed cell, so the checks read the labels of each cell itself and leave out those that come from the cells it places. A pwell label or pin in a cell whose outline can't be decided (see Outlines) is not judged, because its substrate cannot be found. The report lists it under its check, and the ``template`` check reports the outline.
 
-A pin's drawing is found the way Magic finds it when it writes a LEF pin. The kit starts at each label of the pin's name, takes the shapes of the pin purpose of the same layer under the label, and grows the net from the conductors under them: li1 and met1 through mcon, poly, diffusion and tap through licon, and a tap into the well it lies in (nwell, or the substrate outside it). Diffusion is cut by poly, so a gate does not join its source and drain, and resistor bodies (66/13, 66/15, 65/13, 67/13, 68/13) break their layer, as Magic extracts them as devices. Parts that touch only at a corner stay apart. Every pin shape on the grown net belongs to the pin. The LEF pin is then compared with the net's drawing on each layer that either holds, except poly and diffusion, which a LEF pin never carries. Because Magic puts the whole connected li1 of a net in its pin, and the supply straps in VGND and VPWR, a correct Magic-written cell compares equal (design review R1). Each finding gives the layer and the boxes of the difference, the first four in full.
+A pin's drawing is found the way Magic finds it when it writes a LEF pin. The kit starts at each label of the pin's name, takes the shapes of the pin purpose of the same layer under the label, and grows the net from the conductors under them through every cut that the cell draws: poly, diffusion and tap to li1 through licon, li1 to met1 through mcon, and met1 to met5 through via, via2, via3 and via4. A tap joins the well it lies in (nwell, or the substrate outside it). Diffusion is cut by poly, so a gate does not join its source and drain. Resistor bodies (66/13, 65/13 and 67/13 to 72/13) and shorts (66/15 and 67/15 to 72/15) break their layer, because Magic extracts them as devices, so a probe pad beyond a met5 short is a net of its own. Parts that touch only at a corner stay apart. Every pin shape on the grown net belongs to the pin. The LEF pin is then compared with the net's drawing on each layer that either holds, except poly and diffusion, which a LEF pin never carries. Because Magic puts the whole connected li1 of a net in its pin, and the supply straps in VGND and VPWR, a correct Magic-written cell compares equal (design review R1). Each finding gives the layer and the boxes of the difference, the first four in full.
+
+A label with no pin shape of its own layer under it is one finding of ``lef_pins``, given once whatever the abstracts hold, with the label's point. Where the label still lies on its conductor, the net is grown from that conductor, so the pin is compared and counted as any other and the misplaced label causes nothing more. Where it lies off its conductor, the ``labels`` check flags it, and ``lef_pins`` and ``access`` leave the pin alone (``access`` lists it as not counted).
+
+A well pin (VNB on pwell, VPB on nwell, or any pin on those layers) is held by containment rather than equality, because writers differ in how much of the well they give. Magic writes the whole film (the project's inv_1 has VNB as pwell from (0, 0) to (1.44, 1.665) around a 0.48 um 122/16 square), and the PDK's HD LEF writes VNB as the pin shape alone. The LEF pin must hold every pin shape of its well, and it must lie within the well joined to the pin together with those pin shapes. A pin shape that straddles the outline, as in every HD cell, is therefore allowed outside the substrate in the LEF, and the ``pins`` check reports the shape once, where it is drawn.
+
+``lef_obs`` takes the met1 of each drawn pin that the macro holds as pin metal. The met1 of a labelled net that the macro has no pin for must be covered by OBS, because to that LEF it is no pin, and the missing pin is the ``lef_pins`` finding.
+
+Outlines
+~~~~~~~~
+
+Every check judges a cell by one outline, found once. It is the library's boundary pair, unless that pair is missing, or disagrees with an areaid.standardc (81/4) that the cell draws and with the LEF SIZE. Then the cell is judged by the box on which 81/4 and the SIZE of some abstract agree, and the ``template`` check reports the disagreement once, as its own finding. Boxes are compared as the extent of each layer, and the SIZE is placed by ORIGIN.
+
+==================================================  ================================  =======================
+what the cell draws and its abstracts give          outline                           finding
+==================================================  ================================  =======================
+boundary, and 81/4 equal to it or none              the boundary                      none
+boundary, and 81/4 that a SIZE agrees with          81/4                              the boundary disagrees
+boundary that a SIZE agrees with, and another 81/4  the boundary                      81/4 disagrees
+no boundary, and 81/4 that a SIZE agrees with       81/4                              no boundary
+no boundary and no 81/4, and one SIZE in all       the SIZE                          no boundary and no 81/4
+any other                                           none, so nothing is judged by it  they disagree
+==================================================  ================================  =======================
+
+Magic writes 81/4 only where a device is drawn, so the project's tap and fill_1 draw none and are judged by their boundary and LEF SIZE (design review R31). A cell whose outline can't be decided is left out of ``abutment`` and ``array``, and its pwell labels and pin shapes are left out of ``labels`` and ``pins``. The report lists each of them under its check.
 
 Template and pin access
 -----------------------
@@ -120,7 +144,7 @@ The project's values, and the design rule behind each, are explained in the *Cel
 
 The ``template`` check holds each cell to its template as follows.
 
-- The outline (the library's boundary pair) is one rectangle with its lower left corner at the origin. Its height is the row height, its width a whole number of sites, and it equals the SIZE of the cell's macro in every abstract, at ORIGIN 0 0. A cell without an outline is a finding, and the rest is held to the SIZE of its first abstract. A cell of the wrong height is a finding, and nothing more is held.
+- The outline (see Outlines) is one rectangle with its lower left corner at the origin. Its height is the row height, its width a whole number of sites, and it equals the SIZE of the cell's macro in every abstract, at ORIGIN 0 0. A boundary pair that is missing or not one rectangle, or that disagrees with 81/4 and the SIZE, is one finding. A cell of the wrong height is a finding, and nothing more is held. Where the outline can't be decided, nothing is held.
 - Each rail is met1 over the full width and the rail width, centred on the edge. At both side edges the met1 within 1 database unit of the rail must be exactly the rail, so a rail one unit narrow or wide is flagged.
 - nwell lies inside the template's rectangle (from the well edge to the overhang above the top edge, and the overhang past both sides), and covers it wherever it meets a neighbour, which is within the overhang of either side edge and above the top edge. Inside the cell the well edge may step up.
 - At each side edge the implants cover exactly the spans of the cell's kind and nothing else, and no implant reaches past a side edge. A kind without an implant draws none of it anywhere.
@@ -140,14 +164,14 @@ The report lists every signal pin's crossings under ``access`` after the finding
 Abutment
 --------
 
-The ``abutment`` check judges how row cells meet. A row cell is a cell whose outline is one row tall and whose first abstract with a SIZE gives the same height. Cells of another height, such as the seven double-height level shifters of sky130_fd_sc_hd, are listed in the report as left out. A cell without an outline is a finding. Where an abstract gives its SIZE, the cell's edges are taken from it and its pairs are still judged. Where none does, its profiles can't be built and it joins no pair.
+The ``abutment`` check judges how row cells meet. A row cell is a cell whose outline (see Outlines) is one row tall and whose first abstract with a SIZE gives the same height. Cells of another height, such as the seven double-height level shifters of sky130_fd_sc_hd, and cells whose outline can't be decided are listed in the report as left out.
 
 Each row cell is reduced to four edge profiles, each measured outward from its edge.
 
 ============  ==============================================================================================
 profile       what it holds
 ============  ==============================================================================================
-left, right   The met1 at the edge within each rail band, nwell within the overhang of the edge (plus one database unit) on either side of it, nsdm, psdm and each layer of ``side_joins`` within its spacing of the edge, and the nearest approach to the edge of every other setback layer (the held layers), not counting the rails and the li1 straps under them.
+left, right   The met1 at the edge within each rail band, nwell within the overhang of the edge (plus one database unit) on either side of it, nsdm, psdm and each layer of ``side_joins`` within its spacing of the edge, and the shapes of every other setback layer (the held layers) within a window of the edge, each as its distance inward from the edge and its y span. The rails and the li1 straps under them count only where they reach past the edge.
 top, bottom   For nwell, nsdm and psdm, every distinct height above the top edge (or depth below the bottom edge) at which the layer ends over some x of the cell, negative where it stops short.
 ============  ==============================================================================================
 
@@ -160,7 +184,7 @@ side edge    rail met1       The met1 of the two cells at the shared edge differ
 side edge    nwell           A piece of nwell near the edge does not overlap or touch the other cell's, or neither cell's nwell reaches the edge.
 side edge    nsdm, psdm      nsdm of one cell overlaps psdm of the other.
 side edge    joining layers  Pieces of one layer that do not join lie nearer than its spacing, as a Euclidean distance.
-side edge    held layers     The nearest approaches of one layer sum to less than twice its setback.
+side edge    held layers     Two shapes of one layer overlap or come nearer than twice its setback, as a Euclidean distance.
 shared rail  nwell           The nwells stop apart by less than nwell.2a.
 shared rail  nsdm, psdm      One implant stops apart from the same implant by less than its spacing, or nsdm overlaps psdm.
 ===========  ==============  ==================================================================================
@@ -177,12 +201,12 @@ After the findings the report counts the edges, profiles and pairs, gives the nw
 
 .. code-block:: text
 
-   side edges: 14 edges of 7 row cells in 10 profiles for 196 ordered junctions in N and FN; their rails, nwell and joining layers in 3 profiles, 6 pairs judged; the nearest approaches of 5 held layers in 31 values, judged in order
-   shared rails: 3 top and 3 bottom profiles, 6 and 6 pairs judged for 49 cell pairs across each rail in N or FN below FS or S
+   side edges: 18 edges of 9 row cells in 11 profiles for 324 ordered junctions in N and FN; their rails, nwell and joining layers in 3 profiles, 6 pairs judged; the shapes near the edge of 5 held layers in 15 profiles, judged in order of their nearest approach
+   shared rails: 3 top and 3 bottom profiles, 6 and 6 pairs judged for 81 cell pairs across each rail in N or FN below FS or S
    nwell continuity: 18 pairs judged, 0 nwell breaks
-   time: 0.01 s
+   time: 0.03 s
 
-The rails, nwell and joining layers of the side profiles are judged pair by pair. The nearest approaches are judged layer by layer, each value against the values that fall short of twice the setback with it, so the many values that cells give there do not multiply the pairs.
+The rails, nwell and joining layers of the side profiles are judged pair by pair. The held layers are judged layer by layer, and each profile is held only against the profiles whose nearest approach falls short of twice the setback together with its own, so the many profiles that cells give there do not multiply the pairs. Two such profiles are then held shape against shape in two dimensions: a shape that reaches past one edge and a shape of the neighbour beside it in y are as far apart as their y spans, not as their distances from the edge. The window of a held layer is twice its setback plus the furthest that any cell's shapes of the layer reach past their own edge, so every shape that can come too near a neighbour's is in its profile.
 
 Rows between taps
 -----------------
@@ -246,7 +270,7 @@ The checks never read ``signoff``'s output, because ``signoff`` runs the kit as 
 Tests and faults
 ----------------
 
-The kit's tests are ``tests/gds.test``, ``tests/layermap.test``, ``tests/region.test``, ``tests/sheets.test``, ``tests/checks.test``, ``tests/template_check.test`` and ``tests/abutment.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. For each check there is a case just past its limit, which it flags, and one just inside, which passes.
+The kit's tests are ``tests/gds.test``, ``tests/layermap.test``, ``tests/region.test``, ``tests/sheets.test``, ``tests/checks.test``, ``tests/template_check.test``, ``tests/abutment.test`` and ``tests/findings.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. ``tests/cases/finding_cells.tcl`` also writes its abstracts with the kit's LEF writer (``::pusheet::lef::text``), whose output reads back through the kit's reader. For each check there is a case just past its limit, which it flags, and one just inside, which passes.
 
 =============  ==============================================================  ==============================================================
 check          just past (flagged)                                             just inside (clean)
@@ -263,7 +287,8 @@ template       a rail 1 unit narrow or 1 unit wide; nwell 1 unit short of      a
                well edge; a shape of each setback layer 5 nm inside it; an
                outline 5 nm too tall, too wide or off the origin; a SIZE
                5 nm wider than the outline; a signal pin labelled on met1;
-               nsdm in a fill cell; logic implants in a tap cell
+               nsdm in a fill cell; logic implants in a tap cell; a cell
+               with no boundary, no 81/4 and no SIZE
 access         a strip 1 unit short of track 3's mcon (1 crossing); a strip    a strip over exactly tracks 2 and 3 (2 crossings, the minimum); a
                1 unit narrower than the mcon, or as wide with its centre off   strip 1 unit wider than the mcon; met1 0.14 um from both landings;
                the 5 nm grid (0); met1 0.135 um from the track 2 landing in    met1 0.135 um from one landing only, in either orientation
@@ -271,8 +296,7 @@ access         a strip 1 unit short of track 3's mcon (1 crossing); a strip    a
 abutment       a tap whose psdm stops 0.375 um from a logic cell's; nwell      a tap whose implants stop 0.38 um from a logic cell's; nwells that
                5 nm short of the edge; nwell pulled in 0.4 um; a rail 5 nm     meet exactly at the edge; full rails; diffusion 0.27 um apart
                short of the edge; diffusion 0.265 um apart across the edge;    across the edge; psdm 0.38 um apart across the top rail; the
-               psdm 0.375 um apart across the top rail; a cell with no         project's tap, fill and logic cells in every pair
-               outline
+               psdm 0.375 um apart across the top rail                         project's tap, fill and logic cells in every pair
 array          a row one site longer than the pitch (63 sites), whose          a row exactly at the pitch (62 sites); the pitch of 62 sites
                diffusion from x = 15.24 to 15.48 um is beyond both taps;       (29.76 um) and the reach of 15.0 um of the worked calculation
                nwell pulled in from a cell's edge, which leaves 29 wells
@@ -285,9 +309,33 @@ For ``template`` and ``access``, ``tests/cases/template_cells.tcl`` draws a clea
 
 Five copies of the layer map change only display settings: every layer hidden, colours and brightness changed, fill patterns, line styles and widths changed, every label purpose hidden, and every entry's validity flipped. The kit is run on a test library with findings in every check but ``map``, and each copy must give the same exit status and the same report line for line, except the lines that name the map and the run times of ``abutment`` and ``array``.
 
-For ``abutment`` and ``array``, ``tests/cases/abutment_cells.tcl`` draws a one-site tap and fill, a two-site logic cell whose diffusion spans it within the setbacks, and the cells of the table above as changes to them. Each side junction of two unequal profiles is judged with either cell on the left, each pair across a rail with either cell below, and the nearer of two psdm spans across a rail is the one reported whichever comes first. A finding must name the first cell pair in the library's order, in either order of the cells. The kit must exit 0 on the tap, fill and logic cell and give its counts and time, exit 1 on a cell whose nwell is pulled in and report the break under ``abutment``, exit 1 on a cell with no outline and no LEF SIZE under both checks, and exit 2 on a library without a tap or with a tap that is not among its cells (``array``) and on a template without ``side_joins`` (``abutment``). A template without ``cut_size``, a technology file without ``ntap_reach`` and a row that no fill cell completes must each stop the row. The rows of the clean run are read back from their GDS. The test of design review R8 judges the project's built cells and finds nothing, and the test of R10 runs the kit on sky130_fd_sc_hd and checks that its pairs of profiles, under 1000, stand for every ordered junction.
+For ``abutment`` and ``array``, ``tests/cases/abutment_cells.tcl`` draws a one-site tap and fill, a two-site logic cell whose diffusion spans it within the setbacks, and the cells of the table above as changes to them. Each side junction of two unequal profiles is judged with either cell on the left, each pair across a rail with either cell below, and the nearer of two psdm spans across a rail is the one reported whichever comes first. A finding must name the first cell pair in the library's order, in either order of the cells. The kit must exit 0 on the tap, fill and logic cell and give its counts and time, exit 1 on a cell whose nwell is pulled in and report the break under ``abutment``, exit 1 on a cell with no boundary, no 81/4 and no LEF SIZE with one ``template`` finding while both checks list the cell as left out, and exit 2 on a library without a tap or with a tap that is not among its cells (``array``) and on a template without ``side_joins`` (``abutment``). A template without ``cut_size``, a technology file without ``ntap_reach`` and a row that no fill cell completes must each stop the row. The rows of the clean run are read back from their GDS. The test of design review R8 judges the project's built cells and finds nothing, and the test of R10 runs the kit on sky130_fd_sc_hd and checks that its pairs of profiles, under 1000, stand for every ordered junction.
 
 The LEF cases in ``tests/cases/check_cells.tcl`` draw one small cell and write a LEF for each case. A pin drawn as three touching li1 boxes against one LEF rectangle, and inner met1 against an OBS of two overlapping rectangles, are clean. A LEF pin one grid step short of its li1, a pin shape that the LEF pin does not reach, a met1 OBS one step short, a 68/10 blockage with no OBS, a LEF pin with no label, a label with no LEF pin and a SIZE one step short are each flagged. A missing LEF, a garbled number and an unknown statement inside a PORT stop both LEF checks and the run exits 2. Every cell of the project's library, supply straps and well pins included, compares equal with the LEF that Magic writes for it. ``tests/lef.test`` holds the LEF reader to KLayout's: every shape of the library's seven LEFs and of all 437 macros of the PDK's HD LEF, pin by pin and layer by layer, compares equal.
+
+The cases of ``tests/cases/finding_cells.tcl`` hold a finding to what the layout says, each beside its just-inside partner. The abutment cases of the last row are in ``tests/cases/abutment_cells.tcl``, and each is judged in both orders.
+
+============  ==============================================================  ==============================================================
+case          just past (flagged)                                             just inside (clean)
+============  ==============================================================  ==============================================================
+well pins     VNB one grid step short of its 122/16 shape; VNB 5 nm past the  VNB and VPB written as their pin shapes alone, and as their
+              substrate into nwell; VPB 5 nm past its nwell                   whole film
+outline       235/4 one row under 81/4 and SIZE two rows, and the reverse;    235/4, 81/4 and SIZE equal; 235/4 and no 81/4; no 235/4, and
+              81/4 5 nm taller than 235/4 and SIZE; no 235/4 and 81/4 5 nm    81/4 and SIZE equal
+              off the SIZE; nothing at all
+nets          a LEF pin whose met5 is 5 nm short of a stack from met1 to      the stack and its LEF pin; a LEF pin that stops at the short
+              met5; a LEF pin on met5 with no via4; a LEF pin past a met5
+              short
+placed cells  a label HI of the cell itself with no LEF pin                   a placed leaf's label HI
+labels        a label off its li1, which only ``labels`` flags                a label on its pin shape; one beside it on the same li1,
+                                                                              flagged once by ``lef_pins`` while the pin keeps its 3
+                                                                              crossings
+OBS           the met1 of a pin that the LEF lacks, not obstructed            the same met1 obstructed
+abutment      met1 0.135 um above a stub that reaches 0.2 um past the         met1 0.14 um above it; 0.1 by 0.1 um from its corner; 0.2 um
+              neighbour's edge; 0.1 by 0.095 um from its corner               above it
+============  ==============================================================  ==============================================================
+
+The test ``findings-kit-outlines`` runs the kit on a double-height cell, a cell with 81/4 and no boundary, and a cell with neither, and expects one outline finding each, no ``labels`` finding and both undecided pwell shapes listed as not judged. ``findings-kit-r31`` runs the kit on the project's library and expects it clean, with no cell left out or not judged. ``checks-manifest-folder`` gives ``bin/pusheet manifest`` an absolute folder spelled through the project's parent folder and expects its message to name it.
 
 The region geometry is compared with KLayout's Region booleans on 16 layouts of two layers, among them rings, paths, shapes that meet only at a corner and 80 rectangles from a fixed seed. Union, intersection, both differences, the merge, ``outside``, ``clip`` and ``beyond`` (the part of a region outside a box) must give the same area and the same merged polygons, holes included. The shape count of each pair of inv_1 is compared with KLayout's reading of the same GDS. The cut counts of the PDK's sky130_fd_sc_hd__macro_sparecell, whose cuts lie mostly in the four cells it places, and of sky130_fd_sc_hd__mux2_1 must equal KLayout's count through the hierarchy and the committed manifest.
 
