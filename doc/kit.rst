@@ -356,65 +356,221 @@ fault                      damage                                               
 Results
 -------
 
-At commit bf683af, ``make reports`` runs all thirteen checks. On the project's library they ran on its 9 cells and found nothing, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made these findings, which ``reports/sky130_fd_sc_hd.txt`` gives in full, the first 50 of each check.
+At commit aa20080, ``make reports`` runs all thirteen checks, after ``make views hdlef``. On the project's library they ran on its 9 cells and found nothing, with every check judging tap and fill_1, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made the findings below, which ``reports/sky130_fd_sc_hd.txt`` gives, the first 50 of each check in full. The column before is the report of commit 5dea4ab, made the same way.
 
-============  ========
-check         findings
-============  ========
-map           0
-unknown       0
-mask          0
-cut_on_metal  0
-cuts          0
-labels        9
-pins          492
-lef_pins      2985
-lef_obs       5
-template      244
-access        650
-abutment      18
-array         13
-============  ========
+============  ======  ====
+check         before  now
+============  ======  ====
+map           0       0
+unknown       0       0
+mask          0       0
+cut_on_metal  0       0
+cuts          0       0
+labels        9       0
+pins          492     491
+lef_pins      2985    1162
+lef_obs       5       2
+template      244     153
+access        650     650
+abutment      18      1
+array         13      0
+total         4416    2459
+============  ======  ====
 
-The sections below say what the findings of each check are. Their figures are from the runs they name, each made when its check was added. Of those counts only ``template``'s has changed since, from 669 to 244 when the sky130_fd_sc_hd template named npc as a layer that joins at the side edges (design review R27).
+The findings that left the report were false as worded. ``lef_pins`` compared the VNB pin with the whole substrate, the fill, tap and probe cells without a 236/0 outline were reported by six checks, the double-height level shifters were judged by their one-row 236/0, nets stopped at met1, the labels of the cells that sky130_fd_sc_hd__macro_sparecell places were read as its own, drawn met1 of a net that the LEF gives no pin was expected as pin metal, abutment approaches were measured along x alone, and one label off its pin shape gave three more findings. The *Design review findings* list the repair as R32.
 
-These figures are from ``make reports`` at commit 62d8e14, after ``make gds lef hdlef``. On the project's library, all nine checks then in the kit ran on its 7 cells and found nothing.
+Classes of findings on sky130_fd_sc_hd
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On sky130_fd_sc_hd the checks ran on 446 structures. ``map``, ``unknown``, ``mask``, ``cut_on_metal`` and ``cuts`` found nothing. The other checks made these findings, grouped from the full list of findings.
+Every finding of the report falls in one of the classes below. ``tclsh scripts/hd_classes.tcl`` reads every finding of ``build/reports/sky130_fd_sc_hd.lyrdb``, puts each into the first class of its check whose pattern its text matches, and stops with a list of any finding that fits no class. It then has KLayout (its Python module) read the PDK's GDS, the shipped LEF and the Magic LEF of each sampled cell, and compare up to five samples of each class, spread over the class, with what the finding says. The last column says what KLayout compared. At commit aa20080 every sample of all 27 classes agreed. A defect is a layout or abstract that contradicts itself or the other abstract, a convention is a pattern that the library repeats across its cells, and unjudged is a cell that the check holds to a template it was not drawn for.
 
-======  ========  ==========================================================================================
-check   findings  what they are
-======  ========  ==========================================================================================
-pins    483       VNB pin shapes on 122/16 centred on the cell's bottom edge, so the lower half lies below the 236/0 outline (in sky130_fd_sc_hd__inv_1, 0.145 to 0.315 um by -0.085 to 0.085 um)
-pins    8         VNB pin shapes in sky130_fd_sc_hd__fill_1 to fill_8, sky130_ef_sc_hd__fill_2 to fill_8 and sky130_fd_sc_hd__probec_p_8, which draw no 236/0 outline, so the substrate cannot be found
-pins    1         the VNB pin of sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at 5.32 um, which lies on nwell
-labels  8         the VNB labels of the same eight cells without an outline
-labels  1         the VNB label of sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4, on nwell
-======  ========  ==========================================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 6 8 28 20
 
-The PDK draws every VNB pin astride the rail, half outside the cell, where the project's cells keep it inside their outline. The rule that a pwell pin lies inside the outline is the project's, so these are findings on the PDK's library and not errors in it.
+   * - check
+     - pattern
+     - count
+     - label
+     - example
+     - KLayout compared, per sample
+   * - pins
+     - VNB pin shape on 122/16 astride the bottom edge, partly below the outline
+     - 491
+     - convention
+     - sky130_ef_sc_hd__decap_12: pin shape on 122/16 (pwell.pin) at (0.145, -0.085)-(0.315, 0.085) reaches outside the substrate (the outline outside 64/20) at (0.145, -0.085)-(0.315, 0.000)
+     - the 122/16 shape is drawn, and its bottom lies below that of 236/0 (81/4 where there is no 236/0)
+   * - lef_pins
+     - label off the pin shape of its own layer but on its conductor, given once whatever the abstracts hold
+     - 13
+     - defect of the layout
+     - sky130_fd_sc_hd__and2b_2: label B on 67/5 at (2.095, 1.870) has no li1 pin shape under it
+     - the text is at that point in the cell itself, and no 16-purpose shape of its layer holds the point
+   * - lef_pins
+     - Magic's abstract has no pin for a label that lies off its pin shape (RESET_B of dfbbp_1, VGND and VPWR of xor3_4)
+     - 3
+     - defect of the abstract
+     - magic: sky130_fd_sc_hd__dfbbp_1: label RESET_B of the GDS has no pin in the LEF
+     - the cell carries the text, and the Magic LEF has no pin of that name
+   * - lef_pins
+     - shipped LEF carries a supply pin's li1 (VGND, VPWR, KAPWR, VPB, LOWLVPWR, VPWRIN) as OBS, so the pin lacks the li1 joined to it
+     - 921
+     - convention
+     - shipped: sky130_ef_sc_hd__decap_12: pin VGND on li1: the drawing holds (0.000, -0.085)-(5.520, 0.085), (0.085, 0.085)-(5.430, 0.630), (1.670, 0.630)-(2.010, 1.460) that the LEF does not
+     - the first box is drawn li1 and touches no li1 of the LEF pin
+   * - lef_pins
+     - the same supply li1: the supply pin does not hold its 67/16 shape on the strap
+     - 59
+     - convention
+     - shipped: sky130_fd_sc_hd__a221o_1: pin VGND does not hold its li1 pin shape (0.610, -0.085)-(0.780, 0.085)
+     - the box is drawn on 67/16, and the LEF pin's li1 does not hold it
+   * - lef_pins
+     - shipped LEF gives a signal pin the li1 under its label, not the li1 joined to it through poly or met1
+     - 56
+     - convention
+     - shipped: sky130_fd_sc_hd__a211oi_4: pin B1 on li1: the drawing holds (6.590, 0.995)-(6.935, 1.035), (3.745, 1.035)-(4.755, 1.275), ... that the LEF does not
+     - the first box is drawn li1 and touches no li1 of the LEF pin
+   * - lef_pins
+     - the same signal pins: a 67/16 shape on the li1 that the shipped pin leaves out
+     - 76
+     - convention
+     - shipped: sky130_fd_sc_hd__clkinv_16: pin A does not hold its li1 pin shape (1.985, 1.105)-(2.155, 1.275)
+     - the box is drawn on 67/16, and the LEF pin's li1 does not hold it
+   * - lef_pins
+     - VNB pin shapes of the cells that sky130_fd_sc_hd__macro_sparecell places, which neither abstract's VNB holds
+     - 14
+     - convention
+     - shipped: sky130_fd_sc_hd__macro_sparecell: pin VNB does not hold its pwell pin shape (1.065, -0.085)-(1.235, 0.085)
+     - the box is drawn on 122/16, and the LEF pin's pwell does not hold it
+   * - lef_pins
+     - a second VNB pin shape of sky130_fd_sc_hd__a2111oi_1, 2 nm below the box that both abstracts give
+     - 2
+     - defect of the abstract
+     - shipped: sky130_fd_sc_hd__a2111oi_1: pin VNB does not hold its pwell pin shape (1.975, -0.067)-(2.145, 0.103)
+     - the box is drawn on 122/16, and the LEF pin's pwell does not hold it
+   * - lef_pins
+     - shipped LEF takes probe pin X across the met5 short (72/15), which Magic extracts as a resistor
+     - 7
+     - convention
+     - shipped: sky130_fd_sc_hd__probe_p_8: pin X on met3: the LEF holds (3.395, 1.025)-(4.175, 1.355) that the drawing does not
+     - the box is in the LEF pin, and the cell draws 72/15
+   * - lef_pins
+     - the same probe pins: the metal on the pad's side of the short, which the shipped X leaves out
+     - 3
+     - convention
+     - shipped: sky130_fd_sc_hd__probec_p_8: pin X on met3: the drawing holds (-0.715, 1.030)-(0.065, 1.350) that the LEF does not
+     - the box is drawn on the layer, and the LEF pin does not hold it
+   * - lef_pins
+     - shipped LEF of sky130_fd_sc_hd__probec_p_8 writes the met1 rails and their met2 as OBS rather than in VGND and VPWR
+     - 4
+     - defect of the abstract
+     - shipped: sky130_fd_sc_hd__probec_p_8: pin VGND on met1: the drawing holds (0.000, -0.240)-(5.520, -0.130), (0.000, -0.130)-(5.840, 0.130), (0.000, 0.130)-(5.520, 0.240) that the LEF does not
+     - the first box is drawn on the layer and touches no shape of the LEF pin
+   * - lef_pins
+     - the same rails: VGND and VPWR hold none of their met1 pin shapes
+     - 2
+     - defect of the abstract
+     - shipped: sky130_fd_sc_hd__probec_p_8: pin VGND does not hold its met1 pin shape (0.150, -0.085)-(0.320, 0.085)
+     - the box is drawn on 68/16, and the LEF pin's met1 does not hold it
+   * - lef_obs
+     - the same rails, written as met1 OBS
+     - 1
+     - defect of the abstract
+     - shipped: sky130_fd_sc_hd__probec_p_8: OBS on met1: the LEF holds (0.000, -0.240)-(5.520, -0.130), ... that the drawing does not
+     - the box is met1 OBS of the LEF and drawn met1 joined to a 68/16 shape
+   * - lef_pins
+     - the shipped LEFs have no macro for sky130_ef_sc_hd__fill_2
+     - 1
+     - defect of the abstract
+     - shipped: sky130_ef_sc_hd__fill_2: no macro in the LEF
+     - neither shipped LEF file has the macro, and the GDS has the cell
+   * - lef_obs
+     - the same cell without a macro
+     - 1
+     - defect of the abstract
+     - shipped: sky130_ef_sc_hd__fill_2: no macro in the LEF
+     - as above
+   * - template
+     - the same cell without a macro, so its SIZE can't be held
+     - 1
+     - defect of the abstract
+     - sky130_ef_sc_hd__fill_2: abstract shipped has no macro, so its SIZE can't be held
+     - as above
+   * - lef_pins
+     - Magic's abstract of sky130_fd_sc_hd__macro_sparecell takes its SIZE from everything drawn
+     - 1
+     - defect of the abstract
+     - magic: sky130_fd_sc_hd__macro_sparecell: SIZE 13.720 BY 3.200 at ORIGIN 0.190 0.240 differs from the outline (0.000, 0.000)-(13.340, 2.720)
+     - the LEF outline is that SIZE at that ORIGIN and differs from 236/0
+   * - template
+     - the same Magic SIZE
+     - 1
+     - defect of the abstract
+     - sky130_fd_sc_hd__macro_sparecell: abstract magic gives SIZE 13.720 BY 3.200 at ORIGIN 0.190 0.240, not the outline 13.340 BY 2.720 at the origin
+     - as above
+   * - template
+     - psdm at a side edge that starts above the template's 1.355 um (flip-flops and latches at 1.685 um, decaps at 1.485 um)
+     - 114
+     - convention
+     - sky130_ef_sc_hd__decap_12: psdm at the left edge spans y = 1.485 to 2.910, not 1.355 to 2.910
+     - psdm (94/20) in the edge column spans the stated y and nothing else
+   * - template
+     - no 236/0 outline in the fill, tap and probe cells, whose 81/4 and LEF SIZE agree
+     - 13
+     - convention
+     - sky130_ef_sc_hd__fill_2: no 236/0 outline, so the cell is judged by (0.000, 0.000)-(0.920, 2.720), on which 81/4 and the SIZE of abstract magic agree
+     - no 236/0 is drawn, and 81/4 and the SIZE of each LEF that has the cell are the stated box
+   * - template
+     - 236/0 one row tall in the isolated-well level shifters, under an 81/4 and a LEF SIZE two rows tall
+     - 7
+     - defect of the layout
+     - sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1: the 236/0 outline (0.000, 0.000)-(6.440, 2.720) disagrees with 81/4 and the SIZE of abstract shipped and magic, which agree on (0.000, 0.000)-(6.440, 5.440), so the cell is judged by theirs
+     - 236/0 and 81/4 are the stated boxes, and both LEFs give the 81/4 box
+   * - template
+     - the same cells, two rows tall, which the one-row template does not hold
+     - 7
+     - unjudged
+     - sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1: height 5.440 um, not the row height of 2.720 um; the rest is not held
+     - 81/4 and the shipped SIZE are 5.44 um tall
+   * - template
+     - signal pin labelled on met1, met3 or met5, alone or beside a li1 label (B of the three full adders is labelled on both)
+     - 9
+     - convention
+     - sky130_fd_sc_hd__a211oi_4: signal pin B1 is labelled on met1, not on li1
+     - the cell has the text on the metal's label pair, and on 67/5 exactly where the finding says so
+   * - template
+     - met1 of sky130_fd_sc_hd__probec_p_8 0.32 um past its right edge at both rails
+     - 1
+     - defect of the layout
+     - sky130_fd_sc_hd__probec_p_8: met1 within the 0.070 um setback of the edges at (5.520, -0.130)-(5.840, 0.130), (5.520, 2.590)-(5.840, 2.850)
+     - both boxes are drawn met1 right of the outline
+   * - abutment
+     - the same met1 of two copies of the probe cell, overlapping across their shared edge
+     - 1
+     - defect of the layout
+     - sky130_fd_sc_hd__probec_p_8 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 ... at y = -0.130 to 0.130 ... overlap by 0.640 um across the shared edge
+     - drawn met1 reaches half the overlap past the right edge in that span
+   * - access
+     - signal pin with one reachable crossing, where the project's bar is two (583 of them on track 3 alone)
+     - 650
+     - convention
+     - sky130_fd_sc_hd__a2111o_1: pin A2 has 1 reachable crossing (track 3), fewer than the minimum of 2
+     - of tracks 1 to 6, a 0.17 um mcon on the 5 nm grid fits in the li1 under the pin's label on the stated track alone
 
-``lef_pins`` made 2,059 findings against the shipped LEF and 946 against the one Magic writes, and ``lef_obs`` 4 and 1, among them the one cell that the shipped LEFs do not hold. The drawing's own problems (a label with no pin shape under it, or on the substrate of a cell with no outline) were then given once for each abstract. Since commit bf683af they are given once, without an abstract, so ``lef_pins`` makes 21 findings of the drawing, 2,039 against the shipped LEF and 925 against Magic's, 2,985 in all. The largest groups:
+Of the 2,459 findings, 39 are defects in 15 classes, 7 are cells that the template could not judge, and the rest are conventions. The defects are these:
 
-=========  ========  =====  ===============================================================================
-abstract   findings  cells  what they are
-=========  ========  =====  ===============================================================================
-both       861, 862  436    the VNB pin on pwell differs from the substrate: the abstracts hold the 122/16 shape below the outline and a smaller pwell area, where the kit's film is the whole outline less nwell
-shipped    888       444    VGND and VPWR hold only the met1 rail, while the li1 straps and stubs joined to it by mcon are drawn (the shipped LEF carries them as li1 OBS instead); Magic's LEF puts them in the pin and compares equal
-shipped    57        29     VGND or VPWR does not hold a li1 pin shape of its own net, such as the 67/16 shape at (0.61, -0.085) in sky130_fd_sc_hd__a221o_1
-shipped    87, 78    71     a signal pin holds only part of its net's li1, or misses one of its 67/16 shapes, where the net is in two li1 pieces joined through poly (pin B1 of sky130_fd_sc_hd__a211oi_4) or the pin shape lies on another piece (pin A of sky130_fd_sc_hd__clkinv_16)
-both       19, 21    12     cells with no 236/0 outline (the fill and tap cells), whose SIZE and substrate cannot be held
-both       15        9      supply pins of the isolated-well level shifters, whose taps join the substrate, which the LEF pin does not hold
-both       13        7      labels with no pin shape under them, such as RESET_B of sky130_fd_sc_hd__dfbbp_1 and VGND and VPWR of sky130_fd_sc_hd__xor3_4
-both       7, 8      7      double-height cells whose SIZE of 5.44 um differs from the 236/0 outline
-=========  ========  =====  ===============================================================================
+- 13 labels off their pin shape, which cost Magic's abstracts RESET_B of dfbbp_1 and both supply pins of xor3_4,
+- the rails of probec_p_8, which the shipped LEF writes as OBS rather than in VGND and VPWR,
+- the one-row 236/0 of the seven isolated-well level shifters,
+- fill_2 of sky130_ef_sc_hd, which no shipped LEF holds,
+- the SIZE of Magic's abstract of macro_sparecell,
+- the second VNB pin shape of a2111oi_1, 2 nm off the abstracts' box,
+- the met1 of probec_p_8, which runs 0.32 um past its right edge.
 
-The rest are the probe cells' pins on met2 to met5, the spare-cell macro, which holds other cells, and sky130_ef_sc_hd__fill_2, which neither shipped LEF holds. That the Magic abstract compares equal on the supply pins, where the shipped one does not, is expected: the kit finds a pin's drawing as Magic does.
+The VNB label of sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4, at (0.14, 5.32) um, lies on the substrate of the cell's upper row, because its nwell ends at y = 4.135 um. The kit flagged it as off the substrate only while it judged the cell by its one-row 236/0, and this guide then said that the label lay on nwell, which is false.
 
 Template and access findings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-These figures are from ``bin/pusheet check libraries/pusheet.tcl`` and ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` at commit 035d44e, after ``make views hdlef``. The groups below were sorted from the full list of findings and from the pin lines of the report.
 
 On the project's library ``template`` and ``access`` ran on 9 cells (7 logic, 1 tap and 1 fill) and found nothing. The 18 signal pins have these crossings, from ``bin/pusheet check libraries/pusheet.tcl`` after inv_4 and xnor2_1 joined the library (commit 8bc7ba1 and its rebuilt views). The column "mcon fits" gives the tracks on which an mcon fits inside the pin's li1, and "reachable" those on which its landing also clears the cell's other met1, as the pin lines of the report give them.
 
@@ -443,78 +599,51 @@ xnor2_1   Y      1 to 7          1 to 3, 5 to 7  6
 
 Nine pins have exactly the minimum of 2, so none of them has a crossing to spare: A0, A1 and S of tgmux2_1, A and B of xor2_1 and xnor2_1, and A of buf_2 and inv_4. In the transmission-gate cells the met1 that crosses the cell takes track 3 from X, track 4 from A1, tracks 3 and 5 from xor2_1's B, tracks 3 and 4 from xnor2_1's B, track 3 from its A and track 4 from its Y.
 
-On sky130_fd_sc_hd ``template`` ran on 446 cells (433 logic, 8 fill and 5 tap) and made 669 findings in 445 cells.
-
-========  =====  ==========================================================================================
-findings  cells  what they are
-========  =====  ==========================================================================================
-425       425    npc within 0.135 um of both side edges. The library draws npc as a band across the full width (from y = 0.975 to 1.345 um in sky130_fd_sc_hd__inv_1) that joins the neighbour's, where the template keeps npc back from the edges
-114       87     psdm at a side edge that starts above 1.355 um, at 1.685 um at one edge of 48 flip-flops and latches, at 1.485 um at both edges of the 16 decap cells and at 2.53 um in sky130_fd_sc_hd__conb_1
-105       7      the level shifters ``lpflow_lsbuf_lh_isowell_4``, ``lpflow_lsbuf_lh_hl_isowell_tap_1``, ``_2`` and ``_4`` and ``lpflow_lsbuf_lh_isowell_tap_1``, ``_2`` and ``_4``, whose 236/0 outline is one row tall while their SIZE is 5.44 um tall, so that their upper row is held as shapes beyond the top edge
-13        13     no 236/0 outline in the seven fill cells, sky130_fd_sc_hd__probec_p_8 and the five taps, which are held to their LEF SIZE instead
-9         8      signal pins labelled off li1: on met1 in a211oi_4 (B1), fah_1, fahcin_1 and fahcon_1 (B), macro_sparecell (LO) and mux2_8 (A1, S), on met3 in probec_p_8 and on met5 in probe_p_8 (X)
-1         1      no macro for sky130_ef_sc_hd__fill_2 in the shipped LEF
-1         1      the Magic-written abstract of sky130_fd_sc_hd__macro_sparecell, with SIZE 13.72 by 3.2 um at ORIGIN 0.19 0.24
-1         1      met1 of sky130_fd_sc_hd__probec_p_8 past its right edge, from x = 5.52 to 5.84 um at both rails
-========  =====  ==========================================================================================
-
-The npc band is the library's own way of joining cells, and its setback is the project's rule, so those findings describe the difference between the two templates rather than errors in the PDK. No cell but the seven level shifters is off the template in its rails or nwell. The template of sky130_fd_sc_hd now names npc in ``side_joins``, so the ``abutment`` check holds the band at the side edges instead, and at commit 2e60ca9 ``template`` makes the other 244 findings of the table (design review R27).
+On sky130_fd_sc_hd ``template`` ran on 446 cells (433 logic, 8 fill and 5 tap) and made 153 findings at commit aa20080, all in the classes above. The npc band across the full width (from y = 0.975 to 1.345 um in sky130_fd_sc_hd__inv_1) joins the neighbour's, so the library's template names npc in ``side_joins`` and ``abutment`` holds it at the side edges (design review R27). No cell but the seven level shifters is off the template in its rails or nwell, and those are judged by their two-row outline and not held further.
 
 Abutment and array findings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures are from ``bin/pusheet check libraries/pusheet.tcl`` and ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` at commit 2e60ca9, after ``make views hdlef``.
+These figures are from ``make reports`` at commit aa20080.
 
-On the project's library ``abutment`` ran on 7 row cells and found nothing. Their 14 edges give 10 side profiles, and their rails, nwell and implants fall into 3 profiles, one each for the tap, fill_1 and the logic cells. The 6 pairs of those therefore hold every pair of tap, fill and logic cell (design review R8). ``array`` built the row of each of the 7 cells between taps 62 sites apart and found nothing.
+On the project's library ``abutment`` ran on 9 row cells and found nothing. Their 18 edges give 11 side profiles, and their rails, nwell and implants fall into 3 profiles, one each for the tap, fill_1 and the logic cells. The 6 pairs of those therefore hold every pair of tap, fill and logic cell (design review R8). ``array`` built the row of each of the 9 cells between taps 62 sites apart and found nothing.
 
-On sky130_fd_sc_hd 439 of the 446 structures are row cells. The seven double-height level shifters ``lpflow_lsbuf_lh_isowell_4``, ``lpflow_lsbuf_lh_hl_isowell_tap_1``, ``_2`` and ``_4`` and ``lpflow_lsbuf_lh_isowell_tap_1``, ``_2`` and ``_4`` are left out, because the shipped LEF gives them a height of 5.44 um. The design review had estimated 430 row cells. The counts are those of design review R10:
+On sky130_fd_sc_hd 439 of the 446 structures are row cells. The seven double-height level shifters ``lpflow_lsbuf_lh_isowell_4``, ``lpflow_lsbuf_lh_hl_isowell_tap_1``, ``_2`` and ``_4`` and ``lpflow_lsbuf_lh_isowell_tap_1``, ``_2`` and ``_4`` are left out, because their outline is 5.44 um tall. The fill, tap and probe cells that draw no 236/0 take part, judged by the outline on which 81/4 and their SIZE agree. The design review had estimated 430 row cells. The counts are those of design review R10:
 
 ==================================================================  =======================
 item                                                                count
 ==================================================================  =======================
 side edges of the row cells                                         878
 ordered junctions in N and FN that they stand for                   770,884
-side profiles                                                       535
+side profiles                                                       659
 profiles of their rails, nwell and joining layers                   31, 496 pairs judged
-nearest-approach values of diff and tap, poly, li1 and met1         340
+profiles of diff and tap, poly, li1 and met1 near each edge         773
 top and bottom profiles                                             5 and 44, 15 and 990 pairs judged
 cell pairs across each shared rail                                  192,721
 ==================================================================  =======================
 
-``abutment`` made 18 findings and ``array`` 13.
-
-========  ========  ==========================================================================================
-check     findings  what they are
-========  ========  ==========================================================================================
-abutment  13        no 236/0 outline in the seven fill cells, sky130_fd_sc_hd__probec_p_8 and the five taps, whose edges are taken from the SIZE of the shipped LEF (of the Magic LEF for sky130_ef_sc_hd__fill_2, which the shipped LEFs do not hold)
-abutment  5         met1 of sky130_fd_sc_hd__probec_p_8 reaching 0.32 um past its right edge at both rails, which comes nearer than 0.14 um to the met1 of the neighbour in 95 ordered cell pairs
-array     13        the same 13 cells without an outline, whose widths are taken from their SIZE
-========  ========  ==========================================================================================
-
-The first findings of ``abutment`` after the cells without an outline are these. The met1 of each named cell lies 0.07 to 0.09 um from its edge, which keeps the setback of 0.07 um, and the overlap comes from the probe cell alone.
+``abutment`` made one finding and ``array`` none. The met1 of sky130_fd_sc_hd__probec_p_8 reaches 0.32 um past its right edge at both rails, so two copies of it side by side in N and FN overlap by 0.64 um:
 
 .. code-block:: text
 
-   sky130_fd_sc_hd__probec_p_8 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__probec_p_8 on the left and sky130_fd_sc_hd__probec_p_8 on the right overlap by 0.640 um across the shared edge (-0.320 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 1 cell pair has these edges
-   sky130_fd_sc_hd__lpflow_clkbufkapwr_1 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 and sky130_fd_sc_hd__probec_p_8 overlap by 0.250 um across the shared edge (0.070 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 64 cell pairs share these edges
-   sky130_fd_sc_hd__o211ai_4 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__o211ai_4 and sky130_fd_sc_hd__probec_p_8 overlap by 0.240 um across the shared edge (0.080 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 2 cell pairs share these edges
+   sky130_fd_sc_hd__probec_p_8 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 of sky130_fd_sc_hd__probec_p_8 on the left at y = -0.130 to 0.130 and of sky130_fd_sc_hd__probec_p_8 on the right at y = -0.130 to 0.130 overlap by 0.640 um across the shared edge (-0.320 and -0.320 um from it), less than twice the setback of met1 (0.140 um); 1 cell pair has these edges
 
-No pair of row cells breaks its rails or nwell, overlaps nsdm with psdm or brings two implants or two npc bands nearer than their spacing, side by side or across a shared rail. Every row between two ``tapvpwrvgnd_1`` taps 65 sites apart holds each well to a tap and each diffusion within 15.0 um of a tap contact of its well. The sky130hd platform of OpenROAD-flow-scripts places its taps with ``tapcell -distance 14``, 28 um apart in an inner row, within that pitch.
+The met1 that the probe cell brings past its edge lies within the rail bands, at y = -0.13 to 0.13 um and 2.59 to 2.85 um. The neighbour whose met1 comes nearest to the edge, the KAPWR met1 of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 0.07 um from it at y = 2.14 to 2.34 um, lies 0.25 um below the upper stub, so no other pair comes nearer than 0.14 um, twice the setback of met1. No pair of row cells breaks its rails or nwell, overlaps nsdm with psdm or brings two implants or two npc bands nearer than their spacing, side by side or across a shared rail. Every row between two ``tapvpwrvgnd_1`` taps 65 sites apart holds each well to a tap and each diffusion within 15.0 um of a tap contact of its well, the fill and tap cells included. The sky130hd platform of OpenROAD-flow-scripts places its taps with ``tapcell -distance 14``, 28 um apart in an inner row, within that pitch.
 
-``access`` counted 1764 signal pins of sky130_fd_sc_hd and made 650 findings. 649 pins have a single reachable crossing, and the li1 of the RESET_B pin of sky130_fd_sc_hd__dfbbp_1 can't be found, because its label has no li1 pin shape under it. The landing rule removes 142 of the 4924 tracks on which an mcon fits, in 119 pins.
+``access`` found 1765 signal pins of sky130_fd_sc_hd and counted the crossings of 1759 of them. The other 6 are labelled on met1, met3 or met5, which the ``template`` check reports. 650 pins have a single reachable crossing, among them RESET_B of sky130_fd_sc_hd__dfbbp_1, whose label lies beside its pin shape on the same li1. The landing rule removes 141 of the 4894 tracks on which an mcon fits, in 118 pins.
 
 =========  ====
 crossings  pins
 =========  ====
-1          649
+1          650
 2          450
 3          145
-4          107
-5          102
-6          310
+4          109
+5          98
+6          307
 =========  ====
 
-Of the pins with one crossing, 582 reach track 3 (y = 1.19 um) only. They are li1 pads about 0.25 um tall around that track, such as A2 of sky130_fd_sc_hd__a2111o_1 from y = 1.025 to 1.29 um, which an mcon crosses on that track alone.
+Of the pins with one crossing, 583 reach track 3 (y = 1.19 um) only. They are li1 pads about 0.25 um tall around that track, such as A2 of sky130_fd_sc_hd__a2111o_1 from y = 1.025 to 1.29 um, which an mcon crosses on that track alone.
 
 Run time
 ~~~~~~~~
