@@ -482,8 +482,8 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets outline macro unit_um
                 set region [dict get $drawn layers $layer]
             }
 
-            # Hold a well pin within its film and pin shapes, because Magic writes the whole
-            # film and the PDK's HD LEF the pin shape alone; the pin shapes are held below
+            # Hold a well pin within its film and pin shapes, not to the film, because Magic
+            # writes the whole film and the PDK's HD LEF writes the pin shape alone
             if {$layer in $wells} {
                 set allowed $region
                 foreach item [dict get $drawn pin_shapes] {

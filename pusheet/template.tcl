@@ -221,7 +221,7 @@ proc ::pusheet::templates::outline {cell sheets boundary macros unit_um} {
 
 # Return the findings of one cell against the template
 # Macros is a dict of abstract name and the cell's macro in it, empty where it has none.
-# The outline {x0 y0 x1 y1} is the one that outline returns; where it is "" nothing is held.
+# The outline {x0 y0 x1 y1} is the one that outline returns, and nothing is held where it is "".
 proc ::pusheet::templates::cell {cell shapes sheets map outline macros kind prepared unit_um} {
     variable setback_layers
     set drawings [::pusheet::sheets::drawings $map]
