@@ -18,6 +18,7 @@ You run the commands from the repository's root.
 | `make test` | runs the Tcl tests, runs the QA kit on both libraries (`make reports`), brings every view up to date, runs `signoff run signoff/pusheet.toml`, then characterises three PDK cells (`make kitref`) and runs `signoff run signoff/kitref.toml`, and fails when the tests, the kit on the project's library, a kit run that cannot finish, or either sign-off fail |
 | `bin/pusheet check libraries/LIBRARY.tcl` | runs the QA kit on one library and writes `build/reports/LIBRARY.txt`; it exits 0 when clean, 1 on findings and 2 on an error or a check that did not run |
 | `bin/pusheet manifest libraries/LIBRARY.tcl` | counts each cell's licon and mcon cuts into `build/` below the library's manifest folder (`make manifest` does this for the project's cells); copy the files to `manifest/` to commit them |
+| `tclsh scripts/hd_classes.tcl` | sorts every finding of `build/reports/sky130_fd_sc_hd.lyrdb` into the classes that the *QA kit* guide lists, and has KLayout compare five samples of each with the PDK's GDS and both LEF abstracts; it exits 1 on a finding that fits no class or a sample that KLayout does not confirm |
 | `make hdlef` | writes a LEF abstract of every cell in the PDK's sky130_fd_sc_hd GDS with Magic, one file a cell in `build/lef/sky130_fd_sc_hd/`, for the kit's report on that library (`make reports` runs it first) |
 | `tclsh scripts/sim.tcl -corner CORNER -netlist FILE DECK` | runs one bench outside `signoff` with the PDK's models at a corner of the specification, as the tests do |
 | `tclsh char/characterise.tcl [-jobs N] [-corner NAME] [-cell NAME]` | characterises the library (or `-library kitref`, the three PDK cells) from `build/extracted/`, one ngspice run a core |
