@@ -95,7 +95,7 @@ boundary, and 81/4 equal to it or none              the boundary                
 boundary, and 81/4 that a SIZE agrees with          81/4                              the boundary disagrees
 boundary that a SIZE agrees with, and another 81/4  the boundary                      81/4 disagrees
 no boundary, and 81/4 that a SIZE agrees with       81/4                              no boundary
-no boundary and no 81/4, and one SIZE in all       the SIZE                          no boundary and no 81/4
+no boundary or 81/4, and one SIZE in all            the SIZE                          no boundary and no 81/4
 any other                                           none, so nothing is judged by it  they disagree
 ==================================================  ================================  =======================
 
