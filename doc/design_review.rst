@@ -63,7 +63,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - sky130_fd_sc_hd has 430 row cells, so every ordered pair in every flip is 739,600 junctions, which Tcl geometry cannot check in the 2 minutes of its step.
      - Each cell and orientation reduces to a left and a right edge profile, and equal profiles are checked once.
-     - The kit's ``abutment`` check judges each distinct pair of profiles once. On sky130_fd_sc_hd its 439 row cells give 878 side edges in 659 profiles for 770,884 ordered junctions. Their rails, nwell and joining layers fall into 31 profiles (496 pairs), the shapes of the held layers near each edge into 773 profiles judged in order of their nearest approach, and the top and bottom edges into 5 and 44 profiles. The check took 0.78 s on a loaded machine (``make reports`` at commit aa20080), and ``tests/abutment.test`` shows the counts on every run. The 2-core CI run of that commit is in ``reports/ci_times.txt``.
+     - The kit's ``abutment`` check judges each distinct pair of profiles once. On sky130_fd_sc_hd its 439 row cells give 878 side edges in 659 profiles for 770,884 ordered junctions. Their rails, nwell and joining layers fall into 31 profiles (496 pairs), the shapes of the held layers near each edge into 773 profiles judged in order of their nearest approach, and the top and bottom edges into 5 and 44 profiles. The check took 0.76 s on a loaded machine (``make reports`` at commit 91bd2cc), and ``tests/abutment.test`` shows the counts on every run. The 2-core CI run of that commit is in ``reports/ci_times.txt``.
    * - R11
      - high
      - A 5 by 5 grid misses the midpoint of sky130_fd_sc_hd__inv_1 by 5.2 to 7.7% in delay and up to 8.5% in slew, which ``reference`` does not accept.
@@ -153,7 +153,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - Comparing a LEF well pin with the cell's well pin shapes alone flags every correct cell: Magic writes inv_1's VPB as the whole nwell (-0.190, 1.665)-(1.630, 3.520) and VNB as the whole substrate (0, 0)-(1.44, 1.665), while its 64/16 and 122/16 shapes are 0.48 um squares, and the PDK's HD LEF also gives sky130_fd_sc_hd__inv_1's VPB as the whole nwell.
      - A LEF well pin must hold the pin shapes of its well and lie within the well film connected to them.
-     - ``lef_pins`` holds a pin on nwell or pwell within the well joined to it and its pin shapes, and requires it to hold those shapes. ``tests/findings.test`` flags a VNB one grid step short of its 122/16 shape (``well_pin_short``), a VNB 5 nm past the substrate into nwell (``well_past_film``) and a VPB 5 nm past its nwell (``well_nwell_past``), and passes VNB and VPB written as their pin shapes alone (``well_pin_shape``) and as their whole film (``well_film``). ``tests/checks.test`` finds every cell of the library equal to the LEF that Magic writes. In the HD report of ``make reports`` at commit aa20080 no well pin differs from its film, and the only VNB findings are pin shapes that an abstract does not hold (the *QA kit* guide, Classes of findings).
+     - ``lef_pins`` holds a pin on nwell or pwell within the well joined to it and its pin shapes, and requires it to hold those shapes. ``tests/findings.test`` flags a VNB one grid step short of its 122/16 shape (``well_pin_short``), a VNB 5 nm past the substrate into nwell (``well_past_film``) and a VPB 5 nm past its nwell (``well_nwell_past``), and passes VNB and VPB written as their pin shapes alone (``well_pin_shape``) and as their whole film (``well_film``). ``tests/checks.test`` finds every cell of the library equal to the LEF that Magic writes. In the HD report of ``make reports`` at commit 91bd2cc no well pin differs from its film, and the only VNB findings are pin shapes that an abstract does not hold (the *QA kit* guide, Classes of findings).
    * - R29
      - high
      - The CI budget of 15 minutes for characterisation is passed before the flip-flop: 63 combinational arcs at three corners at the loaded rate of 539 s for 34 arcs is 999 s, and 7 by 7 setup and hold tables would add about 28 minutes on 2 cores.
@@ -173,4 +173,4 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - The HD report held 4,416 findings, and eight causes made many of them false as worded. ``lef_pins`` compared a VNB pin with the whole substrate, which no LEF writer gives (about 850 findings, sky130_fd_sc_hd__a2111o_1 among them). The seven isolated-well level shifters were judged by a one-row 236/0 under a two-row 81/4 and SIZE (about 130). 13 fill, tap and probe cells without 236/0 were reported by six checks (about 80). Nets stopped at met1, so the met2 to met5 of probec_p_8's pins were reported as undrawn (about 25). The labels of the cells that macro_sparecell places were read as its own (8). ``lef_obs`` expected the met1 of a labelled net that the LEF gives no pin as pin metal (3). Abutment approaches were measured along x alone, so probec_p_8's met1 stub at y = 2.59 to 2.85 um was flagged against met1 0.25 um below it (4). dfbbp_1's RESET_B label, 40 nm beside its 67/16 shape, gave four findings in three checks (3 false).
      - A well pin is held within its well and pin shapes. Each cell's outline is decided once from the boundary, 81/4 and the LEF SIZE, and a missing or disagreeing boundary is one ``template`` finding. Nets grow through via to via4 up to met5, broken at metal resistors and shorts. Labels of placed cells are left out. ``lef_obs`` takes as pin metal the met1 of the pins that the macro holds. Held layers are profiled as shapes near each edge and judged in two dimensions. A label off its pin shape but on its conductor is one finding and its net grows from that conductor.
-     - ``tests/findings.test`` with ``tests/cases/finding_cells.tcl`` (GDS and LEF written by the kit's writers): the well pin cases of R28, eight outline cases from agreement to no outline at all and ``findings-outline-labels``, ``net_stack``, ``net_stack_short``, ``net_no_via4``, ``net_short`` and ``net_short_joined``, ``child_parent`` and ``child_own_label``, ``label_on_pin``, ``label_beside_pin`` and ``label_off_conductor`` across every check that reads them, ``obs_pin_missing`` and ``obs_pin_missing_bare``, and the kit runs ``findings-kit-outlines`` and ``findings-kit-r31``. ``tests/abutment.test`` judges a met1 stub 0.2 um past an edge against met1 0.2, 0.14 and 0.135 um above it and 0.1 by 0.1 and 0.1 by 0.095 um from its corner, in both orders, and ``abutment-held-nearest`` takes the nearer of two shapes in either order. ``scripts/hd_classes.tcl`` sorts every finding of the HD report into 27 classes, and KLayout confirms every sample of each at commit aa20080 (the *QA kit* guide, Classes of findings).
+     - ``tests/findings.test`` with ``tests/cases/finding_cells.tcl`` (GDS and LEF written by the kit's writers): the well pin cases of R28, eight outline cases from agreement to no outline at all and ``findings-outline-labels``, ``net_stack``, ``net_stack_short``, ``net_no_via4``, ``net_short`` and ``net_short_joined``, ``child_parent`` and ``child_own_label``, ``label_on_pin``, ``label_beside_pin`` and ``label_off_conductor`` across every check that reads them, ``obs_pin_missing`` and ``obs_pin_missing_bare``, and the kit runs ``findings-kit-outlines`` and ``findings-kit-r31``. ``tests/abutment.test`` judges a met1 stub 0.2 um past an edge against met1 0.2, 0.14 and 0.135 um above it and 0.1 by 0.1 and 0.1 by 0.095 um from its corner, in both orders, and ``abutment-held-nearest`` takes the nearer of two shapes in either order. ``scripts/hd_classes.tcl`` sorts every finding of the HD report into 27 classes, and KLayout confirms every sample of each at commit 91bd2cc (the *QA kit* guide, Classes of findings).

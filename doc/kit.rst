@@ -356,7 +356,7 @@ fault                      damage                                               
 Results
 -------
 
-At commit aa20080, ``make reports`` runs all thirteen checks, after ``make views hdlef``. On the project's library they ran on its 9 cells and found nothing, with every check judging tap and fill_1, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made the findings below, which ``reports/sky130_fd_sc_hd.txt`` gives, the first 50 of each check in full. The column before is the report of commit 5dea4ab, made the same way.
+At commit 91bd2cc, ``make reports`` runs all thirteen checks, after ``make views hdlef``. On the project's library they ran on its 9 cells and found nothing, with every check judging tap and fill_1, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made the findings below, which ``reports/sky130_fd_sc_hd.txt`` gives, the first 50 of each check in full. The column before is the report of commit 5dea4ab, made the same way.
 
 ============  ======  ====
 check         before  now
@@ -382,7 +382,7 @@ The findings that left the report were false as worded. ``lef_pins`` compared th
 Classes of findings on sky130_fd_sc_hd
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every finding of the report falls in one of the classes below. ``tclsh scripts/hd_classes.tcl`` reads every finding of ``build/reports/sky130_fd_sc_hd.lyrdb``, puts each into the first class of its check whose pattern its text matches, and stops with a list of any finding that fits no class. It then has KLayout (its Python module) read the PDK's GDS, the shipped LEF and the Magic LEF of each sampled cell, and compare up to five samples of each class, spread over the class, with what the finding says. The last column says what KLayout compared. At commit aa20080 every sample of all 27 classes agreed. A defect is a layout or abstract that contradicts itself or the other abstract, a convention is a pattern that the library repeats across its cells, and unjudged is a cell that the check holds to a template it was not drawn for.
+Every finding of the report falls in one of the classes below. ``tclsh scripts/hd_classes.tcl`` reads every finding of ``build/reports/sky130_fd_sc_hd.lyrdb``, puts each into the first class of its check whose pattern its text matches, and stops with a list of any finding that fits no class. It then has KLayout (its Python module) read the PDK's GDS, the shipped LEF and the Magic LEF of each sampled cell, and compare up to five samples of each class, spread over the class, with what the finding says. The last column says what KLayout compared. At commit 91bd2cc every sample of all 27 classes agreed. A defect is a layout or abstract that contradicts itself or the other abstract, a convention is a pattern that the library repeats across its cells, and unjudged is a cell that the check holds to a template it was not drawn for.
 
 .. list-table::
    :header-rows: 1
@@ -599,12 +599,12 @@ xnor2_1   Y      1 to 7          1 to 3, 5 to 7  6
 
 Nine pins have exactly the minimum of 2, so none of them has a crossing to spare: A0, A1 and S of tgmux2_1, A and B of xor2_1 and xnor2_1, and A of buf_2 and inv_4. In the transmission-gate cells the met1 that crosses the cell takes track 3 from X, track 4 from A1, tracks 3 and 5 from xor2_1's B, tracks 3 and 4 from xnor2_1's B, track 3 from its A and track 4 from its Y.
 
-On sky130_fd_sc_hd ``template`` ran on 446 cells (433 logic, 8 fill and 5 tap) and made 153 findings at commit aa20080, all in the classes above. The npc band across the full width (from y = 0.975 to 1.345 um in sky130_fd_sc_hd__inv_1) joins the neighbour's, so the library's template names npc in ``side_joins`` and ``abutment`` holds it at the side edges (design review R27). No cell but the seven level shifters is off the template in its rails or nwell, and those are judged by their two-row outline and not held further.
+On sky130_fd_sc_hd ``template`` ran on 446 cells (433 logic, 8 fill and 5 tap) and made 153 findings at commit 91bd2cc, all in the classes above. The npc band across the full width (from y = 0.975 to 1.345 um in sky130_fd_sc_hd__inv_1) joins the neighbour's, so the library's template names npc in ``side_joins`` and ``abutment`` holds it at the side edges (design review R27). No cell but the seven level shifters is off the template in its rails or nwell, and those are judged by their two-row outline and not held further.
 
 Abutment and array findings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures are from ``make reports`` at commit aa20080.
+These figures are from ``make reports`` at commit 91bd2cc.
 
 On the project's library ``abutment`` ran on 9 row cells and found nothing. Their 18 edges give 11 side profiles, and their rails, nwell and implants fall into 3 profiles, one each for the tap, fill_1 and the logic cells. The 6 pairs of those therefore hold every pair of tap, fill and logic cell (design review R8). ``array`` built the row of each of the 9 cells between taps 62 sites apart and found nothing.
 
@@ -647,6 +647,8 @@ Of the pins with one crossing, 583 reach track 3 (y = 1.19 um) only. They are li
 
 Run time
 ~~~~~~~~
+
+At commit 91bd2cc ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` executes 46.67 G instructions, counted with ``valgrind --tool=callgrind``, against 47.23 G for the kit of commit 5dea4ab on the same inputs, so the repair leaves the run 1.2% shorter. Its peak resident memory is 261 MB against 267 MB. No idle core was free while it was measured: three ngspice runs and an OpenROAD run of other work held the machine at a load of 3 to 8. Five runs in turn with the kit of 5dea4ab, each with ``/usr/bin/time -f "%e %M"`` on one core (``taskset -c 2``), took 19.54, 18.87, 19.36, 16.53 and 21.48 s (median 19.36 s) against 16.24, 18.38, 17.48, 21.75 and 20.38 s (median 18.38 s), so the machine ran about 2.5 times slower than when it gave the 7.58 s below. The bound of 10 s on an idle core is therefore not shown by a run of this commit. By the instruction counts the run takes no longer than that of 5dea4ab.
 
 The run is single-threaded. With all thirteen checks, the marker database and the layout, ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` took 7.58 s as the median of five runs at commit 1ddf074 (7.20, 7.49, 7.58, 8.53 and 10.07 s), with a peak resident memory of 267 MB, measured with ``/usr/bin/time -f "%e %M"`` on one core of an 8-core machine with nothing else running. The speed of that machine drifts by a third from one quarter of an hour to the next, so compare runs that alternate. Run in turn with the kit of commit 76701c4, three runs each, the kit at 1ddf074 took 7.50, 7.80 and 7.89 s against 8.92, 8.43 and 8.60 s, because it reads a plain boundary of the GDS in one step and joins a cell's conductors through the cuts in one union-find. The 2-core CI run at 80fe9f7 took 11 s for this step, as make times it in whole seconds. The figures below trace how the run grew.
 
