@@ -648,7 +648,7 @@ Of the pins with one crossing, 583 reach track 3 (y = 1.19 um) only. They are li
 Run time
 ~~~~~~~~
 
-At commit 91bd2cc ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` executes 46.67 G instructions, counted with ``valgrind --tool=callgrind``, against 47.23 G for the kit of commit 5dea4ab on the same inputs, so the repair leaves the run 1.2% shorter. Its peak resident memory is 261 MB against 267 MB. No idle core was free while it was measured: three ngspice runs and an OpenROAD run of other work held the machine at a load of 3 to 8. Five runs in turn with the kit of 5dea4ab, each with ``/usr/bin/time -f "%e %M"`` on one core (``taskset -c 2``), took 19.54, 18.87, 19.36, 16.53 and 21.48 s (median 19.36 s) against 16.24, 18.38, 17.48, 21.75 and 20.38 s (median 18.38 s), so the machine ran about 2.5 times slower than when it gave the 7.58 s below. The bound of 10 s on an idle core is therefore not shown by a run of this commit. By the instruction counts the run takes no longer than that of 5dea4ab.
+At commit 91bd2cc ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` executes 46.67 G instructions, counted with ``valgrind --tool=callgrind``, against 47.23 G for the kit of commit 5dea4ab on the same inputs, so the repair leaves the run 1.2% shorter. Its peak resident memory is 261 MB against 267 MB. No idle core was free while it was measured: three ngspice runs and an OpenROAD run of other work held the machine at a load of 3 to 8. Five runs in turn with the kit of 5dea4ab, each with ``/usr/bin/time -f "%e %M"`` on one core (``taskset -c 2``), took 19.54, 18.87, 19.36, 16.53 and 21.48 s (median 19.36 s) against 16.24, 18.38, 17.48, 21.75 and 20.38 s (median 18.38 s), so the machine ran about 2.5 times slower than when it gave the 7.58 s below. The bound of 10 s on an idle core is therefore not shown by a run of this commit. The instruction counts show that the repair adds no work to the run.
 
 The run is single-threaded. With all thirteen checks, the marker database and the layout, ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` took 7.58 s as the median of five runs at commit 1ddf074 (7.20, 7.49, 7.58, 8.53 and 10.07 s), with a peak resident memory of 267 MB, measured with ``/usr/bin/time -f "%e %M"`` on one core of an 8-core machine with nothing else running. The speed of that machine drifts by a third from one quarter of an hour to the next, so compare runs that alternate. Run in turn with the kit of commit 76701c4, three runs each, the kit at 1ddf074 took 7.50, 7.80 and 7.89 s against 8.92, 8.43 and 8.60 s, because it reads a plain boundary of the GDS in one step and joins a cell's conductors through the cuts in one union-find. The 2-core CI run at 80fe9f7 took 11 s for this step, as make times it in whole seconds. The figures below trace how the run grew.
 
