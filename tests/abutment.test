@@ -47,9 +47,19 @@ proc ::abutment_test::profiles {name {path ""}} {
     if {$path eq ""} {
         set path $gds
     }
+    lassign [framed $name $path] width films
+    return [::pusheet::abutment::profiles $films $width [prepared]]
+}
+
+# Return the width of one cell of a GDS file and its films moved to a frame at the origin
+proc ::abutment_test::framed {name {path ""}} {
+    variable gds
+    if {$path eq ""} {
+        set path $gds
+    }
     ::pusheet::sheets::forget
     lassign [cell $path $name] shapes sheets
-    set frame [::pusheet::abutment::frame $sheets 235/4 {} 0.001]
+    set frame [lindex [::pusheet::templates::outline $name $sheets 235/4 {} 0.001] 0]
     if {$frame eq ""} {
         error "$name has no outline"
     }
@@ -57,9 +67,10 @@ proc ::abutment_test::profiles {name {path ""}} {
     set drawings [::pusheet::sheets::drawings [map]]
     set films {}
     foreach layer {met1 li1 nwell nsdm psdm diff tap poly npc} {
-        dict set films $layer [lindex [::pusheet::sheets::film $name $layer $sheets $drawings 235/4] 0]
+        dict set films $layer [::pusheet::abutment::shift \
+            [lindex [::pusheet::sheets::film $name $layer $sheets $drawings $frame] 0] [expr {-$x0}] [expr {-$y0}]]
     }
-    return [::pusheet::abutment::profiles $films [expr {$x1 - $x0}] [prepared]]
+    return [list [expr {$x1 - $x0}] $films]
 }
 
 # Return the findings of the edge of one cell against the edge of another, with the cells named
@@ -84,10 +95,12 @@ proc ::abutment_test::across {first second rail} {
     }]
 }
 
-# Judge some cells of a GDS file in the given order
+# Judge some cells of a GDS file in the given order, each profile holding shapes as far from its edge as the kit's
 proc ::abutment_test::judge {names {path ""}} {
-    set cells [lmap name $names {list $name [profiles $name $path]}]
-    set judged [::pusheet::abutment::judge $cells [prepared] 0.001]
+    set framed [lmap name $names {framed $name $path}]
+    set prepared [::pusheet::abutment::windows [prepared] $framed]
+    set cells [lmap name $names entry $framed {list $name [::pusheet::abutment::profiles [lindex $entry 1] [lindex $entry 0] $prepared]}]
+    set judged [::pusheet::abutment::judge $cells $prepared 0.001]
     foreach item [dict get $judged findings] {
         puts "abutment:   [lindex $item 1]"
     }
@@ -175,7 +188,8 @@ test abutment-held "diffusion of two cells 0.27 um apart across the edge passes,
     set none [dict map {key entry} [dict get $prepared held] {string cat}]
     set results {}
     foreach {left right} {135 135 130 135 135 130} {
-        set found [::pusheet::abutment::side_held [dict replace $none diff $left] [dict replace $none diff $right] $prepared 0.001]
+        set found [::pusheet::abutment::side_held [dict replace $none diff [list [list $left 315 1055]]] \
+            [dict replace $none diff [list [list $right 315 1055]]] $prepared 0.001]
         foreach item $found {
             puts "abutment:   [lindex $item 1]"
         }
@@ -183,6 +197,44 @@ test abutment-held "diffusion of two cells 0.27 um apart across the edge passes,
     }
     set results
 } {0 1 1}
+
+# Held layers in two dimensions: a shape past one cell's edge is held to the other cell's shapes by their distance
+
+test abutment-held-2d-far "met1 0.2 um past an edge beside met1 0.2 um above it passes, and the stub still meets its own copy" {
+    puts "abutment: judge abut_stub and abut_met1_far"
+    set findings [lmap item [dict get [::abutment_test::judge {abut_stub abut_met1_far}] findings] {lindex $item 1}]
+    list [llength $findings] [string match "abut_stub (N) then abut_stub (FN): met1 of abut_stub on the left at y = 1.500 to 1.700\
+        and of abut_stub on the right at y = 1.500 to 1.700 overlap by 0.400 um across the shared edge*" [lindex $findings 0]]
+} {1 1}
+
+foreach {other found about} {
+    abut_met1_at 0 "0.14 um above the stub, exactly twice the setback"
+    abut_met1_near 1 "0.135 um above the stub, one step less"
+    abut_met1_diagonal 0 "0.1 um across and 0.1 um above the stub's corner, 0.141 um away"
+    abut_met1_diagonal_near 1 "0.1 um across and 0.095 um above the stub's corner, 0.138 um away"
+} {
+    test abutment-held-2d-$other "met1 $about is [expr {$found ? "flagged" : "clean"}] beside the stub, in both orders" \
+            [list apply {{other} {
+        puts "abutment: judge abut_stub and $other, in both orders"
+        lmap names [list [list abut_stub $other] [list $other abut_stub]] {
+            llength [lsearch -all [lmap item [dict get [::abutment_test::judge $names] findings] {lindex $item 1}] "*$other*"]
+        }
+    }} $other] [list $found $found]
+}
+
+test abutment-held-2d-text "met1 0.135 um above the stub is named with both spans and the distance" {
+    set findings [lmap item [dict get [::abutment_test::judge {abut_stub abut_met1_near}] findings] {lindex $item 1}]
+    lsearch -inline $findings "*abut_met1_near*"
+} {abut_stub (N) then abut_met1_near (N): met1 of abut_stub at y = 1.500 to 1.700 and of abut_met1_near at y = 1.835 to 2.035 come 0.135 um apart across the shared edge (-0.200 and 0.070 um from it), less than twice the setback of met1 (0.140 um); 2 cell pairs share these edges}
+
+test abutment-held-nearest "the nearest pair of shapes is found whichever order either cell lists them in" {
+    puts "abutment: nearest of two shapes against one, in both orders"
+    set near {70 1835 2035}
+    set far {300 1000 1100}
+    set stub {-200 1500 1700}
+    list [::pusheet::abutment::nearest [list $near $far] [list $stub]] [::pusheet::abutment::nearest [list $far $near] [list $stub]] \
+        [::pusheet::abutment::nearest [list $stub] [list $far $near]]
+} {{135.0 {70 1835 2035} {-200 1500 1700}} {135.0 {70 1835 2035} {-200 1500 1700}} {135.0 {-200 1500 1700} {70 1835 2035}}}
 
 # Judging the library: the first cell pair follows the library order, and the pair count covers both orders
 
@@ -235,8 +287,9 @@ proc ::abutment_test::parts {names} {
     foreach name $names {
         ::pusheet::sheets::forget
         lassign [cell $gds $name] shapes sheets
-        lassign [::pusheet::abutment::frame $sheets 235/4 {} 0.001] x0 y0 x1 y1
-        set films [lmap layer {nwell diff tap nsdm psdm} {lindex [::pusheet::sheets::film $name $layer $sheets $drawings 235/4] 0}]
+        set frame [lindex [::pusheet::templates::outline $name $sheets 235/4 {} 0.001] 0]
+        lassign $frame x0 y0 x1 y1
+        set films [lmap layer {nwell diff tap nsdm psdm} {lindex [::pusheet::sheets::film $name $layer $sheets $drawings $frame] 0}]
         set licon [expr {[dict exists $sheets 66/44] ? [dict get $sheets 66/44] : {}}]
         dict set parts $name [::pusheet::array::parts {*}$films $licon [expr {$x1 - $x0}] 0 0]
         dict set widths $name [expr {$x1 - $x0}]
@@ -371,12 +424,14 @@ test abutment-kit-nwell-gap "the kit reports an nwell pulled in from a cell's ed
         [regexp -line {^  nwell continuity: \d+ pairs judged, [1-9]\d* nwell breaks$} $output]
 } {1 1 1}
 
-test abutment-kit-no-outline "a cell with no outline and no LEF SIZE is a finding of both checks" {
+test abutment-kit-no-outline "a cell with no outline, no 81/4 and no LEF SIZE is one template finding, which both checks leave out" {
     puts "abutment: bin/pusheet on abut_tap, abut_fill and abut_no_outline"
     lassign [::abutment_test::kit abut_no_outline [::abutment_test::describe {abut_tap abut_fill abut_no_outline}]] code output
-    list $code [regexp -line {^  abut_no_outline: no 235/4 outline and no LEF SIZE, so its edge profiles can't be built$} $output] \
-        [regexp -line {^  abut_no_outline: no 235/4 outline and no LEF SIZE, so its row can't be built$} $output]
-} {1 1 1}
+    list $code [regexp -line {^  abut_no_outline: no 235/4 outline, no 81/4 and no LEF SIZE, so the cell is judged by no outline$} $output] \
+        [regexp -all -line {^  left out as no row cell: abut_no_outline, as its outline can't be decided$} $output] \
+        [regexp -line {^abutment: ran on 2 row cells, 0 findings} $output] [regexp -line {^array: ran on 2 row cells, 0 findings} $output] \
+        [regexp -all -line {^  abut_no_outline: no 235/4 outline} $output]
+} {1 1 2 1 1 1}
 
 test abutment-kit-arrays "the kit places each row in the library's layout as an array between its taps" {
     puts "abutment: read back build/reports/abut_clean.gds"

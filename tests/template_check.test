@@ -51,7 +51,8 @@ proc ::template_test::template {name {kind logic} {macro ""} {changes {}}} {
     set sheets [::pusheet::sheets::sheets $shapes]
     set template [dict merge [::pusheet::templates::read [file join $root template pusheet.tcl]] $changes]
     set prepared [::pusheet::templates::prepare $template 0.001]
-    set findings [::pusheet::templates::cell $name $shapes $sheets [map] 235/4 [dict create test $macro] $kind $prepared 0.001]
+    lassign [::pusheet::templates::outline $name $sheets 235/4 [dict create test $macro] 0.001] box findings
+    lappend findings {*}[::pusheet::templates::cell $name $shapes $sheets [map] $box [dict create test $macro] $kind $prepared 0.001]
     set roles [::pusheet::templates::roles $shapes [map] [list $macro]]
     lappend findings {*}[::pusheet::templates::pin_layers $name $roles [dict get $prepared pin_layer]]
     foreach finding $findings {
@@ -79,7 +80,9 @@ proc ::template_test::access {name {path ""}} {
     }
     set sheets [::pusheet::sheets::sheets $shapes]
     set prepared [::pusheet::access::prepare [::pusheet::templates::read [file join $root template pusheet.tcl]] [rules] 0.001]
-    set drawn [::pusheet::abstract::drawn_pins $name $shapes $sheets [map] 235/4]
+    ::pusheet::sheets::forget
+    set box [lindex [::pusheet::templates::outline $name $sheets 235/4 {} 0.001] 0]
+    set drawn [::pusheet::abstract::drawn_pins $name $shapes $sheets [map] $box 0.001]
     set roles [::pusheet::templates::roles $shapes [map] [list [macro]]]
     set result [::pusheet::access::cell $name $drawn $roles $sheets $prepared]
     foreach line [concat {*}$result] {
@@ -158,6 +161,13 @@ foreach {name kind} {fill_clean fill tap_clean tap} {
         ::template_test::template $name $kind
     }} $name $kind] {}
 }
+
+test template-pin-layers "a signal pin labelled on met1 alone, or on met1 as well as li1, is flagged as it is labelled" {
+    puts "template check: pin layers of a pin on met1, and of one on met1 and li1"
+    list [::pusheet::templates::pin_layers cell {B {role signal layers met1}} li1] \
+        [::pusheet::templates::pin_layers cell {B {role signal layers {li1 met1}}} li1] \
+        [::pusheet::templates::pin_layers cell {B {role signal layers li1}} li1]
+} {{{cell: signal pin B is labelled on met1, not on li1}} {{cell: signal pin B is labelled on met1 as well as on li1}} {}}
 
 test template-size "an abstract whose SIZE is one grid step wider than the outline is flagged" {
     puts "template check: template on template_clean with SIZE 1.445 BY 3.330"
