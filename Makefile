@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 
-CELLS := inv_1 tgmux2_1 xor2_1 buf_2 conb_1 inv_4 xnor2_1 tap fill_1
+CELLS := inv_1 tgmux2_1 xor2_1 buf_2 conb_1 inv_4 xnor2_1 and2_1 or2_1 tap fill_1
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xor2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 SITE := pusheet_unit
@@ -33,7 +33,7 @@ BLOCK_SYNTH := build/block/secded_decoder_synth.v
 HD_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 HD_LEFS := build/lef/sky130_fd_sc_hd.cells
 HS_CELLS := sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__mux2_1 sky130_fd_sc_hs__xor2_1 sky130_fd_sc_hs__buf_2 sky130_fd_sc_hs__conb_1 \
-    sky130_fd_sc_hs__inv_4 sky130_fd_sc_hs__xnor2_1
+    sky130_fd_sc_hs__inv_4 sky130_fd_sc_hs__xnor2_1 sky130_fd_sc_hs__and2_1 sky130_fd_sc_hs__or2_1
 HS_GDS := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
 HS_PLAIN := $(HS_CELLS:%=build/compare/magic/%.spice)
 HS_SCHEMATICS := $(HS_CELLS:%=build/compare/schematic/%.spice)

@@ -68,6 +68,24 @@ set ::pusheet::cells {
         drive 1
         pass_nodes {pass {(A&!B) | (!A&B)}}
     }
+    and2_1 {
+        kind logic
+        sites 5
+        ports {A B VGND VNB VPB VPWR X}
+        inputs {A B}
+        outputs {X {A&B}}
+        drive 1
+        pass_nodes {pass {!(A&B)}}
+    }
+    or2_1 {
+        kind logic
+        sites 5
+        ports {A B VGND VNB VPB VPWR X}
+        inputs {A B}
+        outputs {X {A|B}}
+        drive 1
+        pass_nodes {pass {!(A|B)}}
+    }
     tap {
         kind tap
         sites 1

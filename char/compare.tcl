@@ -12,6 +12,8 @@ namespace eval ::compare {
         conb_1 sky130_fd_sc_hs__conb_1
         inv_4 sky130_fd_sc_hs__inv_4
         xnor2_1 sky130_fd_sc_hs__xnor2_1
+        and2_1 sky130_fd_sc_hs__and2_1
+        or2_1 sky130_fd_sc_hs__or2_1
     }
 
     # Input transition from 20% to 80% in ns, and output loads in pF
