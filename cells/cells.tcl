@@ -79,7 +79,7 @@ set ::pusheet::cells {
     }
     or2_1 {
         kind logic
-        sites 5
+        sites 6
         ports {A B VGND VNB VPB VPWR X}
         inputs {A B}
         outputs {X {A|B}}
