@@ -153,6 +153,14 @@ test swing-xnor2_1-vector "the bench level of xnor2_1 at A=1 B=0 matches an oper
     ::swing_test::vector_check xnor2_1 {A 1 B 0}
 } {}
 
+test swing-and2_1-vector "the bench level of and2_1 at A=1 B=0, its weak high, matches an operating point" {
+    ::swing_test::vector_check and2_1 {A 1 B 0}
+} {}
+
+test swing-or2_1-vector "the bench level of or2_1 at A=0 B=1, its weak low, matches an operating point" {
+    ::swing_test::vector_check or2_1 {A 0 B 1}
+} {}
+
 test swing-generated "benches/swing.tcl writes exactly the committed decks" {
     set folder [file join $root build tests swing generated]
     file delete -force $folder
