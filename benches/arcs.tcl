@@ -17,8 +17,8 @@ namespace eval ::pusheet::arcs {
         buf_2 {}
         inv_4 {input A side {} edge fall}
         xnor2_1 {input B side {A 0} edge fall}
-        and2_1 {}
-        or2_1 {}
+        and2_1 {input B side {A 1} edge fall}
+        or2_1 {input B side {A 0} edge rise}
     }
 }
 source [file join $::pusheet::arcs::root cells cells.tcl]
