@@ -13,6 +13,9 @@ export FLOW_HOME
 CELLS := inv_1 tgmux2_1 xor2_1 buf_2 conb_1 inv_4 xnor2_1 and2_1 or2_1 tap fill_1
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xor2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+BLOCK_CLOSING := ss_100C_1v60
+BLOCK_MARGIN := 0.05
+export BLOCK_MARGIN
 SITE := pusheet_unit
 TEMPLATE := template/pusheet.tcl template/draw.tcl
 CHAR := char/characterise.tcl char/kitref.tcl cells/cells.tcl cells/logic.tcl scripts/models.tcl
@@ -125,10 +128,13 @@ $(HS_EXTRACTED) &: $(HS_SCHEMATICS) signoff/compare_hs.toml
 
 # Place and route the SECDED decoder through ORFS on the library's own platform, time it at every corner,
 # then compare the router's pin vias with the kit's reachable tracks
+# The closing corner must leave a slack of the margin's share of the period, so that the rebuilt Liberty's
+# 1% and the flow's spread from run to run cannot fail it.
 # The flow starts from the netlist of block/synth.tcl and keeps its own results, so stale ones are removed first.
 block: $(BLOCK_RESULTS)/6_final.odb build/reports/pusheet.txt
 	@for corner in $(CORNERS); do \
-	    BLOCK_CORNER=$$corner BLOCK_RESULTS=$(CURDIR)/$(BLOCK_RESULTS) BLOCK_SDC=$(CURDIR)/block/secded_decoder.sdc \
+	    margin=0; [ $$corner = $(BLOCK_CLOSING) ] && margin=$(BLOCK_MARGIN); \
+	    BLOCK_CORNER=$$corner BLOCK_MARGIN=$$margin BLOCK_RESULTS=$(CURDIR)/$(BLOCK_RESULTS) BLOCK_SDC=$(CURDIR)/block/secded_decoder.sdc \
 	        sta -no_splash -exit block/sta.tcl > build/block/sta_$$corner.log 2>&1 \
 	        || { cat build/block/sta_$$corner.log; exit 1; }; \
 	    grep "^sta: $$corner worst setup slack " build/block/sta_$$corner.log || { cat build/block/sta_$$corner.log; exit 1; }; \
@@ -139,7 +145,7 @@ block: $(BLOCK_RESULTS)/6_final.odb build/reports/pusheet.txt
 	    openroad -no_splash -exit block/pin_access.tcl > build/block/pin_access.log 2>&1 \
 	    || { cat build/block/pin_access.log; exit 1; }
 	@grep "^pin_access: \|^landings on \|^pins at or below \|^vias off \|^pins reached \|^pins not " build/block/pin_access.log
-$(BLOCK_SYNTH): block/secded_decoder.v block/synth.tcl block/cells_map.v liberty/pusheet__tt_025C_1v80.lib
+$(BLOCK_SYNTH): block/secded_decoder.v block/synth.tcl block/secded_decoder.sdc liberty/pusheet__ss_100C_1v60.lib
 	yosys -q -c block/synth.tcl
 $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef &: $(BLOCK_SYNTH) $(BLOCK_SOURCES) liberty/pusheet__ss_100C_1v60.lib $(GDS) $(CELLS:%=lef/%.lef)
 	tclsh block/platform.tcl

@@ -166,12 +166,14 @@ proc via_box {via layer x y} {
     return $found
 }
 
-# Return the li1-to-met1 vias and the li1 wires of a net's routing
-# Each via is its name, point, cut box and li1 box, and each wire its li1 box.
+# Return the li1-to-met1 vias, the li1 wires and the met1 of a net's routing
+# Each via is its name, point, cut box and li1 box, each wire its li1 box, and the met1 is every met1 wire and via pad.
 proc routing {net li1 met1} {
     set vias {}
     set wires {}
+    set metal {}
     set half [expr {[$li1 getWidth] / 2}]
+    set metal_half [expr {[$met1 getWidth] / 2}]
     set decoder [odb::dbWireDecoder]
     $decoder begin [$net getWire]
     set previous {}
@@ -192,6 +194,11 @@ proc routing {net li1 met1} {
                     lappend wires [list [expr {min($x, $px) - $half}] [expr {min($y, $py) - $half}] \
                         [expr {max($x, $px) + $half}] [expr {max($y, $py) + $half}]]
                 }
+                if {$layer eq $met1 && [llength $previous] && [lindex $previous 0] eq $met1} {
+                    lassign $previous - px py
+                    lappend metal [list [expr {min($x, $px) - $metal_half}] [expr {min($y, $py) - $metal_half}] \
+                        [expr {max($x, $px) + $metal_half}] [expr {max($y, $py) + $metal_half}]]
+                }
                 set previous [list $layer $x $y]
             } \
             $::odb::dbWireDecoder_VIA - \
@@ -210,6 +217,12 @@ proc routing {net li1 met1} {
                     }
                     lappend vias [list [$via getName] $x $y $cut $pad]
                 }
+                if {$met1 in [list [$via getBottomLayer] [$via getTopLayer]]} {
+                    set landing [via_box $via $met1 $x $y]
+                    if {$landing ne ""} {
+                        lappend metal $landing
+                    }
+                }
                 set previous [list [$decoder getLayer] $x $y]
             } \
             $::odb::dbWireDecoder_RECT {
@@ -224,7 +237,7 @@ proc routing {net li1 met1} {
                 fail "net [$net getName] has a wire record of kind $op"
             }
     }
-    return [list $vias $wires]
+    return [list $vias $wires $metal]
 }
 
 set def [setting BLOCK_DEF [file join $root build block results pusheet secded_decoder base 6_final.def]]
@@ -279,8 +292,9 @@ if {2 * $first + ($count - 1) * $pitch != $height} {
     fail "the template's met1 tracks are not symmetric in a row of [::pusheet::tval row_height] um"
 }
 
-# Take the li1 of every signal pin of the library
+# Take the li1 and met1 of every signal pin of the library
 set library {}
+set pin_metal {}
 foreach lib [$db getLibs] {
     foreach master [$lib getMasters] {
         set cell [$master getName]
@@ -290,13 +304,18 @@ foreach lib [$db getLibs] {
             }
             set pin [$mterm getName]
             set boxes {}
+            set metal {}
             foreach mpin [$mterm getMPins] {
                 foreach box [$mpin getGeometry] {
+                    set corners [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
                     if {[$box getTechLayer] eq $li1} {
-                        lappend boxes [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
+                        lappend boxes $corners
+                    } elseif {[$box getTechLayer] eq $met1} {
+                        lappend metal $corners
                     }
                 }
             }
+            dict set pin_metal $cell $pin $metal
             if {![llength $boxes]} {
                 fail "pin $cell $pin has no li1 in the LEF"
             }
@@ -332,7 +351,7 @@ foreach net [$block getNets] {
     }
     set routed [expr {[$net getWire] ne "NULL"}]
     if {$routed} {
-        lassign [routing $net $li1 $met1] vias wires
+        lassign [routing $net $li1 $met1] vias wires metal
         incr total [llength $vias]
     }
     foreach iterm [$net getITerms] {
@@ -410,15 +429,27 @@ foreach net [$block getNets] {
                 }
             }
         }
+        set on_metal 0
+        foreach shape $metal {
+            set shape [local $shape $placement $orient]
+            foreach box [dict get $pin_metal $cell $pin] {
+                if {[touches $shape $box]} {
+                    set on_metal 1
+                }
+            }
+        }
         if {[llength $beside]} {
             incr tally($cell,$pin,other)
             lappend other "$where: via off the pin, [join $beside {, }]"
         } elseif {$wired} {
             incr tally($cell,$pin,other)
             lappend other "$where: li1 wire onto the pin"
+        } elseif {$on_metal} {
+            incr tally($cell,$pin,other)
+            lappend other "$where: met1 onto the pin's own met1"
         } else {
             incr tally($cell,$pin,unreached)
-            lappend unreached "$where: no via or li1 of net [$net getName] touches the pin"
+            lappend unreached "$where: no via, li1 or met1 of net [$net getName] touches the pin"
         }
     }
 }

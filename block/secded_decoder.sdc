@@ -1,11 +1,11 @@
 # SECDED decoder constraints
 
 # The decoder is combinational, so a virtual clock times the input-to-output
-# paths. The period is the smallest that the routed block meets at
-# ss_100C_1v60, 7.0 ns, plus a margin of 5%. With 20 % of the period taken
-# outside on each side, 4.41 ns are left for the decoder.
+# paths. The period is the smallest swept at which the routed block keeps 5% of it
+# as setup slack at ss_100C_1v60. With 20 % of the period taken outside on
+# each side, 5.76 ns are left for the decoder.
 set clk_name vclk
-set clk_period 7.35
+set clk_period 9.6
 set clk_io_pct 0.2
 
 # Create the virtual clock

@@ -21,6 +21,10 @@ proc setting {name default} {
 }
 
 set corner [setting BLOCK_CORNER ""]
+set margin [setting BLOCK_MARGIN 0]
+if {![string is double -strict $margin] || $margin < 0 || $margin >= 1} {
+    fail "BLOCK_MARGIN $margin is no share of the period"
+}
 set results [setting BLOCK_RESULTS [file join $root build block results pusheet secded_decoder base]]
 set sdc [setting BLOCK_SDC [file join $root block secded_decoder.sdc]]
 set liberty [file join $root liberty pusheet__$corner.lib]
@@ -90,4 +94,7 @@ if {![string is double -strict $slack] || abs($slack) >= 1e6} {
 puts [format "sta: %s worst setup slack %+.4f ns at a period of %.4f ns" $corner $slack $period]
 if {$slack < 0} {
     fail "$corner misses the period of [format %.4f $period] ns by [format %.4f [expr {-$slack}]] ns"
+}
+if {$slack < $margin * $period} {
+    fail "$corner leaves [format %.4f $slack] ns, less than the margin of [format %.4f [expr {$margin * $period}]] ns ([format %g [expr {$margin * 100}]]% of the period)"
 }

@@ -2,9 +2,25 @@
 
 yosys -import
 set root [file dirname [file dirname [file normalize [info script]]]]
-set liberty [file join $root liberty pusheet__tt_025C_1v80.lib]
+set liberty [file join $root liberty pusheet__ss_100C_1v60.lib]
+set sdc [file join $root block secded_decoder.sdc]
 set output [file join $root build block secded_decoder_synth.v]
+set constraints [file join $root build block abc.constr]
 file mkdir [file dirname $output]
+
+# Take the time left inside the block from the SDC
+set handle [open $sdc]
+set text [read $handle]
+close $handle
+if {![regexp -line {^set clk_period (\S+)$} $text -> period] || ![regexp -line {^set clk_io_pct (\S+)$} $text -> io_pct]} {
+    error "synth: $sdc sets no clk_period and clk_io_pct"
+}
+set target [expr {round($period * (1 - 2 * $io_pct) * 1000)}]
+
+# Drive the inputs from the flow's buffer and load the outputs as the SDC does
+set handle [open $constraints w]
+puts $handle "set_driving_cell buf_2\nset_load 0.005"
+close $handle
 
 # Read the design and the cells it instantiates
 read_liberty -lib $liberty
@@ -12,11 +28,8 @@ read_verilog [file join $root block secded_decoder.v]
 hierarchy -check -top secded_decoder
 synth -top secded_decoder -flatten
 
-# Map to plain gates with ABC, then the gates onto the cells
-# ABC cannot map onto the Liberty itself, because a cell library without AND or OR gives its cut matcher no match.
-abc -g AND,OR,XOR,XNOR,MUX
-opt_clean
-techmap -map [file join $root block cells_map.v]
+# Map onto the slow Liberty with ABC, as the flow times and repairs the block there
+abc -liberty $liberty -constr $constraints -D $target
 opt_clean -purge
 hilomap -singleton -hicell conb_1 HI -locell conb_1 LO
 
@@ -24,4 +37,4 @@ hilomap -singleton -hicell conb_1 HI -locell conb_1 LO
 tee -o [file join $root build block synth_stat.txt] stat -liberty $liberty
 check -assert -mapped
 write_verilog -noattr -noexpr -nohex -nodec $output
-puts "synth: wrote [string range $output [string length $root]+1 end]"
+puts "synth: wrote [string range $output [string length $root]+1 end], mapped by ABC for $target ps inside the block"

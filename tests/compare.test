@@ -152,7 +152,7 @@ test compare-library "the pool's library holds both halves of every pair, the hs
     puts "compare: cells of the study"
     set cells [dict get [::compare::library] cells]
     list [dict size $cells] [dict get $cells sky130_fd_sc_hs__mux2_1 ports] [dict get $cells sky130_fd_sc_hs__mux2_1 outputs]
-} {14 {A0 A1 S VGND VNB VPB VPWR X} {X {(A0&!S) | (A1&S)}}}
+} {18 {A0 A1 S VGND VNB VPB VPWR X} {X {(A0&!S) | (A1&S)}}}
 
 test compare-schematic "the ports are reordered, Magic's marks dropped and only w, l and m kept" {
     puts "compare: schematic from a plain extraction of a test inverter"

@@ -136,6 +136,14 @@ test pin_access-li1-wire "a pin reached by an li1 wire is reported as such" {
         [::pin_access_test::items $text "pins reached without a via on the pin"]
 } {0 {{} {OTHER 1}} {{wired inv_1 A, placed N at (7680 0): li1 wire onto the pin}}}
 
+test pin_access-met1 "a pin reached on its own met1 is reported as such, and a met1 wire beside that met1 is not" {
+    puts "pin_access: met1 onto the met1 of and2_1 X, and a met1 wire beside it"
+    lassign [::pin_access_test::run [::pin_access_test::prepare met1 {upright metal metal_off}]] status line text
+    list $status [::pin_access_test::fields $text and2_1 X pins flags] \
+        [::pin_access_test::items $text "pins reached without a via on the pin"] \
+        [::pin_access_test::items $text "pins not reached"]
+} {0 {2 {OTHER 1, UNREACHED 1}} {{metal and2_1 X, placed N at (4800 6660): met1 onto the pin's own met1}} {{metal_off and2_1 X, placed N at (7200 6660): no via, li1 or met1 of net net_metal_off touches the pin}}}
+
 test pin_access-unrouted "a pin on a net without routing is reported as not reached" {
     puts "pin_access: one routed and one unrouted inv_1 A"
     lassign [::pin_access_test::run [::pin_access_test::prepare unrouted {upright unrouted}]] status line text

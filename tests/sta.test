@@ -60,7 +60,7 @@ proc ::sta_test::prepare {name period {netlist {}} {spef {}} {sdc {}}} {
 }
 
 # Run the block's timing script on a results folder and return its exit status and its last line
-proc ::sta_test::run {work {corner ""} {sdc ""}} {
+proc ::sta_test::run {work {corner ""} {sdc ""} {margin 0}} {
     variable root
     if {[auto_execok sta] eq ""} {
         error "sta is not installed"
@@ -72,7 +72,7 @@ proc ::sta_test::run {work {corner ""} {sdc ""}} {
         set sdc [file join $work secded_decoder.sdc]
     }
     set status 0
-    if {[catch {exec env BLOCK_CORNER=$corner BLOCK_RESULTS=$work \
+    if {[catch {exec env BLOCK_CORNER=$corner BLOCK_MARGIN=$margin BLOCK_RESULTS=$work \
             BLOCK_SDC=$sdc \
             sta -no_splash -exit [file join $root block sta.tcl] 2>@1} output options]} {
         lassign [dict get $options -errorcode] kind process status
@@ -95,9 +95,9 @@ proc ::sta_test::delay {} {
     return [expr {6.0 - $slack}]
 }
 
-# Return the period that leaves the given slack in the case
-proc ::sta_test::period_for {slack} {
-    return [format %.6f [expr {([delay] + $slack) / 0.6}]]
+# Return the period that leaves the given slack in the case, beyond the margin's share of that period
+proc ::sta_test::period_for {slack {margin 0}} {
+    return [format %.6f [expr {([delay] + $slack) / (0.6 - $margin)}]]
 }
 
 test sta-just-inside "a slack of +0.001 ns passes" {
@@ -110,6 +110,26 @@ test sta-just-past "a slack of -0.001 ns fails" {
     puts "sta: slack -0.001 ns"
     lassign [::sta_test::run [::sta_test::prepare past [::sta_test::period_for -0.001]]] status line
     list $status [expr {[regexp {misses the period of [0-9.]+ ns by ([0-9.]+) ns} $line -> miss] && $miss > 0 && $miss < 0.002}]
+} {1 1}
+
+test sta-margin-inside "a slack 0.001 ns above a margin of 5% of the period passes" {
+    puts "sta: margin of 5% and 0.001 ns"
+    set period [::sta_test::period_for 0.001 0.05]
+    lassign [::sta_test::run [::sta_test::prepare margin_inside $period] "" "" 0.05] status line
+    list $status [expr {[regexp {worst setup slack \+([0-9.]+) ns} $line -> slack] && $slack >= 0.05 * $period && $slack < 0.05 * $period + 0.002}]
+} {0 1}
+
+test sta-margin-past "a slack 0.001 ns below a margin of 5% of the period fails" {
+    puts "sta: margin of 5% less 0.001 ns"
+    set period [::sta_test::period_for -0.001 0.05]
+    lassign [::sta_test::run [::sta_test::prepare margin_past $period] "" "" 0.05] status line
+    list $status [regexp {leaves [0-9.]+ ns, less than the margin of [0-9.]+ ns \(5% of the period\)$} $line]
+} {1 1}
+
+test sta-margin-garbled "a margin that is no share of the period fails" {
+    puts "sta: margin of 1.5"
+    lassign [::sta_test::run [::sta_test::prepare margin_garbled 10] "" "" 1.5] status line
+    list $status [string match "*BLOCK_MARGIN 1.5 is no share of the period" $line]
 } {1 1}
 
 test sta-no-spef "a results folder without SPEF fails" {
@@ -157,7 +177,7 @@ test sta-no-clock "constraints without a clock fail" {
     list $status [string match "*defines 0 clocks, not one" $line]
 } {1 1}
 
-test sta-routed-block "the routed block meets its period at every corner of the specification" {
+test sta-routed-block "the routed block meets its period at every corner of the specification, with 5% of it to spare at ss_100C_1v60" {
     puts "sta: routed block at every corner"
     source [file join $root scripts models.tcl]
     set results [file join $root build block results pusheet secded_decoder base]
@@ -165,7 +185,8 @@ test sta-routed-block "the routed block meets its period at every corner of the 
     set expected {}
     foreach corner [::pusheet::corners [file join $root signoff pusheet.limits.toml]] {
         set name [dict get $corner name]
-        lassign [::sta_test::run $results $name [file join $root block secded_decoder.sdc]] status line
+        set margin [expr {$name eq "ss_100C_1v60" ? 0.05 : 0}]
+        lassign [::sta_test::run $results $name [file join $root block secded_decoder.sdc] $margin] status line
         puts $line
         lappend outcome $name $status [regexp "^sta: $name worst setup slack \\+" $line]
         lappend expected $name 0 1
