@@ -3,7 +3,7 @@ Cells
 
 The library's logic cells keep three circuit rules. Every input pin drives transistor gates only, so a pin's capacitance does not depend on the state of the cell. Every output is driven by a static CMOS stage from the rails. Every internal pass node settles within 10% of each rail at every corner after extraction, which the swing benches show.
 
-inv_1 is a single static CMOS inverter, and inv_4, buf_2 and conb_1 are described at the end. The three transmission-gate cells below each have twelve transistors: three input inverters, two transmission gates that share the pass node ``pass``, and an output inverter.
+inv_1 is a single static CMOS inverter, and inv_4, buf_2 and conb_1 are described at the end. The three transmission-gate cells below each have twelve transistors: three input inverters, two transmission gates that share the pass node ``pass``, and an output inverter. and2_1 and or2_1 are modified gate-diffusion-input (GDI) cells with a keeper, described after them.
 
 tgmux2_1
 --------
@@ -110,12 +110,93 @@ a_n         x = 3.10 um      the A inverter's nFET and pFET drains, from
 
 The A inverter's drains are joined on met1 rather than li1, because pin A sits on li1 0.21 um left of them. The output Y is a strap along the left edge. B sits beside the B inverter, above the output nFET. A sits over the A inverter's gate contact. A has 2 reachable met1 track crossings (tracks 4 and 5), B has 2 (tracks 2 and 5) and Y has 6. These counts are from the access check of ``bin/pusheet check libraries/pusheet.tcl`` at commit 54ed4db, run on the GDS and LEF of commit 27f1059.
 
+and2_1 and or2_1
+----------------
+
+Each GDI cell has one GDI gate, a pFET and an nFET whose common gate is A and whose drains form the pass node ``pass``. B is inverted to ``b_n`` first, because every input must drive gates only. The output inverter restores ``pass`` to X.
+
+- and2_1 computes NAND(A, B) on ``pass``, with the pFET's source on VPWR and the nFET's source on ``b_n``. A low on A pulls ``pass`` high through the pFET, and a high on A passes ``b_n`` through the nFET. Only the high that the nFET passes (A=1, B=0) is weak, because an nFET stops conducting a threshold below its gate.
+- or2_1 computes NOR(A, B), with the pFET's source on ``b_n`` and the nFET's source on VGND. Only the low that the pFET passes (A=0, B=1) is weak.
+
+A keeper driven by X restores the weak level. In and2_1 it is a pFET from VPWR to ``pass``, which conducts while X is low, so it is off while ``pass`` is low and the weak high is written. The output inverter trips on the weak high, and the keeper then pulls ``pass`` to VPWR.
+
+In or2_1 the keeper is an nFET gated by X in series with an nFET gated by B, from ``pass`` to VGND. The keeper of the plan, one nFET gated by X, cannot be overpowered. Every high of or2_1 is written through the B inverter's pFET and the GDI pFET in series, while the keeper that holds the low is on with its full gate drive, and at the narrowest width the template allows (0.42 um at L = 0.15 um) the keeper still holds ``pass`` at 0.14 of VDD at ss_100C_1v60 (the keeper study below). Every high of or2_1 is written with B low, so the nFET gated by B turns the keeper off for every write of a high, and it is on while the weak low is written and restored, when B is high. and2_1 needs no such device, because its lows are written by two nFETs in series against a pFET keeper.
+
+========  =========  =====================================  ===========
+and2_1    type       drain, gate, source                    W (um)
+========  =========  =====================================  ===========
+M1, M2    n, p       b_n, B, rail                           0.79, 0.42
+M3        n          pass, A, b_n                           0.79
+M4        p          pass, A, VPWR                          0.42
+M5        p          pass, X, VPWR (keeper)                 0.42
+M6, M7    n, p       X, pass, rail                          0.935, 0.84
+========  =========  =====================================  ===========
+
+========  =========  =====================================  ===========
+or2_1     type       drain, gate, source                    W (um)
+========  =========  =====================================  ===========
+M1, M2    n, p       b_n, B, rail                           0.42, 0.89
+M3        n          pass, A, VGND                          0.42
+M4        p          pass, A, b_n                           0.89
+M5        n          pass, B, mid (keeper)                  0.42
+M6        n          mid, X, VGND (keeper)                  0.42
+M7, M8    n, p       X, pass, rail                          0.42, 1.145
+========  =========  =====================================  ===========
+
+The slowest arc of each cell is the write of its weak level, B to X fall with A=1 in and2_1 and B to X rise with A=0 in or2_1. The weak level approaches its rail less a threshold ever more slowly, and the output inverter conducts through both devices while ``pass`` sits between the rails, so X moves slowly until the keeper turns on. The output inverters are therefore skewed towards the weak level. and2_1's has a wide nFET and a narrower pFET, so that it trips low on the rising ``pass``, and or2_1's has the reverse. A sweep of the output pFET of and2_1 from 0.74 to 1.17 um on a schematic netlist moved the weak write at ss_100C_1v60 and 5 fF from 697 to 793 ps and the rising arcs the other way, by about 27 ps. It was run with a script that is not part of the project, and the drawn widths are the result of that sweep and of the floorplans below.
+
+Keeper
+~~~~~~
+
+A keeper that is too strong blocks the writes against the level that it holds, and one that is too weak leaves the weak level short of the rail. ``tclsh benches/keeper.tcl`` changes the keeper of each extracted netlist, runs the cell's swing and arc benches on it at ss_100C_1v60, and writes ``reports/keeper.txt``. The weakest write is the slowest arc that moves ``pass`` away from the level that the keeper holds, at 5 fF, and it is blocked when X never follows within the bench's 2 ns step. High and low are the lowest high and the highest low of ``pass`` after each 5 ns step of the swing bench, settled or not. These figures are from the run at commit 17fda82.
+
+======  =====================================  =============================  ======  ======
+cell    keeper                                 weakest write                  high    low
+======  =====================================  =============================  ======  ======
+and2_1  none                                   150.9 ps (B rise A=1)          0.6065  0.0000
+and2_1  0.42 um, as drawn                      187.3 ps (B rise A=1)          1.0000  0.0000
+and2_1  0.84 um                                272.1 ps (B rise A=1)          1.0000  0.0000
+and2_1  1.26 um                                blocked (A rise B=1)           1.0000  0.6060
+and2_1  1.68 um                                blocked (A rise B=1)           1.0000  0.7507
+and2_1  3.36 um                                blocked (A rise B=1)           1.0000  0.8934
+or2_1   none                                   211.3 ps (A fall B=0)          1.0000  0.3509
+or2_1   0.42 um, gated by X and B, as drawn    260.3 ps (B fall A=0)          1.0000  0.0000
+or2_1   1.68 um, gated by X and B              314.5 ps (B fall A=0)          1.0000  0.0000
+or2_1   0.42 um, gated by X alone              blocked (A fall B=0)           0.1447  0.0000
+======  =====================================  =============================  ======  ======
+
+Without its keeper, and2_1's weak high sags to 0.61 of VDD and or2_1's weak low stays at 0.35 of VDD, both far outside the stated swing of 0.90 and 0.10. and2_1's keeper is drawn at the narrowest width the template allows, 0.42 um, and the low write still passes at twice that width but is blocked from three times it. A weaker keeper would need a longer gate, which the template does not allow, so the study's weak end is the keeper removed. or2_1's keeper holds at every width once B gates it, and with X alone it blocks even at 0.42 um. The second and third rows of each cell are the netlists that ``signoff`` judges, and their high and low agree with the swing table below.
+
+The tests in ``tests/keeper.test`` check each change of the netlist, the pick of the lowest high and the highest low and of the slowest write with the extreme first and last, an arc echoed after a failed measure, a write 1 ps past and 1 ps inside the 2 ns step, and garbled and missing figures. They compare the sag of each cell without its keeper with a single write of a deck of their own, within 0.01 of VDD, and and2_1's weakest write as drawn with a single arc of a deck of their own, within 1 ps. ngspice keeps the last value of a variable whose measure failed, so the arc bench echoes the previous arc's delay for an arc whose output never crosses. The study reads the failed measure instead, and ``signoff`` voids such a run.
+
+Floorplan of and2_1
+~~~~~~~~~~~~~~~~~~~
+
+and2_1 is 5 sites (2.40 um) wide, its area goal, and is drawn by ``cells/and2_1/layout.tcl``. From left to right, the gate columns are the B inverter, the GDI gate of A, the keeper and the output inverter, at x = 0.51, 0.93, 1.35 and 1.89 um. The pFETs share one diffusion, VPWR between the B inverter and the GDI pFET, ``pass`` between the GDI pFET and the keeper, and VPWR between the keeper and the output pFET. The B inverter, the GDI pFET and the keeper are 0.42 um high, and the output pFET steps up to 0.84 um 0.335 um past its gate, so that its source contact keeps its enclosure. The B inverter's nFET and the GDI nFET share ``b_n``, and the output nFET has a diffusion of its own, because the keeper has no nFET.
+
+The keeper's gate is contacted above the short pFETs, at (1.235, 2.75) um, 0.235 um from the output pFET and 0.21 um from the corner of the A gate, and it reaches X on met1. VPWR runs on li1 between the keeper and the output pFET, so the keeper cannot reach X on li1. The B, A and output gates are contacted between the rows. ``b_n`` runs from the nFETs along the left edge to the B inverter's pFET, low over the nFETs, and ``pass`` joins its two rows over the keeper's gate, right of pin A. B and A are li1 strips over their gate contacts on tracks 3 and 4, and X is a strap along the right edge.
+
+======  ===============  ==================================================
+net     met1             between
+======  ===============  ==================================================
+X       y = 2.75 um      the keeper's gate contact and the output drain
+======  ===============  ==================================================
+
+A has 2 reachable met1 track crossings (tracks 3 and 4), B has 2 (tracks 3 and 4) and X has 7. These counts are from the access check of ``bin/pusheet check libraries/pusheet.tcl`` at commit e49a359.
+
+Floorplan of or2_1
+~~~~~~~~~~~~~~~~~~
+
+or2_1 is 6 sites (2.88 um) wide, one site over its area goal of 5. Its nFETs form one diffusion through five gates, the B inverter, the GDI nFET, the keeper's B and X devices and the output nFET, with ``b_n``, VGND, ``pass``, the keeper's inner node and VGND between them. The keeper's two devices share their inner node without a contact. At the least contacted pitch and the diffusion setback, five gates with four contacts need a cell 2.56 um wide, more than the 2.40 um of 5 sites, and the nFET row is too low to stack the keeper's devices above one another (0.42 + 0.27 + 0.42 um against 1.01 um). Every nFET is 0.42 um high.
+
+The pFETs of the B inverter and the GDI gate share ``b_n`` and are 0.89 um high, and the output pFET has a diffusion of its own, 1.145 um high. The keeper's B gate joins the B inverter's gate through a poly lane along the top edge, 0.105 um from it, which clears the end of the A gate by 0.21 um. The keeper's X gate is contacted between the rows low, at y = 1.05 um, and runs to X on li1, and the output gate is contacted above it, at y = 1.55 um, and runs to ``pass`` on li1 above the end of the X gate. No met1 is drawn inside the cell. ``b_n`` runs from the left nFET up the left edge and under VPWR's contact to the pFET between B and A. A has 2 reachable met1 track crossings (tracks 3 and 4), B has 2 (tracks 3 and 4) and X has 7, from the same run.
+
 Swing
 -----
 
-The only pass node of each cell is ``pass``. ``benches/swing_tgmux2_1.sp``, ``benches/swing_xor2_1.sp`` and ``benches/swing_xnor2_1.sp`` step the inputs through every ordered pair of distinct input vectors, so each level of ``pass`` is written from the opposite one, and print the lowest settled high level and the highest settled low level as a share of VDD. ``benches/swing.tcl`` writes the decks from ``cells/cells.tcl``.
+The only pass node of each cell is ``pass``. ``benches/swing_CELL.sp`` steps the inputs through every ordered pair of distinct input vectors, so each level of ``pass`` is written from the opposite one, and prints the lowest settled high level and the highest settled low level as a share of VDD. ``benches/swing.tcl`` writes the decks from ``cells/cells.tcl``.
 
-These figures are from ``signoff run signoff/pusheet.toml`` on the extracted netlists at commit f2c8763 (``build/signoff/pusheet/spec/values.csv``). The three cells pass full rails through their transmission gates, so they also meet the stretch rows at every corner. At ff_n40C_1v95 both levels settle to within 1e-6 of VDD, which the bench prints as 1.0.
+These figures are from ``signoff run signoff/pusheet.toml`` on the extracted netlists at commit f2c8763, and for and2_1 and or2_1 from ``signoff run signoff/pusheet.toml --only logic,liberty,arcs,spec,goals`` at commit a30c5d0 (``build/signoff/pusheet/spec/values.csv``). The three transmission-gate cells pass full rails through their transmission gates, and the keepers of the two GDI cells restore their weak levels, so all five also meet the stretch rows at every corner. A level within 1e-6 of VDD is printed as 1.0.
 
 ========  ============  ========  ==========
 cell      corner        high      low
@@ -129,9 +210,15 @@ xor2_1    ff_n40C_1v95  1.0       9.0e-08
 xnor2_1   tt_025C_1v80  0.999999  7.1e-07
 xnor2_1   ss_100C_1v60  0.999988  9.2e-06
 xnor2_1   ff_n40C_1v95  1.0       9.0e-08
+and2_1    tt_025C_1v80  1.0       4.3e-08
+and2_1    ss_100C_1v60  1.0       6.7e-07
+and2_1    ff_n40C_1v95  1.0       8.0e-09
+or2_1     tt_025C_1v80  0.999992  3.0e-07
+or2_1     ss_100C_1v60  0.999993  3.6e-06
+or2_1     ff_n40C_1v95  0.999992  3.9e-08
 ========  ============  ========  ==========
 
-The bench reads a level as settled when it moved less than 0.2% of VDD over the last 1 ns of its 5 ns step. A level that has not settled, or a missing node, leaves the figures unprinted, so the spec row fails. The tests in ``tests/swing.test`` check the pick of the lowest high and the highest low on stand-in netlists, the settle limit from both sides, a missing node, and one vector of each cell against a DC operating point of the same netlist.
+The bench reads a level as settled when it moved less than 0.2% of VDD over the last 1 ns of its 5 ns step. A level that has not settled, or a missing node, leaves the figures unprinted, so the spec row fails. The tests in ``tests/swing.test`` check the pick of the lowest high and the highest low on stand-in netlists, the settle limit from both sides, a missing node, and one vector of each cell against a DC operating point of the same netlist, the weak level for and2_1 and or2_1.
 
 inv_4
 -----
@@ -191,7 +278,7 @@ All three gates share one nFET diffusion from y = 0.315 to 1.215 um. Both gate c
 Against sky130_fd_sc_hs
 -----------------------
 
-tgmux2_1, xor2_1, xnor2_1, buf_2 and inv_4 are held to their sky130_fd_sc_hs counterparts (mux2_1, xor2_1, xnor2_1, buf_2 and inv_4) on the bench of the cell study, which the *Comparison with sky130_fd_sc_hs* guide describes. Each target must hold at every corner and at loads of 5 and 10 fF.
+tgmux2_1, xor2_1, xnor2_1, buf_2, inv_4, and2_1 and or2_1 are held to their sky130_fd_sc_hs counterparts (mux2_1, xor2_1, xnor2_1, buf_2, inv_4, and2_1 and or2_1) on the bench of the cell study, which the *Comparison with sky130_fd_sc_hs* guide describes. Each target must hold at every corner and at loads of 5 and 10 fF.
 
 ======================  ==========================================
 figure                  target
@@ -202,7 +289,7 @@ area                    the area goal, no greater than the hs cell's
 energy per transition   at most 1.2 times the hs cell's
 ======================  ==========================================
 
-These figures are from ``make compare-cells`` at commit 27f1059, and those of ff_n40C_1v95 at commit f2c8763 (``reports/compare_hs.txt``). Delays are in ps, and the last two columns are ratios to hs.
+These figures are from ``make compare-cells`` at commit 27f1059, those of ff_n40C_1v95 at commit f2c8763, and those of and2_1 and or2_1 at commit 8e08028 (``reports/compare_hs.txt``). Delays are in ps, and the last two columns are ratios to hs.
 
 ========  ============  =====  ===================  =================  ======
 cell      corner        load   worst delay          largest arc ratio  energy
@@ -237,9 +324,21 @@ xnor2_1   ss_100C_1v60  5 fF   320.8 against 168.4  3.28               1.71
 xnor2_1   ss_100C_1v60  10 fF  364.1 against 236.6  2.65               1.72
 xnor2_1   ff_n40C_1v95  5 fF   156.2 against 108.7  3.38               1.77
 xnor2_1   ff_n40C_1v95  10 fF  184.1 against 153.0  2.77               1.77
+and2_1    tt_025C_1v80  5 fF   282.7 against 95.6   2.96               1.51
+and2_1    tt_025C_1v80  10 fF  353.1 against 116.2  3.21               1.61
+and2_1    ss_100C_1v60  5 fF   757.9 against 134.7  5.83               1.57
+and2_1    ss_100C_1v60  10 fF  951.5 against 167.6  6.30               1.67
+and2_1    ff_n40C_1v95  5 fF   153.9 against 77.2   1.99               1.52
+and2_1    ff_n40C_1v95  10 fF  186.7 against 91.9   2.11               1.64
+or2_1     tt_025C_1v80  5 fF   522.9 against 137.7  6.58               1.18
+or2_1     tt_025C_1v80  10 fF  679.7 against 156.1  6.50               1.18
+or2_1     ss_100C_1v60  5 fF   641.2 against 196.6  5.80               1.11
+or2_1     ss_100C_1v60  10 fF  866.0 against 223.0  6.07               1.10
+or2_1     ff_n40C_1v95  5 fF   399.4 against 106.1  6.32               1.26
+or2_1     ff_n40C_1v95  10 fF  510.0 against 120.1  5.94               1.26
 ========  ============  =====  ===================  =================  ======
 
-buf_2 meets every target, with 5 sites against hs's 5. tgmux2_1 meets its worst delay, its energy and its area (8 sites against 9), and misses the arc target on its data inputs' rising arcs (A0 to X rise with A1=1 S=0 is the largest). xor2_1 meets its area (8 sites against 8) and misses the other three targets. Its slowest arc, B to X fall with A=1, takes 201.2 ps where hs takes 55.0 ps. xnor2_1 does the same with 7 sites against 7, and its arc furthest over its bound is B to Y fall with A=0, 177.1 ps against hs's 52.8 ps at tt and 5 fF. inv_4 meets every target at tt and ss with 5 sites against 5, and misses its arc target at ff_n40C_1v95, where A to Y fall takes 1.33 times hs's at 5 fF (the inv_4 section).
+buf_2 meets every target, with 5 sites against hs's 5. tgmux2_1 meets its worst delay, its energy and its area (8 sites against 9), and misses the arc target on its data inputs' rising arcs (A0 to X rise with A1=1 S=0 is the largest). xor2_1 meets its area (8 sites against 8) and misses the other three targets. Its slowest arc, B to X fall with A=1, takes 201.2 ps where hs takes 55.0 ps. xnor2_1 does the same with 7 sites against 7, and its arc furthest over its bound is B to Y fall with A=0, 177.1 ps against hs's 52.8 ps at tt and 5 fF. inv_4 meets every target at tt and ss with 5 sites against 5, and misses its arc target at ff_n40C_1v95, where A to Y fall takes 1.33 times hs's at 5 fF (the inv_4 section). and2_1 meets its area (5 sites against 5) and misses the other three targets at every corner. or2_1 misses its area (6 sites against 5), its worst delay and its arc target at every corner, and meets its energy target at tt and ss but not at ff_n40C_1v95 (1.26 times hs's). The slowest arc of each is the write of its weak level, which the section below explains.
 
 Why the transmission-gate cells miss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -270,10 +369,19 @@ tgmux2_1's rising data arcs need wider inner nFETs. Inner devices of 0.84/1.0 um
 
 The library therefore keeps tgmux2_1, xor2_1 and xnor2_1 as drawn, and ``signoff/pending`` holds their unmet goals with these reasons.
 
+Why the GDI cells miss
+~~~~~~~~~~~~~~~~~~~~~~
+
+Both GDI cells miss their worst-delay and arc targets on the write of their weak level. At ss_100C_1v60 and 5 fF, and2_1's B to X fall with A=1 takes 757.9 ps where hs's takes 129.9 ps, and or2_1's B to X rise with A=0 takes 641.2 ps where hs's takes 110.6 ps. hs builds both cells as a static NAND or NOR gate and an inverter, so neither has a weak level. The weak level approaches its rail less a threshold ever more slowly, and X follows it only through the output inverter's skew and then the keeper (the section on and2_1 and or2_1). The other arcs of and2_1 run 1.30 to 1.53 times hs's, and those of or2_1 1.07 to 1.51 times.
+
+Part of the gap is the nFET. With ``tclsh char/resize.tcl and2_1 -hs -model sky130_fd_pr__nfet_01v8_lvt=sky130_fd_pr__nfet_01v8`` at commit a30c5d0, hs's own and2_1 on the standard-Vt nFET runs 1.08 to 1.15 times hs's worst delay and its largest arc ratio is 1.11 to 1.16, and or2_1 does the same with 1.10 to 1.11 and 1.10 to 1.13. So no cell of hs's circuit and sizes meets the worst-delay target on nfet_01v8, and the GDI cells are further behind by the weak write. and2_1 spends 1.51 to 1.67 times hs's energy, mostly in the output inverter while ``pass`` sits between the rails, and or2_1 1.10 to 1.26 times.
+
+The library keeps both cells as drawn, because the weak write is the circuit that the plan names, and ``signoff/pending`` holds their unmet goals with these reasons.
+
 Goals against hs
 ~~~~~~~~~~~~~~~~
 
-``benches/arcs.tcl`` writes ``benches/arcs_CELL.sp`` for buf_2, inv_4, tgmux2_1, xor2_1 and xnor2_1 from ``cells/cells.tcl``. The deck steps the inputs through every arc and side state of the cell with the study's edge (50 ps from 20% to 80%), drives one copy of the cell into 5 fF and one into 10 fF, each from its own supply, and prints the slowest arc at each load (``worst_5f_ps``, ``worst_10f_ps``) and the energy per transition averaged over every arc (``energy_5f_fj``, ``energy_10f_fj``). An arc's energy is the supply's charge over its 2 ns step times VDD, less the leakage that the supply draws over the step's last 0.5 ns, and less the load's C·VDD² where the output rises, as in the study. For every cell but buf_2 it also prints the arc that the study found furthest over its bound (``held_5f_ps``, ``held_10f_ps``).
+``benches/arcs.tcl`` writes ``benches/arcs_CELL.sp`` for buf_2, inv_4, tgmux2_1, xor2_1, xnor2_1, and2_1 and or2_1 from ``cells/cells.tcl``. The deck steps the inputs through every arc and side state of the cell with the study's edge (50 ps from 20% to 80%), drives one copy of the cell into 5 fF and one into 10 fF, each from its own supply, and prints the slowest arc at each load (``worst_5f_ps``, ``worst_10f_ps``) and the energy per transition averaged over every arc (``energy_5f_fj``, ``energy_10f_fj``). An arc's energy is the supply's charge over its 2 ns step times VDD, less the leakage that the supply draws over the step's last 0.5 ns, and less the load's C·VDD² where the output rises, as in the study. For every cell but buf_2 it also prints the arc that the study found furthest over its bound (``held_5f_ps``, ``held_10f_ps``).
 
 ========  ================================
 cell      held arc
@@ -282,10 +390,12 @@ tgmux2_1  A0 to X rise with A1=1 S=0
 xor2_1    B to X fall with A=1
 xnor2_1   B to Y fall with A=0
 inv_4     A to Y fall
+and2_1    B to X fall with A=1
+or2_1     B to X rise with A=0
 ========  ================================
 
 
-``signoff/pusheet.toml`` has one stretch row for each figure and corner, because hs's figures differ from corner to corner, and a ``[[goal]]`` on each row's figure bounds it. A worst-delay goal is hs's worst delay at that corner and load, an arc goal is 1.2 times hs's same arc, and an energy goal is 1.2 times hs's energy, all from ``make compare-cells``, at commit 11cf3e5 for buf_2, tgmux2_1 and xor2_1 and at commit 27f1059 for inv_4 and xnor2_1, and at commit f2c8763 for every row of ff_n40C_1v95. A change that slows a cell past hs, or makes it spend more, fails ``goals``. Every goal of buf_2 passes, and so do inv_4's but its held-arc goals at ff_n40C_1v95, and tgmux2_1's worst-delay and energy goals. xor2_1's and xnor2_1's goals, tgmux2_1's held-arc goals and inv_4's held-arc goals at ff_n40C_1v95 fail and stand in ``signoff/pending`` (``pusheet:goals:spec.xor2_1_*``, ``pusheet:goals:spec.xnor2_1_*``, ``pusheet:goals:spec.tgmux2_1_held_*`` and ``pusheet:goals:spec.inv_4_held_*_ff``).
+``signoff/pusheet.toml`` has one stretch row for each figure and corner, because hs's figures differ from corner to corner, and a ``[[goal]]`` on each row's figure bounds it. A worst-delay goal is hs's worst delay at that corner and load, an arc goal is 1.2 times hs's same arc, and an energy goal is 1.2 times hs's energy, all from ``make compare-cells``, at commit 11cf3e5 for buf_2, tgmux2_1 and xor2_1, at commit 27f1059 for inv_4 and xnor2_1, at commit f2c8763 for every other row of ff_n40C_1v95, and at commit 8e08028 for every row of and2_1 and or2_1. A change that slows a cell past hs, or makes it spend more, fails ``goals``. Every goal of buf_2 passes, and so do inv_4's but its held-arc goals at ff_n40C_1v95, and tgmux2_1's worst-delay and energy goals. or2_1 meets its energy goals at tt and ss. xor2_1's, xnor2_1's and and2_1's goals, or2_1's worst-delay and held-arc goals and its energy goals at ff_n40C_1v95, tgmux2_1's held-arc goals and inv_4's held-arc goals at ff_n40C_1v95 fail and stand in ``signoff/pending`` (``pusheet:goals:spec.xor2_1_*``, ``pusheet:goals:spec.xnor2_1_*``, ``pusheet:goals:spec.and2_1_*``, ``pusheet:goals:spec.or2_1_worst_*``, ``pusheet:goals:spec.or2_1_held_*``, ``pusheet:goals:spec.or2_1_energy_*_ff``, ``pusheet:goals:spec.tgmux2_1_held_*`` and ``pusheet:goals:spec.inv_4_held_*_ff``).
 
 Run on the extracted netlists with ``tclsh scripts/sim.tcl -corner CORNER -netlist build/extracted/CELL.spice benches/arcs_CELL.sp``, the decks give every arc delay of the study's report to 0.1 ps and every energy to 0.01 fJ at every corner. ``tests/arcs.test`` checks the deck's pick of the slowest and the held arc on a stand-in xor2_1 whose output follows A after 100 ps and B after 200 ps, checks that a stand-in drawing nothing from its supply gives minus half the load's C·VDD² as its mean energy, and compares buf_2's deck with the characteriser's own arc deck at the same edge and loads, within 0.5 ps and 1%.
 

@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before any design work, and every finding below was shown with a failing case and fixed in the plan. This table says, for each finding, what now covers it in the repository. Where the part that will carry the covering test is not built yet, the table names that part, and the part stands as an ``unbuilt:`` row in ``signoff/pending``.
 
-The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification. R16 to R20 come from the review of the plan's changes, which worked cases through the changed parts, and are quoted from it. R21 to R24 are the four repairs that the review after the first cells and the layer audit asked for, with its failing cases. R25 to R27 were found while the project's own checks were built. R28 to R31 come from the review of the plan's changes for the fast corner, the flip-flop and the kit's findings, and are quoted from it.
+The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification. R16 to R20 come from the review of the plan's changes, which worked cases through the changed parts, and are quoted from it. R21 to R24 are the four repairs that the review after the first cells and the layer audit asked for, with its failing cases. R25 to R27 were found while the project's own checks were built. R28 to R31 come from the review of the plan's changes for the fast corner, the flip-flop and the kit's findings, and are quoted from it. R32 was found while or2_1 was designed.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - At ss_100C_1v60 a basic GDI AND passes both a weak 1 and a weak 0; with a keeper one of the two writes stays short of every trip point, so the cell sticks.
      - and2_1 uses the NAND form and or2_1 the NOR form, so only one polarity is weak, and the output-driven keeper is off while that level is written.
-     - The swing benches exist for tgmux2_1, xor2_1 and xnor2_1 (``benches/swing_tgmux2_1.sp``, ``benches/swing_xor2_1.sp``, ``benches/swing_xnor2_1.sp``). They step through every ordered pair of input vectors, so each level of the pass node is written from the opposite one, and ``signoff run signoff/pusheet.toml`` runs them at all three corners on the extracted netlists. Not built yet: and2_1 and or2_1, the cells with weak levels (``unbuilt:cell:and2_1``, ``unbuilt:cell:or2_1``), their swing benches and ``signoff`` logic at ss.
+     - and2_1 and or2_1 are drawn, and ``benches/swing_and2_1.sp`` and ``benches/swing_or2_1.sp`` step through every ordered pair of input vectors, so each level of ``pass`` is written from the opposite one. ``signoff run signoff/pusheet.toml`` runs them at all three corners on the extracted netlists, where every level of both cells settles within 1e-5 of VDD from its rail, and its ``logic`` check passes both cells at every corner, ss_100C_1v60 included. ``tclsh benches/keeper.tcl`` (``reports/keeper.txt``) gives the weakest write against each keeper and the sag with the keeper removed at ss_100C_1v60, and ``tests/keeper.test`` compares that sag and that write with decks of its own. ``tests/swing.test`` checks each cell's weak level against a DC operating point. The fix did not reach or2_1's keeper, which R32 covers.
    * - R7
      - high
      - 6,142 of the 6,143 TEXT elements of sky130_fd_sc_hd.gds carry MAG, and Magic writes MAG on flabel ports; a reader that stops on any magnification stops on the first label.
@@ -169,3 +169,8 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - Magic writes 81/4 only where a device is drawn, so the library's tap and fill_1 have none, and a rule that an outline must equal 81/4 leaves both unjudged.
      - Only an 81/4 that is present can disagree; a cell without one is judged by its boundary and LEF SIZE.
      - Today every check takes the outline from the boundary pair 235/4 and reads no 81/4, so ``bin/pusheet check libraries/pusheet.tcl`` judges tap and fill_1 in all thirteen checks and is clean on both (``reports/pusheet.txt``). The comparison with 81/4 where it is present is not built yet (``unbuilt:check:outline``).
+   * - R32
+     - high
+     - The NOR form of or2_1 writes every high through the B inverter's pFET and the GDI pFET in series, while the keeper nFET that holds the low is on with its full gate drive. At the narrowest width that the template allows, 0.42 um at L = 0.15 um, that keeper holds ``pass`` at 0.14 of VDD at ss_100C_1v60, so no high is written.
+     - or2_1's keeper is an nFET gated by X in series with an nFET gated by B. Every high of or2_1 is written with B low, so the keeper is off for every such write. The cell needs a sixth site for the second device.
+     - ``reports/keeper.txt`` holds or2_1 with a keeper gated by X alone, blocked, and as drawn, writing both levels at ss_100C_1v60. The swing bench and ``logic`` of ``signoff run signoff/pusheet.toml`` pass or2_1 as drawn at every corner. Its area goal of 5 sites stands in ``signoff/pending`` (``pusheet:goals:or2_1.area_um2``).

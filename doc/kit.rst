@@ -555,7 +555,7 @@ The cut is then held to the pin's li1 in the LEF.
 
 - A cut inside the pin's li1 is a via on the pin, and its track is counted.
 - A cut that overlaps the pin's li1 but is not inside it is also a via on the pin, and its track is counted. The report gives how far the cut reaches past the pin, as the least distance by which the pin's li1 boxes must grow to cover it. The via's own li1 joins the pin there.
-- A pin with no via on it is reached some other way. A via whose li1 touches the pin while its cut does not overlap it is a via off the pin, and an li1 wire of the net that touches the pin is an li1 wire. Both are listed.
+- A pin with no via on it is reached some other way. A via whose li1 touches the pin while its cut does not overlap it is a via off the pin, an li1 wire of the net that touches the pin is an li1 wire, and a met1 wire or via landing of the net that touches met1 of the pin itself is met1 onto the pin's own met1 (pin X of and2_1 carries met1). All three are listed.
 - A pin on a net without routing, or that nothing of its net touches, is not reached, and is listed.
 
 The report
@@ -579,7 +579,7 @@ Below the table the report lists every landing on a track that the kit calls unr
 Results
 ~~~~~~~
 
-These figures are from ``make block`` at commit 17a8b6d, with inv_4 and xnor2_1 in the library. The block has 2200 instances and 1044 li1-to-met1 vias, and every via lies on an instance pin of the library's cells. Each of those pins has a via on it. None is reached by an li1 wire or a via beside it, and none is left unreached.
+These figures are from ``make block`` at commit 17a8b6d, with inv_4 and xnor2_1 in the library. The report of the block with and2_1 and or2_1 (``make block`` at commit 86a6871) lists 35 and2_1 X pins that the router reached on their own met1 and no pin not reached, and it is not discussed here. The block has 2200 instances and 1044 li1-to-met1 vias, and every via lies on an instance pin of the library's cells. Each of those pins has a via on it. None is reached by an li1 wire or a via beside it, and none is left unreached.
 
 ========  ===  ==============  ====  ==============================  =========  ========================
 cell      pin  kit tracks      pins  vias by track                   off track  cut past the pin
@@ -635,7 +635,7 @@ so the cut's centre is at (25.200, 11.285) um. The cell is placed FS at (24.960,
 Tests
 ~~~~~
 
-``tests/pin_access.test`` runs the script in OpenROAD on small routed DEFs that ``tests/cases/pin_access_block.tcl`` writes, with the platform's LEF, the way ``make block`` runs it on the block. Each DEF places inv_1 in rows at y = 0, 3.33 and 6.66 um, and each via's point is worked out by hand in the case file.
+``tests/pin_access.test`` runs the script in OpenROAD on small routed DEFs that ``tests/cases/pin_access_block.tcl`` writes, with the platform's LEF, the way ``make block`` runs it on the block. Each DEF places inv_1, and and2_1 for the cases of its met1, in rows at y = 0, 3.33 and 6.66 um, and each via's point is worked out by hand in the case file.
 
 ==============================  =============================================================  =====================================================
 case                            just past                                                      just inside
@@ -647,4 +647,4 @@ unreachable                     a landing on track 1 when the kit gives A tracks
 minimum                         buf_2 A with 2 crossings (MINIMUM) and 1 (BELOW MINIMUM)       buf_2 A with 3 crossings, not flagged
 ==============================  =============================================================  =====================================================
 
-Vias on A in FS, FN and S and on Y in FS are counted on tracks 1 and 5. Y is placed so that reading FS as N would put its via on track 3, and A so that its via would miss the pin. A pin reached by an li1 wire and a pin on an unrouted net are listed as such. A missing DEF, a DEF cut off in its components, a DEF with no via, an instance placed W and a missing kit report each make the script exit 1, and so do kit reports with no ``access`` section, with the check not run, with a pin missing, a pin line garbled or miscounted, a pin the LEF does not hold, or a pin listed twice.
+Vias on A in FS, FN and S and on Y in FS are counted on tracks 1 and 5. Y is placed so that reading FS as N would put its via on track 3, and A so that its via would miss the pin. A pin reached by an li1 wire and a pin on an unrouted net are listed as such. A met1 wire onto the met1 of and2_1 X is listed as reaching the pin on its own met1, and one whose edge lies 1 nm clear of that met1 leaves the pin not reached. A missing DEF, a DEF cut off in its components, a DEF with no via, an instance placed W and a missing kit report each make the script exit 1, and so do kit reports with no ``access`` section, with the check not run, with a pin missing, a pin line garbled or miscounted, a pin the LEF does not hold, or a pin listed twice.
