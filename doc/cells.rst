@@ -148,7 +148,7 @@ The slowest arc of each cell is the write of its weak level, B to X fall with A=
 Keeper
 ~~~~~~
 
-A keeper that is too strong blocks the writes against the level that it holds, and one that is too weak leaves the weak level short of the rail. ``tclsh benches/keeper.tcl`` changes the keeper of each extracted netlist, runs the cell's swing and arc benches on it at ss_100C_1v60, and writes ``reports/keeper.txt``. The weakest write is the slowest arc that moves ``pass`` away from the level that the keeper holds, at 5 fF, and it is blocked when X never follows within the bench's 2 ns step. High and low are the lowest high and the highest low of ``pass`` after each 5 ns step of the swing bench, settled or not. These figures are from the run at commit 17fda82.
+A keeper that is too strong blocks the writes against the level that it holds, and one that is too weak leaves the weak level short of the rail. ``tclsh benches/keeper.tcl`` changes the keeper of each extracted netlist, runs the cell's swing and arc benches on it at ss_100C_1v60, and writes ``reports/keeper.txt``. The weakest write is the slowest arc that moves ``pass`` away from the level that the keeper holds, at 5 fF, and it is blocked when X never follows within the bench's 2 ns step. High and low are the lowest high and the highest low of ``pass`` after each 5 ns step of the swing bench, settled or not. These figures are from the run at commit b38383b.
 
 ======  =====================================  =============================  ======  ======
 cell    keeper                                 weakest write                  high    low
