@@ -165,7 +165,7 @@ or2_1   1.68 um, gated by X and B              314.5 ps (B fall A=0)          1.
 or2_1   0.42 um, gated by X alone              blocked (A fall B=0)           0.1447  0.0000
 ======  =====================================  =============================  ======  ======
 
-Without its keeper, and2_1's weak high sags to 0.61 of VDD and or2_1's weak low stays at 0.35 of VDD, both far outside the stated swing of 0.90 and 0.10. and2_1's keeper is drawn at the narrowest width the template allows, 0.42 um, and the low write still passes at twice that width but is blocked from three times it. A weaker keeper would need a longer gate, which the template does not allow, so the study's weak end is the keeper removed. or2_1's keeper holds at every width once B gates it, and with X alone it blocks even at 0.42 um. The second and third rows of each cell are the netlists that ``signoff`` judges, and their high and low agree with the swing table below.
+Without its keeper, and2_1's weak high sags to 0.61 of VDD and or2_1's weak low stays at 0.35 of VDD, both far outside the stated swing of 0.90 and 0.10. and2_1's keeper is drawn at the narrowest width the template allows, 0.42 um, and the low write still passes at twice that width but is blocked from three times it. A weaker keeper would need a longer gate, which the template does not allow, so the study's weak end is the keeper removed. or2_1's keeper holds at every width once B gates it, and with X alone it blocks even at 0.42 um. The rows marked as drawn are the netlists that ``signoff`` judges, and their high and low agree with the swing table below.
 
 The tests in ``tests/keeper.test`` check each change of the netlist, the pick of the lowest high and the highest low and of the slowest write with the extreme first and last, an arc echoed after a failed measure, a write 1 ps past and 1 ps inside the 2 ns step, and garbled and missing figures. They compare the sag of each cell without its keeper with a single write of a deck of their own, within 0.01 of VDD, and and2_1's weakest write as drawn with a single arc of a deck of their own, within 1 ps. ngspice keeps the last value of a variable whose measure failed, so the arc bench echoes the previous arc's delay for an arc whose output never crosses. The study reads the failed measure instead, and ``signoff`` voids such a run.
 
