@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before any design work, and every finding below was shown with a failing case and fixed in the plan. This table says, for each finding, what now covers it in the repository. Where the part that will carry the covering test is not built yet, the table names that part, and the part stands as an ``unbuilt:`` row in ``signoff/pending``.
 
-The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification. R16 to R20 come from the review of the plan's changes, which worked cases through the changed parts, and are quoted from it. R21 to R24 are the four repairs that the review after the first cells and the layer audit asked for, with its failing cases. R25 to R27 were found while the project's own checks were built. R28 to R31 come from the review of the plan's changes for the fast corner, the flip-flop and the kit's findings, and are quoted from it. R32 is the repair that a review of the kit's report on sky130_fd_sc_hd asked for, with the failing cases that the review gave.
+The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification. R16 to R20 come from the review of the plan's changes, which worked cases through the changed parts, and are quoted from it. R21 to R24 are the four repairs that the review after the first cells and the layer audit asked for, with its failing cases. R25 to R27 were found while the project's own checks were built. R28 to R31 come from the review of the plan's changes for the fast corner, the flip-flop and the kit's findings, and are quoted from it. R32 is the repair that a review of the kit's report on sky130_fd_sc_hd asked for, with the failing cases that the review gave. R33 was found while or2_1 was designed.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - At ss_100C_1v60 a basic GDI AND passes both a weak 1 and a weak 0; with a keeper one of the two writes stays short of every trip point, so the cell sticks.
      - and2_1 uses the NAND form and or2_1 the NOR form, so only one polarity is weak, and the output-driven keeper is off while that level is written.
-     - The swing benches exist for tgmux2_1, xor2_1 and xnor2_1 (``benches/swing_tgmux2_1.sp``, ``benches/swing_xor2_1.sp``, ``benches/swing_xnor2_1.sp``). They step through every ordered pair of input vectors, so each level of the pass node is written from the opposite one, and ``signoff run signoff/pusheet.toml`` runs them at all three corners on the extracted netlists. Not built yet: and2_1 and or2_1, the cells with weak levels (``unbuilt:cell:and2_1``, ``unbuilt:cell:or2_1``), their swing benches and ``signoff`` logic at ss.
+     - and2_1 and or2_1 are drawn, and ``benches/swing_and2_1.sp`` and ``benches/swing_or2_1.sp`` step through every ordered pair of input vectors, so each level of ``pass`` is written from the opposite one. ``signoff run signoff/pusheet.toml`` runs them at all three corners on the extracted netlists, where every level of both cells settles within 1e-5 of VDD from its rail, and its ``logic`` check passes both cells at every corner, ss_100C_1v60 included. ``tclsh benches/keeper.tcl`` (``reports/keeper.txt``) gives the weakest write against each keeper and the sag with the keeper removed at ss_100C_1v60, and ``tests/keeper.test`` compares that sag and that write with decks of its own. ``tests/swing.test`` checks each cell's weak level against a DC operating point. The fix did not reach or2_1's keeper, which R32 covers.
    * - R7
      - high
      - 6,142 of the 6,143 TEXT elements of sky130_fd_sc_hd.gds carry MAG, and Magic writes MAG on flabel ports; a reader that stops on any magnification stops on the first label.
@@ -174,3 +174,8 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - The HD report held 4,416 findings, and eight causes made many of them false as worded. ``lef_pins`` compared a VNB pin with the whole substrate, which no LEF writer gives (about 850 findings, sky130_fd_sc_hd__a2111o_1 among them). The seven isolated-well level shifters were judged by a one-row 236/0 under a two-row 81/4 and SIZE (about 130). 13 fill, tap and probe cells without 236/0 were reported by six checks (about 80). Nets stopped at met1, so the met2 to met5 of probec_p_8's pins were reported as undrawn (about 25). The labels of the cells that macro_sparecell places were read as its own (8). ``lef_obs`` expected the met1 of a labelled net that the LEF gives no pin as pin metal (3). Abutment approaches were measured along x alone, so probec_p_8's met1 stub at y = 2.59 to 2.85 um was flagged against met1 0.25 um below it (4). dfbbp_1's RESET_B label, 40 nm beside its 67/16 shape, gave four findings in three checks (3 false).
      - A well pin is held within its well and pin shapes. Each cell's outline is decided once from the boundary, 81/4 and the LEF SIZE, and a missing or disagreeing boundary is one ``template`` finding. Nets grow through via to via4 up to met5, broken at metal resistors and shorts. Labels of placed cells are left out. ``lef_obs`` takes as pin metal the met1 of the pins that the macro holds. Held layers are profiled as shapes near each edge and judged in two dimensions. A label off its pin shape but on its conductor is one finding and its net grows from that conductor.
      - ``tests/findings.test`` with ``tests/cases/finding_cells.tcl`` (GDS and LEF written by the kit's writers): the well pin cases of R28, eight outline cases from agreement to no outline at all and ``findings-outline-labels``, ``net_stack``, ``net_stack_short``, ``net_no_via4``, ``net_short`` and ``net_short_joined``, ``child_parent`` and ``child_own_label``, ``label_on_pin``, ``label_beside_pin`` and ``label_off_conductor`` across every check that reads them, ``obs_pin_missing`` and ``obs_pin_missing_bare``, and the kit runs ``findings-kit-outlines`` and ``findings-kit-r31``. ``tests/abutment.test`` judges a met1 stub 0.2 um past an edge against met1 0.2, 0.14 and 0.135 um above it and 0.1 by 0.1 and 0.1 by 0.095 um from its corner, in both orders, and ``abutment-held-nearest`` takes the nearer of two shapes in either order. ``scripts/hd_classes.tcl`` sorts every finding of the HD report into 27 classes, and KLayout confirms every sample of each at commit 91bd2cc (the *QA kit* guide, Classes of findings).
+   * - R33
+     - high
+     - The NOR form of or2_1 writes every high through the B inverter's pFET and the GDI pFET in series, while the keeper nFET that holds the low is on with its full gate drive. At the narrowest width that the template allows, 0.42 um at L = 0.15 um, that keeper holds ``pass`` at 0.14 of VDD at ss_100C_1v60, so no high is written.
+     - or2_1's keeper is an nFET gated by X in series with an nFET gated by B. Every high of or2_1 is written with B low, so the keeper is off for every such write. The cell needs a sixth site for the second device.
+     - ``reports/keeper.txt`` holds or2_1 with a keeper gated by X alone, blocked, and as drawn, writing both levels at ss_100C_1v60. The swing bench and ``logic`` of ``signoff run signoff/pusheet.toml`` pass or2_1 as drawn at every corner. Its area goal of 5 sites stands in ``signoff/pending`` (``pusheet:goals:or2_1.area_um2``).
