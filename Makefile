@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 
-CELLS := inv_1 tgmux2_1 xor2_1 buf_2 conb_1 inv_4 xnor2_1 tap fill_1
+CELLS := inv_1 tgmux2_1 xor2_1 buf_2 conb_1 inv_4 xnor2_1 dfxtp_1 tap fill_1
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xor2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 SITE := pusheet_unit

@@ -4,6 +4,7 @@ namespace eval ::pusheet {}
 
 # Ports are in netlist order. Functions use Liberty syntax.
 # Each pass node is named as in the schematic, with the level it settles to as a function of the inputs.
+# A flip-flop names its clock, data and stored state in ff, and its outputs and pass nodes may read the state.
 set ::pusheet::cells {
     inv_1 {
         kind logic
@@ -67,6 +68,16 @@ set ::pusheet::cells {
         outputs {Y {(A&B) | (!A&!B)}}
         drive 1
         pass_nodes {pass {(A&!B) | (!A&B)}}
+    }
+    dfxtp_1 {
+        kind logic
+        sites 17
+        ports {CLK D VGND VNB VPB VPWR Q}
+        inputs {CLK D}
+        outputs {Q {IQ}}
+        drive 1
+        pass_nodes {master {(!CLK&!D) | (CLK&!IQ)} slave {IQ}}
+        ff {clocked_on CLK next_state D state IQ}
     }
     tap {
         kind tap
