@@ -33,7 +33,7 @@ BLOCK_SYNTH := build/block/secded_decoder_synth.v
 HD_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 HD_LEFS := build/lef/sky130_fd_sc_hd.cells
 HS_CELLS := sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__mux2_1 sky130_fd_sc_hs__xor2_1 sky130_fd_sc_hs__buf_2 sky130_fd_sc_hs__conb_1 \
-    sky130_fd_sc_hs__inv_4 sky130_fd_sc_hs__xnor2_1
+    sky130_fd_sc_hs__inv_4 sky130_fd_sc_hs__xnor2_1 sky130_fd_sc_hs__dfxtp_1
 HS_GDS := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
 HS_PLAIN := $(HS_CELLS:%=build/compare/magic/%.spice)
 HS_SCHEMATICS := $(HS_CELLS:%=build/compare/schematic/%.spice)

@@ -12,6 +12,7 @@ namespace eval ::compare {
         conb_1 sky130_fd_sc_hs__conb_1
         inv_4 sky130_fd_sc_hs__inv_4
         xnor2_1 sky130_fd_sc_hs__xnor2_1
+        dfxtp_1 sky130_fd_sc_hs__dfxtp_1
     }
 
     # Input transition from 20% to 80% in ns, and output loads in pF

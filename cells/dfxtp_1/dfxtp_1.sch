@@ -10,7 +10,7 @@ T {master latch} 860 -300 0 0 0.3 0.3 {}
 T {slave latch} 1860 -300 0 0 0.3 0.3 {}
 T {output} 2660 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 150 0 0 {name=M1
-W=0.74
+W=0.98
 L=0.15
 nf=1
 mult=1
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 1520 -180 2 0 {name=l62 sig_type=std_logic lab=master_n}
 C {devices/lab_pin.sym} 1520 -120 2 0 {name=l63 sig_type=std_logic lab=slave}
 C {devices/lab_pin.sym} 1520 -150 2 0 {name=l64 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 150 0 0 {name=M17
-W=0.74
+W=1.0
 L=0.15
 nf=1
 mult=1

@@ -32,12 +32,13 @@ namespace eval ::pusheet::draw {
     set g12 7.40
     set clk_n_x 7.74
 
-    # Draw the nFET diffusion: 0.42 um in the chain, taller under the clk_p, master, slave and output stages
+    # Draw the nFET diffusion: 0.42 um in the chain, taller under the inverters that drive clk_p, master_n, slave_n, Q and clk_n
     rect ndiff 0.135 0.315 6.185 0.735
     rect ndiff 0.135 0.315 0.925 1.055
     rect ndiff 3.075 0.315 3.725 0.865
-    rect ndiff 5.395 0.315 6.185 1.055
-    rect ndiff 6.455 0.315 7.865 1.055
+    rect ndiff 5.395 0.315 6.185 1.315
+    rect ndiff 6.455 0.315 7.245 1.055
+    rect ndiff 7.075 0.315 7.865 1.295
 
     # Draw the pFET diffusion: 0.42 um under the clocked inverters, 0.78 um or 1.12 um elsewhere
     rect pdiff 0.135 2.595 6.185 3.015
@@ -66,7 +67,7 @@ namespace eval ::pusheet::draw {
     # Mark the transistors
     foreach {column n_top p_bottom} [list $g1 1.055 1.895 $g2 0.735 2.235 $g3 0.735 2.235 $g4 0.735 2.595 \
             $g5 0.735 2.595 $g6 0.865 2.235 $g7 0.735 2.235 $g8 0.735 2.595 $g9 0.735 2.595 \
-            $g10 1.055 2.235 $g11 1.055 1.895 $g12 1.055 1.895] {
+            $g10 1.315 2.235 $g11 1.055 1.895 $g12 1.295 1.895] {
         gate scnfet [expr {$column - 0.075}] 0.315 [expr {$column + 0.075}] $n_top
         gate scpfet [expr {$column - 0.075}] $p_bottom [expr {$column + 0.075}] 3.015
     }
@@ -123,7 +124,7 @@ namespace eval ::pusheet::draw {
     pad $g8 1.91 1.21 2.075
     pad $g9 1.91 0.84 2.075
     pad $g10 1.91 1.745 2.12
-    pad $g11 1.45 0.84 1.615
+    pad $g11 1.575 0.84 1.74
 
     # Bring clk_p, clk_n and the latch nets across the cell on met1 tracks 2 to 5
     met1_link [::pusheet::track_y 3] $clk_p_x $g4 $g7 $g8
@@ -135,7 +136,7 @@ namespace eval ::pusheet::draw {
 
     # Contact the input gates for pins D and CLK
     set d_pin [pad $g2 1.36 0.735 2.585]
-    set clk_pin [pad $g12 1.45 0.735 2.585]
+    set clk_pin [pad $g12 1.575 0.735 2.585]
 
     # Label the ports in the PDK's order
     pin CLK locali {*}$clk_pin 1 input signal
