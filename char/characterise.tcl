@@ -17,6 +17,7 @@ source [file join $::char::root cells cells.tcl]
 source [file join $::char::root cells logic.tcl]
 source [file join $::char::root scripts models.tcl]
 source [file join $::char::root char kitref.tcl]
+source [file join $::char::root char sequential.tcl]
 
 # Return n points spaced evenly on a log scale from low to high
 proc ::char::geometric {low high count} {
@@ -219,6 +220,10 @@ proc ::char::jobs {library corners cells} {
             set base [dict create cell $cell ports [dict get $fields ports] inputs [dict get $fields inputs] \
                 corner_name [dict get $corner name] process [dict get $corner process] \
                 vdd [dict get $corner vdd] temp [dict get $corner temp] netlist $netlist]
+            if {[dict exists $fields ff]} {
+                lappend jobs {*}[ff_jobs $library $corner $cell $base]
+                continue
+            }
             lappend jobs [dict replace $base kind leakage key [list leakage [dict get $corner name] $cell]]
             if {![llength [dict get $fields inputs]]} {
                 continue
@@ -256,11 +261,15 @@ proc ::char::netlist {library cell} {
 # Return the folder of a job
 proc ::char::folder {library job} {
     set words [list [dict get $job kind] [dict get $job corner_name] [dict get $job cell]]
-    if {[dict get $job kind] eq "arc"} {
-        lappend words [dict get $job input]
-        dict for {pin level} [dict get $job side] {
-            lappend words $pin$level
+    switch -- [dict get $job kind] {
+        arc {
+            lappend words [dict get $job input]
+            dict for {pin level} [dict get $job side] {
+                lappend words $pin$level
+            }
         }
+        ff_constraint { lappend words [dict get $job check] [dict get $job edge] }
+        ff_pulse { lappend words [dict get $job level] }
     }
     return [file join [dict get $library folder] runs [join $words _]]
 }
@@ -293,7 +302,16 @@ proc ::char::start {library job} {
     set folder [folder $library $job]
     file delete -force $folder
     file mkdir $folder
-    set deck [expr {[dict get $job kind] eq "arc" ? [arc_deck $job] : [leakage_deck $job]}]
+    switch -- [dict get $job kind] {
+        arc { set deck [arc_deck $job] }
+        leakage { set deck [leakage_deck $job] }
+        ff_clock { set deck [ff_clock_deck $job] }
+        ff_quiet { set deck [ff_quiet_deck $job] }
+        ff_leakage { set deck [ff_leakage_deck $job] }
+        ff_constraint { set deck [ff_constraint_deck $job] }
+        ff_pulse { set deck [ff_pulse_deck $job] }
+        default { error "characterise: no deck for a job of kind [dict get $job kind]" }
+    }
     set handle [open [file join $folder run.sp] w]
     puts $handle $deck
     close $handle
@@ -327,8 +345,16 @@ proc ::char::collect {pipe job folder begun text} {
     incr state(done)
     set seconds [format %.1f [expr {([clock milliseconds] - $begun) / 1000.0}]]
     set label "[dict get $job kind] [dict get $job cell] at [dict get $job corner_name]"
-    if {[dict get $job kind] eq "arc"} {
-        set label "arc [dict get $job cell] [dict get $job input] ([side_label [dict get $job side]]) at [dict get $job corner_name]"
+    switch -- [dict get $job kind] {
+        arc {
+            set label "arc [dict get $job cell] [dict get $job input] ([side_label [dict get $job side]]) at [dict get $job corner_name]"
+        }
+        ff_constraint {
+            set label "[dict get $job check] [dict get $job cell] [dict get $job edge] at [dict get $job corner_name]"
+        }
+        ff_pulse {
+            set label "[dict get $job level] pulse [dict get $job cell] at [dict get $job corner_name]"
+        }
     }
     if {$status} {
         lappend state(failed) "$label: ngspice failed: $message"
@@ -520,7 +546,16 @@ proc ::char::header {corner} {
         "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");" "    \}" \
         "    power_lut_template (\"power_7_7\") \{" "        variable_1 : \"input_transition_time\";" \
         "        variable_2 : \"total_output_net_capacitance\";" "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");" \
-        "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");" "    \}"
+        "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");" "    \}" \
+        "    power_lut_template (\"power_7\") \{" "        variable_1 : \"input_transition_time\";" \
+        "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");" "    \}"
+    variable constraint_points
+    set index [join [lmap k [lsearch -all [lrepeat $constraint_points x] x] {expr {$k + 1}}] ", "]
+    lappend lines "    lu_table_template (\"constraint_${constraint_points}_${constraint_points}\") \{" \
+        "        variable_1 : \"related_pin_transition\";" "        variable_2 : \"constrained_pin_transition\";" \
+        "        index_1 (\"$index\");" "        index_2 (\"$index\");" "    \}" \
+        "    lu_table_template (\"pulse_${constraint_points}\") \{" "        variable_1 : \"related_pin_transition\";" \
+        "        index_1 (\"$index\");" "    \}"
     return $lines
 }
 
@@ -528,6 +563,9 @@ proc ::char::header {corner} {
 proc ::char::cell_group {library corner cell logs} {
     set corner_name [dict get $corner name]
     set fields [dict get $library cells $cell]
+    if {[dict exists $fields ff]} {
+        return [ff_group $library $corner $cell $logs]
+    }
     set inputs [dict get $fields inputs]
     set ports [dict get $fields ports]
     set lines [list "    cell (\"$cell\") \{" "        area : [format %.10f [dict get $fields area]];"]

@@ -7,8 +7,14 @@ namespace eval ::liberty2verilog {
     # Supply ports in the PDK's order, with the net each becomes without power pins
     variable supplies {VPWR supply1 VGND supply0 VPB supply1 VNB supply0}
 
-    # Groups a combinational model can't stand for
-    variable refused {ff latch ff_bank latch_bank statetable bus bundle test_cell}
+    # Groups these models can't stand for
+    variable refused {latch ff_bank latch_bank statetable bus bundle test_cell}
+
+    # Attributes of an ff group beyond a plain clock and next state
+    variable refused_ff {clear preset clear_preset_var1 clear_preset_var2 clocked_on_also next_state_also power_down_function}
+
+    # Constraint timing types and the check that each becomes
+    variable checks {setup_rising setuphold hold_rising setuphold min_pulse_width width}
 
     # Operators of the assignment and of the specify conditions
     variable assign_operators {not ~ and & or | xor ^}
@@ -464,12 +470,13 @@ proc ::liberty2verilog::read_cell {node templates point} {
         fail $cell "the name is no Verilog identifier"
     }
 
-    # Refuse what a combinational model can't stand for
+    # Refuse what these models can't stand for
     foreach child [lindex $node 3] {
         if {[lindex $child 0] eq "group" && [lindex $child 1] in $refused} {
             fail $cell "a [lindex $child 1] group, which these models don't handle"
         }
     }
+    set ff [read_ff $node $cell]
 
     # Collect the supplies
     set present {}
@@ -517,6 +524,33 @@ proc ::liberty2verilog::read_cell {node templates point} {
         fail $cell "no pin or pg_pin"
     }
 
+    # Translate the next state, which reads the inputs only
+    set names $inputs
+    if {[dict size $ff]} {
+        foreach pin [list [dict get $ff clock]] {
+            if {$pin ni $inputs} {
+                fail $cell "ff clocked_on \"[dict get $ff clocked_on]\" names $pin, which is no input pin"
+            }
+        }
+        dict set ff data [function_to_verilog [dict get $ff next_state] $cell "next_state" $inputs]
+        lappend names {*}[dict get $ff states]
+    }
+
+    # Translate the constraints on the inputs, which only a flip-flop has
+    set checks {}
+    dict for {name entry} $pins {
+        lassign $entry direction group
+        if {$direction ne "input"} {
+            continue
+        }
+        foreach timing [children $group group timing] {
+            if {![dict size $ff]} {
+                fail $cell "input $name has a timing group, which only a flip-flop's inputs have here"
+            }
+            lappend checks {*}[read_check $timing $name $cell $ff $templates]
+        }
+    }
+
     # Translate the functions and timing arcs of the outputs
     set assigns {}
     set paths {}
@@ -532,16 +566,135 @@ proc ::liberty2verilog::read_cell {node templates point} {
         if {$function eq ""} {
             fail $cell "output $name has no function"
         }
-        lappend assigns $name [function_to_verilog $function $cell "function of $name" $inputs]
+        lappend assigns $name [function_to_verilog $function $cell "function of $name" $names]
         foreach timing [children $group group timing] {
-            lappend paths [read_arc $timing $name $cell $inputs $templates $point]
+            lappend paths [read_arc $timing $name $cell $inputs $templates $point $ff]
         }
     }
-    return [dict create name $cell supplies $ordered pins $pins assigns $assigns paths $paths]
+    return [dict create name $cell supplies $ordered pins $pins assigns $assigns paths $paths ff $ff checks $checks]
+}
+
+# Read a cell's ff group into a dict, empty when there is none
+proc ::liberty2verilog::read_ff {node cell} {
+    variable refused_ff
+    set groups [children $node group ff]
+    if {![llength $groups]} {
+        return {}
+    }
+    if {[llength $groups] > 1} {
+        fail $cell "[llength $groups] ff groups, where these models handle one"
+    }
+    set group [lindex $groups 0]
+    set states [lindex $group 2]
+    if {[llength $states] != 2} {
+        fail $cell "ff ([join $states {, }]) does not name a state and its inverse"
+    }
+    foreach state $states {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $state]} {
+            fail $cell "ff state \"$state\" is no Verilog identifier"
+        }
+    }
+    foreach child [lindex $group 3] {
+        if {[lindex $child 1] in $refused_ff} {
+            fail $cell "ff has [lindex $child 1], which these models don't handle"
+        }
+    }
+    set clocked_on [attribute $group clocked_on]
+    set next_state [attribute $group next_state]
+    if {$clocked_on eq "" || $next_state eq ""} {
+        fail $cell "ff ([join $states {, }]) lacks clocked_on or next_state"
+    }
+    if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $clocked_on -> clock]} {
+        set edge posedge
+    } elseif {[regexp {^\s*(?:!\s*([A-Za-z_][A-Za-z0-9_]*)|([A-Za-z_][A-Za-z0-9_]*)\s*')\s*$} $clocked_on -> first second]} {
+        set clock "$first$second"
+        set edge negedge
+    } else {
+        fail $cell "ff clocked_on \"$clocked_on\" is not one pin or its inverse"
+    }
+    return [dict create states $states clocked_on $clocked_on next_state $next_state clock $clock edge $edge]
+}
+
+# Read one constraint timing group of an input into Verilog timing checks
+# Each check takes the largest value of its tables, so a simulation flags every change that is unsafe at some slew.
+proc ::liberty2verilog::read_check {timing pin cell ff templates} {
+    variable checks
+    set type [attribute $timing timing_type]
+    set related [attribute $timing related_pin]
+    set clock [dict get $ff clock]
+    set edge [dict get $ff edge]
+    if {![dict exists $checks $type]} {
+        fail $cell "input $pin has timing_type \"$type\", which these models don't handle"
+    }
+    if {$related ne $clock} {
+        fail $cell "the $type of $pin is related to \"$related\", not to the clock $clock"
+    }
+    if {($type ne "min_pulse_width") != ($pin ne $clock)} {
+        fail $cell "$pin has a $type, which belongs on [expr {$type eq "min_pulse_width" ? "the clock" : "a data pin"}]"
+    }
+    if {$type in {setup_rising hold_rising} && $edge ne "posedge"} {
+        fail $cell "the $type of $pin does not match ff clocked_on \"[dict get $ff clocked_on]\""
+    }
+    set found {}
+    foreach group {rise_constraint fall_constraint} {
+        set tables [children $timing group $group]
+        if {[llength $tables] != 1} {
+            fail $cell "the $type of $pin has [expr {[llength $tables] ? "more than one" : "no"}] $group"
+        }
+        dict set found $group [constraint_value [lindex $tables 0] $templates $cell "$group of the $type of $pin"]
+    }
+    switch -- $type {
+        setup_rising - hold_rising {
+            set kind [lindex [split $type _] 0]
+            return [list [list $kind $pin rise [dict get $found rise_constraint]] \
+                [list $kind $pin fall [dict get $found fall_constraint]]]
+        }
+        min_pulse_width {
+            return [list [list width $pin rise [dict get $found rise_constraint]] \
+                [list width $pin fall [dict get $found fall_constraint]]]
+        }
+    }
+}
+
+# Return the largest value of a constraint table, checked against its template
+proc ::liberty2verilog::constraint_value {group templates cell what} {
+    set template [lindex $group 2 0]
+    if {![dict exists $templates $template]} {
+        fail $cell "$what uses template \"$template\", which the library does not define"
+    }
+    set variables [dict get $templates $template]
+    if {[dict get $variables variable_1] ne "related_pin_transition"
+            || [dict get $variables variable_2] ni {"" constrained_pin_transition}} {
+        fail $cell "$what: template \"$template\" is not indexed by related_pin_transition, then constrained_pin_transition"
+    }
+    set found [children $group complex values]
+    if {[llength $found] != 1} {
+        fail $cell "$what has no values"
+    }
+    set values {}
+    set count 1
+    foreach index {index_1 index_2} variable {variable_1 variable_2} {
+        if {[dict get $variables $variable] eq ""} {
+            continue
+        }
+        set given [children $group complex $index]
+        set arguments [expr {[llength $given] ? [lindex $given end 2] : [dict get $variables $index]}]
+        if {[llength $arguments] != 1} {
+            fail $cell "$what has no single $index"
+        }
+        set count [expr {$count * [llength [numbers [lindex $arguments 0] $cell "$index of $what"]]}]
+    }
+    foreach text [lindex $found 0 2] {
+        lappend values {*}[numbers $text $cell "values of $what"]
+    }
+    if {[llength $values] != $count} {
+        fail $cell "$what has [llength $values] values for a table of $count"
+    }
+    return [format %.10g [tcl::mathfunc::max {*}$values]]
 }
 
 # Read one timing group into a specify path
-proc ::liberty2verilog::read_arc {timing output cell inputs templates point} {
+proc ::liberty2verilog::read_arc {timing output cell inputs templates point {ff {}}} {
     set related [attribute $timing related_pin]
     if {[llength $related] != 1} {
         fail $cell "a timing group of $output has related_pin \"$related\", not one pin"
@@ -555,6 +708,23 @@ proc ::liberty2verilog::read_arc {timing output cell inputs templates point} {
         append arc " when $when"
     }
     set type [attribute $timing timing_type combinational]
+    if {$type in {rising_edge falling_edge}} {
+        if {![dict size $ff] || $related ne [dict get $ff clock]} {
+            fail $cell "$arc has timing_type $type, and $related clocks no ff"
+        }
+        if {($type eq "rising_edge") != ([dict get $ff edge] eq "posedge")} {
+            fail $cell "$arc has timing_type $type, against ff clocked_on \"[dict get $ff clocked_on]\""
+        }
+        set delays {}
+        foreach type {cell_rise cell_fall} {
+            set found [children $timing group $type]
+            if {[llength $found] != 1} {
+                fail $cell "$arc has [expr {[llength $found] ? "more than one" : "no"}] $type"
+            }
+            lappend delays [table_value [lindex $found 0] $templates $cell $arc $point]
+        }
+        return "($related => $output) = ([join $delays {, }]);"
+    }
     if {$type ne "combinational"} {
         fail $cell "$arc has timing_type $type, which these models don't handle"
     }
@@ -627,6 +797,9 @@ proc ::liberty2verilog::model {cell source point} {
     if {[llength [dict get $cell paths]]} {
         lappend lines "// Path delays in ns are cell_rise and cell_fall at point [join $point ,] of index_1 (input transition) and index_2 (load)."
     }
+    if {[llength [dict get $cell checks]]} {
+        lappend lines "// Setup, hold and width limits in ns are the largest values of their tables."
+    }
     lappend lines "" "`timescale 1ns / 1ps" "`default_nettype none" "" "`celldefine"
 
     # Declare the ports, with the supplies as ports only under USE_POWER_PINS
@@ -649,6 +822,17 @@ proc ::liberty2verilog::model {cell source point} {
         }
     }
 
+    # Store the next state at each clock edge
+    set ff [dict get $cell ff]
+    if {[dict size $ff]} {
+        lassign [dict get $ff states] state inverse
+        lappend lines "" "    reg $state;"
+        if {[regexp "\\m$inverse\\M" [dict values [dict get $cell assigns]]]} {
+            lappend lines "    wire $inverse = ~$state;"
+        }
+        lappend lines "" "    always @([dict get $ff edge] [dict get $ff clock])" "        $state <= [dict get $ff data];"
+    }
+
     # Assign the functions
     if {[llength [dict get $cell assigns]]} {
         lappend lines ""
@@ -658,16 +842,55 @@ proc ::liberty2verilog::model {cell source point} {
     }
 
     # Give the path delays, which Verilator ignores
-    if {[llength [dict get $cell paths]]} {
+    if {[llength [dict get $cell paths]] || [llength [dict get $cell checks]]} {
         lappend lines "" "    /* verilator lint_off SPECIFYIGN */" "    specify"
         foreach path [dict get $cell paths] {
             lappend lines "        $path"
         }
+        lappend lines {*}[check_lines $cell]
         lappend lines "    endspecify" "    /* verilator lint_on SPECIFYIGN */"
     }
 
     lappend lines "endmodule" "`endcelldefine" "" "`default_nettype wire"
     return "[join $lines \n]\n"
+}
+
+# Return the timing checks of a flip-flop, setup and hold together for each edge of the data pin
+proc ::liberty2verilog::check_lines {cell} {
+    set ff [dict get $cell ff]
+    set limits {}
+    foreach check [dict get $cell checks] {
+        lassign $check kind pin edge value
+        dict set limits $kind $pin $edge $value
+    }
+    set clock "[dict get $ff edge] [dict get $ff clock]"
+    set lines {}
+    set pins {}
+    foreach kind {setup hold} {
+        if {[dict exists $limits $kind]} {
+            foreach pin [dict keys [dict get $limits $kind]] {
+                if {$pin ni $pins} {
+                    lappend pins $pin
+                }
+            }
+        }
+    }
+    foreach pin $pins {
+        foreach edge {rise fall} word {posedge negedge} {
+            foreach kind {setup hold} {
+                if {![dict exists $limits $kind $pin $edge]} {
+                    fail [dict get $cell name] "$pin has a [expr {$kind eq "setup" ? "hold" : "setup"}] limit without its $kind"
+                }
+            }
+            lappend lines "        \$setuphold($clock, $word $pin, [dict get $limits setup $pin $edge], [dict get $limits hold $pin $edge]);"
+        }
+    }
+    if {[dict exists $limits width]} {
+        dict for {pin edges} [dict get $limits width] {
+            lappend lines "        \$width(posedge $pin, [dict get $edges rise]);" "        \$width(negedge $pin, [dict get $edges fall]);"
+        }
+    }
+    return $lines
 }
 
 # Return the lines of a module header with its port list
