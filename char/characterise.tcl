@@ -310,6 +310,7 @@ proc ::char::start {library job} {
         ff_leakage { set deck [ff_leakage_deck $job] }
         ff_constraint { set deck [ff_constraint_deck $job] }
         ff_pulse { set deck [ff_pulse_deck $job] }
+        deck { set deck [dict get $job deck] }
         default { error "characterise: no deck for a job of kind [dict get $job kind]" }
     }
     set handle [open [file join $folder run.sp] w]

@@ -32,6 +32,7 @@ namespace eval ::compare {
     variable energy_within 0.05
 }
 source [file join $::compare::root char characterise.tcl]
+source [file join $::compare::root benches arcs.tcl]
 
 # Return the path of a file in the ORFS sky130hs platform
 proc ::compare::platform {args} {
@@ -183,6 +184,9 @@ proc ::compare::library {} {
     variable pairs
     set cells {}
     foreach {cell hs} $pairs {
+        if {[dict exists $::pusheet::cells $cell ff]} {
+            continue
+        }
         set fields [dict filter [dict get $::pusheet::cells $cell] key ports inputs outputs]
         dict set cells $cell $fields
         dict set cells $hs $fields
@@ -213,6 +217,81 @@ proc ::compare::jobs {library corners} {
         }
     }
     return $jobs
+}
+
+# Return one run of the flip-flop bench of benches/arcs.tcl for every corner and cell of each flip-flop pair
+# The hs cell takes the project's deck with its own name, since its schematic has the same port order.
+proc ::compare::ff_jobs {corners} {
+    variable root
+    variable pairs
+    set jobs {}
+    foreach {cell hs} $pairs {
+        if {![dict exists $::pusheet::cells $cell ff]} {
+            continue
+        }
+        set path [file join $root build compare arcs_$cell.sp]
+        file mkdir [file dirname $path]
+        ::pusheet::arcs::ff_deck $cell $path
+        set body [split [read_text $path] \n]
+        foreach corner $corners {
+            foreach name [list $cell $hs] {
+                set text [lmap line [lrange $body 1 end] {regsub " $cell$" $line " $name"}]
+                set text [lreplace $text [lsearch -exact $text ".endc"] [lsearch -exact $text ".endc"] {echo "done"} .endc]
+                set lines [list "* $name flip-flop bench at [dict get $corner name]" {*}[::pusheet::models [dict get $corner process]] \
+                    ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" ".include \"[::char::netlist {} $name]\"" {*}$text]
+                lappend jobs [dict create kind deck cell $name corner_name [dict get $corner name] deck [join $lines \n] \
+                    key [list ff [dict get $corner name] $name]]
+            }
+        }
+    }
+    return $jobs
+}
+
+# Return the figures that a flip-flop bench printed, each as name = number
+proc ::compare::ff_figures {log cell} {
+    set names {clk_q_5f_ps clk_q_10f_ps setup_clk_q_5f_ps setup_clk_q_10f_ps setup_ps hold_ps energy_still_fj
+        energy_toggle_fj clk_capacitance_ff d_capacitance_ff}
+    set figures {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+            error "compare: the flip-flop bench of $cell printed no $name"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Return the report's lines on each flip-flop pair
+proc ::compare::ff_report {logs corners} {
+    variable pairs
+    set lines {}
+    set rows {}
+    foreach {cell hs} $pairs {
+        if {![dict exists $::pusheet::cells $cell ff]} {
+            continue
+        }
+        foreach corner [lmap corner $corners {dict get $corner name}] {
+            set own [ff_figures [dict get $logs [list ff $corner $cell]] $cell]
+            set other [ff_figures [dict get $logs [list ff $corner $hs]] $hs]
+            foreach {name label} {clk_q_5f_ps "CLK to Q at 5 fF, ps" clk_q_10f_ps "CLK to Q at 10 fF, ps"
+                setup_ps "setup at 5 fF, ps" setup_clk_q_5f_ps "setup plus CLK to Q at 5 fF, ps"
+                setup_clk_q_10f_ps "setup plus CLK to Q at 10 fF, ps" hold_ps "hold at 5 fF, ps"
+                clk_capacitance_ff "CLK capacitance, fF" d_capacitance_ff "D capacitance, fF"
+                energy_still_fj "energy per clock edge, D still, fJ" energy_toggle_fj "energy per clock edge, D toggling, fJ"} {
+                set a [dict get $own $name]
+                set b [dict get $other $name]
+                set quotient [expr {$a > 0 && $b > 0 ? [format %.2f [ratio $a $b]] : ""}]
+                lappend rows [list $corner $cell $label [format %.2f $a] [format %.2f $b] $quotient]
+            }
+        }
+    }
+    if {[llength $rows]} {
+        lappend lines "Flip-flops, from benches/arcs.tcl's flip-flop bench run on both cells" \
+            "Setup and hold are where CLK to Q has grown by 10%, the worse of D rising and falling; setup plus CLK to Q is the worse" \
+            "edge's sum. Energy is per clock edge over two periods of 5 ns, less leakage and the load's C·VDD², at 5 fF."
+        lappend lines {*}[table {corner cell figure pusheet hs ratio} $rows] ""
+    }
+    return $lines
 }
 
 # Return a cell's arcs at a corner from the runs' logs
@@ -420,7 +499,7 @@ proc ::compare::study {jobs logs corners} {
     set figures {}
     foreach corner [lmap corner $corners {dict get $corner name}] {
         foreach {cell hs} $pairs {
-            if {![llength [::pusheet::cell $cell inputs]]} {
+            if {![llength [::pusheet::cell $cell inputs]] || [dict exists $::pusheet::cells $cell ff]} {
                 continue
             }
             set own [arcs $jobs $logs $corner $cell]
@@ -530,7 +609,7 @@ proc ::compare::second_readings {figures corners} {
 }
 
 # Write the report
-proc ::compare::report {figures readings corners commit netlists} {
+proc ::compare::report {figures readings corners commit netlists flip_flops} {
     variable pairs
     variable loads
     variable slew
@@ -646,6 +725,8 @@ proc ::compare::report {figures readings corners commit netlists} {
     }
     lappend lines {*}[table {corner cell pin pusheet hs ratio "hs Liberty"} $rows] ""
 
+    lappend lines {*}$flip_flops
+
     # Area and netlists
     lappend lines "Area and extracted netlists" \
         "signoff extract signoff/compare_hs.toml wrote each hs netlist only after netgen matched it to its schematic."
@@ -713,9 +794,10 @@ proc ::compare::main {argv} {
     set corners [::pusheet::corners [file join $root signoff pusheet.limits.toml]]
     set library [library]
     set jobs [jobs $library $corners]
-    puts "compare: [expr {[llength $pairs] / 2}] pairs at [llength $corners] corners, [llength $jobs] runs on $workers workers"
+    set ff_jobs [ff_jobs $corners]
+    puts "compare: [expr {[llength $pairs] / 2}] pairs at [llength $corners] corners, [expr {[llength $jobs] + [llength $ff_jobs]}] runs on $workers workers"
     set begun [clock milliseconds]
-    set logs [::char::run $library $jobs $workers]
+    set logs [::char::run $library [concat $jobs $ff_jobs] $workers]
 
     # Write the report, and fail where a second reading differs
     set figures [study $jobs $logs $corners]
@@ -723,7 +805,7 @@ proc ::compare::main {argv} {
     foreach reading $readings {
         puts "compare: [lindex $reading 1]"
     }
-    set text [report $figures $readings $corners [commit] $netlists]
+    set text [report $figures $readings $corners [commit] $netlists [ff_report $logs $corners]]
     set draft [file join $root build compare compare_hs.txt]
     set handle [open $draft w]
     puts $handle $text

@@ -857,6 +857,9 @@ proc ::liberty2verilog::model {cell source point} {
 
 # Return the timing checks of a flip-flop, setup and hold together for each edge of the data pin
 proc ::liberty2verilog::check_lines {cell} {
+    if {![llength [dict get $cell checks]]} {
+        return {}
+    }
     set ff [dict get $cell ff]
     set limits {}
     foreach check [dict get $cell checks] {

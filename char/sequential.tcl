@@ -2,7 +2,7 @@
 
 namespace eval ::char {
     # Index points of the setup, hold and pulse-width tables over the input transition range
-    variable constraint_points 3
+    variable constraint_points 4
 
     # Bisection steps of each constraint search, and the growth of CLK to Q that marks the limit
     variable search_steps 11
@@ -22,7 +22,8 @@ proc ::char::ff_jobs {library corner cell base} {
     set corner_name [dict get $corner name]
     lassign [grid $library $cell $corner] slews loads
     set constraint_slews [constraint_grid]
-    set base [dict merge $base [dict get $fields ff] [dict create output [lindex [dict get $fields outputs] 0]]]
+    set base [dict merge $base [dict get $fields ff] [dict create output [lindex [dict get $fields outputs] 0] \
+        pass_nodes [dict get $fields pass_nodes]]]
     set jobs [list [dict replace $base kind ff_leakage key [list ff_leakage $corner_name $cell]]]
     lappend jobs [dict replace $base kind ff_clock slews $slews loads $loads key [list ff_clock $corner_name $cell]]
     lappend jobs [dict replace $base kind ff_quiet slews $slews loads [lrange $loads 0 0] \
@@ -49,7 +50,9 @@ proc ::char::constraint_grid {} {
 }
 
 # Return the lines that every flip-flop deck starts with
-proc ::char::ff_header {job title} {
+# Given the levels of CLK, D and the stored state at the start, each storage node is held at its
+# level in the operating point, so that the run needs no edge to store a first state.
+proc ::char::ff_header {job title {start {}}} {
     dict with job {}
     set lines [list "* $cell $title at $corner_name" {*}[::pusheet::models $process]]
     lappend lines ".temp $temp" ".param vdd=$vdd" ".include \"$netlist\"" ""
@@ -59,6 +62,13 @@ proc ::char::ff_header {job title} {
     }
     lappend lines "Xdut [lmap port $ports {::pusheet::node $port}] $cell"
     lappend lines "Cload [::pusheet::node $output] 0 1f" ""
+    if {[dict size $start]} {
+        set held {}
+        foreach {node function} $pass_nodes {
+            lappend held "v(xdut.$node)=[expr {[::pusheet::evaluate $function $start] ? $vdd : 0}]"
+        }
+        lappend lines ".ic [join $held]" ""
+    }
     lappend lines ".control" "set num_threads=1" "let supply = $vdd" "let half = supply / 2" \
         "let lower = 0.2 * supply" "let upper = 0.8 * supply"
     return $lines
@@ -185,26 +195,35 @@ proc ::char::ff_quiet_deck {job} {
 }
 
 # Write the deck that takes the leakage of every level of D, CLK and the stored state
-# The state is stored by a CLK pulse with D at its level, then D and CLK are set, D last.
+# Each state has its own copy of the cell and supply. The operating point is taken with each storage
+# node held at its level by .ic, then a short transient lets them go. A nodeset does not hold at
+# ff_n40C_1v95, where source stepping sends a latch to its other state, and a transient from an
+# edge would take microseconds to settle the inner stack nodes.
 proc ::char::ff_leakage_deck {job} {
-    variable quick_ramp
     dict with job {}
-    set lines [ff_header $job leakage]
-    set clock [::pusheet::node $clocked_on]
-    set data [::pusheet::node $next_state]
-    set quick [expr {$quick_ramp * 1e-9}]
-    lassign {2e-10 1.2e-9 2e-9 3e-9} t0 t1 t2 t3
+    set lines [list "* $cell leakage at $corner_name" {*}[::pusheet::models $process]]
+    lappend lines ".temp $temp" ".param vdd=$vdd" ".include \"$netlist\"" ""
+    set nodesets {}
     for {set vector 0} {$vector < 8} {incr vector} {
         set levels [::pusheet::levels [list $next_state $clocked_on $state] $vector]
-        set stored [expr {[dict get $levels $state] ? $vdd : 0}]
-        set final_data [expr {[dict get $levels $next_state] ? $vdd : 0}]
-        set final_clock [expr {[dict get $levels $clocked_on] ? $vdd : 0}]
-        set clock_points [list 0 0 $t0 0 [expr {$t0 + $quick}] $vdd $t1 $vdd [expr {$t1 + $quick}] 0 \
-            $t2 0 [expr {$t2 + $quick}] $final_clock]
-        set data_points [list 0 $stored $t3 $stored [expr {$t3 + $quick}] $final_data]
-        lappend lines "alter @v$clock\[pwl\] = \[ $clock_points \]" "alter @v$data\[pwl\] = \[ $data_points \]" \
-            "tran 1e-11 6e-9" "meas tran current avg i(vpwr) from=5e-9 to=6e-9" \
-            "let power = -current * $vdd" "echo \"leakage $vector \$&power\"" "destroy all"
+        lappend lines "Vpwr$vector vpwr$vector 0 {vdd}"
+        foreach pin [list $next_state $clocked_on] {
+            set node [::pusheet::node $pin]$vector
+            lappend lines "V$node $node 0 [expr {[dict get $levels $pin] ? "{vdd}" : 0}]"
+        }
+        set nodes [lmap port $ports {
+            set node [::pusheet::node $port]
+            expr {$node eq "0" ? 0 : "$node$vector"}
+        }]
+        lappend lines "Xdut$vector $nodes $cell"
+        foreach {node function} $pass_nodes {
+            lappend nodesets "v(xdut$vector.$node)=[expr {[::pusheet::evaluate $function $levels] ? $vdd : 0}]"
+        }
+    }
+    lappend lines ".ic [join $nodesets]" "" ".control" "set num_threads=1" "tran 1e-11 2e-9"
+    for {set vector 0} {$vector < 8} {incr vector} {
+        lappend lines "meas tran current$vector avg i(vpwr$vector) from=1.5e-9 to=2e-9" \
+            "let power = -current$vector * $vdd" "echo \"leakage $vector \$&power\""
     }
     lappend lines {echo "done"} ".endc" ".end"
     return [join $lines \n]
@@ -217,53 +236,55 @@ proc ::char::ff_constraint_deck {job} {
     variable search_steps
     variable search_step
     variable pushout
-    variable quick_ramp
     dict with job {}
-    set lines [ff_header $job "$check of $next_state $edge against $clocked_on"]
+
+    # Set the captured level: setup captures D's new level, hold the level D leaves
+    # The cell starts with the other level stored and on D, and CLK low.
+    set captured [expr {($check eq "setup") == ($edge eq "rise")}]
+    set start [dict create $clocked_on 0 $next_state [expr {!$captured}] $state [expr {!$captured}]]
+    set lines [ff_header $job "$check of $next_state $edge against $clocked_on" $start]
     set clock [::pusheet::node $clocked_on]
     set data [::pusheet::node $next_state]
     set out v([::pusheet::node $output])
 
-    # Set the captured level: setup captures D's new level, hold the level D leaves
-    set captured [expr {($check eq "setup") == ($edge eq "rise")}]
     set other_level [expr {$captured ? 0 : $vdd}]
     set captured_level [expr {$captured ? $vdd : 0}]
     set q_edge [expr {$captured ? "rise" : "fall"}]
     set compare [expr {$captured ? "gt" : "lt"}]
 
-    # The first CLK edge only stores the other level, so it takes the quick ramp.
     # The limit lies between high, where D is settled well before CLK reaches half, and low,
     # where D moves against the other level well after CLK, or before it for hold.
     lappend lines "compose clock_ramps values [ramps $clock_slews]" \
         "compose data_ramps values [ramps $data_slews]" \
-        "let quick = [format %.6e [expr {$quick_ramp * 1e-9}]]" \
         "alter cload = [format %.6e [expr {$load * 1e-12}]]" \
         {let i = 0} "while i < [llength $clock_slews]" {  let j = 0} "  while j < [llength $data_slews]" \
         {    let rc = clock_ramps[i]} \
-        {    let rd = data_ramps[j]} \
-        {    let c1 = 2e-10} \
-        {    let c1e = c1 + quick} \
-        {    let f1 = c1e + 6e-10} \
-        {    let f1e = f1 + quick}
+        {    let rd = data_ramps[j]}
     if {$check eq "setup"} {
         lappend lines \
             {    let high = 5e-10 + rd / 2} \
             {    let low = -(2e-10 + rc / 2 + rd / 2)} \
-            {    let c2 = f1e + 2e-10 + high + rd / 2}
+            {    let c2 = 2e-10 + high + rd / 2}
     } else {
         lappend lines \
             {    let high = 4e-10 + rc / 2 + rd / 2} \
             {    let low = -(3e-10 + rd / 2)} \
-            {    let a1 = f1e + 1e-10} \
+            {    let a1 = 1e-10} \
             {    let a1e = a1 + rd} \
             {    let c2 = a1e + rd + 5e-10}
     }
+    # A setup run ends once Q has settled after CLK, and a hold run once Q has settled after D leaves
     lappend lines \
         {    let c2e = c2 + rc} \
-        {    let center = c2 + rc / 2} \
-        {    let stop = center + rc / 2 + high + rd / 2 + 6e-10} \
+        {    let center = c2 + rc / 2}
+    if {$check eq "setup"} {
+        lappend lines {    let stop = center + rc / 2 + 6e-10}
+    } else {
+        lappend lines {    let stop = center + rc / 2 + high + rd / 2 + 6e-10}
+    }
+    lappend lines \
         {    let last = stop - 1e-11} \
-        "    alter @v$clock\[pwl\] = \[ 0 0 \$&c1 0 \$&c1e \$&supply \$&f1 \$&supply \$&f1e 0 \$&c2 0 \$&c2e \$&supply \]"
+        "    alter @v$clock\[pwl\] = \[ 0 0 \$&c2 0 \$&c2e \$&supply \]"
 
     # Run one gap, set in the vector gap
     # Results go into shell variables, because each run's vectors go with its plot.
@@ -544,11 +565,21 @@ proc ::char::constraint_table {indent name template clock_slews data_slews limit
     if {[llength $data_slews]} {
         lappend lines "$pad    index_2([row $data_slews 1]);"
     }
+
+    # Write a table over CLK alone as one row
     set rows {}
-    for {set i 0} {$i < [llength $clock_slews]} {incr i} {
+    if {[llength $data_slews]} {
+        for {set i 0} {$i < [llength $clock_slews]} {incr i} {
+            set values {}
+            for {set j 0} {$j < [llength $data_slews]} {incr j} {
+                lappend values [dict get $limits $i,$j limit]
+            }
+            lappend rows [row $values 1e9]
+        }
+    } else {
         set values {}
-        for {set j 0} {$j < max(1, [llength $data_slews])} {incr j} {
-            lappend values [dict get $limits $i,$j limit]
+        for {set i 0} {$i < [llength $clock_slews]} {incr i} {
+            lappend values [dict get $limits $i,0 limit]
         }
         lappend rows [row $values 1e9]
     }

@@ -34,11 +34,13 @@ proc ::sequential_test::stand_in {name setup hold {delay 300p}} {
 }
 
 # Return a constraint or pulse job of a netlist at the typical corner
+# The stored node of the stand-in is x1.stored, and the cell's own are its pass nodes.
 proc ::sequential_test::job {kind cell netlist words clock_slews {data_slews {}}} {
     set corner [corner]
+    set nodes [expr {$cell eq "dfxtp_1" ? [::pusheet::cell dfxtp_1 pass_nodes] : {x1.stored IQ}}]
     set job [dict create kind $kind cell $cell ports [::pusheet::cell dfxtp_1 ports] inputs {CLK D} \
         corner_name [dict get $corner name] process [dict get $corner process] vdd [dict get $corner vdd] \
-        temp [dict get $corner temp] netlist $netlist output Q clocked_on CLK next_state D state IQ \
+        temp [dict get $corner temp] netlist $netlist output Q clocked_on CLK next_state D state IQ pass_nodes $nodes \
         clock_slews $clock_slews load 0.0005 key [list $kind $cell {*}$words]]
     if {$kind eq "ff_constraint"} {
         lassign $words check edge
@@ -72,12 +74,13 @@ proc ::sequential_test::limits {jobs {step ""}} {
 }
 
 # Return whether a search brackets a known limit within its resolution, and that resolution in ps
-# The stand-in's window edges are exact to about 0.05 ps at the smallest slews, well inside the resolution.
+# The stand-in's window edges are exact to 0.05 ps at the smallest slews, well inside the resolution, so the
+# known limit may lie that far outside the last step.
 proc ::sequential_test::brackets {point known} {
     set passing [expr {[dict get $point limit] * 1e12}]
     set failing [expr {[dict get $point failing] * 1e12}]
     puts "sequential: known [format %.2f $known] ps, search fails at [format %.3f $failing] and passes at [format %.3f $passing] ps"
-    return [list [expr {$failing < $known && $known <= $passing}] [format %.3f [expr {$passing - $failing}]]]
+    return [list [expr {$failing - 0.05 < $known && $known <= $passing + 0.05}] [format %.3f [expr {$passing - $failing}]]]
 }
 
 # Search the stand-ins at the smallest slews once
