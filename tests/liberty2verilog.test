@@ -373,3 +373,82 @@ test liberty2verilog-bad-functions "functions that can't be read fail with the r
         set message
     }
 } {{cell "nand2_1": function "A &": it ends where an operand is expected} {cell "nand2_1": function "(A": unbalanced parentheses} {cell "nand2_1": function "A)": unexpected ')'} {cell "nand2_1": function "A[0]": unknown token '['} {cell "nand2_1": function "": it is empty}}
+
+# Convert a copy of the flip-flop library with some text changed, and return the status, output and files
+proc ::liberty2verilog_test::convert_changed {name change} {
+    variable cases
+    variable folder
+    set text [contents [file join $cases liberty2verilog_ff.lib]]
+    set changed [string map $change $text]
+    if {$changed eq $text} {
+        error "the change $change matches nothing"
+    }
+    set path [file join $folder $name.lib]
+    set handle [open $path w]
+    puts -nonewline $handle $changed
+    close $handle
+    return [convert $name $path]
+}
+
+test liberty2verilog-ff-model "a flip-flop stores D at the clock's edge, and its checks take the greatest entry of each table, first or last" {
+    puts "liberty2verilog: flip-flop model"
+    lassign [::liberty2verilog_test::convert ff tests/cases/liberty2verilog_ff.lib] status output files
+    set text [::liberty2verilog_test::contents [file join $::liberty2verilog_test::folder ff dff_1.v]]
+    list $status $files [::liberty2verilog_test::lines $text {^(reg|always|IQ <=|assign|\(|\$)}]
+} {0 dff_1.v {{reg IQ;} {always @(posedge CLK)} {IQ <= D;} {assign Q = IQ;} {(CLK => Q) = (0.133, 0.233);} {$setuphold(posedge CLK, posedge D, 0.091, -0.033);} {$setuphold(posedge CLK, negedge D, 0.092, 0.014);} {$width(posedge CLK, 0.151);} {$width(negedge CLK, 0.261);}}}
+
+test liberty2verilog-ff-compile "the flip-flop model compiles in Icarus and lints clean in Verilator -Wall, with and without USE_POWER_PINS" {
+    puts "liberty2verilog: compiling the flip-flop model"
+    ::liberty2verilog_test::convert ff tests/cases/liberty2verilog_ff.lib
+    ::liberty2verilog_test::compile [file join $::liberty2verilog_test::folder ff dff_1.v]
+} {}
+
+test liberty2verilog-ff-simulate "the flip-flop model's Q follows D at the rising edge of CLK only" {
+    set folder $::liberty2verilog_test::folder
+    puts "liberty2verilog: simulating the flip-flop model in Icarus"
+    ::liberty2verilog_test::convert ff tests/cases/liberty2verilog_ff.lib
+    set bench [file join $folder bench_dff_1.v]
+    set handle [open $bench w]
+    puts $handle [join {
+        "`timescale 1ns / 1ps"
+        "module bench;"
+        "    reg CLK, D;"
+        "    wire Q;"
+        "    dff_1 dut (.CLK(CLK), .D(D), .Q(Q));"
+        "    initial begin"
+        "        CLK = 0; D = 1;"
+        "        #5 CLK = 1; #5 $display(\"after rise with D=1: %b\", Q);"
+        "        D = 0; #5 $display(\"D=0 with CLK high: %b\", Q);"
+        "        CLK = 0; #5 $display(\"after fall: %b\", Q);"
+        "        CLK = 1; #5 $display(\"after rise with D=0: %b\", Q);"
+        "        $finish;"
+        "    end"
+        "endmodule"} \n]
+    close $handle
+    exec iverilog -g2012 -o [file join $folder bench_dff_1.vvp] $bench [file join $folder ff dff_1.v]
+    regexp -all -inline -line {: [01x]$} [exec vvp -n [file join $folder bench_dff_1.vvp]]
+} {{: 1} {: 1} {: 1} {: 0}}
+
+test liberty2verilog-ff-clear "a flip-flop with a clear stops the run and writes nothing" {
+    puts "liberty2verilog: flip-flop with a clear"
+    lassign [::liberty2verilog_test::convert_changed clear {{next_state : "D";} {next_state : "D"; clear : "!RESET_B";}}] status output files
+    list $status [regexp {cell "dff_1": ff has clear, which these models don't handle} $output] $files
+} {1 1 {}}
+
+test liberty2verilog-ff-two-pins "a flip-flop clocked on two pins stops the run and writes nothing" {
+    puts "liberty2verilog: flip-flop clocked on CLK&D"
+    lassign [::liberty2verilog_test::convert_changed two_pins {{clocked_on : "CLK";} {clocked_on : "CLK&D";}}] status output files
+    list $status [regexp {cell "dff_1": ff clocked_on "CLK&D" is not one pin or its inverse} $output] $files
+} {1 1 {}}
+
+test liberty2verilog-ff-no-ff "a setup table on a cell without an ff group stops the run and writes nothing" {
+    puts "liberty2verilog: setup table without an ff group"
+    lassign [::liberty2verilog_test::convert_changed no_ff [list "ff (\"IQ\", \"IQ_N\")" "retention_cell (\"IQ\", \"IQ_N\")"]] status output files
+    list $status [regexp {cell "dff_1": input CLK has a timing group, which only a flip-flop's inputs have here} $output] $files
+} {1 1 {}}
+
+test liberty2verilog-ff-short-table "a constraint table one value short stops the run and writes nothing" {
+    puts "liberty2verilog: setup table with 8 values"
+    lassign [::liberty2verilog_test::convert_changed short {{"0.031, 0.021, 0.011"} {"0.031, 0.021"}}] status output files
+    list $status [regexp {cell "dff_1": rise_constraint of the setup_rising of D has 8 values for a table of 9} $output] $files
+} {1 1 {}}

@@ -184,3 +184,176 @@ test sequential-read-leakage-short "a leakage log with 7 of 8 states stops the r
     }
     list [catch {::char::read_ff_leakage [dict create cell dfxtp_1] [join $lines \n]} message] [string match "*7 of 8 leakage states*" $message]
 } {1 1}
+
+# Return one constraint table of dfxtp_1 from the typical Liberty as {clock slews, data slews, rows}
+proc ::sequential_test::liberty_table {type group} {
+    variable root
+    set path [file join $root build liberty pusheet__tt_025C_1v80.lib]
+    if {![file isfile $path]} {
+        error "$path not found; run make liberty"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set begin [string first "cell (\"dfxtp_1\")" $text]
+    set start [string first "timing_type : \"$type\";" $text $begin]
+    set start [string first "$group (" $text $start]
+    if {$begin < 0 || $start < 0 || ![regexp -start $start {index_1\("([^"]+)"\);\s*(?:index_2\("([^"]+)"\);\s*)?values\(([^;]+)\);} \
+            $text -> first second values]} {
+        error "no $group of $type in dfxtp_1"
+    }
+    set rows [lmap row [regexp -all -inline {"[^"]+"} $values] {split [string map {\" "" " " ""} $row] ,}]
+    return [list [split [string map {" " ""} $first] ,] [split [string map {" " ""} $second] ,] $rows]
+}
+
+# Interpolate a table linearly on each axis, as a timing tool does
+proc ::sequential_test::interpolate {table clock_slew {data_slew ""}} {
+    lassign $table clock_slews data_slews rows
+    set i [expr {[llength $clock_slews] - 2}]
+    while {$i > 0 && [lindex $clock_slews $i] > $clock_slew} {
+        incr i -1
+    }
+    set u [expr {($clock_slew - [lindex $clock_slews $i]) / ([lindex $clock_slews $i+1] - [lindex $clock_slews $i])}]
+    if {$data_slew eq ""} {
+        set row [lindex $rows 0]
+        return [expr {(1 - $u) * [lindex $row $i] + $u * [lindex $row $i+1]}]
+    }
+    set j [expr {[llength $data_slews] - 2}]
+    while {$j > 0 && [lindex $data_slews $j] > $data_slew} {
+        incr j -1
+    }
+    set v [expr {($data_slew - [lindex $data_slews $j]) / ([lindex $data_slews $j+1] - [lindex $data_slews $j])}]
+    set a [lindex $rows $i $j]
+    set b [lindex $rows $i [expr {$j + 1}]]
+    set c [lindex $rows [expr {$i + 1}] $j]
+    set d [lindex $rows [expr {$i + 1}] [expr {$j + 1}]]
+    return [expr {(1 - $u) * (1 - $v) * $a + (1 - $u) * $v * $b + $u * (1 - $v) * $c + $u * $v * $d}]
+}
+
+# Search one point halfway between grid points of every constraint table of dfxtp_1 once
+# The point is the middle of the middle cell, as for the delay tables, on a log scale between its index points.
+proc ::sequential_test::midpoints {} {
+    variable midpoints
+    variable root
+    if {[info exists midpoints]} {
+        return $midpoints
+    }
+    set grid [::char::constraint_grid]
+    set k [expr {([llength $grid] - 1) / 2}]
+    set slew [expr {sqrt([lindex $grid $k] * [lindex $grid $k+1])}]
+    set netlist [::char::netlist {} dfxtp_1]
+    set jobs {}
+    foreach check {setup hold} {
+        foreach edge {rise fall} {
+            lappend jobs [job ff_constraint dfxtp_1 $netlist [list $check $edge] [list $slew] [list $slew]]
+        }
+    }
+    foreach level {high low} {
+        lappend jobs [job ff_pulse dfxtp_1 $netlist [list $level] [list $slew]]
+    }
+    puts "sequential: dfxtp_1 constraints at [format %.4f $slew] ns of CLK and D transition"
+    set midpoints [list $slew [limits $jobs]]
+    return $midpoints
+}
+
+# Compare the midpoint of one table with its interpolation, to 5% or 2 ps
+proc ::sequential_test::midpoint_check {type group key} {
+    lassign [midpoints] slew found
+    set table [liberty_table $type $group]
+    if {$type eq "min_pulse_width"} {
+        set expected [interpolate $table $slew]
+    } else {
+        set expected [interpolate $table $slew $slew]
+    }
+    set simulated [expr {[dict get $found $key 0,0 limit] * 1e9}]
+    set error [expr {abs($expected - $simulated)}]
+    puts "sequential: $type $group table [format %.4f $expected] ns, simulated [format %.4f $simulated] ns"
+    if {$error > 0.002 && $error > 0.05 * abs($simulated)} {
+        return "table $expected simulated $simulated"
+    }
+    return {}
+}
+
+test sequential-midpoint-setup "one midpoint of each setup table of dfxtp_1 is within 5% or 2 ps of the table" {
+    concat [::sequential_test::midpoint_check setup_rising rise_constraint {ff_constraint dfxtp_1 setup rise}] \
+        [::sequential_test::midpoint_check setup_rising fall_constraint {ff_constraint dfxtp_1 setup fall}]
+} {}
+
+test sequential-midpoint-hold "one midpoint of each hold table of dfxtp_1 is within 5% or 2 ps of the table" {
+    concat [::sequential_test::midpoint_check hold_rising rise_constraint {ff_constraint dfxtp_1 hold rise}] \
+        [::sequential_test::midpoint_check hold_rising fall_constraint {ff_constraint dfxtp_1 hold fall}]
+} {}
+
+test sequential-midpoint-pulse "one midpoint of each pulse-width table of dfxtp_1 is within 5% or 2 ps of the table" {
+    concat [::sequential_test::midpoint_check min_pulse_width rise_constraint {ff_pulse dfxtp_1 high}] \
+        [::sequential_test::midpoint_check min_pulse_width fall_constraint {ff_pulse dfxtp_1 low}]
+} {}
+
+# Sweep D's arrival before CLK in a plain deck of its own, and return {gap, CLK to Q} pairs in ps
+# D rises or falls with gap between its 50% crossing and CLK's, from a stored opposite level, at grid point 0,0.
+proc ::sequential_test::sweep {edge gaps} {
+    variable root
+    variable folder
+    set corner [corner]
+    set vdd [dict get $corner vdd]
+    set ramp [expr {0.01 / 0.6}]
+    set captured [expr {$edge eq "rise"}]
+    set from [expr {$captured ? 0 : $vdd}]
+    set to [expr {$captured ? $vdd : 0}]
+    set lines [list "* setup sweep of dfxtp_1, D $edge, written by tests/sequential.test" {*}[::pusheet::models [dict get $corner process]] \
+        ".temp [dict get $corner temp]" ".include \"[::char::netlist {} dfxtp_1]\"" \
+        "Vpwr vpwr 0 $vdd" "Vclk clk 0 pwl(0 0 0.2n 0 [expr {0.2 + $ramp}]n $vdd 1n $vdd [expr {1 + $ramp}]n 0 3n 0 [expr {3 + $ramp}]n $vdd)" \
+        "Vd d 0 pwl(0 $from 1 $from)" "Xdut clk d 0 0 vpwr vpwr q dfxtp_1" "Cload q 0 0.5f" ".control" "set num_threads=1"]
+    set center [expr {3 + $ramp / 2}]
+    foreach gap $gaps {
+        set start [expr {$center - $gap / 1000.0 - $ramp / 2}]
+        lappend lines "alter @vd\[pwl\] = \[ 0 $from ${start}n $from [expr {$start + $ramp}]n $to \]" "tran 1p 4.5n" \
+            "meas tran delay trig v(clk) val=[expr {$vdd / 2}] rise=1 td=2.9n targ v(q) val=[expr {$vdd / 2}] [expr {$captured ? "rise" : "fall"}]=1 td=2.9n" \
+            "echo \"sweep $gap \$&delay\"" "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    file mkdir $folder
+    set path [file join $folder sweep_$edge.sp]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    ::pusheet::spiceinit $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $path 2>@1} log]
+    cd $here
+    set pairs {}
+    foreach {line gap delay} [regexp -all -inline -line {^sweep (\S+) (\S+)$} $log] {
+        if {[string is double -strict $delay]} {
+            lappend pairs $gap [expr {$delay * 1e12}]
+        }
+    }
+    return $pairs
+}
+
+test sequential-setup-sweep "a sweep of D's arrival puts the setup of D rising within 3 ps of the table at point 0,0, and apart from D falling" {
+    set table [lindex [::sequential_test::liberty_table setup_rising rise_constraint] 2 0 0]
+    set other [lindex [::sequential_test::liberty_table setup_rising fall_constraint] 2 0 0]
+    set gaps {}
+    for {set gap 160} {$gap >= 60} {incr gap -2} {
+        lappend gaps $gap
+    }
+    set pairs [::sequential_test::sweep rise [concat 2000 $gaps]]
+    set settled [dict get $pairs 2000]
+
+    # Take the gap where CLK to Q crosses 1.1 times its settled value, between the two sweep points around it
+    set found ""
+    set previous {}
+    foreach gap $gaps {
+        set delay [expr {[dict exists $pairs $gap] ? [dict get $pairs $gap] : 1e9}]
+        puts [format "sequential: D %d ps before CLK, CLK to Q %.1f ps (%.3f of settled)" $gap $delay [expr {$delay / $settled}]]
+        if {$found eq "" && [llength $previous] && $delay > 1.1 * $settled} {
+            lassign $previous before before_delay
+            set found [expr {$before - ($before - $gap) * (1.1 * $settled - $before_delay) / ($delay - $before_delay)}]
+        }
+        set previous [list $gap $delay]
+    }
+    puts [format "sequential: sweep gives a setup of %.1f ps, the table %.1f ps for D rising and %.1f ps for D falling" \
+        $found [expr {$table * 1e3}] [expr {$other * 1e3}]]
+    list [expr {abs($found - $table * 1e3) <= 3}] [expr {abs($found - $other * 1e3) > 6}]
+} {1 1}
