@@ -15,7 +15,7 @@ KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xor
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 SITE := pusheet_unit
 TEMPLATE := template/pusheet.tcl template/draw.tcl
-CHAR := char/characterise.tcl char/kitref.tcl cells/cells.tcl cells/logic.tcl scripts/models.tcl
+CHAR := char/characterise.tcl char/sequential.tcl char/kitref.tcl cells/cells.tcl cells/logic.tcl scripts/models.tcl
 
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 MAGS := $(CELLS:%=build/mag/%.mag)
@@ -110,7 +110,7 @@ bias: build/extracted/sky130_fd_sc_hd__inv_1.spice
 	tclsh char/bias.tcl
 
 # Put each row cell beside its sky130_fd_sc_hs counterpart on one bench, a study that CI does not run
-compare-cells: $(EXTRACTED) $(HS_EXTRACTED) char/compare.tcl $(CHAR)
+compare-cells: $(EXTRACTED) $(HS_EXTRACTED) char/compare.tcl benches/arcs.tcl $(CHAR)
 	tclsh char/compare.tcl
 
 # Write each hs schematic from a plain Magic extraction of the hs GDS, then extract the hs cells with signoff

@@ -280,7 +280,10 @@ proc ::compare::ff_report {logs corners} {
                 energy_still_fj "energy per clock edge, D still, fJ" energy_toggle_fj "energy per clock edge, D toggling, fJ"} {
                 set a [dict get $own $name]
                 set b [dict get $other $name]
-                set quotient [expr {$a > 0 && $b > 0 ? [format %.2f [ratio $a $b]] : ""}]
+                set quotient ""
+                if {$a > 0 && $b > 0} {
+                    set quotient [format %.2f [ratio $a $b]]
+                }
                 lappend rows [list $corner $cell $label [format %.2f $a] [format %.2f $b] $quotient]
             }
         }

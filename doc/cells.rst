@@ -303,3 +303,78 @@ tt_025C_1v80  4.80          2.33
 ss_100C_1v60  6.30          4.02
 ff_n40C_1v95  3.93          1.57
 ============  ============  ===========
+
+dfxtp_1
+-------
+
+Q takes the level of D at the rising edge of CLK. dfxtp_1 is a master-slave flip-flop of 24 transistors in 17 sites (8.16 um), the area of sky130_fd_sc_hs__dfxtp_1 and its area goal. CLK drives one inverter, whose output ``clk_n`` drives a second inverter for ``clk_p``, so the clock pin sees two gates. D drives one inverter, whose output ``d_n`` feeds the master's transmission gate. Every input therefore drives gates only.
+
+The master's transmission gate writes ``d_n`` into the storage node ``master`` while CLK is low. The master inverter drives ``master_n``, and a clocked inverter from ``master_n`` back to ``master`` holds the level while CLK is high and is off while the master is written. The slave's transmission gate writes ``master_n`` into ``slave`` while CLK is high, the slave inverter drives ``slave_n``, and a second clocked inverter holds ``slave`` while CLK is low. Q comes from a static inverter on ``slave_n``, so no load reaches a storage node. No write ever fights a feedback device that is on.
+
+==========  =====  ==========================================  =====================  ==========
+device      type   drain, gate, source                         stage                  W (um)
+==========  =====  ==========================================  =====================  ==========
+M1, M2      n, p   clk_n, CLK, rail                            CLK inverter           0.98, 1.12
+M3, M4      n, p   clk_p, clk_n, rail                          clk_p inverter         0.74, 1.12
+M5, M6      n, p   d_n, D, rail                                D inverter             0.42, 0.78
+M7, M8      n, p   master, clk_n (n) and clk_p (p), d_n        master gate            0.42, 0.78
+M9, M10     n, p   master_n, master, rail                      master inverter        0.55, 0.78
+M11, M13    n, p   master, clk_p (n) and clk_n (p), stack      master hold, clock     0.42, 0.42
+M12, M14    n, p   stack, master_n, rail                       master hold, data      0.42, 0.42
+M15, M16    n, p   slave, clk_p (n) and clk_n (p), master_n    slave gate             0.42, 0.78
+M17, M18    n, p   slave_n, slave, rail                        slave inverter         1.00, 0.78
+M19, M21    n, p   slave, clk_n (n) and clk_p (p), stack       slave hold, clock      0.42, 0.42
+M20, M22    n, p   stack, slave_n, rail                        slave hold, data       0.42, 0.42
+M23, M24    n, p   Q, slave_n, rail                            output inverter        0.74, 1.12
+==========  =====  ==========================================  =====================  ==========
+
+Sizing of dfxtp_1
+~~~~~~~~~~~~~~~~~
+
+CLK to Q runs through the CLK inverter, the slave's transmission gate, the slave inverter and the output inverter. The nFETs of the first and third of these are the widest that their rows allow (0.98 um under a 1.12 um pFET with the gate contact between them, and 1.00 um under the nwell's edge), because those nFETs pull ``clk_n`` and ``slave_n`` down on the way to a rising Q. The clocked inverters are at the least width, so they load ``clk_n`` and ``clk_p`` as little as possible, and they never fight a write. The transmission gates and the master's stages are 0.42 um nFETs and 0.78 um pFETs, because their split gates take two poly contacts between the rows, as in tgmux2_1. The output inverter is inv_1's.
+
+Floorplan of dfxtp_1
+~~~~~~~~~~~~~~~~~~~~
+
+``cells/dfxtp_1/layout.tcl`` draws the cell. Two diffusion chains run from left to right. The first holds, gate by gate, the clk_p inverter, the D inverter, the master's transmission gate and clock gate, the master's hold gate, the master inverter, the slave's transmission gate and clock gate, the slave's hold gate and the slave inverter. The nets between them are shared drains: ``d_n``, ``master``, ``master_n``, ``slave`` and ``slave_n``, each on a vertical li1 strap, and the two stack nodes, which have no contact. The second chain holds the output inverter and the CLK inverter, which share a rail contact, with Q on a strap at its left end and ``clk_n`` at its right.
+
+Each pair of transmission gate and clock gate crosses its gate nets as in tgmux2_1. The upper half of the transmission gate and the lower half of the clock gate are one poly bar between the rows (``clk_p`` in the master, ``clk_n`` in the slave), and the other two halves are contacted on their own. The rail contacts between the full-height gates have one cut in each row, so li1 can pass between the rows beside them. Pin D rises over the gap beside the clk_p inverter's rail contact, and CLK beside the output inverter's.
+
+Four nets cross the cell on met1, each on a horizontal track.
+
+==========  =====  =========================================================================
+net         track  between
+==========  =====  =========================================================================
+master_n    2      the master inverter's drain and the master's hold gate
+slave_n     2      the slave inverter's drain, the slave's hold gate and the output inverter
+clk_p       3      the clk_p inverter's drain, the master's poly bar and both slave clock halves
+clk_n       4      the CLK inverter's drain, the clk_p inverter's gate, both master clock
+                   halves and the slave's poly bar
+master      5      the master's strap and the master inverter's gate
+slave       5      the slave's strap and the slave inverter's gate
+==========  =====  =========================================================================
+
+CLK has 4 reachable met1 track crossings (tracks 2, 3, 5 and 6), D has 3 (tracks 2, 5 and 6) and Q has 5 (tracks 1, 3, 5, 6 and 7). These counts are from the access check of ``bin/pusheet check libraries/pusheet.tcl`` at commit 2453852. The cell passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/pusheet.toml``.
+
+Swing of dfxtp_1
+~~~~~~~~~~~~~~~~
+
+The pass nodes of dfxtp_1 are its storage nodes ``master`` and ``slave``. ``benches/swing_dfxtp_1.sp`` steps CLK and D one at a time through every move between their four levels, twice round, so that each node is written high from low and low from high, and it tracks the stored level from the first rising edge on. A node that reads the stored level is not judged before that edge. ``cells/cells.tcl`` gives ``master`` as ``(!CLK&!D) | (CLK&!IQ)`` and ``slave`` as ``IQ``, where IQ is the stored level.
+
+FIGURES_SWING
+
+The transmission gates pass full rails, so both storage nodes meet the stretch rows at every corner.
+
+Against sky130_fd_sc_hs
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/arcs_dfxtp_1.sp``, written by ``benches/arcs.tcl``, runs the study's edge of 50 ps from 20% to 80% on two copies of the cell, at 5 and 10 fF. It prints the slower of CLK to Q rise and fall at each load, setup plus CLK to Q at each load (the D to Q time that a path sees, for the slower edge of D), setup, hold, the energy per clock edge at 5 fF with D still and with D toggling, and the capacitance of CLK and D. Setup and hold are found as the characteriser finds them, where CLK to Q has grown by 10%, by 11 steps of bisection. The energy is the supply's charge over two clock periods of 5 ns, less leakage and less the load's C·VDD² where the supply charges it, over four edges. ``make compare-cells`` runs the same deck on sky130_fd_sc_hs__dfxtp_1.
+
+FIGURES_COMPARE
+
+The targets are those of the issue that added the cell: CLK to Q and setup plus CLK to Q no slower than hs's at each corner and load, and energy per clock edge at most 1.2 times hs's. ``signoff/pusheet.toml`` holds each figure in a stretch row for each corner, and a ``[[goal]]`` on each row bounds it. The energy goals pass. The CLK to Q goals fail at every corner and load, and the setup plus CLK to Q goals fail at tt and ff and at ss with 10 fF. Both stand in ``signoff/pending`` (``pusheet:goals:spec.dfxtp_1_clk_q_*`` and ``pusheet:goals:spec.dfxtp_1_setup_clk_q_*``).
+
+Why dfxtp_1 misses
+~~~~~~~~~~~~~~~~~~
+
+hs draws the same circuit with the same stages, and its extracted wiring capacitance on ``clk_n`` and ``clk_p`` is about the same as dfxtp_1's (3.3 fF on the CLK inverter's output in both). hs draws every nFET as sky130_fd_pr__nfet_01v8_lvt, and the template draws nfet_01v8. Every stage of CLK to Q pulls one node down through an nFET. With nfet_01v8_lvt in place of nfet_01v8 in dfxtp_1's own extracted netlist, CLK to Q at tt and 5 fF falls from 257.2 to 224.6 ps against hs's 214.0 ps, and setup plus CLK to Q from 336.1 to 291.8 ps against hs's 325.7 ps. At ss these are 335.5 and 438.2 ps against 316.8 and 507.8 ps. These figures are from ``tclsh scripts/sim.tcl`` on ``benches/arcs_dfxtp_1.sp`` with the extracted netlist edited by sed at commit e02e962, which is an estimate, not a drawn cell. The nFETs that CLK to Q passes through are already the widest that their rows hold, so dfxtp_1 keeps its drawing.

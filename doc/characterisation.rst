@@ -52,6 +52,59 @@ The other figures come from the same runs.
 
 Each run must print a result line for every grid point. A missing point, a measure that printed no number, or an ngspice run that stopped early stops the characteriser with an error, and no Liberty file is written.
 
+Flip-flops
+----------
+
+A cell whose entry in ``cells/cells.tcl`` has an ``ff`` field (dfxtp_1) gets an ``ff`` group with ``clocked_on`` and ``next_state``, and its output's function names the stored state (IQ). Its figures come from runs of their own, each in one ngspice process.
+
+==========================  ===================================================================================
+run                         what it gives
+==========================  ===================================================================================
+CLK to Q                    ``cell_rise``, ``cell_fall`` and Q's slews on the 7 by 7 grid of the drive class, and
+                            Q's ``internal_power`` related to CLK
+quiet edges                 D with CLK low and CLK with D equal to Q, over the 7 input transitions: the
+                            ``internal_power`` of D and CLK, and their pin capacitances
+leakage                     ``leakage_power`` for each of the 8 levels of D, CLK and the stored state
+setup and hold              ``setup_rising`` and ``hold_rising`` of D, for D rising and falling, 4 tables
+pulse width                 ``min_pulse_width`` of CLK high and low, on CLK's own timing group
+==========================  ===================================================================================
+
+CLK to Q is measured as in the combinational arcs. Each grid point stores a 0, then a 1 (Q rises), then a 0 (Q falls), and each capturing edge of CLK is held until Q settles. Q's ``internal_power`` is the supply's energy over that edge less leakage, and less the load's C·VDD² where Q rises. The energy of the quiet edges is taken the same way, and the pin capacitance of D and CLK is their charge at the fourth input transition divided by VDD. For leakage, each state has its own copy of the cell in one deck, its storage nodes are held at their levels by ``.ic`` in the operating point, and the supply current is taken after a 2 ns transient lets them go. A ``.nodeset`` alone let source stepping put a latch in its other state at ff_n40C_1v95, and a transient from a clock edge would need microseconds for the inner stack nodes to settle.
+
+Setup, hold and pulse width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Setup and hold are taken where CLK to Q has grown by 10% over its value with D long settled, with Q at the captured level by then and still at it when the run ends. A search on the captured level alone would give a window of zero width, with hold exactly minus setup. The gap is measured between the 50% crossings of D and CLK. For setup, D moves to the level to be stored gap before CLK. For hold, D moves to that level well before CLK and leaves it gap after CLK, so ``rise_constraint`` of hold is D rising after the edge that stored a 0.
+
+Each table is one ngspice process. At each point the run first takes CLK to Q at the high end of the range, then checks that the low end fails, then halves the range 11 times, and the table gives the passing end. A point whose low end passes stops the characteriser, because its limit lies outside the range. The cell starts each run with the other level stored and held by ``.ic``, so no CLK edge is spent on it.
+
+=====  =============================================  =========================================
+check  passes at (high end)                           fails at (low end)
+=====  =============================================  =========================================
+setup  0.5 ns + half D's ramp                         -(0.2 ns + half CLK's ramp + half D's ramp)
+hold   0.4 ns + half CLK's ramp + half D's ramp       -(0.3 ns + half D's ramp)
+pulse  CLK's ramp + 0.6 ns                            0
+=====  =============================================  =========================================
+
+A ramp is the whole edge, the table's transition over 0.6. The step of the search is the range over 2048, from 0.35 ps at the smallest transitions to 2.2 ps at the largest. The time step is at most 10 ps, and the load is the smallest of the drive class's index (0.5 fF).
+
+The pulse width is the narrowest pulse of CLK, measured between its 50% crossings, after which Q still reaches the stored level within 10% of its CLK to Q after a long pulse. A high pulse stores a 1 at its rising edge and must keep it when CLK falls, and a low pulse must write the master with a 1 before CLK rises. A pulse shorter than its own ramp is drawn as a triangle with its crossings at the same times.
+
+The tables are indexed by CLK's transition (``related_pin_transition``) and, for setup and hold, by D's (``constrained_pin_transition``), on 4 points from 0.01 to 1.5 ns, evenly spaced on a log scale. The plan asked for 3 by 3 tables and a larger grid only where the midpoint test needs it. With 3 points (0.01, 0.1225 and 1.5 ns), the middle of the middle cell (0.4287 ns on both axes) missed that test on three of the four tables.
+
+=============  ==========  ===============  ==============  ==============
+table          grid        table (ns)       simulated (ns)  difference
+=============  ==========  ===============  ==============  ==============
+setup, rise    3 by 3      0.1433           0.1505          4.8%
+setup, fall    3 by 3      0.1233           0.1323          6.8%
+hold, rise     3 by 3      -0.0803          -0.0932         12.9 ps
+hold, fall     3 by 3      -0.0461          -0.0569         10.8 ps
+=============  ==========  ===============  ==============  ==============
+
+These figures were taken at tt_025C_1v80 at commit c209f64 by a script outside the repository that ran the characteriser's search at that point. On 4 points every table passes (next section), so 4 by 4 is the smallest grid that passes.
+
+The Verilog model of a flip-flop stores D at the clock's edge, gives CLK to Q as a path delay at the same index point as the combinational delays, and gives each setup, hold and pulse width as a ``$setuphold`` or ``$width`` check with the greatest value of its table, so that a simulation flags every change that is unsafe at some transition. The checks are in the ``specify`` block of ``verilog/dfxtp_1.v``.
+
 Checks
 ------
 
@@ -67,6 +120,25 @@ fall_transition  0.0859       0.0857
 ===============  ===========  =============
 
 The fall delay differs by 4.7%, close to the bound, which is why the tables have seven points on each axis.
+
+The flip-flop's tests are in ``tests/sequential.test``. A stand-in flip-flop in ``tests/cases/ff_window.spice`` samples D through ideal delay lines setup before and hold after the 50% crossing of CLK, and keeps Q where the two samples differ, so its window is known to 0.05 ps. Two stand-ins, one with a setup of 80 ps and a hold of 30 ps and one with 20 ps and 70 ps, are searched at the smallest transitions with a time step of 0.5 ps, and each known limit must lie in the last step of its search (0.354 ps), on both edges of D. A setup of -210 ps, just inside the low end of the range at -216.7 ps, is found, and one of -225 ps, past it, must stop the run. Search logs one point short, with a garbled value, with a point outside the table, or whose low end passed, and a leakage log one state short, must stop the run.
+
+The midpoint test searches one point of each constraint table of dfxtp_1, at tt_025C_1v80, halfway on a log scale between the index points of the middle cell (0.1225 ns of CLK and D transition), and holds it to 5% or 2 ps of the table's linear interpolation. That run gave these figures.
+
+==================  ==========  =============  ==========
+table               table (ns)  simulated (ns)  difference
+==================  ==========  =============  ==========
+setup, D rising     0.1079      0.1029         4.9%
+setup, D falling    0.0868      0.0832         4.3%
+hold, D rising      -0.0499     -0.0523        2.4 ps
+hold, D falling     -0.0229     -0.0238        0.9 ps
+pulse, CLK high     0.1182      0.1237         4.4%
+pulse, CLK low      0.2001      0.1963         1.9%
+==================  ==========  =============  ==========
+
+The setup of D rising is also read a second way. A plain deck of the test's own sweeps D's arrival from 160 to 60 ps before CLK in steps of 2 ps at the smallest transitions, prints CLK to Q at each, and takes the gap where CLK to Q reaches 1.1 times its value with D 2 ns early, between the two sweep points around it. The sweep gave 101.4 ps against the table's 100.2 ps, and the test holds the two within 3 ps and requires the table's setup of D falling (77.9 ps) to lie more than 6 ps away, so a swapped edge or a factor of 2 fails it. These figures are from ``tclsh tests/all.tcl`` at commit COMMIT_TESTS.
+
+At commit e02e962 on 2 cores (``taskset -c 0,1 tclsh char/characterise.tcl -jobs 2 -cell dfxtp_1``), the flip-flop's 27 runs at three corners took 272 s, with 313 core-seconds of setup and hold searches, 46 of pulse-width searches, 164 of CLK to Q and 17 of the rest, while other work ran on the machine's other cores. The 12 constraint tables and 6 pulse-width tables thus take 6.0 core-minutes, within the 7 core-minutes and 4 minutes on 2 cores that the plan gives them.
 
 Reference on the PDK's cells
 ----------------------------

@@ -18,6 +18,7 @@ buf_2     buf_2                5
 conb_1    conb_1               3
 inv_4     inv_4                5
 xnor2_1   xnor2_1              7
+dfxtp_1   dfxtp_1              17
 ========  ===================  ==============
 
 You run it with ``make compare-cells``. It takes about 30 s on 8 cores and writes ``reports/compare_hs.txt``, whose first line names the command and the commit. The target runs these steps.
@@ -34,7 +35,7 @@ The hs schematics
 
 ``signoff extract`` matches a layout to its schematic before it writes a netlist, and the PDK here ships no SPICE of sky130_fd_sc_hs. Each hs schematic is therefore derived from the reference's layout, from a plain Magic extraction of the hs GDS, and never from the project's cells. The schematic keeps each device's kind, nodes, w, l and m, and drops Magic's diffusion areas and perimeters. Its ports are put in the order of the project's counterpart (``cells/cells.tcl``), so one testbench line fits both cells. Magic marks its own net names with a trailing ``#``, which is dropped. In these cells hs draws every nFET as sky130_fd_pr__nfet_01v8_lvt and every pFET as sky130_fd_pr__pfet_01v8, and the schematics keep those kinds.
 
-``signoff/compare_hs.toml`` names the seven hs cells, the platform's GDS as their layout and these schematics. Only ``signoff extract`` reads it. It is never given to ``signoff run``, so it is not part of the library's sign-off and does not change the verdict of ``signoff/pusheet.toml``. A schematic that does not match its layout stops the extraction (a pFET written 1.0 um wide for the 1.12 um that inv_1 draws was refused). The study then checks that each extracted netlist holds the same devices as its schematic. These are the counts from the run below.
+``signoff/compare_hs.toml`` names the eight hs cells, the platform's GDS as their layout and these schematics. Only ``signoff extract`` reads it. It is never given to ``signoff run``, so it is not part of the library's sign-off and does not change the verdict of ``signoff/pusheet.toml``. A schematic that does not match its layout stops the extraction (a pFET written 1.0 um wide for the 1.12 um that inv_1 draws was refused). The study then checks that each extracted netlist holds the same devices as its schematic. These are the counts from the run below.
 
 ========================  =============  =========  ==============
 hs cell                   nfet_01v8_lvt  pfet_01v8  res_generic_po
@@ -46,6 +47,7 @@ sky130_fd_sc_hs__buf_2    3              3
 sky130_fd_sc_hs__conb_1                             2
 sky130_fd_sc_hs__inv_4    4              4
 sky130_fd_sc_hs__xnor2_1  5              5
+sky130_fd_sc_hs__dfxtp_1  12             12
 ========================  =============  =========  ==============
 
 hs conb_1 ties HI and LO to the rails through two poly resistors.
@@ -125,6 +127,15 @@ ff_n40C_1v95  10 fF  xnor2_1   1.00  184.1 against 153.0  1.20   B to Y fall wit
 
 The area and energy columns are ratios to hs. At tt and 10 fF, tgmux2_1's A0 and A1 rising arcs lie between 1.34 and 1.40 times hs's, against hs delays of 123.8 to 128.0 ps. tgmux2_1, buf_2 and inv_4 have worst delays below their counterparts' at every corner. buf_2 meets every target of the cells against hs, and inv_4 every target but its falling arc at ff_n40C_1v95. The *Cells* guide gives the targets and shows why tgmux2_1, xor2_1 and xnor2_1 miss theirs. The report also lists the delay of every arc and each input's capacitance.
 
+Flip-flop
+~~~~~~~~~
+
+dfxtp_1 and sky130_fd_sc_hs__dfxtp_1 are run on ``benches/arcs_dfxtp_1.sp``, the deck that ``signoff`` runs on dfxtp_1 (the *Cells* guide), with the hs cell's name put in. Setup and hold are where CLK to Q has grown by 10%, each the worse of D rising and falling, and setup plus CLK to Q is the worse edge's sum. The energy is per clock edge at 5 fF. Capacitances are in fF, energies in fJ and times in ps, and the last column is the ratio to hs. Negative holds have no ratio.
+
+FIGURES_FF
+
+At every corner dfxtp_1's setup is 0.83 to 0.87 times hs's and its CLK to Q 1.18 to 1.21 times hs's, so setup plus CLK to Q lands within 4% of hs's. The energy per clock edge is 1.05 to 1.10 times hs's, and CLK and D load their drivers 1.17 and 1.30 times as much, because dfxtp_1's CLK inverter has a wider nFET and its D inverter a wider pFET. Both cells' holds are negative, and dfxtp_1 needs D held 1 to 28 ps longer than hs does. The *Cells* guide shows why CLK to Q misses.
+
 Second readings
 ~~~~~~~~~~~~~~~
 
@@ -142,7 +153,7 @@ energy       inv_1 supply energy growth from 5 to 10 fF at ss             12.95 
 energy       hs inv_1 supply energy growth from 5 to 10 fF at ss          12.95 fJ             12.80 fJ     5%
 energy       inv_1 supply energy growth from 5 to 10 fF at ff             19.16 fJ             19.01 fJ     5%
 energy       hs inv_1 supply energy growth from 5 to 10 fF at ff          19.08 fJ             19.01 fJ     5%
-area         each hs cell's LEF area against the hs Liberty's area        equal for all seven
+area         each hs cell's LEF area against the hs Liberty's area        equal for all eight
 ===========  ===========================================================  ===================  ===========  =======
 
 The delays of both inverters are compared with the figures that the review took on the same bench. The rest of the review's table is reproduced within 0.1 ps and 0.01 in each ratio.

@@ -145,6 +145,56 @@ test arcs-against-characteriser "buf_2's bench delays agree with the characteris
     set misses
 } {}
 
+test arcs-dfxtp_1-against-characteriser "dfxtp_1's bench gives the characteriser's CLK to Q within 1 ps and its setup within 2 ps" {
+    set netlist [file join $root build extracted dfxtp_1.spice]
+    lassign [::arcs_test::simulate [file join $root benches arcs_dfxtp_1.sp] $netlist] status output
+    if {$status} {
+        error "the bench failed:\n$output"
+    }
+
+    # Run the characteriser's CLK to Q deck and setup searches at the bench's edge and loads
+    set corner [lindex [lsearch -inline -index 1 [lmap entry [::pusheet::corners [file join $root signoff pusheet.limits.toml]] \
+        {list $entry [dict get $entry name]}] $::arcs_test::corner] 0]
+    set library [dict create name arcs cells {} folder [file join $root build tests arcs]]
+    set base [dict create cell dfxtp_1 ports [::pusheet::cell dfxtp_1 ports] inputs {CLK D} \
+        corner_name [dict get $corner name] process [dict get $corner process] vdd [dict get $corner vdd] \
+        temp [dict get $corner temp] netlist $netlist output Q pass_nodes [::pusheet::cell dfxtp_1 pass_nodes] \
+        {*}[::pusheet::cell dfxtp_1 ff]]
+    set jobs [list [dict replace $base kind ff_clock slews {0.05} loads {0.005 0.010} key clock]]
+    foreach edge {rise fall} {
+        lappend jobs [dict replace $base kind ff_constraint check setup edge $edge clock_slews {0.05} data_slews {0.05} \
+            load 0.005 key $edge]
+    }
+    set logs [::char::run $library $jobs 3]
+    set points [::char::read_ff_clock [lindex $jobs 0] [dict get $logs clock]]
+    set misses {}
+    foreach j {0 1} load {5 10} {
+        if {![regexp -line "^clk_q rise $load fF (\\S+) fall (\\S+)$" $output -> rise fall]} {
+            error "the bench printed no CLK to Q at $load fF"
+        }
+        foreach edge {rise fall} measured [list $rise $fall] {
+            set reference [expr {[dict get $points 0,$j cell_$edge] * 1e12}]
+            set measured [expr {$measured * 1e12}]
+            puts [format "arcs: dfxtp_1 CLK to Q %s at %d fF, bench %.1f ps, characteriser %.1f ps" $edge $load $measured $reference]
+            if {abs($measured - $reference) > 1} {
+                lappend misses "$edge $load fF: $measured against $reference"
+            }
+        }
+    }
+    set setups [lmap edge {rise fall} {
+        expr {[dict get [::char::read_ff_limits [dict replace [lindex $jobs 1] edge $edge] [dict get $logs $edge]] 0,0 limit] * 1e12}
+    }]
+    set reference [tcl::mathfunc::max {*}$setups]
+    if {![regexp -line {^setup_ps = (\S+)$} $output -> measured]} {
+        error "the bench printed no setup"
+    }
+    puts [format "arcs: dfxtp_1 setup at 5 fF, bench %.1f ps, characteriser %.1f ps" $measured $reference]
+    if {abs($measured - $reference) > 2} {
+        lappend misses "setup: $measured against $reference"
+    }
+    set misses
+} {}
+
 test arcs-generated "benches/arcs.tcl writes exactly the committed decks" {
     set folder [file join $root build tests arcs generated]
     file delete -force $folder

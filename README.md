@@ -4,7 +4,7 @@ pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell
 
 The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`), checks each single sheet (the licon and mcon counts against each cell's committed manifest in `cuts`, labels on their own film in `labels` and pin shapes inside their drawing in `pins`), holds each LEF abstract to the sheets (`lef_pins` and `lef_obs`), holds every cell to its library's template (`template`) and counts the met1 track crossings that a router can reach on each signal pin (`access`). The *QA kit* guide describes it.
 
-The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `inv_4`, `xnor2_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the three transmission-gate cells meet the stated swing at all three corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
+The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `inv_4`, `xnor2_1`, the flip-flop `dfxtp_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, and `arcs` simulates the flip-flop's setup, hold and pulse widths too. The pass nodes of the three transmission-gate cells and the storage nodes of dfxtp_1 meet the stated swing at all three corners. A SECDED decoder routed with every combinational row cell passes `routed`, and it is not registered on dfxtp_1 yet. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
 The guides that this file names by title (*QA kit*, *Cell template*, *Cells*, *Comparison with sky130_fd_sc_hs*, *Characterisation*, *Routed block* and *Design review findings*) are the reStructuredText files in `doc/`.
 
@@ -21,7 +21,7 @@ You run the commands from the repository's root.
 | `make hdlef` | writes a LEF abstract of every cell in the PDK's sky130_fd_sc_hd GDS with Magic, one file a cell in `build/lef/sky130_fd_sc_hd/`, for the kit's report on that library (`make reports` runs it first) |
 | `tclsh scripts/sim.tcl -corner CORNER -netlist FILE DECK` | runs one bench outside `signoff` with the PDK's models at a corner of the specification, as the tests do |
 | `tclsh char/characterise.tcl [-jobs N] [-corner NAME] [-cell NAME]` | characterises the library (or `-library kitref`, the three PDK cells) from `build/extracted/`, one ngspice run a core |
-| `make compare-cells` | puts each row cell beside its sky130_fd_sc_hs counterpart on one bench at both corners and writes `reports/compare_hs.txt`; a study that neither `make test` nor CI runs |
+| `make compare-cells` | puts each row cell beside its sky130_fd_sc_hs counterpart on one bench at the three corners, dfxtp_1 on its flip-flop bench, and writes `reports/compare_hs.txt`; a study that neither `make test` nor CI runs |
 | `tclsh char/resize.tcl CELL [-hs] [-width GATE:NET:TYPE=UM]... [-model FROM=TO]...` | changes device widths or models in one extracted netlist (or its hs counterpart's with `-hs`) and runs it beside the hs cell on the study's bench, printing the worst delay, the largest arc ratio and the energy ratio at each corner and load |
 | `make bias` | simulates the PDK's inv_1 at its fastest input and largest load, from the extracted and the PDK's netlist with and without the devices' sa and sb, and prints the delays beside the PDK's table |
 
@@ -66,10 +66,11 @@ The template is explained in the *Cell template* guide, with the PDK rule behind
 | conb_1 | HI = 1, LO = 0 | 3 | VGND VNB VPB VPWR HI LO |
 | inv_4 | Y = !A | 5 | A VGND VNB VPB VPWR Y |
 | xnor2_1 | Y = !(A ^ B) | 7 | A B VGND VNB VPB VPWR Y |
+| dfxtp_1 | Q = D at the rising edge of CLK | 17 | CLK D VGND VNB VPB VPWR Q |
 | tap | ties nwell to VPWR and the substrate to VGND | 1 | VGND VPWR |
 | fill_1 | none | 1 | VGND VNB VPB VPWR |
 
-`cells/cells.tcl` gives each cell's kind, width, ports, function, drive class and pass nodes. The *Cells* guide describes the circuits, their sizing and the floorplan of the transmission-gate cells.
+`cells/cells.tcl` gives each cell's kind, width, ports, function, drive class and pass nodes, and for dfxtp_1 its clock, data and stored state. The *Cells* guide describes the circuits, their sizing and the floorplans of the transmission-gate cells and the flip-flop.
 
 ## Limits
 
@@ -77,9 +78,10 @@ The template is explained in the *Cell template* guide, with the PDK rule behind
 - A row must be filled from tap to tap. A gap of one to three sites leaves the nwell of its neighbours 0.10 to 1.06 um apart, below nwell.2a (1.27 um).
 - Tap cells must be placed no more than 62 sites (29.76 um) apart, centre to centre, along every well band. The *Cell template* guide derives this pitch from LU.2 and LU.3. In a block, `block/tapcell.tcl` passes OpenROAD's `tapcell` half of it, 14.88 um, because `tapcell` staggers alternate rows (the *Routed block* guide).
 - The library has no AND, OR, NAND or NOR gate yet. Synthesis maps AND and OR onto tgmux2_1 (`block/synth.tcl`), because ABC cannot map onto the Liberty file alone.
-- The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), and xnor2_1 also at y = 2.835 um and on a vertical strap at x = 3.10 um. Their LEF carries this met1 as obstructions, so a router must reach their pins on the other tracks. The kit's `access` check counts each pin's reachable crossings with that met1 in the way, and every pin keeps at least the 2 that the template asks for.
+- The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), and xnor2_1 also at y = 2.835 um and on a vertical strap at x = 3.10 um. dfxtp_1 uses tracks 2 to 5. Their LEF carries this met1 as obstructions, so a router must reach their pins on the other tracks. The kit's `access` check counts each pin's reachable crossings with that met1 in the way, and every pin keeps at least the 2 that the template asks for.
 - Liberty covers the three corners of the specification only, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with C-only extraction (nominal interconnect) at each. Each table is 7 by 7, from 0.01 to 1.5 ns of input transition and from 0.0005 pF to the drive class's largest load, so `max_transition` is 1.5 ns on inputs. `max_capacitance` is 0.1812843 pF on drive-1 outputs, 0.3158668 pF on buf_2's and 0.5630591 pF on inv_4's.
-- The Verilog models' `specify` delays are the typical Liberty's at one index point, which `char/liberty2verilog.tcl` states in each file.
+- dfxtp_1's setup and hold tables are 4 by 4 over CLK's and D's transitions and its pulse-width tables have 4 points over CLK's, from 0.01 to 1.5 ns, each limit taken where CLK to Q has grown by 10%. Its hold is negative at most transitions, so D may change shortly before the edge that stores it.
+- The Verilog models' `specify` delays are the typical Liberty's at one index point, which `char/liberty2verilog.tcl` states in each file. dfxtp_1's `$setuphold` and `$width` checks take the greatest value of each table.
 
 ## Sign-off
 
@@ -89,15 +91,16 @@ The benches run at all three corners on the netlists that `signoff` extracts.
 
 | bench | figures | limit |
 |---|---|---|
-| `benches/swing_tgmux2_1.sp`, `benches/swing_xor2_1.sp`, `benches/swing_xnor2_1.sp` | `high`, the lowest settled high level, and `low`, the highest settled low level, of the pass node as a share of VDD | high at least 0.90 and low at most 0.10 (stretch 0.95 and 0.05), from the specification |
+| `benches/swing_tgmux2_1.sp`, `benches/swing_xor2_1.sp`, `benches/swing_xnor2_1.sp`, `benches/swing_dfxtp_1.sp` | `high`, the lowest settled high level, and `low`, the highest settled low level, of the pass nodes (dfxtp_1's storage nodes) as a share of VDD | high at least 0.90 and low at most 0.10 (stretch 0.95 and 0.05), from the specification |
 | `benches/delay_tgmux2_1.sp`, `benches/delay_xor2_1.sp` | rise and fall delay at 5 fF and their ratio `balance` | balance at most 1.2, the project's own row |
 | `benches/arcs_buf_2.sp`, `benches/arcs_inv_4.sp`, `benches/arcs_tgmux2_1.sp`, `benches/arcs_xor2_1.sp`, `benches/arcs_xnor2_1.sp` | the slowest arc at 5 and 10 fF (`worst_5f_ps`, `worst_10f_ps`), the energy per transition (`energy_5f_fj`, `energy_10f_fj`), and for every cell but buf_2 the arc that the cell study found furthest over its bound (`held_5f_ps`, `held_10f_ps`), with the cell study's 50 ps edge | stretch rows for each corner, and goals at the sky130_fd_sc_hs figures (the *Cells* guide) |
+| `benches/arcs_dfxtp_1.sp` | the slower CLK to Q and setup plus CLK to Q at 5 and 10 fF (`clk_q_5f_ps`, `setup_clk_q_5f_ps` and the same at 10 fF), and the energy per clock edge with D still and toggling (`energy_still_fj`, `energy_toggle_fj`), with setup, hold and pin capacitances besides | stretch rows for each corner, and goals at the sky130_fd_sc_hs__dfxtp_1 figures (the *Cells* guide) |
 | `benches/conb_1.sp` | resistance of HI to VPWR and of LO to VGND, from 10 uA | 10 kohm, the project's own row |
 | `benches/tap.sp`, `benches/fill.sp` | DC current between the rails | 0.001 nA |
 
-`benches/swing.tcl` writes the swing decks and `benches/arcs.tcl` the arc decks from `cells/cells.tcl`; run them after you change a cell's pins, function or pass nodes. You can run one bench with `signoff sim signoff/pusheet.toml BENCH`.
+`benches/swing.tcl` writes the swing decks and `benches/arcs.tcl` the arc decks, dfxtp_1's included, from `cells/cells.tcl`; run them after you change a cell's pins, function or pass nodes. You can run one bench with `signoff sim signoff/pusheet.toml BENCH`.
 
-The block is a SECDED decoder for 32 data bits and 7 check bits, placed and routed with the library by ORFS (`make block`), and `signoff` holds it in `routed`. It is closed at the slow corner with a period of 7.35 ns, and `make block` fails when OpenSTA finds a negative setup slack on the routed netlist at any of the three corners. The *Routed block* guide gives its flow, its tap placement and its figures.
+The block is a SECDED decoder for 32 data bits and 7 check bits, placed and routed with the library by ORFS (`make block`), and `signoff` holds it in `routed`. It places no flip-flop yet, so `routed` finds dfxtp_1 unused, which stands in `signoff/pending` until the block is registered. It is closed at the slow corner with a period of 7.35 ns, and `make block` fails when OpenSTA finds a negative setup slack on the routed netlist at any of the three corners. The *Routed block* guide gives its flow, its tap placement and its figures.
 
 The *Characterisation* guide describes the characteriser and gives its error against the PDK's own tables, which `signoff/kitref.toml` holds to a median of 10% in the check `reference`.
 
