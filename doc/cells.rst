@@ -361,7 +361,15 @@ Swing of dfxtp_1
 
 The pass nodes of dfxtp_1 are its storage nodes ``master`` and ``slave``. ``benches/swing_dfxtp_1.sp`` steps CLK and D one at a time through every move between their four levels, twice round, so that each node is written high from low and low from high, and it tracks the stored level from the first rising edge on. A node that reads the stored level is not judged before that edge. ``cells/cells.tcl`` gives ``master`` as ``(!CLK&!D) | (CLK&!IQ)`` and ``slave`` as ``IQ``, where IQ is the stored level.
 
-FIGURES_SWING
+These figures are from ``signoff run signoff/pusheet.toml`` on the extracted netlist at commit feb3e09 (``build/signoff/pusheet/spec/values.csv``).
+
+============  ========  ==========
+corner        high      low
+============  ========  ==========
+tt_025C_1v80  0.999999  8.5e-06
+ss_100C_1v60  0.999998  2.1e-05
+ff_n40C_1v95  0.999997  1.3e-06
+============  ========  ==========
 
 The transmission gates pass full rails, so both storage nodes meet the stretch rows at every corner.
 
@@ -370,7 +378,30 @@ Against sky130_fd_sc_hs
 
 ``benches/arcs_dfxtp_1.sp``, written by ``benches/arcs.tcl``, runs the study's edge of 50 ps from 20% to 80% on two copies of the cell, at 5 and 10 fF. It prints the slower of CLK to Q rise and fall at each load, setup plus CLK to Q at each load (the D to Q time that a path sees, for the slower edge of D), setup, hold, the energy per clock edge at 5 fF with D still and with D toggling, and the capacitance of CLK and D. Setup and hold are found as the characteriser finds them, where CLK to Q has grown by 10%, by 11 steps of bisection. The energy is the supply's charge over two clock periods of 5 ns, less leakage and less the load's C·VDD² where the supply charges it, over four edges. ``make compare-cells`` runs the same deck on sky130_fd_sc_hs__dfxtp_1.
 
-FIGURES_COMPARE
+These figures are from ``make compare-cells`` at commit COMMIT_COMPARE (``reports/compare_hs.txt``). Times are in ps and energies in fJ.
+
+============  ==========================  ===================  =====
+corner        figure                      dfxtp_1 against hs   ratio
+============  ==========================  ===================  =====
+tt_025C_1v80  CLK to Q, 5 fF              257.2 against 214.0  1.20
+tt_025C_1v80  CLK to Q, 10 fF             275.6 against 229.6  1.20
+tt_025C_1v80  setup plus CLK to Q, 5 fF   336.1 against 325.7  1.03
+tt_025C_1v80  setup plus CLK to Q, 10 fF  353.8 against 340.9  1.04
+tt_025C_1v80  energy, D still             31.2 against 29.3    1.06
+tt_025C_1v80  energy, D toggling          49.4 against 45.3    1.09
+ss_100C_1v60  CLK to Q, 5 fF              384.9 against 316.8  1.21
+ss_100C_1v60  CLK to Q, 10 fF             411.9 against 339.2  1.21
+ss_100C_1v60  setup plus CLK to Q, 5 fF   506.8 against 507.8  1.00
+ss_100C_1v60  setup plus CLK to Q, 10 fF  532.2 against 529.1  1.01
+ss_100C_1v60  energy, D still             25.2 against 23.6    1.07
+ss_100C_1v60  energy, D toggling          40.0 against 36.5    1.10
+ff_n40C_1v95  CLK to Q, 5 fF              190.2 against 161.4  1.18
+ff_n40C_1v95  CLK to Q, 10 fF             203.9 against 173.4  1.18
+ff_n40C_1v95  setup plus CLK to Q, 5 fF   246.0 against 238.4  1.03
+ff_n40C_1v95  setup plus CLK to Q, 10 fF  259.4 against 250.4  1.04
+ff_n40C_1v95  energy, D still             35.8 against 34.0    1.05
+ff_n40C_1v95  energy, D toggling          56.6 against 52.4    1.08
+============  ==========================  ===================  =====
 
 The targets are those of the issue that added the cell: CLK to Q and setup plus CLK to Q no slower than hs's at each corner and load, and energy per clock edge at most 1.2 times hs's. ``signoff/pusheet.toml`` holds each figure in a stretch row for each corner, and a ``[[goal]]`` on each row bounds it. The energy goals pass. The CLK to Q goals fail at every corner and load, and the setup plus CLK to Q goals fail at tt and ff and at ss with 10 fF. Both stand in ``signoff/pending`` (``pusheet:goals:spec.dfxtp_1_clk_q_*`` and ``pusheet:goals:spec.dfxtp_1_setup_clk_q_*``).
 

@@ -132,7 +132,42 @@ Flip-flop
 
 dfxtp_1 and sky130_fd_sc_hs__dfxtp_1 are run on ``benches/arcs_dfxtp_1.sp``, the deck that ``signoff`` runs on dfxtp_1 (the *Cells* guide), with the hs cell's name put in. Setup and hold are where CLK to Q has grown by 10%, each the worse of D rising and falling, and setup plus CLK to Q is the worse edge's sum. The energy is per clock edge at 5 fF. Capacitances are in fF, energies in fJ and times in ps, and the last column is the ratio to hs. Negative holds have no ratio.
 
-FIGURES_FF
+These figures are from ``make compare-cells`` at commit COMMIT_COMPARE.
+
+============  ====================================  =======  =======  =====
+corner        figure                                dfxtp_1  hs       ratio
+============  ====================================  =======  =======  =====
+tt_025C_1v80  CLK to Q at 5 fF                      257.2    214.0    1.20
+tt_025C_1v80  CLK to Q at 10 fF                     275.6    229.6    1.20
+tt_025C_1v80  setup at 5 fF                         94.5     111.7    0.85
+tt_025C_1v80  setup plus CLK to Q at 5 fF           336.1    325.7    1.03
+tt_025C_1v80  setup plus CLK to Q at 10 fF          353.8    340.9    1.04
+tt_025C_1v80  hold at 5 fF                          -17.0    -26.7
+tt_025C_1v80  CLK capacitance                       3.48     2.98     1.17
+tt_025C_1v80  D capacitance                         2.35     1.80     1.30
+tt_025C_1v80  energy per clock edge, D still        31.2     29.3     1.06
+tt_025C_1v80  energy per clock edge, D toggling     49.4     45.3     1.09
+ss_100C_1v60  CLK to Q at 5 fF                      384.9    316.8    1.21
+ss_100C_1v60  CLK to Q at 10 fF                     411.9    339.2    1.21
+ss_100C_1v60  setup at 5 fF                         165.6    191.0    0.87
+ss_100C_1v60  setup plus CLK to Q at 5 fF           506.8    507.8    1.00
+ss_100C_1v60  setup plus CLK to Q at 10 fF          532.2    529.1    1.01
+ss_100C_1v60  hold at 5 fF                          -14.4    -42.5
+ss_100C_1v60  CLK capacitance                       3.43     2.94     1.17
+ss_100C_1v60  D capacitance                         2.32     1.77     1.31
+ss_100C_1v60  energy per clock edge, D still        25.2     23.6     1.07
+ss_100C_1v60  energy per clock edge, D toggling     40.0     36.5     1.10
+ff_n40C_1v95  CLK to Q at 5 fF                      190.2    161.4    1.18
+ff_n40C_1v95  CLK to Q at 10 fF                     203.9    173.4    1.18
+ff_n40C_1v95  setup at 5 fF                         63.7     77.0     0.83
+ff_n40C_1v95  setup plus CLK to Q at 5 fF           246.0    238.4    1.03
+ff_n40C_1v95  setup plus CLK to Q at 10 fF          259.4    250.4    1.04
+ff_n40C_1v95  hold at 5 fF                          -18.3    -19.2
+ff_n40C_1v95  CLK capacitance                       3.53     3.01     1.17
+ff_n40C_1v95  D capacitance                         2.38     1.83     1.30
+ff_n40C_1v95  energy per clock edge, D still        35.8     34.0     1.05
+ff_n40C_1v95  energy per clock edge, D toggling     56.6     52.4     1.08
+============  ====================================  =======  =======  =====
 
 At every corner dfxtp_1's setup is 0.83 to 0.87 times hs's and its CLK to Q 1.18 to 1.21 times hs's, so setup plus CLK to Q lands within 4% of hs's. The energy per clock edge is 1.05 to 1.10 times hs's, and CLK and D load their drivers 1.17 and 1.30 times as much, because dfxtp_1's CLK inverter has a wider nFET and its D inverter a wider pFET. Both cells' holds are negative, and dfxtp_1 needs D held 1 to 28 ps longer than hs does. The *Cells* guide shows why CLK to Q misses.
 

@@ -48,7 +48,7 @@ proc ::swing_test::picked {netlist} {
 }
 
 # Return the pass-node share of VDD in a DC operating point at one vector
-proc ::swing_test::operating_point {name levels} {
+proc ::swing_test::operating_point {name levels {probe pass}} {
     variable root
     set folder [file join $root build tests swing]
     file mkdir $folder
@@ -59,7 +59,7 @@ proc ::swing_test::operating_point {name levels} {
         lappend lines "V$node $node 0 [expr {$level ? "{vdd}" : 0}]"
     }
     lappend lines "Xdut [lmap port [::pusheet::cell $name ports] {::pusheet::node $port}] $name"
-    lappend lines ".control" "set num_threads=1" "op" "let share = v(xdut.pass) / v(vpwr)" \
+    lappend lines ".control" "set num_threads=1" "op" "let share = v(xdut.$probe) / v(vpwr)" \
         "echo \"operating point pass \$&share\"" ".endc" ".end"
     set handle [open $deck w]
     puts $handle [join $lines \n]
@@ -72,7 +72,8 @@ proc ::swing_test::operating_point {name levels} {
 }
 
 # Compare the bench's levels at one vector with an operating point
-proc ::swing_test::vector_check {name levels} {
+# A flip-flop's levels name its stored state too, which the operating point leaves out, so the node must not read it.
+proc ::swing_test::vector_check {name levels {node pass}} {
     variable root
     set netlist [file join $root build schematic $name.spice]
     puts "swing: $name bench and operating point at [::pusheet::swing::label $levels]"
@@ -80,13 +81,13 @@ proc ::swing_test::vector_check {name levels} {
     if {$status} {
         error "the bench of $name failed:\n$output"
     }
-    set expected [expr {[::pusheet::evaluate [dict get [::pusheet::cell $name pass_nodes] pass] $levels] ? "high" : "low"}]
+    set expected [expr {[::pusheet::evaluate [dict get [::pusheet::cell $name pass_nodes] $node] $levels] ? "high" : "low"}]
     set label [::pusheet::swing::label $levels]
-    set lines [regexp -all -inline -line "^step \\d+ $label pass (high|low) (\\S+) moved \\S+$" $output]
+    set lines [regexp -all -inline -line "^step \\d+ $label $node (high|low) (\\S+) moved \\S+$" $output]
     if {![llength $lines]} {
         error "the bench of $name printed no level at $label"
     }
-    set share [operating_point $name $levels]
+    set share [operating_point $name [dict filter $levels key {*}[::pusheet::cell $name inputs]] $node]
     puts "swing: $name operating point [format %.4f $share] of VDD, expected $expected"
     set misses {}
     if {($expected eq "high") != ($share > 0.5)} {
@@ -151,6 +152,10 @@ test swing-xor2_1-vector "the bench level of xor2_1 at A=1 B=1 matches an operat
 
 test swing-xnor2_1-vector "the bench level of xnor2_1 at A=1 B=0 matches an operating point" {
     ::swing_test::vector_check xnor2_1 {A 1 B 0}
+} {}
+
+test swing-dfxtp_1-vector "the bench level of dfxtp_1's master at CLK=0 D=1 matches an operating point" {
+    ::swing_test::vector_check dfxtp_1 {CLK 0 D 1 IQ 0} master
 } {}
 
 test swing-generated "benches/swing.tcl writes exactly the committed decks" {
