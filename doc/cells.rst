@@ -378,7 +378,7 @@ Against sky130_fd_sc_hs
 
 ``benches/arcs_dfxtp_1.sp``, written by ``benches/arcs.tcl``, runs the study's edge of 50 ps from 20% to 80% on two copies of the cell, at 5 and 10 fF. It prints the slower of CLK to Q rise and fall at each load, setup plus CLK to Q at each load (the D to Q time that a path sees, for the slower edge of D), setup, hold, the energy per clock edge at 5 fF with D still and with D toggling, and the capacitance of CLK and D. Setup and hold are found as the characteriser finds them, where CLK to Q has grown by 10%, by 11 steps of bisection. The energy is the supply's charge over two clock periods of 5 ns, less leakage and less the load's C·VDD² where the supply charges it, over four edges. ``make compare-cells`` runs the same deck on sky130_fd_sc_hs__dfxtp_1.
 
-These figures are from ``make compare-cells`` at commit COMMIT_COMPARE (``reports/compare_hs.txt``). Times are in ps and energies in fJ.
+These figures are from ``make compare-cells`` at commit 619d97b (``reports/compare_hs.txt``). Times are in ps and energies in fJ.
 
 ============  ==========================  ===================  =====
 corner        figure                      dfxtp_1 against hs   ratio

@@ -132,7 +132,7 @@ Flip-flop
 
 dfxtp_1 and sky130_fd_sc_hs__dfxtp_1 are run on ``benches/arcs_dfxtp_1.sp``, the deck that ``signoff`` runs on dfxtp_1 (the *Cells* guide), with the hs cell's name put in. Setup and hold are where CLK to Q has grown by 10%, each the worse of D rising and falling, and setup plus CLK to Q is the worse edge's sum. The energy is per clock edge at 5 fF. Capacitances are in fF, energies in fJ and times in ps, and the last column is the ratio to hs. Negative holds have no ratio.
 
-These figures are from ``make compare-cells`` at commit COMMIT_COMPARE.
+These figures are from ``make compare-cells`` at commit 619d97b.
 
 ============  ====================================  =======  =======  =====
 corner        figure                                dfxtp_1  hs       ratio
