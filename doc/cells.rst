@@ -3,7 +3,7 @@ Cells
 
 The library's logic cells keep three circuit rules. Every input pin drives transistor gates only, so a pin's capacitance does not depend on the state of the cell. Every output is driven by a static CMOS stage from the rails. Every internal pass node settles within 10% of each rail at every corner after extraction, which the swing benches show.
 
-inv_1 is a single static CMOS inverter, and inv_4, buf_2 and conb_1 are described at the end. The three transmission-gate cells below each have twelve transistors: three input inverters, two transmission gates that share the pass node ``pass``, and an output inverter.
+inv_1 is a single static CMOS inverter, and inv_4, buf_2 and conb_1 are described near the end, followed by the flip-flop dfxtp_1. The three transmission-gate cells below each have twelve transistors: three input inverters, two transmission gates that share the pass node ``pass``, and an output inverter.
 
 tgmux2_1
 --------

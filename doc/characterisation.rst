@@ -125,16 +125,16 @@ The flip-flop's tests are in ``tests/sequential.test``. A stand-in flip-flop in 
 
 The midpoint test searches one point of each constraint table of dfxtp_1, at tt_025C_1v80, halfway on a log scale between the index points of the middle cell (0.1225 ns of CLK and D transition), and holds it to 5% or 2 ps of the table's linear interpolation. That run gave these figures.
 
-==================  ==========  =============  ==========
+==================  ==========  ==============  ==========
 table               table (ns)  simulated (ns)  difference
-==================  ==========  =============  ==========
-setup, D rising     0.1079      0.1029         4.9%
-setup, D falling    0.0868      0.0832         4.3%
-hold, D rising      -0.0499     -0.0523        2.4 ps
-hold, D falling     -0.0229     -0.0238        0.9 ps
-pulse, CLK high     0.1182      0.1237         4.4%
-pulse, CLK low      0.2001      0.1963         1.9%
-==================  ==========  =============  ==========
+==================  ==========  ==============  ==========
+setup, D rising     0.1079      0.1029          4.9%
+setup, D falling    0.0868      0.0832          4.3%
+hold, D rising      -0.0499     -0.0523         2.4 ps
+hold, D falling     -0.0229     -0.0238         0.9 ps
+pulse, CLK high     0.1182      0.1237          4.4%
+pulse, CLK low      0.2001      0.1963          1.9%
+==================  ==========  ==============  ==========
 
 The setup of D rising is also read a second way. A plain deck of the test's own sweeps D's arrival from 160 to 60 ps before CLK in steps of 2 ps at the smallest transitions, prints CLK to Q at each, and takes the gap where CLK to Q reaches 1.1 times its value with D 2 ns early, between the two sweep points around it. The sweep gave 101.4 ps against the table's 100.2 ps, and the test holds the two within 3 ps and requires the table's setup of D falling (77.9 ps) to lie more than 6 ps away, so a swapped edge or a factor of 2 fails it. These figures are from ``tests/sequential.test`` at commit b25a58f.
 
