@@ -17,7 +17,6 @@ namespace eval ::char {
 
 # Return the jobs of one flip-flop at one corner
 proc ::char::ff_jobs {library corner cell base} {
-    variable constraint_points
     set fields [dict get $library cells $cell]
     set corner_name [dict get $corner name]
     lassign [grid $library $cell $corner] slews loads
@@ -203,7 +202,7 @@ proc ::char::ff_leakage_deck {job} {
     dict with job {}
     set lines [list "* $cell leakage at $corner_name" {*}[::pusheet::models $process]]
     lappend lines ".temp $temp" ".param vdd=$vdd" ".include \"$netlist\"" ""
-    set nodesets {}
+    set held {}
     for {set vector 0} {$vector < 8} {incr vector} {
         set levels [::pusheet::levels [list $next_state $clocked_on $state] $vector]
         lappend lines "Vpwr$vector vpwr$vector 0 {vdd}"
@@ -217,10 +216,10 @@ proc ::char::ff_leakage_deck {job} {
         }]
         lappend lines "Xdut$vector $nodes $cell"
         foreach {node function} $pass_nodes {
-            lappend nodesets "v(xdut$vector.$node)=[expr {[::pusheet::evaluate $function $levels] ? $vdd : 0}]"
+            lappend held "v(xdut$vector.$node)=[expr {[::pusheet::evaluate $function $levels] ? $vdd : 0}]"
         }
     }
-    lappend lines ".ic [join $nodesets]" "" ".control" "set num_threads=1" "tran 1e-11 2e-9"
+    lappend lines ".ic [join $held]" "" ".control" "set num_threads=1" "tran 1e-11 2e-9"
     for {set vector 0} {$vector < 8} {incr vector} {
         lappend lines "meas tran current$vector avg i(vpwr$vector) from=1.5e-9 to=2e-9" \
             "let power = -current$vector * $vdd" "echo \"leakage $vector \$&power\""
