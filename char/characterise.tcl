@@ -11,9 +11,6 @@ namespace eval ::char {
 
     # Grid point at which pin capacitance is taken
     variable capacitance_point {3 0}
-
-    # Command that runs one deck in batch mode
-    variable ngspice {ngspice -b}
 }
 source [file join $::char::root template pusheet.tcl]
 source [file join $::char::root cells cells.tcl]
@@ -322,10 +319,9 @@ proc ::char::start {library job} {
     ::pusheet::spiceinit $folder
 
     # Start ngspice in the run folder, away from the user's start-up file
-    variable ngspice
     set here [pwd]
     cd $folder
-    set pipe [open "|$ngspice run.sp 2>@1" r]
+    set pipe [open "|ngspice -b run.sp 2>@1" r]
     cd $here
     fconfigure $pipe -blocking 0
     set begun [clock milliseconds]
@@ -361,14 +357,7 @@ proc ::char::collect {pipe job folder begun text} {
             set label "[dict get $job level] pulse [dict get $job cell] at [dict get $job corner_name]"
         }
     }
-
-    # Run a deck once more when ngspice was killed by a signal, which ngspice 45 does now and then on a
-    # sound deck (free(): invalid pointer); a run is deterministic, so the second gives the same result.
-    if {$status && [string match "child killed*" $message] && ![dict exists $job again]} {
-        puts "characterise: $label: ngspice was killed ($message), so the run starts once more"
-        set state(queue) [linsert $state(queue) 0 [dict replace $job again 1]]
-        incr state(total)
-    } elseif {$status} {
+    if {$status} {
         lappend state(failed) "$label: ngspice failed: $message"
     } elseif {![regexp -line {^done$} $text]} {
         lappend state(failed) "$label: ngspice stopped before the end, log in $folder"

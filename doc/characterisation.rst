@@ -50,7 +50,7 @@ The other figures come from the same runs.
 - ``internal_power`` is the energy drawn from VPWR over one input edge, less the leakage over that window and less the load's CV² where the supply charges the load. A falling output can draw a small negative energy, because the input edge couples charge back into VPWR. The energy is averaged over the side states.
 - Leakage is the current from VPWR in a DC operating point of every input state, times VDD.
 
-Each run must print a result line for every grid point. A missing point, a measure that printed no number, or an ngspice run that stopped early stops the characteriser with an error, and no Liberty file is written. ngspice 45 now and then kills itself on a sound deck (``free(): invalid pointer``, seen once in the eight stand-in searches of one test run and not again in 30 reruns of the same decks), so a run killed by a signal is started once more, which the log says. A second kill stops the characteriser. ``tests/sequential.test`` runs a deck under a stand-in for ngspice that kills itself once and then twice.
+Each run must print a result line for every grid point. A missing point, a measure that printed no number, or an ngspice run that stopped early stops the characteriser with an error, and no Liberty file is written.
 
 Flip-flops
 ----------

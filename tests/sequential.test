@@ -357,40 +357,3 @@ test sequential-setup-sweep "a sweep of D's arrival puts the setup of D rising w
         $found [expr {$table * 1e3}] [expr {$other * 1e3}]]
     list [expr {abs($found - $table * 1e3) <= 3}] [expr {abs($found - $other * 1e3) > 6}]
 } {1 1}
-
-# Run dfxtp_1's leakage deck under a stand-in for ngspice that is killed by a signal a given number of times
-proc ::sequential_test::killed {kills} {
-    variable root
-    variable folder
-    file mkdir $folder
-    set count [file join $folder kills]
-    set handle [open $count w]
-    puts $handle $kills
-    close $handle
-    set corner [corner]
-    set job [dict create kind ff_leakage cell dfxtp_1 ports [::pusheet::cell dfxtp_1 ports] inputs {CLK D} \
-        corner_name [dict get $corner name] process [dict get $corner process] vdd [dict get $corner vdd] \
-        temp [dict get $corner temp] netlist [::char::netlist {} dfxtp_1] output Q pass_nodes [::pusheet::cell dfxtp_1 pass_nodes] \
-        {*}[::pusheet::cell dfxtp_1 ff] key leakage]
-    set saved $::char::ngspice
-    set ::char::ngspice [file join $root tests cases ngspice_killed.sh]
-    set ::env(KILLS_FILE) $count
-    set status [catch {::char::run [dict create name pusheet folder $folder] [list $job] 1} logs]
-    set ::char::ngspice $saved
-    unset ::env(KILLS_FILE)
-    if {$status} {
-        return [list 1 $logs]
-    }
-    return [list 0 [dict size [::char::read_ff_leakage $job [dict get $logs leakage]]]]
-}
-
-test sequential-killed-once "a run whose ngspice is killed by a signal once runs once more and gives its figures" {
-    puts "sequential: leakage run under an ngspice killed once"
-    ::sequential_test::killed 1
-} {0 8}
-
-test sequential-killed-twice "a run whose ngspice is killed by a signal twice stops the characteriser" {
-    puts "sequential: leakage run under an ngspice killed twice"
-    lassign [::sequential_test::killed 2] status message
-    list $status [string match "*ngspice failed: child killed*" $message]
-} {1 1}
