@@ -61,11 +61,11 @@ proc ::char::ff_header {job title {start {}}} {
     }
     lappend lines "Xdut [lmap port $ports {::pusheet::node $port}] $cell"
     lappend lines "Cload [::pusheet::node $output] 0 1f" ""
-    if {[dict size $start]} {
-        set held {}
-        foreach {node function} $pass_nodes {
-            lappend held "v(xdut.$node)=[expr {[::pusheet::evaluate $function $start] ? $vdd : 0}]"
-        }
+    set held {}
+    foreach {node function} [expr {[dict size $start] ? $pass_nodes : {}}] {
+        lappend held "v(xdut.$node)=[expr {[::pusheet::evaluate $function $start] ? $vdd : 0}]"
+    }
+    if {[llength $held]} {
         lappend lines ".ic [join $held]" ""
     }
     lappend lines ".control" "set num_threads=1" "let supply = $vdd" "let half = supply / 2" \

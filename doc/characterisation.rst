@@ -121,7 +121,7 @@ fall_transition  0.0859       0.0857
 
 The fall delay differs by 4.7%, close to the bound, which is why the tables have seven points on each axis.
 
-The flip-flop's tests are in ``tests/sequential.test``. A stand-in flip-flop in ``tests/cases/ff_window.spice`` samples D through ideal delay lines setup before and hold after the 50% crossing of CLK, and keeps Q where the two samples differ, so its window is known to 0.05 ps. Two stand-ins, one with a setup of 80 ps and a hold of 30 ps and one with 20 ps and 70 ps, are searched at the smallest transitions with a time step of 0.5 ps, and each known limit must lie in the last step of its search (0.354 ps), on both edges of D. A setup of -210 ps, just inside the low end of the range at -216.7 ps, is found, and one of -225 ps, past it, must stop the run. Search logs one point short, with a garbled value, with a point outside the table, or whose low end passed, and a leakage log one state short, must stop the run.
+The flip-flop's tests are in ``tests/sequential.test``. A stand-in flip-flop in ``tests/cases/ff_window.spice`` samples D through ideal delay lines setup before and hold after the 50% crossing of CLK, and keeps Q where the two samples differ, so its window is known to 0.05 ps. It stores D's level in its first 50 ps rather than through ``.ic``, because a ``.ic`` on its stored node makes ngspice 45 free an invalid pointer and abort when HOME is empty, as it is in CI. Two stand-ins, one with a setup of 80 ps and a hold of 30 ps and one with 20 ps and 70 ps, are searched at the smallest transitions with a time step of 0.5 ps, and each known limit must lie in the last step of its search (0.354 ps), on both edges of D. A setup of -210 ps, just inside the low end of the range at -216.7 ps, is found, and one of -225 ps, past it, must stop the run. Search logs one point short, with a garbled value, with a point outside the table, or whose low end passed, and a leakage log one state short, must stop the run.
 
 The midpoint test searches one point of each constraint table of dfxtp_1, at tt_025C_1v80, halfway on a log scale between the index points of the middle cell (0.1225 ns of CLK and D transition), and holds it to 5% or 2 ps of the table's linear interpolation. That run gave these figures.
 

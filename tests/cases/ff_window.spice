@@ -19,10 +19,11 @@ Rearly_leak sample_early VGND 1T
 Blate data_late sample_late I = (V(data_late) - V(sample_late)) * 100m * V(sample_on)
 Clate sample_late VGND 1f
 Rlate_leak sample_late VGND 1T
-* pass the early sample's level on while the late clock is high and both samples agree
+* pass the early sample's level on while the late clock is high and both samples agree, and in the first 50 ps
+* The first 50 ps store D's level at power-up, so that no clock edge is needed for the first state.
 Bearly_level early_level VGND V = V(sample_early) > V(VPWR) / 2 ? V(VPWR) : 0
 Bagree agree VGND V = ((V(sample_early) > V(VPWR) / 2) == (V(sample_late) > V(VPWR) / 2)) ? 1 : 0
-Bstore early_level stored I = (V(early_level) - V(stored)) * 1m * (1 - V(sample_on)) * V(agree)
+Bstore early_level stored I = (V(early_level) - V(stored)) * 1m * ((1 - V(sample_on)) * V(agree) + (time < 50p ? 1 : 0))
 Cstored stored VGND 1f
 Rstored_leak stored VGND 1T
 * drive Q from the stored level through 1 kohm
