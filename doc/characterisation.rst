@@ -138,7 +138,7 @@ pulse, CLK low      0.2001      0.1963          1.9%
 
 The setup of D rising is also read a second way. A plain deck of the test's own sweeps D's arrival from 160 to 60 ps before CLK in steps of 2 ps at the smallest transitions, prints CLK to Q at each, and takes the gap where CLK to Q reaches 1.1 times its value with D 2 ns early, between the two sweep points around it. The sweep gave 101.4 ps against the table's 100.2 ps, and the test holds the two within 3 ps and requires the table's setup of D falling (77.9 ps) to lie more than 6 ps away, so a swapped edge or a factor of 2 fails it. These figures are from ``tests/sequential.test`` at commit b25a58f.
 
-At commit e02e962 on 2 cores (``taskset -c 0,1 tclsh char/characterise.tcl -jobs 2 -cell dfxtp_1``), the flip-flop's 27 runs at three corners took 272 s, with 313 core-seconds of setup and hold searches, 46 of pulse-width searches, 164 of CLK to Q and 17 of the rest, while other work ran on the machine's other cores. The 12 constraint tables and 6 pulse-width tables thus take 6.0 core-minutes, within the 7 core-minutes and 4 minutes on 2 cores that the plan gives them.
+At commit e02e962 on 2 cores (``taskset -c 0,1 tclsh char/characterise.tcl -jobs 2 -cell dfxtp_1``), the flip-flop's 27 runs at three corners took 272 s, with 313 core-seconds of setup and hold searches, 46 of pulse-width searches, 164 of CLK to Q and 17 of the rest, while other work ran on the machine's other cores. The 12 constraint tables and 6 pulse-width tables thus take 6.0 core-minutes, within the 7 core-minutes and 4 minutes on 2 cores that the plan gives them. In the whole 2-core CI run at commit 544aa1c they took 5.1 core-minutes of the characterisation's 511 s (``reports/ci_times.txt``).
 
 Reference on the PDK's cells
 ----------------------------

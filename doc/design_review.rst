@@ -158,7 +158,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - high
      - The CI budget of 15 minutes for characterisation is passed before the flip-flop: 63 combinational arcs at three corners at the loaded rate of 539 s for 34 arcs is 999 s, and 7 by 7 setup and hold tables would add about 28 minutes on 2 cores.
      - The budget is restated from measured rates, the constraint tables are 3 by 3, each searched in one ngspice process and held by the midpoint test, and each issue records a 2-core run.
-     - ``reports/ci_times.txt`` holds the 2-core run after the third corner, with the characterisation of the combinational cells at three corners inside its 8 minutes. The run after dfxtp_1 comes with that cell (``unbuilt:cell:dfxtp_1``).
+     - ``reports/ci_times.txt`` holds the 2-core run after dfxtp_1, at commit 544aa1c, which took 1,239 s in all. It is also the first recorded run with the third corner, as the file holds none between the third corner and dfxtp_1. Its characterisation of the nine combinational cells and dfxtp_1 at three corners took 511 s, and dfxtp_1's setup, hold and pulse-width searches 303 core-seconds of it, 5.1 core-minutes against the 7 of the plan's row. The constraint tables are 4 by 4, because 3 by 3 missed the midpoint test by up to 12.9 ps (the *Characterisation* guide, Flip-flops).
    * - R30
      - medium
      - An equality between LEF li1 OBS and the li1 of no pin flags all 437 macros of the PDK's HD LEF, which carries the supply li1 as OBS; sky130_fd_sc_hd__inv_1 has no inner li1 and four li1 OBS rectangles.
