@@ -20,6 +20,7 @@ inv_4     inv_4                5
 xnor2_1   xnor2_1              7
 and2_1    and2_1               5
 or2_1     or2_1                5
+dfxtp_1   dfxtp_1              17
 ========  ===================  ==============
 
 You run it with ``make compare-cells``. It takes about 45 s on 3 workers (``tclsh char/compare.tcl -jobs 3``, its last step) and writes ``reports/compare_hs.txt``, whose first line names the command and the commit. The target runs these steps.
@@ -36,7 +37,7 @@ The hs schematics
 
 ``signoff extract`` matches a layout to its schematic before it writes a netlist, and the PDK here ships no SPICE of sky130_fd_sc_hs. Each hs schematic is therefore derived from the reference's layout, from a plain Magic extraction of the hs GDS, and never from the project's cells. The schematic keeps each device's kind, nodes, w, l and m, and drops Magic's diffusion areas and perimeters. Its ports are put in the order of the project's counterpart (``cells/cells.tcl``), so one testbench line fits both cells. Magic marks its own net names with a trailing ``#``, which is dropped. In these cells hs draws every nFET as sky130_fd_pr__nfet_01v8_lvt and every pFET as sky130_fd_pr__pfet_01v8, and the schematics keep those kinds.
 
-``signoff/compare_hs.toml`` names the nine hs cells, the platform's GDS as their layout and these schematics. Only ``signoff extract`` reads it. It is never given to ``signoff run``, so it is not part of the library's sign-off and does not change the verdict of ``signoff/pusheet.toml``. A schematic that does not match its layout stops the extraction (a pFET written 1.0 um wide for the 1.12 um that inv_1 draws was refused). The study then checks that each extracted netlist holds the same devices as its schematic. These are the counts from the run below.
+``signoff/compare_hs.toml`` names the ten hs cells, the platform's GDS as their layout and these schematics. Only ``signoff extract`` reads it. It is never given to ``signoff run``, so it is not part of the library's sign-off and does not change the verdict of ``signoff/pusheet.toml``. A schematic that does not match its layout stops the extraction (a pFET written 1.0 um wide for the 1.12 um that inv_1 draws was refused). The study then checks that each extracted netlist holds the same devices as its schematic. These are the counts from the run below.
 
 ========================  =============  =========  ==============
 hs cell                   nfet_01v8_lvt  pfet_01v8  res_generic_po
@@ -50,6 +51,7 @@ sky130_fd_sc_hs__inv_4    4              4
 sky130_fd_sc_hs__xnor2_1  5              5
 sky130_fd_sc_hs__and2_1   3              3
 sky130_fd_sc_hs__or2_1    3              3
+sky130_fd_sc_hs__dfxtp_1  12             12
 ========================  =============  =========  ==============
 
 hs conb_1 ties HI and LO to the rails through two poly resistors.
@@ -141,6 +143,50 @@ ff_n40C_1v95  10 fF  or2_1     1.20  510.0 against 120.1  4.25   B to X rise wit
 
 The area and energy columns are ratios to hs. At tt and 10 fF, tgmux2_1's A0 and A1 rising arcs lie between 1.34 and 1.40 times hs's, against hs delays of 123.8 to 128.0 ps. tgmux2_1, buf_2 and inv_4 have worst delays below their counterparts' at every corner. buf_2 meets every target of the cells against hs, and inv_4 every target but its falling arc at ff_n40C_1v95. and2_1 and or2_1 run 2 to 6.6 times hs's on the write of their weak level, and or2_1 is one site larger than hs's. The *Cells* guide gives the targets and shows why tgmux2_1, xor2_1, xnor2_1, and2_1 and or2_1 miss theirs. The report also lists the delay of every arc and each input's capacitance.
 
+Flip-flop
+~~~~~~~~~
+
+dfxtp_1 and sky130_fd_sc_hs__dfxtp_1 are run on ``benches/arcs_dfxtp_1.sp``, the deck that ``signoff`` runs on dfxtp_1 (the *Cells* guide), with the hs cell's name put in. Setup and hold are where CLK to Q has grown by 10%, each the worse of D rising and falling, and setup plus CLK to Q is the worse edge's sum. The energy is per clock edge at 5 fF. Capacitances are in fF, energies in fJ and times in ps, and the last column is the ratio to hs. Negative holds have no ratio.
+
+These figures are from ``make compare-cells`` at commit 619d97b.
+
+============  ====================================  =======  =======  =====
+corner        figure                                dfxtp_1  hs       ratio
+============  ====================================  =======  =======  =====
+tt_025C_1v80  CLK to Q at 5 fF                      257.2    214.0    1.20
+tt_025C_1v80  CLK to Q at 10 fF                     275.6    229.6    1.20
+tt_025C_1v80  setup at 5 fF                         94.5     111.7    0.85
+tt_025C_1v80  setup plus CLK to Q at 5 fF           336.1    325.7    1.03
+tt_025C_1v80  setup plus CLK to Q at 10 fF          353.8    340.9    1.04
+tt_025C_1v80  hold at 5 fF                          -17.0    -26.7
+tt_025C_1v80  CLK capacitance                       3.48     2.98     1.17
+tt_025C_1v80  D capacitance                         2.35     1.80     1.30
+tt_025C_1v80  energy per clock edge, D still        31.2     29.3     1.06
+tt_025C_1v80  energy per clock edge, D toggling     49.4     45.3     1.09
+ss_100C_1v60  CLK to Q at 5 fF                      384.9    316.8    1.21
+ss_100C_1v60  CLK to Q at 10 fF                     411.9    339.2    1.21
+ss_100C_1v60  setup at 5 fF                         165.6    191.0    0.87
+ss_100C_1v60  setup plus CLK to Q at 5 fF           506.8    507.8    1.00
+ss_100C_1v60  setup plus CLK to Q at 10 fF          532.2    529.1    1.01
+ss_100C_1v60  hold at 5 fF                          -14.4    -42.5
+ss_100C_1v60  CLK capacitance                       3.43     2.94     1.17
+ss_100C_1v60  D capacitance                         2.32     1.77     1.31
+ss_100C_1v60  energy per clock edge, D still        25.2     23.6     1.07
+ss_100C_1v60  energy per clock edge, D toggling     40.0     36.5     1.10
+ff_n40C_1v95  CLK to Q at 5 fF                      190.2    161.4    1.18
+ff_n40C_1v95  CLK to Q at 10 fF                     203.9    173.4    1.18
+ff_n40C_1v95  setup at 5 fF                         63.7     77.0     0.83
+ff_n40C_1v95  setup plus CLK to Q at 5 fF           246.0    238.4    1.03
+ff_n40C_1v95  setup plus CLK to Q at 10 fF          259.4    250.4    1.04
+ff_n40C_1v95  hold at 5 fF                          -18.3    -19.2
+ff_n40C_1v95  CLK capacitance                       3.53     3.01     1.17
+ff_n40C_1v95  D capacitance                         2.38     1.83     1.30
+ff_n40C_1v95  energy per clock edge, D still        35.8     34.0     1.05
+ff_n40C_1v95  energy per clock edge, D toggling     56.6     52.4     1.08
+============  ====================================  =======  =======  =====
+
+At every corner dfxtp_1's setup is 0.83 to 0.87 times hs's and its CLK to Q 1.18 to 1.21 times hs's, so setup plus CLK to Q lands within 4% of hs's. The energy per clock edge is 1.05 to 1.10 times hs's, and CLK and D load their drivers 1.17 and 1.30 times as much, because dfxtp_1's CLK inverter has a wider nFET and its D inverter a wider pFET. Both cells' holds are negative, and dfxtp_1 needs D held 1 to 28 ps longer than hs does. The *Cells* guide shows why CLK to Q misses.
+
 Second readings
 ~~~~~~~~~~~~~~~
 
@@ -158,7 +204,7 @@ energy       inv_1 supply energy growth from 5 to 10 fF at ss             12.95 
 energy       hs inv_1 supply energy growth from 5 to 10 fF at ss          12.95 fJ             12.80 fJ     5%
 energy       inv_1 supply energy growth from 5 to 10 fF at ff             19.16 fJ             19.01 fJ     5%
 energy       hs inv_1 supply energy growth from 5 to 10 fF at ff          19.08 fJ             19.01 fJ     5%
-area         each hs cell's LEF area against the hs Liberty's area        equal for all nine
+area         each hs cell's LEF area against the hs Liberty's area        equal for all ten
 ===========  ===========================================================  ===================  ===========  =======
 
 The delays of both inverters are compared with the figures that the review took on the same bench. The rest of the review's table is reproduced within 0.1 ps and 0.01 in each ratio.
