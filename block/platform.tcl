@@ -33,7 +33,17 @@ if {![info exists env(FLOW_HOME)]} {
     fail "FLOW_HOME is not set"
 }
 set source [file join $env(FLOW_HOME) platforms sky130hs]
+set corner ss_100C_1v60
+if {[info exists env(BLOCK_SIZING_CORNER)]} {
+    set corner $env(BLOCK_SIZING_CORNER)
+}
 set platform [file join $root build platform pusheet]
+if {[info exists env(BLOCK_PLATFORM)]} {
+    set platform [file normalize $env(BLOCK_PLATFORM)]
+}
+if {![string match [file join $root build]/* $platform]} {
+    fail "the platform folder $platform lies outside build/"
+}
 set site [::pusheet::tval site]
 file delete -force $platform
 file mkdir $platform
@@ -74,9 +84,12 @@ foreach cell $cells {
 spit [file join $platform lef pusheet_merged.lef] \
     "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n\n${macros}\nEND LIBRARY\n"
 
-# Copy the slow Liberty and each cell's GDS
-# The flow times and repairs at the slow corner, because the library is signed off there.
-set liberty pusheet__ss_100C_1v60.lib
+# Copy the sizing corner's Liberty and each cell's GDS
+# The flow times and repairs at the slow corner, because the library is signed off there; make compare sizes at tt.
+set liberty pusheet__$corner.lib
+if {![file isfile [file join $root liberty $liberty]]} {
+    fail "liberty/$liberty not found for the corner $corner"
+}
 file mkdir [file join $platform lib] [file join $platform gds]
 file copy [file join $root liberty $liberty] [file join $platform lib]
 foreach cell $cells {
@@ -162,4 +175,4 @@ spit [file join $platform config.mk] [join [list \
     "export IR_DROP_LAYER ?= met1" \
     "export REMOVE_CELLS_FOR_LEC = tap" ""] \n]
 
-puts "platform: wrote [string range $platform [string length $root]+1 end] with [llength $cells] cells"
+puts "platform: wrote [string range $platform [string length $root]+1 end] with [llength $cells] cells and the $corner Liberty"

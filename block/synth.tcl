@@ -2,11 +2,22 @@
 
 yosys -import
 set root [file dirname [file dirname [file normalize [info script]]]]
-set liberty [file join $root liberty pusheet__ss_100C_1v60.lib]
+set corner ss_100C_1v60
+if {[info exists ::env(BLOCK_SIZING_CORNER)]} {
+    set corner $::env(BLOCK_SIZING_CORNER)
+}
+set folder [file join $root build block]
+if {[info exists ::env(BLOCK_BUILD)]} {
+    set folder [file normalize $::env(BLOCK_BUILD)]
+}
+set liberty [file join $root liberty pusheet__$corner.lib]
 set sdc [file join $root block secded_decoder.sdc]
-set output [file join $root build block secded_decoder_synth.v]
-set constraints [file join $root build block abc.constr]
-file mkdir [file dirname $output]
+set output [file join $folder secded_decoder_synth.v]
+set constraints [file join $folder abc.constr]
+if {![file isfile $liberty]} {
+    error "synth: no Liberty $liberty for the corner $corner"
+}
+file mkdir $folder
 
 # Take the time left inside the block from the SDC
 set handle [open $sdc]
@@ -28,13 +39,13 @@ read_verilog [file join $root block secded_decoder.v]
 hierarchy -check -top secded_decoder
 synth -top secded_decoder -flatten
 
-# Map onto the slow Liberty with ABC, as the flow times and repairs the block there
+# Map onto the sizing corner's Liberty with ABC, the slow one unless BLOCK_SIZING_CORNER names another
 abc -liberty $liberty -constr $constraints -D $target
 opt_clean -purge
 hilomap -singleton -hicell conb_1 HI -locell conb_1 LO
 
 # Report and write the netlist
-tee -o [file join $root build block synth_stat.txt] stat -liberty $liberty
+tee -o [file join $folder synth_stat.txt] stat -liberty $liberty
 check -assert -mapped
 write_verilog -noattr -noexpr -nohex -nodec $output
-puts "synth: wrote [string range $output [string length $root]+1 end], mapped by ABC for $target ps inside the block"
+puts "synth: wrote [string range $output [string length $root]+1 end], mapped by ABC on $corner for $target ps inside the block"
