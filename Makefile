@@ -42,7 +42,7 @@ HS_PLAIN := $(HS_CELLS:%=build/compare/magic/%.spice)
 HS_SCHEMATICS := $(HS_CELLS:%=build/compare/schematic/%.spice)
 HS_EXTRACTED := $(HS_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views schematic mag gds lef hdlef manifest extract liberty verilog kitref bias compare-cells block reports test tests signoff signoff-kitref clean
+.PHONY: all views schematic mag gds lef hdlef manifest extract liberty verilog kitref bias compare compare-cells compare-block block reports test tests signoff signoff-kitref clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -115,9 +115,19 @@ bias: build/extracted/sky130_fd_sc_hd__inv_1.spice
 	    tclsh char/bias.tcl -corner $$corner || exit 1; \
 	done
 
-# Put each row cell beside its sky130_fd_sc_hs counterpart on one bench, a study that CI does not run
+# Compare the library with sky130_fd_sc_hs, cell by cell and then on the routed block, a study that CI does not run
+# The block half runs second because both halves write reports/compare_hs.txt.
+compare: compare-cells
+	@start=$$(date +%s); $(MAKE) --no-print-directory compare-block; status=$$?; \
+	echo "make: compare-block took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Put each row cell beside its sky130_fd_sc_hs counterpart on one bench
 compare-cells: $(EXTRACTED) $(HS_EXTRACTED) char/compare.tcl $(CHAR)
 	tclsh char/compare.tcl
+
+# Route the block sized with the typical Liberty and the same RTL on the stock sky130hs platform, one flow at a time
+compare-block: $(GDS) $(CELLS:%=lef/%.lef) liberty/pusheet__tt_025C_1v80.lib
+	tclsh block/compare.tcl
 
 # Write each hs schematic from a plain Magic extraction of the hs GDS, then extract the hs cells with signoff
 $(HS_PLAIN) &: $(HS_GDS) scripts/hs_extract.tcl
