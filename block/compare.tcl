@@ -21,6 +21,11 @@ namespace eval ::blockcmp {
     variable liberty_area_within 1e-4
     variable utilisation_within 0.5
     variable switching_within 0.02
+
+    # Each library's inverter, and the input slew in ns and load in pF at which the cell study gives its energy
+    variable inverters {pusheet inv_1 sky130hs sky130_fd_sc_hs__inv_1}
+    variable energy_slew 0.05
+    variable energy_load 0.005
 }
 
 # Stop with a message
@@ -540,6 +545,51 @@ proc ::blockcmp::switching_reading {name listed hand} {
         $name [expr {$listed * 1e3}] [expr {$hand * 1e3}] [expr {100 * $share}] [expr {100 * $switching_within}] [expr {$good ? "agrees" : "DIFFERS"}]]]
 }
 
+# Return the internal energy in J of one output transition of an inverter as OpenSTA takes it from its Liberty
+proc ::blockcmp::inverter_energy {folder liberty cell} {
+    variable root
+    variable energy_slew
+    variable energy_load
+    global env
+    set netlist [file join $folder $cell.v]
+    write_text $netlist "module inverter (a, y);\n    input a;\n    output y;\n    $cell unit (.A(a), .Y(y));\nendmodule\n"
+    set settings [list COMPARE_LIBERTY $liberty COMPARE_NETLIST $netlist COMPARE_SLEW $energy_slew COMPARE_LOAD $energy_load]
+    dict for {name value} $settings {
+        set env($name) $value
+    }
+    set failed [catch {run [file join $folder $cell.log] sta -no_splash -exit [file join $root block compare_energy.tcl]} text]
+    foreach name [dict keys $settings] {
+        unset env($name)
+    }
+    if {$failed} {
+        return -code error $text
+    }
+    set lines [regexp -all -inline -line {^compare_energy: ratio .*$} $text]
+    if {[llength $lines] != 1 || ![regexp {^compare_energy: ratio ([0-9.eE+-]+)$} [lindex $lines 0] -> ratio]
+            || ![string is double -strict $ratio]} {
+        fail "the energy run printed no ratio it can read"
+    }
+    set voltage [supply $liberty]
+    return [expr {$ratio * 0.5 * $energy_load * 1e-12 * $voltage * $voltage}]
+}
+
+# Return the energies in J of inv_1 and its hs counterpart at tt and the first load, from the cell study's report
+proc ::blockcmp::cell_study_energies {text} {
+    set at [string first "\nEnergy per transition, fJ" $text]
+    if {$at < 0} {
+        fail "the cell study has no table of energy per transition"
+    }
+    set rows [regexp -all -inline -line {^tt_025C_1v80\s+inv_1\s+.*$} [string range $text $at end]]
+    if {![llength $rows]} {
+        fail "the cell study's energy table has no row of inv_1 at tt_025C_1v80"
+    }
+    lassign [regexp -all -inline {\S+} [lindex $rows 0]] - - own other
+    if {![string is double -strict $own] || ![string is double -strict $other]} {
+        fail "the cell study's energy row of inv_1 can't be read: [lindex $rows 0]"
+    }
+    return [list [expr {$own * 1e-15}] [expr {$other * 1e-15}]]
+}
+
 # Return the worst path of OpenSTA's JSON report: its ends, times in ns and each stage's cell and delay
 proc ::blockcmp::path_stages {text} {
     if {[catch {json::json2dict $text} report]} {
@@ -782,11 +832,14 @@ proc ::blockcmp::sweep {folder liberty netlist spef sdc_text} {
 }
 
 # Write the block section of the report
-proc ::blockcmp::section {commit blocks} {
+proc ::blockcmp::section {commit blocks energies} {
     variable marker
     variable corner
     variable step
     variable root
+    variable inverters
+    variable energy_slew
+    variable energy_load
     set sdc_period [sdc_period [read_text [file join $root block secded_decoder.sdc]]]
     set config [read_text [file join $root block config.mk]]
     set settings {}
@@ -893,6 +946,18 @@ proc ::blockcmp::section {commit blocks} {
         lappend rows $row
     }
     lappend lines {*}[table {block internal switching leakage total "vectorless total" "pins read" "span, us" testbench} $rows] ""
+    lappend lines [format "Internal energy of one output transition of each library's inverter at %g ps and %g fF, fJ" \
+        [expr {$energy_slew * 1e3}] [expr {$energy_load * 1e3}]] \
+        "The Liberty figure is OpenSTA's internal power over its switching power times ½·C·V² (block/compare_energy.tcl)," \
+        "and the simulation is the cell study's energy per transition of the extracted layout (above)."
+    set rows {}
+    foreach block [list $own $other] {
+        set name [dict get $block name]
+        lassign [dict get $energies $name] listed simulated
+        lappend rows [list $name [dict get $inverters $name] [format %.2f [expr {$listed * 1e15}]] \
+            [format %.2f [expr {$simulated * 1e15}]] [format %.2f [expr {$listed / $simulated}]]]
+    }
+    lappend lines {*}[table {block cell Liberty simulation ratio} $rows] ""
 
     # Second readings
     lappend lines "Second readings"
@@ -910,6 +975,7 @@ proc ::blockcmp::main {argv} {
     variable work
     variable design
     variable report
+    variable inverters
     global env
     if {[llength $argv]} {
         fail "usage: tclsh block/compare.tcl"
@@ -974,8 +1040,16 @@ proc ::blockcmp::main {argv} {
         took "measuring $block" $step_begun
     }
 
+    # Take each inverter's internal energy from its Liberty, beside the cell study's simulation
+    set energies {}
+    set simulated [cell_study_energies [read_text $report]]
+    foreach block {pusheet sky130hs} simulation $simulated {
+        dict set energies $block [list [inverter_energy [file join $work energy] [liberty $block] \
+            [dict get $inverters $block]] $simulation]
+    }
+
     # Write the section, and fail where a second reading differs
-    set section [section $commit $blocks]
+    set section [section $commit $blocks $energies]
     set draft [file join $work compare_hs_block.txt]
     write_text $draft $section
     set differ 0
