@@ -108,7 +108,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - low
      - The block closed with the ss Liberty, compared with a stock hs block sized with its tt Liberty, compares netlists repaired at different corners.
      - For ``make compare`` the project's block is also placed and routed with its tt Liberty.
-     - Not built yet: the block half of ``make compare`` (``unbuilt:study:compare_hs``), whose report must name the corner each block was sized at.
+     - ``make compare-block`` (``block/compare.tcl``) synthesises the project's block with ABC on the typical Liberty and places and routes it on a platform that ``block/platform.tcl`` writes with that Liberty (``BLOCK_SIZING_CORNER=tt_025C_1v80``), beside the same RTL on the stock sky130hs platform, whose Liberty is typical too. The block section of ``reports/compare_hs.txt`` names tt_025C_1v80 as the corner at which both blocks were sized and timed, with the commit and command that made it, and the *Comparison with sky130_fd_sc_hs* guide gives its figures. ``tests/compare_block.test`` covers the study's reading of the sweep, the measurement, the VCD and the report.
    * - R20
      - low
      - A marker database placed on its cell and box has no place for findings with no cell or box, for abutment findings that stand for many cell pairs, or for arrays that are in no GDS.

@@ -22,7 +22,9 @@ You run the commands from the repository's root.
 | `make hdlef` | writes a LEF abstract of every cell in the PDK's sky130_fd_sc_hd GDS with Magic, one file a cell in `build/lef/sky130_fd_sc_hd/`, for the kit's report on that library (`make reports` runs it first) |
 | `tclsh scripts/sim.tcl -corner CORNER -netlist FILE DECK` | runs one bench outside `signoff` with the PDK's models at a corner of the specification, as the tests do |
 | `tclsh char/characterise.tcl [-jobs N] [-corner NAME] [-cell NAME]` | characterises the library (or `-library kitref`, the three PDK cells) from `build/extracted/`, one ngspice run a core |
-| `make compare-cells` | puts each row cell beside its sky130_fd_sc_hs counterpart on one bench at the three corners and writes `reports/compare_hs.txt`; a study that neither `make test` nor CI runs |
+| `make compare` | runs both halves of the comparison with sky130_fd_sc_hs, `make compare-cells` and then `make compare-block`, into `reports/compare_hs.txt`; a study that neither `make test` nor CI runs |
+| `make compare-cells` | puts each row cell beside its sky130_fd_sc_hs counterpart on one bench at the three corners and writes the cell study of `reports/compare_hs.txt` |
+| `make compare-block` | places and routes the block sized with the typical Liberty and the same RTL on the stock ORFS sky130hs platform, one flow after the other, and writes their cells, areas, smallest period at tt and power into the block section of `reports/compare_hs.txt` |
 | `tclsh benches/keeper.tcl [CELL]...` | runs the keeper study of and2_1 and or2_1 at ss_100C_1v60, with the keeper removed, as drawn and wider, and writes `reports/keeper.txt`; a study that neither `make test` nor CI runs |
 | `tclsh char/resize.tcl CELL [-hs] [-width GATE:NET:TYPE=UM]... [-model FROM=TO]...` | changes device widths or models in one extracted netlist (or its hs counterpart's with `-hs`) and runs it beside the hs cell on the study's bench, printing the worst delay, the largest arc ratio and the energy ratio at each corner and load |
 | `make bias` | simulates the PDK's inv_1 at its fastest input and largest load at each corner of `signoff/kitref.toml`, from the extracted and the PDK's netlist with and without the devices' sa and sb, over the model sections, temperatures and supplies of the PDK's combined and discrete models, and prints the delays beside the PDK's table; about 9 minutes a corner on 3 cores |
