@@ -918,7 +918,7 @@ proc ::blockcmp::section {commit blocks energies} {
     lappend lines {*}[table {block "period, ns" "slack, ns" "one step less, ns" "slack, ns" "timing runs"} $rows] ""
     foreach block [list $own $other] {
         set path [dict get $block sweep path]
-        lappend lines [format "Worst path of %s at %s ns: %s to %s, %.3f ns through the block, arriving at %.3f ns against %.3f ns" \
+        lappend lines [format "Worst path of %s at %s ns: %s to %s, %.3f ns after its startpoint, arriving at %.3f ns against a required %.3f ns" \
             [dict get $block name] [dict get $block sweep period] [dict get $path startpoint] [dict get $path endpoint] \
             [dict get $path through] [dict get $path arrival] [dict get $path required]]
         set rows {}
