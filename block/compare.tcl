@@ -902,7 +902,7 @@ proc ::blockcmp::section {commit blocks energies} {
         }
         lappend rows [list "taps" [dict get $cells tap_count] [format %.1f [dict get $cells tap_area]] \
             [format %.1f [expr {100.0 * [dict get $cells tap_area] / [dict get $cells area]}]]]
-        lappend lines "Cells of $name, by area, with [dict get $cells fill_count] fill cells besides" \
+        lappend lines "Cells of $name by area, not counting its [dict get $cells fill_count] fill cells" \
             {*}[table {cell count "area, um²" "share, %"} $rows] ""
     }
 
@@ -1037,7 +1037,7 @@ proc ::blockcmp::main {argv} {
             [file join $results 6_final.spef] [read_text $sdc]]
         lappend blocks [dict create name $block figures $figures cells $cells sweep $sweep readings $readings \
             span [dict get $activity span] pass $pass]
-        took "measuring $block" $step_begun
+        took "simulating, measuring and sweeping $block" $step_begun
     }
 
     # Take each inverter's internal energy from its Liberty, beside the cell study's simulation
