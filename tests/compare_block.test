@@ -247,10 +247,10 @@ test compare-block-area-past "a design area 0.51 um² off on either side differs
     list [::compare_block_test::area_flags 53.2572 13] [::compare_block_test::area_flags 52.2372 13]
 } {{0 1 1} {0 1 1}}
 
-test compare-block-utilisation "a utilisation 0.45 points off agrees and 0.55 points off differs" {
-    puts "compare_block: utilisation 13.187% against 12.737% and 13.737%"
-    list [::compare_block_test::area_flags 53 12.737] [::compare_block_test::area_flags 53 13.737]
-} {{1 1 1} {1 0 1}}
+test compare-block-utilisation "a utilisation 0.45 points off on either side agrees and 0.55 points off differs" {
+    puts "compare_block: utilisation 13.187% against 12.737%, 13.637%, 12.637% and 13.737%"
+    lmap share {12.737 13.637 12.637 13.737} {::compare_block_test::area_flags 53 $share}
+} {{1 1 1} {1 1 1} {1 0 1} {1 0 1}}
 
 test compare-block-liberty-area "a Liberty area just inside and just past its bound" {
     puts "compare_block: buf_2 Liberty area 7.992 times 1 ± 0.00009 and 1 ± 0.00011"
