@@ -1,7 +1,9 @@
 Comparison with sky130_fd_sc_hs
 ===============================
 
-The library is built in the style of the PDK's high-speed library, sky130_fd_sc_hs, so each row cell with logic is compared with its hs counterpart on one bench. The comparison is a study and not a gate, so neither ``make test`` nor CI runs it. The comparison of the routed block on the stock sky130hs platform is not built yet.
+The library is built in the style of the PDK's high-speed library, sky130_fd_sc_hs, so it is compared with that library twice. Each row cell with logic is put beside its hs counterpart on one bench, and the routed SECDED decoder is put beside the same RTL routed on the stock ORFS sky130hs platform. The comparison is a study and not a gate, so neither ``make test`` nor CI runs it.
+
+You run both halves with ``make compare``, which runs ``make compare-cells`` and then ``make compare-block``. Both halves write ``reports/compare_hs.txt``, the cell study first and the block study after it, and each half begins with a line that names its command and commit. Each half keeps the other's part of the file when it rewrites its own, so you can also run one half alone.
 
 Cell study
 ----------
@@ -168,3 +170,152 @@ The energy reading is a hand calculation. A rising output draws the load's C·VD
 Only hs inv_1 is held to its Liberty's capacitance, because its input drives one gate pair, so the capacitance does not depend on a side state. The inputs of hs mux2_1 reach gates in series stacks whose inner nodes follow the side state, and the study measures only the states that decide the output. Their figures lie 13% below to 22% above the Liberty's.
 
 The tests in ``tests/compare.test`` cover the pick of the worst arc and of the largest arc ratio with the greater first and last, the ratio, the energy mean, each second reading just inside and just past its bound on both sides, and the hs schematic writer on a test extraction in ``tests/cases/``. A missing netlist, a run that printed one load of two, a measure that printed nothing, an extraction with another cell, port or no ``.ends``, a garbled device and an extracted netlist whose devices differ from its schematic's must fail.
+
+Block study
+-----------
+
+The block study routes the SECDED decoder of the *Routed block* guide twice, once on the library and once on the stock ORFS sky130hs platform, from the same RTL and SDC. Both blocks are sized and timed at tt_025C_1v80, because the sky130hs platform holds typical Liberty only. The project's own block is closed at ss_100C_1v60, so for this study it is synthesised, placed and routed again with the typical Liberty, and both netlists are repaired at the same corner.
+
+==================  ========================================================  ================================================
+item                pusheet                                                   sky130hs
+==================  ========================================================  ================================================
+RTL and SDC         ``block/secded_decoder.v``, ``block/secded_decoder.sdc``  the same
+synthesis           ``block/synth.tcl``, ABC on the typical Liberty           ORFS's own script, ABC on the typical Liberty
+platform            written by ``block/platform.tcl`` with the typical        ``$FLOW_HOME/platforms/sky130hs`` as installed
+                    Liberty
+floorplan and seed  ``block/config.mk``                                       the same settings, read from ``block/config.mk``
+setup repair        to a slack of 0 (``BLOCK_MARGIN=0``)                      to a slack of 0, the flow's default
+results             ``build/compare/block/pusheet/``                          ``build/compare/block/sky130hs/``
+==================  ========================================================  ================================================
+
+The SDC's period is 9.6 ns, and ``block/config.mk`` sets ``OR_SEED`` 1, ``CORE_UTILIZATION`` 40, ``PLACE_DENSITY`` 0.55, ``CORE_ASPECT_RATIO`` 1 and ``CORE_MARGIN`` 4.
+
+The floorplan settings and the seed are written once, in ``block/config.mk``. ``block/compare_hs.mk``, the design configuration of the hs run, reads those five settings from that file and takes nothing else from it, because the rest names the library's own platform and netlist.
+
+The RTL places tgmux2_1, conb_1 and inv_4 by name. For the hs run Yosys writes a functional model of every cell of the library from its typical Liberty, and ORFS reads those models with the RTL, so the cells are flattened into logic that ABC maps onto hs cells.
+
+Running it
+~~~~~~~~~~
+
+You run it with ``make compare-block``, which runs ``tclsh block/compare.tcl``. It takes about 7 minutes with ``NUM_CORES=2``, nearly all of it in the two flows, which run one after the other. Set ``NUM_CORES`` in the environment to give each flow another count. The script prints each step as it goes and keeps each tool's log under ``build/compare/block/``.
+
+1. Yosys writes functional models of each library's cells from its typical Liberty (``read_liberty``) into ``build/compare/block/models/``.
+2. ``block/synth.tcl`` and ``block/platform.tcl`` run with ``BLOCK_SIZING_CORNER=tt_025C_1v80`` and write the netlist and the platform into the study's folder, and ORFS places and routes the block there.
+3. ORFS synthesises, places and routes the RTL on the stock sky130hs platform with ``block/compare_hs.mk``.
+4. Icarus runs ``block/secded_decoder_tb.v`` on each routed netlist (``6_final.v``) with the models of step 1, which carry no delay, and dumps the activity of the design into a VCD. The testbench must end with ``PASS``.
+5. ``block/compare_measure.tcl`` reads each routed database into OpenROAD with its typical Liberty, the SDC and the SPEF. It counts the cells, reads the core, and reports the power with OpenSTA's default activities and then with the VCD (``read_vcd``).
+6. ``block/compare_sta.tcl`` times each routed netlist in OpenSTA, once for each period of a bisection, and writes the worst path at the smallest period met.
+7. ``block/compare_energy.tcl`` takes the internal energy of each library's inverter from its Liberty, for comparison with the cell study.
+8. The script checks its second readings and writes the block section of ``reports/compare_hs.txt``. Where a second reading differs, it writes the section to ``build/compare/block/compare_hs_block.txt`` only and fails.
+
+How each figure is taken
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+=====================  ======================================================================================
+figure                 taken as
+=====================  ======================================================================================
+cells                  instances of each master in ``6_final.odb``, without taps (``CORE_WELLTAP``) and fill
+                       (``CORE_SPACER``)
+cell area              the LEF area of every cell and tap, fill left out
+core area              the core box of ``6_final.odb``
+utilisation            the cell area over the core area
+smallest period        the smallest period on a grid of 0.01 ns at which OpenSTA finds no negative setup
+                       slack on the routed netlist with its SPEF, while the period one step below fails
+power from the VCD     OpenSTA's total at tt with the testbench's activity, at the rate the testbench sets
+                       (one codeword each 10 ns)
+vectorless power       OpenSTA's total at tt with its default activities at the SDC's period, given beside
+                       the VCD figure only, because it depends on the netlist's structure
+=====================  ======================================================================================
+
+The sweep changes only the ``set clk_period`` line of the SDC, in a copy for each run, so the input and output delays follow the period as they do in the flow. It starts from the SDC's own period, which must meet, and from one step, which must fail, and halves the interval until one step is left, in at most 40 runs. A run that cannot be read, a slack that is not monotonic in the period, and an interval wider than one step all fail the study.
+
+Results
+~~~~~~~
+
+These figures are from ``make compare`` at commit e6c1cb2, which took 452 s on 2 cores (``taskset -c 2,3 make compare`` with ``NUM_CORES=2``), of which the block study took 408 s.
+
+==========================================  =======  ========  =====
+item                                        pusheet  sky130hs  ratio
+==========================================  =======  ========  =====
+cells, without taps and fill                333      273       1.22
+taps                                        60       62        0.97
+cell area with taps, um2                    3,241.6  2,824.4   1.15
+core area, um2                              5,661.5  6,249.7   0.91
+utilisation                                 57.3%    45.2%     1.27
+smallest period met at tt                   6.46 ns  4.19 ns   1.54
+cell area times period, um2·ns              20,940   11,834    1.77
+power from the testbench's VCD              71.8 uW  140.4 uW  0.51
+vectorless power at 9.6 ns                  932 uW   1,197 uW  0.78
+==========================================  =======  ========  =====
+
+The library takes 1.15 times the cell area of hs and 1.54 times its smallest period on this block, so 1.77 times its area times period. Its power from the same testbench is half that of hs, but the next sections show that the internal half of that figure is not on one basis.
+
+Where the area goes
+~~~~~~~~~~~~~~~~~~~
+
+=====================================  =========  ===========  ==========
+group                                  pusheet    sky130hs     difference
+=====================================  =========  ===========  ==========
+XOR and XNOR cells                     1,405.0    1,411.4      -6.4
+port buffers and repair buffers        583.4      485.9        +97.5
+decode and clearing logic              1,157.3    828.0        +329.3
+taps                                   95.9       99.1         -3.2
+total, um2                             3,241.6    2,824.4      +417.2
+=====================================  =========  ===========  ==========
+
+The syndrome trees cost the same in both libraries. The library's 120 two-input cells (81 xnor2_1 and 39 xor2_1) take 1,405.0 um2, and hs takes 1,411.4 um2 with fewer but larger cells, among them 13 xnor3 and one xor3.
+
+Every port gets a buffer in both flows, 39 on the inputs and 34 on the outputs. The library's smallest buffer is buf_2, 5 sites wide, where hs uses buf_1 of 4 sites, so the library's 73 port buffers take 116.7 um2 more. The hs flow adds three repair buffers (19.2 um2), which leaves the difference of 97.5 um2.
+
+The rest of the gap, 329.3 um2, lies in the decode and the clearing of the data. The library maps the decode onto 65 and2_1 and 4 or2_1 (557.9 um2), where hs uses three- and four-input NAND, NOR, AOI and OAI cells. The RTL places a tgmux2_1 and, after the flow's tie repair, a conb_1 for each of the 32 data bits (562.6 um2 together, 17% of the library's cell area). In the hs run these cells are flattened into logic, so hs needs no tie cell and folds the clearing into its AND-OR cells. That part of the gap comes from the RTL's own choice of cells, which the block makes so that it uses every row cell.
+
+The core areas go the other way, because ORFS sizes each core from the synthesised netlist at 40% utilisation. The hs netlist held 42 buffers of ABC's (2,701 um2 in all), which the flow removes at global placement. The library's netlist held 231 cells of 2,429.6 um2, and then its one tie cell became 32 and it gained 73 port buffers. The library's block is therefore the denser one, at 57.3% against 45.2%.
+
+Which paths set the period
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both worst paths run from ``codeword[3]`` through the syndrome tree to a data output. The input and output delays of the SDC take 20% of the period on each side, so a path that runs from port to port sets the period at its delay over 0.6.
+
+The library's path takes 3.876 ns. Its syndrome stages (an xor2_1 and four xnor2_1) take 1.07 ns. It then passes through the double-error decode, which takes 2.13 ns in four or2_1 and two and2_1, and reaches the data through ``clear_drive`` (inv_4, 0.25 ns) and the select of a clearing mux (0.22 ns). Three of the or2_1 are entered on B and take 0.50, 0.49 and 0.65 ns, 1.64 ns together. Only the arc that writes the GDI node's weak low (B to X rise with A low) is that slow. It takes 522.9 ps at 5 fF in the cell study, against 79.5 ps for hs or2_1.
+
+The hs path takes 2.508 ns in 10 stages, where the library's takes 15. Its syndrome stages (an xnor2_1, two xnor3_1 and an xor2_1) take 0.98 ns, and the correction goes through a repair buffer, an a32o_1 (0.55 ns), another repair buffer and an a22oi_1.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The smallest period is checked by hand from each worst path as the report gives it. The library's path reaches ``data_out[1]`` 3.876 ns after its input delay at 6.46 ns, and 3.876 / 0.6 = 6.460 ns. The slack there is +0.0004 ns, so the path takes 0.6 × 6.46 − 0.0004 = 3.8756 ns, which needs 6.4593 ns, and the next step of the grid is 6.46 ns. The hs path takes 0.6 × 4.19 − 0.0056 = 2.5084 ns, which needs 4.1807 ns, so 4.18 ns fails by 0.0004 ns and 4.19 ns is the step the sweep found. A period off by a factor of 2, or a sweep that took the wrong side of the grid, would show here. The stages in the report add up to the path's delay less 18 ps of wire in the library's block.
+
+The area and the power are checked by the study itself. The cell area with taps must agree with OpenROAD's own ``report_design_area`` within 0.5 um2 and its utilisation within 0.5 points, which it rounds to whole numbers, and every logic cell's LEF area must agree with its Liberty area within 0.01%. The switching power that OpenSTA reads from the VCD must agree within 2% with a sum by hand of ½·C·V² times each driven net's transitions over the VCD's span, where the study counts the transitions in the VCD itself as ``read_vcd`` counts them and takes each net's capacitance from OpenSTA. Both blocks agree to the last digit given.
+
+Power
+~~~~~
+
+=========  ========  =========  =======  ======  ==========
+block      internal  switching  leakage  total   vectorless
+=========  ========  =========  =======  ======  ==========
+pusheet    41.6      30.0       0.2      71.8    932.1
+sky130hs   92.7      47.6       0.0      140.4   1,196.9
+=========  ========  =========  =======  ======  ==========
+
+The figures are in uW, and the VCD covers the testbench's 5,210 codewords over 52.1 us. The simulation has no delays, so it counts no glitch in either block.
+
+The switching power is on one basis in both blocks, because it is ½·C·V² over each net's transitions, with C from each block's own SPEF and pin capacitances. The library's block switches 0.63 times the power of the hs block although its nets make 11% more transitions (121,981 against 109,859 at the cell outputs), because its cells present less input capacitance (the cell study gives, for example, 2.04 fF on xnor2_1's B against 4.59 fF).
+
+The internal power is not on one basis. It comes from each library's own Liberty tables, and the two libraries were characterised differently. The report gives both inverters' internal energy at 50 ps and 5 fF. The library's Liberty gives 3.32 fJ for inv_1, where the cell study's simulation of the same layout gives 3.33 fJ, and the hs Liberty gives 6.75 fJ for sky130_fd_sc_hs__inv_1, 2.03 times the 3.33 fJ that the same bench gives for its layout. The hs block's internal power is therefore high against the library's, by a factor that the study does not know for the other cells. The VCD figure does not show that the library takes half the power of hs. On one basis the study has only the switching power, 0.63 times that of hs, and the cell study's energies per transition, which put the library's xor2_1, xnor2_1 and and2_1 at 1.5 to 1.75 times their hs counterparts.
+
+What the library would need
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The period gap comes mostly from the weak writes of the GDI cells. If the three or2_1 stages entered on B ran at about the 79.5 ps of hs or2_1, the library's path would lose about 1.4 ns and its smallest period would fall to about 4.1 ns, near the 4.19 ns of hs. This is an estimate from the cell study, not a run. A static-CMOS AND and OR, or a GDI form whose weak level is restored faster, would close most of it, and NAND, NOR and three-input cells would let ABC build the decode in fewer stages, as hs does.
+
+The area gap would shrink by about 117 um2 with a buf_1 for the port buffers, and by part of the decode's 329 um2 with three-input and AND-OR cells. The clearing muxes and their tie cells are placed by the RTL, so only a change of the block would remove them.
+
+Tests
+~~~~~
+
+``tests/compare_block.test`` covers the study's scripts with cases in ``tests/cases/compare_block.tcl`` and with the tools. It reads the SDC's period and fails on none, two or a garbled one, and finds the testbench's scope. The bisection is run on a threshold just inside a grid period, just past it and on it, from an upper end that must be doubled, with its fixed count of runs and its limit, and the smallest met period is picked from probes in ascending and descending order. Probes with a gap, no met period, no failing period or a slack that is not monotonic fail. The measurement is read among the tool's own lines, and one cut short, without its VCD power, with a garbled line or with a line after its end fails. The cell figures, the order of cells of equal area in both orders, and each area reading just inside and just past its bound on both sides are checked. The VCD reader counts the case's transitions as ``read_vcd`` does, and a VCD cut in its header, with a garbled value, without a timescale, under a missing scope or missing altogether fails. The switching power is checked against a hand calculation, its reading just inside and past 2% on both sides. The supply, the cell study's energies, the worst path and the merging of the report's two halves are read from cases, and garbled ones fail. ``block/compare_sta.tcl`` is run on the one-buffer netlist of ``tests/sta.test`` at periods that leave +0.001 and −0.001 ns, without SPEF, with an unknown cell and with a net missing from the SPEF, and the sweep of that netlist must find the period of a hand calculation. ``block/compare_energy.tcl`` must give the library's inv_1 within 5% of the cell study's energy. Last, the testbench is run on the routed block of ``make block`` and its power read with ``block/compare_measure.tcl``, and every second reading must agree.
+
+A registered block
+~~~~~~~~~~~~~~~~~~
+
+The study takes the RTL, the SDC and the testbench from ``block/`` as they are, so it runs on the registered block without change, with these assumptions. The SDC must set its period in one ``set clk_period`` line and derive its other times from it, and the testbench must be one module that places ``secded_decoder`` once. The sweep times setup only, so the block's hold at tt takes no part in its smallest period. The VCD's rate is the testbench's own clock, and OpenSTA warns where it differs from the SDC's period by more than 10%. The hand calculation of the period above holds for a path from port to port only. The hs run takes only the floorplan settings and the seed from ``block/config.mk``, so a clock-tree setting added there for the library is not given to hs.
