@@ -188,9 +188,7 @@ setup repair        to a slack of 0 (``BLOCK_MARGIN=0``)                      to
 results             ``build/compare/block/pusheet/``                          ``build/compare/block/sky130hs/``
 ==================  ========================================================  ================================================
 
-The SDC's period is 9.6 ns, and ``block/config.mk`` sets ``OR_SEED`` 1, ``CORE_UTILIZATION`` 40, ``PLACE_DENSITY`` 0.55, ``CORE_ASPECT_RATIO`` 1 and ``CORE_MARGIN`` 4.
-
-The floorplan settings and the seed are written once, in ``block/config.mk``. ``block/compare_hs.mk``, the design configuration of the hs run, reads those five settings from that file and takes nothing else from it, because the rest names the library's own platform and netlist.
+The SDC's period is 9.6 ns. The floorplan settings and the seed are written once, in ``block/config.mk``, which sets ``OR_SEED`` 1, ``CORE_UTILIZATION`` 40, ``PLACE_DENSITY`` 0.55, ``CORE_ASPECT_RATIO`` 1 and ``CORE_MARGIN`` 4. ``block/compare_hs.mk``, the design configuration of the hs run, reads those five settings from that file and takes nothing else from it, because the rest names the library's own platform and netlist.
 
 The RTL places tgmux2_1, conb_1 and inv_4 by name. For the hs run Yosys writes a functional model of every cell of the library from its typical Liberty, and ORFS reads those models with the RTL, so the cells are flattened into logic that ABC maps onto hs cells.
 
@@ -227,7 +225,7 @@ vectorless power       OpenSTA's total at tt with its default activities at the 
                        the VCD figure only, because it depends on the netlist's structure
 =====================  ======================================================================================
 
-The sweep changes only the ``set clk_period`` line of the SDC, in a copy for each run, so the input and output delays follow the period as they do in the flow. It starts from the SDC's own period, which must meet, and from one step, which must fail, and halves the interval until one step is left, in at most 40 runs. A run that cannot be read, a slack that is not monotonic in the period, and an interval wider than one step all fail the study.
+The sweep changes only the ``set clk_period`` line of the SDC, in a copy for each run, so the input and output delays follow the period as they do in the flow. Its upper end starts at the SDC's own period and is doubled until it meets, its lower end is one step and must fail, and the interval is halved until one step is left, in at most 40 runs. A run that cannot be read, a slack that is not monotonic in the period, and an interval wider than one step all fail the study.
 
 Results
 ~~~~~~~
@@ -248,7 +246,7 @@ power from the testbench's VCD              71.8 uW  140.4 uW  0.51
 vectorless power at 9.6 ns                  932 uW   1,197 uW  0.78
 ==========================================  =======  ========  =====
 
-The library takes 1.15 times the cell area of hs and 1.54 times its smallest period on this block, so 1.77 times its area times period. Its power from the same testbench is half that of hs, but the next sections show that the internal half of that figure is not on one basis.
+The library takes 1.15 times the cell area of hs and 1.54 times its smallest period on this block, so 1.77 times its area times period. Its power from the same testbench is half that of hs, but the section on power shows that the internal part of that figure is not on one basis.
 
 Where the area goes
 ~~~~~~~~~~~~~~~~~~~
@@ -299,7 +297,7 @@ sky130hs   92.7      47.6       0.0      140.4   1,196.9
 
 The figures are in uW, and the VCD covers the testbench's 5,210 codewords over 52.1 us. The simulation has no delays, so it counts no glitch in either block.
 
-The switching power is on one basis in both blocks, because it is ½·C·V² over each net's transitions, with C from each block's own SPEF and pin capacitances. The library's block switches 0.63 times the power of the hs block although its nets make 11% more transitions (121,981 against 109,859 at the cell outputs), because its cells present less input capacitance (the cell study gives, for example, 2.04 fF on xnor2_1's B against 4.59 fF).
+The switching power is on one basis in both blocks, because it is ½·C·V² over each net's transitions, with C from each block's own SPEF and pin capacitances. The library's block switches 0.63 times the power of the hs block although its nets make 11% more transitions (121,981 against 109,859 at the cell outputs), because its nets hold less capacitance. Summed over every net by OpenSTA, in a run on the same databases that is not part of the study, they hold 1,722 fF of pins and 757 fF of wire, against 2,412 fF and 867 fF in the hs block. Its cells present less input capacitance (the cell study gives, for example, 2.04 fF on xnor2_1's B against 4.59 fF).
 
 The internal power is not on one basis. It comes from each library's own Liberty tables, and the two libraries were characterised differently. The report gives both inverters' internal energy at 50 ps and 5 fF. The library's Liberty gives 3.32 fJ for inv_1, where the cell study's simulation of the same layout gives 3.33 fJ, and the hs Liberty gives 6.75 fJ for sky130_fd_sc_hs__inv_1, 2.03 times the 3.33 fJ that the same bench gives for its layout. The hs block's internal power is therefore high against the library's, by a factor that the study does not know for the other cells. The VCD figure does not show that the library takes half the power of hs. On one basis the study has only the switching power, 0.63 times that of hs, and the cell study's energies per transition, which put the library's xor2_1, xnor2_1 and and2_1 at 1.5 to 1.75 times their hs counterparts.
 
