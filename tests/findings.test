@@ -287,6 +287,6 @@ test findings-kit-r31 "the project's library is clean with every check judging t
     puts "findings: bin/pusheet on libraries/pusheet.tcl"
     set status [catch {exec [file join $root bin pusheet] check [file join $root libraries pusheet.tcl] 2>@1} output]
     list $status [regexp -line {^result: clean$} $output] [regexp {left out|not judged} $output] \
-        [regexp -line {^abutment: ran on 9 row cells, 0 findings} $output] [regexp -line {^  rows: 9 rows,} $output] \
-        [regexp -line {^template: ran on 9 cells, 0 findings, .*1 tap, 1 fill cells$} $output]
+        [regexp -line {^abutment: ran on 11 row cells, 0 findings} $output] [regexp -line {^  rows: 11 rows,} $output] \
+        [regexp -line {^template: ran on 11 cells, 0 findings, .*1 tap, 1 fill cells$} $output]
 } {0 1 0 1 1 1}
