@@ -33,6 +33,8 @@ Flow
 3. ORFS places and routes the netlist into ``build/block/`` (``OR_SEED`` 1, 40% core utilisation before buffering). It times and repairs the netlist with the slow Liberty, and repairs setup to a slack of ``BLOCK_MARGIN`` (0.05, in the Makefile) times the SDC's period, which ``block/config.mk`` passes to ORFS as ``SETUP_SLACK_MARGIN``.
 4. ``block/sta.tcl`` times the routed netlist (``6_final.v``) with its parasitics (``6_final.spef``) and ``block/secded_decoder.sdc`` in OpenSTA, once with each corner's Liberty from ``liberty/``, and prints the worst setup slack of each. ``make block`` fails when any of the three slacks is negative, or when the slack at ss_100C_1v60 is less than ``BLOCK_MARGIN`` times the period. It also fails when a file is missing or empty, when an instance has no cell in the Liberty, when a driven net has no parasitics in the SPEF, when the SDC defines other than one clock, and when no path is timed.
 
+Steps 1 and 2 size the block at ss_100C_1v60 and write into ``build/``. Both scripts take another corner from ``BLOCK_SIZING_CORNER``, and ``block/synth.tcl`` takes another folder from ``BLOCK_BUILD`` and ``block/platform.tcl`` from ``BLOCK_PLATFORM``. Only ``make compare-block`` sets them, to size the block at tt_025C_1v80 for the *Comparison with sky130_fd_sc_hs* guide.
+
 ``tests/sta.test`` runs ``block/sta.tcl`` on a one-buffer netlist with its own SPEF, at periods that leave a slack of +0.001 ns (passes) and -0.001 ns (fails), at periods that leave 0.001 ns above and below a margin of 5% of the period (passes and fails), with a margin that is no share of the period (fails), and with each of the faults above (each fails). It also runs the script on the routed block at every corner of the specification, with the margin at ss_100C_1v60. ``tests/block.test`` fails on any ODB-0176 line in the flow's logs under ``build/block/logs``, and when there are no logs.
 
 inv_4
