@@ -997,6 +997,7 @@ proc ::blockcmp::main {argv} {
     }
     set begun [clock milliseconds]
     set scope [testbench_scope [read_text [file join $root block secded_decoder_tb.v]] $design]
+    set simulated [cell_study_energies [read_text $report]]
     set commit [commit]
 
     # Write the cell models, then route both blocks, one flow at a time
@@ -1042,7 +1043,6 @@ proc ::blockcmp::main {argv} {
 
     # Take each inverter's internal energy from its Liberty, beside the cell study's simulation
     set energies {}
-    set simulated [cell_study_energies [read_text $report]]
     foreach block {pusheet sky130hs} simulation $simulated {
         dict set energies $block [list [inverter_energy [file join $work energy] [liberty $block] \
             [dict get $inverters $block]] $simulation]
