@@ -286,7 +286,9 @@ test findings-kit-outlines "the kit reports each cell's outline once and leaves 
 test findings-kit-r31 "the project's library is clean with every check judging tap and fill_1" {
     puts "findings: bin/pusheet on libraries/pusheet.tcl"
     set status [catch {exec [file join $root bin pusheet] check [file join $root libraries pusheet.tcl] 2>@1} output]
+    set count [dict size $::pusheet::cells]
+    puts "findings: $count cells in cells/cells.tcl"
     list $status [regexp -line {^result: clean$} $output] [regexp {left out|not judged} $output] \
-        [regexp -line {^abutment: ran on 9 row cells, 0 findings} $output] [regexp -line {^  rows: 9 rows,} $output] \
-        [regexp -line {^template: ran on 9 cells, 0 findings, .*1 tap, 1 fill cells$} $output]
+        [regexp -line "^abutment: ran on $count row cells, 0 findings" $output] [regexp -line "^  rows: $count rows," $output] \
+        [regexp -line "^template: ran on $count cells, 0 findings, .*1 tap, 1 fill cells\$" $output]
 } {0 1 0 1 1 1}
