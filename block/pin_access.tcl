@@ -28,7 +28,9 @@ proc shown {path} {
 }
 
 # Read the reachable tracks of every pin from the access section of the kit's report
-# Each pin line is parsed in full, so a line that changes its form stops the run.
+# Each pin line is parsed in full, so a line that changes its form stops the run. The
+# section's other lines are what it did not judge, its classes with an example each, and
+# its findings, each named by its severity and class.
 proc kit_tracks {path} {
     set handle [open $path]
     set lines [split [read $handle] \n]
@@ -47,10 +49,10 @@ proc kit_tracks {path} {
         if {![string match "  ?*" $line]} {
             break
         }
-        set line [string trim $line]
-        if {[regexp {^\S+: pin \S+ has } $line] || [regexp {^and [0-9]+ more$} $line]} {
+        if {[regexp {^(  not judged: |  class \w+, \w+, [0-9]+ findings: |    for example: |  (error|warning|convention) \w+: )} $line]} {
             continue
         }
+        set line [string trim $line]
         if {![regexp {^pin (\S+) (\S+): (.*)$} $line -> cell pin text]} {
             fail "line $number of [shown $path] does not parse: $line"
         }

@@ -37,6 +37,100 @@ namespace eval ::pusheet::abstract {
 
     # Bin size in database units for finding the parts a cut overlaps
     variable bin 500
+
+    # Classes of the LEF checks' findings: key, severity, what they hold and the pattern of their text
+    variable classes {
+        lef_pins {
+            label_off_pin_shape error "a label off the pin shape of its own layer, on its conductor" \
+                {: label \S+ on \S+ at \([^)]*\) has no \S+ pin shape under it$}
+            no_macro error "a cell that the abstract has no macro for" {^\S+: \S+: no macro in the LEF$}
+            no_size error "a macro with no SIZE" {: the macro gives no SIZE$}
+            size_differs error "a SIZE and ORIGIN that differ from the cell's outline" {: SIZE \S+ BY \S+ at ORIGIN .* differs from the outline }
+            pin_without_label error "a LEF pin with no label in the GDS" {: pin \S+ of the LEF has no label in the GDS$}
+            pin_lost error "a labelled pin that the abstract has lost" {: label \S+ of the GDS has no pin in the LEF$}
+            well_beyond error "a well pin that reaches beyond its well and pin shapes" {beyond the \S+ joined to the pin and its pin shapes$}
+            lef_not_drawn error "LEF pin geometry that the pin's drawing does not hold" {: the LEF holds .* that the drawing does not$}
+            drawn_as_obs warning "drawing of a pin that the LEF gives as OBS rather than in the pin" \
+                {: the drawing holds .* that the LEF gives as OBS, not in the pin$}
+            drawn_not_lef error "drawing of a pin that the LEF holds neither in the pin nor as OBS" \
+                {: the drawing holds .* that the LEF does not$}
+            shape_as_obs warning "a pin shape that the LEF gives as OBS rather than in the pin" \
+                {does not hold its \S+ pin shape .*, which the LEF gives as OBS$}
+            shape_not_held error "a pin shape that the LEF holds neither in the pin nor as OBS" {does not hold its \S+ pin shape }
+        }
+        lef_obs {
+            no_macro error "a cell that the abstract has no macro for" {^\S+: \S+: no macro in the LEF$}
+            met1_extra error "met1 OBS over no met1 of a net without a pin and no met1 blockage" \
+                {: OBS on met1: the LEF holds .* that the drawing does not$}
+            met1_open error "met1 of a net without a pin, or met1 blockage, that no OBS covers" \
+                {: OBS on met1: the drawing holds .* that the LEF does not$}
+            li1_open error "li1 of no pin that no OBS covers" {: OBS on li1: li1 of no pin at .* is not covered by OBS$}
+            li1_extra error "li1 OBS with no li1 drawn under it" {: OBS on li1: the LEF holds .* with no li1 drawn under it$}
+        }
+    }
+}
+
+# Hold each abstract's pins to the sheets
+proc ::pusheet::abstract::run_lef_pins {} {
+    lassign [::pusheet::kit::loaded] library map shapes
+    ::pusheet::kit::needs boundary
+    set findings {}
+    set unjudged [list "poly, diffusion and tap of every pin, which a LEF pin never carries"]
+
+    # Give the drawing's own problems once, whatever the abstracts hold
+    dict for {cell flat} $shapes {
+        lassign [::pusheet::kit::drawn $cell] pins problems
+        lappend findings {*}$problems
+        dict for {name pin} $pins {
+            if {[dict exists $pin lost]} {
+                lappend unjudged "pin $name of $cell, whose every label lies off its conductor (see labels)"
+            }
+        }
+        if {[lindex [::pusheet::kit::outline $cell] 0] eq ""} {
+            lappend unjudged "the SIZE of $cell, as the cell's outline can't be decided"
+        }
+    }
+    lappend findings {*}[against_abstracts lef_pins]
+    set abstracts [::pusheet::kit::abstracts]
+    return [dict create scope "[::pusheet::kit::count], [dict size $abstracts] abstracts" findings $findings \
+        note "abstracts [join [dict keys $abstracts] {, }]" unjudged $unjudged]
+}
+
+# Hold each abstract's obstructions to the sheets
+proc ::pusheet::abstract::run_lef_obs {} {
+    ::pusheet::kit::needs boundary
+    set findings [against_abstracts lef_obs]
+    set abstracts [::pusheet::kit::abstracts]
+    return [dict create scope "[::pusheet::kit::count], [dict size $abstracts] abstracts" findings $findings \
+        note "abstracts [join [dict keys $abstracts] {, }]" \
+        unjudged [list "OBS on poly and on met2 and above" "li1 OBS over the li1 of a pin, which keeps a router off it"]]
+}
+
+# Return the findings of lef_pins or lef_obs on every cell against every abstract, each named by its abstract
+proc ::pusheet::abstract::against_abstracts {check} {
+    lassign [::pusheet::kit::loaded] library map shapes unit_um
+    upvar #0 ::pusheet::kit::regions regions
+    set findings {}
+    dict for {abstract macros} [::pusheet::kit::abstracts] {
+        dict for {cell flat} $shapes {
+            if {![dict exists $macros $cell]} {
+                lappend findings "$abstract: $cell: no macro in the LEF"
+                continue
+            }
+            set drawn_pins [::pusheet::kit::drawn $cell]
+            set macro [dict get $macros $cell]
+            if {$check eq "lef_pins"} {
+                set box [lindex [::pusheet::kit::outline $cell] 0]
+                set found [lef_pins $cell $drawn_pins $regions($cell) $box $macro $unit_um]
+            } else {
+                set found [lef_obs $cell $drawn_pins $regions($cell) $macro $unit_um]
+            }
+            foreach finding $found {
+                lappend findings "$abstract: $finding"
+            }
+        }
+    }
+    return $findings
 }
 
 # Return the merged region of some pairs of a cell's sheets
@@ -315,10 +409,10 @@ proc ::pusheet::abstract::pin_pair {map name} {
 # A label off its pin shape but on its conductor is a problem once, and its net is grown
 # from that conductor, so that nothing else is flagged for it. A label off its conductor, or
 # on the substrate of a cell with no outline, is left to the labels and template checks, and
-# its pin is marked lost where no other label of its name finds the net.
-proc ::pusheet::abstract::drawn_pins {cell shapes sheets map outline unit_um} {
+# its pin is marked lost where no other label of its name finds the net. The caller may give
+# the cell's netlist, which is otherwise found here.
+proc ::pusheet::abstract::drawn_pins {cell shapes sheets map outline unit_um {netlist ""}} {
     set drawings [::pusheet::sheets::drawings $map]
-    set netlist ""
     set pins {}
     set problems {}
     foreach label [labels $shapes $map] {
@@ -498,7 +592,29 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets outline macro unit_um
                 }
                 continue
             }
-            lappend findings {*}[differ "$cell: pin $name on $layer" $lef $region $unit_um]
+            if {$lef eq $region} {
+                continue
+            }
+            set text "$cell: pin $name on $layer"
+            set extra [::pusheet::region::difference $lef $region]
+            if {[llength $extra]} {
+                lappend findings "$text: the LEF holds [boxes_text $extra $unit_um] that the drawing does not"
+            }
+
+            # Tell the drawing that the LEF obstructs from the drawing it leaves open
+            set missing [::pusheet::region::difference $region $lef]
+            if {![llength $missing]} {
+                continue
+            }
+            set obs [obstruction $macro $layer $unit_um]
+            set covered [::pusheet::region::intersect $missing $obs]
+            set open [::pusheet::region::difference $missing $obs]
+            if {[llength $open]} {
+                lappend findings "$text: the drawing holds [boxes_text $open $unit_um] that the LEF does not"
+            }
+            if {[llength $covered]} {
+                lappend findings "$text: the drawing holds [boxes_text $covered $unit_um] that the LEF gives as OBS, not in the pin"
+            }
         }
 
         # Hold every 16-purpose shape of the pin
@@ -510,29 +626,68 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets outline macro unit_um
                 set lef [lef_region $shapes_of_pin $layer $unit_um]
             }
             set region [::pusheet::region::boxes [list $box]]
-            if {![::pusheet::region::inside $region $lef]} {
-                lappend findings "$cell: pin $name does not hold its $layer pin shape [boxes_text $region $unit_um]"
+            if {[::pusheet::region::inside $region $lef]} {
+                continue
             }
+            set text "$cell: pin $name does not hold its $layer pin shape [boxes_text $region $unit_um]"
+            if {[::pusheet::region::inside $region [::pusheet::region::union $lef [obstruction $macro $layer $unit_um]]]} {
+                append text ", which the LEF gives as OBS"
+            }
+            lappend findings $text
         }
     }
     return $findings
 }
 
+# Return the region of a macro's OBS on one layer
+proc ::pusheet::abstract::obstruction {macro layer unit_um} {
+    return [lef_region [dict get $macro obs] $layer $unit_um]
+}
+
 # Return the lef_obs findings of one cell against one macro
-# The met1 of a drawn pin that the macro does not hold is no pin of this LEF, so it must be obstructed.
+# The metal of a drawn pin that the macro does not hold is no pin of this LEF, so it must be obstructed.
+# met1 OBS must equal the met1 of no pin with the met1 blockage. li1 OBS is held one way in each
+# direction: every li1 of no pin must lie under it, and it must lie over drawn li1 or li1 blockage.
+# li1 OBS over a pin's own li1 keeps a router off that li1 and is not flagged, because the
+# PDK's HD LEF carries the supply li1 that way in every macro.
 proc ::pusheet::abstract::lef_obs {cell drawn_pins sheets macro unit_um} {
     lassign $drawn_pins pins
 
-    # Take the met1 of no pin of the macro, with the met1 blockage
-    set pin_metal {}
+    # Take the metal of the pins that the macro holds, and the LEF li1 of pins the drawing lost
+    set pin_metal {met1 {} li1 {}}
+    set lost_li1 {}
     set lef_pins [dict get $macro pins]
     dict for {name drawn} $pins {
-        if {[dict exists $lef_pins $name] && [dict exists $drawn layers met1]} {
-            set pin_metal [::pusheet::region::union $pin_metal [dict get $drawn layers met1]]
+        if {![dict exists $lef_pins $name]} {
+            continue
+        }
+        if {[dict exists $drawn lost]} {
+            set lost_li1 [::pusheet::region::union $lost_li1 [lef_region [dict get $lef_pins $name shapes] li1 $unit_um]]
+        }
+        foreach layer {met1 li1} {
+            if {[dict exists $drawn layers $layer]} {
+                dict set pin_metal $layer [::pusheet::region::union [dict get $pin_metal $layer] [dict get $drawn layers $layer]]
+            }
         }
     }
+
+    # Hold met1 OBS to the met1 of no pin, with the met1 blockage
     set expected [::pusheet::region::union \
-        [::pusheet::region::difference [merged $sheets 68/20] $pin_metal] [merged $sheets 68/10]]
-    set obs [lef_region [dict get $macro obs] met1 $unit_um]
-    return [differ "$cell: OBS on met1" $obs $expected $unit_um]
+        [::pusheet::region::difference [merged $sheets 68/20] [dict get $pin_metal met1]] [merged $sheets 68/10]]
+    set obs [obstruction $macro met1 $unit_um]
+    set findings [differ "$cell: OBS on met1" $obs $expected $unit_um]
+
+    # Hold li1 OBS over the li1 of no pin, and over drawn li1 alone
+    set li1 [merged $sheets 67/20]
+    set obs [obstruction $macro li1 $unit_um]
+    set open [::pusheet::region::difference [::pusheet::region::difference $li1 [dict get $pin_metal li1]] \
+        [::pusheet::region::union $obs $lost_li1]]
+    if {[llength $open]} {
+        lappend findings "$cell: OBS on li1: li1 of no pin at [boxes_text $open $unit_um] is not covered by OBS"
+    }
+    set bare [::pusheet::region::difference $obs [::pusheet::region::union $li1 [merged $sheets 67/10]]]
+    if {[llength $bare]} {
+        lappend findings "$cell: OBS on li1: the LEF holds [boxes_text $bare $unit_um] with no li1 drawn under it"
+    }
+    return $findings
 }

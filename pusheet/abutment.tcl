@@ -10,6 +10,83 @@ namespace eval ::pusheet::abutment {
     # Orientations of a cell in a row, and in the flipped row above or below
     variable row_orientations {N FN}
     variable flipped_orientations {FS S}
+
+    # Classes of the abutment check's findings: key, severity, what they hold and the pattern of their text
+    variable classes {
+        abutment {
+            rail error "a rail that does not continue across the shared edge" {: the \S+ rail does not continue: }
+            nwell error "nwell that does not join across the shared edge, or stops nearer than nwell.2a across a shared rail" \
+                {: nwell break: }
+            approach error "shapes of a held layer nearer than twice its setback across the shared edge" {less than twice the setback of }
+            overlap error "nsdm over psdm across the shared edge or rail" {: \S+ of .* overlaps \S+ of }
+            spacing error "implants or joining layers that stop nearer than their spacing" {, less than [a-z]+\.\d\w* \(}
+        }
+    }
+}
+
+# Judge every pair of row cells, in every flip, through the profiles of their edges
+proc ::pusheet::abutment::run_abutment {} {
+    lassign [::pusheet::kit::loaded] library map shapes unit_um
+    upvar #0 ::pusheet::kit::regions regions
+    set start [clock microseconds]
+    ::pusheet::kit::needs boundary
+    set prepared [prepare [::pusheet::kit::template] $unit_um]
+    set abstracts [::pusheet::kit::abstracts]
+    set drawings [::pusheet::sheets::drawings $map]
+    set layers [list met1 li1 nwell {*}[dict keys [dict get $prepared joins]]]
+    dict for {key entry} [dict get $prepared held] {
+        lappend layers {*}[dict get $entry names]
+    }
+    set findings {}
+    set cells {}
+    set off {}
+    set framed_films {}
+    dict for {cell flat} $shapes {
+        set macros [::pusheet::kit::macros $abstracts $cell]
+        lassign [::pusheet::kit::framed $cell $macros [dict get $prepared height]] frame reason
+        if {$reason ne ""} {
+            lappend off "$cell, which is no row cell, as $reason"
+            continue
+        }
+        lassign $frame x0 y0 x1 y1
+        set films {}
+        foreach layer [lsort -unique $layers] {
+            dict set films $layer [shift \
+                [lindex [::pusheet::sheets::film $cell $layer $regions($cell) $drawings $frame] 0] [expr {-$x0}] [expr {-$y0}]]
+        }
+        lappend framed_films $cell [list [expr {$x1 - $x0}] $films]
+    }
+
+    # Reach as far as the held layers of any cell reach past their own edges, then profile every edge
+    set prepared [windows $prepared [dict values $framed_films]]
+    foreach {cell entry} $framed_films {
+        lassign $entry width films
+        lappend cells [list $cell [profiles $films $width $prepared]]
+    }
+    if {![llength $cells]} {
+        error "no cell is a row cell of [::pusheet::templates::um [dict get $prepared height] $unit_um] um, so no pair can be judged"
+    }
+    set judged [judge $cells $prepared $unit_um]
+    set breaks 0
+    foreach item [dict get $judged findings] {
+        lassign $item kind text
+        lappend findings $text
+        incr breaks [expr {$kind eq "nwell"}]
+    }
+    set row_count [llength $cells]
+    lassign [dict get $judged rail_pairs] top_pairs top_profiles bottom_pairs bottom_profiles
+    set lines [list \
+        "side edges: [dict get $judged edges] edges of $row_count row cells in [dict get $judged side_profiles] profiles\
+            for [expr {4 * $row_count * $row_count}] ordered junctions in N and FN; their rails, nwell and joining layers\
+            in [dict get $judged joined_profiles] profiles, [dict get $judged side_pairs] pairs judged; the shapes near the edge\
+            of [dict get $judged held_layers] held layers in [dict get $judged approach_values] profiles, judged in order of\
+            their nearest approach" \
+        "shared rails: $top_profiles top and $bottom_profiles bottom profiles, $top_pairs and $bottom_pairs pairs judged\
+            for [expr {$row_count * $row_count}] cell pairs across each rail in N or FN below FS or S" \
+        "nwell continuity: [expr {[dict get $judged side_pairs] + $top_pairs + $bottom_pairs}] pairs judged, $breaks nwell breaks"]
+    lappend lines [format "time: %.2f s" [expr {([clock microseconds] - $start) / 1e6}]]
+    return [dict create scope "$row_count row cells" findings $findings note [join [dict get $prepared sources] "; "] \
+        lines $lines unjudged $off]
 }
 
 # Return a spacing rule in um and its source, the Magic technology file or the template where the file states none

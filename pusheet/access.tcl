@@ -1,6 +1,56 @@
 # Pin access on met1 tracks
 
-namespace eval ::pusheet::access {}
+namespace eval ::pusheet::access {
+    # Classes of the access check's findings: key, severity, what they hold and the pattern of their text
+    # A pin on which no via can land is an error, and one with fewer crossings than the template's minimum is a warning.
+    variable classes {
+        access {
+            no_li1 error "a signal pin with no li1 joined to its pin shape, whose crossings can't be counted" \
+                {: pin \S+ has no li1 joined to its pin shape}
+            no_crossing error "a signal pin with no reachable crossing, on which no via can land" {: pin \S+ has no reachable crossing, }
+            below_minimum warning "a signal pin with fewer reachable crossings than the template's minimum, but at least one" \
+                {: pin \S+ has \d+ reachable crossings? \(tracks? [\d ]+\), fewer than the minimum of }
+        }
+    }
+}
+
+# Count the reachable met1 track crossings of every signal pin
+proc ::pusheet::access::run_access {} {
+    lassign [::pusheet::kit::loaded] library map shapes unit_um
+    upvar #0 ::pusheet::kit::regions regions
+    ::pusheet::kit::needs boundary
+    set rules {}
+    foreach rule {mcon.1 met1.4 met1.5 met1.2} {
+        if {[catch {::pusheet::checks::rule $rule} value]} {
+            error "rule $rule could not be read: $value"
+        }
+        dict set rules $rule $value
+    }
+    set template [::pusheet::kit::template]
+    set prepared [prepare $template $rules $unit_um]
+    set abstracts [::pusheet::kit::abstracts]
+    set findings {}
+    set lines {}
+    set unjudged {}
+    dict for {cell flat} $shapes {
+        set macros [::pusheet::kit::macros $abstracts $cell]
+        lassign [cell $cell [::pusheet::kit::drawn $cell] [::pusheet::kit::roles $cell $macros] $regions($cell) $prepared] \
+            found listed
+        lappend findings {*}$found
+        lappend lines {*}$listed
+        foreach line $listed {
+            if {[regexp {^pin (\S+) (\S+): (.*), crossings not counted$} $line -> name pin why]} {
+                lappend unjudged "pin $pin of $name, $why"
+            }
+        }
+    }
+    set reachable [dict get $template track_reachable]
+    set note "[llength $lines] signal pins, at least [dict get $prepared minimum] crossings on tracks\
+        [join $reachable { to }] at y = [dict get $template track_first] + [dict get $template met1_pitch] k um,\
+        [join [lmap {rule value} $rules {list $rule $value}] {, }] um from the Magic technology file,\
+        mcon centres on a [format %.3f [expr {[dict get $prepared grid] * $unit_um}]] um grid"
+    return [dict create scope [::pusheet::kit::count] findings $findings note $note lines $lines unjudged $unjudged]
+}
 
 # Return the rules and tracks the access check needs, in database units
 # Rules are mcon.1, met1.4, met1.5 and met1.2, each in um.

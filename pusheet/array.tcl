@@ -1,6 +1,78 @@
 # Tap-bounded arrays of row cells
 
-namespace eval ::pusheet::array {}
+namespace eval ::pusheet::array {
+    # Classes of the array check's findings: key, severity, what they hold and the pattern of their text
+    variable classes {
+        array {
+            no_row error "a cell whose row between two taps can't be built" \
+                {^\S+: (\S+ is \d+ sites wide, more than the \d+ sites between the taps|no fill cell makes up )}
+            untapped_well error "a well region of a row that holds no tap contact of its kind" {, holds no \S+ contact$}
+            beyond_reach error "diffusion beyond the latch-up reach of every tap contact of its well" { lies beyond the \S+ um reach of every }
+        }
+    }
+}
+
+# Build a tap-bounded row of every row cell and hold its wells and diffusion to the taps
+proc ::pusheet::array::run_array {} {
+    lassign [::pusheet::kit::loaded] library map shapes unit_um
+    upvar #0 ::pusheet::kit::regions regions
+    set start [clock microseconds]
+    ::pusheet::kit::needs boundary
+    set tap [::pusheet::kit::needs tap]
+    set kinds [::pusheet::kit::needs kinds]
+    set prepared [prepare [::pusheet::kit::template] $unit_um]
+    set abstracts [::pusheet::kit::abstracts]
+    set drawings [::pusheet::sheets::drawings $map]
+    if {![dict exists $shapes $tap]} {
+        error "the tap cell $tap is not among the library's cells"
+    }
+    set findings {}
+    set cell_parts {}
+    set widths {}
+    set rows {}
+    set fills {}
+    set off {}
+    dict for {cell flat} $shapes {
+        set macros [::pusheet::kit::macros $abstracts $cell]
+        lassign [::pusheet::kit::framed $cell $macros [dict get $prepared height]] frame reason
+        if {$reason ne ""} {
+            lappend off "$cell, which is no row cell, as $reason"
+            continue
+        }
+        lassign $frame x0 y0 x1 y1
+        dict set widths $cell [expr {$x1 - $x0}]
+        set films {}
+        foreach layer {nwell diff tap nsdm psdm} {
+            lappend films [lindex [::pusheet::sheets::film $cell $layer $regions($cell) $drawings $frame] 0]
+        }
+        set licon [expr {[dict exists $regions($cell) 66/44] ? [dict get $regions($cell) 66/44] : {}}]
+        dict set cell_parts $cell [parts {*}$films $licon [expr {$x1 - $x0}] [expr {-$x0}] [expr {-$y0}]]
+        lappend rows $cell
+        if {[::pusheet::templates::kind $cell $kinds] eq "fill"} {
+            lappend fills $cell
+        }
+    }
+    if {![dict exists $cell_parts $tap]} {
+        error "the tap cell $tap is no row cell"
+    }
+
+    # Build and judge each row, and place it in the library's layout
+    foreach cell $rows {
+        try {
+            row $cell $tap $fills $widths [dict get $prepared pitch] [dict get $prepared site]
+        } trap {PUSHEET ROW} {reason} {
+            lappend findings "$cell: $reason"
+            continue
+        } on ok {built} {}
+        lassign $built placements copies
+        lappend findings {*}[judge $cell $placements $copies $cell_parts $prepared $unit_um]
+        dict set ::pusheet::kit::built array__$cell [references $placements $copies]
+    }
+    set lines [list "rows: [llength $rows] rows, placed as array__CELL in build/reports/[set ::pusheet::kit::report_name].gds"]
+    lappend lines [format "time: %.2f s" [expr {([clock microseconds] - $start) / 1e6}]]
+    return [dict create scope "[llength $rows] row cells" findings $findings note "tap $tap, [dict get $prepared note]" \
+        lines $lines unjudged $off]
+}
 
 # Return the tap pitch and the latch-up reach in database units
 # The pitch is the one block/tapcell.tcl derives, on the library's site and cut.

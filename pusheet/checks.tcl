@@ -1,8 +1,53 @@
 # Layer audit checks
 
 namespace eval ::pusheet::checks {
-    # Findings written in full in a report section
-    variable shown 50
+    # Classes of the layer audit's findings: key, severity, what they hold and the pattern of their text
+    variable classes {
+        unknown {
+            unmapped error "a shape on a pair that the layer map does not hold" {, which the layer map does not hold$}
+        }
+        mask {
+            mask_level error "a shape on a mask-level pair" {, a mask-level pair$}
+        }
+        cut_on_metal {
+            square error "a met1 square of the mcon size with no mcon under it" {: 68/20 square of the mcon size at }
+        }
+    }
+}
+
+# Run the layer audit checks on every cell
+proc ::pusheet::checks::run_unknown {} {
+    lassign [::pusheet::kit::loaded] library map shapes
+    set findings {}
+    dict for {cell flat} $shapes {
+        lappend findings {*}[unknown $cell [::pusheet::gds::pairs $flat] $map]
+    }
+    return [dict create scope [::pusheet::kit::count] findings $findings]
+}
+
+proc ::pusheet::checks::run_mask {} {
+    lassign [::pusheet::kit::loaded] library map shapes
+    set masks [::pusheet::layermap::masks $map]
+    set findings {}
+    dict for {cell flat} $shapes {
+        lappend findings {*}[mask $cell [::pusheet::gds::pairs $flat] $masks $map]
+    }
+    return [dict create scope [::pusheet::kit::count] findings $findings note "[llength $masks] mask-level pairs in the map"]
+}
+
+proc ::pusheet::checks::run_cut_on_metal {} {
+    lassign [::pusheet::kit::loaded] library map shapes unit_um
+    if {[catch {mcon_size} size]} {
+        error "the mcon size could not be read: $size"
+    }
+    set size_db [expr {round($size / $unit_um)}]
+    set findings {}
+    dict for {cell flat} $shapes {
+        lappend findings {*}[cut_on_metal $cell $flat $size_db $unit_um]
+    }
+    return [dict create scope [::pusheet::kit::count] findings $findings \
+        note "mcon size $size um from the Magic technology file" \
+        unjudged [list "68/20 shapes larger than the mcon square, which a rail over an mcon would otherwise hide"]]
 }
 
 # Return the path of the PDK's Magic technology file

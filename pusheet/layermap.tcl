@@ -18,6 +18,14 @@ namespace eval ::pusheet::layermap {
         {67 44 drawing}
         {68 10 blockage}
     }
+
+    # Classes of the map check's findings: key, severity, what they hold and the pattern of their text
+    variable classes {
+        map {
+            missing error "a relied-on pair that the layer map does not hold" {, is not in the layer map$}
+            purpose error "a relied-on pair that the layer map holds with another purpose" {, is \S+ in the layer map$}
+        }
+    }
 }
 
 # Return the path of the layer map of an installed kit

@@ -3,6 +3,71 @@
 namespace eval ::pusheet::sheets {
     # Cut pairs counted in a manifest, with the names the manifest gives them
     variable cuts {66/44 licon1 67/44 mcon}
+
+    # Classes of the sheet checks' findings: key, severity, what they hold and the pattern of their text
+    variable classes {
+        cuts {
+            count error "a licon or mcon count that differs from the cell's manifest" {\) count \d+ in the GDS, \d+ in the manifest$}
+        }
+        labels {
+            off_film error "a label on no drawn shape of its own film" {\) is not on }
+            no_film error "a label whose film can't be found" {\): (the cell has no outline|the layer map gives)}
+            other_pin error "a label on a conductor that carries the pin shapes of other pins and none of its own" \
+                {that carries the pin shapes? of .*, and none of its own$}
+            no_pin_shape error "a label on a conductor that carries no pin shape, while pin shapes it may belong to lie on others" \
+                {that carries no \S+ pin shape$}
+            two_pins error "labels of two pins on the pin shapes of one conductor" {^\S+: labels .* lie on pin shapes of one conductor}
+        }
+        pins {
+            no_area error "a pin shape with no area" {: pin shape on \S+ has no area$}
+            no_film error "a pin shape whose film can't be found" {\): (the cell has no outline|the layer map gives)}
+            outside_film error "a pin shape that reaches outside the drawing of its own film inside the cell's outline" \
+                { reaches outside .* at }
+            past_outline warning "a pwell pin shape that reaches past the cell's outline, into the substrate of the next row" \
+                { reaches past the cell's outline at }
+        }
+    }
+}
+
+# Hold every cell's cuts to its committed manifest
+proc ::pusheet::sheets::run_cuts {} {
+    lassign [::pusheet::kit::loaded] library map shapes
+    set manifests [::pusheet::kit::needs manifests]
+    set folder [file join $::root $manifests]
+    set findings {}
+    dict for {cell flat} $shapes {
+        set manifest [manifest_read [file join $folder $cell.cuts] $cell]
+        lappend findings {*}[cuts $cell $flat $manifest]
+    }
+    ::pusheet::kit::reading manifests $manifests
+    return [dict create scope [::pusheet::kit::count] findings $findings note "manifests in $manifests" \
+        unjudged [list "cuts other than licon and mcon (via to via4)"]]
+}
+
+# Hold every label, and every pin shape, to its film
+proc ::pusheet::sheets::run_labels {} {
+    return [run_sheet labels]
+}
+
+proc ::pusheet::sheets::run_pins {} {
+    return [run_sheet pins]
+}
+
+proc ::pusheet::sheets::run_sheet {check} {
+    lassign [::pusheet::kit::loaded] library map shapes unit_um
+    upvar #0 ::pusheet::kit::regions regions
+    set boundary [::pusheet::kit::needs boundary]
+    set findings {}
+    set unjudged {}
+    dict for {cell flat} $shapes {
+        set box [lindex [::pusheet::kit::outline $cell] 0]
+        if {$check eq "labels"} {
+            lappend findings {*}[labels $cell $flat $map $box $unit_um $regions($cell) unjudged [::pusheet::kit::netlist $cell]]
+        } else {
+            lappend findings {*}[pins $cell $flat $map $box $unit_um $regions($cell) unjudged]
+        }
+    }
+    return [dict create scope [::pusheet::kit::count] findings $findings note "boundary $boundary" unjudged $unjudged]
 }
 
 # Return the manifest text of one cell from its flattened shapes
@@ -191,10 +256,11 @@ proc ::pusheet::sheets::of_purpose {shapes map purpose} {
     return $found
 }
 
-# Return the findings of labels that lie off a drawn shape of their own film
-# Where the caller names a variable, a pwell label in a cell with no outline is added to
-# it rather than flagged, because the template check reports the missing outline.
-proc ::pusheet::sheets::labels {cell shapes map outline unit_um {regions ""} {unjudged ""}} {
+# Return the findings of labels that lie off a drawn shape of their own film, or on another conductor than their pin shape
+# Where the caller names a variable, a pwell label in a cell with no outline, and a label whose
+# pin shape can't be told, is added to it rather than flagged. The template check reports a
+# missing outline. The caller may give the cell's netlist, which is otherwise found here.
+proc ::pusheet::sheets::labels {cell shapes map outline unit_um {regions ""} {unjudged ""} {netlist ""}} {
     if {$unjudged ne ""} {
         upvar 1 $unjudged left_out
     }
@@ -204,12 +270,13 @@ proc ::pusheet::sheets::labels {cell shapes map outline unit_um {regions ""} {un
     }
     set drawings [drawings $map]
     set findings {}
+    set on_film {}
     foreach {shape pair entry} [of_purpose $shapes $map label] {
         lassign [dict get $shape xy] x y
         set where [format "(%.3f, %.3f)" [expr {$x * $unit_um}] [expr {$y * $unit_um}]]
         set text "$cell: label [dict get $shape string] on $pair ([::pusheet::layermap::full_name $entry]) at $where"
         if {$unjudged ne "" && $outline eq "" && [dict get $entry name] eq "pwell"} {
-            lappend left_out $text
+            lappend left_out "$text, as the cell's outline can't be decided"
             continue
         }
         if {[catch {film $cell [dict get $entry name] $regions $drawings $outline} result]} {
@@ -219,6 +286,155 @@ proc ::pusheet::sheets::labels {cell shapes map outline unit_um {regions ""} {un
         lassign $result region about
         if {![::pusheet::region::on $region $x $y]} {
             lappend findings "$text is not on $about"
+            continue
+        }
+        lappend on_film [dict create text $text name [dict get $shape string] layer [dict get $entry name] \
+            pair $pair x $x y $y film $about where $where]
+    }
+    if {[llength $on_film]} {
+        if {$netlist eq ""} {
+            set netlist [::pusheet::abstract::netlist $regions $outline]
+        }
+        lappend findings {*}[conductors $cell $on_film $regions $map $netlist unjudged_here]
+        if {$unjudged ne "" && [info exists unjudged_here]} {
+            lappend left_out {*}$unjudged_here
+        }
+    }
+    return $findings
+}
+
+# Return the findings of labels that lie on another conductor than their own pin shapes
+# A pin shape is named by the labels that lie on it, and every pin shape of a conductor
+# (joined through the cell's cuts) by the names of those that are named. A label off every
+# pin shape belongs on a conductor whose pin shapes carry its name, or on one whose pin
+# shapes carry no name, which is where a label moved off its pin shape leaves it. A label
+# whose name the cell gives no such pin shape anywhere can't be judged, and is added to the
+# caller's variable.
+proc ::pusheet::sheets::conductors {cell labels sheets map netlist unjudged} {
+    upvar 1 $unjudged left_out
+    set left_out {}
+    set layers [dict get $netlist layers]
+    set roots [dict get $netlist roots]
+
+    # Find the nets under each label, and the pin shapes it lies on
+    set judged {}
+    foreach label $labels {
+        dict with label {}
+        set pin [::pusheet::abstract::pin_pair $map $layer]
+        if {$pin eq "" || ![dict exists $layers $layer]} {
+            lappend left_out "$text, as the kit follows no conductor of $layer with pin shapes"
+            continue
+        }
+        set nets [lsort -unique [lmap id [::pusheet::abstract::at $netlist $layer $x $y] {dict get $roots $id}]]
+        if {![llength $nets]} {
+            lappend left_out "$text, as no conductor of $layer lies under it"
+            continue
+        }
+        set on_pin 0
+        if {[dict exists $sheets $pin]} {
+            foreach box [dict get $sheets $pin] {
+                lassign $box x0 y0 x1 y1
+                if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {
+                    set on_pin 1
+                    break
+                }
+            }
+        }
+        dict set label nets $nets
+        dict set label pin $pin
+        dict set label on_pin $on_pin
+        lappend judged $label
+        dict set pins $layer $pin
+    }
+
+    # Name the nets of every pin shape by the labels that lie on it
+    set carried {}
+    set named {}
+    if {[info exists pins]} {
+        dict for {layer pin} $pins {
+            if {![dict exists $sheets $pin]} {
+                continue
+            }
+            foreach box [dict get $sheets $pin] {
+                lassign $box x0 y0 x1 y1
+                set nets [lsort -unique [lmap id [::pusheet::abstract::touching $netlist [list $layer] $box] {dict get $roots $id}]]
+                foreach net $nets {
+                    dict set carried $layer $net 1
+                }
+                foreach label $judged {
+                    if {[dict get $label layer] ne $layer} {
+                        continue
+                    }
+                    set x [dict get $label x]
+                    set y [dict get $label y]
+                    if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {
+                        foreach net $nets {
+                            dict set named $layer $net [dict get $label name] 1
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    # Hold each label to its conductor, and give each conductor named by two pins once
+    set findings {}
+    set shared {}
+    foreach label $judged {
+        dict with label {}
+        set own 0
+        set others {}
+        set bare 1
+        foreach net $nets {
+            set names [expr {[dict exists $named $layer $net] ? [dict keys [dict get $named $layer $net]] : {}}]
+            if {[dict exists $carried $layer $net]} {
+                set bare 0
+            }
+            if {$name in $names || ([dict exists $carried $layer $net] && ![llength $names])} {
+                set own 1
+            }
+            lappend others {*}[lmap other $names {expr {$other eq $name ? [continue] : $other}}]
+            if {$on_pin && [llength $names] > 1} {
+                dict set shared $layer $net 1
+            }
+        }
+        if {$own || $on_pin} {
+            continue
+        }
+
+        # Find whether the cell gives the label any pin shape it may belong to
+        set candidates 0
+        if {[dict exists $carried $layer]} {
+            foreach net [dict keys [dict get $carried $layer]] {
+                set names [expr {[dict exists $named $layer $net] ? [dict keys [dict get $named $layer $net]] : {}}]
+                if {![llength $names] || $name in $names} {
+                    set candidates 1
+                }
+            }
+        }
+        if {!$candidates} {
+            lappend left_out "$text, as the cell gives no pin shape of $pin that it may belong to"
+            continue
+        }
+        if {$bare} {
+            lappend findings "$text is on a conductor of $film that carries no $pin pin shape"
+        } else {
+            set others [lsort -unique $others]
+            set word [expr {[llength $others] > 1 ? "shapes" : "shape"}]
+            lappend findings "$text is on a conductor of $film that carries the pin $word of [join $others { and }], and none of its own"
+        }
+    }
+    dict for {layer nets} $shared {
+        foreach net [dict keys $nets] {
+            set on {}
+            foreach label $judged {
+                if {[dict get $label layer] eq $layer && [dict get $label on_pin] && $net in [dict get $label nets]} {
+                    lappend on "[dict get $label name] at [dict get $label where]"
+                    set pair [dict get $label pair]
+                    set film [dict get $label film]
+                }
+            }
+            lappend findings "$cell: labels [join $on { and }] on $pair lie on pin shapes of one conductor of $film"
         }
     }
     return $findings
@@ -247,7 +463,7 @@ proc ::pusheet::sheets::pins {cell shapes map outline unit_um {regions ""} {unju
             [expr {$x1 * $unit_um}] [expr {$y1 * $unit_um}]]
         set text "$cell: pin shape on $pair ([::pusheet::layermap::full_name $entry]) at $where"
         if {$unjudged ne "" && $outline eq "" && [dict get $entry name] eq "pwell"} {
-            lappend left_out $text
+            lappend left_out "$text, as the cell's outline can't be decided"
             continue
         }
         if {[catch {film $cell [dict get $entry name] $regions $drawings $outline} result]} {
@@ -259,14 +475,29 @@ proc ::pusheet::sheets::pins {cell shapes map outline unit_um {regions ""} {unju
             continue
         }
         set outside [::pusheet::region::outside $region $film]
+
+        # Give the part of a pwell pin past the outline apart, because it lies in the substrate of the next row
+        set past {}
+        if {[dict get $entry name] eq "pwell"} {
+            set frame [::pusheet::region::boxes [list $outline]]
+            set past [::pusheet::region::difference $outside $frame]
+            set outside [::pusheet::region::intersect $outside $frame]
+        }
         if {[llength $outside]} {
-            set boxes [lmap box [::pusheet::region::rects $outside] {
-                lassign $box bx0 by0 bx1 by1
-                format "(%.3f, %.3f)-(%.3f, %.3f)" [expr {$bx0 * $unit_um}] [expr {$by0 * $unit_um}] \
-                    [expr {$bx1 * $unit_um}] [expr {$by1 * $unit_um}]
-            }]
-            lappend findings "$text reaches outside $about at [join $boxes {, }]"
+            lappend findings "$text reaches outside $about at [boxes_text $outside $unit_um]"
+        }
+        if {[llength $past]} {
+            lappend findings "$text reaches past the cell's outline at [boxes_text $past $unit_um]"
         }
     }
     return $findings
+}
+
+# Format every box of a region in um
+proc ::pusheet::sheets::boxes_text {region unit_um} {
+    return [join [lmap box [::pusheet::region::rects $region] {
+        lassign $box x0 y0 x1 y1
+        format "(%.3f, %.3f)-(%.3f, %.3f)" [expr {$x0 * $unit_um}] [expr {$y0 * $unit_um}] \
+            [expr {$x1 * $unit_um}] [expr {$y1 * $unit_um}]
+    }] ", "]
 }

@@ -13,6 +13,65 @@ namespace eval ::pusheet::templates {
 
     # Labels on these layers belong to a well, not to a signal
     variable wells {nwell pwell}
+
+    # Classes of the template check's findings: key, severity, what they hold and the pattern of their text
+    # The views of a cell that contradict each other are errors, and a cell off its library's template is a warning.
+    variable classes {
+        template {
+            outline_pieces error "a boundary pair that is not one rectangle" {: the \S+ outline is not one rectangle: }
+            area_differs error "an 81/4 that disagrees with the boundary and the LEF SIZE" {: 81/4 spans .*, not the \S+ outline }
+            boundary_differs error "a boundary that disagrees with 81/4 and the LEF SIZE, which agree" \
+                {: the \S+ outline .* disagrees with 81/4 and the SIZE of abstract .*, so the cell is judged by theirs$}
+            no_outline error "a cell whose boundary, 81/4 and LEF SIZE disagree or are all missing, so no outline is decided" \
+                {, so the cell is judged by no outline$}
+            no_macro error "a cell that an abstract has no macro for, so its SIZE can't be held" {: abstract \S+ has no macro, so its SIZE }
+            no_size error "a macro with no SIZE" {: abstract \S+ gives no SIZE$}
+            size_differs error "a LEF SIZE or ORIGIN that differs from the outline" {: abstract \S+ gives SIZE .*, not the outline }
+            boundary_missing warning "no boundary pair, where 81/4 and the LEF SIZE agree on the outline" \
+                {: no \S+ outline, so the cell is judged by .*, on which 81/4 and the SIZE of abstract .* agree$}
+            size_only warning "no boundary pair and no 81/4, so the cell is judged by its LEF SIZE" \
+                {: no \S+ outline and no 81/4, so the cell is judged by the SIZE of abstract }
+            origin warning "an outline whose lower left corner is not at the origin" {: the outline's lower left corner is at }
+            height warning "a cell whose height is not the row height, which is not held further" {: height \S+ um, not the row height of }
+            width warning "a width that is not a whole number of sites" {: width \S+ um is not a whole number of }
+            rail warning "a rail off the template's rail" {: the \S+ rail (lacks met1 at|at the \S+ edge spans) }
+            nwell warning "nwell outside the template's nwell, or missing where it joins the neighbours'" \
+                {: nwell (lies outside the template's nwell|is missing where it joins) }
+            implant warning "an implant off the template's spans at a side edge, past a side edge, or in a kind that draws none" \
+                {: (\S+ cells draw no \S+, but it has |\S+ at the \S+ edge spans y = |\S+ reaches past the side edges at )}
+            setback warning "a shape within its layer's setback of an edge" {: .* within the \S+ um setback of the }
+            pin_layer warning "a signal pin labelled on another layer than the template's pin layer" {: signal pin \S+ is labelled on }
+        }
+    }
+}
+
+# Hold every cell to the library's template
+proc ::pusheet::templates::run_template {} {
+    lassign [::pusheet::kit::loaded] library map shapes unit_um
+    upvar #0 ::pusheet::kit::regions regions
+    ::pusheet::kit::needs boundary
+    set template_path [::pusheet::kit::needs template]
+    set prepared [prepare [::pusheet::kit::template] $unit_um]
+    set kinds [::pusheet::kit::needs kinds]
+    set abstracts [::pusheet::kit::abstracts]
+    set findings {}
+    set tally {}
+    set unjudged {}
+    dict for {cell flat} $shapes {
+        set cell_kind [kind $cell $kinds]
+        dict incr tally $cell_kind
+        set macros [::pusheet::kit::macros $abstracts $cell]
+        lassign [::pusheet::kit::outline $cell] box about
+        lappend findings {*}$about
+        if {$box eq ""} {
+            lappend unjudged "$cell, as its outline can't be decided"
+        }
+        lappend findings {*}[cell $cell $flat $regions($cell) $map $box $macros $cell_kind $prepared $unit_um]
+        lappend findings {*}[pin_layers $cell [::pusheet::kit::roles $cell $macros] [dict get $prepared pin_layer]]
+    }
+    set kinds_text [join [lmap {name number} $tally {list $number $name}] {, }]
+    return [dict create scope [::pusheet::kit::count] findings $findings note "template $template_path, $kinds_text cells" \
+        unjudged $unjudged]
 }
 
 # Read a template file into its dict

@@ -413,24 +413,24 @@ test abutment-kit-clean "the kit exits 0 on a tap, a fill and a logic cell, and 
     list $code [regexp -line {^abutment: ran on 3 row cells, 0 findings} $output] \
         [regexp -line {^  side edges: 6 edges of 3 row cells in \d+ profiles for 36 ordered junctions} $output] \
         [regexp -line {^  nwell continuity: \d+ pairs judged, 0 nwell breaks$} $output] \
-        [regexp -line {^array: ran on 3 row cells, 0 findings, tap abut_tap, tap pitch 62 sites \(29\.76 um\)} $output] \
+        [regexp -line {^array: ran on 3 row cells, 0 findings \(0 errors, 0 warnings, 0 conventions\), tap abut_tap, tap pitch 62 sites \(29\.76 um\)} $output] \
         [regexp -line {^  time: \d+\.\d\d s$} $output]
 } {0 1 1 1 1 1}
 
 test abutment-kit-nwell-gap "the kit reports an nwell pulled in from a cell's edge as an nwell break under abutment" {
     puts "abutment: bin/pusheet on abut_tap, abut_fill, abut_logic and abut_nwell_gap"
     lassign [::abutment_test::kit abut_nwell_gap [::abutment_test::describe {abut_tap abut_fill abut_logic abut_nwell_gap}]] code output
-    list $code [regexp -line {^  abut_tap \(N\) then abut_nwell_gap \(FN\): nwell break: the nwell of abut_tap at y = 1\.665 to 3\.520 meets no nwell of abut_nwell_gap} $output] \
+    list $code [regexp -line {^  error nwell: abut_tap \(N\) then abut_nwell_gap \(FN\): nwell break: the nwell of abut_tap at y = 1\.665 to 3\.520 meets no nwell of abut_nwell_gap} $output] \
         [regexp -line {^  nwell continuity: \d+ pairs judged, [1-9]\d* nwell breaks$} $output]
 } {1 1 1}
 
 test abutment-kit-no-outline "a cell with no outline, no 81/4 and no LEF SIZE is one template finding, which both checks leave out" {
     puts "abutment: bin/pusheet on abut_tap, abut_fill and abut_no_outline"
     lassign [::abutment_test::kit abut_no_outline [::abutment_test::describe {abut_tap abut_fill abut_no_outline}]] code output
-    list $code [regexp -line {^  abut_no_outline: no 235/4 outline, no 81/4 and no LEF SIZE, so the cell is judged by no outline$} $output] \
-        [regexp -all -line {^  left out as no row cell: abut_no_outline, as its outline can't be decided$} $output] \
+    list $code [regexp -line {^  error no_outline: abut_no_outline: no 235/4 outline, no 81/4 and no LEF SIZE, so the cell is judged by no outline$} $output] \
+        [regexp -all -line {^  not judged: abut_no_outline, which is no row cell, as its outline can't be decided$} $output] \
         [regexp -line {^abutment: ran on 2 row cells, 0 findings} $output] [regexp -line {^array: ran on 2 row cells, 0 findings} $output] \
-        [regexp -all -line {^  abut_no_outline: no 235/4 outline} $output]
+        [regexp -all -line {^  \w+ \w+: abut_no_outline: no 235/4 outline} $output]
 } {1 1 2 1 1 1}
 
 test abutment-kit-arrays "the kit places each row in the library's layout as an array between its taps" {

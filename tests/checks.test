@@ -2,7 +2,7 @@
 
 source [file join $root cells cells.tcl]
 source [file join $root tests klayout.tcl]
-foreach part {gds layermap region checks sheets lef abstract template markers} {
+foreach part {gds layermap region checks sheets lef abstract template access abutment array kit report} {
     source [file join $root pusheet $part.tcl]
 }
 
@@ -577,7 +577,8 @@ database.load(sys.argv[1] + ".lyrdb")
 for category in database.each_category():
     print("category", category.name(), category.num_items())
 for item in database.each_item():
-    print("item", database.category_by_id(item.category_id()).name(), database.cell_by_id(item.cell_id()).name())
+    path = database.category_by_id(item.category_id()).path().split(".")
+    print("item", path[0], database.cell_by_id(item.cell_id()).name(), ".".join(path[1:]), item.tags_str)
 import os
 if os.path.exists(sys.argv[1] + ".gds"):
     layout = db.Layout()
@@ -593,15 +594,19 @@ print("klayout: done")
     set top ""
     set cells 0
     set placed {}
+    set classes {}
     foreach line [split [::klayout_run checks $script $base] \n] {
         switch -- [lindex $line 0] {
             category { dict set counts [lindex $line 1] [lindex $line 2] }
-            item { dict lappend placed [lindex $line 1] [lindex $line 2] }
+            item {
+                dict lappend placed [lindex $line 1] [lindex $line 2]
+                dict lappend classes [lindex $line 1] [lrange $line 3 4]
+            }
             top { set top [lrange $line 1 end] }
             cells { set cells [lindex $line 1] }
         }
     }
-    return [list $counts $top $cells $placed]
+    return [list $counts $top $cells $placed $classes]
 }
 
 # Return each check's finding count from a report
@@ -626,7 +631,7 @@ test checks-markers-findings "the marker database holds one item for each findin
     set reported [::checks_test::report_counts $output]
 
     # Abutment findings of a pair lie on that pair of cells, which the layout holds beside a row of each row cell
-    set pairs [regexp -all -line {^  \S+ \(\w+\) (?:then|under|over) \S+ \(\w+\): } $output]
+    set pairs [regexp -all -line {^  error \w+: \S+ \(\w+\) (?:then|under|over) \S+ \(\w+\): } $output]
     set on_pairs [expr {$pairs > 0 && [llength [lsearch -all [dict get $placed abutment] pair__*]] == $pairs}]
     list $code [expr {$counts eq $reported}] [expr {[dict size $counts] >= 13}] \
         [expr {[tcl::mathop::+ {*}[dict values $counts]] > 10}] $top [expr {$cells > 12}] \
@@ -643,9 +648,9 @@ test checks-markers-clean "a clean library's marker database still holds every c
 
 test checks-markers-place "a finding goes on its cell with its boxes and points, and one of no cell on the top cell" {
     set cells {inv_1 {1440 3330}}
-    list [::pusheet::markers::place "inv_1: label A on 67/5 (li1.label) at (0.340, 0.535) is not on 67/20" $cells] \
-        [::pusheet::markers::place "magic: inv_1: pin A on li1: the LEF holds (0.100, 0.895)-(0.300, 0.900) that the drawing does not" $cells] \
-        [::pusheet::markers::place "map: 67/44, relied on as drawing, is not in the layer map" $cells]
+    list [::pusheet::report::place "inv_1: label A on 67/5 (li1.label) at (0.340, 0.535) is not on 67/20" $cells] \
+        [::pusheet::report::place "magic: inv_1: pin A on li1: the LEF holds (0.100, 0.895)-(0.300, 0.900) that the drawing does not" $cells] \
+        [::pusheet::report::place "map: 67/44, relied on as drawing, is not in the layer map" $cells]
 } {{inv_1 {} {{0.340 0.535}}} {inv_1 {{0.100 0.895 0.300 0.900}} {}} {{} {} {}}}
 
 test checks-markers-map "a map finding is an item on the top cell with its text and no box, and no layout is written without a GDS" {

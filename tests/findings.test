@@ -270,23 +270,28 @@ proc ::findings_test::describe {cells} {
         template [file join $root template pusheet.tcl] tap abut_tap kinds {abut_tap tap abut_fill fill * logic}}"
 }
 
-test findings-kit-outlines "the kit reports each cell's outline once and leaves out what it can't judge, naming it" {
+test findings-kit-outlines "the kit reports each cell's outline once, by severity, and leaves out what it can't judge, naming it" {
     puts "findings: bin/pusheet on outline_tall, outline_area_only and outline_none"
     lassign [::findings_test::kit outlines [::findings_test::describe {outline_tall outline_area_only outline_none}]] code output
-    set outline_lines [regexp -all -line {^  outline_\w+: (the 235/4 outline|no 235/4 outline)} $output]
+    set outline_lines [regexp -all -line {^  (error|warning) \w+: outline_\w+: (the 235/4 outline|no 235/4 outline)} $output]
     list $code $outline_lines \
-        [regexp -line {^  outline_tall: height 6\.660 um, not the row height of 3\.330 um; the rest is not held$} $output] \
+        [regexp -line {^  error boundary_differs: outline_tall: the 235/4 outline } $output] \
+        [regexp -line {^  warning boundary_missing: outline_area_only: no 235/4 outline, } $output] \
+        [regexp -line {^  error no_outline: outline_none: no 235/4 outline, no 81/4 and no LEF SIZE} $output] \
+        [regexp -line {^  warning height: outline_tall: height 6\.660 um, not the row height of 3\.330 um; the rest is not held$} $output] \
         [regexp -line {^labels: ran on 5 cells, 0 findings} $output] [regexp -line {^pins: ran on 5 cells, 1 findings} $output] \
-        [regexp -line {^  not judged, as the cell's outline can't be decided: outline_none: label VNB on 64/59 \(pwell\.label\) at \(0\.230, 0\.000\)$} $output] \
-        [regexp -line {^  not judged, as the cell's outline can't be decided: outline_none: pin shape on 122/16 } $output] \
-        [regexp -all -line {^  left out as no row cell: outline_tall, as its height is 6\.660 um; outline_none, as its outline can't be decided$} $output] \
+        [regexp -line {^  not judged: outline_none: label VNB on 64/59 \(pwell\.label\) at \(0\.230, 0\.000\), as the cell's outline can't be decided$} $output] \
+        [regexp -line {^  not judged: outline_none: pin shape on 122/16 .*, as the cell's outline can't be decided$} $output] \
+        [regexp -all -line {^  not judged: outline_tall, which is no row cell, as its height is 6\.660 um$} $output] \
+        [regexp -all -line {^  not judged: outline_none, which is no row cell, as its outline can't be decided$} $output] \
         [regexp -line {^abutment: ran on 3 row cells, } $output]
-} {1 3 1 1 1 1 1 2 1}
+} {1 3 1 1 1 1 1 1 1 1 2 2 1}
 
 test findings-kit-r31 "the project's library is clean with every check judging tap and fill_1" {
     puts "findings: bin/pusheet on libraries/pusheet.tcl"
     set status [catch {exec [file join $root bin pusheet] check [file join $root libraries pusheet.tcl] 2>@1} output]
-    list $status [regexp -line {^result: clean$} $output] [regexp {left out|not judged} $output] \
+    list $status [regexp -line {^result: clean$} $output] \
+        [regexp -line {^  not judged: (pin |.*which is no row cell|.*outline can't be decided)} $output] \
         [regexp -line {^abutment: ran on 9 row cells, 0 findings} $output] [regexp -line {^  rows: 9 rows,} $output] \
-        [regexp -line {^template: ran on 9 cells, 0 findings, .*1 tap, 1 fill cells$} $output]
+        [regexp -line {^template: ran on 9 cells, 0 findings .*1 tap, 1 fill cells$} $output]
 } {0 1 0 1 1 1}

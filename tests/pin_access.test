@@ -158,7 +158,7 @@ test pin_access-minimum "a pin at the kit's minimum of 2 is flagged, one with 3 
     foreach {name edit} {
         three {}
         two {string map {{A: 3 crossings, tracks 3 4 5} {A: 2 crossings, tracks 3 4}} $text}
-        one {string map {{  pin buf_2 A: 3 crossings, tracks 3 4 5} "  buf_2: pin A has 1 reachable crossing (track 3), fewer than the minimum of 2\n  pin buf_2 A: 1 crossing, track 3"} $text}
+        one {string map {{  pin buf_2 A: 3 crossings, tracks 3 4 5} "  warning below_minimum: buf_2: pin A has 1 reachable crossing (track 3), fewer than the minimum of 2\n  pin buf_2 A: 1 crossing, track 3"} $text}
     } {
         lassign [::pin_access_test::run [::pin_access_test::prepare minimum_$name upright $edit]] status line text
         lappend outcome $status [::pin_access_test::fields $text buf_2 A flags] \
@@ -209,22 +209,23 @@ test pin_access-kit-missing "a missing kit report fails" {
     list $status [string match "pin_access: *kit.txt not found or empty" $line]
 } {1 1}
 
-test pin_access-kit-faults "a kit report without access lines, or with a pin missing, garbled, extra or repeated, fails" {
-    puts "pin_access: six damaged kit reports"
+test pin_access-kit-faults "a kit report without access lines, or with a pin missing, garbled, extra or repeated, or a stray line, fails" {
+    puts "pin_access: eight damaged kit reports"
     set outcome {}
     foreach {name edit} {
         no_section {regsub -all -line {^(access:|  pin).*\n} $text {}}
         not_run {regsub -all -line {^(access:.*|  pin.*)$} $text {} text
-            string map {"result: clean" "access: did not run, because the template could not be read\n\nresult: 1 checks did not run"} $text}
+            regsub -line {^result: .*$} $text "access: did not run, because the template could not be read\n\nresult: 1 checks did not run"}
         missing {regsub -line {^  pin inv_1 Y: .*\n} $text {}}
         garbled {string map {{A: 6 crossings} {A: six crossings}} $text}
         miscounted {string map {{A: 6 crossings, tracks 1 2 3 4 5 6} {A: 5 crossings, tracks 1 2 3 4 5 6}} $text}
         extra {string map {"  pin conb_1 LO" "  pin conb_1 EN: 2 crossings, tracks 1 2\n  pin conb_1 LO"} $text}
         repeated {string map {"  pin conb_1 LO" "  pin inv_1 A: 6 crossings, tracks 1 2 3 4 5 6\n  pin conb_1 LO"} $text}
+        stray {string map {"  pin conb_1 LO" "  conb_1 LO: 4 crossings\n  pin conb_1 LO"} $text}
     } {
         lassign [::pin_access_test::run [::pin_access_test::prepare kit_$name upright $edit]] status line
         puts "  $name: $line"
         lappend outcome $status [regsub {\S*kit\.txt} $line REPORT]
     }
     set outcome
-} {1 {pin_access: REPORT has no access section} 1 {pin_access: the kit's access check did not run: access: did not run, because the template could not be read} 1 {pin_access: pin inv_1 Y has no line in the kit's access section} 1 {pin_access: line 7 of REPORT does not parse: pin inv_1 A: six crossings, tracks 1 2 3 4 5 6} 1 {pin_access: line 7 of REPORT does not parse: pin inv_1 A: 5 crossings, tracks 1 2 3 4 5 6} 1 {pin_access: the kit lists pin conb_1 EN, which the library's LEF does not hold} 1 {pin_access: line 19 of REPORT gives pin inv_1 A a second time}}
+} {1 {pin_access: REPORT has no access section} 1 {pin_access: the kit's access check did not run: access: did not run, because the template could not be read} 1 {pin_access: pin inv_1 Y has no line in the kit's access section} 1 {pin_access: line 12 of REPORT does not parse: pin inv_1 A: six crossings, tracks 1 2 3 4 5 6} 1 {pin_access: line 12 of REPORT does not parse: pin inv_1 A: 5 crossings, tracks 1 2 3 4 5 6} 1 {pin_access: the kit lists pin conb_1 EN, which the library's LEF does not hold} 1 {pin_access: line 24 of REPORT gives pin inv_1 A a second time} 1 {pin_access: line 24 of REPORT does not parse: conb_1 LO: 4 crossings}}

@@ -304,15 +304,15 @@ test access-kit-clean "the kit exits 0 on the clean cell and lists its pin's cro
     puts "template check: bin/pusheet on template_clean"
     lassign [::template_test::kit clean [::template_test::describe template_clean]] code output
     list $code [regexp -line {^template: ran on 3 cells, 0 findings} $output] \
-        [regexp -line {^access: ran on 3 cells, 0 findings, 1 signal pins} $output] \
+        [regexp -line {^access: ran on 3 cells, 0 findings \(0 errors, 0 warnings, 0 conventions\), 1 signal pins} $output] \
         [regexp -line {^  pin template_clean A: 2 crossings, tracks 2 3$} $output]
 } {0 1 1 1}
 
 test access-kit-short "the kit exits 1 and reports the pin one crossing short under access" {
     puts "template check: bin/pusheet on access_one_fewer"
     lassign [::template_test::kit short [::template_test::describe access_one_fewer]] code output
-    list $code [regexp -line {^access: ran on 3 cells, 1 findings} $output] \
-        [regexp -line {^  access_one_fewer: pin A has 1 reachable crossing \(track 2\), fewer than the minimum of 2$} $output]
+    list $code [regexp -line {^access: ran on 3 cells, 1 findings \(0 errors, 1 warnings, 0 conventions\)} $output] \
+        [regexp -line {^  warning below_minimum: access_one_fewer: pin A has 1 reachable crossing \(track 2\), fewer than the minimum of 2$} $output]
 } {1 1 1}
 
 # Write a copy of the project's template without one key, or garbled

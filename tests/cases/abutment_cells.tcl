@@ -93,9 +93,14 @@ set path [file join $::abutment_cases::folder abutment_cells.gds]
 puts "abutment case: wrote $path"
 
 # Write the abstracts, all but the cell without an outline
+# Every cell's li1 straps join no rail, and neither do the tap's li1, so all of them are obstructions.
 proc ::abutment_cases::macro {name sites} {
     set width [format %.3f [expr {$sites * 0.48}]]
-    return [string map [list @NAME@ $name @WIDTH@ $width] {MACRO @NAME@
+    set obs "        RECT 0.000 -0.085 $width 0.085 ;\n        RECT 0.000 3.245 $width 3.415 ;"
+    if {[string match abut_tap* $name]} {
+        append obs "\n        RECT 0.155 0.000 0.325 0.685 ;\n        RECT 0.155 2.645 0.325 3.330 ;"
+    }
+    return [string map [list @NAME@ $name @WIDTH@ $width @OBS@ $obs] {MACRO @NAME@
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   SIZE @WIDTH@ BY 3.330 ;
@@ -116,6 +121,10 @@ proc ::abutment_cases::macro {name sites} {
         RECT 0.000 3.090 @WIDTH@ 3.570 ;
     END
   END VPWR
+  OBS
+      LAYER li1 ;
+@OBS@
+  END
 END @NAME@
 }]
 }

@@ -123,9 +123,10 @@ namespace eval ::finding_cases::abstracts {
     dict set macros net_short_joined [macro [dict create A [dict create use SIGNAL layers \
         [dict replace $stack met5 {{0.4 1.2 1.3 1.8}}]]]]
 
+    # Obstruct the leaf's li1, which is no pin of the cell that places it
     set pin_a {A {use SIGNAL layers {li1 {{0.1 0.4 0.3 0.9}}}}}
-    dict set macros child_parent [macro $pin_a]
-    dict set macros child_own_label [macro $pin_a]
+    dict set macros child_parent [macro $pin_a {li1 {{0.8 1.0 1.0 1.3}}}]
+    dict set macros child_own_label [macro $pin_a {li1 {{0.8 1.0 1.0 1.3}}}]
 
     set pin_a {A {use SIGNAL layers {li1 {{0.1 0.4 0.5 1.4}}}}}
     foreach name {label_on_pin label_beside_pin label_off_conductor} {

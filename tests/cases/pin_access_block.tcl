@@ -31,8 +31,13 @@ namespace eval ::pin_access_cases {
 library description: libraries/pusheet.tcl
 cells: 9
 
-template: ran on 9 cells, 0 findings, template template/pusheet.tcl, 7 logic, 1 tap, 1 fill cells
-access: ran on 9 cells, 0 findings, 18 signal pins, at least 2 crossings on tracks 1 to 7 at y = 0.185 + 0.37 k um
+template: ran on 9 cells, 0 findings (0 errors, 0 warnings, 0 conventions), template template/pusheet.tcl, 7 logic, 1 tap, 1 fill cells
+  not judged: nothing
+access: ran on 9 cells, 1 findings (0 errors, 1 warnings, 0 conventions), 18 signal pins, at least 2 crossings on tracks 1 to 7 at y = 0.185 + 0.37 k um
+  not judged: nothing
+  class below_minimum, warning, 1 findings: a signal pin with fewer reachable crossings than the template's minimum, but at least one
+    for example: conb_1: pin HI has 1 reachable crossing (track 3), fewer than the minimum of 2
+  warning below_minimum: conb_1: pin HI has 1 reachable crossing (track 3), fewer than the minimum of 2
   pin inv_1 A: 6 crossings, tracks 1 2 3 4 5 6
   pin inv_1 Y: 7 crossings, tracks 1 2 3 4 5 6 7
   pin tgmux2_1 A0: 2 crossings, tracks 4 5
@@ -44,7 +49,7 @@ access: ran on 9 cells, 0 findings, 18 signal pins, at least 2 crossings on trac
   pin xor2_1 X: 6 crossings, tracks 1 2 4 5 6 7, landing blocked on track 3
   pin buf_2 A: 3 crossings, tracks 3 4 5
   pin buf_2 X: 7 crossings, tracks 1 2 3 4 5 6 7
-  pin conb_1 HI: 5 crossings, tracks 3 4 5 6 7
+  pin conb_1 HI: 1 crossing, track 3
   pin conb_1 LO: 4 crossings, tracks 1 2 3 4
   pin inv_4 A: 2 crossings, tracks 3 4
   pin inv_4 Y: 7 crossings, tracks 1 2 3 4 5 6 7
@@ -52,7 +57,7 @@ access: ran on 9 cells, 0 findings, 18 signal pins, at least 2 crossings on trac
   pin xnor2_1 B: 2 crossings, tracks 2 5, landing blocked on tracks 3 4
   pin xnor2_1 Y: 6 crossings, tracks 1 2 3 5 6 7, landing blocked on track 4
 
-result: clean
+result: 1 findings (0 errors, 1 warnings, 0 conventions)
 }
 }
 

@@ -116,6 +116,7 @@ set path [file join $::template_cases::folder template_cells.gds]
 puts "template case: wrote $path"
 
 # Write the abstracts of the clean cell and of the cell one crossing short
+# The li1 straps join no rail, so they are obstructions.
 proc ::template_cases::macro {name pin} {
     return [string map [list @NAME@ $name @PIN@ $pin] {MACRO @NAME@
   CLASS CORE ;
@@ -162,6 +163,11 @@ proc ::template_cases::macro {name pin} {
         RECT 0.000 3.090 1.440 3.570 ;
     END
   END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.440 0.085 ;
+        RECT 0.000 3.245 1.440 3.415 ;
+  END
 END @NAME@
 }]
 }
