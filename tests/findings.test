@@ -1,7 +1,7 @@
 # Findings true of the layout as written: outlines, well pins, nets, labels and obstructions
 
 source [file join $root cells cells.tcl]
-foreach part {gds layermap region checks sheets lef abstract template access} {
+foreach part {gds layermap region checks sheets lef abstract template access kit report} {
     source [file join $root pusheet $part.tcl]
 }
 
@@ -82,7 +82,7 @@ test findings-lef-writer "the kit's LEF writer reads back through its reader wit
         expr {[dict get $shape layer] eq "met5" ? [dict get $shape xy] : [continue]}
     }]
     list [dict size [::findings_test::macros]] [dict get $macro size] [lsort [dict keys [dict get $macro pins]]] $met5
-} {24 {1.440 3.330} {A VGND VPWR} {{0.400 1.200 1.035 1.200 1.035 1.800 0.400 1.800 0.400 1.200}}}
+} {33 {1.440 3.330} {A VGND VPWR} {{0.400 1.200 1.035 1.200 1.035 1.800 0.400 1.800 0.400 1.200}}}
 
 # Well pins: held within their film and pin shapes, whichever way a writer gives them
 
@@ -230,6 +230,123 @@ foreach {name counts about} {
         list [llength $pins] [llength $obs]
     }} $name] $counts
 }
+
+# Return the class and severity that the report gives each finding of a check
+proc ::findings_test::classes {check findings} {
+    ::pusheet::report::begin {labels ::pusheet::sheets lef_pins ::pusheet::abstract lef_obs ::pusheet::abstract}
+    set found {}
+    foreach class [::pusheet::report::sort $check $findings] {
+        foreach finding [dict get $class findings] {
+            lappend found [list [dict get $class key] [dict get $class severity]]
+        }
+    }
+    return $found
+}
+
+# Labels: a label belongs on the conductor that carries its own pin shape
+
+# Return the labels findings of one test cell and what the check left out
+proc ::findings_test::labels {name} {
+    lassign [cell $name] shapes sheets
+    set unjudged {}
+    set found [::pusheet::sheets::labels $name $shapes [map] {0 0 1440 3330} 0.001 $sheets unjudged]
+    foreach finding [concat $found $unjudged] {
+        puts "findings:   $finding"
+    }
+    return [list $found $unjudged]
+}
+
+foreach {name count about} {
+    label_two_pins 0 "labels A and Y on their own pin shapes"
+    label_moved_own 0 "label A moved off its pin shape within its own li1"
+    label_moved_joined 0 "label A moved onto a second li1 island joined to its own through mcon and met1"
+    label_moved_other 1 "label A moved onto pin Y's li1"
+    label_moved_inner 1 "label A moved onto inner li1 that carries no pin shape"
+    label_on_rail_shape 1 "label VGND moved onto the VPWR rail and its pin shape"
+} {
+    test findings-$name "labels on $about finds $count, and leaves no label unjudged" [list apply {{name} {
+        puts "findings: labels on $name"
+        lassign [::findings_test::labels $name] found unjudged
+        list [llength $found] [llength $unjudged]
+    }} $name] [list $count 0]
+}
+
+test findings-label-conductor-text "a label on another conductor names the pins whose shapes that conductor carries, and is an error" {
+    set found {}
+    foreach name {label_moved_other label_moved_inner label_on_rail_shape} {
+        lappend found {*}[lindex [::findings_test::labels $name] 0]
+    }
+    list $found [::findings_test::classes labels $found]
+} {{{label_moved_other: label A on 67/5 (li1.label) at (1.200, 1.200) is on a conductor of 67/20 that carries the pin shape of Y, and none of its own} {label_moved_inner: label A on 67/5 (li1.label) at (0.700, 0.900) is on a conductor of 67/20 that carries no 67/16 pin shape} {label_on_rail_shape: labels VGND at (0.300, 3.330) and VPWR at (0.720, 3.330) on 68/5 lie on pin shapes of one conductor of 68/20}} {{other_pin error} {no_pin_shape error} {two_pins error}}}
+
+test findings-label-no-pin-shape "a label in a cell with no pin shape of its layer is not judged, and gives no finding" {
+    puts "findings: labels on label_moved_inner with its pin shapes taken away"
+    lassign [::findings_test::cell label_moved_inner] shapes sheets
+    dict unset sheets 67/16
+    set unjudged {}
+    set found [::pusheet::sheets::labels label_moved_inner $shapes [::findings_test::map] {0 0 1440 3330} 0.001 $sheets unjudged]
+    list $found $unjudged
+} {{} {{label_moved_inner: label A on 67/5 (li1.label) at (0.700, 0.900), as the cell gives no pin shape of 67/16 that it may belong to} {label_moved_inner: label Y on 67/5 (li1.label) at (1.200, 0.650), as the cell gives no pin shape of 67/16 that it may belong to}}}
+
+test findings-label-moves "labels of the library's cells moved onto another net are flagged, and moved along their own net are not" {
+    source [file join $::root tests cases label_moves.tcl]
+    set map [::findings_test::map]
+    set found {}
+    foreach {cell name from to about} $label_moves {
+        puts "findings: labels on $cell with $about"
+        set shapes [::pusheet::gds::flatten [::pusheet::gds::read [file join $::root build gds $cell.gds]] $cell]
+        set moved 0
+        set shapes [lmap shape $shapes {
+            if {[dict get $shape kind] eq "text" && [dict get $shape string] eq $name && [dict get $shape xy] eq $from} {
+                dict set shape xy $to
+                incr moved
+            }
+            set shape
+        }]
+        ::pusheet::sheets::forget
+        set box [list 0 0 [dict get {tgmux2_1 3840 xnor2_1 3360} $cell] 3330]
+        set findings [::pusheet::sheets::labels $cell $shapes $map $box 0.001]
+        foreach finding $findings {
+            puts "findings:   $finding"
+        }
+        lappend found $moved [::findings_test::classes labels $findings]
+    }
+    set found
+} {1 {{no_pin_shape error}} 1 {} 1 {{two_pins error}} 1 {}}
+
+# Obstructions: li1 of no pin under OBS, and li1 OBS over drawn li1
+
+foreach {name counts about} {
+    obs_li1_equal {0 0} "li1 OBS equal to the inner li1"
+    obs_li1_pieces {0 0} "li1 OBS over the inner li1 in two touching pieces"
+    obs_li1_over_pin {0 0} "li1 OBS over the inner li1 and over pin A's own li1"
+    obs_li1_short {0 1} "li1 OBS one grid step short of the inner li1"
+    obs_li1_missing {0 1} "no li1 OBS over the inner li1"
+    obs_li1_past {0 1} "li1 OBS one grid step past the inner li1"
+} {
+    test findings-$name "lef_pins and lef_obs on $about find $counts" [list apply {{name} {
+        puts "findings: lef_pins and lef_obs on $name"
+        lassign [::findings_test::abstract $name] problems pins obs
+        list [llength $pins] [llength $obs]
+    }} $name] $counts
+}
+
+test findings-obs-li1-text "li1 OBS findings give the boxes on each side, and are errors" {
+    set found [concat [lindex [::findings_test::abstract obs_li1_short] 2] [lindex [::findings_test::abstract obs_li1_past] 2]]
+    list $found [::findings_test::classes lef_obs $found]
+} {{{obs_li1_short: OBS on li1: li1 of no pin at (0.600, 1.295)-(0.800, 1.300) is not covered by OBS} {obs_li1_past: OBS on li1: the LEF holds (0.600, 1.300)-(0.800, 1.305) with no li1 drawn under it}} {{li1_open error} {li1_extra error}}}
+
+test findings-pin-obs "a pin's drawing that the LEF gives as OBS is a warning, and drawing the LEF leaves open an error" {
+    puts "findings: lef_pins on pin_part_obs, pin_part_open and pin_shape_obs"
+    set found {}
+    set obs {}
+    foreach name {pin_part_obs pin_part_open pin_shape_obs} {
+        lassign [::findings_test::abstract $name] problems pins obstructions
+        lappend found {*}$pins
+        lappend obs {*}$obstructions
+    }
+    list $found [::findings_test::classes lef_pins $found] $obs
+} {{{pin_part_obs: pin A on li1: the drawing holds (0.100, 0.900)-(0.300, 1.400) that the LEF gives as OBS, not in the pin} {pin_part_open: pin A on li1: the drawing holds (0.100, 0.900)-(0.300, 1.400) that the LEF does not} {pin_shape_obs: pin A on li1: the drawing holds (0.100, 0.400)-(0.300, 0.900) that the LEF gives as OBS, not in the pin} {pin_shape_obs: pin A does not hold its li1 pin shape (0.100, 0.400)-(0.300, 0.900), which the LEF gives as OBS}} {{drawn_not_lef error} {drawn_as_obs warning} {drawn_as_obs warning} {shape_as_obs warning}} {}}
 
 # Kit runs: a library of outline cases, and the project's own library
 

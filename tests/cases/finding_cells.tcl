@@ -76,6 +76,32 @@ namespace eval ::finding_cases::cells {
     dict set cells obs_pin_missing [list {*}$row {*}$pin_b]
     dict set cells obs_pin_missing_bare [list {*}$row {*}$pin_b]
 
+    # Draw pins A and Y on li1, each with a pin shape in its lower half, inner li1 between them,
+    # and a second li1 island of A joined to the first through mcon and met1
+    proc two_pins {label_a {label_vgnd {720 0}}} {
+        variable row
+        return [list {*}[lreplace $row 3 3 [label 68 5 {*}$label_vgnd VGND]] \
+            [rect 67 20 100 400 300 1400] [rect 67 16 100 400 300 900] [label 67 5 {*}$label_a A] \
+            [rect 67 20 1100 400 1300 1400] [rect 67 16 1100 400 1300 900] [label 67 5 1200 650 Y] \
+            [rect 67 20 600 400 800 1400] \
+            [rect 67 20 100 1800 300 2400] [rect 67 44 115 1215 285 1385] [rect 67 44 115 1815 285 1985] \
+            [rect 68 20 100 1200 300 2000]]
+    }
+    dict set cells label_two_pins [two_pins {200 650}]
+    dict set cells label_moved_own [two_pins {200 1200}]
+    dict set cells label_moved_joined [two_pins {200 2100}]
+    dict set cells label_moved_other [two_pins {1200 1200}]
+    dict set cells label_moved_inner [two_pins {700 900}]
+    dict set cells label_on_rail_shape [two_pins {200 650} {300 3330}]
+
+    # Draw pin A on li1 beside inner li1 that only OBS can keep a router off
+    set obs_cell [list {*}$row [rect 67 20 100 400 300 1400] [rect 67 16 100 400 300 900] [label 67 5 200 650 A] \
+        [rect 67 20 600 1000 800 1300]]
+    foreach name {obs_li1_equal obs_li1_short obs_li1_missing obs_li1_past obs_li1_over_pin obs_li1_pieces
+            pin_part_obs pin_part_open pin_shape_obs} {
+        dict set cells $name $obs_cell
+    }
+
     variable library [library finding_cells $cells]
 }
 
@@ -135,6 +161,22 @@ namespace eval ::finding_cases::abstracts {
 
     dict set macros obs_pin_missing [macro {} {met1 {{0.6 1.0 0.8 1.3}}}]
     dict set macros obs_pin_missing_bare [macro {}]
+
+    # Obstruct the inner li1 exactly, one grid step short, not at all, one step past, and over pin A as well
+    set pin_a {A {use SIGNAL layers {li1 {{0.1 0.4 0.3 1.4}}}}}
+    set inner {0.6 1.0 0.8 1.3}
+    dict set macros obs_li1_equal [macro $pin_a [list li1 [list $inner]]]
+    dict set macros obs_li1_short [macro $pin_a {li1 {{0.6 1.0 0.8 1.295}}}]
+    dict set macros obs_li1_missing [macro $pin_a]
+    dict set macros obs_li1_past [macro $pin_a {li1 {{0.6 1.0 0.8 1.305}}}]
+    dict set macros obs_li1_over_pin [macro $pin_a [list li1 [list $inner {0.1 0.4 0.3 1.4}]]]
+    dict set macros obs_li1_pieces [macro $pin_a {li1 {{0.6 1.0 0.8 1.15} {0.6 1.15 0.8 1.3}}}]
+
+    # Give pin A its lower half, with the upper half obstructed or left open, or its upper half with the lower obstructed
+    set lower {A {use SIGNAL layers {li1 {{0.1 0.4 0.3 0.9}}}}}
+    dict set macros pin_part_obs [macro $lower [list li1 [list $inner {0.1 0.9 0.3 1.4}]]]
+    dict set macros pin_part_open [macro $lower [list li1 [list $inner]]]
+    dict set macros pin_shape_obs [macro {A {use SIGNAL layers {li1 {{0.1 0.9 0.3 1.4}}}}} [list li1 [list $inner {0.1 0.4 0.3 0.9}]]]
 }
 set path [file join $::finding_cases::folder finding_cells.lef]
 set handle [open $path w]
