@@ -115,7 +115,7 @@ set path [file join $::template_cases::folder template_cells.gds]
 ::pusheet::gds::write $path $::template_cases::cells::library
 puts "template case: wrote $path"
 
-# Write the abstracts of the clean cell and of the cell one crossing short
+# Write the abstracts of the clean cell and of the cells one and two crossings short
 # The li1 straps join no rail, so they are obstructions.
 proc ::template_cases::macro {name pin} {
     return [string map [list @NAME@ $name @PIN@ $pin] {MACRO @NAME@
@@ -174,6 +174,7 @@ END @NAME@
 set text "VERSION 5.7 ;\n"
 append text [::template_cases::macro template_clean "0.100 0.840 0.270 1.380"]
 append text [::template_cases::macro access_one_fewer "0.100 0.840 0.270 1.379"]
+append text [::template_cases::macro access_narrow "0.100 0.840 0.269 1.380"]
 append text "END LIBRARY\n"
 set path [file join $::template_cases::folder template_cells.lef]
 set handle [open $path w]
