@@ -5,103 +5,75 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set database [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build reports sky130_fd_sc_hd.lyrdb]}]
 set shown 5
 
-# Name every class by its check, its label and a pattern of the finding's text
-# The label is defect (of the layout or its abstract), convention (a pattern that the
-# library uses throughout) or unjudged (a cell that the check could not judge). The last
-# word names the comparison that KLayout makes on the samples, from the pattern's groups.
+# Give each class of the kit, as check/class, the comparison that KLayout makes on its samples
+# and the pattern whose groups are the comparison's arguments. The kit sorts its findings into
+# these classes itself and writes each to the marker database under its check, severity and class.
 set cell {(sky130_\w+)}
 set box {\(([-\d.]+), ([-\d.]+)\)-\(([-\d.]+), ([-\d.]+)\)}
-set supply {VGND|VPWR|KAPWR|VPB|VNB|LOWLVPWR|VPWRIN}
+set number {([-\d.]+)}
 set classes [list \
-    pins convention "VNB pin shape on 122/16 astride the bottom edge, partly below the outline" \
-        "^$cell: pin shape on 122/16 \\(pwell\\.pin\\) at $box reaches outside the substrate" pin_below \
-    lef_pins defect "label off the pin shape of its own layer, on its conductor" \
-        "^$cell: label (\\w+) on (\\d+/\\d+) at \\((\[-\\d.\]+), (\[-\\d.\]+)\\) has no \\w+ pin shape under it" label_off \
-    lef_pins defect "Magic's abstract has no pin for a label whose text lies off its pin shape" \
-        "^magic: $cell: label (\\w+) of the GDS has no pin in the LEF" no_pin \
-    lef_pins defect "shipped LEF of sky130_fd_sc_hd__probec_p_8 writes the rails as OBS rather than in VGND and VPWR" \
-        "^shipped: (sky130_fd_sc_hd__probec_p_8): pin ((?:VGND|VPWR) on met\[12\]): the drawing holds $box" drawn_not_lef \
-    lef_pins defect "the same rails: VGND and VPWR hold none of their met1 pin shapes" \
-        "^shipped: (sky130_fd_sc_hd__probec_p_8): pin (VGND|VPWR) does not hold its (met1) pin shape $box" shape_not_held \
-    lef_obs defect "the same rails, written as met1 OBS over the met1 of VGND and VPWR" \
-        "^shipped: (sky130_fd_sc_hd__probec_p_8): OBS on met1: the LEF holds $box" obs_pin_metal \
-    lef_pins convention "shipped LEF takes probe pin X across the met5 short (72/15) that Magic extracts as a resistor" \
-        "^shipped: (sky130_fd_sc_hd__probec?_p_8): pin (X) on (met\\d): the LEF holds $box" lef_not_drawn \
-    lef_pins convention "the same probe pins: the metal on the pad's side of the short, which the shipped X leaves out" \
-        "^shipped: (sky130_fd_sc_hd__probec?_p_8): pin (X) (?:on (met\\d): the drawing holds|does not hold its (met\\d) pin shape) $box" probe_pad_side \
-    lef_pins convention "shipped LEF carries a supply pin's li1 as OBS, so the pin lacks the li1 joined to it" \
-        "^shipped: $cell: pin ($supply) on (li1): the drawing holds $box" drawn_not_lef \
-    lef_pins convention "the same supply li1: the pin does not hold its li1 pin shape on the strap" \
-        "^shipped: $cell: pin ($supply) does not hold its (li1) pin shape $box" shape_not_held \
-    lef_pins convention "shipped LEF gives a signal pin the li1 under its label, not the li1 joined to it through poly or met1" \
-        "^shipped: $cell: pin (\\w+) on (li1): the drawing holds $box" drawn_not_lef \
-    lef_pins convention "the same signal pins: a 67/16 pin shape on the li1 that the shipped pin leaves out" \
-        "^shipped: $cell: pin (\\w+) does not hold its (li1) pin shape $box" shape_not_held \
-    lef_pins convention "VNB pin shapes of the cells that sky130_fd_sc_hd__macro_sparecell places, which neither abstract's VNB holds" \
-        "^(?:shipped|magic): (sky130_fd_sc_hd__macro_sparecell): pin (VNB) does not hold its (pwell) pin shape $box" shape_not_held \
-    lef_pins defect "a VNB pin shape 2 nm below the one that both abstracts give" \
-        "^(?:shipped|magic): $cell: pin (VNB) does not hold its (pwell) pin shape $box" shape_not_held \
-    lef_pins defect "shipped LEFs have no macro for the cell" \
-        "^shipped: $cell: no macro in the LEF" no_macro \
-    lef_obs defect "the same cell without a macro" \
-        "^shipped: $cell: no macro in the LEF" no_macro \
-    template defect "the same cell without a macro, so its SIZE can't be held" \
-        "^$cell: abstract shipped has no macro, so its SIZE can't be held" no_macro \
-    lef_pins defect "Magic's abstract of a macro cell takes its SIZE from everything drawn" \
-        "^magic: $cell: SIZE (\[\\d.\]+) BY (\[\\d.\]+) at ORIGIN (\[\\d.\]+) (\[\\d.\]+) differs from the outline" size_off \
-    template defect "the same Magic SIZE" \
-        "^$cell: abstract magic gives SIZE (\[\\d.\]+) BY (\[\\d.\]+) at ORIGIN (\[\\d.\]+) (\[\\d.\]+), not the outline" size_off \
-    template convention "psdm at a side edge that starts above the template's 1.355 um" \
-        "^$cell: psdm at the (left|right) edge spans y = (.*), not 1\\.355 to 2\\.910$" psdm_spans \
-    template convention "no 236/0 outline in the fill, tap and probe cells, whose 81/4 and LEF SIZE agree" \
-        "^$cell: no 236/0 outline, so the cell is judged by $box" no_boundary \
-    template defect "236/0 one row tall under an 81/4 and LEF SIZE two rows tall" \
-        "^$cell: the 236/0 outline $box disagrees with 81/4 and the SIZE of abstract shipped and magic, which agree on $box" outline_off \
-    template unjudged "a two-row cell, which the one-row template does not hold" \
-        "^$cell: height (\[\\d.\]+) um, not the row height of 2\\.720 um; the rest is not held" height \
-    template convention "signal pin labelled on met1, met3 or met5, alone or beside a li1 label" \
-        "^$cell: signal pin (\\w+) is labelled on (met\\d)(, not| as well as) on li1" label_layer \
-    template defect "met1 past the right edge of sky130_fd_sc_hd__probec_p_8" \
-        "^$cell: met1 within the 0\\.070 um setback of the edges at $box, $box" beyond_edge \
-    access convention "signal pin with one reachable crossing, where the project's bar is two" \
-        "^$cell: pin (\\w+) has 1 reachable crossing \\(track (\\d)\\), fewer than the minimum of 2" one_track \
-    abutment defect "the same met1 of two copies of sky130_fd_sc_hd__probec_p_8, overlapping across the shared edge" \
-        "^$cell \\(N\\) then \\S+ \\(FN\\): met1 of \\S+ on the left at y = (\[-\\d.\]+) to (\[-\\d.\]+) .* overlap by (\[\\d.\]+) um" abutment_overlap \
+    pins/past_outline pin_below \
+        "^$cell: pin shape on 122/16 \\(pwell\\.pin\\) at $box reaches past the cell's outline" \
+    pins/vnb_astride_edge pin_astride \
+        "^$cell: pin shape on 122/16 \\(pwell\\.pin\\) at $box reaches past the cell's outline" \
+    lef_pins/label_off_pin_shape label_off \
+        "^$cell: label (\\w+) on (\\d+/\\d+) at \\($number, $number\\) has no \\w+ pin shape under it" \
+    lef_pins/pin_lost no_pin "^magic: $cell: label (\\w+) of the GDS has no pin in the LEF" \
+    lef_pins/no_macro no_macro "^shipped: $cell: no macro in the LEF" \
+    lef_pins/size_differs size_off "^magic: $cell: SIZE $number BY $number at ORIGIN $number $number differs from the outline" \
+    lef_pins/lef_not_drawn lef_not_drawn "^shipped: $cell: pin (\\w+) on (met\\d): the LEF holds $box" \
+    lef_pins/shape_not_held shape_not_held "^(?:shipped|magic): $cell: pin (\\w+) does not hold its (\\w+) pin shape $box" \
+    lef_pins/drawn_as_obs drawn_as_obs "^(?:shipped|magic): $cell: pin (\\w+) on (\\w+): the drawing holds $box" \
+    lef_pins/shape_as_obs shape_as_obs "^(?:shipped|magic): $cell: pin (\\w+) does not hold its (\\w+) pin shape $box" \
+    lef_pins/shipped_li1_obs drawn_as_obs "^shipped: $cell: pin (\\w+) on (li1): the drawing holds $box" \
+    lef_pins/shipped_li1_shape_obs shape_as_obs "^shipped: $cell: pin (\\w+) does not hold its (li1) pin shape $box" \
+    lef_obs/no_macro no_macro "^shipped: $cell: no macro in the LEF" \
+    lef_obs/met1_extra obs_pin_metal "^shipped: $cell: OBS on met1: the LEF holds $box" \
+    template/no_macro no_macro "^$cell: abstract shipped has no macro, so its SIZE can't be held" \
+    template/size_differs size_off "^$cell: abstract magic gives SIZE $number BY $number at ORIGIN $number $number, not the outline" \
+    template/boundary_differs outline_off \
+        "^$cell: the 236/0 outline $box disagrees with 81/4 and the SIZE of abstract shipped and magic, which agree on $box" \
+    template/outline_on_area no_boundary "^$cell: no 236/0 outline, so the cell is judged by $box" \
+    template/height height "^$cell: height $number um, not the row height of 2\\.720 um; the rest is not held" \
+    template/implant psdm_spans "^$cell: psdm at the (left|right) edge spans y = (.*), not 1\\.355 to 2\\.910$" \
+    template/setback beyond_edge "^$cell: met1 within the 0\\.070 um setback of the edges at $box, $box" \
+    template/pin_layer label_layer "^$cell: signal pin (\\w+) is labelled on (met\\d)(, not| as well as) on li1" \
+    access/below_minimum one_track "^$cell: pin (\\w+) has 1 reachable crossing \\(track (\\d)\\), fewer than the minimum of 2" \
+    abutment/approach abutment_overlap \
+        "^$cell \\(N\\) then \\S+ \\(FN\\): met1 of \\S+ on the left at y = $number to $number .* overlap by $number um" \
 ]
 
-# Read every finding of the marker database
+set classes [dict create {*}[concat {*}[lmap {key kind pattern} $classes {list $key [list $kind $pattern]}]]]
+
+# Read every finding of the marker database with its check, severity and class
 set handle [open $database]
 fconfigure $handle -encoding utf-8
 set text [read $handle]
 close $handle
 set findings {}
-foreach {all check value} [regexp -all -inline {<item>.*?<category>([^<]*)</category>.*?<value>text: '((?:[^'\\]|\\.)*)'</value>} $text] {
+foreach {all path value} [regexp -all -inline {<item>.*?<category>([^<]*)</category>.*?<value>text: '((?:[^'\\]|\\.)*)'</value>} $text] {
     set value [string map {&lt; < &gt; > &quot; \" &amp; &} $value]
-    lappend findings $check [regsub -all {\\(.)} $value {\1}]
+    lassign [split $path .] check severity class
+    lappend findings [list $check $severity $class] [regsub -all {\\(.)} $value {\1}]
 }
 puts "hd_classes: read [expr {[llength $findings] / 2}] findings from [file tail $database]"
 
-# Sort each finding into the first class of its check whose pattern it matches
+# Keep each finding in its class, and stop on a class or a finding that this script can't compare
 set members {}
+set severities {}
 set unmatched {}
-foreach {check finding} $findings {
-    set found ""
-    set index 0
-    foreach {class_check label about pattern kind} $classes {
-        if {$class_check eq $check && [regexp $pattern $finding]} {
-            set found $index
-            break
-        }
-        incr index
+foreach {item finding} $findings {
+    lassign $item check severity class
+    set key $check/$class
+    if {![dict exists $classes $key] || ![regexp [lindex [dict get $classes $key] 1] $finding]} {
+        lappend unmatched "$key: $finding"
+        continue
     }
-    if {$found eq ""} {
-        lappend unmatched "$check: $finding"
-    } else {
-        dict lappend members $found $finding
-    }
+    dict lappend members $key $finding
+    dict set severities $key $severity
 }
 if {[llength $unmatched]} {
-    puts "hd_classes: [llength $unmatched] findings fit no class:"
+    puts "hd_classes: [llength $unmatched] findings of no class that the script compares:"
     foreach line $unmatched {
         puts "  $line"
     }
@@ -110,8 +82,8 @@ if {[llength $unmatched]} {
 
 # Take up to five samples of each class, spread over it, as the claims that KLayout compares
 set claims {}
-dict for {index list} $members {
-    lassign [lrange $classes [expr {$index * 5}] [expr {$index * 5 + 4}]] check label about pattern kind
+dict for {key list} $members {
+    lassign [dict get $classes $key] kind pattern
     set count [llength $list]
     set picks [lsort -integer -unique [lmap i [lrange {0 1 2 3 4} 0 [expr {min($shown, $count) - 1}]] {
         expr {$count <= $shown ? $i : $i * ($count - 1) / ($shown - 1)}
@@ -120,9 +92,9 @@ dict for {index list} $members {
         set finding [lindex $list $pick]
         set abstract shipped
         regexp {^(shipped|magic): } $finding -> abstract
-        regexp {abstract (shipped|magic) gives SIZE} $finding -> abstract
-        lappend claims [list $index $kind $abstract {*}[lrange [regexp -inline $pattern $finding] 1 end]]
-        dict lappend sampled $index [lindex $claims end]
+        regexp {abstract (shipped|magic) (?:gives SIZE|has no macro)} $finding -> abstract
+        lappend claims [list $key $kind $abstract {*}[lrange [regexp -inline $pattern $finding] 1 end]]
+        dict lappend sampled $key [lindex $claims end]
     }
 }
 file mkdir [file join $root build reports]
@@ -229,6 +201,10 @@ def check(kind, abstract, args):
     if kind == "pin_below":
         cell, shape = args[0], box(args[1:5])
         return inside(shape, region(cell, 122, 16)) and shape.bottom < outline(cell).bottom
+    if kind == "pin_astride":
+        cell, shape = args[0], box(args[1:5])
+        edge = outline(cell).bottom
+        return inside(shape, region(cell, 122, 16)) and shape.bottom == edge - 85 and shape.top == edge + 85
     if kind == "label_off":
         cell, name, pair, x, y = args
         number, datatype = [int(part) for part in pair.split("/")]
@@ -242,18 +218,20 @@ def check(kind, abstract, args):
         cell, name = args
         labelled = any(t[0] == name for number, datatype in ((67, 5), (68, 5), (64, 5), (64, 59)) for t in texts(cell, number, datatype))
         return labelled and name not in lef_pins(abstract, cell)
-    if kind == "drawn_not_lef":
-        cell, pin_layer, rest = args[0], args[1], args[2:]
-        pin, _, name = pin_layer.partition(" on ")
-        if not name:
-            pin, name = args[1], args[2]
-            rest = args[3:]
-        piece = box(rest[0:4])
-        return inside(piece, region(cell, *drawing[name])) and (db.Region(piece) & lef_region(abstract, cell, name, "PIN", pin)).is_empty()
     if kind == "shape_not_held":
         cell, pin, name = args[0:3]
         piece = box(args[3:7])
         return inside(piece, region(cell, *pin_pair[name])) and not inside(piece, lef_region(abstract, cell, name, "PIN", pin))
+    if kind == "drawn_as_obs":
+        cell, pin, name, piece = args[0], args[1], args[2], box(args[3:7])
+        return inside(piece, region(cell, *drawing[name])) and \
+            (db.Region(piece) & lef_region(abstract, cell, name, "PIN", pin)).is_empty() and \
+            inside(piece, lef_region(abstract, cell, name, "OBS"))
+    if kind == "shape_as_obs":
+        cell, pin, name, piece = args[0], args[1], args[2], box(args[3:7])
+        held = lef_region(abstract, cell, name, "PIN", pin)
+        return inside(piece, region(cell, *pin_pair[name])) and not inside(piece, held) and \
+            inside(piece, held + lef_region(abstract, cell, name, "OBS"))
     if kind == "obs_pin_metal":
         cell, piece = args[0], box(args[1:5])
         metal = region(cell, 68, 20)
@@ -262,12 +240,6 @@ def check(kind, abstract, args):
     if kind == "lef_not_drawn":
         cell, pin, name, piece = args[0], args[1], args[2], box(args[3:7])
         return inside(piece, lef_region(abstract, cell, name, "PIN", pin)) and not region(cell, 72, 15).is_empty()
-    if kind == "probe_pad_side":
-        cell, pin = args[0], args[1]
-        name = args[2] or args[3]
-        piece = box(args[4:8])
-        return inside(piece, region(cell, *drawing[name]) + region(cell, *pin_pair.get(name, drawing[name]))) and \
-            not inside(piece, lef_region(abstract, cell, name, "PIN", pin))
     if kind == "no_macro":
         return macro(abstract, args[0]) is None and layout.has_cell(args[0])
     if kind == "size_off":
@@ -355,16 +327,16 @@ foreach line [split $output \n] {
     }
 }
 
-# Print each class with its count, its comparisons and its first example
+# Print each class with its severity, count, comparisons and first example
 set failed 0
-dict for {index list} $members {
-    lassign [lrange $classes [expr {$index * 5}] [expr {$index * 5 + 4}]] check label about pattern kind
-    set agreed [llength [lsearch -all [dict get $results $index] yes]]
-    set samples [llength [dict get $results $index]]
+dict for {key list} $members {
+    lassign [dict get $classes $key] kind
+    set agreed [llength [lsearch -all [dict get $results $key] yes]]
+    set samples [llength [dict get $results $key]]
     incr failed [expr {$agreed != $samples}]
-    puts "class $check | $label | [llength $list] | $kind $agreed of $samples | $about"
+    puts "class [string map {/ " | "} $key] | [dict get $severities $key] | [llength $list] | $kind $agreed of $samples"
     puts "  example: [lindex $list 0]"
-    foreach result [dict get $results $index] claim [dict get $sampled $index] {
+    foreach result [dict get $results $key] claim [dict get $sampled $key] {
         if {$result ne "yes"} {
             puts "  sample not confirmed ($result): [join [lrange $claim 3 end]]"
         }

@@ -336,6 +336,51 @@ test findings-obs-li1-text "li1 OBS findings give the boxes on each side, and ar
     list $found [::findings_test::classes lef_obs $found]
 } {{{obs_li1_short: OBS on li1: li1 of no pin at (0.600, 1.295)-(0.800, 1.300) is not covered by OBS} {obs_li1_past: OBS on li1: the LEF holds (0.600, 1.300)-(0.800, 1.305) with no li1 drawn under it}} {{li1_open error} {li1_extra error}}}
 
+# Return the lef_obs findings of one of the library's built cells against some LEF text
+proc ::findings_test::library_obs {cell text} {
+    variable root
+    variable folder
+    set path [file join $folder obs_$cell.lef]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    set macro [dict get [::pusheet::lef::read $path] macros $cell]
+    set shapes [::pusheet::gds::flatten [::pusheet::gds::read [file join $root build gds $cell.gds]] $cell]
+    ::pusheet::sheets::forget
+    set sheets [::pusheet::sheets::sheets $shapes]
+    set box [lindex [::pusheet::templates::outline $cell $sheets 235/4 [dict create magic $macro] 0.001] 0]
+    set drawn [::pusheet::abstract::drawn_pins $cell $shapes $sheets [map] $box 0.001]
+    return [::pusheet::abstract::lef_obs $cell $drawn $sheets $macro 0.001]
+}
+
+test findings-obs-li1-library "a li1 OBS deleted from the LEF of buf_2 or xnor2_1 is flagged, and the LEF as Magic writes it is clean" {
+    source [file join $::root tests cases obs_deletions.tcl]
+    set found {}
+    foreach {cell line} $obs_deletions {
+        puts "findings: lef_obs on $cell with and without \"$line\""
+        set handle [open [file join $::root build lef $cell.lef]]
+        set text [read $handle]
+        close $handle
+        set damaged [string map [list "        $line\n" ""] $text]
+        lappend found [expr {$damaged ne $text}] [::findings_test::library_obs $cell $text] [::findings_test::library_obs $cell $damaged]
+    }
+    set found
+} {1 {} {{buf_2: OBS on li1: li1 of no pin at (0.175, 1.175)-(0.345, 2.960) is not covered by OBS}} 1 {} {{xnor2_1: OBS on li1: li1 of no pin at (1.565, 0.555)-(1.735, 2.575) is not covered by OBS}}}
+
+test findings-obs-li1-hd "lef_obs finds nothing in the li1 of sky130_fd_sc_hd__inv_1 against the shipped LEF, which gives its supply li1 as OBS" {
+    puts "findings: lef_obs on sky130_fd_sc_hd__inv_1 against the shipped LEF"
+    set library [file join $::env(PDK_ROOT) $::env(PDK) libs.ref sky130_fd_sc_hd]
+    set cell sky130_fd_sc_hd__inv_1
+    set macro [dict get [::pusheet::lef::read [file join $library lef sky130_fd_sc_hd.lef]] macros $cell]
+    set shapes [::pusheet::gds::flatten [::pusheet::gds::read [file join $library gds sky130_fd_sc_hd.gds]] $cell]
+    ::pusheet::sheets::forget
+    set sheets [::pusheet::sheets::sheets $shapes]
+    set box [lindex [::pusheet::templates::outline $cell $sheets 236/0 [dict create shipped $macro] 0.001] 0]
+    set drawn [::pusheet::abstract::drawn_pins $cell $shapes $sheets [::findings_test::map] $box 0.001]
+    set obs [lmap shape [dict get $macro obs] {expr {[dict get $shape layer] eq "li1" ? 1 : [continue]}}]
+    list [llength $obs] [::pusheet::abstract::lef_obs $cell $drawn $sheets $macro 0.001]
+} {4 {}}
+
 test findings-pin-obs "a pin's drawing that the LEF gives as OBS is a warning, and drawing the LEF leaves open an error" {
     puts "findings: lef_pins on pin_part_obs, pin_part_open and pin_shape_obs"
     set found {}
