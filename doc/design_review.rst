@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before any design work, and every finding below was shown with a failing case and fixed in the plan. This table says, for each finding, what now covers it in the repository. Where the part that will carry the covering test is not built yet, the table names that part, and the part stands as an ``unbuilt:`` row in ``signoff/pending``.
 
-The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification. R16 to R20 come from the review of the plan's changes, which worked cases through the changed parts, and are quoted from it. R21 to R24 are the four repairs that the review after the first cells and the layer audit asked for, with its failing cases. R25 to R27 were found while the project's own checks were built. R28 to R31 come from the review of the plan's changes for the fast corner, the flip-flop and the kit's findings, and are quoted from it. R32 is the repair that a review of the kit's report on sky130_fd_sc_hd asked for, with the failing cases that the review gave.
+The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification. R16 to R20 come from the review of the plan's changes, which worked cases through the changed parts, and are quoted from it. R21 to R24 are the four repairs that the review after the first cells and the layer audit asked for, with its failing cases. R25 to R27 were found while the project's own checks were built. R28 to R31 come from the review of the plan's changes for the fast corner, the flip-flop and the kit's findings, and are quoted from it. R32 is the repair that a review of the kit's report on sky130_fd_sc_hd asked for, with the failing cases that the review gave. R33 to R35 are the report by class and severity, the label held to the conductor of its own pin shape and the li1 obstructions, which the next review asked for after its damage draw, with the failing cases it gave.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - medium
      - An equality between LEF li1 OBS and the li1 of no pin flags all 437 macros of the PDK's HD LEF, which carries the supply li1 as OBS; sky130_fd_sc_hd__inv_1 has no inner li1 and four li1 OBS rectangles.
      - One-sided tests: li1 of no pin that no OBS covers, and li1 OBS with no li1 drawn under it. OBS over a pin's own li1 is not flagged.
-     - Not built yet: ``lef_obs`` holds met1 OBS alone (``unbuilt:check:lef_obs_li1``). Its tests must find no li1 finding on HD's inv_1 and flag a LEF with an inner li1 OBS deleted.
+     - ``lef_obs`` holds li1 OBS one way in each direction (R35). ``findings-obs-li1-hd`` in ``tests/findings.test`` finds no li1 finding on sky130_fd_sc_hd__inv_1 against the shipped LEF with its four li1 OBS rectangles, and ``findings-obs-li1-library`` flags the LEFs of buf_2 and xnor2_1 with an inner li1 OBS deleted. The HD report of ``make reports`` holds no li1 finding of ``lef_obs``.
    * - R31
      - low
      - Magic writes 81/4 only where a device is drawn, so the library's tap and fill_1 have none, and a rule that an outline must equal 81/4 leaves both unjudged.
@@ -174,3 +174,18 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - The HD report held 4,416 findings, and eight causes made many of them false as worded. ``lef_pins`` compared a VNB pin with the whole substrate, which no LEF writer gives (about 850 findings, sky130_fd_sc_hd__a2111o_1 among them). The seven isolated-well level shifters were judged by a one-row 236/0 under a two-row 81/4 and SIZE (about 130). 13 fill, tap and probe cells without 236/0 were reported by six checks (about 80). Nets stopped at met1, so the met2 to met5 of probec_p_8's pins were reported as undrawn (about 25). The labels of the cells that macro_sparecell places were read as its own (8). ``lef_obs`` expected the met1 of a labelled net that the LEF gives no pin as pin metal (3). Abutment approaches were measured along x alone, so probec_p_8's met1 stub at y = 2.59 to 2.85 um was flagged against met1 0.25 um below it (4). dfbbp_1's RESET_B label, 40 nm beside its 67/16 shape, gave four findings in three checks (3 false).
      - A well pin is held within its well and pin shapes. Each cell's outline is decided once from the boundary, 81/4 and the LEF SIZE, and a missing or disagreeing boundary is one ``template`` finding. Nets grow through via to via4 up to met5, broken at metal resistors and shorts. Labels of placed cells are left out. ``lef_obs`` takes as pin metal the met1 of the pins that the macro holds. Held layers are profiled as shapes near each edge and judged in two dimensions. A label off its pin shape but on its conductor is one finding and its net grows from that conductor.
      - ``tests/findings.test`` with ``tests/cases/finding_cells.tcl`` (GDS and LEF written by the kit's writers): the well pin cases of R28, eight outline cases from agreement to no outline at all and ``findings-outline-labels``, ``net_stack``, ``net_stack_short``, ``net_no_via4``, ``net_short`` and ``net_short_joined``, ``child_parent`` and ``child_own_label``, ``label_on_pin``, ``label_beside_pin`` and ``label_off_conductor`` across every check that reads them, ``obs_pin_missing`` and ``obs_pin_missing_bare``, and the kit runs ``findings-kit-outlines`` and ``findings-kit-r31``. ``tests/abutment.test`` judges a met1 stub 0.2 um past an edge against met1 0.2, 0.14 and 0.135 um above it and 0.1 by 0.1 and 0.1 by 0.095 um from its corner, in both orders, and ``abutment-held-nearest`` takes the nearer of two shapes in either order. ``scripts/hd_classes.tcl`` sorts every finding of the HD report into 27 classes, and KLayout confirms every sample of each at commit 91bd2cc (the *QA kit* guide, Classes of findings).
+   * - R33
+     - medium
+     - The text report gave the first 50 findings of each check in cell order. On sky130_fd_sc_hd the few that matter, such as the supply pins of xor3_4 that Magic's abstract lost, sat inside "and 1112 more" of ``lef_pins`` behind hundreds of findings of one pattern, and 491 VNB pin shapes filled the ``pins`` section.
+     - Each check sorts its findings into classes, one pattern each, and gives each class a severity by a rule that the *QA kit* guide states: error, a defect of the layout or its abstract, or warning, a figure past the project's own limit. A library description may name a pattern within a class of warnings as a convention, with its reason, and the finding stays listed and counted. Each check's section gives what it did not judge and its classes, errors first, with a count and an example each, and then every finding. The marker database holds every finding under its check, severity and class. ``access`` gives a pin with no reachable crossing as an error and one below the minimum as a warning.
+     - ``tests/report.test``: a finding of each severity, errors first in either order of the cells, a finding that fits no class, conventions that match nothing or that both match one finding (in both orders), nine garbled conventions and one named twice that stop the read, and kit runs in which a pin with 0 crossings is an error, one with 1 a warning and one with 2 clean, and in which a convention keeps its finding in the report, the marker database, every count and the exit status. ``tests/findings.test`` and ``tests/checks.test`` read the severity and class of each finding back, the latter through KLayout. ``tclsh scripts/hd_classes.tcl`` has KLayout confirm samples of all 24 classes of the HD report (the *QA kit* guide, Classes of findings on sky130_fd_sc_hd).
+   * - R34
+     - high
+     - A damage draw moved tgmux2_1's A1 label onto the li1 of another net and xnor2_1's VGND label onto the VPWR rail at the top edge, and ``labels`` passed both, because it asked only that a label lie on some shape of its film. Only ``lef_pins`` noticed, because the LEF had not been rebuilt, and a layout script that puts a label on the wrong net rebuilds the LEF to match.
+     - ``labels`` requires a label to lie on the conductor, joined through the cell's cuts, that carries its own pin shape. A pin shape is named by the labels on it, and every pin shape of a conductor by those names. A label off every pin shape must lie on a conductor whose pin shapes carry its name or carry no name, and two names on the pin shapes of one conductor are one finding.
+     - ``findings-label-moves`` in ``tests/findings.test`` moves both labels of the damage draw in the built GDS and flags each, and moves each along its own net and finds nothing. The cases of ``tests/cases/finding_cells.tcl`` flag a label moved onto pin Y's li1 (``label_moved_other``), onto inner li1 (``label_moved_inner``) and VGND onto the VPWR rail's pin shape (``label_on_rail_shape``), and pass a label moved off its pin shape within its own li1 (``label_moved_own``) and onto a second li1 island of its net (``label_moved_joined``). A cell with no pin shape of a label's layer leaves the label not judged. The HD report flags no label.
+   * - R35
+     - high
+     - The damage draw deleted li1 OBS rectangles from the LEF of buf_2 and xnor2_1, xnor2_1's (1.565, 0.555)-(1.735, 2.575) among them, and every check passed, because ``lef_obs`` compared met1 OBS alone. OpenROAD's pin via grows the pin's li1, so inner li1 that the LEF hides can be shorted by a via.
+     - ``lef_obs`` holds li1 OBS one way in each direction (R30): li1 of no pin that no OBS covers is an error, and li1 OBS with no li1 or li1 blockage drawn under it is an error. OBS over a pin's own li1 is not flagged.
+     - ``findings-obs-li1-library`` in ``tests/findings.test`` deletes those rectangles from the LEFs that Magic writes and flags each cell, and finds the LEFs as written clean. The cases of ``tests/cases/finding_cells.tcl`` flag li1 OBS one grid step short (``obs_li1_short``), missing (``obs_li1_missing``) and one step past the li1 (``obs_li1_past``), and pass OBS equal to the li1 (``obs_li1_equal``), in two touching pieces (``obs_li1_pieces``) and over pin A's own li1 as well (``obs_li1_over_pin``). ``findings-obs-li1-hd`` finds nothing on sky130_fd_sc_hd__inv_1.

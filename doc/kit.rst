@@ -15,21 +15,22 @@ Libraries
 
 A library is described by a Tcl file in ``libraries/`` that sets one dict, ``library``.
 
-=============  ==========================================================================
-key            meaning
-=============  ==========================================================================
-``name``       the library's name
-``gds``        the GDS files to read
-``cells``      the cells to check, or ``*`` for every structure in the files
-``manifests``  the folder of the committed cut manifests, relative to the project's root
-``boundary``   the pair that draws each cell's outline, which 81/4 and the LEF SIZE can overrule (see Outlines)
-``abstracts``  the LEF abstracts to hold to the GDS, as a dict of a name and its files (glob patterns relative to the project's root)
-``template``   the template file, relative to the project's root
-``kinds``      name patterns and cell kinds (logic, tap or fill), the first match counting
-``tap``        the tap cell that bounds the rows of the ``array`` check
-=============  ==========================================================================
+===============  ==========================================================================
+key              meaning
+===============  ==========================================================================
+``name``         the library's name
+``gds``          the GDS files to read
+``cells``        the cells to check, or ``*`` for every structure in the files
+``manifests``    the folder of the committed cut manifests, relative to the project's root
+``boundary``     the pair that draws each cell's outline, which 81/4 and the LEF SIZE can overrule (see Outlines)
+``abstracts``    the LEF abstracts to hold to the GDS, as a dict of a name and its files (glob patterns relative to the project's root)
+``template``     the template file, relative to the project's root
+``kinds``        name patterns and cell kinds (logic, tap or fill), the first match counting
+``tap``          the tap cell that bounds the rows of the ``array`` check
+``conventions``  the patterns that the library repeats on purpose, each within a class of warnings (see Classes and severity), left out where the library names none
+===============  ==========================================================================
 
-The file runs in its own interpreter with ``root`` (the project's root) and ``env`` set. ``libraries/pusheet.tcl`` takes the cells of ``cells/cells.tcl``, their GDS in ``build/gds/``, the manifests in ``manifest/``, the outline on prBoundary 235/4, and the abstracts that Magic writes in ``build/lef/`` from the built layout (``signoff`` holds those equal to the committed ``lef/``). ``libraries/sky130_fd_sc_hd.tcl`` takes every structure of the PDK's high-density library GDS, the manifests in ``manifest/sky130_fd_sc_hd/``, the outline on 236/0, which is where the PDK's cells draw it, and two abstracts: ``shipped``, the PDK's own ``sky130_fd_sc_hd.lef`` and ``sky130_ef_sc_hd.lef``, and ``magic``, one LEF a cell that ``make hdlef`` has Magic write in batch mode from the PDK's GDS into ``build/lef/sky130_fd_sc_hd/``. A check that needs a key the description does not give does not run, and the report says which key is missing. No key has a default.
+The file runs in its own interpreter with ``root`` (the project's root) and ``env`` set. ``libraries/pusheet.tcl`` takes the cells of ``cells/cells.tcl``, their GDS in ``build/gds/``, the manifests in ``manifest/``, the outline on prBoundary 235/4, and the abstracts that Magic writes in ``build/lef/`` from the built layout (``signoff`` holds those equal to the committed ``lef/``). ``libraries/sky130_fd_sc_hd.tcl`` takes every structure of the PDK's high-density library GDS, the manifests in ``manifest/sky130_fd_sc_hd/``, the outline on 236/0, which is where the PDK's cells draw it, and two abstracts: ``shipped``, the PDK's own ``sky130_fd_sc_hd.lef`` and ``sky130_ef_sc_hd.lef``, and ``magic``, one LEF a cell that ``make hdlef`` has Magic write in batch mode from the PDK's GDS into ``build/lef/sky130_fd_sc_hd/``. A check that needs a key the description does not give does not run, and the report says which key is missing. No key has a default. ``libraries/sky130_fd_sc_hd.tcl`` also names four conventions, which the section Classes of findings on sky130_fd_sc_hd lists.
 
 The project's library takes its template from ``template/pusheet.tcl``, the file that the layout scripts also read, and the kind of each cell from ``cells/cells.tcl``. sky130_fd_sc_hd takes its template from ``libraries/sky130_fd_sc_hd.template.tcl`` and its kinds from name patterns: ``sky130_fd_sc_hd__tap*`` are taps, ``sky130_*_sc_hd__fill_*`` are fill and every other cell is logic. A cell that no pattern matches stops the ``template`` and ``array`` checks.
 
@@ -59,12 +60,12 @@ unknown         a shape on a pair that the map does not hold
 mask            a shape on a mask-level pair, which is any pair of a layer name that the map also gives a mask purpose
 cut_on_metal    a met1 square of the mcon size that the merged 67/44 sheet does not cover
 cuts            a cell whose licon (66/44) or mcon (67/44) count differs from its committed manifest
-labels          a label whose point is not on a drawn shape of its own film
+labels          a label whose point is not on a drawn shape of its own film, or that lies on another conductor than its own pin shape
 pins            a pin shape that reaches outside the drawing of its own film
 lef_pins        a label off the pin shape of its own layer; a LEF pin whose geometry on a layer differs from the drawing connected to its pin shapes, or that does not hold every pin shape of its net; a well pin that reaches past its well and pin shapes; a LEF pin with no label, or a label with no LEF pin; a SIZE that differs from the outline
-lef_obs         LEF met1 OBS that differs from 68/10 together with the met1 that is no pin of the macro
+lef_obs         LEF met1 OBS that differs from 68/10 together with the met1 that is no pin of the macro; li1 of no pin that no li1 OBS covers; li1 OBS with no li1 drawn under it
 template        a cell whose boundary pair is missing or disagrees with 81/4 and the LEF SIZE; a cell off its library's template in height, width, origin, rails, nwell, implants or signal pin layer, or a shape within its setback of an edge
-access          a signal pin with fewer reachable met1 track crossings than the template's minimum
+access          a signal pin with no reachable met1 track crossing (an error), or with fewer than the template's minimum (a warning)
 abutment        a pair of row cells, side by side in N and FN or facing across a shared rail, whose rails or nwell do not continue, whose nsdm and psdm overlap, whose implants or other joining layers stop short of each other by less than their spacing, or whose held layers come nearer than twice their setback, measured in two dimensions
 array           a row of a cell between two taps at the largest tap pitch in which a well region holds no tap contact of its kind or a diffusion lies beyond the latch-up reach of every tap contact of its well; a row that can't be built
 ==============  ===================================================================================
@@ -81,7 +82,11 @@ A label with no pin shape of its own layer under it is one finding of ``lef_pins
 
 A well pin (VNB on pwell, VPB on nwell, or any pin on those layers) is held by containment rather than equality, because writers differ in how much of the well they give. Magic writes the whole film (the project's inv_1 has VNB as pwell from (0, 0) to (1.44, 1.665) around a 0.48 um 122/16 square), and the PDK's HD LEF writes VNB as the pin shape alone. The LEF pin must hold every pin shape of its well, and it must lie within the well joined to the pin together with those pin shapes. A pin shape that straddles the outline, as in every HD cell, is therefore allowed outside the substrate in the LEF, and the ``pins`` check reports the shape once, where it is drawn.
 
-``lef_obs`` takes the met1 of each drawn pin that the macro holds as pin metal. The met1 of a labelled net that the macro has no pin for must be covered by OBS, because to that LEF it is no pin, and the missing pin is the ``lef_pins`` finding.
+A label must also lie on the conductor that carries its own pin shape, where a conductor is a net joined through the cell's cuts as above. A pin shape is named by the labels that lie on it, and every pin shape of a conductor by the names of those that are named. A label on a pin shape is on its own conductor, unless a label of another name lies on a pin shape of the same conductor and layer, which is one finding that names both labels (the VGND label moved onto the VPWR rail). A label off every pin shape is on its own conductor where that conductor carries a pin shape of its name, or pin shapes that no label names, because a label moved off its pin shape leaves that shape unnamed. It is flagged where its conductor carries only pin shapes of other names, or none at all. A label whose name the cell gives no pin shape it may belong to, as in a library that draws labels without pin shapes, is listed as not judged. The rule uses nets rather than pieces of the film, so a label on a second li1 island of its own net is on its conductor, and ``lef_pins`` reports that it lies off its pin shape.
+
+``lef_pins`` tells the drawing that a LEF pin leaves out by what the LEF gives there instead. Drawing of the pin that the macro's OBS of that layer covers is given as OBS rather than in the pin, and drawing that neither the pin nor the OBS holds is left open. A pin shape is split the same way. The first is a warning and the second an error (see Classes and severity).
+
+``lef_obs`` takes the met1 of each drawn pin that the macro holds as pin metal. The met1 of a labelled net that the macro has no pin for must be covered by OBS, because to that LEF it is no pin, and the missing pin is the ``lef_pins`` finding. li1 OBS is held one way in each direction (design review R30). Every li1 of no pin must lie under li1 OBS, because OpenROAD's pin via grows the pin's li1 and must not meet inner li1 that the LEF hides. Every li1 OBS must lie over drawn li1 or li1 blockage (67/10). li1 OBS over a pin's own li1 keeps a router off that li1 and is not flagged, because the PDK's HD LEF carries its supply li1 that way in all 437 macros. The li1 that the LEF gives to a pin whose every label lies off its conductor counts as covered, so that such a label gives no second finding. ``lef_obs`` does not read OBS on poly or on met2 and above.
 
 Outlines
 ~~~~~~~~
@@ -241,19 +246,141 @@ Report and exit status
 
 ``bin/pusheet check`` writes one text report a library, ``build/reports/LIBRARY.txt``. Its first line names the command and the commit it was made from (with ``-dirty`` where the working tree held changes). It then lists what the run read, in this order: the library description, the commit, the layer map and its SHA-256, the PDK's Magic technology file, the GDS files, the LEF files of each abstract, the manifest folder, the template and the number of cells. An item that the run never reached is written ``not read``. Paths are given relative to the project, or below ``$PDK_ROOT`` or ``$FLOW_HOME``.
 
-Then comes one section for each check, in a fixed order, which says whether it ran and on what, how many findings it made, and the findings, the first 50 in full and the rest counted. A check may then list lines of its own in full, as ``access`` lists the crossings of every pin. A check that did not run is never left out: its section says so, with the step that stopped it (``did not run, because the map check failed``). The last line gives the result.
+Then comes one section for each check, in a fixed order. Its first line says whether the check ran, on how many cells, and how many findings it made by severity. The next lines say what it did not judge, such as cells without an outline, pins labelled off li1 or layers it does not compare, one item a line or ``nothing``. Then come its classes, errors first, each with its severity, its count and one example, and then every finding in full, in the same order, each after its severity and class. A check may then list lines of its own, as ``access`` lists the crossings of every pin and ``abutment`` its counts. A check that did not run is never left out: its section says so, with the step that stopped it (``did not run, because the map check failed``). The last line gives the result, with the findings of each severity. This is the start of the ``access`` section of a test library of ``tests/report.test`` with a pin of no crossing and a pin of one:
+
+.. code-block:: text
+
+   access: ran on 5 cells, 2 findings (1 errors, 1 warnings, 0 conventions), 3 signal pins, at least 2 crossings ...
+     not judged: nothing
+     class no_crossing, error, 1 findings: a signal pin with no reachable crossing, on which no via can land
+       for example: access_narrow: pin A has no reachable crossing, fewer than the minimum of 2
+     class below_minimum, warning, 1 findings: a signal pin with fewer reachable crossings than the template's minimum, but at least one
+       for example: access_one_fewer: pin A has 1 reachable crossing (track 2), fewer than the minimum of 2
+     error no_crossing: access_narrow: pin A has no reachable crossing, fewer than the minimum of 2
+     warning below_minimum: access_one_fewer: pin A has 1 reachable crossing (track 2), fewer than the minimum of 2
+     pin access_narrow A: 0 crossings
+     ...
+
+The exit status counts every finding alike, whatever its severity, so a finding that a library names a convention still gives 1. Note that an error among the findings is a class of finding and gives 1, while exit 2 means that the kit could not run a check.
 
 ==========  ===========================================================
 exit        meaning
 ==========  ===========================================================
 0           every check ran and found nothing
-1           every check ran, and there are findings
-2           an error, or a check that did not run
+1           every check ran, and there are findings of any severity
+2           an error of the run, or a check that did not run
 ==========  ===========================================================
 
 ``make reports`` runs the kit on both libraries and copies both text reports into ``reports/``, where they are committed. ``make test`` fails on 1 or 2 for the project's own library, and on 2 alone for sky130_fd_sc_hd, whose findings are the PDK's.
 
-Beside each text report the kit writes ``build/reports/LIBRARY.lyrdb``, a KLayout marker database, and ``build/reports/LIBRARY.gds``, one layout of every cell that the run read, placed in rows under the top cell ``LIBRARY_layout``, with the cells that the checks built. Open the layout in KLayout, load the markers with *Tools, Marker Browser*, and step through the findings. The database has one category for each check, named after it and described as ran or not, and one item for each finding, the findings past the first 50 included. A finding is placed on its cell, with the boxes and points its text gives in um in the cell's own coordinates. An ``array`` finding is placed on its row, ``array__CELL``, whose coordinates its boxes use. An ``abutment`` finding is placed on the first pair of cells that its profiles stand for, which the kit builds for it as ``pair__A__N__then__B__FN`` (or ``under`` and ``over`` for a flipped row sharing a rail), with an edge along the shared side or rail. A finding of no cell, such as a map finding, is an item on the top cell with its text alone. A cut count names its cell but no box, so it is an item on its cell with no geometry. The cells of the project's library come from one GDS file each and those of sky130_fd_sc_hd from the PDK's one file, so the layout copies the structures of the checked cells, and every structure they place, byte for byte from their streams.
+Beside each text report the kit writes ``build/reports/LIBRARY.lyrdb``, a KLayout marker database, and ``build/reports/LIBRARY.gds``, one layout of every cell that the run read, placed in rows under the top cell ``LIBRARY_layout``, with the cells that the checks built. Open the layout in KLayout, load the markers with *Tools, Marker Browser*, and step through the findings. The database has one category for each check, named after it and described as ran or not. Each check's category holds a category for each severity of its findings, and that one a category for each class, described by what the class holds and, for a convention, its reason. Every finding is one item in the category of its class, tagged with its severity. A finding is placed on its cell, with the boxes and points its text gives in um in the cell's own coordinates. An ``array`` finding is placed on its row, ``array__CELL``, whose coordinates its boxes use. An ``abutment`` finding is placed on the first pair of cells that its profiles stand for, which the kit builds for it as ``pair__A__N__then__B__FN`` (or ``under`` and ``over`` for a flipped row sharing a rail), with an edge along the shared side or rail. A finding of no cell, such as a map finding, is an item on the top cell with its text alone. A cut count names its cell but no box, so it is an item on its cell with no geometry. The cells of the project's library come from one GDS file each and those of sky130_fd_sc_hd from the PDK's one file, so the layout copies the structures of the checked cells, and every structure they place, byte for byte from their streams.
+
+``bin/pusheet`` holds the command line and the order of the checks. ``pusheet/kit.tcl`` reads the library description, the map and the cells and keeps what several checks share, such as each cell's outline and drawn pins. Each check's run, ``run_CHECK``, and its classes stand beside the check in its own file, and ``pusheet/report.tcl`` sorts the findings into classes and writes the report, the marker database and the layout.
+
+Classes and severity
+~~~~~~~~~~~~~~~~~~~~
+
+Each check sorts its findings into classes, one pattern each, and gives each class a severity.
+
+==========  ===================================================================================  ==============================================================
+severity    meaning                                                                              example
+==========  ===================================================================================  ==============================================================
+error       a defect of the layout or its abstract                                               a pin lost from an abstract; a signal pin with no reachable crossing
+warning     a figure past the project's own limit, where the layout may be sound                 a signal pin with 1 reachable crossing where the template asks for 2
+convention  a pattern within a class of warnings that the library description names, with its   the 477 VNB pin shapes of HD that straddle the bottom edge by 0.085 um
+            reason
+==========  ===================================================================================  ==============================================================
+
+A class is told from the text of its finding, which the check writes. Where that text alone would not tell it, the check decides by the rules below and writes the finding so that it does.
+
+- ``access`` gives a signal pin with no reachable crossing, on which no via can land, as an error, and one with at least one crossing but fewer than the template's minimum as a warning. A pin whose li1 can't be found is an error.
+- ``pins`` splits the part of a pwell pin shape outside the substrate at the cell's outline. The part inside the outline lies over nwell and is an error. The part beyond it lies in the substrate of the next row and is a warning.
+- ``lef_pins`` splits the drawing that a LEF pin leaves out, and a pin shape it does not hold, by the macro's OBS of that layer. What the OBS covers keeps a router off and is a warning. What it leaves open is an error. A LEF pin that holds no shape at all is one error, however its drawing is obstructed.
+- ``template`` gives a disagreement between the views of a cell (its boundary, 81/4 and LEF SIZE, or an abstract with no macro or SIZE) as an error, and a cell off its library's template, whose layout may be sound, as a warning. A cell with no boundary pair whose 81/4 and LEF SIZE agree is a warning, and one whose outline can't be decided at all is an error.
+- Every finding of ``map``, ``unknown``, ``mask``, ``cut_on_metal``, ``cuts``, ``labels``, ``lef_obs``, ``abutment`` and ``array`` is an error.
+
+A finding that fits no class of its check is an error of its own class, ``unclassified``, so that a change in a finding's wording can never lower it.
+
+A library description names a convention in ``conventions``, a list of dicts with the keys below. The finding of that check and class whose text fits the pattern is given under the convention's name, with severity convention, and the report says beside the class that it is a convention of the library, with the reason. It stays in the report and the marker database and counts in the check's total and in the exit status. A convention can only name a class of warnings, so it never hides an error. Where two conventions fit one finding, the first that the description names takes it, and a convention that fits no finding is still listed, with 0 findings. A convention that is not a dict, lacks a key or has an unknown one, repeats a name or takes a class's name, names a check or a class that the kit does not have or a class of errors, or whose pattern does not parse stops the run before any check, which exits 2.
+
+===========  ==============================================================
+key          meaning
+===========  ==============================================================
+``name``     the convention's name, one word, given in place of the class
+``check``    the check whose findings it names
+``class``    the class of warnings of that check that it narrows
+``pattern``  a Tcl regular expression that the finding's text must fit
+``about``    what the findings hold
+``reason``   why the library draws them so
+===========  ==============================================================
+
+The classes of each check are these, and a report lists only those that hold findings.
+
+============  ====================  ========  ===================================================================
+check         class                 severity  what it holds
+============  ====================  ========  ===================================================================
+map           missing               error     a relied-on pair that the layer map does not hold
+map           purpose               error     a relied-on pair that the map holds with another purpose
+unknown       unmapped              error     a shape on a pair that the layer map does not hold
+mask          mask_level            error     a shape on a mask-level pair
+cut_on_metal  square                error     a met1 square of the mcon size with no mcon under it
+cuts          count                 error     a licon or mcon count that differs from the cell's manifest
+labels        off_film              error     a label on no drawn shape of its own film
+labels        no_film               error     a label whose film can't be found
+labels        other_pin             error     a label on a conductor that carries the pin shapes of other pins and none of its own
+labels        no_pin_shape          error     a label on a conductor that carries no pin shape, while pin shapes it may belong to lie on others
+labels        two_pins              error     labels of two pins on the pin shapes of one conductor
+pins          no_area               error     a pin shape with no area
+pins          no_film               error     a pin shape whose film can't be found
+pins          outside_film          error     a pin shape that reaches outside the drawing of its own film inside the cell's outline
+pins          past_outline          warning   a pwell pin shape that reaches past the cell's outline, into the substrate of the next row
+lef_pins      label_off_pin_shape   error     a label off the pin shape of its own layer, on its conductor
+lef_pins      no_macro              error     a cell that the abstract has no macro for
+lef_pins      no_size               error     a macro with no SIZE
+lef_pins      size_differs          error     a SIZE and ORIGIN that differ from the cell's outline
+lef_pins      pin_without_label     error     a LEF pin with no label in the GDS
+lef_pins      pin_lost              error     a labelled pin that the abstract has lost
+lef_pins      pin_empty             error     a LEF pin that holds no shape, so no router can reach it
+lef_pins      well_beyond           error     a well pin that reaches beyond its well and pin shapes
+lef_pins      lef_not_drawn         error     LEF pin geometry that the pin's drawing does not hold
+lef_pins      drawn_as_obs          warning   drawing of a pin that the LEF gives as OBS rather than in the pin
+lef_pins      drawn_not_lef         error     drawing of a pin that the LEF holds neither in the pin nor as OBS
+lef_pins      shape_as_obs          warning   a pin shape that the LEF gives as OBS rather than in the pin
+lef_pins      shape_not_held        error     a pin shape that the LEF holds neither in the pin nor as OBS
+lef_obs       no_macro              error     a cell that the abstract has no macro for
+lef_obs       met1_extra            error     met1 OBS over no met1 of a net without a pin and no met1 blockage
+lef_obs       met1_open             error     met1 of a net without a pin, or met1 blockage, that no OBS covers
+lef_obs       li1_open              error     li1 of no pin that no OBS covers
+lef_obs       li1_extra             error     li1 OBS with no li1 drawn under it
+template      outline_pieces        error     a boundary pair that is not one rectangle
+template      area_differs          error     an 81/4 that disagrees with the boundary and the LEF SIZE
+template      boundary_differs      error     a boundary that disagrees with 81/4 and the LEF SIZE, which agree
+template      no_outline            error     a cell whose boundary, 81/4 and LEF SIZE disagree or are all missing
+template      no_macro              error     a cell that an abstract has no macro for, so its SIZE can't be held
+template      no_size               error     a macro with no SIZE
+template      size_differs          error     a LEF SIZE or ORIGIN that differs from the outline
+template      boundary_missing      warning   no boundary pair, where 81/4 and the LEF SIZE agree on the outline
+template      size_only             warning   no boundary pair and no 81/4, so the cell is judged by its LEF SIZE
+template      origin                warning   an outline whose lower left corner is not at the origin
+template      height                warning   a cell whose height is not the row height, which is not held further
+template      width                 warning   a width that is not a whole number of sites
+template      rail                  warning   a rail off the template's rail
+template      nwell                 warning   nwell outside the template's nwell, or missing where it joins the neighbours'
+template      implant               warning   an implant off the template's spans at a side edge, past a side edge, or in a kind that draws none
+template      setback               warning   a shape within its layer's setback of an edge
+template      pin_layer             warning   a signal pin labelled on another layer than the template's pin layer
+access        no_li1                error     a signal pin with no li1 joined to its pin shape, whose crossings can't be counted
+access        no_crossing           error     a signal pin with no reachable crossing, on which no via can land
+access        below_minimum         warning   a signal pin with fewer reachable crossings than the template's minimum, but at least one
+abutment      rail                  error     a rail that does not continue across the shared edge
+abutment      nwell                 error     nwell that does not join across the shared edge, or stops nearer than nwell.2a across a shared rail
+abutment      approach              error     shapes of a held layer nearer than twice its setback across the shared edge
+abutment      overlap               error     nsdm over psdm across the shared edge or rail
+abutment      spacing               error     implants or joining layers that stop nearer than their spacing
+array         no_row                error     a cell whose row between two taps can't be built
+array         untapped_well         error     a well region of a row that holds no tap contact of its kind
+array         beyond_reach          error     diffusion beyond the latch-up reach of every tap contact of its well
+============  ====================  ========  ===================================================================
 
 Signoff's verdict
 ~~~~~~~~~~~~~~~~~
@@ -270,7 +397,7 @@ The checks never read ``signoff``'s output, because ``signoff`` runs the kit as 
 Tests and faults
 ----------------
 
-The kit's tests are ``tests/gds.test``, ``tests/layermap.test``, ``tests/region.test``, ``tests/sheets.test``, ``tests/checks.test``, ``tests/template_check.test``, ``tests/abutment.test`` and ``tests/findings.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. ``tests/cases/finding_cells.tcl`` also writes its abstracts with the kit's LEF writer (``::pusheet::lef::text``), whose output reads back through the kit's reader. For each check there is a case just past its limit, which it flags, and one just inside, which passes.
+The kit's tests are ``tests/gds.test``, ``tests/layermap.test``, ``tests/region.test``, ``tests/sheets.test``, ``tests/checks.test``, ``tests/template_check.test``, ``tests/abutment.test``, ``tests/findings.test`` and ``tests/report.test``. Their layouts are Tcl scripts in ``tests/cases/`` that build GDS with the kit's own writer, so no GDS is committed. ``tests/cases/finding_cells.tcl`` also writes its abstracts with the kit's LEF writer (``::pusheet::lef::text``), whose output reads back through the kit's reader. For each check there is a case just past its limit, which it flags, and one just inside, which passes.
 
 =============  ==============================================================  ==============================================================
 check          just past (flagged)                                             just inside (clean)
@@ -280,8 +407,8 @@ cut_on_metal   an mcon shifted 5 nm off its met1 square; a square of two       t
 cuts           an mcon count one above and one below the manifest              the count equal to the manifest
 labels         a li1 label 1 unit right of its li1; a pwell label 1 unit       a label on the corner of its li1; pwell and nwell labels on the well
                inside nwell or below the outline                               edge
-pins           a li1 pin 1 unit past its drawing; a pwell pin over nwell or    a pin exactly on its drawing, or on a drawing in two pieces; a pwell
-               1 unit below the outline                                        pin that ends at the well edge
+pins           a li1 pin 1 unit past its drawing; a pwell pin over nwell (an   a pin exactly on its drawing, or on a drawing in two pieces; a pwell
+               error) or 1 unit below the outline (a warning)                  pin that ends at the well edge
 template       a rail 1 unit narrow or 1 unit wide; nwell 1 unit short of      a logic, tap and fill cell on the template; a shape of each setback
                its overhang or below the well edge; nsdm 5 nm short of the     layer exactly at its setback
                well edge; a shape of each setback layer 5 nm inside it; an
@@ -330,12 +457,23 @@ placed cells  a label HI of the cell itself with no LEF pin                   a 
 labels        a label off its li1, which only ``labels`` flags                a label on its pin shape; one beside it on the same li1,
                                                                               flagged once by ``lef_pins`` while the pin keeps its 3
                                                                               crossings
+label nets    label A moved onto pin Y's li1, or onto inner li1 with no pin   labels A and Y on their own pin shapes; A moved off its pin
+              shape; VGND moved onto the VPWR rail and its pin shape          shape within its own li1, or onto a second li1 island of its
+                                                                              net joined through mcon and met1
 OBS           the met1 of a pin that the LEF lacks, not obstructed            the same met1 obstructed
+li1 OBS       inner li1 OBS one grid step short, missing, or one step past    OBS equal to the inner li1, in two touching pieces, or over
+              the li1                                                         pin A's own li1 as well
+pin as OBS    the upper half of pin A's li1 neither in the pin nor in OBS     the same half in OBS, a warning; the lower half in OBS with
+              (an error); a LEF pin A with no shape and its li1 in OBS        the pin shape on it, two warnings
 abutment      met1 0.135 um above a stub that reaches 0.2 um past the         met1 0.14 um above it; 0.1 by 0.1 um from its corner; 0.2 um
               neighbour's edge; 0.1 by 0.095 um from its corner               above it
 ============  ==============================================================  ==============================================================
 
-The test ``findings-kit-outlines`` runs the kit on a double-height cell, a cell with 81/4 and no boundary, and a cell with neither, and expects one outline finding each, no ``labels`` finding and both undecided pwell shapes listed as not judged. ``findings-kit-r31`` runs the kit on the project's library and expects it clean, with no cell left out or not judged. ``checks-manifest-folder`` gives ``bin/pusheet manifest`` an absolute folder spelled through the project's parent folder and expects its message to name it.
+The damage that a review drew is also repeated on the library's built cells. ``findings-label-moves`` moves tgmux2_1's A1 label onto the li1 strip of another net and xnor2_1's VGND label onto the VPWR rail, as ``tests/cases/label_moves.tcl`` lists, and expects each flagged, while each label moved along its own net is not. ``findings-obs-li1-library`` deletes an li1 OBS rectangle from the LEF that Magic writes for buf_2 and for xnor2_1, as ``tests/cases/obs_deletions.tcl`` lists, and expects each flagged and the LEF as written clean. ``findings-obs-li1-hd`` expects no finding on sky130_fd_sc_hd__inv_1 against the shipped LEF, whose four li1 OBS rectangles cover its supply li1 (design review R30).
+
+``tests/report.test`` holds the classes and their severity. It sorts findings of each severity, errors first in either order, and a finding of no class. A convention takes only the findings that fit its pattern, of two that fit one finding the first named takes it in either order, and one that fits nothing is still listed. A convention that is not a dict, lacks its reason, has an unknown key, a name of two words, the name of a class or a name given twice, or names an unknown check, an unknown class or a class of errors, or whose pattern does not parse, stops the read. Its kit runs, on the access cells of ``tests/cases/template_cells.tcl``, give a pin with 0 crossings as an error, one with 1 as a warning and one with 2 as clean, with the errors on the first lines of the section whatever the order of the cells. With a convention over the pin with 1 crossing, the finding stays in the report, in the marker database under ``access``, ``convention`` and its name, and in every count, and a library whose one finding is a convention still exits 1. A convention over a class of errors runs no check and exits 2.
+
+The test ``findings-kit-outlines`` runs the kit on a double-height cell, a cell with 81/4 and no boundary, and a cell with neither, and expects one outline finding each, no ``labels`` finding and both undecided pwell shapes listed as not judged. ``findings-kit-r31`` runs the kit on the project's library and expects it clean, with no cell or pin left out or not judged. ``checks-manifest-folder`` gives ``bin/pusheet manifest`` an absolute folder spelled through the project's parent folder and expects its message to name it.
 
 The region geometry is compared with KLayout's Region booleans on 16 layouts of two layers, among them rings, paths, shapes that meet only at a corner and 80 rectangles from a fixed seed. Union, intersection, both differences, the merge, ``outside``, ``clip`` and ``beyond`` (the part of a region outside a box) must give the same area and the same merged polygons, holes included. The shape count of each pair of inv_1 is compared with KLayout's reading of the same GDS. The cut counts of the PDK's sky130_fd_sc_hd__macro_sparecell, whose cuts lie mostly in the four cells it places, and of sky130_fd_sc_hd__mux2_1 must equal KLayout's count through the hierarchy and the committed manifest.
 
@@ -356,218 +494,190 @@ fault                      damage                                               
 Results
 -------
 
-At commit 91bd2cc, ``make reports`` runs all thirteen checks, after ``make views hdlef``. On the project's library they ran on its 9 cells and found nothing, with every check judging tap and fill_1, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made the findings below, which ``reports/sky130_fd_sc_hd.txt`` gives, the first 50 of each check in full. The column before is the report of commit 5dea4ab, made the same way.
+At commit @COMMIT@, ``make reports`` runs all thirteen checks, after ``make views hdlef``. On the project's library they ran on its 9 cells and found nothing, with every check judging tap and fill_1, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made the findings below, which ``reports/sky130_fd_sc_hd.txt`` gives in full. The column 91bd2cc is the report of that commit, made the same way before the classes, the label rule and the li1 obstructions. The totals are the same, because neither new rule finds anything in the library and the classes only sort the findings.
 
-============  ======  ====
-check         before  now
-============  ======  ====
-map           0       0
-unknown       0       0
-mask          0       0
-cut_on_metal  0       0
-cuts          0       0
-labels        9       0
-pins          492     491
-lef_pins      2985    1162
-lef_obs       5       2
-template      244     153
-access        650     650
-abutment      18      1
-array         13      0
-total         4416    2459
-============  ======  ====
+============  =======  ====  ======  ========  ===========
+check         91bd2cc  now   errors  warnings  conventions
+============  =======  ====  ======  ========  ===========
+map           0        0     0       0         0
+unknown       0        0     0       0         0
+mask          0        0     0       0         0
+cut_on_metal  0        0     0       0         0
+cuts          0        0     0       0         0
+labels        0        0     0       0         0
+pins          491      491   0       14        477
+lef_pins      1162     1162  27      23        1112
+lef_obs       2        2     2       0         0
+template      153      153   9       131       13
+access        650      650   0       650       0
+abutment      1        1     1       0         0
+array         0        0     0       0         0
+total         2459     2459  39      818       1602
+============  =======  ====  ======  ========  ===========
 
-The findings that left the report were false as worded. ``lef_pins`` compared the VNB pin with the whole substrate, the fill, tap and probe cells without a 236/0 outline were reported by six checks, the double-height level shifters were judged by their one-row 236/0, nets stopped at met1, the labels of the cells that sky130_fd_sc_hd__macro_sparecell places were read as its own, drawn met1 of a net that the LEF gives no pin was expected as pin metal, abutment approaches were measured along x alone, and one label off its pin shape gave three more findings. The *Design review findings* list the repair as R32.
+``labels`` leaves three labels not judged, B on met1 of the full adders fah_1, fahcin_1 and fahcon_1, because no 68/16 shape of those cells lies on any met1. ``lef_obs`` finds every li1 of no pin under li1 OBS in both abstracts, and no li1 OBS away from drawn li1.
 
 Classes of findings on sky130_fd_sc_hd
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every finding of the report falls in one of the classes below. ``tclsh scripts/hd_classes.tcl`` reads every finding of ``build/reports/sky130_fd_sc_hd.lyrdb``, puts each into the first class of its check whose pattern its text matches, and stops with a list of any finding that fits no class. It then has KLayout (its Python module) read the PDK's GDS, the shipped LEF and the Magic LEF of each sampled cell, and compare up to five samples of each class, spread over the class, with what the finding says. The last column says what KLayout compared. At commit 91bd2cc every sample of all 27 classes agreed. A defect is a layout or abstract that contradicts itself or the other abstract, a convention is a pattern that the library repeats across its cells, and unjudged is a cell that the check holds to a template it was not drawn for.
+The report's findings fall in the 24 classes below, 12 of errors, 8 of warnings and 4 conventions that ``libraries/sky130_fd_sc_hd.tcl`` names. ``tclsh scripts/hd_classes.tcl`` reads every finding of ``build/reports/sky130_fd_sc_hd.lyrdb`` under the check and class that the kit gave it, and stops with a list of any class it has no comparison for and any finding whose text it can't parse. It then has KLayout (its Python module) read the PDK's GDS, the shipped LEF and the Magic LEF of each sampled cell, and compare up to five samples of each class, spread over the class, with what the finding says. The last column says what KLayout compared. At commit @COMMIT@ every sample of all 24 classes agreed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 30 6 8 28 20
+   :widths: 8 12 8 6 36 30
 
    * - check
-     - pattern
+     - class
+     - severity
      - count
-     - label
      - example
      - KLayout compared, per sample
-   * - pins
-     - VNB pin shape on 122/16 astride the bottom edge, partly below the outline
-     - 491
-     - convention
-     - sky130_ef_sc_hd__decap_12: pin shape on 122/16 (pwell.pin) at (0.145, -0.085)-(0.315, 0.085) reaches outside the substrate (the outline outside 64/20) at (0.145, -0.085)-(0.315, 0.000)
-     - the 122/16 shape is drawn, and its bottom lies below that of 236/0 (81/4 where there is no 236/0)
    * - lef_pins
-     - label off the pin shape of its own layer but on its conductor, given once whatever the abstracts hold
+     - label_off_pin_shape
+     - error
      - 13
-     - defect of the layout
      - sky130_fd_sc_hd__and2b_2: label B on 67/5 at (2.095, 1.870) has no li1 pin shape under it
      - the text is at that point in the cell itself, and no 16-purpose shape of its layer holds the point
    * - lef_pins
-     - Magic's abstract has no pin for a label that lies off its pin shape (RESET_B of dfbbp_1, VGND and VPWR of xor3_4)
+     - pin_lost
+     - error
      - 3
-     - defect of the abstract
      - magic: sky130_fd_sc_hd__dfbbp_1: label RESET_B of the GDS has no pin in the LEF
      - the cell carries the text, and the Magic LEF has no pin of that name
    * - lef_pins
-     - shipped LEF carries a supply pin's li1 (VGND, VPWR, KAPWR, VPB, LOWLVPWR, VPWRIN) as OBS, so the pin lacks the li1 joined to it
-     - 921
-     - convention
-     - shipped: sky130_ef_sc_hd__decap_12: pin VGND on li1: the drawing holds (0.000, -0.085)-(5.520, 0.085), (0.085, 0.085)-(5.430, 0.630), (1.670, 0.630)-(2.010, 1.460) that the LEF does not
-     - the first box is drawn li1 and touches no li1 of the LEF pin
+     - lef_not_drawn
+     - error
+     - 7
+     - shipped: sky130_fd_sc_hd__probe_p_8: pin X on met3: the LEF holds (3.395, 1.025)-(4.175, 1.355) that the drawing does not
+     - the box is in the LEF pin, and the cell draws the met5 short 72/15 that ends the pin's net
    * - lef_pins
-     - the same supply li1: the supply pin does not hold its 67/16 shape on the strap
-     - 59
-     - convention
-     - shipped: sky130_fd_sc_hd__a221o_1: pin VGND does not hold its li1 pin shape (0.610, -0.085)-(0.780, 0.085)
-     - the box is drawn on 67/16, and the LEF pin's li1 does not hold it
-   * - lef_pins
-     - shipped LEF gives a signal pin the li1 under its label, not the li1 joined to it through poly or met1
-     - 56
-     - convention
-     - shipped: sky130_fd_sc_hd__a211oi_4: pin B1 on li1: the drawing holds (6.590, 0.995)-(6.935, 1.035), (3.745, 1.035)-(4.755, 1.275), ... that the LEF does not
-     - the first box is drawn li1 and touches no li1 of the LEF pin
-   * - lef_pins
-     - the same signal pins: a 67/16 shape on the li1 that the shipped pin leaves out
-     - 76
-     - convention
-     - shipped: sky130_fd_sc_hd__clkinv_16: pin A does not hold its li1 pin shape (1.985, 1.105)-(2.155, 1.275)
-     - the box is drawn on 67/16, and the LEF pin's li1 does not hold it
-   * - lef_pins
-     - VNB pin shapes of the cells that sky130_fd_sc_hd__macro_sparecell places, which neither abstract's VNB holds
-     - 14
-     - convention
-     - shipped: sky130_fd_sc_hd__macro_sparecell: pin VNB does not hold its pwell pin shape (1.065, -0.085)-(1.235, 0.085)
-     - the box is drawn on 122/16, and the LEF pin's pwell does not hold it
-   * - lef_pins
-     - a second VNB pin shape of sky130_fd_sc_hd__a2111oi_1, 2 nm below the box that both abstracts give
+     - shape_not_held
+     - error
      - 2
-     - defect of the abstract
      - shipped: sky130_fd_sc_hd__a2111oi_1: pin VNB does not hold its pwell pin shape (1.975, -0.067)-(2.145, 0.103)
      - the box is drawn on 122/16, and the LEF pin's pwell does not hold it
-   * - lef_pins
-     - shipped LEF takes probe pin X across the met5 short (72/15), which Magic extracts as a resistor
-     - 7
-     - convention
-     - shipped: sky130_fd_sc_hd__probe_p_8: pin X on met3: the LEF holds (3.395, 1.025)-(4.175, 1.355) that the drawing does not
-     - the box is in the LEF pin, and the cell draws 72/15
-   * - lef_pins
-     - the same probe pins: the metal on the pad's side of the short, which the shipped X leaves out
+   * - lef_pins, lef_obs, template
+     - no_macro
+     - error
      - 3
-     - convention
-     - shipped: sky130_fd_sc_hd__probec_p_8: pin X on met3: the drawing holds (-0.715, 1.030)-(0.065, 1.350) that the LEF does not
-     - the box is drawn on the layer, and the LEF pin does not hold it
-   * - lef_pins
-     - shipped LEF of sky130_fd_sc_hd__probec_p_8 writes the met1 rails and their met2 as OBS rather than in VGND and VPWR
-     - 4
-     - defect of the abstract
-     - shipped: sky130_fd_sc_hd__probec_p_8: pin VGND on met1: the drawing holds (0.000, -0.240)-(5.520, -0.130), (0.000, -0.130)-(5.840, 0.130), (0.000, 0.130)-(5.520, 0.240) that the LEF does not
-     - the first box is drawn on the layer and touches no shape of the LEF pin
-   * - lef_pins
-     - the same rails: VGND and VPWR hold none of their met1 pin shapes
-     - 2
-     - defect of the abstract
-     - shipped: sky130_fd_sc_hd__probec_p_8: pin VGND does not hold its met1 pin shape (0.150, -0.085)-(0.320, 0.085)
-     - the box is drawn on 68/16, and the LEF pin's met1 does not hold it
-   * - lef_obs
-     - the same rails, written as met1 OBS
-     - 1
-     - defect of the abstract
-     - shipped: sky130_fd_sc_hd__probec_p_8: OBS on met1: the LEF holds (0.000, -0.240)-(5.520, -0.130), ... that the drawing does not
-     - the box is met1 OBS of the LEF and drawn met1 joined to a 68/16 shape
-   * - lef_pins
-     - the shipped LEFs have no macro for sky130_ef_sc_hd__fill_2
-     - 1
-     - defect of the abstract
      - shipped: sky130_ef_sc_hd__fill_2: no macro in the LEF
      - neither shipped LEF file has the macro, and the GDS has the cell
-   * - lef_obs
-     - the same cell without a macro
-     - 1
-     - defect of the abstract
-     - shipped: sky130_ef_sc_hd__fill_2: no macro in the LEF
-     - as above
-   * - template
-     - the same cell without a macro, so its SIZE can't be held
-     - 1
-     - defect of the abstract
-     - sky130_ef_sc_hd__fill_2: abstract shipped has no macro, so its SIZE can't be held
-     - as above
-   * - lef_pins
-     - Magic's abstract of sky130_fd_sc_hd__macro_sparecell takes its SIZE from everything drawn
-     - 1
-     - defect of the abstract
+   * - lef_pins, template
+     - size_differs
+     - error
+     - 2
      - magic: sky130_fd_sc_hd__macro_sparecell: SIZE 13.720 BY 3.200 at ORIGIN 0.190 0.240 differs from the outline (0.000, 0.000)-(13.340, 2.720)
-     - the LEF outline is that SIZE at that ORIGIN and differs from 236/0
-   * - template
-     - the same Magic SIZE
+     - the Magic LEF's outline is that SIZE at that ORIGIN and differs from 236/0
+   * - lef_obs
+     - met1_extra
+     - error
      - 1
-     - defect of the abstract
-     - sky130_fd_sc_hd__macro_sparecell: abstract magic gives SIZE 13.720 BY 3.200 at ORIGIN 0.190 0.240, not the outline 13.340 BY 2.720 at the origin
-     - as above
+     - shipped: sky130_fd_sc_hd__probec_p_8: OBS on met1: the LEF holds (0.000, -0.240)-(5.520, -0.130), ... that the drawing does not
+     - the box is met1 OBS of the LEF and drawn met1 joined to a 68/16 shape
    * - template
-     - psdm at a side edge that starts above the template's 1.355 um (flip-flops and latches at 1.685 um, decaps at 1.485 um)
-     - 114
-     - convention
-     - sky130_ef_sc_hd__decap_12: psdm at the left edge spans y = 1.485 to 2.910, not 1.355 to 2.910
-     - psdm (94/20) in the edge column spans the stated y and nothing else
-   * - template
-     - no 236/0 outline in the fill, tap and probe cells, whose 81/4 and LEF SIZE agree
-     - 13
-     - convention
-     - sky130_ef_sc_hd__fill_2: no 236/0 outline, so the cell is judged by (0.000, 0.000)-(0.920, 2.720), on which 81/4 and the SIZE of abstract magic agree
-     - no 236/0 is drawn, and 81/4 and the SIZE of each LEF that has the cell are the stated box
-   * - template
-     - 236/0 one row tall in the isolated-well level shifters, under an 81/4 and a LEF SIZE two rows tall
+     - boundary_differs
+     - error
      - 7
-     - defect of the layout
      - sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1: the 236/0 outline (0.000, 0.000)-(6.440, 2.720) disagrees with 81/4 and the SIZE of abstract shipped and magic, which agree on (0.000, 0.000)-(6.440, 5.440), so the cell is judged by theirs
      - 236/0 and 81/4 are the stated boxes, and both LEFs give the 81/4 box
+   * - abutment
+     - approach
+     - error
+     - 1
+     - sky130_fd_sc_hd__probec_p_8 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 ... at y = -0.130 to 0.130 ... overlap by 0.640 um across the shared edge
+     - drawn met1 reaches half the overlap past the right edge in that span
+   * - pins
+     - past_outline
+     - warning
+     - 14
+     - sky130_ef_sc_hd__fill_2: pin shape on 122/16 (pwell.pin) at (0.175, -0.060)-(0.285, 0.060) reaches past the cell's outline at (0.175, -0.060)-(0.285, 0.000)
+     - the 122/16 shape is drawn, and its bottom lies below that of the outline
+   * - lef_pins
+     - drawn_as_obs
+     - warning
+     - 6
+     - shipped: sky130_fd_sc_hd__probec_p_8: pin X on met3: the drawing holds (-0.715, 1.030)-(0.065, 1.350) that the LEF gives as OBS, not in the pin
+     - the box is drawn on the layer, shares no area with the LEF pin, and lies in the LEF's OBS of that layer
+   * - lef_pins
+     - shape_as_obs
+     - warning
+     - 17
+     - shipped: sky130_fd_sc_hd__macro_sparecell: pin VNB does not hold its pwell pin shape (1.065, -0.085)-(1.235, 0.085), which the LEF gives as OBS
+     - the box is drawn on the pin layer, the LEF pin does not hold it, and the LEF pin and OBS together do
    * - template
-     - the same cells, two rows tall, which the one-row template does not hold
+     - height
+     - warning
      - 7
-     - unjudged
      - sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1: height 5.440 um, not the row height of 2.720 um; the rest is not held
      - 81/4 and the shipped SIZE are 5.44 um tall
    * - template
-     - signal pin labelled on met1, met3 or met5, alone or beside a li1 label (B of the three full adders is labelled on both)
-     - 9
-     - convention
-     - sky130_fd_sc_hd__a211oi_4: signal pin B1 is labelled on met1, not on li1
-     - the cell has the text on the metal's label pair, and on 67/5 exactly where the finding says so
+     - implant
+     - warning
+     - 114
+     - sky130_ef_sc_hd__decap_12: psdm at the left edge spans y = 1.485 to 2.910, not 1.355 to 2.910
+     - psdm (94/20) in the edge column spans the stated y and nothing else
    * - template
-     - met1 of sky130_fd_sc_hd__probec_p_8 0.32 um past its right edge at both rails
+     - setback
+     - warning
      - 1
-     - defect of the layout
      - sky130_fd_sc_hd__probec_p_8: met1 within the 0.070 um setback of the edges at (5.520, -0.130)-(5.840, 0.130), (5.520, 2.590)-(5.840, 2.850)
      - both boxes are drawn met1 right of the outline
-   * - abutment
-     - the same met1 of two copies of the probe cell, overlapping across their shared edge
-     - 1
-     - defect of the layout
-     - sky130_fd_sc_hd__probec_p_8 (N) then sky130_fd_sc_hd__probec_p_8 (FN): met1 ... at y = -0.130 to 0.130 ... overlap by 0.640 um across the shared edge
-     - drawn met1 reaches half the overlap past the right edge in that span
+   * - template
+     - pin_layer
+     - warning
+     - 9
+     - sky130_fd_sc_hd__a211oi_4: signal pin B1 is labelled on met1, not on li1
+     - the cell has the text on the metal's label pair, and on 67/5 exactly where the finding says so
    * - access
-     - signal pin with one reachable crossing, where the project's bar is two (583 of them on track 3 alone)
+     - below_minimum
+     - warning
      - 650
-     - convention
      - sky130_fd_sc_hd__a2111o_1: pin A2 has 1 reachable crossing (track 3), fewer than the minimum of 2
      - of tracks 1 to 6, a 0.17 um mcon on the 5 nm grid fits in the li1 under the pin's label on the stated track alone
+   * - pins
+     - vnb_astride_edge
+     - convention
+     - 477
+     - sky130_ef_sc_hd__decap_12: pin shape on 122/16 (pwell.pin) at (0.145, -0.085)-(0.315, 0.085) reaches past the cell's outline at (0.145, -0.085)-(0.315, 0.000)
+     - the 122/16 shape is drawn, 0.085 um below and above the bottom edge of the outline
+   * - lef_pins
+     - shipped_li1_obs
+     - convention
+     - 977
+     - shipped: sky130_ef_sc_hd__decap_12: pin VGND on li1: the drawing holds (0.000, -0.085)-(5.520, 0.085), ... that the LEF gives as OBS, not in the pin
+     - as for drawn_as_obs, on li1 of the shipped LEF
+   * - lef_pins
+     - shipped_li1_shape_obs
+     - convention
+     - 135
+     - shipped: sky130_fd_sc_hd__a221o_1: pin VGND does not hold its li1 pin shape (0.610, -0.085)-(0.780, 0.085), which the LEF gives as OBS
+     - as for shape_as_obs, on li1 of the shipped LEF
+   * - template
+     - outline_on_area
+     - convention
+     - 13
+     - sky130_ef_sc_hd__fill_2: no 236/0 outline, so the cell is judged by (0.000, 0.000)-(0.920, 2.720), on which 81/4 and the SIZE of abstract magic agree
+     - no 236/0 is drawn, and 81/4 and the SIZE of each LEF that has the cell are the stated box
 
-Of the 2,459 findings, 39 are defects in 15 classes, 7 are cells that the template could not judge, and the rest are conventions. The defects are these:
+The rows of no_macro and size_differs each stand for one class in every check named, with one finding in each. The conventions that the library description names, with the reasons that the report gives beside them, are these:
 
-- 13 labels off their pin shape, which cost Magic's abstracts RESET_B of dfbbp_1 and both supply pins of xor3_4,
-- the rails of probec_p_8, which the shipped LEF writes as OBS rather than in VGND and VPWR,
-- the one-row 236/0 of the seven isolated-well level shifters,
-- fill_2 of sky130_ef_sc_hd, which no shipped LEF holds,
-- the SIZE of Magic's abstract of macro_sparecell,
-- the second VNB pin shape of a2111oi_1, 2 nm off the abstracts' box,
-- the met1 of probec_p_8, which runs 0.32 um past its right edge.
+- ``vnb_astride_edge``: a VNB pin shape 0.17 um tall, centred on the bottom edge, because the cells draw VNB across the bottom edge, where their substrate joins that of the flipped row below. The other 14 pwell pin shapes past the outline, of seven fill cells, six scan flip-flops and the second shape of a2111oi_1, reach below it by other amounts or are not centred on the edge, and stay warnings.
+- ``shipped_li1_obs`` and ``shipped_li1_shape_obs``: li1 of a pin, and a li1 pin shape, that the shipped LEF gives as OBS, because it gives a supply pin its met1 and a signal pin the li1 around its labels, and the rest of their li1 as OBS (design review R30).
+- ``outline_on_area``: no 236/0 outline where 81/4 and the LEF SIZE agree, because the fill and tap cells and probec_p_8 mark their outline on 81/4 alone.
 
-The VNB label of sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4, at (0.14, 5.32) um, lies on the substrate of the cell's upper row, because its nwell ends at y = 4.135 um. The kit flagged it as off the substrate only while it judged the cell by its one-row 236/0, and this guide then said that the label lay on nwell, which is false.
+The 39 errors are these:
+
+- 13 labels off their pin shape, which cost Magic's abstracts RESET_B of dfbbp_1 and both supply pins of xor3_4 (3 more),
+- the pin X of probe_p_8 and probec_p_8, which the shipped LEF takes across the met5 short (72/15) that Magic extracts as a resistor (7),
+- the second VNB pin shape of a2111oi_1, 2 nm off the box that both abstracts give (2),
+- the rails of probec_p_8, which the shipped LEF writes as met1 OBS rather than in VGND and VPWR, and whose met1 runs 0.32 um past its right edge, so two copies side by side overlap (2),
+- the one-row 236/0 of the seven isolated-well level shifters (7),
+- fill_2 of sky130_ef_sc_hd, which no shipped LEF holds (3),
+- the SIZE of Magic's abstract of macro_sparecell (2).
+
+The 6 drawn_as_obs warnings are the rails and the pad side of probec_p_8, which the shipped LEF gives as OBS, and among the 17 shape_as_obs warnings are the 14 VNB pin shapes of the cells that macro_sparecell places, which both abstracts give as pwell OBS. This guide at commit 91bd2cc called the first a defect of the abstract and the second a convention. By the rule of ``lef_pins`` they are warnings, because the OBS keeps a router off them, while the rails' met1 OBS stays an error of ``lef_obs``.
+
+The VNB label of sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4, at (0.14, 5.32) um, lies on the substrate of the cell's upper row, because its nwell ends at y = 4.135 um. The kit flagged it as off the substrate only while it judged the cell by its one-row 236/0.
 
 Template and access findings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -48,6 +48,7 @@ namespace eval ::pusheet::abstract {
             size_differs error "a SIZE and ORIGIN that differ from the cell's outline" {: SIZE \S+ BY \S+ at ORIGIN .* differs from the outline }
             pin_without_label error "a LEF pin with no label in the GDS" {: pin \S+ of the LEF has no label in the GDS$}
             pin_lost error "a labelled pin that the abstract has lost" {: label \S+ of the GDS has no pin in the LEF$}
+            pin_empty error "a LEF pin that holds no shape" {: pin \S+ of the LEF holds no shape, }
             well_beyond error "a well pin that reaches beyond its well and pin shapes" {beyond the \S+ joined to the pin and its pin shapes$}
             lef_not_drawn error "LEF pin geometry that the pin's drawing does not hold" {: the LEF holds .* that the drawing does not$}
             drawn_as_obs warning "drawing of a pin that the LEF gives as OBS rather than in the pin" \
@@ -558,6 +559,10 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets outline macro unit_um
             continue
         }
         set shapes_of_pin [dict get $lef_pins $name shapes]
+        if {![llength $shapes_of_pin]} {
+            lappend findings "$cell: pin $name of the LEF holds no shape, so no router can reach it"
+            continue
+        }
 
         # Compare layer by layer
         set names [dict keys [dict get $drawn layers]]

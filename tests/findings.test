@@ -82,7 +82,7 @@ test findings-lef-writer "the kit's LEF writer reads back through its reader wit
         expr {[dict get $shape layer] eq "met5" ? [dict get $shape xy] : [continue]}
     }]
     list [dict size [::findings_test::macros]] [dict get $macro size] [lsort [dict keys [dict get $macro pins]]] $met5
-} {33 {1.440 3.330} {A VGND VPWR} {{0.400 1.200 1.035 1.200 1.035 1.800 0.400 1.800 0.400 1.200}}}
+} {34 {1.440 3.330} {A VGND VPWR} {{0.400 1.200 1.035 1.200 1.035 1.800 0.400 1.800 0.400 1.200}}}
 
 # Well pins: held within their film and pin shapes, whichever way a writer gives them
 
@@ -381,17 +381,17 @@ test findings-obs-li1-hd "lef_obs finds nothing in the li1 of sky130_fd_sc_hd__i
     list [llength $obs] [::pusheet::abstract::lef_obs $cell $drawn $sheets $macro 0.001]
 } {4 {}}
 
-test findings-pin-obs "a pin's drawing that the LEF gives as OBS is a warning, and drawing the LEF leaves open an error" {
-    puts "findings: lef_pins on pin_part_obs, pin_part_open and pin_shape_obs"
+test findings-pin-obs "a pin's drawing that the LEF gives as OBS is a warning, and drawing the LEF leaves open, or a pin with no shape, an error" {
+    puts "findings: lef_pins on pin_part_obs, pin_part_open, pin_shape_obs and pin_all_obs"
     set found {}
     set obs {}
-    foreach name {pin_part_obs pin_part_open pin_shape_obs} {
+    foreach name {pin_part_obs pin_part_open pin_shape_obs pin_all_obs} {
         lassign [::findings_test::abstract $name] problems pins obstructions
         lappend found {*}$pins
         lappend obs {*}$obstructions
     }
     list $found [::findings_test::classes lef_pins $found] $obs
-} {{{pin_part_obs: pin A on li1: the drawing holds (0.100, 0.900)-(0.300, 1.400) that the LEF gives as OBS, not in the pin} {pin_part_open: pin A on li1: the drawing holds (0.100, 0.900)-(0.300, 1.400) that the LEF does not} {pin_shape_obs: pin A on li1: the drawing holds (0.100, 0.400)-(0.300, 0.900) that the LEF gives as OBS, not in the pin} {pin_shape_obs: pin A does not hold its li1 pin shape (0.100, 0.400)-(0.300, 0.900), which the LEF gives as OBS}} {{drawn_not_lef error} {drawn_as_obs warning} {drawn_as_obs warning} {shape_as_obs warning}} {}}
+} {{{pin_part_obs: pin A on li1: the drawing holds (0.100, 0.900)-(0.300, 1.400) that the LEF gives as OBS, not in the pin} {pin_part_open: pin A on li1: the drawing holds (0.100, 0.900)-(0.300, 1.400) that the LEF does not} {pin_shape_obs: pin A on li1: the drawing holds (0.100, 0.400)-(0.300, 0.900) that the LEF gives as OBS, not in the pin} {pin_shape_obs: pin A does not hold its li1 pin shape (0.100, 0.400)-(0.300, 0.900), which the LEF gives as OBS} {pin_all_obs: pin A of the LEF holds no shape, so no router can reach it}} {{pin_empty error} {drawn_not_lef error} {drawn_as_obs warning} {drawn_as_obs warning} {shape_as_obs warning}} {}}
 
 # Kit runs: a library of outline cases, and the project's own library
 

@@ -98,7 +98,7 @@ namespace eval ::finding_cases::cells {
     set obs_cell [list {*}$row [rect 67 20 100 400 300 1400] [rect 67 16 100 400 300 900] [label 67 5 200 650 A] \
         [rect 67 20 600 1000 800 1300]]
     foreach name {obs_li1_equal obs_li1_short obs_li1_missing obs_li1_past obs_li1_over_pin obs_li1_pieces
-            pin_part_obs pin_part_open pin_shape_obs} {
+            pin_part_obs pin_part_open pin_shape_obs pin_all_obs} {
         dict set cells $name $obs_cell
     }
 
@@ -177,6 +177,9 @@ namespace eval ::finding_cases::abstracts {
     dict set macros pin_part_obs [macro $lower [list li1 [list $inner {0.1 0.9 0.3 1.4}]]]
     dict set macros pin_part_open [macro $lower [list li1 [list $inner]]]
     dict set macros pin_shape_obs [macro {A {use SIGNAL layers {li1 {{0.1 0.9 0.3 1.4}}}}} [list li1 [list $inner {0.1 0.4 0.3 0.9}]]]
+
+    # Give pin A no shape at all, with all of its li1 obstructed
+    dict set macros pin_all_obs [macro {A {use SIGNAL layers {}}} [list li1 [list $inner {0.1 0.4 0.3 1.4}]]]
 }
 set path [file join $::finding_cases::folder finding_cells.lef]
 set handle [open $path w]

@@ -2,7 +2,7 @@
 
 pusheet is a quality-assurance kit for SKY130 standard-cell libraries and a cell library on which the kit is proved. The kit reads a library the way the fab does, as a stack of GDS sheets in which every layer/datatype pair is a separate job, and checks each sheet against the layer map of the installed PDK. The library holds pass-transistor and modified gate-diffusion-input cells on a 3.33 um row, in the style of the PDK's high-speed library, and is signed off with `signoff`.
 
-The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`), checks each single sheet (the licon and mcon counts against each cell's committed manifest in `cuts`, labels on their own film in `labels` and pin shapes inside their drawing in `pins`), holds each LEF abstract to the sheets (`lef_pins` and `lef_obs`), holds every cell to its library's template (`template`) and counts the met1 track crossings that a router can reach on each signal pin (`access`). The *QA kit* guide describes it.
+The QA kit is being built check by check. It now reads GDS with its own stream reader, audits every layer/datatype pair against the installed map (`map`, `unknown`, `mask` and `cut_on_metal`), checks each single sheet (the licon and mcon counts against each cell's committed manifest in `cuts`, labels on their own film in `labels` and pin shapes inside their drawing in `pins`), holds each LEF abstract to the sheets, li1 and met1 obstructions included (`lef_pins` and `lef_obs`), holds every cell to its library's template (`template`), counts the met1 track crossings that a router can reach on each signal pin (`access`), and judges abutted pairs and tap-bounded rows (`abutment` and `array`). Labels must lie on the conductor of their own pin shape. Each check sorts its findings into classes with a severity (error or warning), and a library description may name a pattern among the warnings as a convention of that library, which is still listed and counted. The report gives each check's errors first, and the marker database holds every finding under its check, severity and class. The *QA kit* guide describes it.
 
 The library is being built cell by cell. It now holds `inv_1`, `tgmux2_1`, `xor2_1`, `buf_2`, `conb_1`, `inv_4`, `xnor2_1`, `tap` and `fill_1`, drawn to the template. They pass the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks of `signoff`, the pass nodes of the three transmission-gate cells meet the stated swing at all three corners, and a SECDED decoder routed with every row cell passes `routed`. The library is still not signed off while `signoff/pending` holds a row. Everything that is not built or not met yet stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -16,9 +16,9 @@ You run the commands from the repository's root.
 |---|---|
 | `make` | builds every view of the library from source into `build/`: schematic netlists, Magic layouts, GDS, LEF, the site LEF, the cut manifests, the extracted netlists, Liberty at the three corners and the Verilog models, and then the routed block (`make block`) |
 | `make test` | runs the Tcl tests, runs the QA kit on both libraries (`make reports`), brings every view up to date, runs `signoff run signoff/pusheet.toml`, then characterises three PDK cells (`make kitref`) and runs `signoff run signoff/kitref.toml`, and fails when the tests, the kit on the project's library, a kit run that cannot finish, or either sign-off fail |
-| `bin/pusheet check libraries/LIBRARY.tcl` | runs the QA kit on one library and writes `build/reports/LIBRARY.txt`; it exits 0 when clean, 1 on findings and 2 on an error or a check that did not run |
+| `bin/pusheet check libraries/LIBRARY.tcl` | runs the QA kit on one library and writes `build/reports/LIBRARY.txt`, with a KLayout marker database and layout beside it; it exits 0 when clean, 1 on findings of any severity and 2 when a check could not run |
 | `bin/pusheet manifest libraries/LIBRARY.tcl` | counts each cell's licon and mcon cuts into `build/` below the library's manifest folder (`make manifest` does this for the project's cells); copy the files to `manifest/` to commit them |
-| `tclsh scripts/hd_classes.tcl` | sorts every finding of `build/reports/sky130_fd_sc_hd.lyrdb` into the classes that the *QA kit* guide lists, and has KLayout compare five samples of each with the PDK's GDS and both LEF abstracts; it exits 1 on a finding that fits no class or a sample that KLayout does not confirm |
+| `tclsh scripts/hd_classes.tcl` | reads every finding of `build/reports/sky130_fd_sc_hd.lyrdb` under the class that the kit gave it, and has KLayout compare up to five samples of each class with the PDK's GDS and both LEF abstracts; it exits 1 on a class it has no comparison for, a finding it can't parse or a sample that KLayout does not confirm |
 | `make hdlef` | writes a LEF abstract of every cell in the PDK's sky130_fd_sc_hd GDS with Magic, one file a cell in `build/lef/sky130_fd_sc_hd/`, for the kit's report on that library (`make reports` runs it first) |
 | `tclsh scripts/sim.tcl -corner CORNER -netlist FILE DECK` | runs one bench outside `signoff` with the PDK's models at a corner of the specification, as the tests do |
 | `tclsh char/characterise.tcl [-jobs N] [-corner NAME] [-cell NAME]` | characterises the library (or `-library kitref`, the three PDK cells) from `build/extracted/`, one ngspice run a core |
