@@ -120,11 +120,12 @@ proc ::pusheet::abstract::against_abstracts {check} {
             }
             set drawn_pins [::pusheet::kit::drawn $cell]
             set macro [dict get $macros $cell]
+            set obstructed [::pusheet::kit::obstructed $abstract $cell $macro]
             if {$check eq "lef_pins"} {
                 set box [lindex [::pusheet::kit::outline $cell] 0]
-                set found [lef_pins $cell $drawn_pins $regions($cell) $box $macro $unit_um]
+                set found [lef_pins $cell $drawn_pins $regions($cell) $box $macro $unit_um $obstructed]
             } else {
-                set found [lef_obs $cell $drawn_pins $regions($cell) $macro $unit_um]
+                set found [lef_obs $cell $drawn_pins $regions($cell) $macro $unit_um $obstructed]
             }
             foreach finding $found {
                 lappend findings "$abstract: $finding"
@@ -520,8 +521,9 @@ proc ::pusheet::abstract::differ {text lef drawn unit_um} {
 
 # Return the lef_pins findings of one cell against one macro
 # The drawn pins are the result of drawn_pins, and the outline {x0 y0 x1 y1} is the one the
-# cell is judged by, or "" where it can't be decided, which the template check reports.
-proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets outline macro unit_um} {
+# cell is judged by, or "" where it can't be decided, which the template check reports. The
+# caller may give the macro's OBS regions as a dict by layer, which are otherwise found here.
+proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets outline macro unit_um {obstructed {}}} {
     variable wells
     lassign $drawn_pins pins
     set findings {}
@@ -611,7 +613,10 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets outline macro unit_um
             if {![llength $missing]} {
                 continue
             }
-            set obs [obstruction $macro $layer $unit_um]
+            if {![dict exists $obstructed $layer]} {
+                dict set obstructed $layer [obstruction $macro $layer $unit_um]
+            }
+            set obs [dict get $obstructed $layer]
             set covered [::pusheet::region::intersect $missing $obs]
             set open [::pusheet::region::difference $missing $obs]
             if {[llength $open]} {
@@ -635,7 +640,10 @@ proc ::pusheet::abstract::lef_pins {cell drawn_pins sheets outline macro unit_um
                 continue
             }
             set text "$cell: pin $name does not hold its $layer pin shape [boxes_text $region $unit_um]"
-            if {[::pusheet::region::inside $region [::pusheet::region::union $lef [obstruction $macro $layer $unit_um]]]} {
+            if {![dict exists $obstructed $layer]} {
+                dict set obstructed $layer [obstruction $macro $layer $unit_um]
+            }
+            if {[::pusheet::region::inside $region [::pusheet::region::union $lef [dict get $obstructed $layer]]]} {
                 append text ", which the LEF gives as OBS"
             }
             lappend findings $text
@@ -654,43 +662,69 @@ proc ::pusheet::abstract::obstruction {macro layer unit_um} {
 # met1 OBS must equal the met1 of no pin with the met1 blockage. li1 OBS is held one way in each
 # direction: every li1 of no pin must lie under it, and it must lie over drawn li1 or li1 blockage.
 # li1 OBS over a pin's own li1 keeps a router off that li1 and is not flagged, because the
-# PDK's HD LEF carries the supply li1 that way in every macro.
-proc ::pusheet::abstract::lef_obs {cell drawn_pins sheets macro unit_um} {
+# PDK's HD LEF carries the supply li1 that way in every macro. The caller may give the OBS
+# regions as for lef_pins.
+proc ::pusheet::abstract::lef_obs {cell drawn_pins sheets macro unit_um {obstructed {}}} {
+    foreach layer {met1 li1} {
+        if {![dict exists $obstructed $layer]} {
+            dict set obstructed $layer [obstruction $macro $layer $unit_um]
+        }
+    }
     lassign $drawn_pins pins
 
-    # Take the metal of the pins that the macro holds, and the LEF li1 of pins the drawing lost
-    set pin_metal {met1 {} li1 {}}
-    set lost_li1 {}
+    # Take the LEF li1 of the pins that the drawing lost
     set lef_pins [dict get $macro pins]
+    set lost_li1 {}
     dict for {name drawn} $pins {
-        if {![dict exists $lef_pins $name]} {
-            continue
-        }
-        if {[dict exists $drawn lost]} {
+        if {[dict exists $lef_pins $name] && [dict exists $drawn lost]} {
             set lost_li1 [::pusheet::region::union $lost_li1 [lef_region [dict get $lef_pins $name shapes] li1 $unit_um]]
-        }
-        foreach layer {met1 li1} {
-            if {[dict exists $drawn layers $layer]} {
-                dict set pin_metal $layer [::pusheet::region::union [dict get $pin_metal $layer] [dict get $drawn layers $layer]]
-            }
         }
     }
 
+    # Take the met1 and li1 of no pin that the macro holds, and the drawn li1 and li1 blockage
+    # They are kept by cell name and pins until ::pusheet::sheets::forget, since the abstracts
+    # of a cell mostly hold the same pins.
+    variable no_pin_of
+    set key [list $cell [lsort [dict keys $lef_pins]]]
+    if {![info exists no_pin_of($key)]} {
+        set pin_metal {met1 {} li1 {}}
+        dict for {name drawn} $pins {
+            if {![dict exists $lef_pins $name]} {
+                continue
+            }
+            foreach layer {met1 li1} {
+                if {[dict exists $drawn layers $layer]} {
+                    dict set pin_metal $layer [::pusheet::region::union [dict get $pin_metal $layer] [dict get $drawn layers $layer]]
+                }
+            }
+        }
+        set no_pin_of($key) [list \
+            [::pusheet::region::union [::pusheet::region::difference [merged $sheets 68/20] [dict get $pin_metal met1]] \
+                [merged $sheets 68/10]] \
+            [::pusheet::region::difference [merged $sheets 67/20] [dict get $pin_metal li1]] \
+            [merged $sheets {67/20 67/10}]]
+    }
+    lassign $no_pin_of($key) expected free drawn_li1
+
     # Hold met1 OBS to the met1 of no pin, with the met1 blockage
-    set expected [::pusheet::region::union \
-        [::pusheet::region::difference [merged $sheets 68/20] [dict get $pin_metal met1]] [merged $sheets 68/10]]
-    set obs [obstruction $macro met1 $unit_um]
-    set findings [differ "$cell: OBS on met1" $obs $expected $unit_um]
+    set findings [differ "$cell: OBS on met1" [dict get $obstructed met1] $expected $unit_um]
 
     # Hold li1 OBS over the li1 of no pin, and over drawn li1 alone
-    set li1 [merged $sheets 67/20]
-    set obs [obstruction $macro li1 $unit_um]
-    set open [::pusheet::region::difference [::pusheet::region::difference $li1 [dict get $pin_metal li1]] \
-        [::pusheet::region::union $obs $lost_li1]]
+    # OBS equal to the li1 of no pin, as Magic writes it, lies over drawn li1 and covers all it must.
+    set obs [dict get $obstructed li1]
+    if {$obs eq $free} {
+        return $findings
+    }
+    if {[llength $lost_li1]} {
+        set obs_or_lost [::pusheet::region::union $obs $lost_li1]
+    } else {
+        set obs_or_lost $obs
+    }
+    set open [::pusheet::region::difference $free $obs_or_lost]
     if {[llength $open]} {
         lappend findings "$cell: OBS on li1: li1 of no pin at [boxes_text $open $unit_um] is not covered by OBS"
     }
-    set bare [::pusheet::region::difference $obs [::pusheet::region::union $li1 [merged $sheets 67/10]]]
+    set bare [::pusheet::region::difference $obs $drawn_li1]
     if {[llength $bare]} {
         lappend findings "$cell: OBS on li1: the LEF holds [boxes_text $bare $unit_um] with no li1 drawn under it"
     }

@@ -14,7 +14,7 @@ proc ::pusheet::kit::reset {} {
         variable $name {}
     }
     variable blocker "no step ran"
-    foreach name {regions outlines framed drawn roles netlists} {
+    foreach name {regions outlines framed drawn roles netlists obstructions} {
         variable $name
         array unset $name
     }
@@ -289,6 +289,17 @@ proc ::pusheet::kit::netlist {cell} {
         set netlists($cell) [::pusheet::abstract::netlist $regions($cell) [lindex [outline $cell] 0]]
     }
     return $netlists($cell)
+}
+
+# Return the li1 and met1 OBS of a cell's macro in one abstract, found once for both LEF checks
+proc ::pusheet::kit::obstructed {abstract cell macro} {
+    variable obstructions
+    variable unit_um
+    if {![info exists obstructions($abstract,$cell)]} {
+        set obstructions($abstract,$cell) [dict create \
+            li1 [::pusheet::abstract::obstruction $macro li1 $unit_um] met1 [::pusheet::abstract::obstruction $macro met1 $unit_um]]
+    }
+    return $obstructions($abstract,$cell)
 }
 
 # Return a dict of each abstract and its macro of a cell, empty where it has none

@@ -520,21 +520,28 @@ proc ::pusheet::lef::read {path args} {
 # Convert a flat list of micron values to integer database units
 proc ::pusheet::lef::to_db {xy unit_um {where ""}} {
     variable number
-    set prefix [expr {$where eq "" ? "lef:" : "lef: $where:"}]
-    if {![regexp $number $unit_um] || [scan $unit_um %g] <= 0} {
-        error "$prefix database unit \"$unit_um\" is not a positive number"
+    variable unit_read
+
+    # Read the unit once for each unit given, since the checks give one unit many times
+    if {![info exists unit_read] || [lindex $unit_read 0] ne $unit_um} {
+        if {![regexp $number $unit_um] || [scan $unit_um %g] <= 0} {
+            set prefix [expr {$where eq "" ? "lef:" : "lef: $where:"}]
+            error "$prefix database unit \"$unit_um\" is not a positive number"
+        }
+        set unit_read [list $unit_um [scan $unit_um %g]]
     }
-    set unit_um [scan $unit_um %g]
+    set unit [lindex $unit_read 1]
     set units {}
     foreach value $xy {
         # Scan the value so that leading zeros are not taken for octal
         if {[scan $value "%g%c" micrometres trailing] != 1} {
+            set prefix [expr {$where eq "" ? "lef:" : "lef: $where:"}]
             error "$prefix \"$value\" is not a number"
         }
-        set count [expr {round($micrometres / $unit_um)}]
-        set off [expr {abs($micrometres - $count * $unit_um)}]
-        if {$off > 1e-6} {
-            error "$prefix $value um is [format %.3g $off] um off the $unit_um um grid"
+        set count [expr {round($micrometres / $unit)}]
+        if {abs($micrometres - $count * $unit) > 1e-6} {
+            set prefix [expr {$where eq "" ? "lef:" : "lef: $where:"}]
+            error "$prefix $value um is [format %.3g [expr {abs($micrometres - $count * $unit)}]] um off the $unit um grid"
         }
         lappend units $count
     }

@@ -214,39 +214,90 @@ proc ::pusheet::region::rects {region} {
 }
 
 # Combine two interval lists by and, or or minus
+# Each list is sorted, and its intervals neither overlap nor touch.
 proc ::pusheet::region::combine_intervals {op first second} {
-    set events {}
-    foreach {x0 x1} $first {
-        lappend events [list $x0 1 0] [list $x1 -1 0]
+
+    # Take an empty or equal side as it stands, since both lists are already merged
+    if {$first eq $second} {
+        return [expr {$op eq "minus" ? {} : $first}]
     }
-    foreach {x0 x1} $second {
-        lappend events [list $x0 0 1] [list $x1 0 -1]
+    if {![llength $second]} {
+        return [expr {$op eq "and" ? {} : $first}]
     }
-    set in_first 0
-    set in_second 0
+    if {![llength $first]} {
+        return [expr {$op eq "or" ? $second : {}}]
+    }
+
+    # Walk both sorted lists once, as each operation needs
+    set count [llength $second]
     set result {}
-    set inside 0
-    set events [lsort -integer -index 0 $events]
-    set count [llength $events]
-    for {set index 0} {$index < $count} {} {
-        set x [lindex $events $index 0]
-        while {$index < $count && [lindex $events $index 0] == $x} {
-            incr in_first [lindex $events $index 1]
-            incr in_second [lindex $events $index 2]
-            incr index
+    switch -- $op {
+        minus {
+            set j 0
+            foreach {a0 a1} $first {
+                while {$j < $count && [lindex $second $j+1] <= $a0} {
+                    incr j 2
+                }
+                set start $a0
+                for {set k $j} {$k < $count && [lindex $second $k] < $a1} {incr k 2} {
+                    set b0 [lindex $second $k]
+                    set b1 [lindex $second $k+1]
+                    if {$b0 > $start} {
+                        lappend result $start $b0
+                    }
+                    if {$b1 > $start} {
+                        set start $b1
+                    }
+                }
+                if {$start < $a1} {
+                    lappend result $start $a1
+                }
+            }
         }
-        switch -- $op {
-            and { set now [expr {$in_first && $in_second}] }
-            or { set now [expr {$in_first || $in_second}] }
-            minus { set now [expr {$in_first && !$in_second}] }
-            default { error "region: unknown operation $op" }
+        and {
+            set j 0
+            foreach {a0 a1} $first {
+                while {$j < $count && [lindex $second $j+1] <= $a0} {
+                    incr j 2
+                }
+                for {set k $j} {$k < $count && [lindex $second $k] < $a1} {incr k 2} {
+                    set b0 [lindex $second $k]
+                    set b1 [lindex $second $k+1]
+                    set low [expr {$a0 > $b0 ? $a0 : $b0}]
+                    set high [expr {$a1 < $b1 ? $a1 : $b1}]
+                    if {$low < $high} {
+                        lappend result $low $high
+                    }
+                }
+            }
         }
-        if {$now && !$inside} {
-            set start $x
-        } elseif {!$now && $inside && $x > $start} {
-            lappend result $start $x
+        or {
+            # Take the intervals in order of their starts, joining those that overlap or touch
+            set i 0
+            set j 0
+            set count_first [llength $first]
+            while {$i < $count_first || $j < $count} {
+                if {$j >= $count || ($i < $count_first && [lindex $first $i] <= [lindex $second $j])} {
+                    set x0 [lindex $first $i]
+                    set x1 [lindex $first $i+1]
+                    incr i 2
+                } else {
+                    set x0 [lindex $second $j]
+                    set x1 [lindex $second $j+1]
+                    incr j 2
+                }
+                if {[llength $result] && $x0 <= [lindex $result end]} {
+                    if {$x1 > [lindex $result end]} {
+                        lset result end $x1
+                    }
+                } else {
+                    lappend result $x0 $x1
+                }
+            }
         }
-        set inside $now
+        default {
+            error "region: unknown operation $op"
+        }
     }
     return $result
 }
@@ -254,7 +305,10 @@ proc ::pusheet::region::combine_intervals {op first second} {
 # Combine two regions by and, or or minus, walking both slab lists once
 proc ::pusheet::region::combine {op first second} {
     set ys {}
-    foreach slab [concat $first $second] {
+    foreach slab $first {
+        lappend ys [lindex $slab 0] [lindex $slab 1]
+    }
+    foreach slab $second {
         lappend ys [lindex $slab 0] [lindex $slab 1]
     }
     set ys [lsort -integer -unique $ys]
@@ -263,9 +317,10 @@ proc ::pusheet::region::combine {op first second} {
     set index_second 0
     set count_first [llength $first]
     set count_second [llength $second]
-    for {set index 0} {$index < [llength $ys] - 1} {incr index} {
-        set bottom [lindex $ys $index]
-        set top [lindex $ys $index+1]
+    set last_top ""
+    set last_intervals ""
+    set bottom [lindex $ys 0]
+    foreach top [lrange $ys 1 end] {
         while {$index_first < $count_first && [lindex $first $index_first 1] <= $bottom} {
             incr index_first
         }
@@ -280,9 +335,21 @@ proc ::pusheet::region::combine {op first second} {
         if {$index_second < $count_second && [lindex $second $index_second 0] <= $bottom} {
             set intervals_second [lindex $second $index_second 2]
         }
-        lappend slabs [list $bottom $top [combine_intervals $op $intervals_first $intervals_second]]
+        set intervals [combine_intervals $op $intervals_first $intervals_second]
+
+        # Join the slab to the one below where they meet with the same intervals, as canonical does
+        if {[llength $intervals]} {
+            if {$last_top == $bottom && $last_intervals eq $intervals} {
+                lset slabs end 1 $top
+            } else {
+                lappend slabs [list $bottom $top $intervals]
+                set last_intervals $intervals
+            }
+            set last_top $top
+        }
+        set bottom $top
     }
-    return [canonical $slabs]
+    return $slabs
 }
 
 proc ::pusheet::region::union {first second} {

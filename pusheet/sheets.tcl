@@ -192,10 +192,11 @@ proc ::pusheet::sheets::sheets {shapes} {
     return $boxes
 }
 
-# Forget the films of every cell
+# Forget the films of every cell, and the metal of no pin that lef_obs keeps
 proc ::pusheet::sheets::forget {} {
     variable films
     array unset films
+    array unset ::pusheet::abstract::no_pin_of
 }
 
 # Return the film of a layer name in one cell, and what it is, or an error when it can't be found
