@@ -282,14 +282,13 @@ Classes and severity
 
 Each check sorts its findings into classes, one pattern each, and gives each class a severity.
 
-==========  ===================================================================================  ==============================================================
-severity    meaning                                                                              example
-==========  ===================================================================================  ==============================================================
-error       a defect of the layout or its abstract                                               a pin lost from an abstract; a signal pin with no reachable crossing
-warning     a figure past the project's own limit, where the layout may be sound                 a signal pin with 1 reachable crossing where the template asks for 2
-convention  a pattern within a class of warnings that the library description names, with its   the 477 VNB pin shapes of HD that straddle the bottom edge by 0.085 um
-            reason
-==========  ===================================================================================  ==============================================================
+==========  ========================================================================================  ======================================================================
+severity    meaning                                                                                   example
+==========  ========================================================================================  ======================================================================
+error       a defect of the layout or its abstract                                                    a pin lost from an abstract; a signal pin with no reachable crossing
+warning     a figure past the project's own limit, where the layout may be sound                      a signal pin with 1 reachable crossing where the template asks for 2
+convention  a pattern within a class of warnings that the library description names, with its reason  the 477 VNB pin shapes of HD that straddle the bottom edge by 0.085 um
+==========  ========================================================================================  ======================================================================
 
 A class is told from the text of its finding, which the check writes. Where that text alone would not tell it, the check decides by the rules below and writes the finding so that it does.
 
@@ -494,7 +493,7 @@ fault                      damage                                               
 Results
 -------
 
-At commit @COMMIT@, ``make reports`` runs all thirteen checks, after ``make views hdlef``. On the project's library they ran on its 9 cells and found nothing, with every check judging tap and fill_1, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made the findings below, which ``reports/sky130_fd_sc_hd.txt`` gives in full. The column 91bd2cc is the report of that commit, made the same way before the classes, the label rule and the li1 obstructions. The totals are the same, because neither new rule finds anything in the library and the classes only sort the findings.
+At commit 659c222, ``make reports`` runs all thirteen checks, after ``make views hdlef``. On the project's library they ran on its 9 cells and found nothing, with every check judging tap and fill_1, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made the findings below, which ``reports/sky130_fd_sc_hd.txt`` gives in full. The column 91bd2cc is the report of that commit, made the same way before the classes, the label rule and the li1 obstructions. The totals are the same, because neither new rule finds anything in the library and the classes only sort the findings.
 
 ============  =======  ====  ======  ========  ===========
 check         91bd2cc  now   errors  warnings  conventions
@@ -520,7 +519,7 @@ total         2459     2459  39      818       1602
 Classes of findings on sky130_fd_sc_hd
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The report's findings fall in the 24 classes below, 12 of errors, 8 of warnings and 4 conventions that ``libraries/sky130_fd_sc_hd.tcl`` names. ``tclsh scripts/hd_classes.tcl`` reads every finding of ``build/reports/sky130_fd_sc_hd.lyrdb`` under the check and class that the kit gave it, and stops with a list of any class it has no comparison for and any finding whose text it can't parse. It then has KLayout (its Python module) read the PDK's GDS, the shipped LEF and the Magic LEF of each sampled cell, and compare up to five samples of each class, spread over the class, with what the finding says. The last column says what KLayout compared. At commit @COMMIT@ every sample of all 24 classes agreed.
+The report's findings fall in the 24 classes below, 12 of errors, 8 of warnings and 4 conventions that ``libraries/sky130_fd_sc_hd.tcl`` names. ``tclsh scripts/hd_classes.tcl`` reads every finding of ``build/reports/sky130_fd_sc_hd.lyrdb`` under the check and class that the kit gave it, and stops with a list of any class it has no comparison for and any finding whose text it can't parse. It then has KLayout (its Python module) read the PDK's GDS, the shipped LEF and the Magic LEF of each sampled cell, and compare up to five samples of each class, spread over the class, with what the finding says. The last column says what KLayout compared. At commit 659c222 every sample of all 24 classes agreed.
 
 .. list-table::
    :header-rows: 1

@@ -82,7 +82,7 @@ proc ::pusheet::region::boxes {boxes} {
         if {$x1 <= $x0 || $y1 <= $y0} {
             continue
         }
-        lappend valid $box
+        lappend valid [list $x0 $y0 $x1 $y1]
         lappend ys $y0 $y1
     }
     if {![llength $valid]} {
@@ -91,14 +91,15 @@ proc ::pusheet::region::boxes {boxes} {
     set ys [lsort -integer -unique $ys]
     set valid [lsort -integer -index 1 $valid]
 
-    # Sweep the slabs, keeping the boxes that span each one
+    # Sweep the slabs, keeping the boxes that span each one and merging their intervals in place
     set active {}
     set next 0
     set count [llength $valid]
     set slabs {}
-    for {set index 0} {$index < [llength $ys] - 1} {incr index} {
-        set bottom [lindex $ys $index]
-        set top [lindex $ys $index+1]
+    set last_top ""
+    set last_intervals ""
+    set bottom [lindex $ys 0]
+    foreach top [lrange $ys 1 end] {
         while {$next < $count && [lindex $valid $next 1] <= $bottom} {
             lappend active [lindex $valid $next]
             incr next
@@ -108,13 +109,32 @@ proc ::pusheet::region::boxes {boxes} {
         foreach box $active {
             if {[lindex $box 3] > $bottom} {
                 lappend kept $box
-                lappend pairs [list [lindex $box 0] [lindex $box 2]]
+                lappend pairs [lindex $box 0] [lindex $box 2]
             }
         }
         set active $kept
-        lappend slabs [list $bottom $top [merge_intervals $pairs]]
+        set intervals {}
+        foreach {start end} [lsort -integer -stride 2 -index 0 $pairs] {
+            if {[llength $intervals] && $start <= [lindex $intervals end]} {
+                if {$end > [lindex $intervals end]} {
+                    lset intervals end $end
+                }
+            } else {
+                lappend intervals $start $end
+            }
+        }
+        if {[llength $intervals]} {
+            if {$last_top == $bottom && $last_intervals eq $intervals} {
+                lset slabs end 1 $top
+            } else {
+                lappend slabs [list $bottom $top $intervals]
+                set last_intervals $intervals
+            }
+            set last_top $top
+        }
+        set bottom $top
     }
-    return [canonical $slabs]
+    return $slabs
 }
 
 # Return the region of a closed rectilinear boundary, filled by the non-zero rule
