@@ -281,7 +281,7 @@ proc ::pusheet::kit::drawn {cell} {
     return $drawn($cell)
 }
 
-# Return the netlist of a cell, kept from the labels check until its pins are drawn
+# Return the netlist of a cell, kept from the labels check until its pins are drawn, which that check does next
 proc ::pusheet::kit::netlist {cell} {
     variable netlists
     variable regions

@@ -63,6 +63,10 @@ proc ::pusheet::sheets::run_sheet {check} {
         set box [lindex [::pusheet::kit::outline $cell] 0]
         if {$check eq "labels"} {
             lappend findings {*}[labels $cell $flat $map $box $unit_um $regions($cell) unjudged [::pusheet::kit::netlist $cell]]
+
+            # Find the cell's drawn pins while its netlist is at hand, so that no netlist outlives its cell
+            # A failure is left for the checks that read the pins, which find it again.
+            catch {::pusheet::kit::drawn $cell}
         } else {
             lappend findings {*}[pins $cell $flat $map $box $unit_um $regions($cell) unjudged]
         }
