@@ -493,7 +493,7 @@ fault                      damage                                               
 Results
 -------
 
-At commit 659c222, ``make reports`` runs all thirteen checks, after ``make views hdlef``. On the project's library they ran on its 9 cells and found nothing, with every check judging tap and fill_1, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made the findings below, which ``reports/sky130_fd_sc_hd.txt`` gives in full. The column 91bd2cc is the report of that commit, made the same way before the classes, the label rule and the li1 obstructions. The totals are the same, because neither new rule finds anything in the library and the classes only sort the findings.
+At commit f1ed543, ``make reports`` runs all thirteen checks, after ``make views hdlef``. On the project's library they ran on its 9 cells and found nothing, with every check judging tap and fill_1, and ``reports/pusheet.txt`` is that report. On sky130_fd_sc_hd they made the findings below, which ``reports/sky130_fd_sc_hd.txt`` gives in full. The column 91bd2cc is the report of that commit, made the same way before the classes, the label rule and the li1 obstructions. The totals are the same, because neither new rule finds anything in the library and the classes only sort the findings.
 
 ============  =======  ====  ======  ========  ===========
 check         91bd2cc  now   errors  warnings  conventions
@@ -519,7 +519,7 @@ total         2459     2459  39      818       1602
 Classes of findings on sky130_fd_sc_hd
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The report's findings fall in the 24 classes below, 12 of errors, 8 of warnings and 4 conventions that ``libraries/sky130_fd_sc_hd.tcl`` names. ``tclsh scripts/hd_classes.tcl`` reads every finding of ``build/reports/sky130_fd_sc_hd.lyrdb`` under the check and class that the kit gave it, and stops with a list of any class it has no comparison for and any finding whose text it can't parse. It then has KLayout (its Python module) read the PDK's GDS, the shipped LEF and the Magic LEF of each sampled cell, and compare up to five samples of each class, spread over the class, with what the finding says. The last column says what KLayout compared. At commit 659c222 every sample of all 24 classes agreed.
+The report's findings fall in the 24 classes below, 12 of errors, 8 of warnings and 4 conventions that ``libraries/sky130_fd_sc_hd.tcl`` names. ``tclsh scripts/hd_classes.tcl`` reads every finding of ``build/reports/sky130_fd_sc_hd.lyrdb`` under the check and class that the kit gave it, and stops with a list of any class it has no comparison for and any finding whose text it can't parse. It then has KLayout (its Python module) read the PDK's GDS, the shipped LEF and the Magic LEF of each sampled cell, and compare up to five samples of each class, spread over the class, with what the finding says. The last column says what KLayout compared. At commit f1ed543 every sample of all 24 classes agreed.
 
 .. list-table::
    :header-rows: 1
@@ -756,6 +756,10 @@ Of the pins with one crossing, 583 reach track 3 (y = 1.19 um) only. They are li
 
 Run time
 ~~~~~~~~
+
+At commit f1ed543 ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` executes 53.11 G instructions, counted with ``valgrind --tool=callgrind``, against 46.67 G for the kit of commit 17a60e1, from which this work started, on the same inputs. The classes, the label rule and the li1 obstructions therefore add 13.8% to the run, and the li1 obstructions most of it, because li1 is the densest conductor of a cell and each abstract's li1 OBS is a region of its own. The first version of the three items executed 103.1 G. Four changes, after which the HD report is the same line for line but for its commit and run times, brought it down: the metal of no pin is found once a cell and each macro's OBS once for both LEF checks, li1 OBS equal to the li1 of no pin skips both of its differences, interval lists are combined in one walk of both lists rather than by sorting their ends, and a region's boxes are merged and its slabs joined in one sweep. The peak resident memory is 287 MB against 261 MB. The LEF checks now keep each macro's li1 and met1 OBS and each cell's metal of no pin for the whole run.
+
+No idle core was free while this was measured, as other jobs held the machine at a load of 4 to 8. Five runs in turn with the kit of 17a60e1, each with ``/usr/bin/time -f "%e %M"`` on one core (``taskset -c 3``), took 15.33, 18.70, 15.42, 17.05 and 14.16 s (median 15.42 s) against 20.19, 19.08, 18.00, 20.14 and 16.61 s (median 19.08 s) at commit f1ed543. The bound of 10 s on an idle core is therefore not shown by a run of this commit. The 7.58 s below, raised by the ratio of these medians (1.24), would come to 9.4 s, which is an estimate and not a measurement.
 
 At commit 91bd2cc ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` executes 46.67 G instructions, counted with ``valgrind --tool=callgrind``, against 47.23 G for the kit of commit 5dea4ab on the same inputs, so the repair leaves the run 1.2% shorter. Its peak resident memory is 261 MB against 267 MB. No idle core was free while it was measured: three ngspice runs and an OpenROAD run of other work held the machine at a load of 3 to 8. Five runs in turn with the kit of 5dea4ab, each with ``/usr/bin/time -f "%e %M"`` on one core (``taskset -c 2``), took 19.54, 18.87, 19.36, 16.53 and 21.48 s (median 19.36 s) against 16.24, 18.38, 17.48, 21.75 and 20.38 s (median 18.38 s), so the machine ran about 2.5 times slower than when it gave the 7.58 s below. The bound of 10 s on an idle core is therefore not shown by a run of this commit. The instruction counts show that the repair adds no work to the run.
 
