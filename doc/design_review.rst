@@ -178,7 +178,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - medium
      - The text report gave the first 50 findings of each check in cell order. On sky130_fd_sc_hd the few that matter, such as the supply pins of xor3_4 that Magic's abstract lost, sat inside "and 1112 more" of ``lef_pins`` behind hundreds of findings of one pattern, and 491 VNB pin shapes filled the ``pins`` section.
      - Each check sorts its findings into classes, one pattern each, and gives each class a severity by a rule that the *QA kit* guide states: error, a defect of the layout or its abstract, or warning, a figure past the project's own limit. A library description may name a pattern within a class of warnings as a convention, with its reason, and the finding stays listed and counted. Each check's section gives what it did not judge and its classes, errors first, with a count and an example each, and then every finding. The marker database holds every finding under its check, severity and class. ``access`` gives a pin with no reachable crossing as an error and one below the minimum as a warning.
-     - ``tests/report.test``: a finding of each severity, errors first in either order of the cells, a finding that fits no class, conventions that match nothing or that both match one finding (in both orders), nine garbled conventions and one named twice that stop the read, and kit runs in which a pin with 0 crossings is an error, one with 1 a warning and one with 2 clean, and in which a convention keeps its finding in the report, the marker database, every count and the exit status. ``tests/findings.test`` and ``tests/checks.test`` read the severity and class of each finding back, the latter through KLayout. ``tclsh scripts/hd_classes.tcl`` has KLayout confirm samples of all 24 classes of the HD report (the *QA kit* guide, Classes of findings on sky130_fd_sc_hd).
+     - ``tests/report.test``: a finding of each severity, errors first in either order of the cells, a finding that fits no class, conventions that match nothing or that both match one finding (in both orders), nine garbled conventions and one named twice that stop the read, and kit runs in which a pin with 0 crossings is an error, one with 1 a warning and one with 2 clean, and in which a convention keeps its finding in the report, the marker database, every count and the exit status. Its kit runs read the marker database back through KLayout, each finding under its check, severity and class, and ``tests/findings.test`` gives the class and severity of each new finding of ``labels``, ``lef_pins`` and ``lef_obs``. ``tclsh scripts/hd_classes.tcl`` has KLayout confirm samples of all 24 classes of the HD report (the *QA kit* guide, Classes of findings on sky130_fd_sc_hd).
    * - R34
      - high
      - A damage draw moved tgmux2_1's A1 label onto the li1 of another net and xnor2_1's VGND label onto the VPWR rail at the top edge, and ``labels`` passed both, because it asked only that a label lie on some shape of its film. Only ``lef_pins`` noticed, because the LEF had not been rebuilt, and a layout script that puts a label on the wrong net rebuilds the LEF to match.

@@ -578,7 +578,7 @@ for category in database.each_category():
     print("category", category.name(), category.num_items())
 for item in database.each_item():
     path = database.category_by_id(item.category_id()).path().split(".")
-    print("item", path[0], database.cell_by_id(item.cell_id()).name(), ".".join(path[1:]), item.tags_str)
+    print("item", path[0], database.cell_by_id(item.cell_id()).name())
 import os
 if os.path.exists(sys.argv[1] + ".gds"):
     layout = db.Layout()
@@ -594,19 +594,15 @@ print("klayout: done")
     set top ""
     set cells 0
     set placed {}
-    set classes {}
     foreach line [split [::klayout_run checks $script $base] \n] {
         switch -- [lindex $line 0] {
             category { dict set counts [lindex $line 1] [lindex $line 2] }
-            item {
-                dict lappend placed [lindex $line 1] [lindex $line 2]
-                dict lappend classes [lindex $line 1] [lrange $line 3 4]
-            }
+            item { dict lappend placed [lindex $line 1] [lindex $line 2] }
             top { set top [lrange $line 1 end] }
             cells { set cells [lindex $line 1] }
         }
     }
-    return [list $counts $top $cells $placed $classes]
+    return [list $counts $top $cells $placed]
 }
 
 # Return each check's finding count from a report
