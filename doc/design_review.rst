@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before any design work, and every finding below was shown with a failing case and fixed in the plan. This table says, for each finding, what now covers it in the repository. Where the part that will carry the covering test is not built yet, the table names that part, and the part stands as an ``unbuilt:`` row in ``signoff/pending``.
 
-The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification. R16 to R20 come from the review of the plan's changes, which worked cases through the changed parts, and are quoted from it. R21 to R24 are the four repairs that the review after the first cells and the layer audit asked for, with its failing cases. R25 to R27 were found while the project's own checks were built. R28 to R31 come from the review of the plan's changes for the fast corner, the flip-flop and the kit's findings, and are quoted from it. R32 is the repair that a review of the kit's report on sky130_fd_sc_hd asked for, with the failing cases that the review gave. R33 was found while or2_1 was designed.
+The failing cases of R1 to R13, with their figures, are quoted from the design review, which worked them with the installed PDK, Magic, ngspice and ``signoff``. Findings R14 and R15 come from a second review of the plan and the specification. R16 to R20 come from the review of the plan's changes, which worked cases through the changed parts, and are quoted from it. R21 to R24 are the four repairs that the review after the first cells and the layer audit asked for, with its failing cases. R25 to R27 were found while the project's own checks were built. R28 to R31 come from the review of the plan's changes for the fast corner, the flip-flop and the kit's findings, and are quoted from it. R32 is the repair that a review of the kit's report on sky130_fd_sc_hd asked for, with the failing cases that the review gave. R33 was found while or2_1 was designed. R34 to R36 are the report by class and severity, the label held to the conductor of its own pin shape and the li1 obstructions, which the next review asked for after its damage draw, with the failing cases it gave.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - medium
      - An equality between LEF li1 OBS and the li1 of no pin flags all 437 macros of the PDK's HD LEF, which carries the supply li1 as OBS; sky130_fd_sc_hd__inv_1 has no inner li1 and four li1 OBS rectangles.
      - One-sided tests: li1 of no pin that no OBS covers, and li1 OBS with no li1 drawn under it. OBS over a pin's own li1 is not flagged.
-     - Not built yet: ``lef_obs`` holds met1 OBS alone (``unbuilt:check:lef_obs_li1``). Its tests must find no li1 finding on HD's inv_1 and flag a LEF with an inner li1 OBS deleted.
+     - ``lef_obs`` holds li1 OBS one way in each direction (R36). ``findings-obs-li1-hd`` in ``tests/findings.test`` finds no li1 finding on sky130_fd_sc_hd__inv_1 against the shipped LEF with its four li1 OBS rectangles, and ``findings-obs-li1-library`` flags the LEFs of buf_2 and xnor2_1 with an inner li1 OBS deleted. The HD report of ``make reports`` holds no li1 finding of ``lef_obs``.
    * - R31
      - low
      - Magic writes 81/4 only where a device is drawn, so the library's tap and fill_1 have none, and a rule that an outline must equal 81/4 leaves both unjudged.
@@ -179,3 +179,18 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - The NOR form of or2_1 writes every high through the B inverter's pFET and the GDI pFET in series, while the keeper nFET that holds the low is on with its full gate drive. At the narrowest width that the template allows, 0.42 um at L = 0.15 um, that keeper holds ``pass`` at 0.14 of VDD at ss_100C_1v60, so no high is written.
      - or2_1's keeper is an nFET gated by X in series with an nFET gated by B. Every high of or2_1 is written with B low, so the keeper is off for every such write. The cell needs a sixth site for the second device.
      - ``reports/keeper.txt`` holds or2_1 with a keeper gated by X alone, blocked, and as drawn, writing both levels at ss_100C_1v60. The swing bench and ``logic`` of ``signoff run signoff/pusheet.toml`` pass or2_1 as drawn at every corner. Its area goal of 5 sites stands in ``signoff/pending`` (``pusheet:goals:or2_1.area_um2``).
+   * - R34
+     - medium
+     - The text report gave the first 50 findings of each check in cell order. On sky130_fd_sc_hd the few that matter, such as the supply pins of xor3_4 that Magic's abstract lost, sat inside "and 1112 more" of ``lef_pins`` behind hundreds of findings of one pattern, and 491 VNB pin shapes filled the ``pins`` section.
+     - Each check sorts its findings into classes, one pattern each, and gives each class a severity by a rule that the *QA kit* guide states: error, a defect of the layout or its abstract, or warning, a figure past the project's own limit. A library description may name a pattern within a class of warnings as a convention, with its reason, and the finding stays listed and counted. Each check's section gives what it did not judge and its classes, errors first, with a count and an example each, and then every finding. The marker database holds every finding under its check, severity and class. ``access`` gives a pin with no reachable crossing as an error and one below the minimum as a warning.
+     - ``tests/report.test``: a finding of each severity, errors first in either order of the cells, a finding that fits no class, conventions that match nothing or that both match one finding (in both orders), nine garbled conventions and one named twice that stop the read, and kit runs in which a pin with 0 crossings is an error, one with 1 a warning and one with 2 clean, and in which a convention keeps its finding in the report, the marker database, every count and the exit status. Its kit runs read the marker database back through KLayout, each finding under its check, severity and class, and ``tests/findings.test`` gives the class and severity of each new finding of ``labels``, ``lef_pins`` and ``lef_obs``. ``tclsh scripts/hd_classes.tcl`` has KLayout confirm samples of all 24 classes of the HD report (the *QA kit* guide, Classes of findings on sky130_fd_sc_hd).
+   * - R35
+     - high
+     - A damage draw moved tgmux2_1's A1 label onto the li1 of another net and xnor2_1's VGND label onto the VPWR rail at the top edge, and ``labels`` passed both, because it asked only that a label lie on some shape of its film. Only ``lef_pins`` noticed, because the LEF had not been rebuilt, and a layout script that puts a label on the wrong net rebuilds the LEF to match.
+     - ``labels`` requires a label to lie on the conductor, joined through the cell's cuts, that carries its own pin shape. A pin shape is named by the labels on it, and every pin shape of a conductor by those names. A label off every pin shape must lie on a conductor whose pin shapes carry its name or carry no name, and two names on the pin shapes of one conductor are one finding.
+     - ``findings-label-moves`` in ``tests/findings.test`` moves both labels of the damage draw in the built GDS and flags each, and moves each along its own net and finds nothing. The cases of ``tests/cases/finding_cells.tcl`` flag a label moved onto pin Y's li1 (``label_moved_other``), onto inner li1 (``label_moved_inner``) and VGND onto the VPWR rail's pin shape (``label_on_rail_shape``), and pass a label moved off its pin shape within its own li1 (``label_moved_own``) and onto a second li1 island of its net (``label_moved_joined``). A cell with no pin shape of a label's layer leaves the label not judged. The HD report flags no label.
+   * - R36
+     - high
+     - The damage draw deleted li1 OBS rectangles from the LEF of buf_2 and xnor2_1, xnor2_1's (1.565, 0.555)-(1.735, 2.575) among them, and every check passed, because ``lef_obs`` compared met1 OBS alone. OpenROAD's pin via grows the pin's li1, so inner li1 that the LEF hides can be shorted by a via.
+     - ``lef_obs`` holds li1 OBS one way in each direction (R30): li1 of no pin that no OBS covers is an error, and li1 OBS with no li1 or li1 blockage drawn under it is an error. OBS over a pin's own li1 is not flagged.
+     - ``findings-obs-li1-library`` in ``tests/findings.test`` deletes those rectangles from the LEFs that Magic writes and flags each cell, and finds the LEFs as written clean. The cases of ``tests/cases/finding_cells.tcl`` flag li1 OBS one grid step short (``obs_li1_short``), missing (``obs_li1_missing``) and one step past the li1 (``obs_li1_past``), and pass OBS equal to the li1 (``obs_li1_equal``), in two touching pieces (``obs_li1_pieces``) and over pin A's own li1 as well (``obs_li1_over_pin``). ``findings-obs-li1-hd`` finds nothing on sky130_fd_sc_hd__inv_1.
