@@ -757,6 +757,8 @@ Of the pins with one crossing, 583 reach track 3 (y = 1.19 um) only. They are li
 Run time
 ~~~~~~~~
 
+At commit e980e3d, with the twelve cells of the library merged, the machine was quieter (a load of 1 to 2 on its other cores) but slower than on the day of the 7.58 s below. Five runs of ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` on a core of their own (``taskset -c 7``, ``/usr/bin/time -f "%e %M"``) took 25.91, 19.61, 16.41, 15.89 and 16.49 s (median 16.41 s, 287 MB). Three runs in turn with the kit of commit 1ddf074, which gave the 7.58 s, took 15.28, 15.21 and 15.33 s against 16.47, 16.52 and 17.46 s for this commit, a ratio of 1.08. On the machine of the 7.58 s that ratio would give about 8.2 s, which is an estimate and not a measurement, so the bound of 10 s on an idle core is not shown by a run and stands in ``signoff/pending``.
+
 At commit f1ed543 ``bin/pusheet check libraries/sky130_fd_sc_hd.tcl`` executes 53.11 G instructions, counted with ``valgrind --tool=callgrind``, against 46.67 G for the kit of commit 17a60e1, from which this work started, on the same inputs. The classes, the label rule and the li1 obstructions therefore add 13.8% to the run, and the li1 obstructions most of it, because li1 is the densest conductor of a cell and each abstract's li1 OBS is a region of its own. The first version of the three items executed 103.1 G. Four changes, after which the HD report is the same line for line but for its commit and run times, brought it down: the metal of no pin is found once a cell and each macro's OBS once for both LEF checks, li1 OBS equal to the li1 of no pin skips both of its differences, interval lists are combined in one walk of both lists rather than by sorting their ends, and a region's boxes are merged and its slabs joined in one sweep. The peak resident memory is 287 MB against 261 MB. The LEF checks now keep each macro's li1 and met1 OBS and each cell's metal of no pin for the whole run.
 
 No idle core was free while this was measured, as other jobs held the machine at a load of 4 to 8. Five runs in turn with the kit of 17a60e1, each with ``/usr/bin/time -f "%e %M"`` on one core (``taskset -c 3``), took 15.33, 18.70, 15.42, 17.05 and 14.16 s (median 15.42 s) against 20.19, 19.08, 18.00, 20.14 and 16.61 s (median 19.08 s) at commit f1ed543. The bound of 10 s on an idle core is therefore not shown by a run of this commit. The 7.58 s below, raised by the ratio of these medians (1.24), would come to 9.4 s, which is an estimate and not a measurement.
