@@ -186,10 +186,12 @@ test sequential-read-leakage-short "a leakage log with 7 of 8 states stops the r
     list [catch {::char::read_ff_leakage [dict create cell dfxtp_1] [join $lines \n]} message] [string match "*7 of 8 leakage states*" $message]
 } {1 1}
 
-# Return one constraint table of dfxtp_1 from the typical Liberty as {clock slews, data slews, rows}
-proc ::sequential_test::liberty_table {type group} {
+# Return one constraint table of dfxtp_1, from the built typical Liberty unless a path is given, as {clock slews, data slews, rows}
+proc ::sequential_test::liberty_table {type group {path ""}} {
     variable root
-    set path [file join $root build liberty pusheet__tt_025C_1v80.lib]
+    if {$path eq ""} {
+        set path [file join $root build liberty pusheet__tt_025C_1v80.lib]
+    }
     if {![file isfile $path]} {
         error "$path not found; run make liberty"
     }
@@ -358,3 +360,105 @@ test sequential-setup-sweep "a sweep of D's arrival puts the setup of D rising w
         $found [expr {$table * 1e3}] [expr {$other * 1e3}]]
     list [expr {abs($found - $table * 1e3) <= 3}] [expr {abs($found - $other * 1e3) > 6}]
 } {1 1}
+
+# Return one entry of a constraint table of dfxtp_1 in the committed Liberty of a corner
+proc ::sequential_test::committed_entry {corner_name type group clock_slew data_slew} {
+    variable root
+    set table [liberty_table $type $group [file join $root liberty pusheet__$corner_name.lib]]
+    lassign $table clock_slews data_slews
+    if {[lsearch -exact -real $clock_slews $clock_slew] < 0 || [lsearch -exact -real $data_slews $data_slew] < 0} {
+        error "$clock_slew or $data_slew ns is no index point of $group of $type at $corner_name"
+    }
+    return [interpolate $table $clock_slew $data_slew]
+}
+
+# Write a deck that searches the setup of D falling from a clocked start, at one corner and pair of transitions
+# One CLK pulse, high for 4 ns between its 50% crossings, stores a 1; CLK is then low for 4 ns before the
+# capturing edge. D falls with its 50% crossing gap before CLK's. A gap passes where Q has fallen through half
+# VDD by 1.1 times the CLK to Q of a gap of 2 ns and is still low at the end.
+proc ::sequential_test::clocked_setup_deck {corner clock_slew data_slew} {
+    set vdd [dict get $corner vdd]
+    set clock_ramp [expr {$clock_slew / 0.6}]
+    set data_ramp [expr {$data_slew / 0.6}]
+    set store [expr {0.2 + $clock_ramp / 2}]
+    set center [expr {$store + 8.0}]
+    set points [list 0 0 [expr {$store - $clock_ramp / 2}] 0 [expr {$store + $clock_ramp / 2}] $vdd \
+        [expr {$store + 4 - $clock_ramp / 2}] $vdd [expr {$store + 4 + $clock_ramp / 2}] 0 \
+        [expr {$center - $clock_ramp / 2}] 0 [expr {$center + $clock_ramp / 2}] $vdd]
+    set clock_wave [join [lmap {time level} $points {format "%.6fn %s" $time $level}]]
+    set stop [expr {$center + $clock_ramp / 2 + 1.5}]
+    set lines [list "* dfxtp_1 setup of D falling from a clocked start at [dict get $corner name], written by tests/sequential.test" \
+        {*}[::pusheet::models [dict get $corner process]] ".temp [dict get $corner temp]" \
+        ".include \"[::char::netlist {} dfxtp_1]\"" "Vpwr vpwr 0 $vdd" "Vclk clk 0 pwl($clock_wave)" \
+        "Vd d 0 pwl(0 $vdd 1 $vdd)" "Xdut clk d 0 0 vpwr vpwr q dfxtp_1" "Cload q 0 0.5f" \
+        ".control" "set num_threads=1" "let half = [expr {$vdd / 2}]"]
+
+    # Run one gap in ns
+    set run [list "let start = [format %.6f $center]e-9 - gap - [format %.6e [expr {$data_ramp * 1e-9}]] / 2" \
+        "let finish = start + [format %.6e [expr {$data_ramp * 1e-9}]]" \
+        "alter @vd\[pwl\] = \[ 0 $vdd \$&start $vdd \$&finish 0 \]" "tran 1p [format %.6f $stop]n 0 2p"]
+    set judge [list "meas tran at_deadline find v(q) at=\$&deadline" \
+        "meas tran at_end find v(q) at=[format %.6f [expr {$stop - 0.01}]]n" \
+        "let reached = (at_deadline lt half) * (at_end lt half)" {set passed = "$&reached"} "destroy all"]
+
+    # Take CLK to Q with D settled 2 ns before CLK, then check both ends of the search
+    lappend lines "let gap = 2e-9" {*}$run \
+        "meas tran clock_to_q trig v(clk) val=\$&half rise=2 targ v(q) val=\$&half fall=1" \
+        {set reference = "$&clock_to_q"} "destroy all" "let reference = \$reference" \
+        "let deadline = [format %.6f $center]e-9 + 1.1 * reference" \
+        "let gap = 1e-9" {*}$run {*}$judge {let high_passed = $passed} \
+        "let gap = -0.5e-9" {*}$run {*}$judge {let low_passed = $passed}
+
+    # Bisect to a fifth of a ps
+    lappend lines "let failing = -0.5e-9" "let passing = 1e-9" "repeat 13" "let gap = (failing + passing) / 2" \
+        {*}$run {*}$judge "if \$passed > 0" "let passing = gap" "else" "let failing = gap" "end" "end" \
+        {echo "clocked $&reference $&high_passed $&low_passed $&passing $&failing"} {echo "done"} ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Search the setup of D falling at each point of the table from a clocked start, and return
+# {corner CLK D re-simulated Liberty} rows in ps
+proc ::sequential_test::clocked_setups {points} {
+    variable folder
+    variable root
+    set corners {}
+    foreach corner [::pusheet::corners [file join $root signoff pusheet.limits.toml]] {
+        dict set corners [dict get $corner name] $corner
+    }
+    set jobs {}
+    foreach {corner_name clock_slew data_slew} $points {
+        lappend jobs [dict create kind deck cell dfxtp_1_clk${clock_slew}_d$data_slew corner_name $corner_name \
+            deck [clocked_setup_deck [dict get $corners $corner_name] $clock_slew $data_slew] \
+            key [list $corner_name $clock_slew $data_slew]]
+    }
+    puts "sequential: searching the setup of D falling at [llength $jobs] points from a clocked start, 2 ps time step"
+    set logs [::char::run [dict create name pusheet folder [file join $folder clocked]] $jobs [expr {min(4, [exec nproc])}]]
+    set rows {}
+    foreach {corner_name clock_slew data_slew} $points {
+        set log [dict get $logs [list $corner_name $clock_slew $data_slew]]
+        if {![regexp -line {^clocked (\S+) (\S+) (\S+) (\S+) (\S+)$} $log -> reference high_passed low_passed passing failing]
+                || ![string is double -strict $reference] || ![string is double -strict $passing]} {
+            error "no clocked setup at $corner_name, CLK $clock_slew ns, D $data_slew ns"
+        }
+        if {$high_passed == 0 || $low_passed != 0} {
+            error "the search at $corner_name, CLK $clock_slew ns, D $data_slew ns does not bracket its limit"
+        }
+        set table [committed_entry $corner_name setup_rising fall_constraint $clock_slew $data_slew]
+        lappend rows [list $corner_name $clock_slew $data_slew [expr {$passing * 1e12}] [expr {$table * 1e3}]]
+    }
+    return $rows
+}
+
+test sequential-clocked-setup-fall "the setup of D falling of dfxtp_1, searched from a clocked start, is within 5% or 2 ps of the committed Liberty" {
+    set misses {}
+    foreach row [::sequential_test::clocked_setups {tt_025C_1v80 1.5 0.01 ff_n40C_1v95 0.01 0.01 ss_100C_1v60 0.01 0.01 tt_025C_1v80 0.01 0.01}] {
+        lassign $row corner_name clock_slew data_slew simulated table
+        set allowed [expr {max(2.0, 0.05 * abs($simulated))}]
+        puts [format "sequential: %s CLK %s ns D %s ns, re-simulated %.1f ps, Liberty %.1f ps, allowed %.1f ps" \
+            $corner_name $clock_slew $data_slew $simulated $table $allowed]
+        if {abs($simulated - $table) > $allowed} {
+            lappend misses [format "%s %s %s: %.1f against %.1f ps" $corner_name $clock_slew $data_slew $simulated $table]
+        }
+    }
+    set misses
+} {}
