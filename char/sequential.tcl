@@ -13,6 +13,10 @@ namespace eval ::char {
 
     # Edge of the D and CLK moves that only lead up to a measurement, in ns from 0 to 100%
     variable quick_ramp 0.02
+
+    # High phase of the CLK pulse that stores the first state of a setup or hold run, and the low
+    # phase after it up to the capturing edge, in ns between 50% crossings
+    variable clock_phase 4
 }
 
 # Return the jobs of one flip-flop at one corner
@@ -49,9 +53,7 @@ proc ::char::constraint_grid {} {
 }
 
 # Return the lines that every flip-flop deck starts with
-# Given the levels of CLK, D and the stored state at the start, each storage node is held at its
-# level in the operating point, so that the run needs no edge to store a first state.
-proc ::char::ff_header {job title {start {}}} {
+proc ::char::ff_header {job title} {
     dict with job {}
     set lines [list "* $cell $title at $corner_name" {*}[::pusheet::models $process]]
     lappend lines ".temp $temp" ".param vdd=$vdd" ".include \"$netlist\"" ""
@@ -61,13 +63,6 @@ proc ::char::ff_header {job title {start {}}} {
     }
     lappend lines "Xdut [lmap port $ports {::pusheet::node $port}] $cell"
     lappend lines "Cload [::pusheet::node $output] 0 1f" ""
-    set held {}
-    foreach {node function} [expr {[dict size $start] ? $pass_nodes : {}}] {
-        lappend held "v(xdut.$node)=[expr {[::pusheet::evaluate $function $start] ? $vdd : 0}]"
-    }
-    if {[llength $held]} {
-        lappend lines ".ic [join $held]" ""
-    }
     lappend lines ".control" "set num_threads=1" "let supply = $vdd" "let half = supply / 2" \
         "let lower = 0.2 * supply" "let upper = 0.8 * supply"
     return $lines
@@ -235,13 +230,12 @@ proc ::char::ff_constraint_deck {job} {
     variable search_steps
     variable search_step
     variable pushout
+    variable clock_phase
     dict with job {}
 
     # Set the captured level: setup captures D's new level, hold the level D leaves
-    # The cell starts with the other level stored and on D, and CLK low.
     set captured [expr {($check eq "setup") == ($edge eq "rise")}]
-    set start [dict create $clocked_on 0 $next_state [expr {!$captured}] $state [expr {!$captured}]]
-    set lines [ff_header $job "$check of $next_state $edge against $clocked_on" $start]
+    set lines [ff_header $job "$check of $next_state $edge against $clocked_on"]
     set clock [::pusheet::node $clocked_on]
     set data [::pusheet::node $next_state]
     set out v([::pusheet::node $output])
@@ -259,23 +253,34 @@ proc ::char::ff_constraint_deck {job} {
         {let i = 0} "while i < [llength $clock_slews]" {  let j = 0} "  while j < [llength $data_slews]" \
         {    let rc = clock_ramps[i]} \
         {    let rd = data_ramps[j]}
+
+    # Store the other level with one CLK pulse at the table's transition, then hold CLK low up to the capturing edge
+    # An operating point would leave the stack nodes of the master's clocked inverter near a rail, where no
+    # clocked use leaves them, and would make the setup of D falling short.
+    set phase [format %.6e [expr {$clock_phase * 1e-9}]]
+    lappend lines \
+        {    let s1 = 2e-10} \
+        {    let s1e = s1 + rc} \
+        "    let f1 = s1 + $phase" \
+        {    let f1e = f1 + rc} \
+        "    let c2 = f1 + $phase" \
+        {    let c2e = c2 + rc} \
+        {    let center = c2 + rc / 2}
+
+    # D holds the other level through the storing pulse; for hold it moves to the captured level 0.5 ns after that edge
     if {$check eq "setup"} {
         lappend lines \
             {    let high = 5e-10 + rd / 2} \
-            {    let low = -(2e-10 + rc / 2 + rd / 2)} \
-            {    let c2 = 2e-10 + high + rd / 2}
+            {    let low = -(2e-10 + rc / 2 + rd / 2)}
     } else {
         lappend lines \
             {    let high = 4e-10 + rc / 2 + rd / 2} \
             {    let low = -(3e-10 + rd / 2)} \
-            {    let a1 = 1e-10} \
-            {    let a1e = a1 + rd} \
-            {    let c2 = a1e + rd + 5e-10}
+            {    let a1 = s1e + 5e-10} \
+            {    let a1e = a1 + rd}
     }
+
     # A setup run ends once Q has settled after CLK, and a hold run once Q has settled after D leaves
-    lappend lines \
-        {    let c2e = c2 + rc} \
-        {    let center = c2 + rc / 2}
     if {$check eq "setup"} {
         lappend lines {    let stop = center + rc / 2 + 6e-10}
     } else {
@@ -283,7 +288,7 @@ proc ::char::ff_constraint_deck {job} {
     }
     lappend lines \
         {    let last = stop - 1e-11} \
-        "    alter @v$clock\[pwl\] = \[ 0 0 \$&c2 0 \$&c2e \$&supply \]"
+        "    alter @v$clock\[pwl\] = \[ 0 0 \$&s1 0 \$&s1e \$&supply \$&f1 \$&supply \$&f1e 0 \$&c2 0 \$&c2e \$&supply \]"
 
     # Run one gap, set in the vector gap
     # Results go into shell variables, because each run's vectors go with its plot.

@@ -34,14 +34,11 @@ proc ::sequential_test::stand_in {name setup hold {delay 300p}} {
 }
 
 # Return a constraint or pulse job of a netlist at the typical corner
-# The stand-in stores D's level at power-up, so it has no storage node to hold; the cell's are its pass nodes.
-# A .ic on the stand-in's stored node makes ngspice 45 free an invalid pointer when HOME is empty, as in CI.
 proc ::sequential_test::job {kind cell netlist words clock_slews {data_slews {}}} {
     set corner [corner]
-    set nodes [expr {$cell eq "dfxtp_1" ? [::pusheet::cell dfxtp_1 pass_nodes] : {}}]
     set job [dict create kind $kind cell $cell ports [::pusheet::cell dfxtp_1 ports] inputs {CLK D} \
         corner_name [dict get $corner name] process [dict get $corner process] vdd [dict get $corner vdd] \
-        temp [dict get $corner temp] netlist $netlist output Q clocked_on CLK next_state D state IQ pass_nodes $nodes \
+        temp [dict get $corner temp] netlist $netlist output Q clocked_on CLK next_state D state IQ \
         clock_slews $clock_slews load 0.0005 key [list $kind $cell {*}$words]]
     if {$kind eq "ff_constraint"} {
         lassign $words check edge

@@ -49,8 +49,8 @@ module dfxtp_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         (CLK => Q) = (0.257107, 0.296905);
-        $setuphold(posedge CLK, posedge D, 0.336955, -0.0029548);
-        $setuphold(posedge CLK, negedge D, 0.376119, 0.088265);
+        $setuphold(posedge CLK, posedge D, 0.338521, -0.0029548);
+        $setuphold(posedge CLK, negedge D, 0.379252, 0.088265);
         $width(posedge CLK, 0.278516);
         $width(negedge CLK, 0.570654);
     endspecify

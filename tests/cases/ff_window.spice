@@ -3,11 +3,13 @@
 * When the two samples differ, Q keeps its level, so CLK to Q is the same at every gap that stores.
 .subckt ff_window CLK D VGND VNB VPB VPWR Q params: setup=80p hold=30p delay=300p
 * delay CLK by delay, and D by delay plus setup and by delay less hold
-Tclock CLK VGND clock_late VGND Z0=50 TD={delay}
+* Each line sets a breakpoint only where the slope of its input changes by more than 1 MV/s. At the default
+* of 1 V/s, noise on a flat input sets breakpoints that multiply, and a run of 9 ns takes minutes.
+Tclock CLK VGND clock_late VGND Z0=50 TD={delay} ABS=1e6
 Rclock clock_late VGND 50
-Tearly D VGND data_early VGND Z0=50 TD={delay + setup}
+Tearly D VGND data_early VGND Z0=50 TD={delay + setup} ABS=1e6
 Rearly data_early VGND 50
-Tlate D VGND data_late VGND Z0=50 TD={delay - hold}
+Tlate D VGND data_late VGND Z0=50 TD={delay - hold} ABS=1e6
 Rlate data_late VGND 50
 * sample both through 100 mS while the late clock is below half of VPWR, each sample held on 1 fF
 * The 1 Tohm leaks give each held node a path at DC and droop by 1e-3 of its level in 1 us.
@@ -20,7 +22,7 @@ Blate data_late sample_late I = (V(data_late) - V(sample_late)) * 100m * V(sampl
 Clate sample_late VGND 1f
 Rlate_leak sample_late VGND 1T
 * pass the early sample's level on while the late clock is high and both samples agree, and in the first 50 ps
-* The first 50 ps store D's level at power-up, so that no clock edge is needed for the first state.
+* The first 50 ps store D's level at power-up, so that Q is defined before the first clock edge.
 Bearly_level early_level VGND V = V(sample_early) > V(VPWR) / 2 ? V(VPWR) : 0
 Bagree agree VGND V = ((V(sample_early) > V(VPWR) / 2) == (V(sample_late) > V(VPWR) / 2)) ? 1 : 0
 Bstore early_level stored I = (V(early_level) - V(stored)) * 1m * ((1 - V(sample_on)) * V(agree) + (time < 50p ? 1 : 0))
