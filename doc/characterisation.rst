@@ -76,7 +76,9 @@ Setup, hold and pulse width
 
 Setup and hold are taken where CLK to Q has grown by 10% over its value with D long settled, with Q at the captured level by then and still at it when the run ends. A search on the captured level alone would give a window of zero width, with hold exactly minus setup. The gap is measured between the 50% crossings of D and CLK. For setup, D moves to the level to be stored gap before CLK. For hold, D moves to that level well before CLK and leaves it gap after CLK, so ``rise_constraint`` of hold is D rising after the edge that stored a 0.
 
-Each table is one ngspice process. At each point the run first takes CLK to Q at the high end of the range, then checks that the low end fails, then halves the range 11 times, and the table gives the passing end. A point whose low end passes stops the characteriser, because its limit lies outside the range. The cell starts each run with the other level stored and held by ``.ic``, so no CLK edge is spent on it.
+Each table is one ngspice process. At each point the run first takes CLK to Q at the high end of the range, then checks that the low end fails, then halves the range 11 times, and the table gives the passing end. A point whose low end passes stops the characteriser, because its limit lies outside the range.
+
+Every run starts as the cell does in clocked use. One CLK pulse at the table's CLK transition, 4 ns high between its 50% crossings, stores the other level, and CLK is then low for 4 ns up to the capturing edge. D holds the other level through that pulse. For setup it moves gap before the capturing edge, and for hold it moves to the captured level 0.5 ns after the storing edge has ended. The storing pulse matters because of the stack node between the two pFETs of the master's clocked inverter, gated by ``master_n`` and ``clk_n``. While CLK is high that node is pulled towards the low that ``master`` holds, and while CLK is low both pFETs are off and it floats. When D falls late, ``master`` is still being written high as CLK rises, the node shares its charge with ``master``, and the capture is delayed. An operating point would leave the node near VPWR and give a setup of D falling that is too short. At ss_100C_1v60 and 0.01 ns on both inputs, that setup grows by about 0.3 ps each time the high phase of the storing pulse is doubled from 1 to 16 ns, and it changes by less than 0.1 ps between a low phase of 1 ns and one of 30 ns. These figures come from a deck outside the repository with the characteriser's time step, run on the extracted netlist at commit 80b7c69.
 
 =====  =============================================  =========================================
 check  passes at (high end)                           fails at (low end)
@@ -88,7 +90,7 @@ pulse  CLK's ramp + 0.6 ns                            0
 
 A ramp is the whole edge, the table's transition over 0.6. The step of the search is the range over 2048, from 0.35 ps at the smallest transitions to 2.2 ps at the largest. The time step is at most 10 ps, and the load is the smallest of the drive class's index (0.5 fF).
 
-The pulse width is the narrowest pulse of CLK, measured between its 50% crossings, after which Q still reaches the stored level within 10% of its CLK to Q after a long pulse. A high pulse stores a 1 at its rising edge and must keep it when CLK falls, and a low pulse must write the master with a 1 before CLK rises. A pulse shorter than its own ramp is drawn as a triangle with its crossings at the same times.
+The pulse width is the narrowest pulse of CLK, measured between its 50% crossings, after which Q still reaches the stored level within 10% of its CLK to Q after a long pulse. A high pulse stores a 1 at its rising edge and must keep it when CLK falls, and a low pulse must write the master with a 1 before CLK rises. A pulse shorter than its own ramp is drawn as a triangle with its crossings at the same times. Each pulse run starts with a CLK edge of 20 ps that stores a 0, and CLK is low for less than 4 ns before the capturing edge.
 
 The tables are indexed by CLK's transition (``related_pin_transition``) and, for setup and hold, by D's (``constrained_pin_transition``), on 4 points from 0.01 to 1.5 ns, evenly spaced on a log scale. The plan asked for 3 by 3 tables and a larger grid only where the midpoint test needs it. With 3 points (0.01, 0.1225 and 1.5 ns), the middle of the middle cell (0.4287 ns on both axes) missed that test on three of the four tables.
 
@@ -121,24 +123,37 @@ fall_transition  0.0859       0.0857
 
 The fall delay differs by 4.7%, close to the bound, which is why the tables have seven points on each axis.
 
-The flip-flop's tests are in ``tests/sequential.test``. A stand-in flip-flop in ``tests/cases/ff_window.spice`` samples D through ideal delay lines setup before and hold after the 50% crossing of CLK, and keeps Q where the two samples differ, so its window is known to 0.05 ps. It stores D's level in its first 50 ps rather than through ``.ic``, because a ``.ic`` on its stored node makes ngspice 45 free an invalid pointer and abort when HOME is empty, as it is in CI. Two stand-ins, one with a setup of 80 ps and a hold of 30 ps and one with 20 ps and 70 ps, are searched at the smallest transitions with a time step of 0.5 ps, and each known limit must lie in the last step of its search (0.354 ps), on both edges of D. A setup of -210 ps, just inside the low end of the range at -216.7 ps, is found, and one of -225 ps, past it, must stop the run. Search logs one point short, with a garbled value, with a point outside the table, or whose low end passed, and a leakage log one state short, must stop the run.
+The flip-flop's tests are in ``tests/sequential.test``. A stand-in flip-flop in ``tests/cases/ff_window.spice`` samples D through ideal delay lines setup before and hold after the 50% crossing of CLK, and keeps Q where the two samples differ, so its window is known to 0.05 ps. It stores D's level in its first 50 ps, so that Q is defined before the first CLK edge. Its delay lines set a breakpoint only where the slope of their input changes by more than 1 MV/s, because with ngspice's default of 1 V/s the noise on a flat input sets breakpoints that multiply until a run of 9 ns takes minutes. Two stand-ins, one with a setup of 80 ps and a hold of 30 ps and one with 20 ps and 70 ps, are searched at the smallest transitions with a time step of 0.5 ps, and each known limit must lie in the last step of its search (0.354 ps), on both edges of D. A setup of -210 ps, just inside the low end of the range at -216.7 ps, is found, and one of -225 ps, past it, must stop the run. Search logs one point short, with a garbled value, with a point outside the table, or whose low end passed, and a leakage log one state short, must stop the run.
 
 The midpoint test searches one point of each constraint table of dfxtp_1, at tt_025C_1v80, halfway on a log scale between the index points of the middle cell (0.1225 ns of CLK and D transition), and holds it to 5% or 2 ps of the table's linear interpolation. That run gave these figures.
 
 ==================  ==========  ==============  ==========
 table               table (ns)  simulated (ns)  difference
 ==================  ==========  ==============  ==========
-setup, D rising     0.1079      0.1029          4.9%
-setup, D falling    0.0868      0.0832          4.3%
+setup, D rising     0.1084      0.1034          4.8%
+setup, D falling    0.0903      0.0867          4.0%
 hold, D rising      -0.0499     -0.0523         2.4 ps
-hold, D falling     -0.0229     -0.0238         0.9 ps
+hold, D falling     -0.0231     -0.0238         0.7 ps
 pulse, CLK high     0.1182      0.1237          4.4%
 pulse, CLK low      0.2001      0.1963          1.9%
 ==================  ==========  ==============  ==========
 
-The setup of D rising is also read a second way. A plain deck of the test's own sweeps D's arrival from 160 to 60 ps before CLK in steps of 2 ps at the smallest transitions, prints CLK to Q at each, and takes the gap where CLK to Q reaches 1.1 times its value with D 2 ns early, between the two sweep points around it. The sweep gave 101.4 ps against the table's 100.2 ps, and the test holds the two within 3 ps and requires the table's setup of D falling (77.9 ps) to lie more than 6 ps away, so a swapped edge or a factor of 2 fails it. These figures are from ``tests/sequential.test`` at commit b25a58f.
+The setup of D rising is also read a second way. A plain deck of the test's own sweeps D's arrival from 160 to 60 ps before CLK in steps of 2 ps at the smallest transitions, prints CLK to Q at each, and takes the gap where CLK to Q reaches 1.1 times its value with D 2 ns early, between the two sweep points around it. The sweep gave 101.4 ps against the table's 100.9 ps, and the test holds the two within 3 ps and requires the table's setup of D falling (81.8 ps) to lie more than 6 ps away, so a swapped edge or a factor of 2 fails it.
 
-At commit e02e962 on 2 cores (``taskset -c 0,1 tclsh char/characterise.tcl -jobs 2 -cell dfxtp_1``), the flip-flop's 27 runs at three corners took 272 s, with 313 core-seconds of setup and hold searches, 46 of pulse-width searches, 164 of CLK to Q and 17 of the rest, while other work ran on the machine's other cores. The 12 constraint tables and 6 pulse-width tables thus take 6.0 core-minutes, within the 7 core-minutes and 4 minutes on 2 cores that the plan gives them. In the whole 2-core CI run at commit 544aa1c they took 5.1 core-minutes of the characterisation's 511 s (``reports/ci_times.txt``).
+The setup of D falling is searched again from a clocked start by a deck of the test's own, at four points of its tables. One CLK pulse, high for 4 ns between its 50% crossings, stores a 1, and CLK is then low for 4 ns before the capturing edge. D falls gap before that edge, Q carries 0.5 fF, and the time step is at most 2 ps. CLK to Q is taken with D 2 ns early, the gap is bisected 13 times between -0.5 and 1 ns on whether Q has fallen through half VDD by 1.1 times that CLK to Q and is still low at the end, and each search must pass at 1 ns and fail at -0.5 ns. Each result is held to 5% or 2 ps of the committed Liberty.
+
+=============  ==========  ==========  ==============  =============  =======
+corner         CLK (ns)    D (ns)      searched (ps)   Liberty (ps)   allowed
+=============  ==========  ==========  ==============  =============  =======
+tt_025C_1v80   1.5         0.01        -44.3           -44.8          2.2 ps
+ff_n40C_1v95   0.01        0.01        54.3            53.8           2.7 ps
+ss_100C_1v60   0.01        0.01        127.5           127.1          6.4 ps
+tt_025C_1v80   0.01        0.01        82.1            81.8           4.1 ps
+=============  ==========  ==========  ==============  =============  =======
+
+The midpoint, sweep and clocked figures above are from ``tests/sequential.test`` at commit 80b7c69.
+
+At commit 80b7c69 on 2 cores (``taskset -c 0,1 tclsh char/characterise.tcl -jobs 2 -cell dfxtp_1``), the flip-flop's 27 runs at three corners took 511 s, with 752 core-seconds of setup and hold searches, 49 of pulse-width searches, 167 of CLK to Q and 16 of the rest. The 12 constraint tables and 6 pulse-width tables thus take 13.3 core-minutes, past the 7 core-minutes and 4 minutes on 2 cores that the plan gives them. Each setup and hold run now simulates the 8 ns of its storing pulse and low phase at the search's time step of 10 ps before the capturing edge, which more than doubles the 313 core-seconds that the searches took at commit e02e962, and the budget stands in ``signoff/pending`` as not met.
 
 Reference on the PDK's cells
 ----------------------------

@@ -194,3 +194,8 @@ The failing cases of R1 to R13, with their figures, are quoted from the design r
      - The damage draw deleted li1 OBS rectangles from the LEF of buf_2 and xnor2_1, xnor2_1's (1.565, 0.555)-(1.735, 2.575) among them, and every check passed, because ``lef_obs`` compared met1 OBS alone. OpenROAD's pin via grows the pin's li1, so inner li1 that the LEF hides can be shorted by a via.
      - ``lef_obs`` holds li1 OBS one way in each direction (R30): li1 of no pin that no OBS covers is an error, and li1 OBS with no li1 or li1 blockage drawn under it is an error. OBS over a pin's own li1 is not flagged.
      - ``findings-obs-li1-library`` in ``tests/findings.test`` deletes those rectangles from the LEFs that Magic writes and flags each cell, and finds the LEFs as written clean. The cases of ``tests/cases/finding_cells.tcl`` flag li1 OBS one grid step short (``obs_li1_short``), missing (``obs_li1_missing``) and one step past the li1 (``obs_li1_past``), and pass OBS equal to the li1 (``obs_li1_equal``), in two touching pieces (``obs_li1_pieces``) and over pin A's own li1 as well (``obs_li1_over_pin``). ``findings-obs-li1-hd`` finds nothing on sky130_fd_sc_hd__inv_1.
+   * - R37
+     - medium
+     - Started from ``.ic``, ``master_stack_p`` sat near VPWR, so dfxtp_1's setup tables of D falling were up to 7.1 ps short.
+     - Setup and hold runs start from a state stored by a CLK pulse.
+     - ``sequential-clocked-setup-fall`` in ``tests/sequential.test``.
