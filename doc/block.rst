@@ -56,7 +56,9 @@ Taps
 Timing
 ------
 
-The block is closed at ss_100C_1v60, because the library is signed off at its slow corner. The margin is held on the routed netlist itself: its worst setup slack at ss must be at least 5% of the period, so that the 1% that ``signoff`` allows between committed and rebuilt Liberty, and the spread of the flow from run to run, cannot fail it. ``make block`` fails below that margin, and the flow repairs setup to it (steps 3 and 4 above).
+The block is closed at ss_100C_1v60, the slowest of the library's three corners. The library is specified, characterised and checked at those three corners only, and it fails between them. At -40 C and 1.6 V or2_1 does not write its weak low within the block's period, and and2_1's weak high and every other cell are slower than at ss_100C_1v60. Neither the GDI cells nor timing closed at ss_100C_1v60 hold for a cold die at 1.6 V.
+
+The margin is held on the routed netlist itself: its worst setup slack at ss must be at least 5% of the period, so that the 1% that ``signoff`` allows between committed and rebuilt Liberty, and the spread of the flow from run to run, cannot fail it. ``make block`` fails below that margin, and the flow repairs setup to it (steps 3 and 4 above).
 
 The period was found by a sweep of full flow runs. ``block/sweep.sh PERIOD...`` copies the SDC with the period changed into ``build/sweep/PERIOD/``, runs ORFS there on the same platform, and times the routed netlist with ``block/sta.tcl`` at each corner, printing the slack whatever its sign. It repairs setup to ``BLOCK_MARGIN`` times each period, taken from the environment, which is 0 unless you set it. Because the external budgets take 20% of the period on each side, the slack is 0.6 times the period less the delay through the block. The sweep was run on the sources of commit 86a6871 with ``NUM_CORES=3``, first as ``block/sweep.sh 8.4`` and ``block/sweep.sh 9.0 8.8 9.2 9.6``, and then as ``BLOCK_MARGIN=0.05 block/sweep.sh 9.0 8.6 9.4``, ``9.8 9.6 8.4`` and ``8.2 8.0``. The first row is ``make block`` at the period of 7.35 ns that the block had before and2_1 and or2_1.
 

@@ -1,7 +1,7 @@
 Cells
 =====
 
-The library's logic cells keep three circuit rules. Every input pin drives transistor gates only, so a pin's capacitance does not depend on the state of the cell. Every output is driven by a static CMOS stage from the rails. Every internal pass node settles within 10% of each rail at every corner after extraction, which the swing benches show.
+The library's logic cells keep three circuit rules. Every input pin drives transistor gates only. The capacitance of S in tgmux2_1 and of A and B in xor2_1 and xnor2_1 still changes with the other inputs' levels, through the transmission gates, and the Liberty gives one value for each pin. Every output is driven by a static CMOS stage from the rails. Every internal pass node settles within 10% of each rail at every corner after extraction, which the swing benches show.
 
 inv_1 is a single static CMOS inverter, and inv_4, buf_2 and conb_1 are described near the end, followed by the flip-flop dfxtp_1. The three transmission-gate cells below each have twelve transistors: three input inverters, two transmission gates that share the pass node ``pass``, and an output inverter. and2_1 and or2_1 are modified gate-diffusion-input (GDI) cells with a keeper, described after them.
 

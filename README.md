@@ -86,6 +86,7 @@ The template is explained in the *Cell template* guide, with the PDK rule behind
 - and2_1 and or2_1 write one level of their GDI node weakly, and that arc is their slowest by far: B to X fall with A=1 in and2_1 and B to X rise with A=0 in or2_1, 757.9 and 641.2 ps at ss_100C_1v60 and 5 fF. or2_1 is 6 sites wide, one over its area goal, because its keeper needs a device gated by B (the *Cells* guide).
 - The transmission-gate cells use met1 inside the cell on tracks 3 and 4 (and 5 in xor2_1), xnor2_1 also at y = 2.835 um and on a vertical strap at x = 3.10 um, and2_1 at y = 2.75 um, where X reaches the keeper's gate, and dfxtp_1 on tracks 2 to 5. The LEF carries the met1 of inner nets as obstructions and and2_1's as part of pin X, so a router must reach the other pins on the other tracks. The kit's `access` check counts each pin's reachable crossings with that met1 in the way, and every pin keeps at least the 2 that the template asks for.
 - Liberty covers the three corners of the specification only, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with C-only extraction (nominal interconnect) at each. Each table is 7 by 7, from 0.01 to 1.5 ns of input transition and from 0.0005 pF to the drive class's largest load, so `max_transition` is 1.5 ns on inputs. `max_capacitance` is 0.1812843 pF on drive-1 outputs, 0.3158668 pF on buf_2's and 0.5630591 pF on inv_4's.
+- The library is specified, characterised and checked at those three corners only, and it fails between them. At -40 C and 1.6 V or2_1 does not write its weak low within the block's period, and and2_1's weak high and every other cell are slower than at ss_100C_1v60. Neither the GDI cells nor timing closed at ss_100C_1v60 hold for a cold die at 1.6 V.
 - dfxtp_1's setup and hold tables are 4 by 4 over CLK's and D's transitions and its pulse-width tables have 4 points over CLK's, from 0.01 to 1.5 ns, each limit taken where CLK to Q has grown by 10%. Every setup and hold run starts from a level stored by a CLK pulse 4 ns high, with CLK then low for 4 ns before the capturing edge. Its hold is negative at most transitions, so D may change shortly before the edge that stores it.
 - The Verilog models' `specify` delays are the typical Liberty's at one index point, which `char/liberty2verilog.tcl` states in each file. dfxtp_1's `$setuphold` and `$width` checks take the greatest value of each table.
 
