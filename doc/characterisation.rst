@@ -140,7 +140,7 @@ pulse, CLK low      0.2001      0.1963          1.9%
 
 The setup of D rising is also read a second way. A plain deck of the test's own sweeps D's arrival from 160 to 60 ps before CLK in steps of 2 ps at the smallest transitions, prints CLK to Q at each, and takes the gap where CLK to Q reaches 1.1 times its value with D 2 ns early, between the two sweep points around it. The sweep gave 101.4 ps against the table's 100.9 ps, and the test holds the two within 3 ps and requires the table's setup of D falling (81.8 ps) to lie more than 6 ps away, so a swapped edge or a factor of 2 fails it.
 
-The setup of D falling is searched again from a clocked start by a deck of the test's own, at four points of its tables. One CLK pulse, high for 4 ns between its 50% crossings, stores a 1, and CLK is then low for 4 ns before the capturing edge. D falls gap before that edge, Q carries 0.5 fF, and the time step is at most 2 ps. CLK to Q is taken with D 2 ns early, the gap is bisected 13 times between -0.5 and 1 ns on whether Q has fallen through half VDD by 1.1 times that CLK to Q and is still low at the end, and each search must pass at 1 ns and fail at -0.5 ns. Each result is held to 5% or 2 ps of the committed Liberty.
+The setup of D falling is searched again from a clocked start by a deck of the test's own, at four points of its tables. One CLK pulse, high for 4 ns between its 50% crossings, stores a 1, and CLK is then low for 4 ns before the capturing edge. D falls gap before that edge, Q carries 0.5 fF, and the time step is at most 2 ps. CLK to Q is taken with D 2 ns early, the gap is bisected 13 times between -0.5 and 1 ns on whether Q has fallen through half VDD by 1.1 times that CLK to Q and is still low at the end, and each search must pass at 1 ns and fail at -0.5 ns. Every run prints its verdict, and a log with a run missing or a verdict that is not a number stops the test. Each result is held to 5% or 2 ps of the committed Liberty.
 
 =============  ==========  ==========  ==============  =============  =======
 corner         CLK (ns)    D (ns)      searched (ps)   Liberty (ps)   allowed

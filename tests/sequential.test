@@ -383,26 +383,28 @@ proc ::sequential_test::clocked_setup_deck {corner clock_slew data_slew} {
         [expr {$store + 4 - $clock_ramp / 2}] $vdd [expr {$store + 4 + $clock_ramp / 2}] 0 \
         [expr {$center - $clock_ramp / 2}] 0 [expr {$center + $clock_ramp / 2}] $vdd]
     set clock_wave [join [lmap {time level} $points {format "%.6fn %s" $time $level}]]
-    set stop [expr {$center + $clock_ramp / 2 + 1.5}]
     set lines [list "* dfxtp_1 setup of D falling from a clocked start at [dict get $corner name], written by tests/sequential.test" \
         {*}[::pusheet::models [dict get $corner process]] ".temp [dict get $corner temp]" \
         ".include \"[::char::netlist {} dfxtp_1]\"" "Vpwr vpwr 0 $vdd" "Vclk clk 0 pwl($clock_wave)" \
         "Vd d 0 pwl(0 $vdd 1 $vdd)" "Xdut clk d 0 0 vpwr vpwr q dfxtp_1" "Cload q 0 0.5f" \
-        ".control" "set num_threads=1" "let half = [expr {$vdd / 2}]"]
+        ".control" "set num_threads=1" "let half = [expr {$vdd / 2}]" \
+        "let stop = [format %.6f [expr {$center + $clock_ramp / 2 + 1.5}]]e-9"]
 
-    # Run one gap in ns
+    # Run one gap in s, and print it with its verdict
+    # A run whose verdict could not be taken prints no number, which the reader refuses.
     set run [list "let start = [format %.6f $center]e-9 - gap - [format %.6e [expr {$data_ramp * 1e-9}]] / 2" \
         "let finish = start + [format %.6e [expr {$data_ramp * 1e-9}]]" \
-        "alter @vd\[pwl\] = \[ 0 $vdd \$&start $vdd \$&finish 0 \]" "tran 1p [format %.6f $stop]n 0 2p"]
-    set judge [list "meas tran at_deadline find v(q) at=\$&deadline" \
-        "meas tran at_end find v(q) at=[format %.6f [expr {$stop - 0.01}]]n" \
-        "let reached = (at_deadline lt half) * (at_end lt half)" {set passed = "$&reached"} "destroy all"]
+        "alter @vd\[pwl\] = \[ 0 $vdd \$&start $vdd \$&finish 0 \]" {tran 1p $&stop 0 2p}]
+    set judge [list "meas tran at_deadline find v(q) at=\$&deadline" "meas tran at_end find v(q) at=\$&last" \
+        "let reached = (at_deadline lt half) * (at_end lt half)" {set passed = "$&reached"} \
+        {echo "step $&gap $&reached"} "destroy all"]
 
     # Take CLK to Q with D settled 2 ns before CLK, then check both ends of the search
     lappend lines "let gap = 2e-9" {*}$run \
         "meas tran clock_to_q trig v(clk) val=\$&half rise=2 targ v(q) val=\$&half fall=1" \
         {set reference = "$&clock_to_q"} "destroy all" "let reference = \$reference" \
         "let deadline = [format %.6f $center]e-9 + 1.1 * reference" \
+        {if deadline + 3e-10 gt stop} {let stop = deadline + 3e-10} {end} {let last = stop - 1e-11} \
         "let gap = 1e-9" {*}$run {*}$judge {let high_passed = $passed} \
         "let gap = -0.5e-9" {*}$run {*}$judge {let low_passed = $passed}
 
@@ -412,6 +414,63 @@ proc ::sequential_test::clocked_setup_deck {corner clock_slew data_slew} {
         {echo "clocked $&reference $&high_passed $&low_passed $&passing $&failing"} {echo "done"} ".endc" ".end"
     return [join $lines \n]
 }
+
+# Read a clocked search's log and return the gap in s at which it passed
+# Every one of its 15 runs must print a numeric verdict, and the search must pass at its high end and fail at its low end.
+proc ::sequential_test::read_clocked {log where} {
+    set steps [regexp -all -inline -line {^step .*$} $log]
+    foreach step $steps {
+        if {[llength $step] != 3 || ![string is double -strict [lindex $step 1]] || [lindex $step 2] ni {0 1}} {
+            error "garbled step '$step' in the clocked search at $where"
+        }
+    }
+    if {[llength $steps] != 15} {
+        error "[llength $steps] of 15 runs in the clocked search at $where"
+    }
+    if {![regexp -line {^clocked (\S+) (\S+) (\S+) (\S+) (\S+)$} $log -> reference high_passed low_passed passing failing]
+            || ![string is double -strict $reference] || ![string is double -strict $passing]} {
+        error "no clocked setup at $where"
+    }
+    if {$high_passed != 1 || $low_passed != 0} {
+        error "the clocked search at $where does not bracket its limit"
+    }
+    return $passing
+}
+
+# Return a clocked search log, with one change
+proc ::sequential_test::clocked_log {change} {
+    set lines [list "step 1e-09 1" "step -5e-10 0"]
+    set gap 2.5e-10
+    for {set step 0} {$step < 13} {incr step} {
+        lappend lines "step $gap 1"
+        set gap [expr {$gap / 2}]
+    }
+    lappend lines "clocked 2.2e-10 1 0 8.2e-11 8.18e-11" "done"
+    return [string map $change [join $lines \n]]
+}
+
+test sequential-clocked-read-full "a clocked search log with all 15 runs is read" {
+    puts "sequential: a clocked search log with every run"
+    ::sequential_test::read_clocked [::sequential_test::clocked_log {}] test
+} 8.2e-11
+
+test sequential-clocked-read-short "a clocked search log one run short stops the test" {
+    puts "sequential: a clocked search log with 14 of 15 runs"
+    list [catch {::sequential_test::read_clocked [::sequential_test::clocked_log {"step -5e-10 0\n" ""}] test} message] \
+        [string match "*14 of 15 runs*" $message]
+} {1 1}
+
+test sequential-clocked-read-garbled "a clocked run whose verdict printed no number stops the test" {
+    puts "sequential: a clocked search log where one verdict is unexpanded"
+    list [catch {::sequential_test::read_clocked [::sequential_test::clocked_log {"step -5e-10 0" "step -5e-10 \$&reached"}] test} message] \
+        [string match "*garbled step*" $message]
+} {1 1}
+
+test sequential-clocked-read-unbracketed "a clocked search whose low end passed stops the test" {
+    puts "sequential: a clocked search log that passed at its low end"
+    list [catch {::sequential_test::read_clocked [::sequential_test::clocked_log {"1 0 8.2e-11" "1 1 8.2e-11"}] test} message] \
+        [string match "*does not bracket*" $message]
+} {1 1}
 
 # Search the setup of D falling at each point of the table from a clocked start, and return
 # {corner CLK D re-simulated Liberty} rows in ps
@@ -432,14 +491,8 @@ proc ::sequential_test::clocked_setups {points} {
     set logs [::char::run [dict create name pusheet folder [file join $folder clocked]] $jobs [expr {min(4, [exec nproc])}]]
     set rows {}
     foreach {corner_name clock_slew data_slew} $points {
-        set log [dict get $logs [list $corner_name $clock_slew $data_slew]]
-        if {![regexp -line {^clocked (\S+) (\S+) (\S+) (\S+) (\S+)$} $log -> reference high_passed low_passed passing failing]
-                || ![string is double -strict $reference] || ![string is double -strict $passing]} {
-            error "no clocked setup at $corner_name, CLK $clock_slew ns, D $data_slew ns"
-        }
-        if {$high_passed == 0 || $low_passed != 0} {
-            error "the search at $corner_name, CLK $clock_slew ns, D $data_slew ns does not bracket its limit"
-        }
+        set passing [read_clocked [dict get $logs [list $corner_name $clock_slew $data_slew]] \
+            "$corner_name, CLK $clock_slew ns, D $data_slew ns"]
         set table [committed_entry $corner_name setup_rising fall_constraint $clock_slew $data_slew]
         lappend rows [list $corner_name $clock_slew $data_slew [expr {$passing * 1e12}] [expr {$table * 1e3}]]
     }
